@@ -6,8 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 BUILD    := build
 
-CELLS     := $(basename $(notdir $(wildcard cells/*.cell)))
-SCHEMATIC := $(CELLS:%=cells/%.sch)
+CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/cells/%.spice)
 XSCHEMRC  := $(BUILD)/xschem/xschemrc
 
@@ -15,10 +14,7 @@ XSCHEMRC  := $(BUILD)/xschem/xschemrc
 all: cells logic
 
 # ----------------------------------------------------------------- schematics
-cells: $(SCHEMATIC) $(NETLISTS)
-
-cells/%.sch: cells/%.cell scripts/cell2sch.py
-	$(PYTHON) scripts/cell2sch.py $< $@
+cells: $(NETLISTS)
 
 $(XSCHEMRC): $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 	mkdir -p $(dir $@) $(HOME)/.xschem

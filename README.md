@@ -85,7 +85,7 @@ signoff run signoff/vertile.toml
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells: device lists (`.cell`) and the xschem schematics generated from them (`.sch`) |
+| cells/ | leaf cells as xschem schematics, each size's reason as text beside its device |
 | spice/ | hand-written SPICE levels: dco, replica, tdc |
 | rtl/ | loop logic in SystemVerilog and the co-simulation wrapper |
 | benches/ | ngspice decks |
