@@ -6,6 +6,11 @@
 // band under it at fine + 512 - X. The hysteresis H keeps the loop from
 // chattering across a boundary when its lock point sits next to X. Carries
 // move the integer part only, at most one band a cycle.
+//
+// With cross_enable low the coarse code holds and fine.fraction saturates
+// at 0.00 and 511.FF. X = 511 does not forbid crossings by itself: a carry
+// then lands one band up at nearly the same fine code, a full coarse step
+// faster than the map assumes, and every fine code below 511 - H borrows.
 
 module code_map #(
     parameter int COARSE_MAX = 30
@@ -16,6 +21,7 @@ module code_map #(
     input  logic signed [19:0] correction,
     input  logic [8:0]         x_code,
     input  logic [8:0]         hysteresis,
+    input  logic               cross_enable,
     output logic [4:0]         coarse_next,
     output logic [8:0]         fine_next,
     output logic [7:0]         fraction_next
@@ -31,37 +37,27 @@ module code_map #(
     always_comb begin
         sum           = $signed({5'd0, fine, fraction}) + 22'(correction);
         whole         = sum >>> 8;
-        threshold         = $signed({13'd0, x_code}) - $signed({13'd0, hysteresis});
+        threshold     = $signed({13'd0, x_code}) - $signed({13'd0, hysteresis});
         if (threshold < 0) threshold = '0;
         coarse_next   = coarse;
         fraction_next = sum[7:0];
         landed        = whole;
 
         // carry
-        if (whole > FINE_TOP) begin
-            if (coarse < 5'(COARSE_MAX)) begin
-                coarse_next = coarse + 5'd1;
-                landed      = whole - 22'sd512 + $signed({13'd0, x_code});
-            end else begin
-                landed        = FINE_TOP;
-                fraction_next = '0;
-            end
+        if (cross_enable && whole > FINE_TOP && coarse < 5'(COARSE_MAX)) begin
+            coarse_next = coarse + 5'd1;
+            landed      = whole - 22'sd512 + $signed({13'd0, x_code});
 
         // borrow
-        end else if (whole < threshold || whole < 0) begin
-            if (coarse > 5'd0) begin
-                coarse_next = coarse - 5'd1;
-                landed      = whole + 22'sd512 - $signed({13'd0, x_code});
-            end else if (whole < 0) begin
-                landed        = '0;
-                fraction_next = '0;
-            end
+        end else if (cross_enable && (whole < threshold || whole < 0) && coarse > 5'd0) begin
+            coarse_next = coarse - 5'd1;
+            landed      = whole + 22'sd512 - $signed({13'd0, x_code});
         end
 
-        // one band a cycle
+        // ends of the code range, and one band a cycle
         if (landed > FINE_TOP) begin
             landed        = FINE_TOP;
-            fraction_next = '0;
+            fraction_next = 8'hFF;
         end else if (landed < 0) begin
             landed        = '0;
             fraction_next = '0;

@@ -6,7 +6,9 @@
 // take the order from the generated inputs.h and outputs.h.
 //
 // Settings are read at start from loop_settings.hex in the working folder of
-// ngspice, one hexadecimal word a line: 5EED, X, alpha, beta, N, K0, F0, H.
+// ngspice, one hexadecimal word a line: 5EED, X, alpha, beta, N, K0, F0, H,
+// cross_enable. A file without the last word stops the run, so that a file
+// of the earlier eight-word layout never runs with a guessed cross_enable.
 
 `timescale 1ns / 1ps
 
@@ -14,20 +16,37 @@ module cosim_top (
     input  wire [31:0] tdc_q,
     input  wire [1:0]  control,
     output wire [29:0] pass,
-    output wire [13:0] code
+    output wire [24:0] code
 );
 
-    reg  [15:0] settings [0:7];
-    wire [8:0]  fine_code;
+    reg  [15:0] settings [0:8];
+    wire [14:0] seg;
+    wire [4:0]  fine_code;
     wire [4:0]  div_n;
     integer     i;
 
+    // ngspice's Verilator shim frees the simulation context after setup, so
+    // $fatal or $finish there leaves ngspice waiting for ever. A bad settings
+    // file prints its reason and ends the process instead.
+    task refuse(input [8*64-1:0] reason);
+        begin
+            $display("cosim_top: %0s", reason);
+`ifdef VERILATOR
+            $c("std::exit(1);");
+`else
+            $fatal(1);
+`endif
+        end
+    endtask
+
     initial begin
-        for (i = 0; i < 8; i = i + 1)
-            settings[i] = 16'h0000;
+        for (i = 0; i < 9; i = i + 1)
+            settings[i] = 16'hFFFF;
         $readmemh("loop_settings.hex", settings);
         if (settings[0] != 16'h5EED)
-            $fatal(1, "cosim_top: loop_settings.hex is missing or has no 5EED header");
+            refuse("loop_settings.hex is missing or has no 5EED header");
+        if (settings[8] > 16'd1)
+            refuse("loop_settings.hex has no cross_enable word (9th line, 0 or 1)");
     end
 
     loop_logic logic_core (
@@ -41,7 +60,9 @@ module cosim_top (
         .coarse_start (settings[5][4:0]),
         .fine_start   (settings[6][8:0]),
         .hysteresis   (settings[7][8:0]),
+        .cross_enable (settings[8][0]),
         .pass         (pass),
+        .seg          (seg),
         .fine_code    (fine_code),
         .div_n        (div_n),
         .coarse       (),
@@ -49,6 +70,6 @@ module cosim_top (
         .fraction     ()
     );
 
-    assign code = {div_n, fine_code};
+    assign code = {div_n, seg, fine_code};
 
 endmodule

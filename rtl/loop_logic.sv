@@ -13,8 +13,10 @@ module loop_logic (
     input  logic [4:0]  coarse_start,
     input  logic [8:0]  fine_start,
     input  logic [8:0]  hysteresis,
+    input  logic        cross_enable,
     output logic [29:0] pass,
-    output logic [8:0]  fine_code,
+    output logic [14:0] seg,
+    output logic [4:0]  fine_code,
     output logic [4:0]  div_n,
     output logic [4:0]  coarse,
     output logic [8:0]  fine,
@@ -57,6 +59,7 @@ module loop_logic (
         .correction    (correction),
         .x_code        (x_code),
         .hysteresis    (hysteresis),
+        .cross_enable  (cross_enable),
         .coarse_next   (coarse_next),
         .fine_next     (fine_next),
         .fraction_next (fraction_next)
@@ -74,6 +77,7 @@ module loop_logic (
         .fine          (fine),
         .fraction      (fraction),
         .pass          (pass),
+        .seg           (seg),
         .fine_code     (fine_code)
     );
 

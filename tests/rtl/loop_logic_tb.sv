@@ -38,6 +38,7 @@ module loop_logic_tb;
     logic signed [19:0] map_correction;
     logic [8:0]         map_x;
     logic [8:0]         map_hysteresis;
+    logic               map_cross;
     logic [4:0]         map_coarse_next;
     logic [8:0]         map_fine_next;
     logic [7:0]         map_fraction_next;
@@ -49,6 +50,7 @@ module loop_logic_tb;
         .correction    (map_correction),
         .x_code        (map_x),
         .hysteresis    (map_hysteresis),
+        .cross_enable  (map_cross),
         .coarse_next   (map_coarse_next),
         .fine_next     (map_fine_next),
         .fraction_next (map_fraction_next)
@@ -57,7 +59,7 @@ module loop_logic_tb;
     task automatic map_case(input string name,
                             input int coarse, input int fine, input int fraction,
                             input int correction, input int x_code, input int hysteresis,
-                            input int coarse_expected, input int fine_expected,
+                            input logic crossing, input int coarse_expected, input int fine_expected,
                             input int fraction_expected);
         map_coarse     = coarse;
         map_fine       = fine;
@@ -65,6 +67,7 @@ module loop_logic_tb;
         map_correction = correction;
         map_x          = x_code;
         map_hysteresis = hysteresis;
+        map_cross      = crossing;
         #1;
         check(name, map_coarse_next == coarse_expected && map_fine_next == fine_expected
                     && map_fraction_next == fraction_expected);
@@ -83,8 +86,10 @@ module loop_logic_tb;
     logic [4:0]  coarse_start;
     logic [8:0]  fine_start;
     logic [8:0]  hysteresis;
+    logic        cross_enable = 1;
     logic [29:0] pass;
-    logic [8:0]  fine_code;
+    logic [14:0] seg;
+    logic [4:0]  fine_code;
     logic [4:0]  div_n;
     logic [4:0]  coarse;
     logic [8:0]  fine;
@@ -101,7 +106,9 @@ module loop_logic_tb;
         .coarse_start (coarse_start),
         .fine_start   (fine_start),
         .hysteresis   (hysteresis),
+        .cross_enable (cross_enable),
         .pass         (pass),
+        .seg          (seg),
         .fine_code    (fine_code),
         .div_n        (div_n),
         .coarse       (coarse),
@@ -164,6 +171,20 @@ module loop_logic_tb;
         return count;
     endfunction
 
+    function automatic int lowest_coarse(input int first, input int last);
+        int low = 31;
+        for (int n = first; n <= last; n++)
+            if (coarse_log[n] < low) low = coarse_log[n];
+        return low;
+    endfunction
+
+    function automatic int highest_coarse(input int first, input int last);
+        int high = 0;
+        for (int n = first; n <= last; n++)
+            if (coarse_log[n] > high) high = coarse_log[n];
+        return high;
+    endfunction
+
     function automatic int largest_error(input int first, input int last);
         int worst = 0;
         for (int n = first; n <= last; n++)
@@ -179,8 +200,15 @@ module loop_logic_tb;
         return total / (last - first + 1);
     endfunction
 
+    // DCO word of a fine code: seg[j] set while F[8:5] > j, binary F[4:0]
+    function automatic logic dco_word_matches(input int f);
+        return seg == 15'((1 << (f >> 5)) - 1) && fine_code == 5'(f & 31);
+    endfunction
+
     // ======================================================================= cases
     initial begin
+        int decode_misses;
+
         // decode
         decode_case("decode zero error",      thermometer(16), 0);
         decode_case("decode all ones",        thermometer(32), -16);
@@ -189,16 +217,37 @@ module loop_logic_tb;
         decode_case("decode bubble",          thermometer(20) & ~(32'd1 << 17) | (32'd1 << 21), -4);
         decode_case("decode double bubble",   thermometer(9) & ~(32'd1 << 3) | (32'd1 << 10), 7);
 
-        // map
-        map_case("carry through X",          5, 510, 8'h80,  512,   200, 0,   6, 200, 8'h80);
-        map_case("borrow through X",         6, 200, 8'h40, -128,   200, 0,   5, 511, 8'hC0);
-        map_case("fraction alone",           6, 300, 8'hF0,   32,   200, 0,   6, 301, 8'h10);
-        map_case("hold inside hysteresis",   6, 200, 8'h00, -768,   200, 8,   6, 197, 8'h00);
-        map_case("borrow below hysteresis",  6, 197, 8'h00, -1536,  200, 8,   5, 503, 8'h00);
-        map_case("no borrow at H = 0 above", 6, 201, 8'h00, -256,   200, 0,   6, 200, 8'h00);
-        map_case("saturate at top",         30, 511, 8'h00,  1280,  200, 0,  30, 511, 8'h00);
-        map_case("saturate at bottom",       0,   2, 8'h00, -1280,  200, 0,   0,   0, 8'h00);
-        map_case("band 0 runs below X",      0, 100, 8'h00, -12800, 200, 0,   0,  50, 8'h00);
+        // map                                   K    F  frac  correction    X  H  cross  K'  F'  frac'
+        map_case("carry through X",              5, 510, 8'h80,     512,  200, 0, 1,     6, 200, 8'h80);
+        map_case("borrow through X",             6, 200, 8'h40,    -128,  200, 0, 1,     5, 511, 8'hC0);
+        map_case("fraction alone",               6, 300, 8'hF0,      32,  200, 0, 1,     6, 301, 8'h10);
+        map_case("hold inside hysteresis",       6, 200, 8'h00,    -768,  200, 8, 1,     6, 197, 8'h00);
+        map_case("borrow below hysteresis",      6, 197, 8'h00,   -1536,  200, 8, 1,     5, 503, 8'h00);
+        map_case("no borrow at H = 0 above",     6, 201, 8'h00,    -256,  200, 0, 1,     6, 200, 8'h00);
+        map_case("saturate at top",             30, 511, 8'h00,    1280,  200, 0, 1,    30, 511, 8'hFF);
+        map_case("saturate at bottom",           0,   2, 8'h00,   -1280,  200, 0, 1,     0,   0, 8'h00);
+        map_case("band 0 runs below X",          0, 100, 8'h00,  -12800,  200, 0, 1,     0,  50, 8'h00);
+
+        // code range ends under the largest correction, (2 x 4095 + 4095) x 16
+        map_case("no carry past K = 30",        30, 500, 8'h00,  196560,  200, 8, 1,    30, 511, 8'hFF);
+        map_case("no borrow below K = 0",        0,  10, 8'h00, -196560,  200, 8, 1,     0,   0, 8'h00);
+        map_case("one band up into K = 30",     29, 500, 8'h00,  196560,  200, 8, 1,    30, 511, 8'hFF);
+        map_case("one band down into K = 0",     1, 100, 8'h00, -196560,  200, 8, 1,     0,   0, 8'h00);
+
+        // crossings off
+        map_case("frozen carry at X = 511",     12, 511, 8'h80,     256,  511, 8, 0,    12, 511, 8'hFF);
+        map_case("frozen borrow at X = 511",    12,   2, 8'h40,   -1280,  511, 8, 0,    12,   0, 8'h00);
+        map_case("frozen below X - H",          29, 173, 8'h00,    -256,  511, 8, 0,    29, 172, 8'h00);
+        map_case("frozen carry at K = 30",      30, 511, 8'h00,    1280,  511, 8, 0,    30, 511, 8'hFF);
+        map_case("frozen borrow at K = 0",       0,   2, 8'h00,   -1280,  511, 8, 0,     0,   0, 8'h00);
+        map_case("frozen carry at X = 200",      5, 510, 8'h80,     512,  200, 0, 0,     5, 511, 8'hFF);
+        map_case("frozen borrow at X = 200",     6, 200, 8'h40,    -128,  200, 0, 0,     6, 199, 8'hC0);
+        map_case("frozen tracking in band",      6, 300, 8'hF0,      32,  511, 8, 0,     6, 301, 8'h10);
+
+        // X = 511 with crossings on: a carry lands a coarse step faster at
+        // F - 1, and every F below X - H borrows to F + 1
+        map_case("X = 511 carries at F - 1",    12, 511, 8'h80,     256,  511, 8, 1,    13, 511, 8'h80);
+        map_case("X = 511 borrows below 503",   29, 173, 8'h00,    -256,  511, 8, 1,    28, 173, 8'h00);
 
         // filter in incremental form, alpha 0.875, beta 1/32
         alpha = 12'd224;
@@ -207,24 +256,55 @@ module loop_logic_tb;
         rst = 1;
         tdc_q = thermometer(16);
         repeat (2) @(posedge ref_clk);
-        check("pass word at K = 12", pass == 30'h0003FFFF && fine_code == 300 && div_n == 16);
+        check("pass word at K = 12", pass == 30'h0003FFFF && seg == 15'h01FF && fine_code == 12
+                                     && div_n == 16);
         #1 rst = 0;
         tdc_q = thermometer(12);
         @(posedge ref_clk); #1;
-        check("first step 232/256 x 4", coarse == 12 && fine == 303 && fraction == 8'h A0);
+        check("first step 232/256 x 4", coarse == 12 && fine == 303 && fraction == 8'hA0
+                                        && seg == 15'h01FF && fine_code == 15);
         @(posedge ref_clk); #1;
-        check("second step 8/256 x 4", coarse == 12 && fine == 303 && fraction == 8'h C0);
+        check("second step 8/256 x 4", coarse == 12 && fine == 303 && fraction == 8'hC0);
         tdc_q = thermometer(20);
         @(posedge ref_clk); #1;
-        check("sign of a fast DCO", coarse == 12 && fine < 303);
+        check("sign of a fast DCO", coarse == 12 && fine < 303 && dco_word_matches(fine));
 
         // pass word ends
         coarse_start = 0; fine_start = 0; rst = 1;
         @(posedge ref_clk); #1;
-        check("pass word at K = 0", pass == 30'h3FFFFFFF && fine_code == 0);
+        check("pass word at K = 0", pass == 30'h3FFFFFFF && seg == 15'h0000 && fine_code == 0);
         coarse_start = 30; fine_start = 511;
         @(posedge ref_clk); #1;
-        check("pass word at K = 30", pass == 30'h0 && fine_code == 511);
+        check("pass word at K = 30", pass == 30'h0 && seg == 15'h7FFF && fine_code == 31);
+
+        // fine segments
+        fine_start = 101;
+        @(posedge ref_clk); #1;
+        check("segments at F = 101", seg == 15'h0007 && fine_code == 5);
+        decode_misses = 0;
+        for (int f = 0; f < 512; f++) begin
+            fine_start = f;
+            @(posedge ref_clk); #1;
+            if (!dco_word_matches(f) || 32 * $countones(seg) + fine_code != f) decode_misses++;
+        end
+        check("segments at every F", decode_misses == 0);
+        decode_misses = 0;
+        for (int k = 0; k < 32; k++) begin
+            coarse_start = k;
+            @(posedge ref_clk); #1;
+            if (coarse != (k > 30 ? 30 : k) || $countones(pass) != 30 - coarse
+                || pass != 30'((1 << (30 - coarse)) - 1))
+                decode_misses++;
+        end
+        check("pass word at every K", decode_misses == 0);
+
+        // start load with crossings off
+        cross_enable = 0;
+        coarse_start = 17; fine_start = 222;
+        @(posedge ref_clk); #1;
+        check("K loads with crossings off", coarse == 17 && fine == 222
+                                            && pass == 30'h00001FFF && dco_word_matches(222));
+        cross_enable = 1;
 
         // static one-step error removed by the integral path
         gain = 0.25;
@@ -245,6 +325,40 @@ module loop_logic_tb;
         hysteresis = 16;
         run_loop(400, 200, 190, 6, 205, 0.0, code_value(6, 195, 0, 190));
         check("boundary holds at H = 16", changes(200, 399) == 0 && largest_error(300, 399) <= 1);
+
+        // X = 511 at the lock code (29, 173): with crossings on every cycle
+        // borrows, with them off the loop holds its band and its lock
+        hysteresis = 8;
+        run_loop(24, 511, 200, 29, 173, 0.0, code_value(29, 173, 0, 200));
+        check("X = 511 runs away one band a cycle", coarse == 5 && changes(0, 23) == 23);
+        cross_enable = 0;
+        run_loop(100, 511, 200, 29, 173, 0.0, code_value(29, 173, 0, 200));
+        check("X = 511 held with crossings off", coarse == 29 && changes(0, 99) == 0
+                                                 && largest_error(50, 99) <= 1);
+
+        // both band edges with crossings off, target a band beyond each
+        run_loop(100, 511, 200, 12, 500, 0.0, code_value(13, 300, 0, 200));
+        check("frozen band top clamps F", coarse == 12 && changes(0, 99) == 0 && fine == 511
+                                          && dco_word_matches(511));
+        run_loop(100, 511, 200, 12, 10, 0.0, code_value(11, 300, 0, 200));
+        check("frozen band foot clamps F", coarse == 12 && changes(0, 99) == 0 && fine == 0
+                                           && dco_word_matches(0));
+        run_loop(100, 200, 200, 30, 500, 0.0, code_value(31, 300, 0, 200));
+        check("frozen at K = 30", coarse == 30 && changes(0, 99) == 0 && fine == 511);
+        run_loop(100, 200, 200, 0, 10, 0.0, -1000.0);
+        check("frozen at K = 0", coarse == 0 && changes(0, 99) == 0 && fine == 0);
+        cross_enable = 1;
+
+        // code range ends with crossings on, target past each end; beta 1/2
+        // makes the saturated ramp 8 codes a cycle, so a band is crossed in time
+        beta = 12'd128;
+        run_loop(150, 200, 200, 29, 500, 0.0, code_value(31, 300, 0, 200));
+        check("no wrap above K = 30", coarse == 30 && fine == 511 && lowest_coarse(0, 149) == 29
+                                      && highest_coarse(0, 149) == 30 && changes(0, 149) == 1);
+        run_loop(150, 200, 200, 1, 210, 0.0, -1000.0);
+        check("no wrap below K = 0", coarse == 0 && fine == 0 && lowest_coarse(0, 149) == 0
+                                     && highest_coarse(0, 149) == 1 && changes(0, 149) == 1);
+        beta = 12'd8;
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
