@@ -40,7 +40,7 @@ module code_map #(
         threshold     = $signed({13'd0, x_code}) - $signed({13'd0, hysteresis});
         if (threshold < 0) threshold = '0;
         coarse_next   = coarse;
-        fraction_next = sum[7:0];
+        fraction_next = 8'(sum);
         landed        = whole;
 
         // carry
@@ -62,7 +62,7 @@ module code_map #(
             landed        = '0;
             fraction_next = '0;
         end
-        fine_next = landed[8:0];
+        fine_next = 9'(landed);
     end
 
 endmodule

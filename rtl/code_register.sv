@@ -36,7 +36,7 @@ module code_register (
 
         // fine segments of 32 units
         for (int j = 0; j < 15; j++)
-            seg_load[j] = (int'(fine_load[8:5]) > j);
+            seg_load[j] = (32'(fine_load >> 5) > j);
     end
 
     always_ff @(posedge clk) begin

@@ -35,7 +35,7 @@ def total_watts(report):
 
 def logic_power_mw(workdir):
     """Synthesise rtl/ onto sky130_fd_sc_hd at tt and return OpenSTA's power in mW."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     build = workdir / "build" / "logic"
     build.mkdir(parents=True, exist_ok=True)
     liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY

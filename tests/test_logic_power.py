@@ -38,3 +38,11 @@ def test_total_is_not_a_group_row():
 def test_garbled_reports_fail(text):
     with pytest.raises(logic_power.PowerError):
         logic_power.total_watts(text)
+
+
+def test_synthesis_runs_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    power = logic_power.logic_power_mw("work")
+    netlist = (tmp_path / "work" / "build" / "logic" / "loop_logic.v").read_text()
+    assert "sky130_fd_sc_hd__dfxtp_1" in netlist
+    assert 0.05 < power < 22
