@@ -248,6 +248,7 @@ module loop_logic_tb;
         // F - 1, and every F below X - H borrows to F + 1
         map_case("X = 511 carries at F - 1",    12, 511, 8'h80,     256,  511, 8, 1,    13, 511, 8'h80);
         map_case("X = 511 borrows below 503",   29, 173, 8'h00,    -256,  511, 8, 1,    28, 173, 8'h00);
+        map_case("X = 511 borrows at the foot", 12,   2, 8'h40,   -1280,  511, 8, 1,    11,   0, 8'h00);
 
         // filter in incremental form, alpha 0.875, beta 1/32
         alpha = 12'd224;
@@ -327,10 +328,16 @@ module loop_logic_tb;
         check("boundary holds at H = 16", changes(200, 399) == 0 && largest_error(300, 399) <= 1);
 
         // X = 511 at the lock code (29, 173): with crossings on every cycle
-        // borrows, with them off the loop holds its band and its lock
+        // borrows, with them off the loop holds its band and its lock. A
+        // target just above the band top makes the loop with crossings on
+        // cycle over three bands at full-scale error.
         hysteresis = 8;
         run_loop(24, 511, 200, 29, 173, 0.0, code_value(29, 173, 0, 200));
         check("X = 511 runs away one band a cycle", coarse == 5 && changes(0, 23) == 23);
+        run_loop(200, 511, 200, 12, 500, 0.0, code_value(12, 511, 0, 200) + 50);
+        check("X = 511 cycles over bands at the top edge", changes(100, 199) >= 20
+                                                            && largest_error(100, 199) == 16);
+
         cross_enable = 0;
         run_loop(100, 511, 200, 29, 173, 0.0, code_value(29, 173, 0, 200));
         check("X = 511 held with crossings off", coarse == 29 && changes(0, 99) == 0
