@@ -88,7 +88,8 @@ a calibration that finds no X leaves X = 511, and X = 511 does not forbid
 crossings by itself. With ``cross_enable`` high and X = 511 a carry from
 (12, 511.5) lands at (13, 511.5), a full coarse step faster than the map
 assumes, and every F below 511 - H borrows to F + 1 in the band below, so
-the loop falls one band a cycle.
+the loop falls one band a cycle. A target just above the top of a band makes
+the loop cycle over three bands with the TDC at full scale.
 
 3.3 Next code
 -------------
@@ -408,8 +409,9 @@ The checks of the logic are listed below.
        under the largest correction), the DCO word at every F and every K,
        the filter's first steps and sign, and closed loops around a
        behavioural DCO (static error removed, locking across a band both
-       ways, hysteresis in a guard gap, the runaway at X = 511 with
-       crossings on and none with them off, no wrap past either end of K)
+       ways, hysteresis in a guard gap, the runaway and the cycling over
+       bands at X = 511 with crossings on and neither with them off, no wrap
+       past either end of K)
    * - Cosimulation (``tests/test_cosim.py``)
      - ``build/cosim/cosim_top.so`` under ``d_cosim`` with digital sources
        only, six REF cycles (late, early, zero, a carry, a hold inside the
