@@ -404,8 +404,8 @@ The checks of the logic are listed below.
    * - Check
      - Content
    * - Icarus testbench (``tests/rtl/loop_logic_tb.sv``, run by ``tests/test_loop_logic.py``)
-     - 54 known-answer cases: decode with bubbles, the code map with and
-       without crossings (X = 511 from both band edges, K = 0 and K = 30
+     - 55 known-answer cases: outputs known after reset, decode with
+       bubbles, the code map with and without crossings (X = 511 from both band edges, K = 0 and K = 30
        under the largest correction), the DCO word at every F and every K,
        the filter's first steps and sign, and closed loops around a
        behavioural DCO (static error removed, locking across a band both

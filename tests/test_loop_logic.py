@@ -19,5 +19,5 @@ def test_loop_logic_bench(tmp_path):
     cases = re.search(r"^cases = (\d+)$", run.stdout, re.M)
     failures = re.search(r"^failures = (\d+)$", run.stdout, re.M)
     assert cases and failures, run.stdout
-    assert int(cases.group(1)) >= 54
+    assert int(cases.group(1)) >= 55
     assert int(failures.group(1)) == 0, run.stdout

@@ -257,6 +257,10 @@ module loop_logic_tb;
         rst = 1;
         tdc_q = thermometer(16);
         repeat (2) @(posedge ref_clk);
+        // Icarus reports a concatenation of known vectors as unknown, so each is checked alone
+        check("outputs known after reset", !$isunknown(pass) && !$isunknown(seg) && !$isunknown(fine_code)
+                                           && !$isunknown(div_n) && !$isunknown(coarse)
+                                           && !$isunknown(fine) && !$isunknown(fraction));
         check("pass word at K = 12", pass == 30'h0003FFFF && seg == 15'h01FF && fine_code == 12
                                      && div_n == 16);
         #1 rst = 0;
