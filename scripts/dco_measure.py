@@ -15,58 +15,34 @@ class MeasureError(Exception):
     pass
 
 
-# ======================================================================= codes
-COARSE_MAX = 30
+# ======================================================================= periods
 FINE_MAX = 511
 
 
-def pass_bits(coarse):
-    """Thermometer word, index i is pass[i]: 1 for i < 30 - K."""
-    if not 0 <= coarse <= COARSE_MAX:
-        raise MeasureError(f"coarse code {coarse} out of 0..{COARSE_MAX}")
-    return [1 if index < COARSE_MAX - coarse else 0 for index in range(COARSE_MAX)]
+def mean_period(rises, start, stop, settle, cycles):
+    """Mean of cycles whole periods in a window, after skipping settle edges.
 
-
-def fine_bits(fine):
-    """Binary word, index b is fine[b]."""
-    if not 0 <= fine <= FINE_MAX:
-        raise MeasureError(f"fine code {fine} out of 0..{FINE_MAX}")
-    return [(fine >> bit) & 1 for bit in range(9)]
-
-
-def carry_pairs():
-    """Adjacent fine codes where the step can be largest.
-
-    The carries into every bit with the upper bits clear (2^b - 1 to 2^b),
-    the carries below bit 8 with bit 8 set (383 to 384 and so on), and both
-    ends of the word.
+    rises are the rising edges of the DCO output. The code changes at start,
+    and the first settle edges after it may still belong to the old code.
     """
-    pairs = [(0, 1)]
-    pairs += [((1 << bit) - 1, 1 << bit) for bit in range(1, 9)]
-    pairs += [(256 + (1 << bit) - 1, 256 + (1 << bit)) for bit in range(1, 8)]
-    pairs.append((FINE_MAX - 1, FINE_MAX))
-    return pairs
+    rises = np.asarray(rises, float)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if len(inside) < settle + cycles + 1:
+        raise MeasureError(f"{len(inside)} rising edges in {start:.4g} to {stop:.4g} s, "
+                           f"{settle + cycles + 1} needed")
+    return float((inside[settle + cycles] - inside[settle]) / cycles)
 
 
-# ======================================================================= periods
-def periods_after(edges, changes, count, guard):
-    """Mean of count whole periods after each code change.
+def pair_step(first, second, third):
+    """Period fall from the lower code of a pair to the higher, timed a, b, a.
 
-    edges are the falling edges of the ring node that clocks the code flops,
-    changes the (start, stop) of each code. The code has certainly been taken
-    at the first edge at least guard after the change. The period that
-    follows it is skipped, because the fine bits settle while its first edge
-    is still in the fine stage, and timing starts at the next edge.
+    Timing the lower code before and after the higher one cancels a slow
+    drift of the ring. A positive step is the right sign.
     """
-    edges = np.asarray(edges, float)
-    result = []
-    for start, stop in changes:
-        inside = edges[(edges >= start + guard) & (edges <= stop)]
-        if len(inside) < count + 2:
-            raise MeasureError(f"{len(inside)} clock edges after the change at {start:.4g} s, "
-                               f"{count + 2} needed")
-        result.append(float((inside[count + 1] - inside[1]) / count))
-    return result
+    for period in (first, second, third):
+        if not np.isfinite(period) or period <= 0:
+            raise MeasureError(f"period {period!r} is not a positive number")
+    return (first + third) / 2 - second
 
 
 def check_table(table):
@@ -102,17 +78,23 @@ def overlap(table):
     return worst
 
 
+def bands_holding(table, period):
+    """Every band whose fine range holds the period, in order."""
+    check_table(table)
+    bands = [coarse for coarse, (slow, fast) in sorted(table.items()) if fast <= period <= slow]
+    if not bands:
+        raise MeasureError(f"no band holds a period of {period * 1e12:.1f} ps")
+    return bands
+
+
 def band_holding(table, period):
     """Band whose fine range holds the period, nearest the middle of its range."""
-    check_table(table)
     best = None
-    for coarse, (slow, fast) in table.items():
-        if fast <= period <= slow:
-            offset = abs(period - (slow + fast) / 2) / (slow - fast)
-            if best is None or offset < best[0]:
-                best = (offset, coarse)
-    if best is None:
-        raise MeasureError(f"no band holds a period of {period * 1e12:.1f} ps")
+    for coarse in bands_holding(table, period):
+        slow, fast = table[coarse]
+        offset = abs(period - (slow + fast) / 2) / (slow - fast)
+        if best is None or offset < best[0]:
+            best = (offset, coarse)
     return best[1]
 
 
@@ -123,18 +105,20 @@ def fine_for(table, coarse, period):
     return int(round(min(max(share, 0.0), 1.0) * FINE_MAX))
 
 
-def largest_step(periods, pairs):
-    """Largest period change between the codes of each pair, and that pair."""
-    worst = None
-    for low, high in pairs:
-        if low not in periods or high not in periods:
-            raise MeasureError(f"no period for fine codes {low} and {high}")
-        step = abs(periods[high] - periods[low])
-        if worst is None or step > worst[0]:
-            worst = (step, (low, high))
-    if worst is None:
-        raise MeasureError("no fine code pairs")
-    return worst
+def largest_step(steps):
+    """Step of largest size, with its sign, and its index."""
+    if len(steps) == 0:
+        raise MeasureError("no fine steps")
+    index = int(np.argmax(np.abs(steps)))
+    return float(steps[index]), index
+
+
+def largest_rise(steps):
+    """Largest period rise over the steps (0 where none rises) and its index."""
+    if len(steps) == 0:
+        raise MeasureError("no fine steps")
+    index = int(np.argmin(steps))
+    return max(0.0, -float(steps[index])), index
 
 
 def duty_range(time, value, level, start, stop, least=2):
@@ -143,37 +127,3 @@ def duty_range(time, value, level, start, stop, least=2):
     if len(percent) < least:
         raise MeasureError(f"{len(percent)} whole cycles in {start:.4g} to {stop:.4g} s")
     return float(np.min(percent)), float(np.max(percent))
-
-
-# ======================================================================= glitches
-def shortest_pulse(time, value, level, start, stop, period):
-    """Shortest high or low pulse ending between start and stop, in percent of period."""
-    if period <= 0:
-        raise MeasureError("period must be positive")
-    high, low = wave.pulses(time, value, level)
-    widths = [width for end, width in high + low if start <= end <= stop]
-    if not widths:
-        raise MeasureError(f"no pulse ends in {start:.4g} to {stop:.4g} s")
-    return 100.0 * min(widths) / period
-
-
-def change_phases(rises, changes):
-    """Phase of each change instant in the period before it, 0 to 1."""
-    rises = np.asarray(rises, float)
-    phases = []
-    for when in changes:
-        before = rises[rises <= when]
-        if len(before) < 2:
-            raise MeasureError(f"fewer than two rising edges before the change at {when:.4g} s")
-        phases.append(min((when - before[-1]) / (before[-1] - before[-2]), 1.0))
-    return phases
-
-
-def largest_gap(phases):
-    """Largest gap between change phases around the cycle, 0 to 1."""
-    if not phases:
-        raise MeasureError("no change phases")
-    ordered = sorted(phases)
-    gaps = [later - earlier for earlier, later in zip(ordered, ordered[1:])]
-    gaps.append(1 - ordered[-1] + ordered[0])
-    return max(gaps)

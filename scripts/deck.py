@@ -26,9 +26,15 @@ class BenchError(Exception):
 COARSE_MAX = 30
 FINE_MAX   = 511
 
+# The fine code is FINE_BINARY binary bits under FINE_SEGMENTS thermometer
+# segments, each segment worth 2^FINE_BINARY units.
+FINE_BINARY   = 9
+FINE_SEGMENTS = 0
+
 # Code pins of the dco subcircuit, in its port order.
 PASS_PINS = [f"pass{index}" for index in range(COARSE_MAX - 1, -1, -1)]
-FINE_PINS = [f"fine{bit}" for bit in range(8, -1, -1)]
+FINE_PINS = ([f"seg{index}" for index in range(FINE_SEGMENTS - 1, -1, -1)]
+             + [f"fine{bit}" for bit in range(FINE_BINARY - 1, -1, -1)])
 CODE_PINS = PASS_PINS + FINE_PINS
 
 
@@ -40,10 +46,26 @@ def pass_bits(coarse):
 
 
 def fine_bits(fine):
-    """Levels of the fine pins for code F."""
+    """Levels of the fine pins for code F: seg[j] = 1 for j < F >> FINE_BINARY."""
     if not isinstance(fine, int) or not 0 <= fine <= FINE_MAX:
         raise BenchError(f"fine code {fine!r} out of 0..{FINE_MAX}")
-    return {f"fine{bit}": (fine >> bit) & 1 for bit in range(9)}
+    levels = {f"seg{index}": int(index < fine >> FINE_BINARY) for index in range(FINE_SEGMENTS)}
+    levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(FINE_BINARY)})
+    return levels
+
+
+def fine_carries():
+    """Adjacent fine codes at every carry: binary carries, segment steps and both ends."""
+    pairs = [(0, 1)]
+    pairs += [((1 << bit) - 1, 1 << bit) for bit in range(1, FINE_BINARY)]
+    if FINE_SEGMENTS:
+        unit = 1 << FINE_BINARY
+        pairs += [(index * unit - 1, index * unit) for index in range(1, FINE_SEGMENTS + 1)]
+    else:
+        top = 1 << (FINE_BINARY - 1)
+        pairs += [(top + (1 << bit) - 1, top + (1 << bit)) for bit in range(1, FINE_BINARY - 1)]
+    pairs.append((FINE_MAX - 1, FINE_MAX))
+    return sorted(set(pairs))
 
 
 def code_bits(coarse, fine):

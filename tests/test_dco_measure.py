@@ -21,27 +21,7 @@ def clock(periods, high=0.5, step=1e-12):
     return time, np.where(phase < high, 1.8, 0.0)
 
 
-# ======================================================================= codes
-def test_code_words():
-    assert measure.pass_bits(0) == [1] * 30
-    assert measure.pass_bits(30) == [0] * 30
-    assert measure.pass_bits(28) == [1, 1] + [0] * 28
-    assert measure.fine_bits(256) == [0] * 8 + [1]
-    assert measure.fine_bits(3) == [1, 1] + [0] * 7
-    with pytest.raises(measure.MeasureError):
-        measure.pass_bits(31)
-    with pytest.raises(measure.MeasureError):
-        measure.fine_bits(512)
-
-
-def test_carry_pairs_are_adjacent_and_hold_the_major_carries():
-    pairs = measure.carry_pairs()
-    assert all(high == low + 1 for low, high in pairs)
-    assert (255, 256) in pairs and (383, 384) in pairs
-    assert (0, 1) in pairs and (510, 511) in pairs
-
-
-# ======================================================================= periods
+# ======================================================================= bands
 def band(step, fine_range, bands=4, top=0.8e-9):
     return {k: (top + (bands - 1 - k) * step + fine_range, top + (bands - 1 - k) * step)
             for k in range(bands)}
@@ -85,21 +65,70 @@ def test_band_holding_and_fine_code():
 
 
 def test_largest_step_in_either_order():
-    for big in ((255, 256), (0, 1)):
-        periods = {code: 1.25e-9 - code * 0.4e-12 for code in range(512)}
-        periods[big[1]] = periods[big[0]] - 2.5e-12
-        step, pair = measure.largest_step(periods, [(0, 1), (255, 256)])
+    for steps, where in (([0.5e-12, 2.5e-12], 1), ([2.5e-12, 0.5e-12], 0)):
+        step, index = measure.largest_step(steps)
         assert step == pytest.approx(2.5e-12)
-        assert pair == big
+        assert index == where
 
 
-def test_largest_step_counts_a_rise_and_needs_every_code():
-    periods = {0: 1.25e-9, 1: 1.2512e-9, 2: 1.2508e-9}
-    step, pair = measure.largest_step(periods, [(0, 1), (1, 2)])
-    assert step == pytest.approx(1.2e-12)
-    assert pair == (0, 1)
+def test_largest_step_keeps_the_sign_of_a_rise():
+    step, index = measure.largest_step([0.4e-12, -1.2e-12, 1.0e-12])
+    assert step == pytest.approx(-1.2e-12)
+    assert index == 1
+
+
+def test_largest_rise_in_either_order_and_none():
+    for steps, where in (([0.4e-12, -0.5e-12, -0.2e-12], 1), ([-0.2e-12, 0.4e-12, -0.5e-12], 2)):
+        rise, index = measure.largest_rise(steps)
+        assert rise == pytest.approx(0.5e-12)
+        assert index == where
+    assert measure.largest_rise([0.4e-12, 0.5e-12])[0] == 0.0
     with pytest.raises(measure.MeasureError):
-        measure.largest_step(periods, [(2, 3)])
+        measure.largest_rise([])
+
+
+def test_pair_step_of_a_half_picosecond_each_way():
+    assert measure.pair_step(1.25e-9, 1.2495e-9, 1.25e-9) == pytest.approx(0.5e-12)
+    assert measure.pair_step(1.25e-9, 1.2505e-9, 1.25e-9) == pytest.approx(-0.5e-12)
+
+
+def test_pair_step_cancels_a_linear_drift():
+    drift = 0.2e-12
+    step = measure.pair_step(1.25e-9, 1.2495e-9 + drift, 1.25e-9 + 2 * drift)
+    assert step == pytest.approx(0.5e-12)
+
+
+def test_pair_step_rejects_a_missing_period():
+    with pytest.raises(measure.MeasureError):
+        measure.pair_step(1.25e-9, float("nan"), 1.25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.pair_step(1.25e-9, -1.0, 1.25e-9)
+
+
+def test_mean_period_skips_the_settling_edges():
+    rises = np.concatenate([np.arange(0, 3e-9, 1e-9), 3.2e-9 + np.arange(0, 10e-9, 1.25e-9)])
+    assert measure.mean_period(rises, 0.1e-9, 20e-9, 2, 4) == pytest.approx(1.25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_period(rises, 0.1e-9, 5e-9, 2, 4)
+
+
+def test_mean_period_of_a_half_picosecond_step_through_the_edge_timing():
+    for step in (0.5e-12, -0.5e-12):
+        periods = [1.25e-9] * 8 + [1.25e-9 - step] * 8 + [1.25e-9] * 8
+        time, value = clock(periods, step=0.1e-12)
+        rises = wave.crossings(time, value, 0.9, "rise")
+        edges = np.concatenate([[0.0], np.cumsum(periods)])
+        windows = [(edges[0], edges[8]), (edges[8], edges[16]), (edges[16], edges[24])]
+        found = [measure.mean_period(rises, start + 1e-13, stop + 1e-13, 1, 5) for start, stop in windows]
+        assert measure.pair_step(*found) == pytest.approx(step, abs=0.05e-12)
+
+
+def test_bands_holding_lists_every_band():
+    table = {28: (1.40e-9, 1.10e-9), 29: (1.26e-9, 0.96e-9), 30: (1.10e-9, 0.80e-9)}
+    assert measure.bands_holding(table, 1.25e-9) == [28, 29]
+    assert measure.bands_holding(table, 1.05e-9) == [29, 30]
+    with pytest.raises(measure.MeasureError):
+        measure.bands_holding(table, 2e-9)
 
 
 def test_duty_range_known_and_swapped():
@@ -110,37 +139,8 @@ def test_duty_range_known_and_swapped():
     assert low == pytest.approx(55, abs=0.3)
 
 
-# ======================================================================= glitches
-def test_shortest_pulse_finds_the_runt():
-    time, value = clock([2e-9] * 4)
-    value[(time > 4.3e-9) & (time < 4.5e-9)] = 0.0
-    share = measure.shortest_pulse(time, value, 0.9, 3.5e-9, 6e-9, 2e-9)
-    assert share == pytest.approx(10, abs=0.2)
-    clean = measure.shortest_pulse(time, value, 0.9, 0.5e-9, 3.5e-9, 2e-9)
-    assert clean == pytest.approx(50, abs=0.2)
-    with pytest.raises(measure.MeasureError):
-        measure.shortest_pulse(time, value, 0.9, 4.6e-9, 4.7e-9, 2e-9)
-
-
-def test_change_phases_and_gap():
-    rises = np.arange(0, 10e-9, 1e-9)
-    phases = measure.change_phases(rises, [2.25e-9, 5.5e-9, 7.75e-9])
-    assert phases == pytest.approx([0.25, 0.5, 0.75])
-    assert measure.largest_gap(phases) == pytest.approx(0.5)
-    with pytest.raises(measure.MeasureError):
-        measure.change_phases(rises, [0.5e-9])
-
-
 def test_garbled_waveform_fails(tmp_path):
     path = tmp_path / "band0.txt"
     path.write_text("time v(spine)\n0 0\n1e-9 x\n2e-9 1.8\n")
     with pytest.raises(wave.WaveError):
         wave.load(path)
-
-
-def test_periods_after_skips_the_guard_and_the_first_period():
-    edges = np.concatenate([np.arange(0, 5e-9, 1e-9), [5.2e-9], 5.2e-9 + 1.1e-9 + np.arange(0, 6e-9, 1.5e-9)])
-    periods = measure.periods_after(edges, [(0, 5e-9), (4.9e-9, 13e-9)], 2, 0.3e-9)
-    assert periods == pytest.approx([1e-9, 1.5e-9])
-    with pytest.raises(measure.MeasureError):
-        measure.periods_after(edges, [(9.6e-9, 11e-9)], 2, 0.3e-9)
