@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # dco_measure.py: DCO figures from periods and spine waveforms
 # ---------------------------------------------------------------------------
-"""Figures of the dco and dco_glitch benches.
+"""Figures of the dco bench.
 
 Periods are in seconds throughout. A band table maps the coarse code K to
 the pair (period at F = 0, period at F = 511).

@@ -128,3 +128,23 @@ def test_run_of_a_good_deck(tmp_path):
 def test_run_of_a_broken_deck_fails(tmp_path):
     with pytest.raises(deck.BenchError):
         deck.run(divider(["X1 b c nosuch"]), "broken", tmp_path)
+
+
+# ======================================================================= fine word
+def test_fine_carries_are_adjacent_and_reach_both_ends():
+    pairs = deck.fine_carries()
+    assert all(high == low + 1 for low, high in pairs)
+    assert (0, 1) in pairs and (deck.FINE_MAX - 1, deck.FINE_MAX) in pairs
+
+
+def test_segmented_word(monkeypatch):
+    monkeypatch.setattr(deck, "FINE_BINARY", 5)
+    monkeypatch.setattr(deck, "FINE_SEGMENTS", 15)
+    levels = deck.fine_bits(3 * 32 + 5)
+    assert [levels[f"seg{index}"] for index in range(15)] == [1, 1, 1] + [0] * 12
+    assert [levels[f"fine{bit}"] for bit in range(5)] == [1, 0, 1, 0, 0]
+    assert sum(deck.fine_bits(511).values()) == 15 + 5
+    pairs = deck.fine_carries()
+    assert (31, 32) in pairs and (479, 480) in pairs and (255, 256) in pairs
+    assert (257, 258) not in pairs
+    assert len(pairs) == 1 + 4 + 15 + 1
