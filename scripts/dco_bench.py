@@ -26,6 +26,7 @@ BAND_CYCLES = 1
 STEP_CYCLES = 1
 DUTY_CYCLES = 3
 BAND_MARGIN = 2.0
+GROUP_SPREAD = 1.6
 FINE_MARGIN = 1.4
 TARGET_HIGH = 1.25e-9
 TARGET_LOW  = 2.5e-9
@@ -107,16 +108,33 @@ def window_periods(data, windows, cycles, vdd):
 
 
 # ======================================================================= band table
+def period_groups(segments, spread=GROUP_SPREAD):
+    """Segments in runs of periods within a ratio of spread, each its own transient.
+
+    The time step of a transient follows its shortest period, so slow codes
+    are timed apart from fast ones.
+    """
+    groups = []
+    for segment in segments:
+        periods = [item[1] for item in groups[-1]] + [segment[1]] if groups else []
+        if groups and max(periods) <= spread * min(periods):
+            groups[-1].append(segment)
+        else:
+            groups.append([segment])
+    return groups
+
+
 def band_table(corner, scale):
     """Periods at (K, 0) and (K, 511) for the bands that hold 400 to 800 MHz, and at (0, 0)."""
     lowest = min(coarse for coarse in range(31) if estimate(coarse, 0, scale) <= BAND_LIMIT) - 1
     slowest = [((0, 0), estimate(0, 0, scale), BAND_CYCLES)]
     bands = [((coarse, fine), estimate(coarse, fine, scale), BAND_CYCLES)
              for coarse in range(max(lowest, 0), 31) for fine in (0, deck.FINE_MAX)]
-    runs, minutes = run_groups(corner, "band", [slowest, bands], ["v(out)"], BAND_MARGIN)
-    (slow_data, slow_windows), (band_data, band_windows) = runs
-    slowest_period = window_periods(slow_data, slow_windows, BAND_CYCLES, corner.vdd)[0]
-    periods = window_periods(band_data, band_windows, BAND_CYCLES, corner.vdd)
+    groups = [slowest] + period_groups(bands)
+    runs, minutes = run_groups(corner, "band", groups, ["v(out)"], BAND_MARGIN)
+    slowest_period = window_periods(*runs[0], BAND_CYCLES, corner.vdd)[0]
+    periods = [period for data, windows in runs[1:]
+               for period in window_periods(data, windows, BAND_CYCLES, corner.vdd)]
     table = {}
     for ((coarse, fine), _, _), period in zip(bands, periods):
         table.setdefault(coarse, [None, None])[0 if fine == 0 else 1] = period
