@@ -28,8 +28,8 @@ FINE_MAX   = 511
 
 # The fine code is FINE_BINARY binary bits under FINE_SEGMENTS thermometer
 # segments, each segment worth 2^FINE_BINARY units.
-FINE_BINARY   = 9
-FINE_SEGMENTS = 0
+FINE_BINARY   = 5
+FINE_SEGMENTS = 15
 
 # Code pins of the dco subcircuit, in its port order.
 PASS_PINS = [f"pass{index}" for index in range(COARSE_MAX - 1, -1, -1)]

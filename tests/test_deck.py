@@ -24,7 +24,8 @@ def test_pass_word_ends():
 
 def test_fine_bits_of_known_code():
     bits = deck.fine_bits(0b100000101)
-    assert [bits[f"fine{bit}"] for bit in range(9)] == [1, 0, 1, 0, 0, 0, 0, 0, 1]
+    assert [bits[f"fine{bit}"] for bit in range(5)] == [1, 0, 1, 0, 0]
+    assert [bits[f"seg{index}"] for index in range(15)] == [1] * 8 + [0] * 7
 
 
 def test_code_bits_cover_every_pin_once():
@@ -137,14 +138,21 @@ def test_fine_carries_are_adjacent_and_reach_both_ends():
     assert (0, 1) in pairs and (deck.FINE_MAX - 1, deck.FINE_MAX) in pairs
 
 
-def test_segmented_word(monkeypatch):
-    monkeypatch.setattr(deck, "FINE_BINARY", 5)
-    monkeypatch.setattr(deck, "FINE_SEGMENTS", 15)
+def test_segmented_word():
     levels = deck.fine_bits(3 * 32 + 5)
     assert [levels[f"seg{index}"] for index in range(15)] == [1, 1, 1] + [0] * 12
     assert [levels[f"fine{bit}"] for bit in range(5)] == [1, 0, 1, 0, 0]
     assert sum(deck.fine_bits(511).values()) == 15 + 5
+    assert deck.CODE_PINS[30:32] == ["seg14", "seg13"] and deck.CODE_PINS[-1] == "fine0"
     pairs = deck.fine_carries()
     assert (31, 32) in pairs and (479, 480) in pairs and (255, 256) in pairs
     assert (257, 258) not in pairs
     assert len(pairs) == 1 + 4 + 15 + 1
+
+
+def test_binary_word(monkeypatch):
+    monkeypatch.setattr(deck, "FINE_BINARY", 9)
+    monkeypatch.setattr(deck, "FINE_SEGMENTS", 0)
+    levels = deck.fine_bits(256 + 5)
+    assert [levels[f"fine{bit}"] for bit in range(9)] == [1, 0, 1, 0, 0, 0, 0, 0, 1]
+    assert (257, 258) in deck.fine_carries()
