@@ -91,6 +91,17 @@ def decision_node(pin, new_bit):
     return "line_in" if cell == 0 else f"fwd{cell}"
 
 
+def window_nodes(pin, new_bit):
+    """Nodes whose edges open and close the window in which the bit may change."""
+    cell = cell_of(pin)
+    if cell is None:
+        return "line_in", "ring_out"
+    forward = "line_in" if cell == 0 else f"fwd{cell}"
+    if new_bit == 0:
+        return ("ring_in" if cell == 0 else f"ret{cell}"), forward
+    return forward, forward
+
+
 def changed(old, new):
     old_bits, new_bits = dk.code_bits(*old), dk.code_bits(*new)
     return [pin for pin in dk.CODE_PINS if old_bits[pin] != new_bits[pin]]
@@ -131,7 +142,8 @@ class Plan:
         for old, new in zip(codes, codes[1:]):
             for pin in changed(old, new):
                 nodes.add(f"code_{pin}")
-                nodes.add(decision_node(pin, dk.code_bits(*new)[pin]))
+                bit = dk.code_bits(*new)[pin]
+                nodes.update({decision_node(pin, bit), *window_nodes(pin, bit)})
         return [f"v(xdco.{node})" for node in sorted(nodes)] + ["v(spine)", "v(tap)"]
 
 
@@ -252,17 +264,19 @@ def judge(data, plan, cases, vdd):
     for (when, _, _), following, case in zip(plan.changes, bounds[1:], cases):
         kind, coarse, old, new, periods, capture, offset, skew = case
         new_bits = dk.code_bits(*new)
-        bits = []
+        bits, margins = [], []
         for pin in changed(old, new):
             settle = measure.first_after(
                 wave.crossings(time, data[f"v(xdco.code_{pin})"], half, "rise" if new_bits[pin] else "fall"), when)
             if settle > following:
                 raise measure.MeasureError(f"{plan.name}: code_{pin} did not change before {following:.4g} s")
             bits.append((settle, ring_edges(data, decision_node(pin, new_bits[pin]), vdd)))
+            opening, closing = (ring_edges(data, node, vdd) for node in window_nodes(pin, new_bits[pin]))
+            margins.append(measure.window_margin(settle, opening, closing))
         first, last = measure.change_span(starts, bits)
         row = {"case": kind, "band": coarse, "old": "{}/{}".format(*old), "new": "{}/{}".format(*new), "capture": capture,
                "offset_ps": None if offset is None else offset * 1e12, "skew_ps": skew * 1e12,
-               "split": last - first}
+               "split": last - first, "margin_ps": min(margins) * 1e12}
         share = 100.0 / periods[new]
         for output, edges, delay in (("spine", spine, spine_delay), ("tap", tap, tap_delay)):
             start, stop = measure.window(starts, first, last, delay)
@@ -332,6 +346,7 @@ def bench():
         wave.figure(f"period_error_{name}_ps",
                     max(worst("spine_error_ps", chosen, max), worst("tap_error_ps", chosen, max)))
     wave.figure("split_traversals_max", worst("split", pick=max))
+    wave.figure("select_margin_ps", worst("margin_ps"))
     wave.figure("glitch_changes", len(rows))
     wave.figure("glitch_minutes", minutes)
 

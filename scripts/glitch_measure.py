@@ -71,6 +71,19 @@ def change_span(starts, bits):
     return min(acting), max(acting)
 
 
+def window_margin(settle, opening, closing):
+    """Distance of a settling bit from the nearer edge of its window, in seconds.
+
+    The window runs from the last edge of the opening node before the bit
+    settles to the first edge of the closing node after it.
+    """
+    opening = np.asarray(opening, float)
+    before = opening[opening <= settle]
+    if not len(before):
+        raise MeasureError(f"no opening edge before {settle:.4g} s")
+    return min(settle - float(before[-1]), first_after(closing, settle) - settle)
+
+
 def window(starts, first, last, delay, periods=2):
     """Output window of a change: pulses that end inside it count.
 

@@ -110,3 +110,14 @@ def test_compensation_code():
     assert measure.compensation(2.3e-9, 2.2e-9, 1.8e-9) == 0
     with pytest.raises(measure.MeasureError):
         measure.compensation(2.0e-9, 1.8e-9, 2.2e-9)
+
+
+def test_window_margin_takes_the_nearer_edge():
+    opening = np.array([1.0e-9, 2.0e-9])
+    closing = np.array([1.5e-9, 2.9e-9])
+    assert measure.window_margin(2.2e-9, opening, closing) == pytest.approx(0.2e-9)
+    assert measure.window_margin(2.8e-9, opening, closing) == pytest.approx(0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_margin(0.5e-9, opening, closing)
+    with pytest.raises(measure.MeasureError):
+        measure.window_margin(3.0e-9, opening, closing)
