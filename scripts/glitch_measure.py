@@ -74,14 +74,17 @@ def change_span(starts, bits):
 def window_margin(settle, opening, closing):
     """Distance of a settling bit from the nearer edge of its window, in seconds.
 
-    The window runs from the last edge of the opening node before the bit
-    settles to the first edge of the closing node after it.
+    A window runs from an edge of the opening node to the next edge of the
+    closing node. A bit that settles outside every window gets the distance
+    to the nearer window edge with a negative sign.
     """
-    opening = np.asarray(opening, float)
-    before = opening[opening <= settle]
-    if not len(before):
+    opening, closing = np.asarray(opening, float), np.asarray(closing, float)
+    opened, closed = opening[opening <= settle], closing[closing < settle]
+    if not len(opened):
         raise MeasureError(f"no opening edge before {settle:.4g} s")
-    return min(settle - float(before[-1]), first_after(closing, settle) - settle)
+    if len(closed) and closed[-1] > opened[-1]:
+        return -min(settle - float(closed[-1]), first_after(opening, settle) - settle)
+    return min(settle - float(opened[-1]), first_after(closing, settle) - settle)
 
 
 def window(starts, first, last, delay, periods=2):

@@ -121,3 +121,11 @@ def test_window_margin_takes_the_nearer_edge():
         measure.window_margin(0.5e-9, opening, closing)
     with pytest.raises(measure.MeasureError):
         measure.window_margin(3.0e-9, opening, closing)
+
+
+def test_window_margin_is_negative_outside_the_window():
+    opening = np.array([1.0e-9, 2.0e-9])
+    closing = np.array([0.8e-9, 1.5e-9, 2.9e-9])
+    assert measure.window_margin(1.6e-9, opening, closing) == pytest.approx(-0.1e-9)
+    assert measure.window_margin(1.9e-9, opening, closing) == pytest.approx(-0.1e-9)
+    assert measure.window_margin(1.2e-9, opening, closing) == pytest.approx(0.2e-9)
