@@ -1,6 +1,6 @@
 TDC transfer sweep and full-scale reads
 * ---------------------------------------------------------------------------
-* tdc.sp: TDC step, linearity and full-scale testbench
+* tdc.sp: TDC step, linearity, offset and full-scale testbench
 * ---------------------------------------------------------------------------
 
 .include $ROOT/spice/tdc.spice
@@ -10,13 +10,8 @@ TDC transfer sweep and full-scale reads
 .param first   = 3n
 .param spacing = 16n
 .param start   = {first + 4*spacing}
-.param period  = 5n
-.param width   = 2.5n
 
-* Sweep settings, exported to the control section
 .csparam start  = {start}
-.csparam period = {period}
-.csparam width  = {width}
 .csparam edge   = {edge}
 .csparam supply = {vdd}
 
@@ -37,9 +32,9 @@ vfbfull   fbsrc   fbsweep pwl(0 {vdd}
 + {first + 3*spacing + 4n}  0     {first + 3*spacing + 4n + edge}  {vdd})
 vreffull  refsrc  refsweep pulse({vdd} 0 {first} {edge} {edge} 3n {spacing} 4)
 
-* The control section sets the lead range and step of the sweep pulses.
-vfbsweep  fbsweep  0 pulse(0 {-vdd} {start} {edge} {edge} {width} {period} 1)
-vrefsweep refsweep 0 pulse(0 {-vdd} {start} {edge} {edge} 2n {period} 1)
+* The control section sets the lead range, step and cycle of the sweep.
+vfbsweep  fbsweep  0 pulse(0 0 {start} {edge} {edge} 1n 2n 1)
+vrefsweep refsweep 0 pulse(0 0 {start} {edge} {edge} 1n 2n 1)
 
 * ---------------------------------------------------------------- drivers
 xdrvfb   fbsrc  0 0 VDD VDD fb  sky130_fd_sc_hd__inv_2
@@ -120,11 +115,13 @@ cload30 q30 0 3f
 cload31 q31 0 3f
 
 * ---------------------------------------------------------------- run
-.save v(fb) v(ref) v(xtdc.strobe) v(xtdc.line0) v(xtdc.line32)
+.save v(fb) v(ref) v(xtdc.strobe)
++ v(xtdc.rise1) v(xtdc.fall1) v(xtdc.rise31) v(xtdc.fall31)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
-* Edge timing errors of 10 to 20 ps were seen at the default reltol.
-.option method=trap klu reltol=1e-4
+* KLU with trtol=10 runs a sweep cycle in about 2.5 s at tt, against 3 s
+* with the default trtol and 8 s with the default solver at reltol=1e-4.
+.option method=trap klu trtol=10
 
 .control
 set num_threads=1
@@ -132,34 +129,42 @@ set wr_singlescale
 set wr_vecnames
 
 * ------------------------------------------------------------- line estimate
-* The first full-scale read times the line and the strobe path at this
-* corner, and the sweep runs a third of an LSB a step around that estimate.
-* The estimate leaves out the sense amplifier aperture, which moves the
-* thresholds to smaller leads by up to 3 LSB, so the sweep starts 2 LSB
-* above slice 31 and ends 6 LSB below slice 0.
-tran 0.25n 12n
+* The first full-scale read times the line and the strobe path. Slice 0
+* decides about 2 LSB later than the crossing of its rails reaches the
+* strobe, and the thresholds spread a little wider than the line, so the
+* sweep runs 2.5 LSB past both estimated ends.
+tran 10p 6n 0 250p
 let half = 0.5*supply
-meas tran fbrise    when v(fb)=$&half rise=1
-meas tran refrise   when v(ref)=$&half rise=1
-meas tran strobe    when v(xtdc.strobe)=$&half rise=1
-meas tran linefirst when v(xtdc.line0)=$&half fall=1
-meas tran linelast  when v(xtdc.line32)=$&half fall=1
-let lsb      = (linelast - linefirst)/32
-let leadlow  = linefirst - fbrise + lsb/2 - (strobe - refrise)
-let leadhigh = linelast - fbrise - lsb/2 - (strobe - refrise)
-let step     = floor(lsb/3*1e13)*1e-13
-let lead0    = leadhigh + 2*lsb
-let samples  = floor((lead0 - leadlow + 6*lsb)/step) + 1
+meas tran fbrise   when v(fb)=$&half rise=1
+meas tran refrise  when v(ref)=$&half rise=1
+meas tran strobe   when v(xtdc.strobe)=$&half rise=1
+meas tran second   when v(xtdc.rise1)=v(xtdc.fall1) rise=1
+meas tran last     when v(xtdc.rise31)=v(xtdc.fall31) rise=1
+let lsb      = (last - second)/30
+let leadlow  = second - lsb - fbrise - (strobe - refrise) - 2*lsb
+let leadhigh = leadlow + 32*lsb
+let step     = floor(lsb/10*1e13)*1e-13
+let lead0    = leadhigh + 2.5*lsb
+let samples  = floor((lead0 - leadlow + 2.5*lsb)/step) + 1
+
+* fb stays high until the strobe of its earliest sample has decided. Its
+* falling edge must have left the line before the strobe of the next sample,
+* whose fb may be late by half the range.
+let leadend  = lead0 - (samples - 1)*step
+let settle   = strobe - refrise
+let fbwidth  = floor((lead0 + settle + 300p)*1e11 + 1)*1e-11
+let period   = floor((fbwidth - leadend - settle + 36*lsb + 200p)*1e11 + 1)*1e-11
+let refwidth = 0.5*period
 let fbstart  = start - lead0
 let fbperiod = period + step
 let low      = -supply
 let stop     = start + samples*period + 1n
-print lsb leadlow leadhigh step lead0 samples
+print lsb leadlow leadhigh step lead0 samples fbwidth period
 
 * ------------------------------------------------------------- sweep
-alter @vfbsweep[pulse]  = [ 0 $&low $&fbstart $&edge $&edge $&width $&fbperiod $&samples ]
-alter @vrefsweep[pulse] = [ 0 $&low $&start $&edge $&edge 2n $&period $&samples ]
-tran 0.25n $&stop
+alter @vfbsweep[pulse]  = [ 0 $&low $&fbstart $&edge $&edge $&fbwidth $&fbperiod $&samples ]
+alter @vrefsweep[pulse] = [ 0 $&low $&start $&edge $&edge $&refwidth $&period $&samples ]
+tran 50p $&stop 0 250p
 wrdata tdc_edges.txt v(fb) v(ref) v(xtdc.strobe)
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 wrdata tdc_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TDC line element without sense amplifier, for the strobe path and line ends} 0 -220 0 0 0.4 0.4 {}
+T {TDC line element without sampler, for the strobe path and line ends} 0 -220 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 0 -120 0 0 {name=p0 lab=line_in}
 C {devices/opin.sym} 120 -120 0 0 {name=p1 lab=line_out}
 C {devices/iopin.sym} 240 -120 0 0 {name=p2 lab=VDD}
@@ -59,27 +59,10 @@ C {devices/lab_pin.sym} 600 30 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 560 60 0 0 {name=l9 sig_type=std_logic lab=line_in}
 C {devices/lab_pin.sym} 600 90 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 60 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {input pair gate of a precharged sense amplifier} 640 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 60 0 0 {name=mnloado
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad=0.29 pd=2.58
-as=0.29 ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 30 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 60 0 0 {name=l13 sig_type=std_logic lab=line_out}
-C {devices/lab_pin.sym} 860 90 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 60 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {input pair gate of a precharged sense amplifier} 900 20 0 0 0.2 0.2 {}
+T {gate of a slice sampler input} 640 20 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 60 280 0 0 {name=Cw0 gnd=VSS value=0.75f m=1}
-C {devices/lab_pin.sym} 60 270 0 0 {name=l16 sig_type=std_logic lab=line_in}
+C {devices/lab_pin.sym} 60 270 0 0 {name=l20 sig_type=std_logic lab=line_in}
 T {half of a 6 um hop} 90 280 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 320 280 0 0 {name=Cw1 gnd=VSS value=0.75f m=1}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l17 sig_type=std_logic lab=line_out}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l21 sig_type=std_logic lab=line_out}
 T {half of a 6 um hop} 350 280 0 0 0.2 0.2 {}

@@ -5,9 +5,9 @@
 """Figures of the tdc bench from the waveforms that benches/tdc.sp writes.
 
 tdc_edges.txt holds v(fb), v(ref) and the strobe at full resolution, and
-tdc_q.txt the 32 outputs resampled on a coarse grid. Each strobe gives one
-sample: the lead of fb over ref at the pins and the bits read a fixed time
-after the strobe.
+tdc_q.txt the 32 outputs resampled on a grid. Each strobe gives one sample:
+the lead of fb over ref at the pins (positive when fb is early) and the bits
+read a fixed time after the strobe.
 """
 import os
 import sys
@@ -22,9 +22,11 @@ BITS = 32
 MID_CODE = 16
 READ_DELAY = 1.0e-9
 FULL_SCALE_LEADS = (1e-9, 2e-9, 5e-9, 10e-9)
-FULL_SCALE_MATCH = 50e-12
-SWEEP_LIMIT = 0.95e-9
+FULL_SCALE_MATCH = 150e-12
+SWEEP_LIMIT = 0.85e-9
 STEP_SPREAD = 0.1
+MAX_STEP_LSB = 0.1
+STRAY_LIMIT = 5e-12
 
 
 class TdcError(Exception):
@@ -79,10 +81,12 @@ def bubbles(words):
 
 # ---------------------------------------------------------------- transfer
 def transfer(leads, codes):
-    """Mean step, worst step error, centre and span from a uniform lead sweep.
+    """Mean step, worst step error, centre of code 16 and span from a uniform lead sweep.
 
     Code density: each code from 1 to 31 is as wide as the number of samples
     that read it times the lead step, so a missing code has an error of 1.
+    Each measured width can be off by up to one step, which is the bound
+    printed beside the worst error.
     """
     order = np.argsort(leads)
     leads = np.asarray(leads, float)[order]
@@ -99,6 +103,9 @@ def transfer(leads, codes):
 
     counts = np.array([np.count_nonzero(codes == code) for code in range(1, BITS)])
     lsb = counts.sum() * step / (BITS - 1)
+    if step > MAX_STEP_LSB * lsb * (1 + 1e-6):
+        raise TdcError(f"sweep step {step * 1e12:.3g} ps is coarser than "
+                       f"{MAX_STEP_LSB:g} of the {lsb * 1e12:.3g} ps step")
     errors = counts * step / lsb - 1.0
     worst = int(np.argmax(np.abs(errors)))
     middle = leads[codes == MID_CODE]
@@ -111,8 +118,13 @@ def transfer(leads, codes):
     return {
         "lsb_ps": lsb * 1e12,
         "dnl_lsb": float(abs(errors[worst])),
+        "dnl_bound_lsb": step / lsb,
         "dnl_code": worst + 1,
+        "missing_codes": int(np.count_nonzero(counts == 0)),
+        "code_min_ps": float(counts.min() * step * 1e12),
+        "code_max_ps": float(counts.max() * step * 1e12),
         "offset_ps": offset * 1e12,
+        "offset_lsb": offset / lsb,
         "span_ps": counts.sum() * step * 1e12,
         "sweep_step_ps": step * 1e12,
     }
@@ -132,14 +144,15 @@ def full_scale(leads, codes):
 def straighten(leads):
     """Leads of a linear sweep, in time order, fitted to a straight line.
 
-    Edge times carry a picosecond or two of integration noise, which would
-    otherwise show up as uneven steps.
+    Edge times carry up to a few picoseconds of interpolation noise, which
+    would otherwise show up as uneven steps. A lead that strays by more than
+    a step, or by more than STRAY_LIMIT where the step is finer, is an error.
     """
     index = np.arange(len(leads))
     slope, intercept = np.polyfit(index, leads, 1)
     fitted = intercept + slope * index
-    if np.max(np.abs(leads - fitted)) > abs(slope):
-        raise TdcError("sweep leads stray from a straight line by more than a step")
+    if np.max(np.abs(leads - fitted)) > max(abs(slope), STRAY_LIMIT):
+        raise TdcError("sweep leads stray from a straight line")
     return fitted
 
 

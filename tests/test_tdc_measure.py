@@ -41,6 +41,7 @@ def test_late_centre_reads_negative():
     figures = tdc.transfer(leads, read(leads, thresholds(40 * PS, -75 * PS)))
     assert figures["lsb_ps"] == pytest.approx(40, abs=0.5)
     assert figures["offset_ps"] == pytest.approx(-75, abs=2)
+    assert figures["offset_lsb"] == pytest.approx(-1.875, abs=0.05)
 
 
 @pytest.mark.parametrize("wide", [5, 25])
@@ -54,6 +55,39 @@ def test_widest_code_is_found_wherever_it_is(wide):
     assert figures["dnl_code"] == wide
 
 
+@pytest.mark.parametrize("narrow_first", [True, False])
+def test_larger_error_wins_in_either_order(narrow_first):
+    widths = np.full(31, 25.0)
+    narrow, wide = (8, 20) if narrow_first else (20, 8)
+    widths[narrow - 1] = 5.0
+    widths[wide - 1] = 37.5
+    widths[2] += 7.5
+    leads = np.arange(-600, 600, 1) * PS
+    figures = tdc.transfer(leads, read(leads, thresholds(25 * PS, 0.0, widths * PS)))
+    assert figures["dnl_lsb"] == pytest.approx(0.8, abs=0.05)
+    assert figures["dnl_code"] == narrow
+    assert figures["code_min_ps"] == pytest.approx(5, abs=1)
+    assert figures["code_max_ps"] == pytest.approx(37.5, abs=1)
+
+
+def test_alternating_widths_give_their_dnl_and_bound():
+    widths = np.where(np.arange(31) % 2 == 0, 40.0, 24.0)
+    widths[-1] = 40.0
+    lsb = widths.mean()
+    leads = np.arange(-700, 700, 2) * PS
+    figures = tdc.transfer(leads, read(leads, thresholds(lsb * PS, 0.0, widths * PS)))
+    assert figures["lsb_ps"] == pytest.approx(lsb, abs=0.3)
+    assert figures["dnl_lsb"] == pytest.approx(40 / lsb - 1, abs=0.07)
+    assert figures["dnl_bound_lsb"] == pytest.approx(2 / lsb, rel=0.02)
+    assert figures["missing_codes"] == 0
+
+
+def test_coarse_sweep_fails():
+    leads = np.arange(-600, 600, 5) * PS
+    with pytest.raises(tdc.TdcError):
+        tdc.transfer(leads, read(leads, thresholds(25 * PS, 0.0)))
+
+
 def test_missing_code_counts_a_full_step():
     widths = np.full(31, 25.0)
     widths[9] = 0.0
@@ -61,6 +95,7 @@ def test_missing_code_counts_a_full_step():
     leads = np.arange(-600, 600, 2) * PS
     figures = tdc.transfer(leads, read(leads, thresholds(25 * PS, 0.0, widths * PS)))
     assert figures["dnl_lsb"] >= 1.0
+    assert figures["missing_codes"] == 1
 
 
 def test_swapped_sense_fails():
@@ -87,6 +122,16 @@ def test_straighten_removes_edge_noise_and_rejects_a_stray():
     noisy = clean + np.random.default_rng(2).uniform(-1.5, 1.5, 100) * PS
     assert np.allclose(tdc.straighten(noisy), clean, atol=1 * PS)
     noisy[40] += 20 * PS
+    with pytest.raises(tdc.TdcError):
+        tdc.straighten(noisy)
+
+
+def test_straighten_allows_a_few_picoseconds_on_a_fine_sweep():
+    clean = (500 - 2.5 * np.arange(300)) * PS
+    noisy = clean.copy()
+    noisy[100] += 4 * PS
+    assert np.allclose(tdc.straighten(noisy), clean, atol=0.1 * PS)
+    noisy[200] -= 8 * PS
     with pytest.raises(tdc.TdcError):
         tdc.straighten(noisy)
 
@@ -151,7 +196,7 @@ def write_run(folder, leads, codes, vdd=1.8, spacing=15e-9, garble=None, middle=
 
 
 def bench_case(lsb=5 * PS, offset=-10 * PS):
-    sweep = (100 - 2 * np.arange(101)) * PS
+    sweep = (100 - 0.5 * np.arange(401)) * PS
     leads = np.concatenate([sweep, np.array([1.0, 2.0, 5.0, 10.0]) * 1e-9])
     codes = read(leads, thresholds(lsb, offset))
     return leads, codes
@@ -169,12 +214,12 @@ def test_run_folder_gives_every_figure(tmp_path):
 
 
 def test_full_scale_reads_may_come_first(tmp_path):
-    leads, codes = bench_case(lsb=4 * PS, offset=12 * PS)
+    leads, codes = bench_case(lsb=5.5 * PS, offset=8 * PS)
     order = np.r_[len(leads) - 4:len(leads), 0:len(leads) - 4]
     write_run(tmp_path, leads[order], codes[order])
     figures = tdc.measure(tmp_path)
-    assert figures["lsb_ps"] == pytest.approx(4, abs=0.3)
-    assert figures["offset_ps"] == pytest.approx(12, abs=1.5)
+    assert figures["lsb_ps"] == pytest.approx(5.5, abs=0.3)
+    assert figures["offset_ps"] == pytest.approx(8, abs=1.5)
     assert figures["full_scale_errors"] == 0
 
 
