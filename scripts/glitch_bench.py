@@ -36,7 +36,7 @@ PROCESS_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.8}
 
 # Edges that sample an asynchronous input, by the kind of code input.
 CAPTURE = {
-    "load": (("ring_in", "rise"),),
+    "load": (("ring_in", "fall"),),
     "bus":  (("ring_in", "fall"), ("ring_in", "rise")),
 }
 
