@@ -20,14 +20,15 @@ Vss     VSS     0 0
 .param tend = {cyc * 352.0}
 
 * ------------------------------------------------------------------ DCO at the top code
-* K = 30 (every pass bit low) and F = 511 (every fine bit high).
+* K = 30 (every pass bit low) and F = 511 (every segment and fine bit high).
 Xcode_hi VSS VSS VSS VDD VDD code_hi sky130_fd_sc_hd__inv_2
 Xcode_lo VDD VSS VSS VDD VDD code_lo sky130_fd_sc_hd__inv_2
 Xdco en
 + code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 + code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 + code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
++ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
++ code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi code_hi
 + out clk VDD VSS dco
 
 * Stand-in for the clk_buffer input on the DCO output

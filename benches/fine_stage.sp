@@ -1,83 +1,144 @@
-fine stage delay across codes
+fine stage delay over the fine code, driven and loaded as in the ring
 * ---------------------------------------------------------------------------
-* fine_stage.sp: one-way delay of dco_fine_stage over the fine code
+* fine_stage.sp: fine stage delay and code steps in the ring's place
 * ---------------------------------------------------------------------------
 
 * ------------------------------------------------------------------ supplies
 Vdd  VDD 0 {vdd}
 Vss  VSS 0 0
 
+* ------------------------------------------------------------------ levels
+Xon  VSS VSS VSS VDD VDD on  sky130_fd_sc_hd__inv_2
+Xoff VDD VSS VSS VDD VDD off sky130_fd_sc_hd__inv_2
+
 * ------------------------------------------------------------------ clock
-* 500 MHz through two kit inverters. Each code is held for 4 ns, two clock
-* cycles, and the script keeps the second cycle, once every varactor node
-* has settled.
-Vsrc src 0 PULSE(0 {vdd} 0.25n 30p 30p 0.97n 2n)
-Xck1 src   VSS VSS VDD VDD src_b sky130_fd_sc_hd__inv_2
-Xck2 src_b VSS VSS VDD VDD in    sky130_fd_sc_hd__inv_2
+* 800 MHz, the operating point of the ring, so the stage sees the half
+* period it sees there. The edge reaches ring_in through the return branch
+* of a passing coarse cell, as from cell 0 of the line.
+Vsrc src 0 PULSE(0 {vdd} 0.1n 40p 40p 0.585n 1.25n)
+Xck1 src   VSS VSS VDD VDD src_b  sky130_fd_sc_hd__inv_2
+Xck2 src_b VSS VSS VDD VDD ret_in sky130_fd_sc_hd__inv_2
+Xdrive off fwd_drive ret_in ring_in on VDD VSS dco_coarse_cell
+
+* ------------------------------------------------------------------ ring around the stage
+Xenable     on ring_in ring_out VDD VSS dco_enable
+Xclock_ring on ring_in ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_clock
+Xclock_far  on ring_in ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_clock_rise
+Xout        ring_out out_spine VDD VSS dco_tap
+Xtap        ring_out out_div   VDD VSS dco_tap
+
+Xfine ring_out line_in seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ fine4 fine3 fine2 fine1 fine0 VDD VSS dco_fine_stage
+
+* Cell 0 turning the edge, as in band 30, and the line flop clock.
+Xcell0      line_in fwd1 off ret_cell0 off VDD VSS dco_coarse_cell
+Xclock_line on line_in ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_code_clock
 
 * ------------------------------------------------------------------ code
-* Adjacent pairs at every carry. Sources are inverted by the kit inverters.
-Vbit8 bit8_b 0 PWL(0 {vdd} 72n {vdd} 72.05n 0)
-Vbit7 bit7_b 0 PWL(0 {vdd} 56n {vdd} 56.05n 0 72n 0 72.05n {vdd} 88n {vdd} 88.05n 0)
-Vbit6 bit6_b 0 PWL(0 {vdd} 48n {vdd} 48.05n 0 56n 0 56.05n {vdd} 68n {vdd} 68.05n 0
-+ 72n 0 72.05n {vdd} 76n {vdd} 76.05n 0 88n 0 88.05n {vdd}
-+ 92n {vdd} 92.05n 0)
-Vbit5 bit5_b 0 PWL(0 {vdd} 40n {vdd} 40.05n 0 48n 0 48.05n {vdd} 52n {vdd} 52.05n 0
-+ 56n 0 56.05n {vdd} 60n {vdd} 60.05n 0 72n 0 72.05n {vdd}
-+ 84n {vdd} 84.05n 0 88n 0 88.05n {vdd} 92n {vdd} 92.05n 0)
-Vbit4 bit4_b 0 PWL(0 {vdd} 32n {vdd} 32.05n 0 40n 0 40.05n {vdd} 44n {vdd} 44.05n 0
-+ 48n 0 48.05n {vdd} 52n {vdd} 52.05n 0 56n 0 56.05n {vdd}
-+ 68n {vdd} 68.05n 0 72n 0 72.05n {vdd} 76n {vdd} 76.05n 0
-+ 88n 0 88.05n {vdd} 92n {vdd} 92.05n 0)
-Vbit3 bit3_b 0 PWL(0 {vdd} 24n {vdd} 24.05n 0 32n 0 32.05n {vdd} 36n {vdd} 36.05n 0
-+ 40n 0 40.05n {vdd} 44n {vdd} 44.05n 0 48n 0 48.05n {vdd}
-+ 52n {vdd} 52.05n 0 56n 0 56.05n {vdd} 60n {vdd} 60.05n 0
-+ 72n 0 72.05n {vdd} 84n {vdd} 84.05n 0 88n 0 88.05n {vdd}
-+ 92n {vdd} 92.05n 0)
-Vbit2 bit2_b 0 PWL(0 {vdd} 16n {vdd} 16.05n 0 24n 0 24.05n {vdd} 28n {vdd} 28.05n 0
-+ 32n 0 32.05n {vdd} 36n {vdd} 36.05n 0 40n 0 40.05n {vdd}
-+ 44n {vdd} 44.05n 0 48n 0 48.05n {vdd} 52n {vdd} 52.05n 0
-+ 56n 0 56.05n {vdd} 68n {vdd} 68.05n 0 72n 0 72.05n {vdd}
-+ 76n {vdd} 76.05n 0 88n 0 88.05n {vdd} 92n {vdd} 92.05n 0)
-Vbit1 bit1_b 0 PWL(0 {vdd} 8n {vdd} 8.05n 0 16n 0 16.05n {vdd} 20n {vdd} 20.05n 0
-+ 24n 0 24.05n {vdd} 28n {vdd} 28.05n 0 32n 0 32.05n {vdd}
-+ 36n {vdd} 36.05n 0 40n 0 40.05n {vdd} 44n {vdd} 44.05n 0
-+ 48n 0 48.05n {vdd} 52n {vdd} 52.05n 0 56n 0 56.05n {vdd}
-+ 60n {vdd} 60.05n 0 72n 0 72.05n {vdd} 80n {vdd} 80.05n 0
-+ 88n 0 88.05n {vdd} 92n {vdd} 92.05n 0)
-Vbit0 bit0_b 0 PWL(0 {vdd} 4n {vdd} 4.05n 0 8n 0 8.05n {vdd} 12n {vdd} 12.05n 0
-+ 16n 0 16.05n {vdd} 20n {vdd} 20.05n 0 24n 0 24.05n {vdd}
-+ 28n {vdd} 28.05n 0 32n 0 32.05n {vdd} 36n {vdd} 36.05n 0
-+ 40n 0 40.05n {vdd} 44n {vdd} 44.05n 0 48n 0 48.05n {vdd}
-+ 52n {vdd} 52.05n 0 56n 0 56.05n {vdd} 64n {vdd} 64.05n 0
-+ 72n 0 72.05n {vdd} 76n {vdd} 76.05n 0 80n 0 80.05n {vdd}
-+ 84n {vdd} 84.05n 0 88n 0 88.05n {vdd} 96n {vdd} 96.05n 0)
+* 49 codes of 5 ns (four periods) in rising order, after 2.5 ns more at
+* code 0 for the start: the carries of the binary bits in the lowest and the
+* highest segment, every segment step and both ends of the word. Every
+* source is inverted by its kit inverter.
+Vseg14  seg14_b  0 PWL(0 {vdd} 192.5n {vdd} 192.55n 0)
+Vseg13  seg13_b  0 PWL(0 {vdd} 182.5n {vdd} 182.55n 0)
+Vseg12  seg12_b  0 PWL(0 {vdd} 172.5n {vdd} 172.55n 0)
+Vseg11  seg11_b  0 PWL(0 {vdd} 162.5n {vdd} 162.55n 0)
+Vseg10  seg10_b  0 PWL(0 {vdd} 152.5n {vdd} 152.55n 0)
+Vseg9   seg9_b   0 PWL(0 {vdd} 142.5n {vdd} 142.55n 0)
+Vseg8   seg8_b   0 PWL(0 {vdd} 132.5n {vdd} 132.55n 0)
+Vseg7   seg7_b   0 PWL(0 {vdd} 122.5n {vdd} 122.55n 0)
+Vseg6   seg6_b   0 PWL(0 {vdd} 112.5n {vdd} 112.55n 0)
+Vseg5   seg5_b   0 PWL(0 {vdd} 102.5n {vdd} 102.55n 0)
+Vseg4   seg4_b   0 PWL(0 {vdd} 92.5n {vdd} 92.55n 0)
+Vseg3   seg3_b   0 PWL(0 {vdd} 82.5n {vdd} 82.55n 0)
+Vseg2   seg2_b   0 PWL(0 {vdd} 72.5n {vdd} 72.55n 0)
+Vseg1   seg1_b   0 PWL(0 {vdd} 62.5n {vdd} 62.55n 0)
+Vseg0   seg0_b   0 PWL(0 {vdd} 52.5n {vdd} 52.55n 0)
+Vfine4  fine4_b  0 PWL(0 {vdd} 42.5n {vdd} 42.55n 0 52.5n 0 52.55n {vdd} 57.5n {vdd} 57.55n 0
++ 62.5n 0 62.55n {vdd} 67.5n {vdd} 67.55n 0 72.5n 0 72.55n {vdd} 77.5n {vdd} 77.55n 0
++ 82.5n 0 82.55n {vdd} 87.5n {vdd} 87.55n 0 92.5n 0 92.55n {vdd} 97.5n {vdd} 97.55n 0
++ 102.5n 0 102.55n {vdd} 107.5n {vdd} 107.55n 0 112.5n 0 112.55n {vdd} 117.5n {vdd} 117.55n 0
++ 122.5n 0 122.55n {vdd} 127.5n {vdd} 127.55n 0 132.5n 0 132.55n {vdd} 137.5n {vdd} 137.55n 0
++ 142.5n 0 142.55n {vdd} 147.5n {vdd} 147.55n 0 152.5n 0 152.55n {vdd} 157.5n {vdd} 157.55n 0
++ 162.5n 0 162.55n {vdd} 167.5n {vdd} 167.55n 0 172.5n 0 172.55n {vdd} 177.5n {vdd} 177.55n 0
++ 182.5n 0 182.55n {vdd} 187.5n {vdd} 187.55n 0 192.5n 0 192.55n {vdd} 232.5n {vdd} 232.55n 0)
+Vfine3  fine3_b  0 PWL(0 {vdd} 32.5n {vdd} 32.55n 0 42.5n 0 42.55n {vdd} 47.5n {vdd} 47.55n 0
++ 52.5n 0 52.55n {vdd} 57.5n {vdd} 57.55n 0 62.5n 0 62.55n {vdd} 67.5n {vdd} 67.55n 0
++ 72.5n 0 72.55n {vdd} 77.5n {vdd} 77.55n 0 82.5n 0 82.55n {vdd} 87.5n {vdd} 87.55n 0
++ 92.5n 0 92.55n {vdd} 97.5n {vdd} 97.55n 0 102.5n 0 102.55n {vdd} 107.5n {vdd} 107.55n 0
++ 112.5n 0 112.55n {vdd} 117.5n {vdd} 117.55n 0 122.5n 0 122.55n {vdd} 127.5n {vdd} 127.55n 0
++ 132.5n 0 132.55n {vdd} 137.5n {vdd} 137.55n 0 142.5n 0 142.55n {vdd} 147.5n {vdd} 147.55n 0
++ 152.5n 0 152.55n {vdd} 157.5n {vdd} 157.55n 0 162.5n 0 162.55n {vdd} 167.5n {vdd} 167.55n 0
++ 172.5n 0 172.55n {vdd} 177.5n {vdd} 177.55n 0 182.5n 0 182.55n {vdd} 187.5n {vdd} 187.55n 0
++ 192.5n 0 192.55n {vdd} 222.5n {vdd} 222.55n 0 232.5n 0 232.55n {vdd} 237.5n {vdd} 237.55n 0)
+Vfine2  fine2_b  0 PWL(0 {vdd} 22.5n {vdd} 22.55n 0 32.5n 0 32.55n {vdd} 37.5n {vdd} 37.55n 0
++ 42.5n 0 42.55n {vdd} 47.5n {vdd} 47.55n 0 52.5n 0 52.55n {vdd} 57.5n {vdd} 57.55n 0
++ 62.5n 0 62.55n {vdd} 67.5n {vdd} 67.55n 0 72.5n 0 72.55n {vdd} 77.5n {vdd} 77.55n 0
++ 82.5n 0 82.55n {vdd} 87.5n {vdd} 87.55n 0 92.5n 0 92.55n {vdd} 97.5n {vdd} 97.55n 0
++ 102.5n 0 102.55n {vdd} 107.5n {vdd} 107.55n 0 112.5n 0 112.55n {vdd} 117.5n {vdd} 117.55n 0
++ 122.5n 0 122.55n {vdd} 127.5n {vdd} 127.55n 0 132.5n 0 132.55n {vdd} 137.5n {vdd} 137.55n 0
++ 142.5n 0 142.55n {vdd} 147.5n {vdd} 147.55n 0 152.5n 0 152.55n {vdd} 157.5n {vdd} 157.55n 0
++ 162.5n 0 162.55n {vdd} 167.5n {vdd} 167.55n 0 172.5n 0 172.55n {vdd} 177.5n {vdd} 177.55n 0
++ 182.5n 0 182.55n {vdd} 187.5n {vdd} 187.55n 0 192.5n 0 192.55n {vdd} 212.5n {vdd} 212.55n 0
++ 222.5n 0 222.55n {vdd} 227.5n {vdd} 227.55n 0 232.5n 0 232.55n {vdd} 237.5n {vdd} 237.55n 0)
+Vfine1  fine1_b  0 PWL(0 {vdd} 12.5n {vdd} 12.55n 0 22.5n 0 22.55n {vdd} 27.5n {vdd} 27.55n 0
++ 32.5n 0 32.55n {vdd} 37.5n {vdd} 37.55n 0 42.5n 0 42.55n {vdd} 47.5n {vdd} 47.55n 0
++ 52.5n 0 52.55n {vdd} 57.5n {vdd} 57.55n 0 62.5n 0 62.55n {vdd} 67.5n {vdd} 67.55n 0
++ 72.5n 0 72.55n {vdd} 77.5n {vdd} 77.55n 0 82.5n 0 82.55n {vdd} 87.5n {vdd} 87.55n 0
++ 92.5n 0 92.55n {vdd} 97.5n {vdd} 97.55n 0 102.5n 0 102.55n {vdd} 107.5n {vdd} 107.55n 0
++ 112.5n 0 112.55n {vdd} 117.5n {vdd} 117.55n 0 122.5n 0 122.55n {vdd} 127.5n {vdd} 127.55n 0
++ 132.5n 0 132.55n {vdd} 137.5n {vdd} 137.55n 0 142.5n 0 142.55n {vdd} 147.5n {vdd} 147.55n 0
++ 152.5n 0 152.55n {vdd} 157.5n {vdd} 157.55n 0 162.5n 0 162.55n {vdd} 167.5n {vdd} 167.55n 0
++ 172.5n 0 172.55n {vdd} 177.5n {vdd} 177.55n 0 182.5n 0 182.55n {vdd} 187.5n {vdd} 187.55n 0
++ 192.5n 0 192.55n {vdd} 202.5n {vdd} 202.55n 0 212.5n 0 212.55n {vdd} 217.5n {vdd} 217.55n 0
++ 222.5n 0 222.55n {vdd} 227.5n {vdd} 227.55n 0 232.5n 0 232.55n {vdd} 237.5n {vdd} 237.55n 0)
+Vfine0  fine0_b  0 PWL(0 {vdd} 7.5n {vdd} 7.55n 0 12.5n 0 12.55n {vdd} 17.5n {vdd} 17.55n 0
++ 22.5n 0 22.55n {vdd} 27.5n {vdd} 27.55n 0 32.5n 0 32.55n {vdd} 37.5n {vdd} 37.55n 0
++ 42.5n 0 42.55n {vdd} 47.5n {vdd} 47.55n 0 52.5n 0 52.55n {vdd} 57.5n {vdd} 57.55n 0
++ 62.5n 0 62.55n {vdd} 67.5n {vdd} 67.55n 0 72.5n 0 72.55n {vdd} 77.5n {vdd} 77.55n 0
++ 82.5n 0 82.55n {vdd} 87.5n {vdd} 87.55n 0 92.5n 0 92.55n {vdd} 97.5n {vdd} 97.55n 0
++ 102.5n 0 102.55n {vdd} 107.5n {vdd} 107.55n 0 112.5n 0 112.55n {vdd} 117.5n {vdd} 117.55n 0
++ 122.5n 0 122.55n {vdd} 127.5n {vdd} 127.55n 0 132.5n 0 132.55n {vdd} 137.5n {vdd} 137.55n 0
++ 142.5n 0 142.55n {vdd} 147.5n {vdd} 147.55n 0 152.5n 0 152.55n {vdd} 157.5n {vdd} 157.55n 0
++ 162.5n 0 162.55n {vdd} 167.5n {vdd} 167.55n 0 172.5n 0 172.55n {vdd} 177.5n {vdd} 177.55n 0
++ 182.5n 0 182.55n {vdd} 187.5n {vdd} 187.55n 0 192.5n 0 192.55n {vdd} 197.5n {vdd} 197.55n 0
++ 202.5n 0 202.55n {vdd} 207.5n {vdd} 207.55n 0 212.5n 0 212.55n {vdd} 217.5n {vdd} 217.55n 0
++ 222.5n 0 222.55n {vdd} 227.5n {vdd} 227.55n 0 232.5n 0 232.55n {vdd} 242.5n {vdd} 242.55n 0)
 
-Xb8 bit8_b VSS VSS VDD VDD fine8 sky130_fd_sc_hd__inv_2
-Xb7 bit7_b VSS VSS VDD VDD fine7 sky130_fd_sc_hd__inv_2
-Xb6 bit6_b VSS VSS VDD VDD fine6 sky130_fd_sc_hd__inv_2
-Xb5 bit5_b VSS VSS VDD VDD fine5 sky130_fd_sc_hd__inv_2
-Xb4 bit4_b VSS VSS VDD VDD fine4 sky130_fd_sc_hd__inv_2
-Xb3 bit3_b VSS VSS VDD VDD fine3 sky130_fd_sc_hd__inv_2
-Xb2 bit2_b VSS VSS VDD VDD fine2 sky130_fd_sc_hd__inv_2
-Xb1 bit1_b VSS VSS VDD VDD fine1 sky130_fd_sc_hd__inv_2
-Xb0 bit0_b VSS VSS VDD VDD fine0 sky130_fd_sc_hd__inv_2
+Xseg14 seg14_b VSS VSS VDD VDD seg14 sky130_fd_sc_hd__inv_2
+Xseg13 seg13_b VSS VSS VDD VDD seg13 sky130_fd_sc_hd__inv_2
+Xseg12 seg12_b VSS VSS VDD VDD seg12 sky130_fd_sc_hd__inv_2
+Xseg11 seg11_b VSS VSS VDD VDD seg11 sky130_fd_sc_hd__inv_2
+Xseg10 seg10_b VSS VSS VDD VDD seg10 sky130_fd_sc_hd__inv_2
+Xseg9  seg9_b  VSS VSS VDD VDD seg9  sky130_fd_sc_hd__inv_2
+Xseg8  seg8_b  VSS VSS VDD VDD seg8  sky130_fd_sc_hd__inv_2
+Xseg7  seg7_b  VSS VSS VDD VDD seg7  sky130_fd_sc_hd__inv_2
+Xseg6  seg6_b  VSS VSS VDD VDD seg6  sky130_fd_sc_hd__inv_2
+Xseg5  seg5_b  VSS VSS VDD VDD seg5  sky130_fd_sc_hd__inv_2
+Xseg4  seg4_b  VSS VSS VDD VDD seg4  sky130_fd_sc_hd__inv_2
+Xseg3  seg3_b  VSS VSS VDD VDD seg3  sky130_fd_sc_hd__inv_2
+Xseg2  seg2_b  VSS VSS VDD VDD seg2  sky130_fd_sc_hd__inv_2
+Xseg1  seg1_b  VSS VSS VDD VDD seg1  sky130_fd_sc_hd__inv_2
+Xseg0  seg0_b  VSS VSS VDD VDD seg0  sky130_fd_sc_hd__inv_2
+Xfine4 fine4_b VSS VSS VDD VDD fine4 sky130_fd_sc_hd__inv_2
+Xfine3 fine3_b VSS VSS VDD VDD fine3 sky130_fd_sc_hd__inv_2
+Xfine2 fine2_b VSS VSS VDD VDD fine2 sky130_fd_sc_hd__inv_2
+Xfine1 fine1_b VSS VSS VDD VDD fine1 sky130_fd_sc_hd__inv_2
+Xfine0 fine0_b VSS VSS VDD VDD fine0 sky130_fd_sc_hd__inv_2
 
-* ------------------------------------------------------------------ stage
-Xfine in out fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 VDD VSS dco_fine_stage
-
-* The coarse line presents one NAND2 input and its wire.
-Xload out VDD VSS VSS VDD VDD load_y sky130_fd_sc_hd__nand2_1
-Cwire out VSS 2f
-
-.option method=trap
-.tran 1p 100n
+* ------------------------------------------------------------------ analysis
+* A run with a 0.2 ps step limit and reltol 1e-5 moved no code step by more
+* than 0.03 ps against these settings.
+.option method=trap klu
+.tran 10p 247.5n
 
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata fine_stage.txt v(VDD) v(in) v(out) v(fine8) v(fine7) v(fine6) v(fine5) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
+wrdata fine_stage.txt v(VDD) v(ring_in) v(ring_out) v(line_in)
++ v(seg14) v(seg13) v(seg12) v(seg11) v(seg10) v(seg9) v(seg8) v(seg7) v(seg6) v(seg5)
++ v(seg4) v(seg3) v(seg2) v(seg1) v(seg0) v(fine4) v(fine3) v(fine2) v(fine1) v(fine0)
 .endc
 .end

@@ -3,11 +3,15 @@
 * ---------------------------------------------------------------------------
 
 .subckt dco en pass29 pass28 pass27 pass26 pass25 pass24 pass23 pass22 pass21 pass20 pass19 pass18 pass17 pass16 pass15 pass14 pass13 pass12 pass11 pass10 pass9 pass8 pass7 pass6 pass5 pass4 pass3 pass2 pass1 pass0
-+ fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out tap VDD VSS
++ seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ fine4 fine3 fine2 fine1 fine0 out tap VDD VSS
 
 * ------------------------------------------------------------------ ring closure
 Xenable en ring_in ring_out VDD VSS dco_enable
-Xfine   ring_out line_in code_fine8 code_fine7 code_fine6 code_fine5 code_fine4 code_fine3 code_fine2 code_fine1 code_fine0 VDD VSS dco_fine_stage
+Xfine   ring_out line_in
++ code_seg14 code_seg13 code_seg12 code_seg11 code_seg10 code_seg9 code_seg8 code_seg7
++ code_seg6 code_seg5 code_seg4 code_seg3 code_seg2 code_seg1 code_seg0
++ code_fine4 code_fine3 code_fine2 code_fine1 code_fine0 VDD VSS dco_fine_stage
 
 * ------------------------------------------------------------------ coarse line
 * Even and odd cells park their forward outputs at opposite levels. Cell 30
@@ -87,15 +91,26 @@ Xflop_pass26 pass26 code_pass26 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS 
 Xflop_pass27 pass27 code_pass27 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
 Xflop_pass28 pass28 code_pass28 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
 Xflop_pass29 pass29 code_pass29 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
+Xflop_seg0  seg0   code_seg0   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg1  seg1   code_seg1   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg2  seg2   code_seg2   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg3  seg3   code_seg3   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg4  seg4   code_seg4   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg5  seg5   code_seg5   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg6  seg6   code_seg6   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg7  seg7   code_seg7   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg8  seg8   code_seg8   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg9  seg9   code_seg9   ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg10 seg10  code_seg10  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg11 seg11  code_seg11  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg12 seg12  code_seg12  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg13 seg13  code_seg13  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
+Xflop_seg14 seg14  code_seg14  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
 Xflop_fine0  fine0  code_fine0  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
 Xflop_fine1  fine1  code_fine1  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
 Xflop_fine2  fine2  code_fine2  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
 Xflop_fine3  fine3  code_fine3  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
 Xflop_fine4  fine4  code_fine4  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
-Xflop_fine5  fine5  code_fine5  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
-Xflop_fine6  fine6  code_fine6  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
-Xflop_fine7  fine7  code_fine7  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
-Xflop_fine8  fine8  code_fine8  ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_flop
 
 * ------------------------------------------------------------------ taps
 Xout ring_out out VDD VSS dco_tap

@@ -12,104 +12,180 @@ import fine_stage_measure as fine  # noqa: E402
 import waveform as wave  # noqa: E402
 
 VDD = 1.8
-HOLD = 4e-9
+PERIOD = 1.25e-9
+PERIODS = 4
 RAMP = 20e-12
+PS = 1e-12
+ENABLE = (100 * PS, 90 * PS)
+BENCH_CODES = sorted({code for pair in fine.PAIRS for code in pair})
 
 
-def trapezoid(time, edges, start_high=False):
-    """Levels 0 and VDD with linear ramps centred on each (time, kind) edge."""
-    value = np.full_like(time, VDD if start_high else 0.0)
-    for centre, kind in edges:
-        target = VDD if kind == "rise" else 0.0
-        other = VDD - target
-        ramp = np.clip((time - (centre - RAMP / 2)) / RAMP, 0.0, 1.0)
-        after = time >= centre - RAMP / 2
-        value[after] = other + (target - other) * ramp[after]
-    return value
+def levels(code):
+    """Levels of seg14..seg0 and fine4..fine0 for code F."""
+    segments = [1 if (code >> 5) > j else 0 for j in range(14, -1, -1)]
+    return segments + [(code >> bit) & 1 for bit in range(4, -1, -1)]
 
 
-def bench(path, delays):
-    """A wrdata file of the bench holding each code with (rise, fall) delays."""
-    codes = list(delays)
-    time = np.arange(0, HOLD * len(codes), 1e-12)
-    in_edges, out_edges = [], []
+def ramps(edges, start):
+    """Breakpoints of a signal from (centre, level) pairs, with linear ramps."""
+    points = [(0.0, start)]
+    for centre, level in edges:
+        points += [(centre - RAMP / 2, points[-1][1]), (centre + RAMP / 2, level)]
+    return points
+
+
+def write(path, table, settle=None, thermometer=True):
+    """A wrdata file of the bench holding each code of table {F: (rise, fall)}."""
+    slot = PERIODS * PERIOD
+    ring_in, ring_out, line_in = [], [], []
+    bits = [[] for _ in range(20)]
+    codes = list(table)
     for index, code in enumerate(codes):
-        rise, fall = delays[code]
-        for cycle in range(2):
-            base = index * HOLD + 0.25e-9 + cycle * 2e-9
-            in_edges += [(base, "rise"), (base + 1e-9, "fall")]
-            out_edges += [(base + rise, "rise"), (base + 1e-9 + fall, "fall")]
-    columns = {"v(vdd)": np.full_like(time, VDD),
-               "v(in)": trapezoid(time, in_edges),
-               "v(out)": trapezoid(time, out_edges)}
-    slot = np.minimum((time // HOLD).astype(int), len(codes) - 1)
-    for bit in range(8, -1, -1):
-        levels = np.array([(code >> bit) & 1 for code in codes]) * VDD
-        columns[f"v(fine{bit})"] = levels[slot]
-    names = ["time"] + list(columns)
-    table = np.column_stack([time] + list(columns.values()))
-    lines = [" ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
+        base = index * slot
+        if index:
+            for bit, level in enumerate(levels(code)):
+                bits[bit].append((base, level * VDD))
+        for cycle in range(PERIODS):
+            rise, fall = table[code]
+            if settle and cycle == PERIODS - 1 and code == settle[0]:
+                rise += settle[1]
+            start = base + cycle * PERIOD + 0.2e-9
+            ring_in += [(start - ENABLE[0], VDD), (start + PERIOD / 2 - ENABLE[1], 0.0)]
+            ring_out += [(start, VDD), (start + PERIOD / 2, 0.0)]
+            line_in += [(start + rise, VDD), (start + PERIOD / 2 + fall, 0.0)]
+    first = levels(codes[0])
+    if not thermometer:
+        bits[13], bits[14] = [], []
+        first[13], first[14] = 1, 0
+    signals = {"v(vdd)": [(0.0, VDD)], "v(ring_in)": ramps(ring_in, 0.0),
+               "v(ring_out)": ramps(ring_out, 0.0), "v(line_in)": ramps(line_in, 0.0)}
+    for name, edges, level in zip([n.lower() for n in fine.code_names()], bits, first):
+        signals[name] = ramps(edges, level * VDD)
+    stop = len(codes) * slot
+    time = np.unique(np.concatenate([[stop]] + [[t for t, _ in points] for points in signals.values()]))
+    time = time[(time >= 0) & (time <= stop)]
+    columns = [np.interp(time, *np.array(points).T) for points in signals.values()]
+    rows = np.column_stack([time] + columns)
+    text = [" ".join(["time"] + list(signals))] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
+    path.write_text("\n".join(text) + "\n")
     return path
 
 
-PS = 1e-12
+def linear(step=0.5, top=(160 * PS, 140 * PS)):
+    """Rise and fall delays that fall by step ps of rise plus fall per code."""
+    return {code: (top[0] + (511 - code) * step * PS / 2, top[1] + (511 - code) * step * PS / 2)
+            for code in BENCH_CODES}
 
 
-def test_one_way_delay_is_the_mean_of_rise_and_fall(tmp_path):
-    delays = {0: (300 * PS, 260 * PS), 1: (299.6 * PS, 259.4 * PS),
-              510: (160.2 * PS, 140.6 * PS), 511: (160 * PS, 140 * PS)}
-    found = fine.delay_by_code(wave.load(bench(tmp_path / "w.txt", delays)))
-    assert sorted(found) == [0, 1, 510, 511]
-    assert found[0] == pytest.approx(280 * PS, abs=0.05 * PS)
-    assert found[511] == pytest.approx(150 * PS, abs=0.05 * PS)
-    result = fine.figures(found)
-    assert result["fine_delay_max_ps"] == pytest.approx(280 * PS, abs=0.05 * PS)
-    assert result["fine_delay_min_ps"] == pytest.approx(150 * PS, abs=0.05 * PS)
-    assert result["fine_range_ps"] == pytest.approx(130 * PS, abs=0.1 * PS)
-    assert result["fine_step_mean_ps"] == pytest.approx(130 * PS / 511, rel=1e-3)
+def measure(path):
+    data = wave.load(path)
+    return fine.last_delays(data, VDD / 2, "v(ring_out)", "v(line_in)")
 
 
-def test_step_sign_and_largest_step_in_either_order():
-    base = {0: 300.0, 1: 299.5, 510: 150.4, 511: 150.0}
-    result = fine.figures({code: value * PS for code, value in base.items()})
-    assert result["fine_step_max_ps"] == pytest.approx(0.5 * PS)
-    assert result["fine_step_min_ps"] == pytest.approx(0.4 * PS)
-    base = {0: 300.0, 1: 299.6, 510: 150.5, 511: 150.0}
-    result = fine.figures({code: value * PS for code, value in base.items()})
-    assert result["fine_step_max_ps"] == pytest.approx(0.5 * PS)
-    assert result["fine_step_min_ps"] == pytest.approx(0.4 * PS)
+def test_delay_is_rise_plus_fall_and_range_is_code_0_less_511(tmp_path):
+    table = {0: (300 * PS, 260 * PS), 1: (299.6 * PS, 259.4 * PS), 511: (160 * PS, 140 * PS)}
+    delays = measure(write(tmp_path / "w.txt", table))
+    assert sorted(delays) == [0, 1, 511]
+    assert delays[0] == pytest.approx(560 * PS, abs=0.01 * PS)
+    assert delays[511] == pytest.approx(300 * PS, abs=0.01 * PS)
+    result = fine.figures(delays, pairs=[(0, 1)])
+    assert result["range"] == pytest.approx(260 * PS, abs=0.02 * PS)
+    assert result["fixed"] == pytest.approx(300 * PS, abs=0.01 * PS)
+    assert result["step"] == pytest.approx(1.0 * PS, abs=0.01 * PS)
 
 
-def test_a_slower_higher_code_is_a_negative_step():
-    for first, last in ((-0.7, 0.4), (0.4, -0.7)):
-        delays = {0: 300.0, 1: 300.0 - first, 510: 150.0 + last, 511: 150.0}
-        result = fine.figures({code: value * PS for code, value in delays.items()})
-        assert result["fine_step_max_ps"] == pytest.approx(-0.7 * PS)
-        assert result["fine_step_min_ps"] == pytest.approx(-0.7 * PS)
+def test_whole_bench_prints_known_figures(tmp_path, capsys):
+    fine.main(str(write(tmp_path / "w.txt", linear())))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["range_ps"]) == pytest.approx(255.5, abs=0.02)
+    assert float(printed["period_step_max_ps"]) == pytest.approx(0.5, abs=0.01)
+    assert float(printed["fixed_delay_ps"]) == pytest.approx(300.0, abs=0.01)
+    assert float(printed["enable_delay_ps"]) == pytest.approx(190.0, abs=0.01)
 
 
-def test_missing_end_code_fails():
+def test_known_step_of_each_sign(tmp_path, capsys):
+    table = linear(step=0.3)
+    rise, fall = table[256]
+    table[256] = (rise - 0.1 * PS, fall - 0.1 * PS)
+    result = fine.figures(measure(write(tmp_path / "up.txt", table)))
+    assert result["step"] == pytest.approx(0.5 * PS, abs=0.01 * PS)
+    assert result["pair"] == (255, 256)
+    assert not result["wrong"]
+
+    table = linear(step=0.3)
+    rise, fall = table[256]
+    table[256] = (rise + 0.4 * PS, fall + 0.4 * PS)
+    path = write(tmp_path / "down.txt", table)
+    result = fine.figures(measure(path))
+    assert result["step"] == pytest.approx(-0.5 * PS, abs=0.01 * PS)
+    assert result["wrong"] == [(255, 256)]
+    with pytest.raises(SystemExit) as stop:
+        fine.main(str(path))
+    assert stop.value.code
+    assert "period_step_max_ps = -0.5" in capsys.readouterr().out
+
+
+def test_largest_step_in_either_order():
+    pairs = [(0, 1), (1, 2), (510, 511)]
+    for first, last in ((0.9, 0.7), (0.7, 0.9)):
+        delays = {0: 600.0, 1: 600.0 - first, 2: 599.7 - first, 510: 300.0 + last, 511: 300.0}
+        result = fine.figures({code: value * PS for code, value in delays.items()}, pairs)
+        assert result["step"] == pytest.approx(0.9 * PS)
+        assert result["pair"] == ((0, 1) if first > last else (510, 511))
+
+
+def test_worst_wrong_sign_step_in_either_order():
+    pairs = [(0, 1), (1, 2), (510, 511)]
+    for first, last in ((-0.7, -0.4), (-0.4, -0.7)):
+        delays = {0: 600.0, 1: 600.0 - first, 2: 599.7 - first, 510: 300.0 + last, 511: 300.0}
+        result = fine.figures({code: value * PS for code, value in delays.items()}, pairs)
+        assert result["step"] == pytest.approx(-0.7 * PS)
+        assert len(result["wrong"]) == 2
+
+
+def test_missing_code_of_a_pair_fails():
+    delays = {code: (600 - code * 0.5) * PS for code in BENCH_CODES if code != 256}
     with pytest.raises(wave.WaveError):
-        fine.figures({0: 300 * PS, 1: 299 * PS})
-
-
-def test_no_adjacent_codes_fails():
+        fine.figures(delays)
     with pytest.raises(wave.WaveError):
-        fine.figures({0: 300 * PS, 511: 150 * PS})
+        fine.figures({1: 600 * PS, 2: 599 * PS}, pairs=[(1, 2)])
+
+
+def test_unsettled_code_fails(tmp_path):
+    path = write(tmp_path / "w.txt", linear(), settle=(64, 0.5 * PS))
+    with pytest.raises(wave.WaveError, match="settled"):
+        measure(path)
+
+
+def test_segment_word_that_is_no_thermometer_code_fails(tmp_path):
+    path = write(tmp_path / "w.txt", {0: (300 * PS, 260 * PS), 511: (160 * PS, 140 * PS)},
+                 thermometer=False)
+    with pytest.raises(wave.WaveError, match="thermometer"):
+        measure(path)
 
 
 def test_output_that_never_switches_fails(tmp_path):
-    path = bench(tmp_path / "w.txt", {0: (300 * PS, 260 * PS), 511: (160 * PS, 140 * PS)})
+    path = write(tmp_path / "w.txt", {0: (300 * PS, 260 * PS), 511: (160 * PS, 140 * PS)})
     lines = path.read_text().splitlines()
-    names = lines[0].split()
-    column = names.index("v(out)")
+    column = lines[0].split().index("v(line_in)")
     rows = [line.split() for line in lines[1:]]
     for row in rows:
         row[column] = "0"
     path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(wave.WaveError):
-        fine.delay_by_code(wave.load(path))
+        measure(path)
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "w.txt", {0: (300 * PS, 260 * PS), 511: (160 * PS, 140 * PS)})
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(seg7)")
+    trimmed = [" ".join(word for index, word in enumerate(line.split()) if index != column)
+               for line in lines]
+    path.write_text("\n".join(trimmed) + "\n")
+    with pytest.raises(SystemExit) as stop:
+        fine.main(str(path))
+    assert stop.value.code
 
 
 def test_missing_or_garbled_file_exits_non_zero(tmp_path):
@@ -117,7 +193,7 @@ def test_missing_or_garbled_file_exits_non_zero(tmp_path):
         fine.main(str(tmp_path / "absent.txt"))
     assert missing.value.code
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time v(in)\n0 0\n1e-9 x\n2e-9 1.8\n")
+    garbled.write_text("time v(ring_out)\n0 0\n1e-9 x\n2e-9 1.8\n")
     with pytest.raises(SystemExit) as bad:
         fine.main(str(garbled))
     assert bad.value.code
