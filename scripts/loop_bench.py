@@ -1,143 +1,134 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# loop_bench.py: closed loop on transistors with co-simulated logic
+# loop_bench.py: closed loop at N = 16 in two runs
 # ---------------------------------------------------------------------------
-"""Bench loop: calibration, divider latency, then the closed loop at N = 16.
+"""Bench loop: block fits, a settling run and ten transistor cycles.
 
-Runs from the project root as a signoff command bench. Decks are written to
-and run in $SIGNOFF_DIR; they include $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-the SPICE levels of the project. The logic is the library that vlnggen builds
-from rtl/cosim_top.v into build/cosim.
-
-    python3 scripts/loop_bench.py [--start edge|lock] [--cycles 25] [--standin dco,tdc,...]
-
-The default start takes X from the transistor calibration and starts beside a
-band edge, so that locking crosses a band. --start lock finds the code by an
-open-loop search and starts at the lock code, crossing nothing; it serves
-where the DCO has no overlap to calibrate. A stand-in replaces a block by its
-behavioural model in tests/standins, to bring the loop up, and is never used
-by signoff.
+Runs from the project root as a signoff command bench, in $SIGNOFF_DIR.
 """
-import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import time as clock
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import calibrate  # noqa: E402
+import deck  # noqa: E402
+import logic_power  # noqa: E402
 import loop_measure as measure  # noqa: E402
 import waveform as wave  # noqa: E402
+from deck import BenchError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = deck.ROOT
 COSIM = ROOT / "build" / "cosim"
-INVERTER = "sky130_fd_sc_hd__inv_2"
-LOAD     = "sky130_fd_sc_hd__inv_1"
+STANDINS = ROOT / "tests" / "standins"
+LOAD = "sky130_fd_sc_hd__inv_1"
 
-# ======================================================================= loop settings
+# ======================================================================= settings
 REF_PERIOD   = 20e-9
 RATIO        = 16
 TARGET       = REF_PERIOD / RATIO
-START_ERROR  = 300e-12
-EDGE_MARGIN  = 4
+ALPHA        = 0.9
+BETA         = 0.03
 HYSTERESIS   = 8
-ALPHA_DESIGN = 0.9
-BETA_DESIGN  = 0.03
-FINE_DESIGN  = 0.45e-12
+START_ERROR  = 300e-12
+START_STEPS  = 4
+LOCK_STEPS   = 3
+SETTLED      = measure.SETTLED_CYCLES
+SETTLE_MIN   = 60
+SETTLE_MAX   = 600
+LOCK_CYCLES  = 10
+FINE_SPAN    = 16
 SPINE_LOAD   = 150e-15
-MAX_STEP     = 20e-12
+STEPS        = 50
+SETTLE_STEP  = 100e-12
+LOAD_EDGE    = 0.2e-9
+RELEASE_AT   = 1.5e-9
+ENABLE_AT    = 2.5e-9
+DRIVER_DELAY = 30e-12
 COSIM_DELAY  = 300e-12
 BRIDGE_DELAY = 10e-12
 BRIDGE_EDGE  = 60e-12
 
-# Gate-delay scale of each process against tt, from the plan's period budget.
-PROCESS_SCALE = {"tt": 1.0, "ss": 1.7, "ff": 0.72}
+ALPHA_WORD = round(ALPHA * 256)
+BETA_WORD  = round(BETA * 256)
 
-FAILURE_LINES = (
-    "d_cosim failed to load simulation binary",
-    "simulation(s) aborted",
-    "timestep too small",
-    "doanalyses",
-    "error:",
-    "fatal",
-)
+# ======================================================================= pins
+RATIO_PINS = [f"n{bit}" for bit in range(4, -1, -1)]
+Q_PINS     = [f"q{bit}" for bit in range(31, -1, -1)]
 
 
-class BenchError(Exception):
-    pass
+def dco_ports():
+    return ["en", *deck.CODE_PINS, "out", "tap", "VDD", "0"]
 
 
-# ======================================================================= blocks
-# Each block: transistor subcircuit, its SPICE level (None for a leaf cell),
-# stand-in subcircuit and its file.
-BLOCKS = {
-    "dco":     ("dco",         "spice/dco.spice", "dco_standin",    "tests/standins/dco.spice"),
-    "div":     ("div_tspc",    None,              "div_standin",    "tests/standins/div_tspc.spice"),
-    "retime":  ("retime_flop", None,              "retime_standin", "tests/standins/retime_flop.spice"),
-    "tdc":     ("tdc",         "spice/tdc.spice", "tdc_standin",    "tests/standins/tdc.spice"),
-    "buffer":  ("clk_buffer",  None,              None,             None),
-    "replica": ("replica",     "spice/replica.spice", None,         None),
-    "arbiter": ("cal_arbiter", None,              None,             None),
+def replica_ports():
+    return ["replica_en", *deck.code_pins("replica_"), "replica_rst", *RATIO_PINS, "replica_fb", "VDD", "0"]
+
+
+def fine_weights():
+    """Units of the fine code carried by each fine pin."""
+    weights = {}
+    for pin in deck.FINE_PINS:
+        if pin.startswith("seg"):
+            weights[pin] = 1 << deck.FINE_BINARY
+        else:
+            weights[pin] = 1 << int(pin[len("fine"):])
+    return weights
+
+
+# The logic sends F[8:5] as 15 thermometer segments and F[4:0] in binary.
+LOGIC_SEGMENTS = 15
+LOGIC_BINARY   = 5
+LOGIC_FINE_PINS = ([f"seg{index}" for index in range(LOGIC_SEGMENTS - 1, -1, -1)]
+                   + [f"fine{bit}" for bit in range(LOGIC_BINARY - 1, -1, -1)])
+
+# Node lists of the cosimulated logic, by port name, most significant bit first.
+COSIM_NODES = {
+    "control": ["ref", "rst"],
+    "tdc_q":   Q_PINS,
+    "pass":    deck.PASS_PINS,
+    "code":    RATIO_PINS + LOGIC_FINE_PINS,
 }
 
 
-class Design:
-    """Subcircuit names and include files for one choice of stand-ins."""
+def settings_words(x_code, coarse, fine, cross_enable=1):
+    return [0x5EED, x_code, ALPHA_WORD, BETA_WORD, RATIO, coarse, fine, HYSTERESIS, cross_enable]
 
-    def __init__(self, standins):
-        unknown = set(standins) - set(BLOCKS)
-        if unknown:
-            raise BenchError(f"no such block: {', '.join(sorted(unknown))}")
-        self.standins = set(standins)
-        self.names = {}
-        self.includes = []
-        for block, (name, level, standin, standin_file) in BLOCKS.items():
-            if block in self.standins:
-                self.names[block] = standin
-                if standin_file:
-                    self.includes.append(ROOT / standin_file)
+
+def segment_decoder():
+    """Digital gates from the logic's segments to the binary pins fine8..fine5.
+
+    Bit k of the segment count is high over the intervals [a, a + 2^k) with
+    a an odd multiple of 2^k, and the count lies in such an interval when
+    seg[a - 1] is high and seg[a + 2^k - 1] is low.
+    """
+    lines = [".model decode_and d_and rise_delay=1p fall_delay=1p input_load=1e-15",
+             ".model decode_or d_or rise_delay=1p fall_delay=1p input_load=1e-15",
+             ".model decode_not d_inverter rise_delay=1p fall_delay=1p input_load=1e-15"]
+    for index in range(LOGIC_SEGMENTS):
+        lines.append(f"Anot_seg{index} d_seg{index} d_nseg{index} decode_not")
+    for bit in range(4):
+        width = 1 << bit
+        terms = []
+        for low in range(width, LOGIC_SEGMENTS + 1, 2 * width):
+            high = low + width
+            if high <= LOGIC_SEGMENTS:
+                name = f"d_bit{bit}_{low}"
+                lines.append(f"Aand_{bit}_{low} [d_seg{low - 1} d_nseg{high - 1}] {name} decode_and")
+                terms.append(name)
             else:
-                self.names[block] = name
-                if level:
-                    self.includes.append(ROOT / level)
-        # the replica is built from the dco level
-        if "replica" not in self.standins and "dco" in self.standins:
-            self.includes.insert(0, ROOT / BLOCKS["dco"][1])
-        for path in self.includes:
-            if not path.is_file():
-                raise BenchError(f"{path}: missing")
-
-    def has(self, block):
-        return self.names[block] is not None
-
-
-# ======================================================================= codes
-def pass_bits(coarse):
-    """Pass word of coarse code K, bit 29 first: pass[i] = 1 for i < 30 - K."""
-    if not 0 <= coarse <= 30:
-        raise BenchError(f"coarse code {coarse} out of range")
-    return [1 if i < 30 - coarse else 0 for i in range(29, -1, -1)]
-
-
-def fine_bits(fine):
-    if not 0 <= fine <= 511:
-        raise BenchError(f"fine code {fine} out of range")
-    return [(fine >> i) & 1 for i in range(8, -1, -1)]
-
-
-def ratio_bits(ratio):
-    return [(ratio >> i) & 1 for i in range(4, -1, -1)]
-
-
-PASS_NODES  = [f"pass{i}" for i in range(29, -1, -1)]
-FINE_NODES  = [f"fine{i}" for i in range(8, -1, -1)]
-RATIO_NODES = [f"n{i}" for i in range(4, -1, -1)]
-Q_NODES     = [f"q{i}" for i in range(31, -1, -1)]
+                terms.append(f"d_seg{low - 1}")
+        target = f"d_fine{bit + LOGIC_BINARY}"
+        if len(terms) == 1:
+            lines.append(f"Abuf_{bit} [{terms[0]} {terms[0]}] {target} decode_or")
+        else:
+            lines.append(f"Aor_{bit} [{' '.join(terms)}] {target} decode_or")
+    return lines
 
 
 # ======================================================================= cosim ports
@@ -172,517 +163,568 @@ def cosim_nodes(ports, nodes):
     return result
 
 
+# ======================================================================= band law
+class BandLaw:
+    """Period of every measured code, straight between measured fine codes."""
+
+    def __init__(self, periods):
+        self.points = {}
+        for (coarse, fine), period in periods.items():
+            if not (math.isfinite(period) and period > 0):
+                raise BenchError(f"period at ({coarse}, {fine}) is not usable")
+            self.points.setdefault(coarse, {})[fine] = period
+        for coarse, points in self.points.items():
+            if 0 not in points or deck.FINE_MAX not in points:
+                raise BenchError(f"band {coarse} lacks F = 0 or F = {deck.FINE_MAX}")
+            codes = sorted(points)
+            if any(points[a] <= points[b] for a, b in zip(codes, codes[1:])):
+                raise BenchError(f"band {coarse} does not speed up with rising F")
+
+    @property
+    def bands(self):
+        return sorted(self.points)
+
+    def period(self, coarse, fine):
+        if coarse not in self.points:
+            raise BenchError(f"band {coarse} was not measured")
+        codes = sorted(self.points[coarse])
+        return float(np.interp(fine, codes, [self.points[coarse][code] for code in codes]))
+
+    def fine_for(self, coarse, period):
+        codes = sorted(self.points[coarse])
+        values = [self.points[coarse][code] for code in codes]
+        return float(np.interp(period, values[::-1], codes[::-1]))
+
+    def lock(self, target):
+        """Slowest band that reaches the target, and its fine code."""
+        for coarse in self.bands:
+            if self.period(coarse, 0) >= target >= self.period(coarse, deck.FINE_MAX):
+                return coarse, self.fine_for(coarse, target)
+        raise BenchError(f"no measured band holds {target * 1e12:.1f} ps")
+
+    def local_step(self, coarse, fine, span=FINE_SPAN):
+        """Period step per fine code around fine."""
+        return (self.period(coarse, fine - span) - self.period(coarse, fine + span)) / (2 * span)
+
+    def expression(self, coarse_node, fine_node):
+        """B-source expression of the period in ns."""
+        def band(coarse):
+            codes = sorted(self.points[coarse])
+            pairs = ", ".join(f"{code}, {self.points[coarse][code] * 1e9:.6f}" for code in codes)
+            return f"pwl(v({fine_node}), {pairs})"
+        bands = self.bands
+        text = band(bands[-1])
+        for coarse in reversed(bands[:-1]):
+            text = f"(v({coarse_node}) < {coarse + 0.5}) ? {band(coarse)} : ({text})"
+        return text
+
+
+def position(coarse, fine, x_code):
+    """Code on one monotonic scale: (K + 1, X) sits one code above (K, 511)."""
+    return coarse * (deck.FINE_MAX + 1 - x_code) + fine
+
+
+@dataclass
+class Start:
+    coarse: int
+    fine: int
+    sign: int
+    distance: float
+
+
+def choose_start(law, lock, x_code, hysteresis=HYSTERESIS, margin=None):
+    """Start code a few proportional steps past the nearer band edge of the lock.
+
+    From the band above, the start sits just above the borrow threshold
+    X - H and runs fast, so fb starts early; from the band below it sits just
+    under F = 511 and runs slow, so fb starts late. The loop crosses only if
+    it corrects the right way. distance is the frequency error in codes.
+    """
+    if margin is None:
+        margin = math.ceil(START_STEPS * ALPHA)
+    coarse, fine = lock
+    here = position(coarse, fine, x_code)
+    candidates = []
+    if coarse + 1 in law.bands and x_code - hysteresis + margin >= 0:
+        start = (coarse + 1, x_code - hysteresis + margin)
+        candidates.append(Start(*start, -1, position(*start, x_code) - here))
+    if coarse - 1 in law.bands:
+        start = (coarse - 1, deck.FINE_MAX - margin)
+        candidates.append(Start(*start, +1, here - position(*start, x_code)))
+    candidates = [item for item in candidates if item.distance > 0]
+    if not candidates:
+        raise BenchError(f"lock code ({coarse}, {fine:.0f}) has no measured band edge beside it")
+    return min(candidates, key=lambda item: item.distance)
+
+
+def settling_cycles(distance, fine_step, tdc_step, limit=SETTLE_MAX):
+    """Reference cycles for the loop to settle from a start distance codes off.
+
+    A cycle-by-cycle model of the filter in its own fixed point, with the
+    TDC saturating at 16 steps and the code acting one REF edge after its
+    sample. Returns the first cycle after which the error stays within two
+    TDC steps, or limit where it never does.
+    """
+    code = -distance
+    phase = START_ERROR * (1 if distance >= 0 else -1)
+    last = 0
+    errors = []
+    for _ in range(limit):
+        error = int(np.clip(math.floor(phase / tdc_step + 0.5), -16, 16))
+        errors.append(phase)
+        phase -= RATIO * code * fine_step
+        code += ((ALPHA_WORD + BETA_WORD) * error - ALPHA_WORD * last) / 256
+        last = error
+    settled = measure.settling_cycle(errors, 2 * tdc_step)
+    return limit if settled is None else settled
+
+
 # ======================================================================= deck pieces
-class Deck:
-    def __init__(self, title, vdd, design):
-        self.vdd = vdd
-        self.design = design
-        self.lines = [title, ""]
-
-    def add(self, *lines):
-        self.lines += lines
-
-    def text(self):
-        return "\n".join(self.lines) + "\n"
-
-    def driver(self, name, source, node):
-        """Kit inverter from the bench supply into an IP input."""
-        self.add(f"x{name} {source} 0 0 VDDB VDDB {node} {INVERTER}")
-
-    def level(self, bit):
-        return f"{self.vdd:g}" if bit else "0"
-
-    def static_inputs(self, prefix, nodes, bits):
-        """Tie IP inputs through one kit inverter each, from the bench supply."""
-        for node, bit in zip(nodes, bits):
-            self.add(f"v{prefix}{node} {prefix}{node}_src 0 {self.level(not bit)}")
-            self.driver(f"{prefix}{node}", f"{prefix}{node}_src", f"{prefix}{node}")
-
-    def stepped_input(self, node, events, edge=50e-12):
-        """IP input stepped at given times through a kit inverter."""
-        points = []
-        for when, bit in events:
-            value = self.level(not bit)
-            if points:
-                points.append(f"{when:.6g} {points[-1].split()[1]}")
-                points.append(f"{when + edge:.6g} {value}")
-            else:
-                points.append(f"0 {value}")
-        self.add(f"v{node} {node}_src 0 PWL({' '.join(points)})")
-        self.driver(node, f"{node}_src", node)
+def new_deck(title, corner):
+    lines = deck.Deck(title, corner.vdd)
+    lines.include(corner.header, corner.netlist)
+    return lines
 
 
-def head(deck, header, netlist):
-    deck.add(f".include {header}", f".include {netlist}")
-    for path in deck.design.includes:
-        deck.add(f".include {path}")
-    deck.add("",
-             "* ------------------------------------------------------------- supplies",
-             "vip   VDD  0 {vdd}",
-             "vbench VDDB 0 {vdd}", "")
+def supplies(lines):
+    lines.section("supplies")
+    lines.add("Vip VDD 0 {vdd}", "Vbench VDDB 0 {vdd}")
 
 
-def clock_tree(deck, fb_name="fb"):
-    """DCO loads: clk_buffer into the spine, tap into divider and retime flop."""
-    names = deck.design.names
-    deck.add("* ------------------------------------------------------------- DCO and loads",
-             f"xdco en {' '.join(PASS_NODES)}", f"+ {' '.join(FINE_NODES)} dco_out tap VDD 0 {names['dco']}")
-    if names["buffer"]:
-        deck.add(f"xbuffer dco_out ckout VDD 0 {names['buffer']}",
-                 f"cspine ckout 0 {SPINE_LOAD:g}")
-    else:
-        deck.add(f"cspine dco_out 0 20f")
-    deck.add(f"xdiv tap {' '.join(RATIO_NODES)} div_rst fb_count VDD 0 {names['div']}",
-             f"xretime tap fb_count {fb_name} VDD 0 {names['retime']}", "")
+def transistor_dco(lines):
+    lines.section("DCO, spine, divider and retime flop")
+    lines.add(f"Xdco {' '.join(dco_ports())} dco",
+              "Xbuffer out ckout VDD 0 clk_buffer",
+              f"Cspine ckout 0 {SPINE_LOAD:g}",
+              f"Xdiv tap {' '.join(RATIO_PINS)} div_rst fb_count VDD 0 div_tspc",
+              "Xretime tap fb_count fb VDD 0 retime_flop")
 
 
-def control(deck, lines):
-    deck.add(".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=10")
-    deck.add(*lines)
-    deck.add(".endc", ".end")
+def behavioural_dco(lines, law, vdd):
+    """DCO and divider stand-in with the band law fitted at this corner."""
+    weights = fine_weights()
+    lines.section("DCO and divider stand-in")
+    lines.add(f".func hi(x) {{0.5 + 0.5 * tanh(40 * (x - {vdd / 2:g}))}}",
+              "Bcoarse coarse_in 0 V = " + f"{deck.COARSE_MAX} - ("
+              + " + ".join(f"hi(v({pin}))" for pin in deck.PASS_PINS) + ")",
+              "Bfine fine_in 0 V = " + " + ".join(f"{weights[pin]} * hi(v({pin}))" for pin in deck.FINE_PINS),
+              f"Bperiod period 0 V = {law.expression('coarse_in', 'fine_in')}",
+              f"Xdco en period fb VDD 0 dco_standin ratio={RATIO}")
 
 
-# ======================================================================= running
-def run_ngspice(deck, name, workdir):
-    path = workdir / f"{name}.sp"
-    log = workdir / f"{name}.log"
-    path.write_text(deck.text())
-    start = clock.time()
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
-                                stdout=output, stderr=subprocess.STDOUT)
-    minutes = (clock.time() - start) / 60
-    text = log.read_text().lower()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}; see {log}")
-    for line in FAILURE_LINES:
-        if line in text:
-            raise BenchError(f"{name}: ngspice printed '{line}'; see {log}")
-    print(f"{name}_minutes = {minutes:.3g}")
-    return minutes
+def control(lines, stop, vectors, name, step=TARGET / STEPS):
+    lines.add("", ".option method=trap klu")
+    lines.control(f"save {' '.join(vectors)}",
+                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                  f"wrdata {name}.txt {' '.join(vectors)}")
 
 
-def process_scale():
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    return PROCESS_SCALE.get(process, 1.7)
+# ======================================================================= fit run
+@dataclass
+class Fit:
+    periods: dict
+    start_period: float
+    first_fb: float
+    edges_to_fb: float
+    latency: float
+    minutes: float
 
 
-def period_budget(coarse, fine):
-    """Period of the plan's budget at tt, only to size dwell times."""
-    return 0.51e-9 + (30 - coarse) * 0.15e-9 + 0.225e-9 * (1 - fine / 511)
+def fit_run(corner, lock_code, codes):
+    """DCO path on transistors: first fb from a start at lock_code, then a period at each code.
 
-
-# ======================================================================= open loop
-def staircase(header, netlist, design, vdd, workdir, name, codes, guess, releases=()):
-    """Periods at each code of one transient, and first fb after each release.
-
-    guess(coarse, fine) sizes the dwell at each code; a code gives an error
-    where fewer than three whole cycles fall in its window.
+    The start is the same as that of the transistor loop, so the first fb
+    there comes at first_fb plus edges_to_fb times the change of period.
     """
-    events, windows = [], []
-    now = 1e-9
-    for coarse, fine in codes:
-        dwell = 5 * guess(coarse, fine)
-        events.append((now, coarse, fine))
-        windows.append((now + 0.3 * dwell, now + dwell))
-        now += dwell
-    release_times = []
-    for coarse, fine in releases:
-        events.append((now, coarse, fine))
-        release = now + 3 * guess(coarse, fine)
-        release_times.append(release)
-        now = release + (RATIO + 4) * guess(coarse, fine)
-    stop = now
+    enable, release = ENABLE_AT, RELEASE_AT
+    lines = new_deck("vertile loop: DCO and divider fit", corner)
+    lines.include(ROOT / "spice" / "dco.spice", ROOT / "spice" / "tdc.spice")
+    supplies(lines)
+    transistor_dco(lines)
+    lines.add("Xtdc fb ref_low " + " ".join(Q_PINS) + " VDD 0 tdc")
+    lines.section("inputs")
+    lines.tie("ref_low", 0, supply="VDDB")
+    for pin, bit in zip(RATIO_PINS, [(RATIO >> b) & 1 for b in range(4, -1, -1)]):
+        lines.tie(pin, bit, supply="VDDB")
+    for pin in Q_PINS:
+        lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
+    lines.driver("en", [(0.0, 0), (enable, 1)], supply="VDDB")
+    lines.driver("div_rst", [(0.0, 1), (release, 0)], supply="VDDB")
 
-    deck = Deck(f"vertile loop: open-loop periods ({name})", vdd, design)
-    head(deck, header, netlist)
-    deck.add("* ------------------------------------------------------------- codes")
-    for index, node in enumerate(PASS_NODES):
-        deck.stepped_input(node, [(t, pass_bits(k)[index]) for t, k, _ in events])
-    for index, node in enumerate(FINE_NODES):
-        deck.stepped_input(node, [(t, fine_bits(f)[index]) for t, _, f in events])
-    deck.stepped_input("en", [(0.0, 0), (0.3e-9, 1)])
-    reset_events = [(0.0, 1)]
-    for index, release in enumerate(release_times):
-        reset_events.append((release, 0))
-        if index + 1 < len(release_times):
-            reset_events.append((events[len(codes) + index + 1][0] - 0.5e-9, 1))
-    deck.stepped_input("div_rst", reset_events)
-    deck.static_inputs("", RATIO_NODES, ratio_bits(RATIO))
-    deck.add("")
-    clock_tree(deck)
-    deck.add(".option method=trap klu", "")
-    control(deck, ["save v(tap) v(fb) v(div_rst)",
-                   f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
-                   f"wrdata {name}.txt v(tap) v(fb) v(div_rst)"])
-    run_ngspice(deck, name, workdir)
+    period = TARGET
+    first = enable + (RATIO + 3) * period
+    dwell = 10 * period
+    times = [0.0] + [first + index * dwell for index in range(len(codes))]
+    schedule = [lock_code] + list(codes)
+    for pin in deck.CODE_PINS:
+        lines.driver(pin, [(when, deck.code_bits(*code)[pin]) for when, code in zip(times, schedule)],
+                     supply="VDDB")
+    stop = times[-1] + dwell
+    control(lines, stop, ["v(tap)", "v(fb_count)", "v(fb)"], "fit")
+    minutes = deck.run(lines, "fit", corner.workdir)
 
-    data = wave.load(workdir / f"{name}.txt")
-    t = data["time"]
-    half = vdd / 2
-    rises = wave.crossings(t, data["v(tap)"], half, "rise")
+    data = wave.load(corner.workdir / "fit.txt")
+    t, half = data["time"], corner.vdd / 2
+    taps = wave.crossings(t, data["v(tap)"], half, "rise")
+    fb = wave.crossings(t, data["v(fb)"], half, "rise")
+    counts = wave.crossings(t, data["v(fb_count)"], half, "rise")
+    if len(fb) == 0 or fb[0] > times[1] or len(counts) == 0:
+        raise BenchError("fit run: no fb before the first code change")
+    before = taps[(taps > enable) & (taps < fb[0])]
+    if len(before) < 6:
+        raise BenchError("fit run: too few DCO edges before the first fb")
+    start_period = float(np.mean(np.diff(before[2:])))
+    latency = float(counts[0] - taps[taps < counts[0]][-1])
+
     periods = {}
-    for (coarse, fine), (start, end) in zip(codes, windows):
-        inside = rises[(rises >= start) & (rises <= end)]
+    for code, begin in zip(codes, times[1:]):
+        inside = taps[(taps > begin + 3 * period) & (taps < begin + dwell)]
         if len(inside) < 4:
-            raise BenchError(f"{name}: only {len(inside)} DCO edges at ({coarse}, {fine})")
-        periods[(coarse, fine)] = float(np.mean(np.diff(inside)))
-
-    fb_rises = wave.crossings(t, data["v(fb)"], half, "rise")
-    released = wave.crossings(t, data["v(div_rst)"], half, "fall")
-    latency = []
-    for (coarse, fine), release in zip(releases, release_times):
-        near = released[np.abs(released - release) < 0.5e-9]
-        if len(near) != 1:
-            raise BenchError(f"{name}: divider reset release not seen")
-        later = fb_rises[fb_rises > near[0]]
-        if len(later) == 0:
-            raise BenchError(f"{name}: no fb after release at ({coarse}, {fine})")
-        inside = rises[(rises > near[0]) & (rises < later[0])]
-        if len(inside) < 4:
-            raise BenchError(f"{name}: too few DCO edges before the first fb at ({coarse}, {fine})")
-        latency.append((float(np.mean(np.diff(inside))), float(later[0] - near[0])))
-    return periods, latency
+            raise BenchError(f"fit run: too few DCO edges at {code}")
+        periods[code] = float(np.mean(np.diff(inside)))
+    return Fit(periods, start_period, float(fb[0]), float((fb[0] - before[0]) / start_period),
+               latency, minutes)
 
 
-def divider_latency(header, netlist, design, vdd, workdir, table, coarse):
-    """First fb after release at both ends of one measured band."""
-    def guess(k, f):
-        return 1.3 * (table[(k, 511)] + (table[(k, 0)] - table[(k, 511)]) * (1 - f / 511))
-    _, latency = staircase(header, netlist, design, vdd, workdir, "divider_latency", [], guess,
-                           [(coarse, 511), (coarse, 0)])
-    return latency
+# ======================================================================= TDC fit
+TDC_PERIOD = 8e-9
+TDC_SWEEP  = [(-370e-12 + 40e-12 * index) for index in range(16)]
 
 
-def band_model(table):
-    """Period(K, F) from the two top bands: offset, coarse step and fine range."""
-    top = table[(30, 511)]
-    fine_range = 0.5 * (table[(30, 0)] - table[(30, 511)] + table[(29, 0)] - table[(29, 511)])
-    step = table[(29, 511)] - top
-    if step <= 0 or fine_range <= 0:
-        raise BenchError("top bands do not slow down with falling code")
-    return lambda coarse, fine: top + (30 - coarse) * step + (1 - fine / 511) * fine_range
+def tdc_fit_run(corner):
+    """Transistor TDC read at known fb delays; returns step, offset and minutes."""
+    lines = new_deck("vertile loop: TDC fit", corner)
+    lines.include(ROOT / "spice" / "tdc.spice")
+    supplies(lines)
+    lines.section("TDC and its loads")
+    lines.add("Xtdc fb ref " + " ".join(Q_PINS) + " VDD 0 tdc")
+    for pin in Q_PINS:
+        lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
+    lines.section("REF and fb")
+    ref, fb = [(0.0, 0)], [(0.0, 0)]
+    for index, delay in enumerate(TDC_SWEEP):
+        edge = 2e-9 + index * TDC_PERIOD
+        ref += [(edge, 1), (edge + TDC_PERIOD / 2, 0)]
+        fb += [(edge + delay, 1), (edge + delay + TDC_PERIOD / 2, 0)]
+    lines.driver("ref", ref, supply="VDDB")
+    lines.driver("fb", fb, supply="VDDB")
+    lines.add("Bones_mon ones_mon 0 V = (" + " + ".join(f"v({pin})" for pin in Q_PINS) + f") / {corner.vdd:g}")
+    stop = 2e-9 + len(TDC_SWEEP) * TDC_PERIOD
+    control(lines, stop, ["v(ref)", "v(fb)", "v(ones_mon)"], "tdc_fit")
+    minutes = deck.run(lines, "tdc_fit", corner.workdir)
+
+    data = wave.load(corner.workdir / "tdc_fit.txt")
+    t = data["time"]
+    rises, errors = measure.phase_errors(t, data["v(ref)"], data["v(fb)"], corner.vdd / 2, TDC_PERIOD)
+    if len(rises) != len(TDC_SWEEP):
+        raise BenchError(f"TDC fit: {len(rises)} REF edges, {len(TDC_SWEEP)} planned")
+    ones = measure.sampled_codes(t, data["v(ones_mon)"], rises + 0.45 * TDC_PERIOD, tolerance=0.3)
+    rows = ["error_ps  ones"] + [f"{error * 1e12:8.1f}  {count:4d}" for error, count in zip(errors, ones)]
+    (corner.workdir / "tdc_fit_codes.txt").write_text("\n".join(rows) + "\n")
+    step, offset = measure.tdc_fit(errors, ones)
+    return step, offset, minutes
 
 
-def open_loop(header, netlist, design, vdd, workdir):
-    """Band ends around the target period and the divider latency near it."""
-    scale = process_scale()
-    table, _ = staircase(header, netlist, design, vdd, workdir, "open_loop_top",
-                         [(30, 511), (30, 0), (29, 511), (29, 0)],
-                         lambda k, f: 2.5 * scale * period_budget(k, f))
-    model = band_model(table)
-    guess = lambda k, f: 1.3 * model(k, f)  # noqa: E731
-    predicted = min(range(31), key=lambda k: abs(model(k, 255) - TARGET))
-
-    for attempt in range(3):
-        bands = [k for k in (predicted - 1, predicted, predicted + 1) if 0 <= k <= 30]
-        codes = [(k, f) for k in bands for f in (511, 0) if (k, f) not in table]
-        periods, latency = staircase(header, netlist, design, vdd, workdir, f"open_loop_{attempt}",
-                                     codes, guess, [(predicted, 511), (predicted, 0)])
-        table.update(periods)
-        try:
-            band_of(table, TARGET)
-            return table, latency
-        except BenchError:
-            slowest = max(bands)
-            predicted = predicted + 2 if table[(slowest, 0)] < TARGET else predicted - 2
-            predicted = min(30, max(0, predicted))
-    raise BenchError(f"no band found for {TARGET * 1e12:.0f} ps after three searches")
+# ======================================================================= loop runs
+@dataclass
+class Record:
+    ref: np.ndarray
+    errors: np.ndarray
+    ones: np.ndarray
+    coarse: np.ndarray
+    fine: np.ndarray
+    counts: np.ndarray
+    periods: np.ndarray
+    power: float = float("nan")
+    minutes: float = 0.0
 
 
-# ======================================================================= code choice
-def band_of(table, target):
-    """Measured band holding target period, and its fine code by interpolation."""
-    for coarse in range(30, -1, -1):
-        if (coarse, 511) in table and (coarse, 0) in table:
-            fast, slow = table[(coarse, 511)], table[(coarse, 0)]
-            if fast <= target <= slow:
-                return coarse, 511 * (slow - target) / (slow - fast)
-    raise BenchError(f"no measured band holds {target * 1e12:.1f} ps")
+def loop_deck(corner, name, law, x_code, start, ref_edges, stop, transistors, tdc=None):
+    """Closed loop with the cosimulated logic; REF edge 0 loads the start code."""
+    vdd = corner.vdd
+    words = settings_words(x_code, *start)
+    (corner.workdir / "loop_settings.hex").write_text("".join(f"{word:04x}\n" for word in words))
 
-
-def fine_at(table, coarse, period):
-    """Fine code giving period in band coarse, linear between the band ends."""
-    fast, slow = table[(coarse, 511)], table[(coarse, 0)]
-    return 511 * (slow - period) / (slow - fast)
-
-
-def overlap_code(table, coarse):
-    """X at the boundary above band coarse: period(K+1, X) = period(K, 511)."""
-    return fine_at(table, coarse + 1, table[(coarse, 511)])
-
-
-def choose_start(table, x_code=None):
-    """Lock code, X, start code beside a band edge, hysteresis and error sign.
-
-    X is the calibrated code where one is given, else the open-loop overlap.
-
-    Where the lock point lies in the top X codes of its band, the same period
-    is also reached from the band above inside its hysteresis: the loop starts
-    there with fb early, so that its first correction borrows. Elsewhere it
-    starts at the top of the band below with fb late and must carry, at the
-    cost of a frequency error of the distance to the band's foot.
-    """
-    def measured(k):
-        return (k, 0) in table and (k, 511) in table
-
-    coarse, fine = band_of(table, TARGET)
-    if x_code is None:
-        boundaries = [overlap_code(table, k) for k in (coarse - 1, coarse) if measured(k) and measured(k + 1)]
-        if not boundaries:
-            raise BenchError(f"no measured boundary beside band {coarse}")
-        x_code = int(math.ceil(max(boundaries)))
-    if not 0 < x_code < 511:
-        raise BenchError(f"overlap code {x_code} out of range: the bands do not overlap")
-
-    # canonical lock code, F at or above X
-    if fine < x_code and measured(coarse - 1):
-        coarse, fine = coarse - 1, fine + 512 - x_code
-
-    shadow = int(round(fine + x_code - 512))
-    if measured(coarse + 1) and shadow >= EDGE_MARGIN:
-        start = (coarse + 1, shadow)
-        hysteresis = x_code - shadow + EDGE_MARGIN
-        sign = -1
-    elif measured(coarse - 1):
-        start = (coarse - 1, 511 - EDGE_MARGIN)
-        hysteresis = HYSTERESIS
-        sign = +1
+    lines = new_deck(f"vertile loop: {name}", corner)
+    if transistors:
+        lines.include(ROOT / "spice" / "dco.spice", ROOT / "spice" / "replica.spice", ROOT / "spice" / "tdc.spice")
     else:
-        raise BenchError(f"lock code ({coarse}, {fine:.0f}) has no measured band edge to cross")
-    return (coarse, fine), x_code, start, hysteresis, sign
+        lines.include(STANDINS / "dco.spice", STANDINS / "tdc.spice")
+    supplies(lines)
+    if transistors:
+        transistor_dco(lines)
+    else:
+        behavioural_dco(lines, law, vdd)
 
+    if transistors:
+        lines.section("TDC and its loads")
+        lines.add("Xtdc fb ref " + " ".join(Q_PINS) + " VDD 0 tdc")
+        for pin in Q_PINS:
+            lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
+    else:
+        step, offset = tdc
+        front = max(1e-12, 1e-12 - 16.5 * step - offset)
+        lines.section("TDC stand-in")
+        lines.add("Xtdc fb ref " + " ".join(Q_PINS) + " VDD 0 tdc_standin",
+                  f"+ step={step:.4g} offset={offset:.4g} front={front:.4g}")
 
-def lock_start(table):
-    """Start at the lock code with fb late, X as measured or 511 where none is.
+    if transistors:
+        lines.section("replica and arbiter, stopped as in tracking")
+        replica = deck.code_bits(min(start[0] + 1, deck.COARSE_MAX), x_code)
+        for pin in deck.CODE_PINS:
+            lines.tie(f"replica_{pin}", replica[pin], supply="VDDB")
+        lines.tie("replica_en", 0, supply="VDDB")
+        lines.tie("replica_rst", 1, supply="VDDB")
+        lines.tie("clear", 1, supply="VDDB")
+        lines.add(f"Xreplica {' '.join(replica_ports())} replica",
+                  "Xarbiter fb replica_fb clear comp_leads VDD 0 cal_arbiter",
+                  f"Xleads_load comp_leads 0 0 VDDB VDDB comp_leads_logic {LOAD}")
 
-    H equals X so that F may run to 0 before it borrows: with X = 511 and a
-    small H the code map borrows at every cycle and the loop runs away.
-    """
-    coarse, fine = band_of(table, TARGET)
-    try:
-        x_code = choose_start(table)[1]
-    except BenchError:
-        x_code = 511
-    return (coarse, fine), x_code, (coarse, int(round(fine))), x_code, +1
+    lines.section("reference and start")
+    events = [(0.0, 0)]
+    for edge in ref_edges:
+        events += [(edge, 1), (edge + REF_PERIOD / 2, 0)]
+    lines.driver("ref", events, supply="VDDB")
+    lines.driver("en", [(0.0, 0), (ENABLE_AT, 1)], supply="VDDB")
+    if transistors:
+        lines.driver("div_rst", [(0.0, 1), (RELEASE_AT, 0)], supply="VDDB")
+    release = ref_edges[1] + 2e-9 if len(ref_edges) > 1 else stop
+    lines.add(f"Vrst rst_level 0 PWL(0 {vdd:g} {release:.6g} {vdd:g} {release + 50e-12:.6g} 0)")
 
-
-def divider_fit(latency):
-    """Time from divider release to first fb as (RATIO + a) * period + b."""
-    (p1, t1), (p2, t2) = latency
-    if not (math.isfinite(p1) and math.isfinite(p2)) or abs(p2 - p1) < 1e-12:
-        raise BenchError("divider latency codes gave no usable periods")
-    slope = (t2 - t1) / (p2 - p1)
-    return slope, t1 - slope * p1
-
-
-# ======================================================================= closed loop
-def closed_loop(header, netlist, design, vdd, workdir, table, latency, cycles, choice):
-    (lock_coarse, lock_fine), x_code, (coarse0, fine0), hysteresis, sign = choice
-    period0 = table[(coarse0, 511)] + (table[(coarse0, 0)] - table[(coarse0, 511)]) * (1 - fine0 / 511)
-    slope, offset = divider_fit(latency)
-
-    fine_step = (table[(lock_coarse, 0)] - table[(lock_coarse, 511)]) / 511
-    alpha = ALPHA_DESIGN * FINE_DESIGN / fine_step
-    beta = alpha * BETA_DESIGN / ALPHA_DESIGN
-    alpha_word = max(1, min(4095, round(alpha * 256)))
-    beta_word = max(1, min(4095, round(beta * 256)))
-
-    print(f"lock_k = {lock_coarse}")
-    print(f"lock_f = {lock_fine:.1f}")
-    print(f"fine_step_ps = {fine_step * 1e12:.4g}")
-    print(f"alpha_code = {alpha_word}")
-    print(f"beta_code = {beta_word}")
-    print(f"hysteresis_code = {hysteresis}")
-
-    settings = [0x5EED, x_code, alpha_word, beta_word, RATIO, coarse0, fine0, hysteresis]
-    (workdir / "loop_settings.hex").write_text("".join(f"{word:04x}\n" for word in settings))
-
-    # timing: REF edge 0 loads the start code, fb first rises near edge 2
-    ref0 = 2e-9
-    edge2 = ref0 + 2 * REF_PERIOD
-    release = edge2 + sign * START_ERROR - (slope * period0 + offset)
-    enable = ref0 + 2e-9
-    if release < enable + 2e-9:
-        raise BenchError("divider release falls before the DCO has started")
-    logic_start = edge2 + 2e-9
-    stop = edge2 + cycles * REF_PERIOD + 1e-9
-
+    lines.section("logic")
     inputs = cosim_ports(COSIM / "cosim_top_obj_dir" / "inputs.h")
     outputs = cosim_ports(COSIM / "cosim_top_obj_dir" / "outputs.h")
-    nodes = {
-        "control": ["d_ref", "d_rst"],
-        "tdc_q":   [f"d_{q}" for q in Q_NODES],
-        "code":    [f"d_{n}" for n in RATIO_NODES + FINE_NODES],
-        "pass":    [f"d_{p}" for p in PASS_NODES],
-    }
-    half = vdd / 2
+    digital = {port: [f"d_{node}" for node in nodes] for port, nodes in COSIM_NODES.items()}
+    lines.add(f".model logic d_cosim simulation=\"{COSIM / 'cosim_top.so'}\" delay={COSIM_DELAY:g}",
+              f".model to_logic adc_bridge in_low={0.45 * vdd:.4g} in_high={0.55 * vdd:.4g}"
+              f" rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
+              f".model from_logic dac_bridge out_low={vdd:g} out_high=0"
+              f" t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+              f".model to_standin dac_bridge out_low=0 out_high={vdd:g}"
+              f" t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+              "Aref [ref rst_level] [d_ref d_rst] to_logic",
+              f"Aq [{' '.join(Q_PINS)}]", f"+ [{' '.join(digital['tdc_q'])}] to_logic",
+              f"Acosim [{' '.join(cosim_nodes(inputs, digital))}]",
+              f"+ [{' '.join(cosim_nodes(outputs, digital))}] logic")
+    # Until the DCO takes the segments, its binary fine8..fine5 are decoded
+    # from them in the digital domain, ahead of the bridges.
+    if deck.FINE_PINS != LOGIC_FINE_PINS:
+        if deck.FINE_SEGMENTS or deck.FINE_BINARY != LOGIC_BINARY + 4:
+            raise BenchError("the DCO's fine pins match neither the logic's nor a 9-bit binary code")
+        lines.add(*segment_decoder())
+    # The bridges drive the inverse level, so the kit inverter after each
+    # gives the pin the logic's own value.
+    for pin in deck.CODE_PINS + RATIO_PINS:
+        if transistors:
+            lines.add(f"A{pin} [d_{pin}] [{pin}_src] from_logic",
+                      f"X{pin}_driver {pin}_src 0 0 VDDB VDDB {pin} {deck.DRIVER}")
+        else:
+            lines.add(f"A{pin} [d_{pin}] [{pin}] to_standin")
 
-    def simulate(shift, stop, name):
-        """Closed-loop deck with REF moved by shift, run to stop."""
-        ref_start = ref0 + shift
-        deck = Deck("vertile loop: closed loop at N = 16", vdd, design)
-        head(deck, header, netlist)
-        names = design.names
+    lines.section("monitors")
+    weights = fine_weights()
+    lines.add("Bcoarse_mon coarse_mon 0 V = " + f"{deck.COARSE_MAX} - ("
+              + " + ".join(f"v({pin}) / {vdd:g}" for pin in deck.PASS_PINS) + ")",
+              "Bfine_mon fine_mon 0 V = "
+              + " + ".join(f"{weights[pin]} * v({pin}) / {vdd:g}" for pin in deck.FINE_PINS),
+              "Bones_mon ones_mon 0 V = (" + " + ".join(f"v({pin})" for pin in Q_PINS) + f") / {vdd:g}")
+    vectors = ["v(ref)", "v(fb)", "v(coarse_mon)", "v(fine_mon)", "v(ones_mon)"]
+    if transistors:
+        vectors += ["v(tap)", "i(Vip)"]
+        control(lines, stop, vectors, name)
+    else:
+        control(lines, stop, vectors, name, step=SETTLE_STEP)
+    return lines
 
-        deck.add("* ------------------------------------------------------------- reference",
-                 f"vrefsrc ref_src 0 PULSE(0 {vdd:g} {ref_start - 100e-12:.6g} 50p 50p "
-                 f"{REF_PERIOD / 2 - 50e-12:.6g} {REF_PERIOD:.6g})")
-        deck.driver("ref1", "ref_src", "ref_b")
-        deck.driver("ref2", "ref_b", "ref")
-        deck.add("")
 
-        deck.add("* ------------------------------------------------------------- logic",
-                 f".model logic d_cosim simulation=\"{COSIM / 'cosim_top.so'}\" delay={COSIM_DELAY:g}",
-                 f".model to_logic adc_bridge in_low={0.45 * vdd:.4g} in_high={0.55 * vdd:.4g}"
-                 f" rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
-                 "* Bridges drive the inverse level, so the kit inverter after them gives",
-                 "* the IP the logic's own value.",
-                 f".model from_logic dac_bridge out_low={vdd:g} out_high=0"
-                 f" t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
-                 f"vrst rst_level 0 PWL(0 {vdd:g} {logic_start + shift:.6g} {vdd:g} "
-                 f"{logic_start + shift + 50e-12:.6g} 0)",
-                 "abridge_ref [ref rst_level] [d_ref d_rst] to_logic",
-                 f"abridge_q [{' '.join(Q_NODES)}]",
-                 f"+ [{' '.join(nodes['tdc_q'])}] to_logic")
-        in_nodes = cosim_nodes(inputs, nodes)
-        out_nodes = cosim_nodes(outputs, nodes)
-        deck.add(f"acosim [{' '.join(in_nodes)}]", f"+ [{' '.join(out_nodes)}] logic")
-        for node in PASS_NODES + FINE_NODES + RATIO_NODES:
-            deck.add(f"abridge_{node} [d_{node}] [{node}_src] from_logic")
-            deck.driver(node, f"{node}_src", node)
-        deck.add("* code monitors, read from the bridge levels",
-                 "bcoarse coarse_mon 0 V = (" + " + ".join(f"v({p}_src)" for p in PASS_NODES) + f") / {vdd:g}",
-                 "bfine fine_mon 0 V = " + " + ".join(f"{2 ** (8 - i)} * (1 - v({f}_src) / {vdd:g})"
-                                                      for i, f in enumerate(FINE_NODES)),
-                 "")
+def first_fb(corner, name):
+    data = wave.load(corner.workdir / f"{name}.txt")
+    rises = wave.crossings(data["time"], data["v(fb)"], corner.vdd / 2, "rise")
+    if len(rises) == 0:
+        raise BenchError(f"{name}: no fb edge")
+    return float(rises[0])
 
-        deck.add("* ------------------------------------------------------------- start")
-        deck.stepped_input("en", [(0.0, 0), (enable, 1)])
-        deck.stepped_input("div_rst", [(0.0, 1), (release, 0)])
-        deck.add("")
-        clock_tree(deck)
 
-        deck.add("* ------------------------------------------------------------- TDC and its loads",
-                 f"xtdc fb ref {' '.join(Q_NODES[:16])}", f"+ {' '.join(Q_NODES[16:])} VDD 0 {names['tdc']}")
-        for q in Q_NODES:
-            deck.add(f"x{q}load {q} 0 0 VDDB VDDB {q}_logic {LOAD}")
-        deck.add("")
+def reference_edges(first, cycles):
+    """Load edge, then the grid from first."""
+    if first < 12e-9:
+        raise BenchError(f"first REF edge at {first * 1e9:.2f} ns falls on the load pulse")
+    return [LOAD_EDGE] + [first + index * REF_PERIOD for index in range(cycles + 1)]
 
-        if names["replica"]:
-            deck.add("* ------------------------------------------------------------- replica, stopped")
-            deck.static_inputs("", ["tie_high", "tie_low"], [1, 0])
-            tie = {1: "tie_high", 0: "tie_low"}
-            pins = [tie[bit] for bit in [0] + pass_bits(coarse0) + fine_bits(fine0) + [1] + ratio_bits(RATIO)]
-            deck.add(f"xreplica {' '.join(pins[:31])}", f"+ {' '.join(pins[31:])}",
-                     f"+ fb_replica VDD 0 {names['replica']}")
-        if names["arbiter"]:
-            deck.static_inputs("", ["clear"], [1])
-            deck.add(f"xarbiter fb fb_replica clear comp_leads VDD 0 {names['arbiter']}",
-                     f"xleadload comp_leads 0 0 VDDB VDDB comp_leads_logic {LOAD}")
-        deck.add("", ".option method=trap klu", "")
-        control(deck, ["save v(ref) v(fb) v(coarse_mon) v(fine_mon) i(vip)",
-                       f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
-                       f"wrdata {name}.txt v(ref) v(fb) v(coarse_mon) v(fine_mon) i(vip)"])
-        return run_ngspice(deck, name, workdir)
 
-    # The first fb edge follows the DCO phase at the divider release, which
-    # no open-loop fit predicts to better than a DCO period. A short run of
-    # the same start finds it, and REF is then moved to give the start error.
-    simulate(0.0, edge2 + 3e-9, "loop_start")
-    data = wave.load(workdir / "loop_start.txt")
-    fb_first = wave.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    ref_second = wave.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    if len(fb_first) == 0 or len(ref_second) < 3:
-        raise BenchError("start run: no first fb edge near REF edge 2")
-    shift = fb_first[0] - sign * START_ERROR - ref_second[2]
-    if abs(shift) > 1.5e-9:
-        raise BenchError(f"start run: REF would move by {shift * 1e9:.2f} ns, past the code load")
-    print(f"ref_shift_ps = {shift * 1e12:.1f}")
-    edge2 += shift
-    minutes = simulate(shift, stop, "loop")
+def read_record(corner, name, x_code):
+    """Per-cycle record from REF edge 1, the first sampled edge."""
+    data = wave.load(corner.workdir / f"{name}.txt")
+    t, half = data["time"], corner.vdd / 2
+    every_ref, every_error = measure.phase_errors(t, data["v(ref)"], data["v(fb)"], half, REF_PERIOD)
+    every_ref, every_error = every_ref[1:], every_error[1:]
+    cycles = int(np.count_nonzero(every_ref + REF_PERIOD < t[-1]))
+    if cycles < 2 or len(every_ref) < cycles + 1:
+        raise BenchError(f"{name}: fewer than two sampled reference cycles")
+    ref, errors = every_ref[:cycles], every_error[:cycles]
+    ones = measure.sampled_codes(t, data["v(ones_mon)"], ref + 0.45 * REF_PERIOD, tolerance=0.3)
+    coarse = measure.sampled_codes(t, data["v(coarse_mon)"], ref + 0.75 * REF_PERIOD)
+    fine = measure.sampled_codes(t, data["v(fine_mon)"], ref + 0.75 * REF_PERIOD)
+    fb = wave.crossings(t, data["v(fb)"], half, "rise")
+    fb = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < t[-1] - 0.5e-9)]
+    if "v(tap)" in data:
+        taps = wave.crossings(t, data["v(tap)"], half, "rise")
+        counts = measure.edge_counts(taps, fb)
+        periods = measure.cycle_periods(taps, ref + 0.15 * REF_PERIOD, ref + REF_PERIOD)
+    else:
+        # The stand-in draws no DCO edge: its count is N by construction,
+        # and a cycle's period is the change of fb time over N. A cycle
+        # slip leaves a cycle without an fb near REF, and no period.
+        counts = np.full(len(fb) - 1, -1)
+        fb_times = every_ref[:cycles + 1] + every_error[:cycles + 1]
+        periods = np.diff(fb_times) / RATIO
+    record = Record(ref, errors, ones, coarse, fine, counts, periods)
+    if "i(vip)" in data:
+        record.power = measure.supply_power(t, data["i(vip)"], corner.vdd, ref[0], ref[-1] + REF_PERIOD)
+    return record
 
-    data = wave.load(workdir / "loop.txt")
-    t = data["time"]
-    ref_rises, errors = measure.phase_errors(t, data["v(ref)"], data["v(fb)"], half, REF_PERIOD)
-    first = int(np.argmin(np.abs(ref_rises - edge2)))
-    ref_rises, errors = ref_rises[first:], errors[first:]
-    if len(ref_rises) < cycles - 1:
-        raise BenchError(f"closed loop: {len(ref_rises)} reference cycles, {cycles} planned")
-    samples = ref_rises + 5e-9
-    samples = samples[samples < t[-1]]
-    coarse_codes = measure.sampled_codes(t, data["v(coarse_mon)"], samples)
-    fine_codes = measure.sampled_codes(t, data["v(fine_mon)"], samples)
-    (workdir / "loop_codes.txt").write_text(
-        "ref_ns error_ps coarse fine\n" + "".join(
-            f"{r * 1e9:.3f} {e * 1e12:.1f} {k} {f}\n"
-            for r, e, k, f in zip(ref_rises, errors, coarse_codes, fine_codes)))
 
-    wave.figure("k_start", coarse0)
-    wave.figure("f_start", fine0)
-    wave.figure("x_code", x_code)
-    wave.figure("k_final", coarse_codes[-1])
-    wave.figure("f_final", fine_codes[-1])
-    wave.figure("band_crossings", measure.band_crossings(coarse_codes))
-    wave.figure("start_error_ps", errors[0] * 1e12)
-    wave.figure("final_error_ps", measure.final_error(errors, 5) * 1e12)
-    wave.figure("final_offset_ps", float(np.mean(errors[-5:])) * 1e12)
-    power = measure.supply_power(t, data["i(vip)"], vdd, ref_rises[-6], ref_rises[-1])
-    wave.figure("power_mw_analog", power * 1e3)
-    return minutes
+def write_record(corner, name, record, x_code):
+    rows = ["cycle  ref_ns  error_ps  ones  coarse  fine  position  fb_count  period_error_ps"]
+    for index in range(len(record.ref)):
+        count = record.counts[index] if index < len(record.counts) else -1
+        rows.append(f"{index + 1:5d}  {record.ref[index] * 1e9:8.3f}  {record.errors[index] * 1e12:8.1f}  "
+                    f"{record.ones[index]:4d}  {record.coarse[index]:6d}  {record.fine[index]:4d}  "
+                    f"{position(record.coarse[index], record.fine[index], x_code):8d}  {count:8d}  "
+                    f"{(record.periods[index] - TARGET) * 1e12:15.3f}")
+    text = "\n".join(rows) + "\n"
+    (corner.workdir / f"{name}_record.txt").write_text(text)
+    print(f"{name} record")
+    print(text, end="")
+
+
+def loop_run(corner, name, law, x_code, start, error, cycles, transistors, predicted_fb=None, tdc=None):
+    """Start run to the first fb where none is predicted, then the loop with REF placed to give error."""
+    minutes = 0.0
+    if predicted_fb is None:
+        probe = reference_edges(REF_PERIOD + 0.2e-9, 1)
+        lines = loop_deck(corner, f"{name}_start", law, x_code, start, probe,
+                          probe[0] + 2.3e-9 + (RATIO + 6) * TARGET, transistors, tdc)
+        minutes += deck.run(lines, f"{name}_start", corner.workdir)
+        predicted_fb = first_fb(corner, f"{name}_start")
+    edges = reference_edges(predicted_fb - error, cycles)
+    lines = loop_deck(corner, name, law, x_code, start, edges, edges[-1] + 1e-9, transistors, tdc)
+    minutes += deck.run(lines, name, corner.workdir)
+    record = read_record(corner, name, x_code)
+    record.minutes = minutes
+    write_record(corner, name, record, x_code)
+    return record
 
 
 # ======================================================================= main
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--standin", default="", help="blocks run as behavioural stand-ins")
-    parser.add_argument("--cycles", type=int, default=25, help="reference cycles of closed loop")
-    parser.add_argument("--open-only", action="store_true", help="stop after the open-loop search")
-    parser.add_argument("--start", choices=("edge", "lock"), default="edge",
-                        help="start beside a band edge (default) or at the lock code, crossing nothing")
-    args = parser.parse_args(argv)
+def figure(name, value):
+    wave.figure(name, value)
 
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise BenchError(f"environment variable {missing} is not set; run under signoff") from None
-    design = Design([name for name in args.standin.split(",") if name])
-    for path in (header, netlist, COSIM / "cosim_top.so"):
+
+def main():
+    begin = clock.time()
+    corner = deck.corner()
+    for path in (COSIM / "cosim_top.so", STANDINS / "dco.spice"):
         if not path.is_file():
             raise BenchError(f"{path}: missing")
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    spiceinit = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+    (corner.workdir / ".spiceinit").write_text(spiceinit)
 
-    if args.start == "edge":
-        calibration_dir = workdir / "calibration"
-        calibration_dir.mkdir(exist_ok=True)
-        (calibration_dir / ".spiceinit").write_text((workdir / ".spiceinit").read_text())
-        try:
-            calibration = calibrate.run(header, netlist, vdd, calibration_dir)
-        except calibrate.CalibrationError as error:
-            raise BenchError(f"calibration: {error}") from None
-        print(f"calibration_minutes = {calibration.minutes:.3g}")
-        if calibration.x_code is None:
-            raise BenchError("calibration found no X, so the loop may not cross a band")
-        table = dict(calibration.periods)
-        coarse, _ = band_of(table, TARGET)
-        latency = divider_latency(header, netlist, design, vdd, workdir, table, coarse)
-        choice = choose_start(table, int(calibration.x_code))
-        try:
-            print(f"x_open_loop = {choose_start(table)[1]}")
-        except BenchError as error:
-            print(f"loop_bench: no open-loop X for comparison ({error})")
-    else:
-        table, latency = open_loop(header, netlist, design, vdd, workdir)
-        choice = lock_start(table)
-    (workdir / "open_loop_periods.txt").write_text(
-        "coarse fine period_ps\n" + "".join(f"{k} {f} {p * 1e12:.2f}\n" for (k, f), p in sorted(table.items())))
-    if not args.open_only:
-        closed_loop(header, netlist, design, vdd, workdir, table, latency, args.cycles, choice)
+    # transistor calibration and band ends
+    calibration_dir = corner.workdir / "calibration"
+    calibration_dir.mkdir(exist_ok=True)
+    (calibration_dir / ".spiceinit").write_text(spiceinit)
+    try:
+        calibration = calibrate.run(corner.header, corner.netlist, corner.vdd, calibration_dir)
+    except calibrate.CalibrationError as error:
+        raise BenchError(f"calibration: {error}") from None
+    figure("calibration_minutes", calibration.minutes)
+    if calibration.x_code is None:
+        raise BenchError("calibration found no X, so the loop may not cross a band")
+    x_code = int(calibration.x_code)
+    law = BandLaw(calibration.periods)
+    coarse, fine = law.lock(TARGET)
+    figure("x_code", x_code)
+
+    # local fine gain and divider latency
+    centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
+    fit = fit_run(corner, (coarse, centre), [(coarse, centre - FINE_SPAN), (coarse, centre + FINE_SPAN)])
+    periods = dict(calibration.periods)
+    periods.update(fit.periods)
+    law = BandLaw(periods)
+    coarse, fine = law.lock(TARGET)
+    fine_step = law.local_step(coarse, centre)
+    figure("fit_minutes", fit.minutes)
+    figure("lock_k", coarse)
+    figure("lock_f", fine)
+    figure("fine_step_ps", fine_step * 1e12)
+    figure("divider_latency_ps", fit.latency * 1e12)
+
+    # TDC step and offset on transistors
+    tdc_step, tdc_offset, tdc_minutes = tdc_fit_run(corner)
+    figure("tdc_fit_minutes", tdc_minutes)
+    figure("tdc_step_ps", tdc_step * 1e12)
+    figure("tdc_offset_ps", tdc_offset * 1e12)
+    figure("loop_gain", measure.loop_gain(ALPHA_WORD / 256, RATIO, fine_step, tdc_step))
+    figure("alpha_code", ALPHA_WORD)
+    figure("beta_code", BETA_WORD)
+
+    # settling run on the fitted stand-ins
+    start = choose_start(law, (coarse, fine), x_code)
+    # The model ignores cycle slips, so the run is twice its estimate.
+    cycles = 2 * settling_cycles(start.distance, fine_step, tdc_step, limit=SETTLE_MAX) + SETTLED
+    cycles = min(SETTLE_MAX, max(SETTLE_MIN, cycles))
+    figure("settle_k_start", start.coarse)
+    figure("settle_f_start", start.fine)
+    figure("settle_start_distance", start.distance)
+    # The stand-in's first fb comes a quarter cycle before its Nth cycle.
+    first = ENABLE_AT + DRIVER_DELAY + (RATIO - 0.25) * law.period(start.coarse, start.fine)
+    settle = loop_run(corner, "settle", law, x_code, (start.coarse, start.fine), start.sign * START_ERROR,
+                      cycles, transistors=False, predicted_fb=first, tdc=(tdc_step, tdc_offset))
+    settled_at = measure.settling_cycle(settle.errors - tdc_offset, 2 * tdc_step)
+    pulling, settled_crossings = measure.crossings_split(settle.coarse)
+    figure("settle_minutes", settle.minutes)
+    figure("settle_cycles", len(settle.ref))
+    figure("settle_start_error_ps", settle.errors[0] * 1e12)
+    figure("settle_settled_cycle", settled_at if settled_at is not None else len(settle.ref))
+    figure("final_error_ps", measure.final_error(settle.errors) * 1e12)
+    figure("settle_final_offset_ps", float(np.mean(measure.settled_window(settle.errors))) * 1e12)
+    figure("settle_period_error_ps", float(np.max(np.abs(settle.periods[-SETTLED:] - TARGET))) * 1e12)
+    figure("band_crossings", measure.band_crossings(settle.coarse))
+    figure("settle_pull_in_crossings", pulling)
+    figure("settle_settled_crossings", settled_crossings)
+
+    # ten cycles on transistors from the lock code
+    lock_fine = int(round(fine))
+    lock_period = law.period(coarse, lock_fine)
+    predicted = fit.first_fb + fit.edges_to_fb * (lock_period - fit.start_period)
+    error = tdc_offset + LOCK_STEPS * tdc_step
+    locked = loop_run(corner, "transistor", law, x_code, (coarse, lock_fine), error,
+                      LOCK_CYCLES, transistors=True, predicted_fb=predicted)
+    steps = measure.decoded_errors(locked.ones)
+    expected = measure.expected_changes(steps, ALPHA_WORD, BETA_WORD)[:-1]
+    places = np.array([position(k, f, x_code) for k, f in zip(locked.coarse, locked.fine)])
+    sign_errors, judged = measure.sign_errors(expected, np.diff(places), np.diff(locked.periods))
+    figure("transistor_minutes", locked.minutes)
+    figure("transistor_cycles", len(locked.ref))
+    figure("transistor_start_error_ps", locked.errors[0] * 1e12)
+    figure("transistor_final_error_ps", float(np.nanmax(np.abs(locked.errors))) * 1e12)
+    figure("transistor_count_errors", int(np.count_nonzero(locked.counts != RATIO)) + max(0, LOCK_CYCLES - len(locked.counts)))
+    figure("transistor_corrections", judged)
+    figure("transistor_sign_errors", sign_errors if judged else LOCK_CYCLES)
+    figure("transistor_period_error_ps", float(np.max(np.abs(locked.periods - TARGET))) * 1e12)
+
+    # power, analog from the transistor run and logic from the netlist
+    logic_begin = clock.time()
+    try:
+        logic = logic_power.logic_power_mw(corner.workdir)
+    except logic_power.PowerError as error:
+        raise BenchError(f"logic power: {error}") from None
+    figure("logic_minutes", (clock.time() - logic_begin) / 60)
+    figure("power_mw_analog", locked.power * 1e3)
+    figure("power_mw_logic", logic)
+    figure("power_mw", locked.power * 1e3 + logic)
+    figure("minutes", (clock.time() - begin) / 60)
 
 
 if __name__ == "__main__":

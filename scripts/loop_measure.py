@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# loop_measure.py: phase error, band crossings and power of the loop
+# loop_measure.py: phase error, crossings, counts and power of the loop
 # ---------------------------------------------------------------------------
 """Figures of the closed loop, taken from its waveforms.
 
@@ -7,9 +7,13 @@ The phase error of a reference cycle is the time of the fb rising crossing
 nearest to the REF rising crossing, less the REF crossing, both at the TDC
 inputs. A positive error means fb is late and the DCO slow.
 """
+import math
+
 import numpy as np
 
 import waveform as wave
+
+SETTLED_CYCLES = 10
 
 
 def phase_errors(time, ref, fb, level, ref_period):
@@ -28,15 +32,33 @@ def phase_errors(time, ref, fb, level, ref_period):
     return ref_rises, errors
 
 
-def final_error(errors, cycles=5):
-    """Largest magnitude of phase error over the last cycles, in seconds."""
+def settled_window(errors, cycles=SETTLED_CYCLES):
+    """The last cycles of a record, refused where any is missing."""
     errors = np.asarray(errors, float)
     if len(errors) < cycles:
         raise wave.WaveError(f"only {len(errors)} reference cycles, {cycles} needed")
     tail = errors[-cycles:]
     if not np.all(np.isfinite(tail)):
         raise wave.WaveError("fb has no edge near REF in the last cycles")
-    return float(np.max(np.abs(tail)))
+    return tail
+
+
+def final_error(errors, cycles=SETTLED_CYCLES):
+    """Largest magnitude of phase error over the last cycles, in seconds."""
+    return float(np.max(np.abs(settled_window(errors, cycles))))
+
+
+def settling_cycle(errors, limit):
+    """First cycle from which every error stays within limit, or None."""
+    errors = np.asarray(errors, float)
+    if len(errors) == 0:
+        raise wave.WaveError("no reference cycles")
+    outside = np.nonzero(~(np.abs(errors) <= limit))[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(errors) - 1:
+        return None
+    return int(outside[-1] + 1)
 
 
 def sampled_codes(time, code, sample_times, tolerance=0.2):
@@ -55,12 +77,119 @@ def sampled_codes(time, code, sample_times, tolerance=0.2):
     return codes.astype(int)
 
 
-def band_crossings(codes):
-    """Number of changes of the coarse code between consecutive samples."""
+def crossings_split(codes, cycles=SETTLED_CYCLES):
+    """Coarse-code changes before the settled window and inside it.
+
+    A change between the last cycle before the window and its first cycle
+    belongs to the window, because the window must hold one band.
+    """
     codes = np.asarray(codes)
-    if len(codes) < 2:
-        raise wave.WaveError("fewer than two coarse samples")
-    return int(np.count_nonzero(np.diff(codes)))
+    if len(codes) < cycles + 1:
+        raise wave.WaveError(f"{len(codes)} coarse samples, {cycles + 1} needed")
+    changes = np.diff(codes) != 0
+    boundary = len(codes) - cycles - 1
+    return int(np.count_nonzero(changes[:boundary])), int(np.count_nonzero(changes[boundary:]))
+
+
+def band_crossings(codes, cycles=SETTLED_CYCLES):
+    """Crossings made while pulling in; none count where the settled window crosses."""
+    pulling, settled = crossings_split(codes, cycles)
+    return 0 if settled else pulling
+
+
+def edge_counts(clock_rises, fb_rises):
+    """DCO rising edges in each interval between consecutive fb rising edges."""
+    clock_rises = np.asarray(clock_rises, float)
+    fb_rises = np.asarray(fb_rises, float)
+    if len(fb_rises) < 2:
+        raise wave.WaveError("fewer than two fb edges")
+    if len(clock_rises) == 0 or clock_rises[0] > fb_rises[0] or clock_rises[-1] < fb_rises[-1]:
+        raise wave.WaveError("DCO edges do not span the fb edges")
+    positions = np.searchsorted(clock_rises, fb_rises)
+    return np.diff(positions).astype(int)
+
+
+def cycle_periods(clock_rises, starts, stops):
+    """Mean DCO period between each start and stop, from whole periods."""
+    clock_rises = np.asarray(clock_rises, float)
+    periods = []
+    for start, stop in zip(starts, stops):
+        inside = clock_rises[(clock_rises >= start) & (clock_rises <= stop)]
+        if len(inside) < 3:
+            raise wave.WaveError(f"fewer than three DCO edges in {start:.4g} to {stop:.4g} s")
+        periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
+    return np.array(periods)
+
+
+def tdc_fit(errors, ones, full_scale=32):
+    """TDC step and the phase error read as mid-scale, from unsaturated cycles.
+
+    ones is the count of slices reading high, which falls as fb grows late.
+    Returns (step, offset) in seconds: error = offset - step * (ones - 16).
+    """
+    errors = np.asarray(errors, float)
+    ones = np.asarray(ones, float)
+    if errors.shape != ones.shape:
+        raise wave.WaveError("phase errors and TDC codes differ in length")
+    usable = np.isfinite(errors) & (ones > 0) & (ones < full_scale)
+    if len(set(ones[usable])) < 3:
+        raise wave.WaveError("fewer than three distinct unsaturated TDC codes")
+    slope, intercept = np.polyfit(ones[usable] - full_scale / 2, errors[usable], 1)
+    if not slope < 0:
+        raise wave.WaveError("TDC code does not fall as fb grows late")
+    return float(-slope), float(intercept)
+
+
+def loop_gain(alpha, ratio, fine_step, tdc_step):
+    """Loop gain per reference cycle, g = alpha * N * dT / dTDC."""
+    if not (fine_step > 0 and tdc_step > 0 and alpha > 0 and ratio > 0):
+        raise wave.WaveError("loop gain needs positive steps and gains")
+    return alpha * ratio * fine_step / tdc_step
+
+
+def decoded_errors(ones, full_scale=32):
+    """Signed error of the logic's decoder: mid-scale less the ones."""
+    return full_scale // 2 - np.asarray(ones, int)
+
+
+def expected_changes(errors, alpha_word, beta_word):
+    """Code change, in codes, that the filter applies after each sample.
+
+    The filter is incremental, (alpha + beta) * e[n] - alpha * e[n-1] in
+    units of 1/256 code, with e[-1] = 0 from reset.
+    """
+    errors = np.asarray(errors, int)
+    past = np.concatenate(([0], errors[:-1]))
+    return ((alpha_word + beta_word) * errors - alpha_word * past) / 256.0
+
+
+def sign_errors(expected, applied, period_changes, least_code=1.0, least_period=0.1e-12):
+    """Cycles whose correction went the wrong way.
+
+    A cycle counts once where the applied code change opposes the expected
+    one, or where the DCO period moved the same way as the code (a higher
+    code must give a shorter period). Changes smaller than least_code and
+    period moves smaller than least_period are not judged. Returns (errors,
+    judged).
+    """
+    expected = np.asarray(expected, float)
+    applied = np.asarray(applied, float)
+    period_changes = np.asarray(period_changes, float)
+    if not (expected.shape == applied.shape == period_changes.shape):
+        raise wave.WaveError("correction records differ in length")
+    if not (np.all(np.isfinite(expected)) and np.all(np.isfinite(applied))
+            and np.all(np.isfinite(period_changes))):
+        raise wave.WaveError("correction record holds nan")
+    errors, judged = 0, 0
+    for want, got, moved in zip(expected, applied, period_changes):
+        if abs(want) < least_code:
+            continue
+        judged += 1
+        wrong = math.copysign(1, got) != math.copysign(1, want) or got == 0
+        if abs(got) >= least_code and abs(moved) >= least_period and (moved > 0) == (got > 0):
+            wrong = True
+        errors += int(wrong)
+    return errors, judged
 
 
 def supply_power(time, current, supply, start, stop):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_loop_bench.py: codes, cosim ports and start choice of the loop bench
+# test_loop_bench.py: band law, start choice and cosim ports of the loop bench
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -7,31 +7,97 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import deck  # noqa: E402
 import loop_bench as bench  # noqa: E402
 
 
-def linear_table(top_ps, step_ps, fine_ps, bands=range(20, 31)):
+def linear_periods(top_ps, step_ps, fine_ps, bands=range(24, 31)):
     """Band ends of a DCO whose period is linear in K and F, in seconds."""
-    table = {}
+    periods = {}
     for coarse in bands:
         slow = (top_ps + (30 - coarse) * step_ps) * 1e-12
-        table[(coarse, 0)] = slow
-        table[(coarse, 511)] = slow - 511 * fine_ps * 1e-12
-    return table
+        periods[(coarse, 0)] = slow
+        periods[(coarse, 511)] = slow - 511 * fine_ps * 1e-12
+    return periods
 
 
-def test_pass_word_is_a_thermometer_of_k():
-    assert bench.pass_bits(0) == [1] * 30
-    assert bench.pass_bits(30) == [0] * 30
-    assert bench.pass_bits(12) == [0] * 12 + [1] * 18
-    assert bench.fine_bits(256) == [1] + [0] * 8
-    assert bench.fine_bits(1) == [0] * 8 + [1]
-    with pytest.raises(bench.BenchError):
-        bench.pass_bits(31)
-    with pytest.raises(bench.BenchError):
-        bench.fine_bits(512)
+# ======================================================================= band law
+def test_lock_code_of_a_linear_dco():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44))
+    coarse, fine = law.lock(1250e-12)
+    assert coarse == 26 and fine == pytest.approx(193.2, abs=0.2)
+    assert law.local_step(26, 200) == pytest.approx(0.44e-12)
 
 
+def test_local_points_bend_the_fine_law():
+    periods = linear_periods(735, 150, 0.44)
+    periods[(26, 200)] = 1250e-12
+    law = bench.BandLaw(periods)
+    assert law.period(26, 200) == pytest.approx(1250e-12)
+    assert law.lock(1250e-12) == (26, pytest.approx(200))
+
+
+def test_band_law_refuses_a_band_without_ends_or_a_reversed_law():
+    periods = linear_periods(735, 150, 0.44)
+    del periods[(25, 0)]
+    with pytest.raises(deck.BenchError):
+        bench.BandLaw(periods)
+    periods = linear_periods(735, 150, 0.44)
+    periods[(25, 0)], periods[(25, 511)] = periods[(25, 511)], periods[(25, 0)]
+    with pytest.raises(deck.BenchError):
+        bench.BandLaw(periods)
+    with pytest.raises(deck.BenchError):
+        bench.BandLaw(linear_periods(735, 150, 0.44)).lock(5e-9)
+
+
+def test_band_expression_selects_each_band():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44, bands=(29, 30)))
+    text = law.expression("coarse_in", "fine_in")
+    assert text.startswith("(v(coarse_in) < 29.5) ? pwl(v(fine_in), 0, 0.885000")
+    assert text.endswith("pwl(v(fine_in), 0, 0.735000, 511, 0.510160))")
+
+
+# ======================================================================= start
+def test_position_joins_bands_at_x():
+    assert bench.position(26, 171, 171) == bench.position(25, 511, 171) + 1
+
+
+def test_lock_near_the_top_starts_above_with_fb_early():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44))
+    start = bench.choose_start(law, (26, 480.0), 171, hysteresis=8, margin=4)
+    assert (start.coarse, start.fine, start.sign) == (27, 171 - 8 + 4, -1)
+    # the start sits 512 - 8 + 4 codes up the scale from band 26's F = 0
+    assert start.distance == pytest.approx(508 - 480)
+
+
+def test_lock_near_the_bottom_starts_below_with_fb_late():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44))
+    start = bench.choose_start(law, (26, 190.0), 171, hysteresis=8, margin=4)
+    assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
+    assert start.distance == pytest.approx(190 - 171 + 1 + 4)
+
+
+def test_start_needs_a_measured_band_beside_the_lock():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44, bands=(26,)))
+    with pytest.raises(deck.BenchError):
+        bench.choose_start(law, (26, 300.0), 171)
+
+
+def test_settling_estimate_grows_with_the_start_distance():
+    near = bench.settling_cycles(5, 0.45e-12, 30e-12)
+    far = bench.settling_cycles(20, 0.45e-12, 30e-12)
+    assert 5 < near < far < bench.SETTLE_MAX
+    assert bench.settling_cycles(400, 0.45e-12, 30e-12) == bench.SETTLE_MAX
+
+
+# ======================================================================= register gains
+def test_register_gains_do_not_follow_the_corner():
+    assert bench.ALPHA_WORD == 230 and bench.BETA_WORD == 8
+    words = bench.settings_words(171, 25, 507)
+    assert words == [0x5EED, 171, 230, 8, 16, 25, 507, bench.HYSTERESIS, 1]
+
+
+# ======================================================================= cosim ports
 def test_cosim_ports_in_header_order(tmp_path):
     header = tmp_path / "outputs.h"
     header.write_text("/* Generated code: do not edit. */\nVL_DATA(16,code,13,0)\nVL_DATA(,pass,29,0)\n")
@@ -44,50 +110,50 @@ def test_cosim_ports_in_header_order(tmp_path):
 def test_cosim_ports_refuse_garbled_or_missing(tmp_path):
     header = tmp_path / "inputs.h"
     header.write_text("VL_DATA(8,control,1\n")
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(deck.BenchError):
         bench.cosim_ports(header)
     header.write_text("/* Generated code: do not edit. */\n")
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(deck.BenchError):
         bench.cosim_ports(header)
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(deck.BenchError):
         bench.cosim_ports(tmp_path / "absent.h")
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(deck.BenchError):
         bench.cosim_nodes([("pass", 29, 0)], {"pass": ["p0"]})
 
 
-def test_band_and_overlap_of_a_linear_dco():
-    table = linear_table(735, 150, 0.44)
-    coarse, fine = bench.band_of(table, 1250e-12)
-    assert coarse == 26 and fine == pytest.approx(193.2, abs=0.2)
-    assert bench.overlap_code(table, 25) == pytest.approx(170.1, abs=0.2)
+def test_code_vector_carries_the_ratio_above_the_fine_pins():
+    nodes = bench.COSIM_NODES["code"]
+    assert nodes[:5] == ["n4", "n3", "n2", "n1", "n0"]
+    assert nodes[5:] == [f"seg{j}" for j in range(14, -1, -1)] + [f"fine{b}" for b in range(4, -1, -1)]
+    weights = bench.fine_weights()
+    assert sum(weights.values()) == deck.FINE_MAX
 
 
-def test_start_below_carries_with_fb_late():
-    lock, x_code, start, hysteresis, sign = bench.choose_start(linear_table(735, 150, 0.44))
-    assert lock[0] == 26 and x_code == 171
-    assert start == (25, 511 - bench.EDGE_MARGIN) and sign == +1
-    assert hysteresis == bench.HYSTERESIS
+def decode(lines, count):
+    """Evaluate the decoder gates for a segment count."""
+    levels = {f"d_seg{j}": int(count > j) for j in range(15)}
+    pending = [line.split() for line in lines if line.startswith("A")]
+    while pending:
+        name, *rest = pending.pop(0)
+        model = rest[-1]
+        inputs = " ".join(rest[:-2]).strip("[]").split() if rest[0].startswith("[") else [rest[0]]
+        output = rest[-2]
+        if any(node not in levels for node in inputs):
+            pending.append([name, *rest])
+            continue
+        values = [levels[node] for node in inputs]
+        levels[output] = {"decode_and": int(all(values)), "decode_or": int(any(values)),
+                          "decode_not": 1 - values[0]}[model]
+    return sum(levels[f"d_fine{5 + bit}"] << bit for bit in range(4))
 
 
-def test_start_in_hysteresis_borrows_with_fb_early():
-    # lock near the top of band 26: start from band 27 at the same period
-    table = linear_table(848, 150, 0.44)
-    lock, x_code, start, hysteresis, sign = bench.choose_start(table)
-    assert lock[0] == 26 and lock[1] == pytest.approx(450, abs=0.5)
-    assert start[0] == 27 and sign == -1
-    shadow = start[1]
-    assert shadow == round(lock[1] + x_code - 512)
-    assert x_code - hysteresis == shadow - bench.EDGE_MARGIN
+def test_segment_decoder_gives_the_binary_count():
+    lines = bench.segment_decoder()
+    assert [decode(lines, count) for count in range(16)] == list(range(16))
 
 
-def test_bands_without_overlap_are_refused():
-    with pytest.raises(bench.BenchError):
-        bench.choose_start(linear_table(735, 330, 0.42))
-
-
-def test_divider_fit_known_answer():
-    slope, offset = bench.divider_fit([(1.0e-9, 17.5e-9 + 0.2e-9), (1.5e-9, 26.25e-9 + 0.2e-9)])
-    assert slope == pytest.approx(17.5)
-    assert offset == pytest.approx(0.2e-9)
-    with pytest.raises(bench.BenchError):
-        bench.divider_fit([(1.0e-9, 17e-9), (1.0e-9, 17e-9)])
+def test_lock_in_the_hysteresis_gap_still_starts_below():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44))
+    start = bench.choose_start(law, (26, 168.0), 171, hysteresis=8, margin=4)
+    assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
+    assert start.distance == pytest.approx(168 - 171 + 1 + 4)

@@ -1,14 +1,18 @@
 * --------------------------------------------------------------------------
-* tdc.spice: behavioural stand-in for the flash TDC
+* tdc.spice: behavioural flash TDC stand-in, bench only
 * --------------------------------------------------------------------------
 
-* Slice i samples fb delayed by i+1 steps at REF delayed by 16.5 steps, so
-* zero phase error reads 16 ones. The delays are event delays, exact.
+* Slice i samples fb delayed by i + 1 steps at REF delayed by 16.5 steps
+* and the offset, so fb late by the offset reads 16 ones. step and offset
+* are fitted to the transistor TDC at the corner. The delays are event
+* delays, exact. A slice whose data and strobe coincide reads low.
 .subckt tdc_standin fb ref
 + q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ VDD VSS
-ain [fb ref] [line0 ref0] tdc_in
++ VDD VSS step=30p offset=0 front={max(1p, 1p - 16.5 * step - offset)}
+ain [fb ref] [fb_in ref_in] tdc_in
+afront fb_in line0 tdc_front
+astrobe ref_in strobe tdc_strobe
 aline0 line0 line1 tdc_step
 aline1 line1 line2 tdc_step
 aline2 line2 line3 tdc_step
@@ -41,23 +45,6 @@ aline28 line28 line29 tdc_step
 aline29 line29 line30 tdc_step
 aline30 line30 line31 tdc_step
 aline31 line31 line32 tdc_step
-aref0 ref0 ref1 tdc_step
-aref1 ref1 ref2 tdc_step
-aref2 ref2 ref3 tdc_step
-aref3 ref3 ref4 tdc_step
-aref4 ref4 ref5 tdc_step
-aref5 ref5 ref6 tdc_step
-aref6 ref6 ref7 tdc_step
-aref7 ref7 ref8 tdc_step
-aref8 ref8 ref9 tdc_step
-aref9 ref9 ref10 tdc_step
-aref10 ref10 ref11 tdc_step
-aref11 ref11 ref12 tdc_step
-aref12 ref12 ref13 tdc_step
-aref13 ref13 ref14 tdc_step
-aref14 ref14 ref15 tdc_step
-aref15 ref15 ref16 tdc_step
-ahalf ref16 strobe tdc_half
 aflop0 line1 strobe NULL NULL dq0 NULL tdc_flop
 aflop1 line2 strobe NULL NULL dq1 NULL tdc_flop
 aflop2 line3 strobe NULL NULL dq2 NULL tdc_flop
@@ -92,9 +79,11 @@ aflop30 line31 strobe NULL NULL dq30 NULL tdc_flop
 aflop31 line32 strobe NULL NULL dq31 NULL tdc_flop
 aout [dq31 dq30 dq29 dq28 dq27 dq26 dq25 dq24 dq23 dq22 dq21 dq20 dq19 dq18 dq17 dq16 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 + [q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tdc_out
-.model tdc_in   adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p
-.model tdc_step d_buffer rise_delay=30p fall_delay=30p input_load=1e-15
-.model tdc_half d_buffer rise_delay=15p fall_delay=15p input_load=1e-15
-.model tdc_flop d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=1p fall_delay=1p
-.model tdc_out  dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p
+.model tdc_in     adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p
+.model tdc_front  d_buffer rise_delay={front} fall_delay={front} input_load=1e-15
+.model tdc_strobe d_buffer rise_delay={front + 16.5 * step + offset} fall_delay={front + 16.5 * step + offset}
++ input_load=1e-15
+.model tdc_step   d_buffer rise_delay={step} fall_delay={step} input_load=1e-15
+.model tdc_flop   d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=1p fall_delay=1p
+.model tdc_out    dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p
 .ends tdc_standin
