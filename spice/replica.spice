@@ -2,14 +2,14 @@
 * replica.spice: calibration replica of the DCO and its counting path
 * ---------------------------------------------------------------------------
 
-.subckt replica en
+.subckt replica en load
 + pass29 pass28 pass27 pass26 pass25 pass24 pass23 pass22 pass21 pass20 pass19 pass18 pass17 pass16 pass15 pass14 pass13 pass12 pass11 pass10 pass9 pass8 pass7 pass6 pass5 pass4 pass3 pass2 pass1 pass0
 + seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
 + fine4 fine3 fine2 fine1 fine0
 + rst n4 n3 n2 n1 n0 fb VDD VSS
 
 * ------------------------------------------------------------------ oscillator
-Xdco en
+Xdco en load
 + pass29 pass28 pass27 pass26 pass25 pass24 pass23 pass22 pass21 pass20 pass19 pass18 pass17 pass16 pass15 pass14 pass13 pass12 pass11 pass10 pass9 pass8 pass7 pass6 pass5 pass4 pass3 pass2 pass1 pass0
 + seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
 + fine4 fine3 fine2 fine1 fine0
