@@ -23,7 +23,9 @@ Vss     VSS     0 0
 * K = 30 (every pass bit low) and F = 511 (every segment and fine bit high).
 Xcode_hi VSS VSS VSS VDD VDD code_hi sky130_fd_sc_hd__inv_2
 Xcode_lo VDD VSS VSS VDD VDD code_lo sky130_fd_sc_hd__inv_2
-Xdco en
+* load stays low: the code is in force from the start, as every window
+* restarts the DCO and its code latches are open while it is stopped.
+Xdco en code_lo
 + code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 + code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 + code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo

@@ -18,19 +18,21 @@ import dco_measure as measure  # noqa: E402
 import waveform as wave  # noqa: E402
 
 # ======================================================================= settings
-SPINE_LOAD  = 150e-15
-START       = 0.2e-9
-STEPS       = 50
-SETTLE      = 2
-BAND_CYCLES = 1
-STEP_CYCLES = 1
-DUTY_CYCLES = 3
-BAND_MARGIN = 2.0
+SPINE_LOAD   = 150e-15
+START        = 0.2e-9
+STEPS        = 50
+BUS_DELAY    = 0.3e-9
+LATENCY_LOW  = 2.0
+LATENCY_HIGH = 4.5
+BAND_CYCLES  = 1
+STEP_CYCLES  = 1
+DUTY_CYCLES  = 3
+BAND_MARGIN  = 2.0
 GROUP_SPREAD = 1.6
-FINE_MARGIN = 1.4
-TARGET_HIGH = 1.25e-9
-TARGET_LOW  = 2.5e-9
-BAND_LIMIT  = 3.1e-9
+FINE_MARGIN  = 1.4
+TARGET_HIGH  = 1.25e-9
+TARGET_LOW   = 2.5e-9
+BAND_LIMIT   = 3.1e-9
 
 # The largest error of a fine step from the time step, found once against a
 # fixed 0.5 ps step (doc/dco.rst, section 5). A step must lower the period
@@ -54,33 +56,45 @@ def circuit(netlist, corner, first):
     netlist.section("supply")
     netlist.add("Vdd VDD 0 {vdd}")
     netlist.section("DCO and loads")
-    netlist.add(f"Xdco en {' '.join(deck.CODE_PINS)} out tap VDD 0 dco",
+    netlist.add(f"Xdco en load {' '.join(deck.CODE_PINS)} out tap VDD 0 dco",
                 "Xbuffer out spine VDD 0 clk_buffer",
                 f"Cspine spine 0 {SPINE_LOAD:g}",
                 "Xretime tap 0 retime_q VDD 0 retime_flop",
                 f"Xdivider_clock tap 0 0 VDD VDD divider_clock {deck.DRIVER}")
     netlist.section("drivers")
     netlist.driver("en", [(0.0, 0), (START, 1)])
+    netlist.tie("load", 0)
     for pin, bit in deck.code_bits(*first).items():
         netlist.tie(pin, bit)
     netlist.add("", ".option method=trap trtol=1 klu")
 
 
 def schedule(segments, margin):
-    """Code events and timing windows for (code, period, cycles) segments in one transient.
+    """Code and load events and timing windows for (code, period, cycles) segments.
 
-    margin is the spare time of each window, in periods of its estimate.
+    The load pin rises at each change and the bus follows BUS_DELAY later,
+    as behind the code register. The DCO takes the word LATENCY_LOW to
+    LATENCY_HIGH periods after the load edge, so the next change is made
+    while a code is still being timed, and each window lies between the
+    latest start of its code and the earliest start of the next one.
+    margin is the spare time of each dwell, in periods of its estimate.
     """
     events = {pin: [] for pin in deck.CODE_PINS}
-    windows = []
-    now = 0.0
+    events["load"] = [(0.0, 0)]
+    changes = []
+    now = START
     for code, period, cycles in segments:
         for pin, bit in deck.code_bits(*code).items():
-            events[pin].append((now, bit))
-        stop = max(now, START) + (SETTLE + cycles + margin) * period
-        windows.append((now, stop))
-        now = stop
-    return events, windows, now
+            events[pin].append((now + BUS_DELAY if changes else 0.0, bit))
+        dwell = (LATENCY_HIGH - LATENCY_LOW + cycles + margin) * period
+        events["load"] += [(now, 1), (now + dwell / 2, 0)]
+        changes.append((now, period))
+        now += dwell
+    windows = []
+    for (when, period), following in zip(changes, changes[1:] + [(now, None)]):
+        later = following[1] or period
+        windows.append((when + LATENCY_HIGH * period, following[0] + LATENCY_LOW * later))
+    return events, windows, now + LATENCY_LOW * changes[-1][1]
 
 
 def run_groups(corner, name, groups, nodes, margin):
@@ -104,7 +118,7 @@ def run_groups(corner, name, groups, nodes, margin):
 
 def window_periods(data, windows, cycles, vdd):
     rises = wave.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
-    return [measure.mean_period(rises, start, stop, SETTLE, cycles) for start, stop in windows]
+    return [measure.mean_period(rises, start, stop, 0, cycles) for start, stop in windows]
 
 
 # ======================================================================= band table
@@ -176,9 +190,9 @@ def fine_sweep(corner, table):
     for start, stop in windows[count:]:
         rises = wave.crossings(data["time"], data["v(out)"], half, "rise")
         taken = rises[rises >= start]
-        if len(taken) <= SETTLE:
-            raise measure.MeasureError(f"fewer than {SETTLE + 1} clock edges after the change at {start:.4g} s")
-        duties.append(measure.duty_range(data["time"], data["v(spine)"], half, taken[SETTLE], stop))
+        if len(taken) == 0:
+            raise measure.MeasureError(f"no clock edge after {start:.4g} s")
+        duties.append(measure.duty_range(data["time"], data["v(spine)"], half, taken[0], stop))
     return bands, pairs, steps, duties, duty_codes, minutes
 
 
