@@ -26,6 +26,9 @@ from deck import BenchError  # noqa: E402
 ROOT = deck.ROOT
 COSIM = ROOT / "build" / "cosim"
 STANDINS = ROOT / "tests" / "standins"
+DCO_SPICE = ROOT / "spice" / "dco.spice"
+REPLICA_SPICE = ROOT / "spice" / "replica.spice"
+TDC_SPICE = ROOT / "spice" / "tdc.spice"
 LOAD = "sky130_fd_sc_hd__inv_1"
 
 # ======================================================================= settings
@@ -50,6 +53,7 @@ LOAD_EDGE    = 0.2e-9
 RELEASE_AT   = 1.5e-9
 ENABLE_AT    = 2.5e-9
 DRIVER_DELAY = 30e-12
+TAKE_DELAY   = 2.5 * TARGET
 COSIM_DELAY  = 300e-12
 BRIDGE_DELAY = 10e-12
 BRIDGE_EDGE  = 60e-12
@@ -62,12 +66,45 @@ RATIO_PINS = [f"n{bit}" for bit in range(4, -1, -1)]
 Q_PINS     = [f"q{bit}" for bit in range(31, -1, -1)]
 
 
-def dco_ports():
-    return ["en", *deck.CODE_PINS, "out", "tap", "VDD", "0"]
+def subckt_ports(path, name):
+    """Ports of a subcircuit, in order, from its .subckt line and continuations."""
+    words, reading = [], False
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        if parts[0].lower() == ".subckt" and len(parts) > 1 and parts[1] == name:
+            words, reading = parts[2:], True
+        elif reading and parts[0] == "+":
+            words += parts[1:]
+        elif reading:
+            break
+    ports = [word for word in words if "=" not in word]
+    if not ports:
+        raise BenchError(f"{path}: no subcircuit {name}")
+    return ports
 
 
-def replica_ports():
-    return ["replica_en", *deck.code_pins("replica_"), "replica_rst", *RATIO_PINS, "replica_fb", "VDD", "0"]
+def instance(label, name, path, nets):
+    """Instance line with every port of the subcircuit named in nets."""
+    ports = subckt_ports(path, name)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"{name} port {', '.join(missing)} has no net in the bench")
+    return f"{label} {' '.join(nets[port] for port in ports)} {name}"
+
+
+def dco_nets(load):
+    nets = {pin: pin for pin in deck.CODE_PINS}
+    nets.update(en="en", load=load, out="out", tap="tap", VDD="VDD", VSS="0")
+    return nets
+
+
+def replica_nets():
+    nets = {pin: f"replica_{pin}" for pin in deck.CODE_PINS}
+    nets.update({pin: pin for pin in RATIO_PINS})
+    nets.update(en="replica_en", load="replica_load", rst="replica_rst", fb="replica_fb", VDD="VDD", VSS="0")
+    return nets
 
 
 def fine_weights():
@@ -291,9 +328,9 @@ def supplies(lines):
     lines.add("Vip VDD 0 {vdd}", "Vbench VDDB 0 {vdd}")
 
 
-def transistor_dco(lines):
+def transistor_dco(lines, load):
     lines.section("DCO, spine, divider and retime flop")
-    lines.add(f"Xdco {' '.join(dco_ports())} dco",
+    lines.add(instance("Xdco", "dco", DCO_SPICE, dco_nets(load)),
               "Xbuffer out ckout VDD 0 clk_buffer",
               f"Cspine ckout 0 {SPINE_LOAD:g}",
               f"Xdiv tap {' '.join(RATIO_PINS)} div_rst fb_count VDD 0 div_tspc",
@@ -338,9 +375,9 @@ def fit_run(corner, lock_code, codes):
     """
     enable, release = ENABLE_AT, RELEASE_AT
     lines = new_deck("vertile loop: DCO and divider fit", corner)
-    lines.include(ROOT / "spice" / "dco.spice", ROOT / "spice" / "tdc.spice")
+    lines.include(DCO_SPICE, TDC_SPICE)
     supplies(lines)
-    transistor_dco(lines)
+    transistor_dco(lines, "load")
     lines.add("Xtdc fb ref_low " + " ".join(Q_PINS) + " VDD 0 tdc")
     lines.section("inputs")
     lines.tie("ref_low", 0, supply="VDDB")
@@ -359,6 +396,10 @@ def fit_run(corner, lock_code, codes):
     for pin in deck.CODE_PINS:
         lines.driver(pin, [(when, deck.code_bits(*code)[pin]) for when, code in zip(times, schedule)],
                      supply="VDDB")
+    loads = [(0.0, 0)]
+    for when in times[1:]:
+        loads += [(when + COSIM_DELAY, 1), (when + COSIM_DELAY + 5e-9, 0)]
+    lines.driver("load", loads, supply="VDDB")
     stop = times[-1] + dwell
     control(lines, stop, ["v(tap)", "v(fb_count)", "v(fb)"], "fit")
     minutes = deck.run(lines, "fit", corner.workdir)
@@ -394,7 +435,7 @@ TDC_SWEEP  = [(-370e-12 + 40e-12 * index) for index in range(16)]
 def tdc_fit_run(corner):
     """Transistor TDC read at known fb delays; returns step, offset and minutes."""
     lines = new_deck("vertile loop: TDC fit", corner)
-    lines.include(ROOT / "spice" / "tdc.spice")
+    lines.include(TDC_SPICE)
     supplies(lines)
     lines.section("TDC and its loads")
     lines.add("Xtdc fb ref " + " ".join(Q_PINS) + " VDD 0 tdc")
@@ -447,12 +488,12 @@ def loop_deck(corner, name, law, x_code, start, ref_edges, stop, transistors, td
 
     lines = new_deck(f"vertile loop: {name}", corner)
     if transistors:
-        lines.include(ROOT / "spice" / "dco.spice", ROOT / "spice" / "replica.spice", ROOT / "spice" / "tdc.spice")
+        lines.include(DCO_SPICE, REPLICA_SPICE, TDC_SPICE)
     else:
         lines.include(STANDINS / "dco.spice", STANDINS / "tdc.spice")
     supplies(lines)
     if transistors:
-        transistor_dco(lines)
+        transistor_dco(lines, "ref")
     else:
         behavioural_dco(lines, law, vdd)
 
@@ -474,9 +515,10 @@ def loop_deck(corner, name, law, x_code, start, ref_edges, stop, transistors, td
         for pin in deck.CODE_PINS:
             lines.tie(f"replica_{pin}", replica[pin], supply="VDDB")
         lines.tie("replica_en", 0, supply="VDDB")
+        lines.tie("replica_load", 0, supply="VDDB")
         lines.tie("replica_rst", 1, supply="VDDB")
         lines.tie("clear", 1, supply="VDDB")
-        lines.add(f"Xreplica {' '.join(replica_ports())} replica",
+        lines.add(instance("Xreplica", "replica", REPLICA_SPICE, replica_nets()),
                   "Xarbiter fb replica_fb clear comp_leads VDD 0 cal_arbiter",
                   f"Xleads_load comp_leads 0 0 VDDB VDDB comp_leads_logic {LOAD}")
 
@@ -502,6 +544,8 @@ def loop_deck(corner, name, law, x_code, start, ref_edges, stop, transistors, td
               f" t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
               f".model to_standin dac_bridge out_low=0 out_high={vdd:g}"
               f" t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+              "* The transistor DCO takes its code two to three cycles after REF rises.",
+              f".model code_take d_buffer rise_delay={TAKE_DELAY:.4g} fall_delay={TAKE_DELAY:.4g}",
               "Aref [ref rst_level] [d_ref d_rst] to_logic",
               f"Aq [{' '.join(Q_PINS)}]", f"+ [{' '.join(digital['tdc_q'])}] to_logic",
               f"Acosim [{' '.join(cosim_nodes(inputs, digital))}]",
@@ -519,7 +563,8 @@ def loop_deck(corner, name, law, x_code, start, ref_edges, stop, transistors, td
             lines.add(f"A{pin} [d_{pin}] [{pin}_src] from_logic",
                       f"X{pin}_driver {pin}_src 0 0 VDDB VDDB {pin} {deck.DRIVER}")
         else:
-            lines.add(f"A{pin} [d_{pin}] [{pin}] to_standin")
+            lines.add(f"Atake_{pin} d_{pin} d_take_{pin} code_take",
+                      f"A{pin} [d_take_{pin}] [{pin}] to_standin")
 
     lines.section("monitors")
     weights = fine_weights()

@@ -157,3 +157,21 @@ def test_lock_in_the_hysteresis_gap_still_starts_below():
     start = bench.choose_start(law, (26, 168.0), 171, hysteresis=8, margin=4)
     assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
     assert start.distance == pytest.approx(168 - 171 + 1 + 4)
+
+
+def test_instance_maps_ports_by_name(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text(".subckt block en load a1\n+ a0 out VDD VSS size=2\n.ends block\n")
+    line = bench.instance("Xb", "block", path, {"en": "e", "load": "ref", "a1": "x1", "a0": "x0",
+                                                "out": "o", "VDD": "VDD", "VSS": "0", "spare": "s"})
+    assert line == "Xb e ref x1 x0 o VDD 0 block"
+    with pytest.raises(deck.BenchError):
+        bench.instance("Xb", "block", path, {"en": "e"})
+    with pytest.raises(deck.BenchError):
+        bench.instance("Xb", "other", path, {})
+
+
+def test_dco_and_replica_nets_cover_the_present_levels():
+    for name, nets in (("dco", bench.dco_nets("ref")), ("replica", bench.replica_nets())):
+        path = bench.DCO_SPICE if name == "dco" else bench.REPLICA_SPICE
+        assert bench.instance("X", name, path, nets).endswith(name)
