@@ -22,7 +22,7 @@ Xdrive off fwd_drive ret_in ring_in on VDD VSS dco_coarse_cell
 
 * ------------------------------------------------------------------ ring around the stage
 Xenable     on ring_in ring_out VDD VSS dco_enable
-Xclock_ring on ring_in ckm_ring ckm_b_ring cks_ring cks_b_ring VDD VSS dco_code_clock
+Xcopy       ring_in copy VDD VSS dco_tap
 Xclock_far  on ring_in ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_clock_rise
 Xout        ring_out out_spine VDD VSS dco_tap
 Xtap        ring_out out_div   VDD VSS dco_tap
