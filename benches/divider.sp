@@ -15,7 +15,7 @@ Vss     VSS     0 0
 * turns out slower leaves a window without a whole period, and one that is
 * more than 15 % faster gets under 50 time steps a cycle. The post script
 * fails the run in both cases.
-.param cyc  = {vdd > 1.85 ? 0.69n : (vdd < 1.75 ? 1.1n : 0.86n)}
+.param cyc  = {vdd > 1.85 ? 0.61n : (vdd < 1.75 ? 0.98n : 0.76n)}
 .param tmax = {cyc / 58}
 .param tend = {cyc * 352.0}
 
