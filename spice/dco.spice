@@ -51,26 +51,27 @@ Xcell30 fwd30   fwd31  VSS   ret30   VSS         VDD VSS dco_coarse_cell
 
 * ------------------------------------------------------------------ load sync
 * load is sampled on the fall of ring_in. take is high for the one cycle
-* after a load edge and opens every code clock once, so the whole word is
-* taken in one cycle from a bus that has long settled.
+* after a load edge, and while en is low, and lets every code flop take the
+* bus once, so the whole word is taken in one cycle from a settled bus.
 Xclock_sync en ring_in ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_clock
 Xsync1 load  sync1 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
 Xsync2 sync1 sync2 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
 Xsync3 sync2 sync3 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
-Xpulse sync2 sync3 take VDD VSS dco_load_pulse
+Xpulse sync2 sync3 en take take_b VDD VSS dco_load_pulse
 
 * ------------------------------------------------------------------ code clocks
 * Each group is taken where its selects settle inside their own window, all
 * for the traversal that follows the next rise of ring_in:
-*   fine bits    fall of ring_in after one tap buffer
-*   cells 0, 1   fall of ring_in after three tap buffers
+*   fine bits    fall of ring_in
+*   cells 0, 1   fall of ring_in after two tap buffers
 *   cells 2 to 6 fall of line_in
 *   cells 7 to 29 rise of ring_in
+* The fine clock runs every cycle and take gates the data instead, because
+* in the top bands take rises after ring_in, too late to open a gated clock.
 Xcopy1 ring_in copy1 VDD VSS dco_tap
 Xcopy2 copy1   copy2 VDD VSS dco_tap
-Xcopy3 copy2   copy3 VDD VSS dco_tap
-Xclock_fine en copy1   take ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_gated_clock
-Xclock_near en copy3   take ckm_near ckm_b_near cks_near cks_b_near VDD VSS dco_gated_clock
+Xclock_fine en ring_in ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_clock
+Xclock_near en copy2   take ckm_near ckm_b_near cks_near cks_b_near VDD VSS dco_gated_clock
 Xclock_line en line_in take ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_gated_clock
 Xclock_far  en ring_in take ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_gated_clock_rise
 
@@ -105,26 +106,26 @@ Xflop_pass26 pass26 code_pass26 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS 
 Xflop_pass27 pass27 code_pass27 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
 Xflop_pass28 pass28 code_pass28 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
 Xflop_pass29 pass29 code_pass29 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_seg0  seg0  code_seg0  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg1  seg1  code_seg1  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg2  seg2  code_seg2  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg3  seg3  code_seg3  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg4  seg4  code_seg4  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg5  seg5  code_seg5  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg6  seg6  code_seg6  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg7  seg7  code_seg7  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg8  seg8  code_seg8  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg9  seg9  code_seg9  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg10 seg10 code_seg10 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg11 seg11 code_seg11 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg12 seg12 code_seg12 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg13 seg13 code_seg13 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_seg14 seg14 code_seg14 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_fine0  fine0  code_fine0  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_fine1  fine1  code_fine1  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_fine2  fine2  code_fine2  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_fine3  fine3  code_fine3  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
-Xflop_fine4  fine4  code_fine4  ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
+Xflop_seg0  seg0  code_seg0  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg1  seg1  code_seg1  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg2  seg2  code_seg2  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg3  seg3  code_seg3  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg4  seg4  code_seg4  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg5  seg5  code_seg5  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg6  seg6  code_seg6  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg7  seg7  code_seg7  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg8  seg8  code_seg8  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg9  seg9  code_seg9  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg10 seg10 code_seg10 take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg11 seg11 code_seg11 take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg12 seg12 code_seg12 take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg13 seg13 code_seg13 take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_seg14 seg14 code_seg14 take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_fine0  fine0  code_fine0  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_fine1  fine1  code_fine1  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_fine2  fine2  code_fine2  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_fine3  fine3  code_fine3  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
+Xflop_fine4  fine4  code_fine4  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
 
 * ------------------------------------------------------------------ taps
 Xout ring_out out VDD VSS dco_tap
