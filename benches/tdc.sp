@@ -119,9 +119,10 @@ cload31 q31 0 3f
 + v(xtdc.rise1) v(xtdc.fall1) v(xtdc.rise31) v(xtdc.fall31)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
-* KLU with trtol=10 runs a sweep cycle in about 2.5 s at tt, against 3 s
-* with the default trtol and 8 s with the default solver at reltol=1e-4.
-.option method=trap klu trtol=10
+* KLU runs a sweep cycle in about 2.2 s at tt. reltol=1e-4 doubles that and
+* moves no threshold near code 16 by more than 4.5 ps. trtol=10 saves 7 %
+* and moves them by up to 6 ps.
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -51,14 +51,16 @@ xendfall  fall32  open_fall VDD VSS tdc_delay
 * ------------------------------------------------------------- strobe path
 * ref enters through its own tdc_split, so both pins carry the same load
 * and the input buffers cancel. The falling rail, nine line elements and
-* the driver give a strobe that rises with ref and places the centre of
-* code 16 near zero lead.
+* the driver give a strobe that rises with ref. The element hung on ref4
+* delays the strobe by about half an LSB at every corner, which brings the
+* centre of code 16 to zero lead.
 xsplitref ref     ref_rise ref_fall VDD VSS tdc_split
 xrefload  ref_rise ref_open VDD VSS tdc_delay
 xref1     ref_fall ref1     VDD VSS tdc_delay
 xref2     ref1     ref2     VDD VSS tdc_delay
 xref3     ref2     ref3     VDD VSS tdc_delay
 xref4     ref3     ref4     VDD VSS tdc_delay
+xtrim     ref4     trim_open VDD VSS tdc_delay
 xref5     ref4     ref5     VDD VSS tdc_delay
 xref6     ref5     ref6     VDD VSS tdc_delay
 xref7     ref6     ref7     VDD VSS tdc_delay
