@@ -9,13 +9,10 @@ The loop bench and the dco_cal bench both call run() before they measure:
     import calibrate
     result = calibrate.run(header, netlist, vdd, workdir)
     result.x_code          # None where no X exists
-
-run() measures the open-loop periods that choose the operating band and the
-start code of each search, then runs every comparison in one transient of
-main, replica and arbiter, with ngspice driven over a pipe so that each code
-follows the decision before it.
 """
 import math
+import os
+import resource
 import subprocess
 import sys
 import time as clock
@@ -25,82 +22,58 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
 import waveform as wave  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-INVERTER = "sky130_fd_sc_hd__inv_1"
+COARSE_MAX = deck.COARSE_MAX
+FINE_MAX   = deck.FINE_MAX
 
 # ======================================================================= settings
-COARSE_MAX      = 30
-FINE_MAX        = 511
-TARGET_PERIOD   = 1.25e-9      # 800 MHz picks the operating band
-RATIO           = 4            # both counters during a comparison
-COMPARE_EDGE    = 1            # retimed fb edge judged by the arbiter
-GUARD           = 4            # G, codes added to the larger boundary result
-START_BELOW     = 4            # X_start below the expected X
-STRIDE          = 4            # search step before the halving
-RAMP            = 40e-12
-SPINE_LOAD      = 150e-15
-STEPS           = 50           # time steps in the shortest DCO period
-STAIR_CYCLES    = 3            # periods after a start, the first is dropped
-DEAD_ZONE       = 1e-12        # bound on the arbiter dead zone at every corner
+TARGET_PERIOD    = 1.25e-9     # 800 MHz picks the operating band
+RATIO            = 4           # both counters during a comparison
+COMPARE_EDGE     = 1           # retimed fb edge judged by the arbiter
+GUARD            = 4           # G, codes added to the larger boundary result
+STRIDE           = 1           # first search step, doubled while the decision holds
+SPINE_LOAD       = 150e-15
+STEPS            = 50          # time steps in the shortest period of a transient
+GROUP_SPREAD     = 1.6         # longest over shortest period in one transient
+EDGE             = 40e-12      # driver input ramp
+START            = 0.3e-9      # enable rise of a period run
+RESTART          = 1.3         # periods the ring is stopped between two codes
+SETTLE_EDGES     = 2           # rising edges dropped after a start
+WINDOW           = 6.0         # estimated periods a code runs in a period run
+FIRST_WINDOW     = 8.0         # the same before any period of the corner is known
+SETTLE_LIMIT     = 10e-12      # three periods after a start must agree this well
+ARBITER_BOUND    = 5e-12       # offset and dead zone allowed to the arbiter
 
-FAILURE_TEXT = ("error", "timestep too small", "simulation(s) aborted", "singular matrix",
-                "d_cosim failed")
-
-PASS_NODES = [f"pass{index}" for index in range(COARSE_MAX)]
-FINE_NODES = [f"fine{bit}" for bit in range(9)]
+# Gate-delay scale of each process against tt, for dwell times only.
+PROCESS_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.8}
 
 
 class CalibrationError(Exception):
     pass
 
 
-# ======================================================================= codes
-def pass_bits(coarse):
-    """Thermometer word, index i is pass[i]: 1 for i < 30 - K."""
-    if not 0 <= coarse <= COARSE_MAX:
-        raise CalibrationError(f"coarse code {coarse} out of 0..{COARSE_MAX}")
-    return [1 if index < COARSE_MAX - coarse else 0 for index in range(COARSE_MAX)]
-
-
-def fine_bits(fine):
-    """Binary word, index b is fine[b]."""
-    if not 0 <= fine <= FINE_MAX:
-        raise CalibrationError(f"fine code {fine} out of 0..{FINE_MAX}")
-    return [(fine >> bit) & 1 for bit in range(9)]
-
-
-def code_levels(prefix, coarse, fine):
-    """Pin levels of one DCO code, keyed by node name."""
-    levels = {f"{prefix}_{node}": bit for node, bit in zip(PASS_NODES, pass_bits(coarse))}
-    levels.update({f"{prefix}_{node}": bit for node, bit in zip(FINE_NODES, fine_bits(fine))})
-    return levels
-
-
-def dco_pins(prefix):
-    return (" ".join(f"{prefix}_{node}" for node in reversed(PASS_NODES)) + " "
-            + " ".join(f"{prefix}_{node}" for node in reversed(FINE_NODES)))
-
-
 # ======================================================================= search
 def search(decide, start, stride=STRIDE):
     """Smallest fine code at which the moving path leads, or None.
 
-    From start the code steps down by stride while the moving path leads,
-    else up by stride until it leads; the last step is then halved down to
-    one code. decide(code) runs one comparison and returns True when the
-    moving path leads.
+    From start the code steps down while the moving path leads, else up
+    until it leads. Each step doubles the last while the decision holds,
+    and the bracket found is then halved down to one code. decide(code)
+    runs one comparison and returns True when the moving path leads.
     """
     if stride < 1:
         raise CalibrationError("search stride must be at least 1")
     code = min(max(int(start), 0), FINE_MAX)
+    step = stride
     if decide(code):
         while True:
             leading = code
             if code == 0:
                 return 0
-            code = max(0, code - stride)
+            code = max(0, code - step)
+            step *= 2
             if not decide(code):
                 low, high = code, leading
                 break
@@ -109,7 +82,8 @@ def search(decide, start, stride=STRIDE):
             lagging = code
             if code == FINE_MAX:
                 return None
-            code = min(FINE_MAX, code + stride)
+            code = min(FINE_MAX, code + step)
+            step *= 2
             if decide(code):
                 low, high = lagging, code
                 break
@@ -146,199 +120,328 @@ def final_code(above, below, guard=GUARD):
     return min(FINE_MAX, max(codes) + guard)
 
 
-def expected_code(slow_top, next_slow, next_fast):
-    """Fine code where band K+1 meets period(K, 511), from a straight fine law.
+# ======================================================================= band law
+def estimate_period(coarse, fine, scale=1.0):
+    """Rough period from the tt schematic, only to size dwells and steps."""
+    return scale * (0.733e-9 + (COARSE_MAX - coarse) * 0.16e-9 + 0.28e-9 * (1 - fine / FINE_MAX))
 
-    slow_top is period(K, 511), next_slow and next_fast are period(K+1, 0)
-    and period(K+1, 511).
-    """
-    if not next_slow > next_fast:
-        raise CalibrationError("band K+1 has no fine range")
-    share = (next_slow - slow_top) / (next_slow - next_fast)
-    return min(max(int(round(FINE_MAX * share)), 0), FINE_MAX)
+
+def corner_scale(process, vdd, temp):
+    """Period scale of a corner against tt, only to size dwells and steps."""
+    scale = PROCESS_SCALE.get(process, 1.35)
+    return scale * (1.8 / vdd) ** 1.5 * (1 + 0.0012 * (temp - 25))
+
+
+def fitted_scale(periods):
+    """Scale of estimate_period() that best fits measured periods."""
+    if not periods:
+        raise CalibrationError("no periods to fit the band law")
+    ratios = [period / estimate_period(*code) for code, period in periods.items()]
+    if not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise CalibrationError("a measured period is not usable")
+    return float(np.median(ratios))
 
 
 def operating_band(periods, target=TARGET_PERIOD):
     """Slowest band whose code (K, 511) reaches the target period.
 
-    periods maps K to period(K, 511); every K from the result down to one
-    slower band must be present.
+    periods maps K to period(K, 511). The band below the result must be
+    present and slower than the target, unless the result is band 0.
     """
     reached = [coarse for coarse, period in periods.items() if period <= target]
     if not reached:
-        raise CalibrationError(f"no band reaches {target * 1e12:.0f} ps")
+        raise CalibrationError(f"no measured band reaches {target * 1e12:.0f} ps")
     band = min(reached)
     if band > 0 and band - 1 not in periods:
         raise CalibrationError(f"band {band - 1} was not measured")
     return band
 
 
-# ======================================================================= drivers
-class Drivers:
-    """PWL sources behind kit inverters, one a digital input.
+def crossing_code(points, period):
+    """Fine code where a band's period meets a target, straight between measured codes.
 
-    Each source holds the complement of its pin, so the inverter gives the
-    pin a real edge. A change appends a ramp to the source's point list.
+    points maps fine codes of one band to periods, which must fall as F
+    rises. A target outside the band clips to 0 or 511.
     """
-    def __init__(self, vdd):
-        self.vdd = vdd
-        self.points = {}
-        self.level = {}
-
-    def add(self, node, bit):
-        value = 0.0 if bit else self.vdd
-        self.points[node] = [(0.0, value)]
-        self.level[node] = bit
-
-    def set(self, node, bit, when):
-        if self.level[node] == bit:
-            return False
-        value = 0.0 if bit else self.vdd
-        last = self.points[node][-1][1]
-        self.points[node] += [(when, last), (when + RAMP, value)]
-        self.level[node] = bit
-        return True
-
-    def pwl(self, node):
-        return " ".join(f"{t:.9g} {v:.4g}" for t, v in self.points[node])
-
-    def netlist(self):
-        lines = []
-        for node in self.points:
-            lines += [f"V{node} {node}_src 0 PWL({self.pwl(node)})",
-                      f"X{node}_driver {node}_src 0 0 VDD VDD {node} {INVERTER}"]
-        return lines
-
-    def alter(self, node):
-        return f"alter @V{node}[pwl] = [ {self.pwl(node)} ]"
+    codes = sorted(points)
+    if len(codes) < 2:
+        raise CalibrationError("a band needs two measured fine codes")
+    values = [points[code] for code in codes]
+    if any(a <= b for a, b in zip(values, values[1:])):
+        raise CalibrationError("the band does not speed up with rising F")
+    if period >= values[0]:
+        return codes[0]
+    if period <= values[-1]:
+        return codes[-1]
+    return float(np.interp(period, values[::-1], codes[::-1]))
 
 
-def check_log(text, name):
-    for line in text.lower().splitlines():
-        if any(word in line for word in FAILURE_TEXT) and "warning" not in line:
-            raise CalibrationError(f"{name}: ngspice printed '{line.strip()}'")
+def boundary_steps(top, compensated):
+    """Period change across every coarse boundary after calibration.
 
-
-# ======================================================================= open loop
-def main_path(prefix="main", spine=True):
-    """DCO with its clock spine, counter, retime flop and TDC front as loads."""
-    lines = [f"X{prefix}_dco {prefix}_en",
-             f"+ {dco_pins(prefix)}",
-             f"+ {prefix}_out {prefix}_tap VDD 0 dco"]
-    if spine:
-        lines += [f"X{prefix}_buffer {prefix}_out {prefix}_spine VDD 0 clk_buffer",
-                  f"C{prefix}_spine {prefix}_spine 0 {SPINE_LOAD:g}"]
-    lines += [f"X{prefix}_div {prefix}_tap n4 n3 n2 n1 n0 {prefix}_rst {prefix}_fb_div VDD 0 div_tspc",
-              f"X{prefix}_retime {prefix}_tap {prefix}_fb_div {prefix}_fb VDD 0 retime_flop",
-              f"X{prefix}_tdc_front {prefix}_fb {prefix}_line0 VDD 0 tdc_delay",
-              f"X{prefix}_tdc_next {prefix}_line0 {prefix}_line1 VDD 0 tdc_delay"]
-    return lines
-
-
-def ratio_ties():
-    """n = 4 on both counters, tied through kit inverters."""
-    lines = [f"Xtie_high 0 0 0 VDD VDD tie_high {INVERTER}",
-             f"Xtie_low VDD 0 0 VDD VDD tie_low {INVERTER}"]
-    for bit in range(5):
-        level = "tie_high" if (RATIO >> bit) & 1 else "tie_low"
-        lines.append(f"Vn{bit} n{bit} {level} 0")
-    return lines
-
-
-def staircase(header, netlist, vdd, workdir, codes, name, period_of=None):
-    """Periods at the spine of each code from a fresh start, main path alone.
-
-    Each code runs in its own transient: the ring starts from rest, runs
-    STAIR_CYCLES periods, and the mean of all but the first is kept.
-    period_of(K, F) sizes the dwell and the time step; without it the tt
-    estimate is used. Returns {code: period} and the minutes taken.
+    top maps K to period(K, 511) and compensated maps K + 1 to
+    period(K + 1, X). Returns (largest rise, its K, largest drop, its K),
+    where the rise is period(K + 1, X) - period(K, 511) and the drop its
+    negative.
     """
-    if period_of is None:
-        period_of = lambda coarse, fine: estimate_period(coarse, fine, vdd)  # noqa: E731
-    drivers = Drivers(vdd)
-    for node, bit in code_levels("main", *codes[0]).items():
-        drivers.add(node, bit)
-    drivers.add("main_en", 0)
-    drivers.add("main_rst", 1)
+    pairs = [(coarse, compensated[coarse + 1] - top[coarse])
+             for coarse in sorted(top) if coarse + 1 in compensated]
+    if not pairs:
+        raise CalibrationError("no coarse boundary with both periods")
+    for coarse, change in pairs:
+        if not math.isfinite(change):
+            raise CalibrationError(f"boundary {coarse} has no finite period")
+    rise = max(pairs, key=lambda pair: pair[1])
+    drop = min(pairs, key=lambda pair: pair[1])
+    return rise[1], rise[0], -drop[1], drop[0]
 
-    lines = [f"vertile dco_cal: {name}", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'spice' / 'dco.spice'}", "",
-             "Vdd VDD 0 {vdd}", *main_path(), *ratio_ties(), *drivers.netlist(), "",
-             ".option method=trap klu", "", ".control", "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames"]
-    plans = []
-    for index, (coarse, fine) in enumerate(codes):
-        guess = period_of(coarse, fine)
-        for node, bit in code_levels("main", coarse, fine).items():
-            drivers.set(node, bit, 0.05e-9)
-        start = 0.3e-9
-        stop = start + (STAIR_CYCLES + 2) * guess
-        drivers.points["main_en"] = [(0.0, vdd), (start, vdd), (start + RAMP, 0.0)]
-        step = 0.7 * guess / STEPS
-        lines += [drivers.alter(node) for node in drivers.points]
-        lines += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                  f"wrdata {name}{index}.txt v(main_spine)", "destroy all"]
-        plans.append(((coarse, fine), start))
-        for node in drivers.points:
-            drivers.points[node] = [(0.0, drivers.points[node][-1][1])]
-    lines += [".endc", ".end"]
 
-    deck = workdir / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    begin = clock.time()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                            capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CalibrationError(f"{name}: ngspice exit {result.returncode}")
-    check_log(result.stdout + result.stderr, name)
+# ======================================================================= circuit
+def subckt_ports(path, name):
+    """Port names of a subcircuit, read from its .subckt line."""
+    words, reading = [], False
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        if parts[0].lower() == ".subckt" and len(parts) > 1 and parts[1] == name:
+            words, reading = parts[2:], True
+        elif reading and parts[0] == "+":
+            words += parts[1:]
+        elif reading:
+            break
+    if not words:
+        raise CalibrationError(f"{path}: no subcircuit {name}")
+    return words
+
+
+def instance(label, subckt, path, nets):
+    """Instance line with every port named by nets; an unknown port is an error."""
+    ports = subckt_ports(path, subckt)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise CalibrationError(f"{subckt} port {', '.join(missing)} has no net in the bench")
+    return [f"X{label} {' '.join(nets[port] for port in ports)} {subckt}"]
+
+
+def code_nets(prefix):
+    return {pin: f"{prefix}_{pin}" for pin in deck.CODE_PINS}
+
+
+def main_path(netlist):
+    """Main DCO with the clock spine, counter, retime flop and TDC front as loads."""
+    nets = {"en": "main_en", "load": "main_load", "out": "main_out", "tap": "main_tap",
+            "VDD": "VDD", "VSS": "0", **code_nets("main")}
+    netlist.add(*instance("main_dco", "dco", DCO_SPICE, nets),
+                "Xmain_buffer main_out main_spine VDD 0 clk_buffer",
+                f"Cmain_spine main_spine 0 {SPINE_LOAD:g}",
+                "Xmain_div main_tap n4 n3 n2 n1 n0 main_rst main_fb_div VDD 0 div_tspc",
+                "Xmain_retime main_tap main_fb_div main_fb VDD 0 retime_flop",
+                "Xmain_tdc_front main_fb main_line0 VDD 0 tdc_delay",
+                "Xmain_tdc_next main_line0 main_line1 VDD 0 tdc_delay")
+
+
+def replica_path(netlist):
+    """Replica with its counting path, the arbiter and the arbiter's logic load."""
+    nets = {"en": "replica_en", "load": "replica_load", "rst": "replica_rst", "fb": "replica_fb",
+            "VDD": "VDD", "VSS": "0", **code_nets("replica"), **{f"n{bit}": f"n{bit}" for bit in range(5)}}
+    netlist.add(*instance("replica", "replica", REPLICA_SPICE, nets),
+                "Xarbiter main_fb replica_fb clear comp_leads VDD 0 cal_arbiter",
+                f"Xarbiter_load comp_leads 0 0 VDD VDD arbiter_load {deck.DRIVER}")
+
+
+DCO_SPICE     = deck.ROOT / "spice" / "dco.spice"
+REPLICA_SPICE = deck.ROOT / "spice" / "replica.spice"
+
+
+def ratio_events():
+    return {f"n{bit}": [(0.0, (RATIO >> bit) & 1)] for bit in range(5)}
+
+
+def parked_events(with_replica):
+    """Driver events at the start of every deck: rings stopped at (30, 511), counters reset."""
+    parked = (COARSE_MAX, FINE_MAX)
+    prefixes = ("main", "replica") if with_replica else ("main",)
+    events = {node: [item] for prefix in prefixes for node, item in code_events(prefix, 0.0, parked).items()}
+    events.update({"main_en": [(0.0, 0)], "main_load": [(0.0, 0)], "main_rst": [(0.0, 1)]})
+    if with_replica:
+        events.update({"replica_en": [(0.0, 0)], "replica_load": [(0.0, 0)], "replica_rst": [(0.0, 1)],
+                       "clear": [(0.0, 1)]})
+    return events
+
+
+def circuit(header, netlist_path, vdd, title, with_replica):
+    """Deck of the main path and, optionally, the replica and arbiter.
+
+    ngspice draws the mismatch of each device in netlist order. The main
+    path and its drivers therefore come first, with the same lines in every
+    deck, so that a period run and the comparisons see the same main DCO
+    and the replica's devices draw after it.
+    """
+    events = parked_events(with_replica)
+    netlist = deck.Deck(title, vdd)
+    netlist.include(header, netlist_path, DCO_SPICE, REPLICA_SPICE)
+    netlist.section("supply")
+    netlist.add("Vdd VDD 0 {vdd}")
+    netlist.section("main path")
+    main_path(netlist)
+    for node in [f"main_{pin}" for pin in deck.CODE_PINS] + ["main_en", "main_load", "main_rst"]:
+        netlist.driver(node, events[node], EDGE)
+    for node, items in ratio_events().items():
+        netlist.driver(node, items, EDGE)
+    if with_replica:
+        netlist.section("replica and arbiter")
+        replica_path(netlist)
+        for node in ([f"replica_{pin}" for pin in deck.CODE_PINS]
+                     + ["replica_en", "replica_load", "replica_rst", "clear"]):
+            netlist.driver(node, events[node], EDGE)
+    netlist.add("", ".option method=trap klu")
+    return netlist
+
+
+def code_events(prefix, when, code):
+    return {f"{prefix}_{pin}": (when, bit) for pin, bit in deck.code_bits(*code).items()}
+
+
+# ======================================================================= period runs
+def group_codes(codes, period_of, spread=GROUP_SPREAD):
+    """Codes in runs of similar period, slowest first, in their given order within a run."""
+    ordered = sorted(codes, key=lambda code: -period_of(*code))
+    groups, current = [], []
+    for code in ordered:
+        if current and period_of(*current[0]) > spread * period_of(*code):
+            groups.append(current)
+            current = []
+        current.append(code)
+    if current:
+        groups.append(current)
+    return groups
+
+
+def settled_period(rises, begin, end, settle=SETTLE_EDGES, limit=SETTLE_LIMIT):
+    """Median of the three periods after the settling edges of one code window.
+
+    rises are the rising-edge times of the whole run. The three periods
+    must lie within limit of each other, so a code that has not settled
+    fails; the median keeps a single period off by the solver's step
+    error out of the result.
+    """
+    taken = rises[(rises >= begin) & (rises < end)]
+    if len(taken) < settle + 4:
+        raise CalibrationError(f"{len(taken)} rising edges in the window at {begin:.4g} s, "
+                               f"{settle + 4} needed")
+    periods = np.diff(taken[settle:settle + 4])
+    if periods.max() - periods.min() > limit:
+        listed = ", ".join(f"{period * 1e12:.2f}" for period in periods)
+        raise CalibrationError(f"periods of {listed} ps in the window at {begin:.4g} s: "
+                               "the code has not settled")
+    return float(np.median(periods))
+
+
+def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, window=WINDOW):
+    """Period of each code at the main DCO output.
+
+    Codes of similar period share one transient, whose time step is a
+    fiftieth of its shortest period. The ring is stopped between codes and
+    started again at the next one; its dwell comes from period_of(K, F).
+    Returns {code: period} and the minutes taken.
+    """
+    if not codes:
+        raise CalibrationError("a period run needs at least one code")
+    groups = group_codes(list(dict.fromkeys(codes)), period_of)
+    netlist = circuit(header, netlist_path, vdd, f"vertile dco_cal: {name}", False)
+    code_nodes = [f"main_{pin}" for pin in deck.CODE_PINS]
+
+    commands, plans = [], []
+    for index, group in enumerate(groups):
+        windows, enable = [], [(0.0, 0)]
+        code_items = {node: [] for node in code_nodes}
+        now, changed = START, 0.0
+        for code in group:
+            for node, item in code_events("main", changed, code).items():
+                code_items[node].append(item)
+            period = period_of(*code)
+            enable += [(now, 1), (now + window * period, 0)]
+            windows.append((code, now, now + window * period))
+            changed = now + (window + RESTART / 2) * period
+            now += (window + RESTART) * period
+        step = min(period_of(*code) for code in group) / STEPS
+        commands += [netlist.alter(node, items, EDGE) for node, items in code_items.items()]
+        commands += [netlist.alter("main_en", enable, EDGE),
+                     f"tran {step:.4g} {now:.6g} 0 {step:.4g}",
+                     f"wrdata {name}{index}.txt v(main_out)", "destroy all"]
+        plans.append(windows)
+    netlist.control(*commands)
+    try:
+        minutes = deck.run(netlist, name, workdir)
+    except deck.BenchError as error:
+        raise CalibrationError(str(error)) from None
 
     periods = {}
-    for index, (code, start) in enumerate(plans):
-        data = wave.load(workdir / f"{name}{index}.txt")
-        periods[code] = settled_period(data["time"], data["v(main_spine)"], vdd / 2, start)
-    return periods, (clock.time() - begin) / 60
+    for index, windows in enumerate(plans):
+        data = wave.load(Path(workdir) / f"{name}{index}.txt")
+        rises = wave.crossings(data["time"], data["v(main_out)"], vdd / 2, "rise")
+        for code, begin, end in windows:
+            periods[code] = settled_period(rises, begin, end)
+    return periods, minutes
 
 
-def settled_period(time, value, level, start, cycles=STAIR_CYCLES):
-    """Mean period after a start, the first period dropped."""
-    rises = wave.crossings(time, value, level, "rise")
-    rises = rises[rises > start]
-    if len(rises) < cycles + 1:
-        raise CalibrationError(f"{len(rises)} rising edges after the start at {start:.4g} s, "
-                               f"{cycles + 1} needed")
-    return float((rises[cycles] - rises[1]) / (cycles - 1))
+def race_run(header, netlist_path, vdd, workdir, codes, name, period_of):
+    """Time from the enable to the first retimed fb edge of each code, main path alone.
 
-
-def estimate_period(coarse, fine, vdd):
-    """Rough period for dwell times and steps only, from the tt schematic."""
-    scale = 1.45 if vdd < 1.75 else (0.8 if vdd > 1.85 else 1.0)
-    return scale * (0.76e-9 + (COARSE_MAX - coarse) * 0.33e-9 + 0.2e-9 * (1 - fine / FINE_MAX))
-
-
-def fitted_model(periods):
-    """Period as a + b * (30 - K) + c * (1 - F / 511), fitted to measured codes.
-
-    periods maps (K, F) to a period; at least three codes that are not on one
-    line are needed. Returns a function of (K, F).
+    Each code starts from rest in its own transient with the counter
+    released before the enable, as in a comparison. Returns {code: time}
+    and the minutes taken.
     """
-    codes = list(periods)
-    if len(codes) < 3:
-        raise CalibrationError("too few periods to fit the band law")
-    rows = np.array([[1.0, COARSE_MAX - k, 1 - f / FINE_MAX] for k, f in codes])
-    values = np.array([periods[code] for code in codes])
-    if np.linalg.matrix_rank(rows) < 3 or not np.all(np.isfinite(values)):
-        raise CalibrationError("the measured codes do not fix the band law")
-    a, b, c = np.linalg.lstsq(rows, values, rcond=None)[0]
-    return lambda coarse, fine: float(a + b * (COARSE_MAX - coarse) + c * (1 - fine / FINE_MAX))
+    netlist = circuit(header, netlist_path, vdd, f"vertile dco_cal: {name}", False)
+    release = START - Bench.START_LEAD
+    commands = []
+    for index, code in enumerate(codes):
+        period = period_of(*code)
+        stop = START + (RATIO * COMPARE_EDGE + 1.5) * period
+        commands += [netlist.alter(node, [item], EDGE) for node, item in code_events("main", 0.0, code).items()]
+        commands += [netlist.alter("main_rst", [(0.0, 1), (release, 0)], EDGE),
+                     netlist.alter("main_en", [(0.0, 0), (START, 1)], EDGE),
+                     f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
+                     f"wrdata {name}{index}.txt v(main_fb)", "destroy all"]
+    netlist.control(*commands)
+    try:
+        minutes = deck.run(netlist, name, workdir)
+    except deck.BenchError as error:
+        raise CalibrationError(str(error)) from None
+
+    times = {}
+    for index, code in enumerate(codes):
+        data = wave.load(Path(workdir) / f"{name}{index}.txt")
+        rises = wave.crossings(data["time"], data["v(main_fb)"], vdd / 2, "rise")
+        rises = rises[rises > START]
+        if len(rises) < COMPARE_EDGE:
+            raise CalibrationError(f"no fb edge {COMPARE_EDGE} after the start of {code}")
+        times[code] = float(rises[COMPARE_EDGE - 1] - START)
+    return times, minutes
+
+
+def race_start(guess, held_time, guess_time, slope):
+    """Fine code where the moving path's first fb edge meets the held path's.
+
+    guess is a code of the moving band, with its race time guess_time
+    against held_time of the held code. slope is the period step of one
+    fine code in the moving band; the first fb edge moves by about
+    RATIO + 1/2 periods of it.
+    """
+    if not slope > 0:
+        raise CalibrationError("the moving band has no fine slope")
+    code = guess + (guess_time - held_time) / ((RATIO * COMPARE_EDGE + 0.5) * slope)
+    return int(min(max(round(code), 0), FINE_MAX))
 
 
 # ======================================================================= comparisons
 class Session:
     """ngspice reading commands from a pipe, one reply at a time."""
-    def __init__(self, deck, workdir, log):
+
+    def __init__(self, path, workdir, log):
         self.log = open(log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=workdir,
+        self.process = subprocess.Popen(["ngspice", "-p", Path(path).name], cwd=workdir,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
@@ -356,11 +459,17 @@ class Session:
                 raise CalibrationError(f"ngspice ended during '{text}'")
             self.log.write(line)
             if mark in line:
+                # ngspice echoes the command line itself before it runs it
                 if line.lstrip().startswith("ngspice"):
                     continue
                 break
             reply.append(line.rstrip())
-        check_log("\n".join(reply), "comparisons")
+        # A stop point pauses the transient with a doAnalyses line, which is
+        # the normal end of every step here and no failure.
+        kept = [line for line in reply if "pause requested" not in line.lower()]
+        failed = deck.failure("\n".join(kept))
+        if failed is not None:
+            raise CalibrationError(f"comparisons: ngspice printed '{failed}'")
         return reply
 
     def run_to(self, when, tran):
@@ -398,90 +507,78 @@ class Session:
 
 @dataclass
 class Comparison:
-    boundary: str
-    moving: str
-    main_code: tuple
+    boundary:     str
+    moving:       str
+    main_code:    tuple
     replica_code: tuple
-    start: float
-    stop: float
-    comp_leads: int
+    start:        float
+    stop:         float
+    comp_leads:   int
     moving_leads: bool
 
 
 @dataclass
 class Result:
-    band: int
-    x_code: object
-    passes: dict = field(default_factory=dict)
-    expected: dict = field(default_factory=dict)
+    band:        int
+    x_code:      object
+    passes:      dict = field(default_factory=dict)
+    expected:    dict = field(default_factory=dict)
     comparisons: list = field(default_factory=list)
-    periods: dict = field(default_factory=dict)
-    minutes: float = 0.0
+    periods:     dict = field(default_factory=dict)
+    minutes:     float = 0.0
+    cpu_minutes: float = 0.0
 
 
 class Bench:
     """Main path, replica and arbiter in one transient driven over a pipe."""
-    def __init__(self, header, netlist, vdd, workdir, period, period_of):
+
+    RESET_HOLD = 0.3e-9     # counters and arbiter held in reset before a start
+    START_LEAD = 0.2e-9     # reset release to enable rise
+
+    def __init__(self, header, netlist_path, vdd, workdir, period_of, fastest):
         self.vdd = vdd
         self.period_of = period_of
-        self.drivers = Drivers(vdd)
-        for node, bit in code_levels("main", COARSE_MAX, FINE_MAX).items():
-            self.drivers.add(node, bit)
-        for node, bit in code_levels("replica", COARSE_MAX, FINE_MAX).items():
-            self.drivers.add(node, bit)
-        for node, bit in (("main_en", 0), ("replica_en", 0), ("main_rst", 1),
-                          ("replica_rst", 1), ("clear", 1)):
-            self.drivers.add(node, bit)
-        step = 0.9 * period / STEPS
-        self.tran = f"tran {step:.4g} 5u 0 {step:.4g}"
-        lines = [
-            "vertile dco_cal: comparisons", f".include {header}", f".include {netlist}",
-            f".include {ROOT / 'spice' / 'dco.spice'}", f".include {ROOT / 'spice' / 'replica.spice'}", "",
-            f"Vdd VDD 0 {vdd:g}", *main_path(), *ratio_ties(), "",
-            "Xreplica replica_en",
-            f"+ {dco_pins('replica')}",
-            "+ replica_rst n4 n3 n2 n1 n0 replica_fb VDD 0 replica",
-            "",
-            "Xarbiter main_fb replica_fb clear comp_leads VDD 0 cal_arbiter",
-            f"Xlogic comp_leads 0 0 VDD VDD logic_in {INVERTER}",
-            "", *self.drivers.netlist(), "", ".option method=trap klu", ".end"]
-        self.deck = workdir / "comparisons.sp"
-        self.deck.write_text("\n".join(lines) + "\n")
-        self.session = Session(self.deck, workdir, workdir / "comparisons.log")
+        self.events = parked_events(True)
+        netlist = circuit(header, netlist_path, vdd, "vertile dco_cal: comparisons", True)
+        self.netlist = netlist
+        step = fastest / STEPS
+        self.tran = f"tran {step:.4g} 10u 0 {step:.4g}"
+        path = Path(workdir) / "comparisons.sp"
+        path.write_text(netlist.text())
+        self.session = Session(path, workdir, Path(workdir) / "comparisons.log")
         self.session.command("set num_threads=1")
-        self.session.command("save v(main_fb) v(replica_fb) v(comp_leads) v(main_en) v(clear)")
-        self.now = 0.0
+        self.session.command("save v(main_fb) v(replica_fb) v(comp_leads) v(main_out) v(replica_en)")
+        self.now = 0.2e-9
         self.comparisons = []
 
     def apply(self, changes, when):
-        changed = [node for node, bit in changes.items() if self.drivers.set(node, bit, when)]
-        for node in changed:
-            self.session.command(self.drivers.alter(node))
+        for node, bit in changes.items():
+            if self.events[node][-1][1] != bit:
+                self.events[node].append((when, bit))
+                self.session.command(self.netlist.alter(node, self.events[node], EDGE))
 
     def compare(self, main_code, replica_code, boundary, moving):
         """One comparison from rest; True when the moving path leads."""
-        codes = code_levels("main", *main_code)
-        codes.update(code_levels("replica", *replica_code))
-        begin = self.now + 0.1e-9
+        codes = {node: bit for node, (_, bit) in code_events("main", 0.0, main_code).items()}
+        codes.update({node: bit for node, (_, bit) in code_events("replica", 0.0, replica_code).items()})
+        begin = self.now
         self.apply(codes, begin)
-        self.apply({"main_rst": 0, "replica_rst": 0, "clear": 0}, begin + 0.2e-9)
-        start = begin + 0.5e-9
+        self.apply({"main_rst": 0, "replica_rst": 0, "clear": 0}, begin + self.RESET_HOLD)
+        start = begin + self.RESET_HOLD + self.START_LEAD
         self.apply({"main_en": 1, "replica_en": 1}, start)
 
-        # Stop halfway between the judged fb edge of the slower ring and the
-        # next fb edge of the faster one.
-        periods = [self.period_of(*main_code), self.period_of(*replica_code)]
-        slowest = max(periods)
-        judged = (RATIO * COMPARE_EDGE + 1) * slowest
-        following = (RATIO * (COMPARE_EDGE + 1) + 1) * min(periods)
-        stop = start + 0.5 * (judged + following)
+        # The judged fb edge comes about RATIO + 1/4 periods after the start.
+        # Stop 0.6 periods after it, well before the next fb edge.
+        slowest = max(self.period_of(*main_code), self.period_of(*replica_code))
+        stop = start + (RATIO * COMPARE_EDGE + 0.85) * slowest + 0.2e-9
         self.session.run_to(stop, self.tran)
-        self.apply({"main_en": 0, "replica_en": 0}, stop)
-        read = stop + 1.2e-9 + 2 * slowest
-        self.session.run_to(read, self.tran)
         level = self.session.value("v(comp_leads)[length(time)-1]")
-        self.apply({"main_rst": 1, "replica_rst": 1, "clear": 1}, read)
-        self.now = self.session.run_to(read + 0.6e-9, self.tran)
+        self.apply({"main_en": 0, "replica_en": 0}, stop)
+        self.apply({"main_rst": 1, "replica_rst": 1, "clear": 1}, stop + 0.1e-9)
+
+        # The rings run on for up to one period after the enable falls, so
+        # the counters stay in reset until they are at rest.
+        self.now = stop + 1.1 * slowest
 
         if level > 2 * self.vdd / 3:
             comp_leads = 1
@@ -495,33 +592,52 @@ class Bench:
         return moving_leads
 
     def finish(self):
+        self.session.run_to(self.now, self.tran)
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
-        self.session.command("wrdata comparisons.txt v(main_fb) v(replica_fb) v(comp_leads)")
+        self.session.command("wrdata comparisons.txt v(main_fb) v(replica_fb) v(comp_leads) v(main_out)")
         self.session.close()
 
 
 # ======================================================================= calibration
-def open_loop(header, netlist, vdd, workdir, target=TARGET_PERIOD):
-    """Periods at F = 511 and F = 0 from the top band down to one band slower than the target.
+def boundary_codes(band):
+    """(name, lower band) of each calibrated boundary of the operating band."""
+    boundaries = []
+    if band < COARSE_MAX:
+        boundaries.append(("above", band))
+    if band > 0:
+        boundaries.append(("below", band - 1))
+    return boundaries
 
-    Bands are measured in batches from the top, the first batch reaching the
-    estimated band, until a band at F = 511 is slower than the target.
+
+def band_periods(header, netlist_path, vdd, workdir, target, scale):
+    """Both fine ends of the operating band and of the bands either side of it.
+
+    The bands come from the estimate and the run is widened by one band a
+    side until the operating band has a measured neighbour on each side
+    that exists.
     """
-    periods = {}
-    top = COARSE_MAX
-    guess = max([k for k in range(COARSE_MAX + 1) if estimate_period(k, FINE_MAX, vdd) > target],
-                default=0)
-    bottom = max(0, guess - 1)
-    minutes = 0.0
-    while True:
-        codes = [(k, f) for k in range(top, bottom - 1, -1) for f in (FINE_MAX, 0)]
-        measured, spent = staircase(header, netlist, vdd, workdir, codes, f"open{bottom}_")
+    guess = min([k for k in range(COARSE_MAX + 1) if estimate_period(k, FINE_MAX, scale) <= target],
+                default=COARSE_MAX)
+    low, high = max(0, guess - 1), min(COARSE_MAX, guess + 1)
+    periods, minutes, window = {}, 0.0, FIRST_WINDOW
+    for run in range(COARSE_MAX):
+        codes = [(k, f) for k in range(low, high + 1) for f in (0, FINE_MAX) if (k, f) not in periods]
+        measured, spent = period_run(header, netlist_path, vdd, workdir, codes, f"bands{run}",
+                                     lambda k, f: estimate_period(k, f, scale), window)
         periods.update(measured)
         minutes += spent
-        if any(measured[(k, FINE_MAX)] > target for k in range(bottom, top + 1)) or bottom == 0:
-            return periods, minutes
-        top, bottom = bottom - 1, max(0, bottom - 3)
+        top = {k: p for (k, f), p in periods.items() if f == FINE_MAX}
+        reached = [k for k, p in top.items() if p <= target]
+        if reached:
+            band = min(reached)
+            if (band == 0 or band - 1 >= low) and (band == COARSE_MAX or band + 1 <= high):
+                return periods, operating_band(top, target), minutes
+        if low == 0 and high == COARSE_MAX:
+            raise CalibrationError(f"no band reaches {target * 1e12:.0f} ps")
+        low, high = max(0, low - 1), min(COARSE_MAX, high + 1)
+        scale, window = fitted_scale(periods), WINDOW
+    raise CalibrationError("the band search did not end")
 
 
 def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD, stride=STRIDE,
@@ -534,25 +650,36 @@ def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD, stride
     """
     header, netlist, workdir = Path(header), Path(netlist), Path(workdir)
     begin = clock.time()
-    periods, _ = open_loop(header, netlist, vdd, workdir, target)
-    band = operating_band({k: p for (k, f), p in periods.items() if f == FINE_MAX}, target)
+    cpu_begin = child_cpu()
+
+    # Operating band and both ends of its neighbours
+    scale = corner_scale(os.environ.get("SIGNOFF_PROCESS", "tt"), vdd,
+                         float(os.environ.get("SIGNOFF_TEMP", "25") or 25))
+    periods, band, _ = band_periods(header, netlist, vdd, workdir, target, scale)
     result = Result(band=band, x_code=None, periods=periods)
+    boundaries = boundary_codes(band)
 
-    boundaries = []
-    if band < COARSE_MAX:
-        boundaries.append(("above", band))
-    if band > 0:
-        boundaries.append(("below", band - 1))
-    if ("above", band) in boundaries and (band + 1, 0) not in periods:
-        raise CalibrationError(f"band {band + 1} was not measured")
+    # Search start of each boundary from the first fb edge after a start,
+    # because the delay from the enable to the first ring edge differs
+    # between bands and does not cancel in the two passes
+    scale = fitted_scale(periods)
+    law = BandLaw(periods, scale)
+    guesses, slopes = {}, {}
+    for name, lower in boundaries:
+        points = {f: p for (k, f), p in periods.items() if k == lower + 1}
+        guesses[name] = int(round(crossing_code(points, periods[(lower, FINE_MAX)])))
+        slopes[name] = (points[0] - points[FINE_MAX]) / FINE_MAX
+    codes = [code for name, lower in boundaries for code in ((lower, FINE_MAX), (lower + 1, guesses[name]))]
+    times, _ = race_run(header, netlist, vdd, workdir, list(dict.fromkeys(codes)), "race", law.period)
+    for name, lower in boundaries:
+        result.expected[name] = race_start(guesses[name], times[(lower, FINE_MAX)],
+                                           times[(lower + 1, guesses[name])], slopes[name])
 
-    bench = Bench(header, netlist, vdd, workdir, periods[(band, FINE_MAX)], fitted_model(periods))
+    fastest = min(law.period(lower, FINE_MAX) for _, lower in boundaries)
+    bench = Bench(header, netlist, vdd, workdir, law.period, fastest)
     try:
         for name, lower in boundaries:
-            expected = expected_code(periods[(lower, FINE_MAX)], periods[(lower + 1, 0)],
-                                     periods[(lower + 1, FINE_MAX)])
-            result.expected[name] = expected
-            start = max(0, expected - START_BELOW)
+            start = result.expected[name]
 
             def replica_moves(code, lower=lower, name=name):
                 return bench.compare((lower, FINE_MAX), (lower + 1, code), name, "replica")
@@ -567,18 +694,42 @@ def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD, stride
             held = (band, reference)
             result.passes["inside"] = (
                 search(lambda code: bench.compare(held, (band, code), "inside", "replica"),
-                       reference, 2 * stride),
+                       reference, stride),
                 search(lambda code: bench.compare((band, code), held, "inside", "main"),
-                       reference, 2 * stride))
-    finally:
-        bench.finish()
+                       reference, stride))
+    except BaseException:
+        bench.session.close()
+        raise
+    bench.finish()
     result.comparisons = bench.comparisons
 
     above = ("above" in result.passes, boundary_code(*result.passes.get("above", (None, None))))
     below = ("below" in result.passes, boundary_code(*result.passes.get("below", (None, None))))
     result.x_code = final_code(above, below, guard)
     result.minutes = (clock.time() - begin) / 60
+    result.cpu_minutes = child_cpu() - cpu_begin
     return result
+
+
+def child_cpu():
+    """CPU minutes of the finished ngspice runs started by this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+class BandLaw:
+    """Period of a code, straight between measured fine codes of its band, else estimated."""
+
+    def __init__(self, periods, scale):
+        self.periods = periods
+        self.scale = scale
+
+    def period(self, coarse, fine):
+        points = {f: p for (k, f), p in self.periods.items() if k == coarse}
+        if len(points) >= 2:
+            codes = sorted(points)
+            return float(np.interp(fine, codes, [points[code] for code in codes]))
+        return estimate_period(coarse, fine, self.scale)
 
 
 # ======================================================================= decision check
@@ -586,15 +737,16 @@ def judged_edges(time, value, level, start, stop, edge=COMPARE_EDGE):
     """Time of the judged rising edge after a start; the next one must come after the stop."""
     rises = wave.crossings(time, value, level, "rise")
     rises = rises[rises > start]
-    if len(rises) < edge:
-        raise CalibrationError(f"{len(rises)} fb edges after the start at {start:.4g} s, {edge} needed")
+    if len(rises) < edge or rises[edge - 1] > stop:
+        raise CalibrationError(f"no fb edge {edge} between the start at {start:.4g} s "
+                               f"and the stop at {stop:.4g} s")
     if len(rises) > edge and rises[edge] < stop:
         raise CalibrationError(f"fb edge {edge + 1} came before the stop at {stop:.4g} s")
     return float(rises[edge - 1])
 
 
-def decision_errors(data, comparisons, vdd, dead_zone=DEAD_ZONE):
-    """Decisions that disagree with the measured fb edges by more than the dead zone.
+def decision_errors(data, comparisons, vdd, bound=ARBITER_BOUND):
+    """Decisions that disagree with the measured fb edges by more than the bound.
 
     The lead is the main path's judged fb edge minus the replica's, so a
     positive lead means the replica came first and comp_leads must be 1.
@@ -607,27 +759,6 @@ def decision_errors(data, comparisons, vdd, dead_zone=DEAD_ZONE):
         replica = judged_edges(time, data["v(replica_fb)"], level, item.start, item.stop)
         lead = main - replica
         leads.append(lead)
-        if abs(lead) > dead_zone and (lead > 0) != bool(item.comp_leads):
+        if abs(lead) > bound and (lead > 0) != bool(item.comp_leads):
             errors += 1
     return errors, leads
-
-
-# ======================================================================= figures
-def boundary_steps(top, compensated):
-    """Period change across every coarse boundary after calibration.
-
-    top maps K to period(K, 511) and compensated maps K + 1 to
-    period(K + 1, X). Returns (largest rise, its K, largest drop, its K),
-    where the rise is period(K + 1, X) - period(K, 511) and the drop its
-    negative.
-    """
-    pairs = [(coarse, compensated[coarse + 1] - top[coarse])
-             for coarse in sorted(top) if coarse + 1 in compensated]
-    if not pairs:
-        raise CalibrationError("no coarse boundary with both periods")
-    for coarse, change in pairs:
-        if not math.isfinite(change):
-            raise CalibrationError(f"boundary {coarse} has no finite period")
-    rise = max(pairs, key=lambda pair: pair[1])
-    drop = min(pairs, key=lambda pair: pair[1])
-    return rise[1], rise[0], -drop[1], drop[0]
