@@ -49,14 +49,17 @@ FINE_SPAN    = 16
 SPINE_LOAD   = 150e-15
 STEPS        = 50
 SETTLE_STEP  = 100e-12
-LOAD_EDGE    = 0.2e-9
-RELEASE_AT   = 1.5e-9
-ENABLE_AT    = 2.5e-9
-DRIVER_DELAY = 30e-12
 TAKE_DELAY   = 2.5 * TARGET
+LOAD_EDGE    = 0.2e-9
+RELEASE_AT   = 3.5e-9
+DRIVER_DELAY = 30e-12
 COSIM_DELAY  = 300e-12
 BRIDGE_DELAY = 10e-12
 BRIDGE_EDGE  = 60e-12
+
+# The stand-in takes the start code TAKE_DELAY after the load edge, and
+# must hold it before the ring starts.
+ENABLE_AT = LOAD_EDGE + COSIM_DELAY + TAKE_DELAY + 1e-9
 
 ALPHA_WORD = round(ALPHA * 256)
 BETA_WORD  = round(BETA * 256)
