@@ -41,7 +41,7 @@ CAPTURE = {
 }
 
 # Periods from a change to the first acting traversal, by the kind of input.
-LATENCY = {"load": 4.5, "bus": 1.5}
+LATENCY = {"load": 5.5, "bus": 1.5}
 
 
 # ======================================================================= DCO netlist

@@ -53,11 +53,15 @@ Xcell30 fwd30   fwd31  VSS   ret30   VSS         VDD VSS dco_coarse_cell
 * load is sampled on the fall of ring_in. take is high for the one cycle
 * after a load edge, and while en is low, and lets every code flop take the
 * bus once, so the whole word is taken in one cycle from a settled bus.
+* Two stages resolve a load edge that lands on the sampling edge before the
+* edge is detected, because a take that rises late still reaches the gated
+* clocks but misses the fine flops, which take their bits first.
 Xclock_sync en ring_in ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_clock
 Xsync1 load  sync1 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
 Xsync2 sync1 sync2 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
 Xsync3 sync2 sync3 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
-Xpulse sync2 sync3 en take take_b VDD VSS dco_load_pulse
+Xsync4 sync3 sync4 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
+Xpulse sync3 sync4 en take take_b VDD VSS dco_load_pulse
 
 * ------------------------------------------------------------------ code clocks
 * Each group is taken where its selects settle inside their own window, all
