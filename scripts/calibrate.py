@@ -464,9 +464,14 @@ class Session:
                     continue
                 break
             reply.append(line.rstrip())
-        # A stop point pauses the transient with a doAnalyses line, which is
-        # the normal end of every step here and no failure.
-        kept = [line for line in reply if "pause requested" not in line.lower()]
+        # A stop point ends the transient with a doAnalyses line, which is
+        # the normal end of every step here. With mismatch the first stop
+        # reports too many iterations instead of a pause, and the transient
+        # resumes from it unharmed, so that line is dropped only where the
+        # stop condition was met in the same reply.
+        stopped = any("condition met: stop" in line.lower() for line in reply)
+        kept = [line for line in reply
+                if not (stopped and line.lower().lstrip().startswith("doanalyses:"))]
         failed = deck.failure("\n".join(kept))
         if failed is not None:
             raise CalibrationError(f"comparisons: ngspice printed '{failed}'")
