@@ -1,0 +1,239 @@
+.. ---------------------------------------------------------------------------
+.. tdc.rst: flash delay-line TDC datasheet
+.. ---------------------------------------------------------------------------
+
+======================
+vertile TDC datasheet
+======================
+
+1. Design
+=========
+
+The TDC measures the lead of ``fb`` over ``ref`` with a line of 32 slices and
+gives a thermometer word ``q31`` .. ``q0``. The SPICE level is
+``spice/tdc.spice``. The line carries two complementary rails, one rising and
+one falling for a rising ``fb``. Every ``tdc_slice`` inverts both rails and
+hands them on crossed, so the rail that rises at the input of one slice also
+rises at the input of the next. The sampler of every slice is wired the same way round, with its plus
+input on the rising rail and its minus input on the falling rail, and it
+decides on the crossing of the two. Every slice therefore makes the same
+decision on the same pair of edges, and the mean step is the mean of the rise
+and fall delays of one inverter.
+
+The two rails are brought into step at the entry. ``tdc_split`` buffers the
+pin, drives one rail through an inverter and the other through an always-on
+pass gate of about the same delay, and ends in a line stage whose outputs are
+held together by two small cross-coupled inverters. Along the line the rails
+stay apart by the difference of the rise and fall delays of one inverter. At
+tt the rising rail lags by 3.6 ps at even slices and leads by 2.4 ps at odd
+slices. The crossing that the sampler compares still advances by the mean of
+the two delays at every slice, and only the small change of its common mode
+makes the code widths alternate slightly (section 5).
+
+The sampler is a precharged sense amplifier strobed by the rise of
+``strobe``. An SR latch behind it holds ``q`` through the precharge, so the
+word stays valid until the next strobe. ``q`` is 1 when the edge of ``fb`` had
+reached the slice input when the sampler decided.
+
+``ref`` enters through a second ``tdc_split``, so both pins carry the same load
+and the two input buffers cancel. Its falling rail runs through nine line
+elements (``tdc_delay``) and the strobe driver (``tdc_strobe_driver``) into
+the strobe spine. One more element hangs on the fourth node as a load and
+trims the strobe by about half an LSB, so that the centre of code 16 lies at
+zero lead at every corner. ``fb`` stays high for about half a reference
+period after the terminal count of the divider, so a lead of up to about
+10 ns reads full scale and never wraps to a low code.
+
+The end of the line is loaded by one ``tdc_delay`` on each rail, so slice 31
+drives the same load as the others. Each line inverter has a 4.0 um NMOS and a
+9.4 um PMOS, which keeps the step under 30 ps at tt where self load dominates.
+
+2. Ports
+========
+
+The ports of the ``tdc`` subcircuit are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - ``fb``
+     - in
+     - Divider output, rising edge measured. One ``tdc_split`` input.
+   * - ``ref``
+     - in
+     - Reference clock. The strobe follows its rising edge.
+   * - ``q31`` .. ``q0``
+     - out
+     - Thermometer word, ``q0`` first. Each output drives one logic input.
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1.8 V supply and ground.
+
+The leaf cells are listed below with their transistor counts. The TDC holds
+907 transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 52
+
+   * - Cell
+     - Instances
+     - Devices each
+     - Function
+   * - ``tdc_split``
+     - 2
+     - 16
+     - Input buffer, first stage (an inverter on one rail and a pass gate on the other), then a line stage with cross-coupling
+   * - ``tdc_slice``
+     - 32
+     - 26
+     - Two line inverters, sense amplifier, hold latch and output inverter
+   * - ``tdc_delay``
+     - 13
+     - 3
+     - One line inverter with the sampler gate load of a slice, for the strobe path and the line ends
+   * - ``tdc_strobe_driver``
+     - 1
+     - 4
+     - Two-stage driver into the strobe spine of 32 samplers
+
+3. Coding
+=========
+
+The code is the number of ones in the word. A larger lead of ``fb`` gives a
+larger code. Code 16 is centred on zero lead, where ``fb`` and ``ref`` cross
+VDD/2 at the pins at the same instant. ``tdc_decode`` forms the signed error
+as 16 minus the code, so a locked loop settles inside code 16 and its static
+phase error is the offset of that code centre.
+
+4. Testbench
+============
+
+``benches/tdc.sp`` drives ``fb`` and ``ref`` through kit inverters
+(``sky130_fd_sc_hd__inv_2``) and loads every output with a
+``sky130_fd_sc_hd__inv_1`` and 3 fF of route. It first reads four leads of
+1, 2, 5 and 10 ns, with ``fb`` held high past the strobe, which must all read
+32. The first of these reads also times the line and the strobe path, and
+from them the deck places the sweep. The sweep moves the lead by a tenth of
+the estimated LSB a cycle, from 2.5 LSB above the estimated threshold of
+slice 31 to 2.5 LSB below that of slice 0, in about 380 cycles. ``fb`` stays
+high until the strobe of the earliest sample has decided, and the cycle is
+long enough for its falling edge to leave the line before the next strobe.
+
+``scripts/tdc_measure.py`` takes the lead at the pins and the word 1 ns after
+each strobe, and rejects an unresolved bit, a sweep that does not run from
+code 0 to code 32, uneven leads and a step coarser than a tenth of the LSB.
+It prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - ``lsb_ps``
+     - Mean width of codes 1 to 31
+   * - ``dnl_lsb``, ``dnl_code``
+     - Largest error of a code width from the mean, and its code. A missing
+       code counts as 1.
+   * - ``dnl_bound_lsb``
+     - Sweep step over the LSB, the most by which the step alone can move a
+       measured width
+   * - ``offset_ps``, ``offset_lsb``
+     - Lead at the centre of code 16, positive when ``fb`` is early
+   * - ``full_scale_errors``
+     - Full-scale reads that gave less than 32
+   * - ``bubbles``
+     - Words that are not a thermometer code
+
+5. Results
+==========
+
+The figures below come from the schematic, in the run
+``signoff sim signoff/vertile.toml tdc --corner tt,ss_hot,ff_cold``. Each
+corner took the CPU time given in the last row on one core. The bench costs
+about 20 minutes a corner, well over the 3 minutes budgeted for it, because a step of a tenth of an LSB over 37 LSB needs about 380 cycles and
+each cycle moves both rails of all 32 slices twice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Mean step (``lsb_ps``)
+     - 27.25 ps
+     - 34.60 ps
+     - 21.41 ps
+     - 60 ps, 30 ps at tt
+   * - Largest step error (``dnl_lsb``)
+     - 0.43
+     - 0.53
+     - 0.57
+     - 0.9
+   * - Code of the largest error
+     - 1
+     - 1
+     - 1
+     -
+   * - Quantization bound (``dnl_bound_lsb``)
+     - 0.095
+     - 0.095
+     - 0.098
+     -
+   * - Narrowest and widest code
+     - 18.2, 39.0 ps
+     - 23.1, 52.8 ps
+     - 14.7, 33.6 ps
+     -
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Centre of code 16 (``offset_ps``)
+     - -0.2 ps
+     - -6.2 ps
+     - +3.7 ps
+     -
+   * - Centre of code 16 (``offset_lsb``)
+     - -0.01
+     - -0.18
+     - +0.17
+     - within 1
+   * - Full-scale errors at 1, 2, 5 and 10 ns
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Sweep step, samples
+     - 2.6 ps, 380
+     - 3.3 ps, 380
+     - 2.1 ps, 372
+     -
+   * - CPU time
+     - 20.2 min
+     - 19.3 min
+     - 22.6 min
+     -
+
+The error of the numerical integration was measured at tt on a sweep of
+1.5 ps steps around code 16. Against ``reltol=1e-4`` the thresholds of the
+bench settings moved by up to 4.5 ps, about 0.16 LSB, which adds to the bound
+of the sweep step.
+
+Two departures from an even line remain. Code 1 is wider than the others by
+0.4 to 0.6 LSB at every corner and gives the largest error at all three. It stayed so with a dummy slice ahead of
+slice 0, with a stronger ``fb`` driver and with the input buffer, and the
+strobe does not move the rail crossings before it fires, so its cause is not
+yet known. Code widths also alternate by up to 0.3 LSB, most at ss_hot,
+because the rails stay apart by the difference of the rise and fall delays
+and the sign of that skew alternates from slice to slice. Cross-coupling in
+every slice removes the alternation but slows the line to a 31 ps step at tt.
