@@ -14,11 +14,11 @@ gives a thermometer word ``q31`` .. ``q0``. The SPICE level is
 ``spice/tdc.spice``. The line carries two complementary rails, one rising and
 one falling for a rising ``fb``. Every ``tdc_slice`` inverts both rails and
 hands them on crossed, so the rail that rises at the input of one slice also
-rises at the input of the next. The sampler of every slice is wired the same way round, with its plus
-input on the rising rail and its minus input on the falling rail, and it
-decides on the crossing of the two. Every slice therefore makes the same
-decision on the same pair of edges, and the mean step is the mean of the rise
-and fall delays of one inverter.
+rises at the input of the next. The sampler of every slice is wired the same
+way round, with its plus input on the rising rail and its minus input on the
+falling rail, and it decides on the crossing of the two. Every slice therefore
+makes the same decision on the same pair of edges, and the mean step is the
+mean of the rise and fall delays of one inverter.
 
 The two rails are brought into step at the entry. ``tdc_split`` buffers the
 pin, drives one rail through an inverter and the other through an always-on
@@ -30,19 +30,19 @@ slices. The crossing that the sampler compares still advances by the mean of
 the two delays at every slice, and only the small change of its common mode
 makes the code widths alternate slightly (section 5).
 
-The sampler is a precharged sense amplifier strobed by the rise of
-``strobe``. An SR latch behind it holds ``q`` through the precharge, so the
-word stays valid until the next strobe. ``q`` is 1 when the edge of ``fb`` had
-reached the slice input when the sampler decided.
+The sampler is a precharged sense amplifier strobed by the rise of ``strobe``.
+An SR latch behind it holds ``q`` through the precharge, so the word stays
+valid until the next strobe. ``q`` is 1 when the edge of ``fb`` had reached
+the slice input when the sampler decided.
 
-``ref`` enters through a second ``tdc_split``, so both pins carry the same load
-and the two input buffers cancel. Its falling rail runs through nine line
+``ref`` enters through a second ``tdc_split``, so both pins carry the same
+load and the two input buffers cancel. Its falling rail runs through nine line
 elements (``tdc_delay``) and the strobe driver (``tdc_strobe_driver``) into
 the strobe spine. One more element hangs on the fourth node as a load and
 trims the strobe by about half an LSB, so that the centre of code 16 lies at
-zero lead at every corner. ``fb`` stays high for about half a reference
-period after the terminal count of the divider, so a lead of up to about
-10 ns reads full scale and never wraps to a low code.
+zero lead at every corner. ``fb`` stays high for about half a reference period
+after the terminal count of the divider, so a lead of up to about 10 ns reads
+full scale and never wraps to a low code.
 
 The end of the line is loaded by one ``tdc_delay`` on each rail, so slice 31
 drives the same load as the others. Each line inverter has a 4.0 um NMOS and a
@@ -115,19 +115,19 @@ phase error is the offset of that code centre.
 
 ``benches/tdc.sp`` drives ``fb`` and ``ref`` through kit inverters
 (``sky130_fd_sc_hd__inv_2``) and loads every output with a
-``sky130_fd_sc_hd__inv_1`` and 3 fF of route. It first reads four leads of
-1, 2, 5 and 10 ns, with ``fb`` held high past the strobe, which must all read
+``sky130_fd_sc_hd__inv_1`` and 3 fF of route. It first reads four leads of 1,
+2, 5 and 10 ns, with ``fb`` held high past the strobe, which must all read
 32. The first of these reads also times the line and the strobe path, and
 from them the deck places the sweep. The sweep moves the lead by a tenth of
-the estimated LSB a cycle, from 2.5 LSB above the estimated threshold of
-slice 31 to 2.5 LSB below that of slice 0, in about 380 cycles. ``fb`` stays
-high until the strobe of the earliest sample has decided, and the cycle is
-long enough for its falling edge to leave the line before the next strobe.
+the estimated LSB a cycle, from 2.5 LSB above the estimated threshold of slice
+31 to 2.5 LSB below that of slice 0, in about 380 cycles. ``fb`` stays high
+until the strobe of the earliest sample has decided, and the cycle is long
+enough for its falling edge to leave the line before the next strobe.
 
 ``scripts/tdc_measure.py`` takes the lead at the pins and the word 1 ns after
 each strobe, and rejects an unresolved bit, a sweep that does not run from
-code 0 to code 32, uneven leads and a step coarser than a tenth of the LSB.
-It prints the figures below.
+code 0 to code 32, uneven leads and a step coarser than a tenth of the LSB. It
+prints the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -153,11 +153,12 @@ It prints the figures below.
 5. Results
 ==========
 
-The figures below come from the schematic, in the run
-``signoff sim signoff/vertile.toml tdc --corner tt,ss_hot,ff_cold``. Each
-corner took the CPU time given in the last row on one core. The bench costs
-about 20 minutes a corner, well over the 3 minutes budgeted for it, because a step of a tenth of an LSB over 37 LSB needs about 380 cycles and
-each cycle moves both rails of all 32 slices twice.
+The figures below come from the schematic, in the run ``signoff sim
+signoff/vertile.toml tdc --corner tt,ss_hot,ff_cold``. Each corner took the
+CPU time given in the last row on one core. The bench costs about 20 minutes a
+corner, well over the 3 minutes budgeted for it, because a step of a tenth of
+an LSB over 37 LSB needs about 380 cycles and each cycle moves both rails of
+all 32 slices twice.
 
 .. list-table::
    :header-rows: 1
@@ -224,16 +225,17 @@ each cycle moves both rails of all 32 slices twice.
      - 22.6 min
      -
 
-The error of the numerical integration was measured at tt on a sweep of
-1.5 ps steps around code 16. Against ``reltol=1e-4`` the thresholds of the
-bench settings moved by up to 4.5 ps, about 0.16 LSB, which adds to the bound
-of the sweep step.
+The error of the numerical integration was measured at tt on a sweep of 1.5 ps
+steps around code 16. Against ``reltol=1e-4`` the thresholds of the bench
+settings moved by up to 4.5 ps, about 0.16 LSB, which adds to the bound of the
+sweep step.
 
 Two departures from an even line remain. Code 1 is wider than the others by
-0.4 to 0.6 LSB at every corner and gives the largest error at all three. It stayed so with a dummy slice ahead of
-slice 0, with a stronger ``fb`` driver and with the input buffer, and the
-strobe does not move the rail crossings before it fires, so its cause is not
-yet known. Code widths also alternate by up to 0.3 LSB, most at ss_hot,
-because the rails stay apart by the difference of the rise and fall delays
-and the sign of that skew alternates from slice to slice. Cross-coupling in
-every slice removes the alternation but slows the line to a 31 ps step at tt.
+0.4 to 0.6 LSB at every corner and gives the largest error at all three. It
+stayed so with a dummy slice ahead of slice 0, with a stronger ``fb`` driver
+and with the input buffer, and the strobe does not move the rail crossings
+before it fires, so its cause is not yet known. Code widths also alternate by
+up to 0.3 LSB, most at ss_hot, because the rails stay apart by the difference
+of the rise and fall delays and the sign of that skew alternates from slice to
+slice. Cross-coupling in every slice removes the alternation but slows the
+line to a 31 ps step at tt.
