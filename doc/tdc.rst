@@ -232,9 +232,9 @@ sweep step.
 
 Two departures from an even line remain. Code 1 is wider than the others by
 0.4 to 0.6 LSB at every corner and gives the largest error at all three. It
-stayed so with a dummy slice ahead of slice 0, with a stronger ``fb`` driver
-and with the input buffer, and the strobe does not move the rail crossings
-before it fires, so its cause is not yet known. Code widths also alternate by
+stayed so with a dummy slice ahead of slice 0 and with the input buffer, and
+the strobe does not move the rail crossings before it fires, so its cause is
+not yet known. Code widths also alternate by
 up to 0.3 LSB, most at ss_hot, because the rails stay apart by the difference
 of the rise and fall delays and the sign of that skew alternates from slice to
 slice. Cross-coupling in every slice removes the alternation but slows the
