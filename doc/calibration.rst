@@ -12,18 +12,22 @@ vertile compensation calibration
 The compensation code X is the smallest fine code at which period(K+1, X)
 is at most period(K, 511). It is measured on silicon by racing the main DCO
 against a replica built from the same leaves. Both oscillators are stopped,
-their counters are reset, and both are started together. Each counting path
-divides by 4 and retimes its output to its own DCO edge, and ``cal_arbiter``
-reports which retimed fb rose first. The codes of the next comparison follow
-from that decision.
+their counters are reset, and both are started together on a REF edge. Each
+counting path divides by 4 and retimes its output to its own DCO edge, and
+``cal_arbiter`` reports which retimed fb rose first. One comparison takes
+one REF cycle, and the codes of the next comparison follow from its
+decision.
 
 A search runs in two passes at each calibrated boundary. In the first pass
-the main DCO holds (K, 511) and the replica moves through (K+1, x). In the
-second pass the roles are swapped. The mean of the two results cancels the
-first-order offsets between the rings, the counting paths and the arbiter,
-because each offset moves the two passes in opposite directions. The
-boundary above the operating band and the one below it are calibrated where
-they exist, and X is the larger of the two results plus a guard G.
+the main DCO holds (K, 511) and the replica moves through (K+1, x), and X1
+is the smallest x at which the replica leads. In the second pass the roles
+are swapped and X2 is found the same way. The boundary code is the mean of
+X1 and X2, rounded up. The mean cancels the first-order offsets between the
+rings, the counting paths and the arbiter, because each offset moves the
+two passes in opposite directions. The boundary above the operating band
+and the one below it are calibrated where they exist (in band 30 only the
+one below), and X is the larger boundary code plus a guard G. Where the
+moving path never leads in a pass, no X exists.
 
 2. Arbiter
 ==========
@@ -73,7 +77,7 @@ input, which cancels the coupling of the tail gate into the reference side.
 Because the edges are compared as voltages, an input with a slower edge
 reads as late. Both inputs must therefore carry equal loads. With the TDC
 front on the main fb alone, the decision point moved by about 25 ps against
-the mid-supply crossings (run dco_cal at tt, section 6).
+the mid-supply crossings in the first run of bench dco_cal at tt.
 
 Each sense amplifier feeds a NAND hold latch, so a decision survives while
 both clocks are low and the DCOs are stopped. A later pair of edges
@@ -118,7 +122,6 @@ between them. The table below gives the schematic figures of bench
 
 The figures are at the resolution of the sweep (0.25 ps). The specification
 of the block is an offset and a dead zone under 5 ps each.
-
 3. Replica
 ==========
 
@@ -136,10 +139,13 @@ differ only by mismatch and by their loads. The ports are listed below.
    * - ``en``
      - in
      - Enable of the replica DCO, low stops it at a known state
+   * - ``load``
+     - in
+     - Code load edge, as in ``dco``
    * - ``pass29`` to ``pass0``
      - in
      - Coarse thermometer code, as in ``dco``
-   * - ``fine8`` to ``fine0``
+   * - ``seg14`` to ``seg0``, ``fine4`` to ``fine0``
      - in
      - Fine code, as in ``dco``
    * - ``rst``
@@ -170,51 +176,52 @@ arbiter inputs then have equal edges (see section 2.2).
 A comparison starts from rest with both DCOs stopped, both counters in
 reset and the arbiter cleared. Its steps are:
 
-1. Both codes are set while the code flops of both DCOs are open.
-2. Both counter resets and ``clear`` are released.
+1. Both codes are set while both rings are stopped.
+2. Both counter resets and ``clear`` are released 0.2 ns before the start.
 3. Both enables rise together.
-4. The enables fall halfway between the first retimed fb edge of the
-   slower path (5 periods after the start) and the second fb edge of the
-   faster path (9 periods).
+4. The enables fall 0.6 periods after the expected first retimed fb edge
+   of the slower path, which comes about 4.25 periods after the start.
 5. ``comp_leads`` is read, and the counters and arbiter are reset.
+6. The next comparison starts 1.1 periods later, when both rings are at
+   rest.
 
-The arbiter judges the first retimed fb edge of each path. The hold latch
-keeps the last decision, so the paths must be stopped before a second fb
-edge arrives. Because fb is high for only two DCO periods at a ratio of 4,
-a lead of more than two periods at the judged edge reads as a lag. At the
-first edge this happens only when the two periods differ by more than about
-40 %, where at the fourth edge 12 % is enough, and the gap between bands
-that do not overlap is larger than that. The first edge also keeps each
-comparison near 13 ns at the band holding 800 MHz. One code moves the first
-edge by about 2 ps at tt, ten times the dead zone of the arbiter.
+The arbiter judges the first retimed fb edge of each path. fb is high for
+only two DCO periods at a ratio of 4, and the hold latch keeps the last
+decision, so the paths must be stopped before a second fb edge arrives.
+Judging a later edge aliases once the two periods differ by more than
+about 12 %. A comparison lasts about 8 ns at the band holding 800 MHz.
 
-The decision is checked afterwards against the judged fb edge of each path,
-counted from its own start in the same transient. A decision that disagrees
-with those edges by more than 1 ps counts as a decision error, and a second
-fb edge before the stop fails the run.
+The first fb edge comes one start delay plus four periods after the
+enable. The start delay (from the enable to the first ring edge) differs
+between band K at F = 511 and band K+1 at the same period, and the two
+passes do not cancel it, because it belongs to the codes and not to the
+rings. The calibrated X is therefore the code at which the first fb edges
+meet, not the code at which the periods meet. The gap between the two is
+measured by the testbench (section 6).
 
 4.2 Search
 ----------
 
-Each pass starts at X_start, a few codes below the code expected from the
-open-loop periods. The code steps down while the moving path leads and up
-until it leads, in steps of 4 codes, and the last step is then halved down
-to one code. A pass in which the moving path never leads up to code 511
+Each pass starts at X_start. The code steps down while the moving path
+leads, else up until it leads. The step is one code and doubles after each
+comparison that keeps the decision, and the bracket found is then halved
+down to one code. A start within one code of the result takes two
+comparisons. A pass in which the moving path never leads up to code 511
 finds nothing, and then no X exists. The settings are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 30 18 52
 
    * - Setting
      - Value
      - Meaning
    * - X_start
-     - expected - 4
+     - see section 5.2
      - First code of each pass
-   * - Stride
-     - 4
-     - Step before the halving
+   * - First step
+     - 1
+     - Doubled while the decision holds
    * - Counter ratio
      - 4
      - n of both counters during a comparison
@@ -223,122 +230,237 @@ finds nothing, and then no X exists. The settings are listed below.
      - Retimed fb edge that the arbiter judges
    * - G
      - 4
-     - Guard added to the larger boundary result
+     - Guard added to the larger boundary code
 
 G is a first value. It has not yet been sized from the mismatch runs.
 
 5. Testbench dco_cal
 ====================
 
-The bench is a command bench (``scripts/dco_cal_bench.py``) built on
-``scripts/calibrate.py``. It first measures period(K, 511) and period(K, 0)
-at the spine from the top band down to the first band slower than 1.25 ns,
-and takes as operating band the slowest band whose code (K, 511) reaches
-1.25 ns. All comparisons then run in one transient of main path, replica
-and arbiter, with ngspice driven over a pipe so that each code follows the
-decision before it. Both passes are also run inside the operating band
-against (K, 256), starting at 256 with steps of 8 codes, where the mean
-must return 256. Last, every boundary
-K = 0 to 29 is measured at (K, 511) and (K+1, X), each code from a fresh
-start, and the first period after a start is dropped.
+5.1 Decks
+---------
 
-The bench prints the figures below.
+The bench is a command bench (``scripts/dco_cal_bench.py``) built on
+``scripts/calibrate.py``, which writes its decks and runs ngspice through
+``scripts/deck.py``. Every DCO input is driven through a kit inverter, and
+``load`` is held low, because every code is set while its ring is stopped.
+The main path drives ``clk_buffer`` into 150 fF, its ``div_tspc``, its
+``retime_flop`` and two ``tdc_delay`` elements.
+
+ngspice draws the mismatch of each device in netlist order, once a run.
+Every deck of a run therefore opens with the same lines for the main path
+and its drivers, and the replica and the arbiter come after them. The main
+DCO of a period run is then the same circuit as the main DCO calibrated,
+while the replica and the arbiter draw their own devices. A check with the
+header of tt sample 1 gave main ring edges within 0.1 ps over seven periods
+in two decks with the main path first, and up to 5 ps apart where the
+replica's drivers came ahead of the main path.
+
+5.2 Steps
+---------
+
+The bench runs the steps below, each a separate ngspice run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 22 78
+
+   * - Step
+     - Content
+   * - Bands
+     - Main path alone. period(K, 0) and period(K, 511) of the band
+       estimated to hold 800 MHz and one band either side, widened until
+       the operating band (the slowest band whose (K, 511) reaches 1.25 ns)
+       has both neighbours.
+   * - Race
+     - Main path alone, each code from rest with its counter released as in
+       a comparison. The time to the first fb edge of (K, 511) and of (K+1,
+       x) at each calibrated boundary, x being the straight-line period
+       crossing. X_start is x moved by the difference of the two times
+       over 4.5 times the fine step of band K+1.
+   * - Comparisons
+     - Main path, replica and arbiter in one transient, driven over a pipe
+       so that each code follows the decision before it. Both passes at
+       each calibrated boundary.
+   * - Staircase
+     - Main path alone. period(K, 511) of every band from the one below
+       400 MHz up to band 30, and period(K, X) of that lowest band, of band
+       30, of the operating band and of its neighbours.
+
+In the period runs each code runs from a start for six estimated periods,
+the first two rising edges of the output are dropped, and the period is the
+median of the next three. The three periods must lie within 10 ps, or the
+run fails. Codes of similar period share one transient, whose time step is
+a fiftieth of its shortest period.
+
+The boundary change is period(K+1, X) - period(K, 511). Where band K+1 was
+timed at X, its own period is used. Elsewhere period(K+1, X) is
+period(K+1, 511) plus the fine difference period(K, X) - period(K, 511),
+taken straight in K between the bands where it was timed.
+
+Every comparison is checked against the waveform. The judged fb edge of
+each path must come between the start and the stop, and the next fb edge
+after the stop, or the run fails. A decision that disagrees with the order
+of the two judged edges at mid-supply by more than 5 ps (the bound on the
+arbiter's offset and dead zone) counts as a decision error.
+
+5.3 Figures
+-----------
+
+The bench prints the figures below. It exits non-zero when an ngspice run
+fails, when a measured edge or period is missing or unsettled, and when no
+X exists, naming the pass that found nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
 
    * - Figure
      - Meaning
    * - ``period_rise_ps``
-     - Largest period(K+1, X) - period(K, 511) over K = 0 to 29
+     - Largest period(K+1, X) - period(K, 511) over the timed boundaries
    * - ``drop_max_ps``
-     - Largest period(K, 511) - period(K+1, X) over K = 0 to 29
+     - Largest period(K, 511) - period(K+1, X) over the timed boundaries
+   * - ``period_rise_k``, ``drop_max_k``
+     - K of each
+   * - ``band``
+     - Operating band
+   * - ``x1_above``, ``x2_above``, ``x_above``
+     - Pass results and their mean at the boundary above the band
+   * - ``x1_below``, ``x2_below``, ``x_below``
+     - The same at the boundary below
+   * - ``x_expected_above``, ``x_expected_below``
+     - X_start of each boundary
    * - ``x_code``
-     - X, or -1 where no X exists
-   * - ``x1_above``, ``x2_above``, ``x1_below``, ``x2_below``
-     - Results of the two passes at each boundary, -1 where absent
-   * - ``inside_error_codes``
-     - Mean of the two passes inside the band, less 256
+     - X, the larger boundary code plus G
    * - ``comparisons``
      - Comparisons in the transient
    * - ``decision_errors``
-     - Decisions that disagree with the measured fb edges
-   * - ``dco_cal_minutes``
-     - Wall time of the run
+     - Decisions that disagree with the judged fb edges
+   * - ``staircase_lowest_k``
+     - Lowest band timed in the staircase
+   * - ``fine_difference_spread_ps``
+     - Spread of period(K, X) - period(K, 511) over the bands timed at X
+   * - ``calibration_minutes``, ``staircase_minutes``, ``dco_cal_minutes``
+     - Wall minutes of the calibration, the staircase and the run
+   * - ``dco_cal_cpu_minutes``
+     - CPU minutes of the run, ngspice included
+
+5.4 Mismatch
+------------
+
+signoff runs a mismatch sample with its own header, which sets
+``MC_MM_SWITCH`` and ``.option seed`` to the sample number
+(``SIGNOFF_SEED``). The kit's device subcircuits draw their threshold
+mismatch for every instance, so both DCOs, both counting paths and the
+arbiter get independent mismatch. Row ``monotonic_mismatch`` runs six
+samples at tt.
 
 6. Results
 ==========
 
-The table below gives the schematic figures of bench ``dco_cal`` from one
-run at tt (``signoff sim``, no mismatch sample), made before the replica fb
-carried its two ``tdc_delay`` elements. The runs at ss_hot and ff_cold, the
-mismatch samples and a run with the loaded replica fb have not been made.
+The table below gives the schematic figures of bench ``dco_cal`` at tt,
+from ``signoff sim`` of a working configuration with no samples (run folder
+``build/signoff/calwork.sim.dco_cal``). The staircase of that run stopped
+on a window too short for the slowest bands timed, which was then
+lengthened, so the run gives no boundary figures. ss_hot and ff_cold have
+not been run with the present DCO, and rows ``monotonic``,
+``monotonic_mismatch`` and ``boundary_drop`` have no figure yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 22 44
 
    * - Figure
      - tt
      - Note
    * - ``band``
-     - 29
-     - period(29, 511) is 1090 ps, period(29, 0) 1297 ps
-   * - ``x1_above``, ``x2_above``
-     - 0, 0
-     - period(30, 0) is 901 ps, below period(29, 511)
-   * - ``x1_below``, ``x2_below``
-     - 0, 0
-     - period(29, 0) is 1297 ps, below period(28, 511) of 1420 ps
+     - 27
+     - Operating band
+   * - ``x_expected_above``
+     - 210
+     - X_start above
+   * - ``x1_above``
+     - 218
+     - X1 above
+   * - ``x2_above``
+     - 210
+     - X2 above
+   * - ``x_above``
+     - 214
+     - Boundary code above
+   * - ``x_expected_below``
+     - 248
+     - X_start below
+   * - ``x1_below``
+     - 248
+     - X1 below
+   * - ``x2_below``
+     - 256
+     - X2 below
+   * - ``x_below``
+     - 252
+     - Boundary code below
    * - ``x_code``
-     - 4
-     - 0 plus G
-   * - ``inside_x1``, ``inside_x2``
-     - 218, 294
-     - Offset of 38 codes between the paths, in opposite directions
-   * - ``inside_error_codes``
-     - 0
-     - The mean returns the reference code
+     - 256
+     - X, with G = 4
    * - ``comparisons``
-     - 22
-     - In one transient of 290 ns
+     - 20
+     - In one transient
    * - ``decision_errors``
-     - 6
-     - Leads of 12 to 25 ps read against the mid-supply crossings
+     - 0
+     - Beyond 5 ps
    * - ``calibration_minutes``
-     - 24
-     - Open-loop periods and comparisons
-   * - ``period_rise_ps``
-     - 100.2
-     - At K = 4, see below
-   * - ``drop_max_ps``
-     - 216.4
-     - At K = 11
-   * - ``dco_cal_minutes``
-     - 51
-     - Whole run, single thread
+     - 14.57
+     - Wall
 
-The bands of the DCO schematic used here do not overlap. The fine range
-(about 207 ps at band 29) is smaller than the coarse step (about 330 ps),
-so X is 0 at both boundaries and the period drops by the gap at every
-boundary. The inside passes show that the search and the mean work at the
-sub-picosecond level. The six decision errors all lie where the main fb
-edge came 12 to 25 ps first at mid-supply and the arbiter still named the
-replica. The main fb then carried the TDC front alone, and its slower edge
-shifts the decision as described in section 2.2. The two passes cancel this
-shift, but it is removed at its source by the load on the replica fb.
+Sample 1 of the mismatch run at tt (``.option seed=1`` with
+``MC_MM_SWITCH`` set, the header that signoff writes for that sample) was
+started outside signoff in ``build/work/cal/s1`` and was not run to the
+end. Its first pass above the band found X1 15 to 31 codes below the race
+start, and its second pass 15 to 31 codes above it, so mismatch between
+the rings moves each pass by about 20 codes, which the mean cancels, and
+the search then takes about ten comparisons a pass.
 
-From K = 14 up, every boundary drops by 50 to 150 ps, which is the gap
-between bands that do not overlap. Below K = 14 the staircase is irregular
-(the coarse step between K = 0 and K = 1 reads 16 ps, between K = 11 and
-K = 12 it reads 604 ps), and the rise of 100 ps at K = 4 comes from there.
-The time step of the staircase is a fiftieth of the period, about 200 ps in
-the slowest bands, which is too coarse to resolve a boundary to the
-picosecond there. The slow bands need a fixed step of a few tens of
-picoseconds, at several hours a run on one thread, before these two
-figures can be trusted below K = 14.
+The minutes are wall minutes on a machine shared by other simulations
+(load average 8 to 14 on 8 cores), and the CPU minutes are close to them.
+One comparison costs about 40 s there, because every time step evaluates
+both DCOs with their code flops and both counters.
 
-The run takes far longer than the 15 minutes planned for it, because every
-time step evaluates both DCOs and every code flop (about 0.12 s a step at
-tt on one thread).
+The leads in ``comparisons.csv`` scatter by 5 to 10 ps between codes one
+apart, two to four times the shift that one code gives (about 2.5 ps at the
+judged edge). The period of a running ring scatters by 1 to 5 ps from one
+cycle to the next at a time step of a fiftieth of its period, and the
+judged edge adds about five such periods. The two passes of one boundary
+therefore differ by up to 8 codes, and X is known to about 4 codes.
+
+At tt the race start equalled one pass result at each boundary and lay 8
+codes from the other. Its error costs about three comparisons a pass, and
+the run took 20 comparisons where 8 would have served.
+
+7. Known limits
+===============
+
+The limits below stand against the rows of this bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Limit
+     - Effect
+   * - Run time
+     - 20 minutes a corner at tt on the shared machine, against 15 planned.
+       The comparisons take three quarters of it.
+   * - Bands below 400 MHz
+     - Not timed. A fiftieth of their period moves a period by up to 90 ps
+       from one cycle to the next in band 0, and a step fine enough costs
+       hours. The loop never enters them.
+   * - Period resolution
+     - 1 to 5 ps a period at the time step used, against a boundary row of
+       0 ps and a stretch row of 3 ps.
+   * - Start delay
+     - X is the code at which the first fb edges meet. It differs from the
+       code at which the periods meet by the difference of the start delays
+       over about four periods, which the boundary change at the calibrated
+       boundaries shows.
