@@ -192,12 +192,12 @@ Judging a later edge aliases once the two periods differ by more than
 about 12 %. A comparison lasts about 8 ns at the band holding 800 MHz.
 
 The first fb edge comes one start delay plus four periods after the
-enable. The start delay (from the enable to the first ring edge) differs
-between band K at F = 511 and band K+1 at the same period, and the two
-passes do not cancel it, because it belongs to the codes and not to the
-rings. The calibrated X is therefore the code at which the first fb edges
-meet, not the code at which the periods meet. The gap between the two is
-measured by the testbench (section 6).
+enable. The start delay (from the enable to the first ring edge) can
+differ between band K at F = 511 and band K+1 at the same period, and the
+two passes do not cancel it, because it belongs to the codes and not to
+the rings. The calibrated X is therefore the code at which the first fb
+edges meet, not the code at which the periods meet. The boundary change at
+the calibrated boundaries (section 5.2) shows the gap between the two.
 
 4.2 Search
 ----------
@@ -287,7 +287,8 @@ The bench runs the steps below, each a separate ngspice run.
        400 MHz up to band 30, and period(K, X) of that lowest band, of band
        30, of the operating band and of its neighbours.
 
-In the period runs each code runs from a start for six estimated periods,
+In the period runs each code runs from a start for six estimated periods
+(eight in the first bands run and 7.5 in the staircase),
 the first two rising edges of the output are dropped, and the period is the
 median of the next three. The three periods must lie within 10 ps, or the
 run fails. Codes of similar period share one transient, whose time step is
