@@ -418,10 +418,11 @@ not been run with the present DCO, and rows ``monotonic``,
 Sample 1 of the mismatch run at tt (``.option seed=1`` with
 ``MC_MM_SWITCH`` set, the header that signoff writes for that sample) was
 started outside signoff in ``build/work/cal/s1`` and was not run to the
-end. Above the band its first pass found X1 15 codes below the race start
-and its second pass X2 23 codes above it, so mismatch between the rings
-moves each pass by about 19 codes, which the mean cancels. Each of these
-passes took ten comparisons.
+end. Its operating band was 27, as at tt. Above the band the race start
+was 210, the first pass found X1 = 195 and the second X2 = 233, so
+mismatch between the rings moves each pass by 19 codes. The mean, 214, is
+the boundary code of the run without mismatch. Each of these passes took
+ten comparisons.
 
 The minutes are wall minutes on a machine shared by other simulations
 (load average 8 to 14 on 8 cores), and the CPU minutes are close to them.
