@@ -39,17 +39,39 @@ buffers (``dco_tap``). ``out`` drives ``clk_buffer`` into the 150 fF spine and
 
 The coarse code K = 0 to 30 arrives as a thermometer word: ``pass[i]`` is 1
 for i < 30 - K. K = 0 is the longest loop and the slowest band, K = 30 the
-shortest. The fine code F = 0 to 511 is binary on ``fine[8:0]``. Raising K or
-F shortens the period.
+shortest. The fine code F = 0 to 511 arrives as 15 thermometer segments
+``seg[14:0]`` of 32 units each, ``seg[j]`` = 1 for j < F / 32, over the
+binary bits ``fine[4:0]``. Raising K or F shortens the period.
 
-Every code bit passes through a code flop (``dco_code_flop``) inside the DCO.
-The select of cell i may change only while ``fwd_in`` of that cell holds the
-level that the falling edge of ``line_in`` leaves there. The change then moves
-no node of the line, for a step of one band or of many. That window opens one
-forward delay later for each cell down the line and lasts half a period.
+Every code bit passes through a code flop (``dco_code_flop``) inside the DCO,
+and the flops take the code bus only after an edge on ``load``. The code
+register of the logic changes on the rising edge of REF, which also drives
+``load``. Four flops on the fall of ``ring_in`` (``sync1`` to ``sync4``)
+bring the edge into the ring, and ``dco_load_pulse`` holds ``take`` high for
+the one cycle after ``sync3`` rises. ``take`` lets every code flop take the
+bus once, so the whole word is taken in one cycle, three to four DCO cycles
+after the REF edge, from a bus that has long settled. Two stages resolve a
+load edge that lands on the sampling edge before the edge is detected,
+because a late ``take`` still opens the gated clocks but misses the fine
+flops, which take their bits first, and would split the word. A code written while
+the ring runs is not used until the next rising edge of ``load``.
 
-The flops are clocked in three groups, each from a clock cell that shuts the
-slave latch before the master opens, as listed below.
+A select may change only while its cell carries no edge. For cell i that is
+from the moment the return of the falling traversal has passed the cell
+(``ret_out`` of cell i has switched) until the rising traversal reaches its
+``fwd_in``. A change in that window moves no node of the line, and the rising
+traversal is the first to use it. The fine bits act on the same traversal if
+they change between the fall of ``line_in`` and the rise of ``ring_out``. A
+carry changes one select, at the turning cell of the new band, and a borrow
+the select of the old turning cell, so the coarse and fine bits of every
+carry and borrow act in one traversal.
+
+The windows move with the band, so no single ring node serves every group.
+The window of cells 0 and 1 opens when the return of band 28 has passed
+cell 1 and closes when ``line_in`` rises in band 30. The fine window closes
+when ``ring_out`` rises in band 30, and the two overlap by less than 60 ps at
+every corner. Each group therefore has its own clock node, as listed below.
+The clock cells shut the slave latch before the master opens.
 
 .. list-table::
    :header-rows: 1
@@ -58,28 +80,108 @@ slave latch before the master opens, as listed below.
    * - Flops
      - Clock cell
      - Capture edge
-   * - ``pass0``, ``pass1``, ``fine8`` .. ``fine0``
+   * - ``seg14`` .. ``seg0``, ``fine4`` .. ``fine0``
      - ``dco_code_clock``
-     - ``ring_in`` falling, one fixed delay before ``line_in`` falls
+     - ``ring_in`` falling, data held by ``take`` (``dco_hold_flop``)
+   * - ``pass0``, ``pass1``
+     - ``dco_gated_clock``
+     - ``ring_in`` falling, after two ``dco_tap`` in series
    * - ``pass2`` .. ``pass6``
-     - ``dco_code_clock``
+     - ``dco_gated_clock``
      - ``line_in`` falling
    * - ``pass7`` .. ``pass29``
-     - ``dco_code_clock_rise``
-     - ``ring_in`` rising, after the whole active line has settled
+     - ``dco_gated_clock_rise``
+     - ``ring_in`` rising
+   * - ``sync1`` .. ``sync4``
+     - ``dco_code_clock``
+     - ``ring_in`` falling, every cycle
 
-The delay from a capture edge to a settled select is longer than the half
-period of band 30, and longer than the fixed part of the ring (enable and fine
-stage), so neither ``line_in`` nor the rise of ``ring_in`` can serve cells 0
-and 1. The fall of ``ring_in`` comes one fixed delay early and places their
-change inside their window. A carry or borrow between the top bands and a fine
-change are taken on the same edge. A carry in cells 2 and up is split from its
-fine change by at most half a period.
+The measured windows and settling times are listed below, in ps after the
+fall of ``ring_in`` that starts the cycle, and for cells 7 to 29 after the
+rise of ``ring_in`` that follows it. A window is the overlap of the windows
+of every carry and borrow that moves a select of the group, measured in
+bands 30, 29, 28 and 23. The settling time is the crossing of the code flop
+output at half the supply. The figures come from the schematic, from runs
+that hold each of those bands for twelve periods and load bits that move no
+node (run folders ``glitchwork.sim.wss/spec/wss/ss_hot``,
+``glitchwork.sim.wtt/spec/wtt/tt`` and ``glitchwork.sim.wff/spec/wff/ff_cold``,
+3.0, 3.0 and 3.9 minutes of ngspice). Bench ``dco_glitch`` prints the smallest
+margin of a settling bit in its own runs as ``select_margin_ps``.
 
-Both latches are open while ``en`` is low, and ``en`` low holds ``ring_out``
-and ``line_in`` low, so the line rests in the state where every select may
-change. A code written in standby is in force when the ring starts, provided
-it has been stable for one longest half period before ``en`` rises.
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 30 30
+
+   * - Group
+     - Corner
+     - Window (ps)
+     - Settling (ps)
+   * - Fine bits
+     - ss_hot
+     - 422 to 740
+     - 459 to 609
+   * -
+     - tt
+     - 344 to 599
+     - 367 to 389
+   * -
+     - ff_cold
+     - 271 to 473
+     - 301 to 315
+   * - Cells 0 and 1
+     - ss_hot
+     - 682 to 1030
+     - 717 to 765
+   * -
+     - tt
+     - 551 to 830
+     - 574 to 602
+   * -
+     - ff_cold
+     - 434 to 658
+     - 476
+   * - Cells 2 to 6
+     - ss_hot
+     - 878 to 1300
+     - 982 to 1046
+   * -
+     - tt
+     - 702 to 1038
+     - 798 to 834
+   * -
+     - ff_cold
+     - 551 to 817
+     - 658 to 670
+   * - Cells 7 to 29
+     - ss_hot
+     - -435 to 773
+     - 622 to 679
+   * -
+     - tt
+     - -338 to 603
+     - 492 to 536
+   * -
+     - ff_cold
+     - -259 to 470
+     - 411 to 413
+
+``take`` rises 470 to 750 ps after the fall of ``ring_in`` (ff_cold to
+ss_hot), inside the low phase of the clock nodes of cells 0 to 6, so
+``dco_gated_clock`` gates the clock with a third series input. The clock node
+of cells 7 to 29 is high while ``ring_in`` is low, where ``take`` changes, so
+``dco_gated_clock_rise`` latches ``take`` while ``ring_in`` is high. In band
+30 ``take`` rises after ``ring_in``, too late to open a clock on the fall of
+``ring_in`` in time, so the fine flops run on an ungated clock and
+``take`` gates their data instead (``dco_hold_flop``). The fine bits must
+settle well before ``ring_out`` rises, because the varactors follow their
+control inputs more slowly than the flops switch, and a varactor that moves
+while the edge is in the fine stage shifts that half period by up to 60 ps.
+
+Both latches of every code flop are open while ``en`` is low, ``take`` is
+held high, and ``en`` low holds ``ring_out`` and ``line_in`` low, so the line
+rests in the state where every select may change. A code written in standby is in force when the ring
+starts, provided it has been stable for one longest half period before ``en``
+rises.
 
 3. Ports
 ========
@@ -96,12 +198,19 @@ The ports of the ``dco`` subcircuit are listed below in SPICE order.
    * - ``en``
      - in
      - High runs the ring. Low parks ``ring_out`` low and opens the code flops.
+   * - ``load``
+     - in
+     - A rising edge loads the code bus into the code flops three to four
+       cycles later. Driven by REF.
    * - ``pass29`` .. ``pass0``
      - in
      - Coarse thermometer word, ``pass[i]`` = 1 for i < 30 - K.
-   * - ``fine8`` .. ``fine0``
+   * - ``seg14`` .. ``seg0``
      - in
-     - Fine code, ``fine8`` is the most significant bit.
+     - Fine thermometer segments, 32 units each.
+   * - ``fine4`` .. ``fine0``
+     - in
+     - Fine binary bits under the segments, ``fine4`` is the most significant.
    * - ``out``
      - out
      - To ``clk_buffer`` and the clock spine.
@@ -134,17 +243,32 @@ The leaf cells of the DCO are listed below.
      - 15
      - Odd cells 1 to 29, NOR forward gate and return multiplexer.
    * - ``dco_code_flop``
-     - 39
-     - Code flop, static master and dynamic slave.
+     - 34
+     - Code flop, static master and dynamic slave: the 30 coarse bits and the
+       four load synchronisers.
+   * - ``dco_hold_flop``
+     - 20
+     - Code flop whose master takes ``d`` only while ``take`` is high, for the
+       fine bits.
    * - ``dco_code_clock``
      - 2
-     - Master and slave clocks, taken on a falling edge of ``ring_in`` or ``line_in``.
-   * - ``dco_code_clock_rise``
-     - 1
-     - The same clocks with an input inverter, taken on the rising edge of ``ring_in``.
-   * - ``dco_tap``
+     - Master and slave clocks on the fall of ``ring_in``, for the load
+       synchronisers and the fine bits.
+   * - ``dco_gated_clock``
      - 2
-     - Two-inverter buffers for ``out`` and ``tap``.
+     - The same clocks on a falling edge, taken only while ``take`` is high.
+   * - ``dco_gated_clock_rise``
+     - 1
+     - The same clocks on the rise of ``ring_in``, with ``take`` latched while
+       ``ring_in`` is high.
+   * - ``dco_load_pulse``
+     - 1
+     - ``take`` = ``sync3`` and not ``sync4``, or ``en`` low, and its
+       complement.
+   * - ``dco_tap``
+     - 4
+     - Two-inverter buffers for ``out`` and ``tap``, and two in series from
+       ``ring_in`` for the clock node of cells 0 and 1.
 
 4. Results
 ==========
@@ -296,42 +420,78 @@ The band tables of those runs are listed below, in ps of period.
      - 1353.3
      - 1032.3
 
-The code-change figures at tt are listed below from bench ``dco_glitch``
-(run folder ``dco2.sim.dco_glitch/spec/dco_glitch/tt``, 6.1 minutes of
-ngspice). The carry case is (20, 511) to (21, 197) and back.
+The code-change figures from bench ``dco_glitch`` are listed below. They come
+from the schematic, from runs of the bench under a development configuration
+(run folders ``glitchwork.sim.gss/spec/gss/ss_hot``,
+``glitchwork.sim.gtt/spec/gtt/tt`` and ``glitchwork.sim.gff/spec/gff/ff_cold``).
+The last column is the earlier code path, with 39 flops sampling the bus on
+their own in three free-running groups and the binary fine stage (run folder
+``glitchwork.sim.dco_glitch/spec/dco_glitch/tt``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 20 36
+   :widths: 30 13 13 13 17 14
 
    * - Figure
+     - ss_hot
      - tt
+     - ff_cold
+     - earlier path, tt
      - Limit
-   * - ``min_pulse_band0_pct``
-     - 46.27
-     -
-   * - ``min_pulse_band15_pct``
-     - 46.32
-     -
-   * - ``min_pulse_band29_pct``
-     - 39.68
-     -
-   * - ``min_pulse_carry_pct``
-     - 44.04
-     -
    * - ``min_pulse_pct``
-     - 39.68
-     - at least 45, missed
-   * - ``min_pulse_shorter_period_pct``
-     - 44.95
+     - 45.19
+     - 43.68
+     - 43.89
+     - 37.69
+     - at least 45
+   * - ``min_pulse_spine_pct``
+     - 45.19
+     - 44.27
+     - 46.16
+     - 38.29
      -
-   * - ``glitch_phase_gap_pct``
-     - 45.9
+   * - ``min_pulse_tap_pct``
+     - 45.29
+     - 43.68
+     - 43.89
+     - 37.69
      -
-
-No pulse in any window of that run is shorter than a whole half period at
-the old or the new code. The shortest spine pulse of the band 29 case
-(436.8 ps) is the ordinary high pulse of band 30.
+   * - ``min_pulse_old_definition_pct``
+     - 38.39
+     - 37.81
+     - 38.69
+     - 38.29
+     -
+   * - ``period_error_carry_ps``
+     - 62.9
+     - 64.7
+     - 45.5
+     - 142.5
+     -
+   * - ``period_error_borrow_ps``
+     - 121.7
+     - 152.2
+     - 86.1
+     - 182.1
+     -
+   * - ``split_traversals_max``
+     - 0
+     - 0
+     - 0
+     - 2
+     -
+   * - ``select_margin_ps``
+     - 20.6
+     - 21.9
+     - 26.5
+     - not measured
+     -
+   * - ``glitch_minutes``
+     - 15.2
+     - 18.1
+     - 29.5
+     - 10.7
+     -
 
 5. Definitions and limits of the benches
 ========================================
@@ -353,14 +513,51 @@ the upper bits clear, the same carries below bit 8 with bit 8 set, and both
 ends of the word. Each code is timed over two periods, in the band whose fine
 range holds 800 MHz nearest its middle.
 
-``min_pulse_pct`` takes every spine pulse that ends within a change window as
-a share of the new period. The share of the shorter of the old and new
-periods is printed beside it as ``min_pulse_shorter_period_pct``. The change
-instants are spread by a walking offset (4 in band 0, 6 in band 15, 8 in band
-29 and 8 at the carry, half of them each way) and cover the cycle only
-loosely (``glitch_phase_gap_pct``). The capture edge of the code flops does not
-depend on that instant. The compensation code X of the carry case is taken
-from the estimate of the bench.
+Bench ``dco_glitch`` changes the code in three bands: band 29 (top), the
+highest band whose fastest code runs below 400 MHz by the estimate of the
+bench, so that its carry lands near 400 MHz (bottom), and the band halfway
+between them (middle). In each it runs the carry (K, 511) to
+(K+1, X), the borrow back, and the single-band step (K, 511) to (K+1, 511)
+and back. X is interpolated from the periods of (K, 511), (K+1, 0) and
+(K+1, 511). Every run starts the ring from standby at its first code, and a
+run of that code alone, started the same way, gives the instant of the edge
+that samples the asynchronous input. The first change of a run is placed at
+a set offset from that edge (20 ps before and after it in the top band, on it
+in the others). For a DCO with a ``load`` port the sampling edge is the fall
+of ``ring_in``, ``load`` rises at the set instant and the code bus changes
+300 ps later. The coarse bits change 25 ps after the bus instant and the fine
+bits 25 ps before it, or the other way round. The second change of a run
+comes when the first has ended, at an instant that is not set.
+
+A code change spans the traversals from the first on which any new bit acts
+to the one on which the last bit acts, and four more (two periods). A bit
+acts on the first traversal whose edge reaches its decision node after the
+output of its code flop has crossed half the supply. The decision node is
+``line_in`` for a fine bit, the return output of the cell for a select that
+starts to turn the edge, and the forward input of the cell for a select that
+starts to pass it. Every pulse at the spine and at ``tap`` that ends inside
+the span, each output taken one buffer delay after ``ring_out``, counts as a
+share of the new period in ``min_pulse_pct``. The figures printed beside it
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - ``min_pulse_old_definition_pct``
+     - Shortest spine pulse that ends between the change at the pins and the
+       end of the span, as a share of the new period.
+   * - ``period_error_carry_ps``, ``period_error_borrow_ps``
+     - Largest distance by which a period at the spine or ``tap`` that ends
+       in the span lies outside the range from the old to the new period.
+   * - ``split_traversals_max``
+     - Largest number of traversals between the first and the last acting
+       bit of one change.
+   * - ``select_margin_ps``
+     - Smallest distance of a settling code bit from the nearer edge of its
+       window, negative outside it.
 
 6. Known misses
 ===============
@@ -372,13 +569,22 @@ falls in the top band at every corner (255 ps at K = 30 against 323 ps at
 K = 19 at tt), as the half period nears the delay of the fine stage, and the
 MSB step is where that shows first.
 
-``min_pulse_pct`` is 39.68 at tt, under 45, for two causes. In the band 29
-case the last high pulse at the old code, band 30 (436.8 ps, a duty of 46.3 %
-at the spine in that band), ends after the change to band 29 (1101 ps) and is
-counted against the new period. The steps between the top bands are near
-15 % of the period, so the old half period alone gives about 43 %. In the carry
-case the fine flops take their bits on the fall of ``ring_in`` and the flop of
-cell 9 on its rise, so one half period runs at an intermediate code and gives
-a low pulse of 1057.6 ps against a period near 2400 ps.
+``min_pulse_pct`` is 43.68 at tt and 43.89 at ff_cold, under 45, and 45.19 at
+ss_hot. The shortest pulses are in the top band, at ``tap``. The shorter half
+of band 30 at ``tap`` is 44.5 % of the period at tt and 43.9 % at ff_cold, so
+every pulse of the new code after a step into band 30 counts below the limit. The carry into band 30 adds one
+traversal with the new coarse code and the old fine code, because the fine
+flops settle only about 200 ps before ``ring_out`` rises in band 30 and the
+varactors follow more slowly. An earlier fine clock is not available in every
+band, since every node ahead of the fall of ``ring_in`` moves with the band.
+The fix lies in a faster varactor control path or a wider duty margin of band
+30 at ``tap``.
 
-``dco_glitch`` has been run at tt only.
+``split_traversals_max`` counts the code flop outputs, so it reads 0 where
+the varactors lag by one traversal. The period errors of the top band (up to
+152 ps across a borrow at tt) show that lag.
+
+Bench ``dco_glitch`` takes 15 to 30 minutes of ngspice a corner, against the
+5 minutes planned. Every change needs three to four cycles of load latency and
+two periods after it, and each run starts from standby so that the change can
+be placed against the sampling edge.
