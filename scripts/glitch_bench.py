@@ -8,7 +8,6 @@ A DCO with a load port has its load edge placed against the capture edge
 and the code bus changing BUS_DELAY later, as behind the code register.
 """
 import csv
-import os
 import re
 import sys
 from pathlib import Path
@@ -46,8 +45,7 @@ LATENCY = {"load": 5.5, "bus": 1.5}
 
 # ======================================================================= DCO netlist
 def dco_path():
-    # GLITCH_DCO points the bench at a DCO netlist under development.
-    return Path(os.environ.get("GLITCH_DCO", ROOT / "spice" / "dco.spice"))
+    return ROOT / "spice" / "dco.spice"
 
 
 def dco_ports(path):
