@@ -417,12 +417,38 @@ not been run with the present DCO, and rows ``monotonic``,
 
 Sample 1 of the mismatch run at tt (``.option seed=1`` with
 ``MC_MM_SWITCH`` set, the header that signoff writes for that sample) was
-started outside signoff in ``build/work/cal/s1`` and was not run to the
-end. Its operating band was 27, as at tt. Above the band the race start
-was 210, the first pass found X1 = 195 and the second X2 = 233, so
-mismatch between the rings moves each pass by 19 codes. The mean, 214, is
-the boundary code of the run without mismatch. Each of these passes took
-ten comparisons.
+run outside signoff in ``build/work/cal/s1``, and its calibration is
+complete. Its operating band was 27, as at tt. The pass results are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Boundary
+     - X_start
+     - X1
+     - X2
+     - Mean
+     - Mean at tt
+   * - Above
+     - 210
+     - 195
+     - 233
+     - 214
+     - 214
+   * - Below
+     - 261
+     - 237
+     - 277
+     - 257
+     - 252
+
+Mismatch between the rings moves each pass by 19 or 20 codes, and the mean
+cancels it to within 5 codes of the run without mismatch. X is 261, the 40
+comparisons gave no decision error, and the calibration took 28.7 minutes,
+because each pass took about ten comparisons. The staircase of this sample
+was not finished.
 
 The minutes are wall minutes on a machine shared by other simulations
 (load average 8 to 14 on 8 cores), and the CPU minutes are close to them.
