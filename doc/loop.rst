@@ -236,7 +236,7 @@ The transistor run of that bench run did not finish. It had run 42 minutes
 of wall time, on a machine shared with other simulations, when signoff
 stopped the bench at its 60-minute limit, so the run gave no figure and
 signoff recorded every row of the bench as not measured. A two-cycle
-transistor run of the same deck, made outside signoff at 01:30 with the
+transistor run of the same deck, made outside signoff with the
 calibration of an earlier fine stage, took 11.4 CPU minutes for 62 ns and
 gave the right fb count (16) in both cycles, one judged correction of the
 right sign, 4.78 mW of analog supply power and 0.39 mW of logic power. By
