@@ -447,8 +447,14 @@ below.
 Mismatch between the rings moves each pass by 19 or 20 codes, and the mean
 cancels it to within 5 codes of the run without mismatch. X is 261, the 40
 comparisons gave no decision error, and the calibration took 28.7 minutes,
-because each pass took about ten comparisons. The staircase of this sample
-was not finished.
+because each pass took about ten comparisons. The staircase of the sample
+(bands 19 to 30) gave ``period_rise_ps`` = 3.93 at K = 26, which misses row
+``monotonic_mismatch`` (0 ps), and ``drop_max_ps`` = 30.0 at K = 27, which
+misses the stretch row ``boundary_drop`` (3 ps). The fine difference at X
+spread by 29.9 ps over the bands timed at X, so the straight line in K
+between them is a coarse estimate for the bands between 19 and 26. The
+whole sample took 35.9 CPU minutes (``staircase.csv`` and
+``comparisons.csv`` in its folder).
 
 The minutes are wall minutes on a machine shared by other simulations
 (load average 8 to 14 on 8 cores), and the CPU minutes are close to them.
