@@ -125,3 +125,98 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - High
      - Read the arbiter only after both 4th fb edges, with a timeout, then stop and reset.
      - Bench dco_cal judges the first retimed fb edges and stops the paths only after both have arrived, because fb at N = 4 is high for two DCO periods and a later edge aliases. Calibration sequencer and its logic bench case at N = 8: not built yet, listed.
+
+3. Findings on the first landing
+================================
+
+The first landed design was read as netlists, benches and waveforms of a clean-clone CI run. Each finding below is a concrete case from that reading, with the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - A carry (20, 511) to (21, 197) at tt gives a 1058 ps low pulse (44.0 % of the new 2401 ps period), because the fine bits are taken on the fall of ring_in and pass7 to pass29 on its rise. Each of the 39 code flops also samples the bus on its own, so a bus edge near a capture edge can split the word by a whole cycle.
+     - High
+     - The logic's code register holds the word and a load edge (REF at the top level) is brought into the ring by four flops on the fall of ring_in; ``take`` then opens every group's clock once, each group placed inside its own window (fine bits on the fall of ring_in with take gating their data, cells 0 and 1 two tap buffers later, cells 2 to 6 on the fall of line_in, cells 7 to 29 on the rise of ring_in), so the whole word is taken in one cycle from a settled bus. There is no separate 50-bit shadow register, and the fine bits do not follow the turning cell's group; the window table from measured delays at ss_hot, tt and ff_cold is in ``doc/dco.rst``.
+     - Bench ``dco_glitch`` runs carries and borrows in the top, middle and bottom bands with the load edge swept around the sampling edge and the bus skewed, at spine and tap, and prints ``period_error_carry_ps`` and ``period_error_borrow_ps``. Open: in the top band a carry still runs one traversal at the new coarse code with the old fine code, because the varactors follow their control more than 200 ps after the fine flop, so the period errors reach 65 ps (carry) and 152 ps (borrow) at tt.
+   * - R14
+     - Bit 8 has 6.52 um of varactor width at L = 1 um against 6.73 um for bits 0 to 7 at lengths from 0.245 to 1 um, so the code step 255 to 256 raises the period, by 5.3 ps at ss_hot in band 30. The DCO is not monotonic in its fine code.
+     - High
+     - Fifteen equal thermometer segments of 32 units over five binary bits, decoded in the logic ahead of the code register; the small bits sized from their measured carry steps, bits 0 and 1 as the difference of a device pair.
+     - Bench ``fine_stage`` (one cell, in the ring's place at 800 MHz) prints the largest step with its sign over every carry and segment step and fails on a rise: 1.15 ps at ss_hot, 1.19 ps at tt, 1.16 ps at ff_cold, none rising. Bench ``dco`` times every carry pair as a, b, a in every band that holds 800 MHz and fails on a step that raises the period (row fine_step).
+   * - R15
+     - Band periods came from one period and fine codes from two, with trtol = 1, whose own error was about 1.2 % of a period, five times the 3 ps limit.
+     - Medium
+     - Each pair of fine codes is timed as a, b, a in one transient, one period each after the new code has acted, with trtol = 1 and at least 50 time steps a period, so that a slow drift cancels.
+     - Shown once at tt on the earlier fine stage, (29, 255), (29, 256), (29, 255): the bench's settings gave a step of -1.35 ps and a 0.25 ps fixed-step run -1.44 ps, 0.09 ps apart, under a tenth of the 3 ps limit (``doc/dco.rst``). The measurement's tests include a known 0.5 ps step of each sign.
+   * - R16
+     - Even and odd TDC slices decide on edges of opposite polarity, so code widths alternate (40 and 24 ps at tt, DNL 1.24), and a sweep in steps of a third of an LSB cannot decide 0.9.
+     - High
+     - A pseudo-differential line of two complementary inverter chains, each slice inverting both rails and passing them on crossed, so every sampler decides on a rising plus input; ``tdc_split`` buffers each pin onto the two rails.
+     - Bench ``tdc`` sweeps in steps of a tenth of an LSB and prints ``dnl_lsb`` beside ``dnl_bound_lsb``: 0.43 at tt, 0.53 at ss_hot, 0.57 at ff_cold, bound 0.1 (row tdc_dnl).
+   * - R17
+     - The shortest pulse of the top-band change at tt (436.8 ps) is an ordinary high pulse of the old band, counted against a new period 17 % longer, so any timing fails although the new code never touched the pulse.
+     - Medium
+     - A change lasts from the first ring edge at which any bit of the new code acts until every bit acts and two periods have passed, with the buffer delay to spine and tap; every pulse that ends inside it counts against 45 % of the new period.
+     - Bench ``dco_glitch`` prints ``min_pulse_pct`` by this definition and ``min_pulse_old_definition_pct`` beside it, with the single-band cases kept. Missed at tt (43.68 %) and ff_cold (43.89 %), met at ss_hot (45.19 %): the shortest pulses are the short half periods of band 30 at tap.
+   * - R18
+     - With X = 511 and H = 8, (12, 511.5) plus one code carries to (13, 511), about 150 ps of period faster than the map assumes, and the first transistor loop ran away from K = 29 to 5 this way.
+     - High
+     - ``cross_enable`` stops the filter's carries and borrows while low, F clamping at 0 and 511.FF; K is still loaded. cal_fail is to drive it.
+     - RTL testbench cases with X = 511 from both band edges, with crossings on and off, and carries and borrows at K = 0 and K = 30 with no wrap-around.
+   * - R19
+     - The loop bench normalised its gain to the fine step but not to the TDC step, so the loop gain was 0.29 at ff_cold (about 5.3 MHz, over the 5 MHz row) and 0.18 at ss_hot.
+     - Medium
+     - The loop bench uses the register gains of N = 16 at every corner (alpha 230/256, beta 8/256) and prints g from the measured fine and TDC steps.
+     - Bench ``loop`` prints ``loop_gain``: 0.293 at tt in a scratch run (fine step 0.54 ps, TDC step 26.5 ps), above the design point of 0.21. The bandwidth rows that judge it come with the model; the bench is not in CI yet (``signoff/pending``).
+   * - R20
+     - final_error_ps included the TDC's static offset: code 16 was read with fb about 3 LSB late, so a perfect lock read 66 to 107 ps, while the last 5 of 25 cycles could pass a loop that still rang.
+     - High
+     - The TDC's strobe path is trimmed so that the centre of code 16, the decode's zero, lies within 0.18 LSB of zero lead at every corner. The loop bench judges the error over the last 10 cycles after settling and prints each cycle's fb count and DCO period error, and power as the analog supply power of its run plus the logic power, each printed.
+     - Bench ``tdc`` prints ``offset_ps`` and ``offset_lsb`` (-0.01 LSB at tt, -0.18 at ss_hot, +0.17 at ff_cold). ``tests/test_loop_measure.py`` checks the last-10-cycle window on a known error sequence. Bench ``loop`` is not in CI yet.
+   * - R21
+     - The edge start set H = X - 109 + 4 = 66, so the first edge borrowed whatever the sign of the error and band_crossings could not fail.
+     - High
+     - The design H = 8 in every run, a start 4 codes past the band edge nearer the lock, so that the loop crosses only if it corrects the right way, and crossings counted only before the last 10 cycles; none may fall in them.
+     - ``tests/test_loop_measure.py`` checks that a crossing made while settled does not count. The settling run at tt in a scratch run crossed 3 bands while pulling in and none in the last 10 cycles; bench ``loop`` is not in CI yet.
+   * - R22
+     - test_cosim drove one all-late word, for which a single step gives 15 codes whether alpha and beta are swapped or not.
+     - Medium
+     - The cosimulation test drives six REF cycles (late, early, zero, a carry, a hold inside the hysteresis, a borrow) with X = 200 and H = 8 through the Verilator library of the loop, checking exact codes after each, and the same cycles with crossings off.
+     - ``tests/test_cosim.py``. It failed, as it must, on copies with alpha and beta swapped, the error's sign flipped, a carry or a borrow without X, H ignored, a segment decode off by one and cross_enable ignored.
+   * - R23
+     - The loop bench failed on "error:" in the lowercased log, dco_bench and calibrate on "error" in a line without "warning", so one ngspice fault failed one bench and passed another, and the code-to-bit functions existed three times with two bit orders.
+     - Medium
+     - One module, ``scripts/deck.py``, holds the DCO code pins and their levels, the deck writer with kit-inverter drivers, the ngspice run and one failure rule.
+     - ``tests/test_deck.py``: code words, drivers, each failure line at the start and at the end of a clean log, warnings, a good and a broken deck through ngspice.
+   * - R24
+     - The cell schematics were written by a script from private device lists, so the schematic was not the source.
+     - Low
+     - The xschem schematics in ``cells/`` are the sources, each size's reason as text beside its device; the device lists and their generator are retired.
+     - ``make cells`` netlists every schematic with xschem; every bench simulates those netlists.
+   * - R25
+     - f_max at ss_hot was 969 MHz on the schematic, under the plan's 1 GHz, and extraction of the drawn fine stage will slow the ring.
+     - Medium
+     - Low-threshold NMOS and wider devices in dco_enable, and a shorter fixed delay in the fine stage (438 ps rise plus fall at ss_hot, from 484).
+     - TO_BE_FILLED_R25_TEST
+   * - R26
+     - The failure record said the TDC's sense amplifier had been replaced by a master-slave flop, while the landed slice was a sense amplifier with a hold latch.
+     - Low
+     - The TDC entries of ``doc/failures.rst`` are corrected.
+     - Read against ``cells/tdc_slice.sch``.
+   * - R27
+     - The benches took 3 to 4 times the plan's minutes (dco 11 to 22, dco_glitch 15 to 17, tdc 10 to 18, divider 9 to 11 a corner, dco_cal 51, the loop 73), so calibration and the loop could not enter CI.
+     - High
+     - dco_cal searches from a start found by a short race of the main path, in steps that double while the decision holds; the dco bench times fine pairs with one period each and slow bands apart from fast ones; the TDC sweep keeps to the codes with a small margin.
+     - Not met. The README records each bench's CPU minutes from the CI run. The block benches alone take more than the 240 core-minutes, and dco_cal (20 to 36 CPU minutes a run, 9 runs) and the loop (about 60 a corner) stay out of CI, with their rows in ``signoff/pending``.
+   * - R28
+     - Monotonic operation with mismatch was never measured.
+     - High
+     - dco_cal takes the kit's mismatch per device instance from signoff's sample header, so the two rings and the arbiter get independent mismatch, with the main path first in every deck so that each deck draws the same mismatch.
+     - Row monotonic_mismatch (6 samples at tt). Sample 1, run outside signoff with its header, found X = 261 with no decision error and a period rise of 3.93 ps at K = 26, which misses the row; dco_cal is not in CI yet.

@@ -151,22 +151,48 @@ Divider and retiming flop
 TDC
 ---
 
-13. **Sense amplifier comparing line_in with line_out.** Even and odd slices crossed at different common modes, which moved every second decision by a step and left missing codes. Fix: dropped for a master-slave flop.
-14. **Sense amplifier against a 0.89 V reference.** A decision made by the reference alone took about 300 ps and the arriving edge overturned it. Fix: master-slave flop.
-15. **Flop feedback closed on the strobe.** The feedback forced the old state back before the master had switched, so rising data was sampled late. Fix: both loops and the slave open on a later local strobe phase.
-16. **Transmission gate of a PMOS on strobe and an NMOS on a later phase.** Falling data was tracked about 30 ps longer, so slices flipped in pairs. Fix: one NMOS switch on one phase. It still passes rising data more weakly, so even and odd slices sample about 8 ps apart at tt and codes alternate 40 and 24 ps wide.
-17. **trtol = 20 to speed the sweep.** It gave false flop glitches and 20 ps of strobe timing noise. Fix: the default trtol with KLU.
+13. **Even and odd slices decided on edges of opposite polarity.** The slice of the first landing was a precharged sense amplifier with an SR hold latch, comparing the input and output of its own line inverter, and ``tdc_slice_inv`` was the same cell with its inputs swapped. An earlier form of this record said the sense amplifier had been replaced by a master-slave flop, which was wrong. Codes alternated 40 and 24 ps wide at tt (DNL 1.24), because even slices decided on a rising input and odd slices on a falling one. Fix: see entries 8 and 9 of section 4.
+14. **Decisions against a fixed reference were slow.** A sense amplifier against a 0.89 V reference took about 300 ps to decide, and the arriving edge overturned it. Fix: the sampler compares two line nodes.
+15. **trtol = 20 to speed the sweep.** It gave false sampler glitches and 20 ps of strobe timing noise. Fix: the default trtol with KLU.
 
 Arbiter and calibration
 -----------------------
 
-18. **Master-slave flop arbiter.** Its setup time gave a dead zone near 110 ps, and a matched clock delay left 6.8 ps of offset at ss_hot. Fix: sense-amplifier flops that take their own clock as the reference, within 0.3 ps at every corner.
-19. **Judging the 4th fb edge aliased.** fb is high for only two DCO periods at N = 4, so the 4th-edge comparison read wrong once the two periods differed by more than 12 %. Fix: the arbiter judges the first retimed fb edge, and the paths are stopped halfway between the slower path's judged edge and the faster path's next one.
-20. **Six decisions against the measured periods.** The main fb alone drove the TDC front, so its edge was slower and the arbiter, which compares voltages, read it about 25 ps late. The two-pass mean cancelled it. Fix: two line elements on the replica fb as well.
-21. **Search in steps of 2 from a 38-code offset took 40 comparisons.** Fix: steps of 4 at the boundaries and 8 inside the band, then halving.
+16. **Master-slave flop arbiter.** Its setup time gave a dead zone near 110 ps, and a matched clock delay left 6.8 ps of offset at ss_hot. Fix: sense-amplifier flops that take their own clock as the reference, within 0.3 ps at every corner.
+17. **Judging the 4th fb edge aliased.** fb is high for only two DCO periods at N = 4, so the 4th-edge comparison read wrong once the two periods differed by more than 12 %. Fix: the arbiter judges the first retimed fb edge, and the paths are stopped halfway between the slower path's judged edge and the faster path's next one.
+18. **Six decisions against the measured periods.** The main fb alone drove the TDC front, so its edge was slower and the arbiter, which compares voltages, read it about 25 ps late. The two-pass mean cancelled it. Fix: two line elements on the replica fb as well.
+19. **Search in steps of 2 from a 38-code offset took 40 comparisons.** Fix: steps of 4 at the boundaries and 8 inside the band, then halving.
 
 Open misses of the sign-off run
 -------------------------------
 
-22. **Fine step 5.49 ps at ss_hot.** The largest step is at the fine MSB carry (255 to 256) in band 30, where the fine stage runs at its highest frequency and its range also shrinks (255 ps of period at K = 30 against 323 ps at K = 19, at tt). Not fixed: the MSB needs a better match at high frequency.
-23. **Glitch row at 39.5 to 40.8 % of the new period.** The change between the top bands slows the period by about 15 %, so the last whole half period at the old code is under 45 % of the new one, and the spine duty of 46 % in band 30 lowers it further. Not fixed: a smaller top-band step or a change timed to the slower edge is needed.
+20. **Fine step 5.49 ps at ss_hot.** The largest step is at the fine MSB carry (255 to 256) in band 30, where the fine stage runs at its highest frequency and its range also shrinks (255 ps of period at K = 30 against 323 ps at K = 19, at tt). Not fixed: the MSB needs a better match at high frequency.
+21. **Glitch row at 39.5 to 40.8 % of the new period.** The change between the top bands slows the period by about 15 %, so the last whole half period at the old code is under 45 % of the new one, and the spine duty of 46 % in band 30 lowers it further. Not fixed: a smaller top-band step or a change timed to the slower edge is needed.
+
+
+4. Failures met in the repairs
+==============================
+
+Each entry names the block, what was seen on the schematic, the cause and the fix.
+
+Fine stage
+----------
+
+1. **Fine code not monotonic.** Bench ``dco`` at tt, with fine steps timed as a, b, a pairs, found the step 255 to 256 in band 28 raising the period by 1.53 ps, and 15 to 16, 271 to 272 and 287 to 288 raising it by 0.6 to 1.0 ps. Cause: each bit's weight was set by gate area at lengths from 0.245 to 1 um, and overlap and fringe capacitance do not scale with it, so bit 8 (6.52 um at L = 1 um) weighed less than bits 0 to 7 together. Fix: 15 equal thermometer segments of 32 units over five binary bits, the small bits sized from their measured carry steps (bits 0 and 1 as the difference of a device pair).
+2. **One NAND a unit cost delay and range.** A full NAND for every 16-code unit put 31 pull-ups on the tune node, 34 ps more fixed delay and 10 ps less range at ss_hot. Fix: one NAND a segment, its two unit varactors and two switches repeated.
+3. **Range capped at 800 MHz.** At code 0 the tune node did not finish its swing in the 625 ps half period: the same stage gave 288 ps of range at 500 MHz against 218 ps at 800 MHz, and a larger bank on the same driver gave less. Fix: the bank sized together with its driver (2.6/5.2 um) and a smaller second stage (1.3/2.6 um), whose delay follows the tune slope.
+4. **Binary bits too heavy against a segment.** With bit 4 0.01 um wider than a segment unit, the step 31 to 32 was 0.07 ps at ss_hot. Fix: bit 4 0.02 um narrower than the unit and bits 0 to 3 scaled down 5 %.
+5. **Scratch decks without nrd and nrs read 26 ps fast at tt.** The cells carry nrd = 0.29/W. Fix: sizing redone with them.
+6. **One-cell bench timed edges across a code change and loaded the stage with one NAND2.** At ss_hot the third edge of a code arrived after the next change (0.19 ps error). Fix: edges whose code differs at input and output are dropped, each code is held four periods, and the stage sits between a coarse cell's drive and the real load of cell 0 and the flop clock.
+7. **f_max at ss_hot under 1 GHz.** The enable NAND and inverter took 248 ps rise plus fall at ss_hot. Fix: low-threshold NMOS and wider devices in dco_enable (197 ps), and the fine stage's fixed delay from 484 to 438 ps; the ring's top code went from 1032 to 954 ps at ss_hot in a scratch deck.
+
+TDC
+---
+
+8. **Even and odd slices decided on edges of opposite polarity.** Fix: the line is two complementary inverter chains, and each slice inverts both rails and passes them on crossed, so every sampler has its plus input on the rising rail and its minus input on the falling rail. One slice cell serves every position and ``tdc_slice_inv`` is removed. DNL 0.43 at tt, 0.53 at ss_hot and 0.57 at ff_cold (bench ``tdc``, sweep step a tenth of an LSB).
+9. **Rails out of step at the entry.** 28 ps of rail skew at slice 0, decaying over about 10 slices, made the low codes alternate. Cause: the first stages were unmatched and the pass gate's delay followed the edge rate of the pin's driver. Fix: ``tdc_split`` buffers each pin and drives one rail through an inverter and the other through an always-on pass gate, both 2/4.7 um, with small cross-coupled inverters at its output. Skew is under 6 ps at every corner.
+10. **Cross-coupling in every slice slowed the line.** The step rose to 31.0 ps at tt. Fix: cross-coupling only in ``tdc_split`` (27.25 ps). Code widths still alternate by up to 0.3 LSB, most at ss_hot.
+11. **Previous fb pulse still in the line.** 13 bubbles at the latest leads, because the falling edge of the last pulse had not left the line before the strobe. Fix: the bench's cycle is the fb width plus 36 LSB minus the latest lead.
+12. **Full-scale lead read short at the pins.** At ss_hot the 1 ns lead measured 0.938 ns and was taken as a sweep sample. Fix: the sweep is split off at 0.85 ns and full-scale leads are matched within 150 ps.
+13. **Offset of three LSB.** Code 16 was read with fb about 3 LSB late, and after the new line +0.4 to +0.7 LSB. Fix: the strobe path is nine ``tdc_delay`` elements with one more hung on the fourth node as a trim load of about half an LSB. The centre of code 16, the decode's zero, lies within 0.18 LSB of zero lead at every corner.
+14. **Code 1 is 0.4 to 0.6 LSB wide at every corner.** It stayed wide with a dummy slice ahead of slice 0 and with the input buffer. Cause not found. It is inside the DNL limit.

@@ -2,21 +2,22 @@
 
 vertile is a per-tile clock generator for a many-tile accelerator on SKY130. It is an integer-N all-digital PLL that multiplies a 50 MHz reference by N = 8 to 16, giving 400 to 800 MHz at 1.8 V (5 % either way) from -40 to 125 C, for tiles that change frequency under dynamic voltage and frequency scaling.
 
-Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 binary-weighted NAND varactor units. The fine range of each coarse band overlaps the next band. A replica DCO and a two-flop arbiter measure that overlap as a compensation code X, and the loop filter adds X at every coarse transition, so the code-to-period map is monotonic and the loop crosses coarse bands while it tracks.
+Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND varactor units, set by 15 equal thermometer segments of 32 units over five binary bits. The fine range of each coarse band overlaps the next band. A replica DCO and a two-flop arbiter measure that overlap as a compensation code X, and the loop filter adds X at every coarse transition, so the code-to-period map is monotonic and the loop crosses coarse bands while it tracks.
 
 ## 1. Block diagram
 
 ```
-            +-------------------- logic (SystemVerilog, REF domain) ---------------------+
-            | tdc_decode -> loop_filter (PI) -> code_map (K, F, X, H) -> code_register    |
-            +-----^------------------------------------------------------+--------------+
-                  | tdc_q[31:0]                                          | pass[29:0], fine[8:0]
-  REF --+--> tdc (32 slices) <--- fb ---+                                v
-        |                              |              +------------------------+
-        |                        retime_flop <--------| dco (main)             |--> clk_buffer --> CKOUT (150 fF)
-        |                              ^              | enable, coarse x31,    |
-        |                              +-- div_tspc <-| fine stage, tap        |
-        |                                             +------------------------+
+            +-------------------- logic (SystemVerilog, REF domain) -----------------------+
+            | tdc_decode -> loop_filter (PI) -> code_map (K, F, X, H) -> code_register      |
+            +-----^--------------------------------------------------------+---------------+
+                  | tdc_q[31:0]                      pass[29:0], seg[14:0], fine[4:0] | load = REF
+  REF --+--> tdc (32 slices) <--- fb ---+                                  v
+        |                              |              +--------------------------+
+        |                        retime_flop <--------| dco (main)               |--> clk_buffer --> CKOUT (150 fF)
+        |                              ^              | code word taken after a  |
+        |                              +-- div_tspc <-| synchronised load edge,  |
+        |                                             | enable, coarse x31, fine |
+        |                                             +--------------------------+
         |       replica dco, div_tspc, retime_flop --> cal_arbiter <-- main fb (calibration)
         +---------------------------------------------------------------------------------
 ```
