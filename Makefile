@@ -10,7 +10,7 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/cells/%.spice)
 XSCHEMRC  := $(BUILD)/xschem/xschemrc
 
-.PHONY: all cells logic test signoff clean
+.PHONY: all cells logic test signoff dco_cal loop clean
 all: cells logic
 
 # ----------------------------------------------------------------- schematics
@@ -46,6 +46,15 @@ test: all
 
 signoff: all
 	signoff run signoff/vertile.toml
+
+# ----------------------------------------------------------------- long benches
+# Calibration and the transistor loop take too long for CI; they run from
+# benches/long.toml, one corner at a time, and print their figures.
+CORNER  ?= tt
+SAMPLES ?= 0
+
+dco_cal loop: all
+	signoff sim benches/long.toml $@ --corner $(CORNER) --samples $(SAMPLES)
 
 clean:
 	rm -rf $(BUILD)

@@ -197,27 +197,9 @@ def boundary_steps(top, compensated):
 
 
 # ======================================================================= circuit
-def subckt_ports(path, name):
-    """Port names of a subcircuit, read from its .subckt line."""
-    words, reading = [], False
-    for line in Path(path).read_text().splitlines():
-        parts = line.split()
-        if not parts:
-            continue
-        if parts[0].lower() == ".subckt" and len(parts) > 1 and parts[1] == name:
-            words, reading = parts[2:], True
-        elif reading and parts[0] == "+":
-            words += parts[1:]
-        elif reading:
-            break
-    if not words:
-        raise CalibrationError(f"{path}: no subcircuit {name}")
-    return words
-
-
 def instance(label, subckt, path, nets):
     """Instance line with every port named by nets; an unknown port is an error."""
-    ports = subckt_ports(path, subckt)
+    ports = deck.subckt_ports(path, subckt)
     missing = [port for port in ports if port not in nets]
     if missing:
         raise CalibrationError(f"{subckt} port {', '.join(missing)} has no net in the bench")

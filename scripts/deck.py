@@ -80,6 +80,25 @@ def code_pins(prefix=""):
     return [f"{prefix}{pin}" for pin in CODE_PINS]
 
 
+def subckt_ports(path, name):
+    """Ports of a subcircuit, in order, from its .subckt line and continuations."""
+    words, reading = [], False
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        if parts[0].lower() == ".subckt" and len(parts) > 1 and parts[1] == name:
+            words, reading = parts[2:], True
+        elif reading and parts[0] == "+":
+            words += parts[1:]
+        elif reading:
+            break
+    ports = [word for word in words if "=" not in word]
+    if not ports:
+        raise BenchError(f"{path}: no subcircuit {name}")
+    return ports
+
+
 # ======================================================================= environment
 @dataclass
 class Corner:

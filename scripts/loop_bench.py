@@ -69,28 +69,9 @@ RATIO_PINS = [f"n{bit}" for bit in range(4, -1, -1)]
 Q_PINS     = [f"q{bit}" for bit in range(31, -1, -1)]
 
 
-def subckt_ports(path, name):
-    """Ports of a subcircuit, in order, from its .subckt line and continuations."""
-    words, reading = [], False
-    for line in Path(path).read_text().splitlines():
-        parts = line.split()
-        if not parts:
-            continue
-        if parts[0].lower() == ".subckt" and len(parts) > 1 and parts[1] == name:
-            words, reading = parts[2:], True
-        elif reading and parts[0] == "+":
-            words += parts[1:]
-        elif reading:
-            break
-    ports = [word for word in words if "=" not in word]
-    if not ports:
-        raise BenchError(f"{path}: no subcircuit {name}")
-    return ports
-
-
 def instance(label, name, path, nets):
     """Instance line with every port of the subcircuit named in nets."""
-    ports = subckt_ports(path, name)
+    ports = deck.subckt_ports(path, name)
     missing = [port for port in ports if port not in nets]
     if missing:
         raise BenchError(f"{name} port {', '.join(missing)} has no net in the bench")

@@ -275,7 +275,7 @@ def test_instance_names_every_port_and_refuses_an_unknown_one(tmp_path):
     del nets["strobe"]
     with pytest.raises(cal.CalibrationError, match="strobe"):
         cal.instance("dut", "block", path, nets)
-    with pytest.raises(cal.CalibrationError):
+    with pytest.raises(cal.deck.BenchError):
         cal.instance("dut", "missing", path, nets)
 
 
