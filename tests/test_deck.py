@@ -156,3 +156,13 @@ def test_binary_word(monkeypatch):
     levels = deck.fine_bits(256 + 5)
     assert [levels[f"fine{bit}"] for bit in range(9)] == [1, 0, 1, 0, 0, 0, 0, 0, 1]
     assert (257, 258) in deck.fine_carries()
+
+
+# ======================================================================= subcircuit ports
+def test_subckt_ports_follow_continuations_and_drop_parameters(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other a\n.ends\n.subckt dco en load\n+ out tap VDD VSS period=1n\nX1 a b inv\n.ends\n")
+    assert deck.subckt_ports(path, "dco") == ["en", "load", "out", "tap", "VDD", "VSS"]
+    assert deck.subckt_ports(path, "other") == ["a"]
+    with pytest.raises(deck.BenchError):
+        deck.subckt_ports(path, "missing")
