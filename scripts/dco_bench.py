@@ -29,6 +29,7 @@ STEP_CYCLES  = 1
 DUTY_CYCLES  = 3
 BAND_MARGIN  = 2.0
 GROUP_SPREAD = 1.6
+GROUP_SIZE   = 30
 FINE_MARGIN  = 1.4
 TARGET_HIGH  = 1.25e-9
 TARGET_LOW   = 2.5e-9
@@ -121,6 +122,11 @@ def window_periods(data, windows, cycles, vdd):
     return [measure.mean_period(rises, start, stop, 0, cycles) for start, stop in windows]
 
 
+def chunks(segments, size):
+    """Consecutive runs of at most size segments."""
+    return [segments[index:index + size] for index in range(0, len(segments), size)]
+
+
 # ======================================================================= band table
 def period_groups(segments, spread=GROUP_SPREAD):
     """Segments in runs of periods within a ratio of spread, each its own transient.
@@ -144,7 +150,7 @@ def band_table(corner, scale):
     slowest = [((0, 0), estimate(0, 0, scale), BAND_CYCLES)]
     bands = [((coarse, fine), estimate(coarse, fine, scale), BAND_CYCLES)
              for coarse in range(max(lowest, 0), 31) for fine in (0, deck.FINE_MAX)]
-    groups = [slowest] + period_groups(bands)
+    groups = [slowest] + [chunk for group in period_groups(bands) for chunk in chunks(group, GROUP_SIZE)]
     runs, minutes = run_groups(corner, "band", groups, ["v(out)"], BAND_MARGIN)
     slowest_period = window_periods(*runs[0], BAND_CYCLES, corner.vdd)[0]
     periods = [period for data, windows in runs[1:]
@@ -179,16 +185,18 @@ def fine_segments(table, bands):
 def fine_sweep(corner, table):
     bands = measure.bands_holding(table, TARGET_HIGH)
     segments, pairs, duty_codes = fine_segments(table, bands)
-    runs, minutes = run_groups(corner, "fine", [segments], ["v(out)", "v(spine)"], FINE_MARGIN)
-    data, windows = runs[0]
     count = 3 * len(pairs)
-    periods = window_periods(data, windows[:count], STEP_CYCLES, corner.vdd)
+    groups = chunks(segments[:count], 3 * (GROUP_SIZE // 3)) + [segments[count:]]
+    runs, minutes = run_groups(corner, "fine", groups, ["v(out)", "v(spine)"], FINE_MARGIN)
+    periods = [period for data, windows in runs[:-1]
+               for period in window_periods(data, windows, STEP_CYCLES, corner.vdd)]
     steps = [measure.pair_step(*periods[3 * index:3 * index + 3]) for index in range(len(pairs))]
 
     half = corner.vdd / 2
     duties = []
-    for start, stop in windows[count:]:
-        rises = wave.crossings(data["time"], data["v(out)"], half, "rise")
+    data, windows = runs[-1]
+    rises = wave.crossings(data["time"], data["v(out)"], half, "rise")
+    for start, stop in windows:
         taken = rises[rises >= start]
         if len(taken) == 0:
             raise measure.MeasureError(f"no clock edge after {start:.4g} s")

@@ -147,6 +147,9 @@ def pwl_points(vdd, events, edge):
     return " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
 
 
+ALTER_LIMIT = 400
+
+
 class Deck:
     """Lines of one ngspice deck."""
 
@@ -176,8 +179,15 @@ class Deck:
         self.driver(node, [(0.0, bit)], supply=supply)
 
     def alter(self, node, events, edge=40e-12):
-        """Control line that gives a driver new events before the next analysis."""
-        return f"alter @V{node}[pwl] = [ {pwl_points(self.vdd, events, edge)} ]"
+        """Control line that gives a driver new events before the next analysis.
+
+        ngspice's alter drops a vector of much more than 500 numbers with only
+        a message, so a longer one is refused here.
+        """
+        points = pwl_points(self.vdd, events, edge)
+        if len(points.split()) > ALTER_LIMIT:
+            raise BenchError(f"{len(points.split())} numbers for driver {node}, over {ALTER_LIMIT} for alter")
+        return f"alter @V{node}[pwl] = [ {points} ]"
 
     def control(self, *commands):
         self.add("", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -199,6 +209,7 @@ FAILURE_TEXT = (
     "fatal",
     "no such vector",
     "measure failed",
+    "too many args",
 )
 
 # Lines that hold failure words but report no failure.

@@ -166,3 +166,16 @@ def test_subckt_ports_follow_continuations_and_drop_parameters(tmp_path):
     assert deck.subckt_ports(path, "other") == ["a"]
     with pytest.raises(deck.BenchError):
         deck.subckt_ports(path, "missing")
+
+
+def test_alter_refuses_a_vector_that_ngspice_would_drop():
+    netlist = deck.Deck("alter", 1.8)
+    short = [(index * 1e-9, index % 2) for index in range(50)]
+    assert netlist.alter("load", short).startswith("alter @Vload[pwl] = [ ")
+    long = [(index * 1e-9, index % 2) for index in range(200)]
+    with pytest.raises(deck.BenchError):
+        netlist.alter("load", long)
+
+
+def test_dropped_alter_fails_the_run():
+    assert deck.failure(CLEAN + "alter: too many args.\n") == "alter: too many args."
