@@ -496,8 +496,14 @@ their own in three free-running groups and the binary fine stage (run folder
 5. Definitions and limits of the benches
 ========================================
 
-Periods are timed between falling edges of ``ring_in``, from the second edge
-after a code change, with the spine load in place. Duty is taken at the spine.
+Bench ``dco`` times periods between rising edges of the DCO output, with
+the spine load in place, and takes duty at the spine. Every code change
+drives ``load`` high, as REF does at the top level, and the code bus follows
+300 ps later. The DCO acts on a new word 3.5 to 4.5 periods after the load
+edge (measured at tt), so the bench times each code between 5 periods after
+its own load edge and 3 periods after the next one, and the next change is
+made while a code is still being timed. Slow and fast bands run in separate
+transients, each with at least 50 time steps in its shortest period.
 
 The overlap ratio of band K is the fine range of band K+1,
 period(K+1, 0) - period(K+1, 511), over the coarse step below it,
@@ -507,11 +513,22 @@ its estimate, and the band below them, which hold 400 to 800 MHz at every
 corner. The lower bands are not timed, to keep the run short, and
 ``f_min_mhz`` comes from code (0, 0) alone.
 
-The fine step is the largest change of period between the codes of each pair
-of ``dco_measure.carry_pairs``: the carries into every bit from 2^b - 1 with
-the upper bits clear, the same carries below bit 8 with bit 8 set, and both
-ends of the word. Each code is timed over two periods, in the band whose fine
-range holds 800 MHz nearest its middle.
+The fine step is timed at every carry of the fine word: 0 to 1, the binary
+carries 1 to 2, 3 to 4, 7 to 8 and 15 to 16, every segment step
+(32 k - 1 to 32 k for k = 1 to 15) and 510 to 511, in every band whose fine
+range holds 800 MHz. Each pair is timed as a, b, a in one transient, one
+period each, and the step is the mean period of a less that of b, so that a
+slow drift of the ring cancels. ``fine_step_ps`` is the largest step in size,
+``fine_step_signed_ps`` the same step with its sign, and the bench fails when
+any step raises the period by more than its own error.
+
+The error of a step from the time step was found once at tt, on the earlier
+fine stage, with the codes (29, 255), (29, 256), (29, 255): trtol = 1 and a
+22 ps largest step gave -1.35 ps, and a 0.25 ps fixed step gave -1.44 ps, so
+the two agree within 0.09 ps, under a tenth of the 3 ps limit
+(``build/work/lead``, 43 s against 501 s of CPU). The same two settings gave
+periods of one code 1.26 ps apart (0.12 %) with the same cycle-to-cycle drift
+within 0.01 ps.
 
 Bench ``dco_glitch`` changes the code in three bands: band 29 (top), the
 highest band whose fastest code runs below 400 MHz by the estimate of the
@@ -562,12 +579,10 @@ are listed below.
 6. Known misses
 ===============
 
-At ss_hot the band that holds 800 MHz nearest the middle of its fine range is
-band 30, and there the step from F = 255 to 256 is 5.49 ps, over the 3 ps
-limit. The fine range also
-falls in the top band at every corner (255 ps at K = 30 against 323 ps at
-K = 19 at tt), as the half period nears the delay of the fine stage, and the
-MSB step is where that shows first.
+The fine-step miss of the earlier binary bank (5.49 ps at ss_hot, where the
+step 255 to 256 raised the period) is gone with the segmented bank: bench
+``fine_stage`` puts the largest step at 1.15 to 1.19 ps at the three corners,
+with no step of the wrong sign.
 
 ``min_pulse_pct`` is 43.68 at tt and 43.89 at ff_cold, under 45, and 45.19 at
 ss_hot. The shortest pulses are in the top band, at ``tap``. The shorter half

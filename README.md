@@ -82,19 +82,28 @@ signoff run signoff/vertile.toml
 
 `.ci/run` does both from a clean clone and prints `signoff/pending`. While designing, one bench runs at one corner with `signoff sim signoff/vertile.toml BENCH --corner tt`.
 
+The calibration bench and the closed loop take too long for CI and run one corner at a time from `benches/long.toml` (`SAMPLES=6` adds the mismatch samples of calibration):
+
+```
+make dco_cal CORNER=tt
+make loop CORNER=tt
+```
+
 ## 4. Layout of the repository
+
+The folders of the repository are listed below.
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, each size's reason as text beside its device |
 | spice/ | hand-written SPICE levels: dco, replica, tdc |
 | rtl/ | loop logic in SystemVerilog and the co-simulation wrapper |
-| benches/ | ngspice decks |
-| scripts/ | measurement, calibration and the loop bench |
+| benches/ | ngspice decks, and `long.toml`, the configuration of the benches kept out of CI |
+| scripts/ | command benches, measurements, calibration, and `deck.py`, which holds the DCO code pins, the deck writer and the ngspice failure rule |
 | flow/ | synthesis and power scripts of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, the RTL testbench and the behavioural stand-ins of the bring-up |
-| doc/ | design review table and failure notes |
+| tests/ | unit tests, the RTL testbench and the behavioural stand-ins of the loop bench |
+| doc/ | DCO, TDC, calibration, loop and logic datasheets, the design review table and the failure notes |
 
 ## 5. Bench run times
 
