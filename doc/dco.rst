@@ -235,7 +235,7 @@ The leaf cells of the DCO are listed below.
      - AND of ``en`` and ``ring_in`` (NAND and inverter) that closes the ring.
    * - ``dco_fine_stage``
      - 1
-     - Buffers loaded by binary-weighted NAND varactors.
+     - Buffer pair loaded by NAND varactors: 15 equal segments of 32 units and five binary bits.
    * - ``dco_coarse_cell``
      - 16
      - Even cells 0 to 30, NAND forward gate and return multiplexer.
@@ -519,8 +519,8 @@ carries 1 to 2, 3 to 4, 7 to 8 and 15 to 16, every segment step
 range holds 800 MHz. Each pair is timed as a, b, a in one transient, one
 period each, and the step is the mean period of a less that of b, so that a
 slow drift of the ring cancels. ``fine_step_ps`` is the largest step in size,
-``fine_step_signed_ps`` the same step with its sign, and the bench fails when
-any step raises the period by more than its own error.
+``fine_step_signed_ps`` the same step with its sign, and
+``fine_step_rise_ps`` the largest rise of the period, with its band and code.
 
 The error of a step from the time step was found once at tt, on the earlier
 fine stage, with the codes (29, 255), (29, 256), (29, 255): trtol = 1 and a

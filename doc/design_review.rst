@@ -149,7 +149,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - Bit 8 has 6.52 um of varactor width at L = 1 um against 6.73 um for bits 0 to 7 at lengths from 0.245 to 1 um, so the code step 255 to 256 raises the period, by 5.3 ps at ss_hot in band 30. The DCO is not monotonic in its fine code.
      - High
      - Fifteen equal thermometer segments of 32 units over five binary bits, decoded in the logic ahead of the code register; the small bits sized from their measured carry steps, bits 0 and 1 as the difference of a device pair.
-     - Bench ``fine_stage`` (one cell, in the ring's place at 800 MHz) prints the largest step with its sign over every carry and segment step and fails on a rise: 1.15 ps at ss_hot, 1.19 ps at tt, 1.16 ps at ff_cold, none rising. Bench ``dco`` times every carry pair as a, b, a in every band that holds 800 MHz and fails on a step that raises the period (row fine_step).
+     - Bench ``fine_stage`` (one cell, in the ring's place at 800 MHz) prints the largest step with its sign over every carry and segment step and fails on a rise: 1.15 ps at ss_hot, 1.19 ps at tt, 1.16 ps at ff_cold, none rising. Bench ``dco`` times every carry pair as a, b, a in every band that holds 800 MHz and prints the largest step with its sign and the largest rise (row fine_step). In the CI run at ss_hot it read rises of 20 to 31 ps at the segment steps 287 to 352 of band 30, where the new word is taken late or in part, so the row stays open.
    * - R15
      - Band periods came from one period and fine codes from two, with trtol = 1, whose own error was about 1.2 % of a period, five times the 3 ps limit.
      - Medium
