@@ -300,8 +300,12 @@ bench ``coarse_step`` (run folder ``dco2.sim.coarse_step``).
      - 81.5
      - 62.3
 
-The DCO figures from bench ``dco`` (run folder ``dco2.sim.dco/spec/dco/CORNER``)
-are listed below with the minutes of ngspice of each run.
+The DCO figures below come from bench ``dco`` in the CI run at commit
+e3ee928 (schematic, segmented fine bank and load-synchronised code path).
+At ss_hot the bench stopped on a fine-step rise after its band figures and
+fine sweep, and at tt likewise on a rise of 0.53 ps; the figures were read
+from their logs. The run at ff_cold had not finished its fine sweep when this
+was written. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -313,42 +317,42 @@ are listed below with the minutes of ngspice of each run.
      - ff_cold
      - Limit
    * - ``f_max_mhz``
-     - 968.7
-     - 1239.7
-     - 1550.3
+     - 1014.9
+     - 1299.9
+     - 1622.4
      - at least 800
    * - ``f_min_mhz``
-     - 133.6
-     - 172.5
-     - 223.5
+     - 135.0
+     - 174.2
+     - 226.3
      - at most 400
    * - ``overlap_ratio``
-     - 1.64 (band 28)
-     - 1.66 (band 29)
-     - 1.67 (band 29)
+     - 1.65 (band 28)
+     - 1.70 (band 27)
+     - 1.71 (band 27)
      - at least 1.3
    * - ``fine_step_ps``
-     - 5.49 (band 30, 255 to 256), missed
-     - 1.47 (band 28, 15 to 16)
-     - 1.39 (band 26, 3 to 4)
+     - 30.8, a rise (band 30, 319 to 320)
+     - 2.93 (band 27, 159 to 160)
+     - not finished
      - at most 3.0
    * - ``duty_min_pct``
-     - 47.15
-     - 48.39
-     - 49.36
+     - 51.55
+     - 49.65
+     - not finished
      - at least 45
    * - ``duty_max_pct``
-     - 50.61
-     - 50.89
-     - 51.21
+     - 53.39
+     - 53.43
+     - not finished
      - at most 55
    * - ``dco_minutes``
-     - 5.9
-     - 10.7
-     - 16.8
+     - 46.6
+     - 61.1
+     - over 64
      -
 
-The band tables of those runs are listed below, in ps of period.
+The band tables of that run are listed below, in ps of period.
 
 .. list-table::
    :header-rows: 1
@@ -359,66 +363,51 @@ The band tables of those runs are listed below, in ps of period.
      - tt, F = 511
      - ss_hot, F = 0
      - ss_hot, F = 511
-   * - 19
-     - 2840.4
-     - 2517.3
-     - not timed
-     - not timed
-   * - 20
-     - 2673.8
-     - 2351.2
-     - not timed
-     - not timed
-   * - 21
-     - 2526.5
-     - 2205.1
-     - not timed
-     - not timed
    * - 22
-     - 2359.7
-     - 2039.6
-     - not timed
-     - not timed
+     - 2306.0
+     - 1993.2
+     - 2949.6
+     - 2569.8
    * - 23
-     - 2210.9
-     - 1894.4
-     - not timed
-     - not timed
+     - 2156.2
+     - 1847.4
+     - 2744.2
+     - 2366.3
    * - 24
-     - 2043.6
-     - 1727.7
-     - 2617.1
-     - 2225.7
+     - 1990.3
+     - 1681.6
+     - 2539.9
+     - 2165.7
    * - 25
-     - 1891.6
-     - 1581.9
-     - 2408.4
-     - 2023.2
+     - 1838.3
+     - 1535.8
+     - 2331.5
+     - 1962.7
    * - 26
-     - 1721.5
-     - 1415.8
-     - 2201.5
-     - 1820.9
+     - 1670.7
+     - 1370.8
+     - 2127.0
+     - 1761.3
    * - 27
-     - 1565.6
-     - 1271.1
-     - 1986.9
-     - 1619.7
+     - 1514.3
+     - 1225.2
+     - 1912.0
+     - 1559.8
    * - 28
-     - 1390.9
-     - 1103.7
-     - 1773.6
-     - 1416.1
+     - 1342.1
+     - 1057.3
+     - 1702.1
+     - 1356.3
    * - 29
-     - 1224.4
-     - 960.3
-     - 1544.2
-     - 1217.3
+     - 1182.8
+     - 926.5
+     - 1483.0
+     - 1162.3
    * - 30
-     - 1061.7
-     - 806.7
-     - 1353.3
-     - 1032.3
+     - 1040.4
+     - 769.3
+     - 1316.0
+     - 985.3
 
 The code-change figures from bench ``dco_glitch`` are listed below. They come
 from the schematic, from runs of the bench under a development configuration

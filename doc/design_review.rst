@@ -204,7 +204,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - f_max at ss_hot was 969 MHz on the schematic, under the plan's 1 GHz, and extraction of the drawn fine stage will slow the ring.
      - Medium
      - Low-threshold NMOS and wider devices in dco_enable, and a shorter fixed delay in the fine stage (438 ps rise plus fall at ss_hot, from 484).
-     - TO_BE_FILLED_R25_TEST
+     - Bench ``dco`` in the CI run at commit e3ee928, schematic: f_max 1014.9 MHz at ss_hot (1299.9 at tt, 1622.4 at ff_cold); 800 MHz at ss_hot lies in band 29 (1483.0 to 1162.3 ps) with band 30 above it. The margin over 1 GHz at ss_hot is small, and the new code path's loads on ring_in took back about 30 ps of the stage's gain.
    * - R26
      - The failure record said the TDC's sense amplifier had been replaced by a master-slave flop, while the landed slice was a sense amplifier with a hold latch.
      - Low

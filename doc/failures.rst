@@ -227,3 +227,4 @@ Closed loop
 27. **Cycle slips shifted the fb-interval periods.** Fix: each cycle's period is taken from the fb edge nearest REF.
 28. **Start error -200 ps instead of -300 ps.** The stand-in ring started before it had taken its start code. Fix: enable 1 ns after the code is taken.
 29. **The ten transistor cycles did not finish in 60 minutes.** Calibration took 16.6 CPU minutes and the transistor run about 40 at tt. Not fixed: the loop stays out of CI.
+30. **Ring-level fine steps scatter.** In the CI run the steps of one pair timed a, b, a ranged from -0.5 to 2.9 ps at tt, where the one-cell bench gives 0.3 to 1.2 ps, and at ss_hot the segment steps 287 to 352 of band 30 read rises of 11 to 31 ps. Likely causes, not verified: the load synchroniser's flops switch on ring_in inside the timing windows, because load falls in the middle of a dwell and the next load edge comes before a window ends; and in band 30 at ss_hot the segment bits are taken a traversal late or in part. Not fixed: the fine-step row stays open.

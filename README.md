@@ -24,44 +24,26 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The table below is `build/signoff/vertile/spec/table.md` of the sign-off run made by `.ci/run` on this repository at commit ba04419, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C). Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN: each row that is not met stands in `signoff/pending` with its reason and best figure. The closed loop, calibration, model, noise, logic bench and flow rows have no bench in the sign-off configuration yet.
+The figures below were read from the bench logs of the sign-off run that `.ci/run` made on a clean clone at commit e3ee928, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C). Every figure comes from the schematics, with estimated wire loads and no extraction. That run had not ended when this table was written (bench dco at ff_cold was still in its fine sweep), so its `spec/table.md` and verdict are not quoted. Its verdict will be SIGNOFF FAIL: bench dco stopped at tt and at ss_hot on a fine-step rise, so those corners gave no value for any DCO row. Commit 66526c8 makes the bench print that rise beside the row instead of stopping; the whole CI was not run again after it. Every row that is not met stands in `signoff/pending` with its reason and best figure. The calibration, closed-loop, model, noise, logic bench and flow rows have no bench in the sign-off configuration.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Highest DCO frequency at the 150 fF clock spine | at least 800 | 968.73 | MHz | ss_hot | 968.73 | 1550.3 | met on the schematic |
-| Lowest DCO frequency at the 150 fF clock spine | at most 400 | 223.45 | MHz | ff_cold | 133.62 | 223.45 | met on the schematic |
-| Largest period step between adjacent fine codes, band holding 800 MHz | at most 3 | 5.4858 | ps | ss_hot | 1.392 | 5.4858 | missed on the schematic |
-| Fine range over coarse step, worst coarse band | at least 1.3 | 1.6445 |  | ss_hot | 1.6445 | 1.669 | met on the schematic |
-| Lowest duty cycle at the clock spine, 400 and 800 MHz | at least 45 | 47.15 | % | ss_hot | 47.15 | 49.362 | met on the schematic |
-| Highest duty cycle at the clock spine, 400 and 800 MHz | at most 55 | 51.211 | % | ff_cold | 50.608 | 51.211 | met on the schematic |
-| Shortest output pulse during coarse-code changes, share of the new period | at least 45 | 39.54 | % | ff_cold | 39.54 | 40.765 | missed on the schematic |
-| Largest period rise across any coarse boundary after calibration | at most 0 |  | ps |  |  |  | not measured |
-| Largest period rise across any coarse boundary after calibration, with mismatch | at most 0 |  | ps |  |  |  | not measured |
-| Largest period drop across a coarse boundary after calibration | at most 3 |  | ps |  |  |  | not measured (stretch) |
-| Mean TDC step | at most 60 | 35.753 | ps | ss_hot | 22.042 | 35.753 | met on the schematic |
-| Largest TDC step error, no missing code | at most 0.9 | 1.2371 |  | tt | 0.9375 | 1.2371 | missed on the schematic |
-| Wrong output periods over ratios 8 to 16, clocked by the DCO at its top code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest phase error over the last 5 reference cycles, typical corner | at most 100 |  | ps |  |  |  | not measured |
-| Largest phase error over the last 5 reference cycles | at most 100 |  | ps |  |  |  | not measured |
-| Coarse-band crossings made while locking | at least 1 |  |  |  |  |  | not measured |
-| Power at 800 MHz in lock, logic included | at most 22 |  | mW |  |  |  | not measured |
-| Model against transistors on a phase-step response | at most 20 |  | % |  |  |  | not measured |
-| Integrated jitter 10 kHz to 25 MHz at 800 MHz, random and quantization, estimate | at most 15 |  | ps |  |  |  | not measured |
-| Relock from standby to within 200 ps of phase error | at most 2 |  | us |  |  |  | not measured |
-| Settling within 0.5 % of the new frequency after an adjacent-ratio change, worst ratio | at most 1.5 |  | us |  |  |  | not measured |
-| Closed-loop peaking, worst ratio | at most 1.5 |  | dB |  |  |  | not measured |
-| Lowest closed-loop bandwidth over ratios 8 to 16 | at least 1.5 |  | MHz |  |  |  | not measured |
-| Highest closed-loop bandwidth over ratios 8 to 16 | at most 5 |  | MHz |  |  |  | not measured |
-| Lowest closed-loop bandwidth over ratios, typical corner | at least 2.4 |  | MHz |  |  |  | not measured |
-| Highest closed-loop bandwidth over ratios, typical corner | at most 3.6 |  | MHz |  |  |  | not measured |
-| Reference spur at 800 MHz | at most -35 |  | dBc |  |  |  | not measured (stretch) |
-| Cold start with band search and calibration to lock | at most 30 |  | us |  |  |  | not measured (stretch) |
-| Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Cases run by the self-checking logic bench | at least 8 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|
+| Highest DCO frequency at the spine (MHz) | at least 800 | 1299.9 | 1014.9 | 1622.4 | met on the schematic |
+| Lowest DCO frequency at the spine (MHz) | at most 400 | 174.2 | 135.0 | 226.3 | met on the schematic |
+| Largest fine period step, bands holding 800 MHz (ps) | at most 3 | 2.93 | 30.8 (a rise) | not finished | missed |
+| Fine range over coarse step, worst band | at least 1.3 | 1.70 | 1.65 | 1.71 | met on the schematic |
+| Lowest duty cycle at the spine (%) | at least 45 | 49.65 | 51.55 | not finished | met where measured |
+| Highest duty cycle at the spine (%) | at most 55 | 53.43 | 53.39 | not finished | met where measured |
+| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 43.68 | 45.19 | 43.89 | missed |
+| Mean TDC step (ps) | at most 60 | 27.25 | 34.60 | 21.41 | met on the schematic |
+| Largest TDC step error (LSB) | at most 0.9 | 0.43 | 0.53 | 0.57 | met on the schematic |
+| Wrong divider periods, N = 8 to 16, DCO at its top code | at most 0 | 0 | 0 | 0 | met on the schematic |
+| Period rise across a coarse boundary after calibration (ps) | at most 0 | not in CI | not in CI | not in CI | 3.93 at tt with mismatch, sample 1, outside CI |
+| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 17.5 in the settling run of a scratch run |
+| Coarse-band crossings while locking | at least 1 | not in CI | | | 3 in the settling run of a scratch run |
+| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 5.16 in a two-cycle transistor check |
+
+The model, noise, relock, ratio-step, peaking, bandwidth, logic bench and flow rows are not built yet and are listed in `signoff/pending`.
 
 ## 3. Use
 
@@ -107,15 +89,16 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are wall-clock minutes of one run on one core. The dco, dco_glitch, tdc and divider figures come from the sign-off run of section 2, in which every bench ran side by side on 8 cores, so they are longer than on an idle machine. The whole sign-off run took 27 minutes.
+The CPU minutes below are the minutes of one run on one core, from the CI run of section 2, in which eight runs shared the eight cores. The benches of that run took about 380 core-minutes, over the 240 that CI aims at, and the run had taken over an hour when this was written. dco_cal and the loop take longer still and stay out of CI; their minutes come from single runs at tt (`make dco_cal`, `make loop`, or the same benches in a scratch configuration).
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
-| dco | 17 | 14 | 22 | yes |
-| dco_glitch | 15 | 15 | 17 | yes |
-| tdc | 18 | 17 | 10 | yes |
-| divider | 11 | 10 | 9 | yes |
-| dco_cal (first coarse cell) | 51 | not run | not run | no |
-| loop (first coarse cell, transistors, 25 reference cycles) | 73 | not run | not run | no |
+| dco | 61.1 | 46.6 | over 64, not finished when this was written | yes |
+| dco_glitch | 21.3 | 17.2 | 30.0 | yes |
+| tdc | 23.4 | 24.1 | 26.5 | yes |
+| divider | 22.4 | 24.1 | 21.8 | yes |
+| dco_cal | 20.7 (calibration 14.6) | not run | not run | no |
+| dco_cal, one mismatch sample | 36.0 | | | no |
+| loop | about 60 (calibration 16.6, ten transistor cycles about 40, not finished in 60) | not run | not run | no |
 
-dco_cal and loop are not in the sign-off configuration yet, because their run times (one run each at tt, outside CI) would take CI past its limit; their rows stand in `signoff/pending`. The loop takes over 30 minutes a corner on transistors. The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
+The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
