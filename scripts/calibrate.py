@@ -196,6 +196,15 @@ def boundary_steps(top, compensated):
     return rise[1], rise[0], -drop[1], drop[0]
 
 
+# ======================================================================= runs
+def run_deck(netlist, name, workdir):
+    """deck.run, with its failure raised as a calibration error."""
+    try:
+        return deck.run(netlist, name, workdir)
+    except deck.BenchError as error:
+        raise CalibrationError(str(error)) from None
+
+
 # ======================================================================= circuit
 def instance(label, subckt, path, nets):
     """Instance line with every port named by nets; an unknown port is an error."""
@@ -354,10 +363,7 @@ def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, windo
                      f"wrdata {name}{index}.txt v(main_out)", "destroy all"]
         plans.append(windows)
     netlist.control(*commands)
-    try:
-        minutes = deck.run(netlist, name, workdir)
-    except deck.BenchError as error:
-        raise CalibrationError(str(error)) from None
+    minutes = run_deck(netlist, name, workdir)
 
     periods = {}
     for index, windows in enumerate(plans):
@@ -387,10 +393,7 @@ def race_run(header, netlist_path, vdd, workdir, codes, name, period_of):
                      f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
                      f"wrdata {name}{index}.txt v(main_fb)", "destroy all"]
     netlist.control(*commands)
-    try:
-        minutes = deck.run(netlist, name, workdir)
-    except deck.BenchError as error:
-        raise CalibrationError(str(error)) from None
+    minutes = run_deck(netlist, name, workdir)
 
     times = {}
     for index, code in enumerate(codes):
