@@ -1,0 +1,164 @@
+// ---------------------------------------------------------------------------
+// registers_tb.sv: reset values, writes and reads of the register block
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module registers_tb;
+
+    int cases    = 0;
+    int failures = 0;
+
+    task automatic check(input string name, input logic ok);
+        cases++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s", name);
+        end
+    endtask
+
+    logic        clk = 0;
+    logic        rst = 1;
+    logic        write = 0;
+    logic [5:0]  address = 0;
+    logic [15:0] write_data = 0;
+    logic [15:0] read_data;
+    logic        run, standby, ratio_written;
+    logic [4:0]  ratio, enable_delay;
+    logic [8:0]  x_start, hysteresis;
+    logic [3:0]  guard;
+    logic [1:0]  first_trim;
+    logic [4:0]  gain_ratio = 16;
+    logic [11:0] alpha, beta, fll_gain;
+
+    always #10 clk = ~clk;
+
+    registers dut (
+        .clk           (clk),
+        .rst           (rst),
+        .write         (write),
+        .address       (address),
+        .write_data    (write_data),
+        .read_data     (read_data),
+        .run           (run),
+        .standby       (standby),
+        .ratio         (ratio),
+        .ratio_written (ratio_written),
+        .x_start       (x_start),
+        .guard         (guard),
+        .hysteresis    (hysteresis),
+        .enable_delay  (enable_delay),
+        .first_trim    (first_trim),
+        .gain_ratio    (gain_ratio),
+        .alpha         (alpha),
+        .beta          (beta),
+        .fll_gain      (fll_gain),
+        .locked        (1'b1),
+        .cal_fail      (1'b0),
+        .cross_enable  (1'b1),
+        .mode          (4'd7),
+        .x_code        (9'd202),
+        .coarse        (5'd26),
+        .fine          (9'd320)
+    );
+
+    task automatic write_word(input logic [5:0] where, input logic [15:0] value);
+        @(negedge clk) begin write = 1; address = where; write_data = value; end
+        @(negedge clk) write = 0;
+    endtask
+
+    logic [15:0] words [0:63];
+
+    // every address read once, after each step
+    task automatic read_all();
+        for (int i = 0; i < 64; i++) begin
+            address = i;
+            #0.1 words[i] = read_data;
+        end
+    endtask
+
+    initial begin
+        repeat (2) @(posedge clk);
+        #1 rst = 0;
+
+        // reset values
+        read_all();
+        check("control after reset", words[6'h00] == 16'h0000 && !run && !standby);
+        read_all();
+        check("ratio after reset", words[6'h01] == 16 && ratio == 16);
+        read_all();
+        check("X_start after reset", words[6'h02] == 192 && x_start == 192);
+        read_all();
+        check("guard after reset", words[6'h03] == 4 && guard == 4);
+        read_all();
+        check("hysteresis after reset", words[6'h04] == 8 && hysteresis == 8);
+        read_all();
+        check("relock after reset", words[6'h05] == 0 && enable_delay == 0 && first_trim == 0);
+        read_all();
+        check("alpha N = 8 and 16", words[6'h10] == 460 && words[6'h18] == 230);
+        read_all();
+        check("beta N = 8 and 16", words[6'h20] == 16 && words[6'h28] == 8);
+        read_all();
+        check("FLL gain N = 8 and 16", words[6'h30] == 2133 && words[6'h38] == 1067);
+        read_all();
+        check("alpha N = 12", words[6'h14] == 307);
+
+        // status
+        read_all();
+        check("status word", words[6'h06] == 16'h0075);
+        read_all();
+        check("X", words[6'h07] == 202);
+        read_all();
+        check("code", words[6'h08] == {2'd0, 5'd26, 9'd320});
+        read_all();
+        check("unmapped reads 0", words[6'h09] == 0 && words[6'h19] == 0
+                                  && words[6'h3F] == 0);
+
+        // settings
+        write_word(6'h00, 16'h0003);
+        read_all();
+        check("run and standby", run && standby && words[6'h00] == 3);
+        write_word(6'h02, 16'h00F0);
+        write_word(6'h03, 16'h000F);
+        write_word(6'h04, 16'h0010);
+        write_word(6'h05, 16'h0213);
+        check("X_start, guard, hysteresis", x_start == 240 && guard == 15 && hysteresis == 16);
+        read_all();
+        check("enable delay and trim", enable_delay == 19 && first_trim == 2
+                                       && words[6'h05] == 16'h0213);
+
+        // ratio: a pulse on a change, none on the same value, none out of range
+        @(negedge clk) begin write = 1; address = 6'h01; write_data = 12; end
+        @(posedge clk) #1;
+        check("ratio 12 written", ratio == 12 && ratio_written);
+        @(negedge clk) write = 0;
+        @(posedge clk) #1;
+        check("ratio_written lasts one cycle", !ratio_written);
+        write_word(6'h01, 12);
+        check("same ratio, no pulse", ratio == 12 && !ratio_written);
+        write_word(6'h01, 7);
+        check("ratio 7 ignored", ratio == 12);
+        write_word(6'h01, 17);
+        check("ratio 17 ignored", ratio == 12);
+        write_word(6'h01, 16'h0028);
+        check("ratio with high bits ignored", ratio == 12);
+
+        // gain table and the gains of the selected ratio
+        write_word(6'h14, 12'd300);
+        write_word(6'h24, 12'd9);
+        write_word(6'h34, 12'd1400);
+        gain_ratio = 12;
+        #1 check("gains of N = 12", alpha == 300 && beta == 9 && fll_gain == 1400);
+        gain_ratio = 16;
+        #1 check("gains of N = 16", alpha == 230 && beta == 8 && fll_gain == 1067);
+        write_word(6'h19, 12'd55);
+        read_all();
+        check("write past the table ignored", words[6'h19] == 0 && words[6'h18] == 230);
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        if (failures == 0) $display("PASS");
+        $finish;
+    end
+
+endmodule
