@@ -1,12 +1,13 @@
 // ---------------------------------------------------------------------------
 // freq_lock.sv: frequency-locked step from TDC phase drift
 // ---------------------------------------------------------------------------
-// A code reaches the DCO one REF edge after it is set here, and the drift
-// that it causes is known two edges later, so a step acts every third edge.
-// A saturated sample has no drift to give. It steers by its sign instead:
-// the code is pulled by four steps of drift a cycle towards the phase,
-// without touching the frequency estimate, and the pull ends at the first
-// sample back in range, so that the phase overshoots by a few steps only.
+// A code set here reaches the DCO one REF edge later, so two consecutive
+// samples measure it from the third edge after a change on. Each such pair
+// in range steps the code by its drift. A saturated sample has no drift to
+// give. It steers by its sign instead: the code is pulled by four steps of
+// drift a cycle towards the phase, and the pull is kept until a pair in
+// range has measured the pulled code, so that a phase crossing the TDC
+// range still yields a frequency step.
 
 module freq_lock (
     input  logic              clk,
@@ -25,12 +26,15 @@ module freq_lock (
     output logic              settled
 );
 
-    logic [1:0]         phase;
+    logic [1:0]         age;
     logic signed [5:0]  error_last;
     logic signed [6:0]  drift;
     logic               saturated;
+    logic               last_saturated;
+    logic               pair;
     logic signed [1:0]  pull;
-    logic signed [1:0]  pull_next;
+    logic signed [1:0]  pull_sign;
+    logic [7:0]         fraction;
     logic [4:0]         state_coarse;
     logic [8:0]         state_fine;
     logic [7:0]         state_fraction;
@@ -41,20 +45,25 @@ module freq_lock (
     logic [7:0]         stepped_fraction;
     logic [4:0]         pulled_coarse;
     logic [8:0]         pulled_fine;
+    logic [7:0]         pulled_fraction;
 
+    // age counts edges since the code last changed: at 1 the sample shows
+    // the ring after the change, at 2 the pair shows the new code alone
     always_comb begin
-        drift     = 7'(error) - 7'(error_last);
-        saturated = (error == 6'sd16) || (error == -6'sd16);
-        step      = 20'(drift) * $signed({8'd0, gain});
-        pull_next = !saturated ? 2'sd0 : (error < 0) ? -2'sd1 : 2'sd1;
-        pull_step = 20'(pull_next) * $signed({6'd0, gain, 2'b00});
+        drift          = 7'(error) - 7'(error_last);
+        saturated      = (error == 6'sd16) || (error == -6'sd16);
+        last_saturated = (error_last == 6'sd16) || (error_last == -6'sd16);
+        pair           = age == 2'd2 && !saturated && !last_saturated;
+        pull_sign      = (error < 0) ? -2'sd1 : 2'sd1;
+        step           = 20'(drift) * $signed({8'd0, gain});
+        pull_step      = 20'(pull_sign) * $signed({6'd0, gain, 2'b00});
     end
 
-    // frequency estimate after a drift step
+    // code in force plus the step of a pair
     code_map step_map (
-        .coarse        (state_coarse),
-        .fine          (state_fine),
-        .fraction      (state_fraction),
+        .coarse        (coarse),
+        .fine          (fine),
+        .fraction      (fraction),
         .correction    (step),
         .x_code        (x_code),
         .hysteresis    (hysteresis),
@@ -75,13 +84,10 @@ module freq_lock (
         .cross_enable  (cross_enable),
         .coarse_next   (pulled_coarse),
         .fine_next     (pulled_fine),
-        .fraction_next ()
+        .fraction_next (pulled_fraction)
     );
 
     // ======================================================================= step
-    // phase 0 drops the sample taken before the last code change acted,
-    // phase 1 keeps the first sample, phase 2 steps on the drift to the
-    // second. A change of the pull restarts the count.
     always_ff @(posedge clk)
         if (rst) begin
             state_coarse   <= '0;
@@ -89,8 +95,9 @@ module freq_lock (
             state_fraction <= '0;
             coarse         <= '0;
             fine           <= '0;
+            fraction       <= '0;
             pull           <= '0;
-            phase          <= '0;
+            age            <= '0;
             error_last     <= '0;
             settled        <= 1'b0;
         end else if (load) begin
@@ -99,33 +106,36 @@ module freq_lock (
             state_fraction <= '0;
             coarse         <= coarse_start;
             fine           <= fine_start;
+            fraction       <= '0;
             pull           <= '0;
-            phase          <= '0;
+            age            <= '0;
             settled        <= 1'b0;
         end else if (enable) begin
-            if (phase != 0 && (saturated || pull != 0)) begin
-                pull    <= pull_next;
-                phase   <= '0;
-                settled <= 1'b0;
-                coarse  <= pulled_coarse;
-                fine    <= pulled_fine;
-            end else
-                case (phase)
-                    2'd0:    phase <= 2'd1;
-                    2'd1: begin
-                        phase      <= 2'd2;
-                        error_last <= error;
-                    end
-                    default: begin
-                        phase          <= 2'd0;
-                        state_coarse   <= stepped_coarse;
-                        state_fine     <= stepped_fine;
-                        state_fraction <= stepped_fraction;
-                        coarse         <= stepped_coarse;
-                        fine           <= stepped_fine;
-                        settled        <= drift < 7'sd2 && drift > -7'sd2;
-                    end
-                endcase
+            error_last <= error;
+            if (age != 2'd2)
+                age <= age + 2'd1;
+
+            // saturated: pull towards the phase, once a side
+            if (age != 2'd0 && saturated && pull != pull_sign) begin
+                pull     <= pull_sign;
+                coarse   <= pulled_coarse;
+                fine     <= pulled_fine;
+                fraction <= pulled_fraction;
+                age      <= '0;
+                settled  <= 1'b0;
+
+            // pair in range: step the code in force by its drift
+            end else if (pair) begin
+                pull           <= '0;
+                state_coarse   <= stepped_coarse;
+                state_fine     <= stepped_fine;
+                state_fraction <= stepped_fraction;
+                coarse         <= stepped_coarse;
+                fine           <= stepped_fine;
+                fraction       <= stepped_fraction;
+                age            <= '0;
+                settled        <= drift < 7'sd2 && drift > -7'sd2;
+            end
         end
 
 endmodule

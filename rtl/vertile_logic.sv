@@ -52,7 +52,7 @@ module vertile_logic (
     localparam logic [3:0] STANDBY     = 4'd8;
     localparam logic [3:0] CHANGE      = 4'd9;
 
-    localparam int ACQUIRE_CYCLES = 96;
+    localparam int ACQUIRE_CYCLES = 160;
 
     // ======================================================================= signals
     logic        run;
@@ -73,7 +73,7 @@ module vertile_logic (
     logic        calibrated;
     logic        search_launched;
     logic [1:0]  restart_step;
-    logic [6:0]  acquire_timer;
+    logic [7:0]  acquire_timer;
     logic [4:0]  hold_coarse;
     logic [8:0]  hold_fine;
     logic        locked_last;
@@ -535,7 +535,7 @@ module vertile_logic (
                 RESTART:
                     if (arming) begin
                         mode          <= ACQUIRE;
-                        acquire_timer <= 7'(ACQUIRE_CYCLES - 1);
+                        acquire_timer <= 8'(ACQUIRE_CYCLES - 1);
                     end else if (restart_step != 2'd2)
                         restart_step <= restart_step + 2'd1;
 
@@ -547,7 +547,7 @@ module vertile_logic (
                         mode     <= SEARCH;
                         pending  <= 9'd1 << (current_n - 5'd8);
                     end else
-                        acquire_timer <= acquire_timer - 7'd1;
+                        acquire_timer <= acquire_timer - 8'd1;
 
                 TRACK:
                     if (standby_request) begin
@@ -570,7 +570,7 @@ module vertile_logic (
                             pending <= 9'd1 << (current_n - 5'd8);
                         end else begin
                             mode          <= ACQUIRE;
-                            acquire_timer <= 7'(ACQUIRE_CYCLES - 1);
+                            acquire_timer <= 8'(ACQUIRE_CYCLES - 1);
                             unlocked_loss <= 1'b1;
                         end
                     end
@@ -583,7 +583,7 @@ module vertile_logic (
 
                 CHANGE: begin
                     mode          <= ACQUIRE;
-                    acquire_timer <= 7'(ACQUIRE_CYCLES - 1);
+                    acquire_timer <= 8'(ACQUIRE_CYCLES - 1);
                 end
 
                 default:

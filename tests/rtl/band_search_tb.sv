@@ -35,6 +35,12 @@ module band_search_tb;
 
     always #10000 clk = ~clk;
 
+    initial begin
+        #100us;
+        $display("FAIL watchdog: the bench ran past 100 us");
+        $finish;
+    end
+
     band_search dut (
         .clk    (clk),
         .rst    (rst),

@@ -120,24 +120,27 @@ module freq_lock_tb;
         cross_enable = 1;
 
         // a saturated sample pulls the code by 4 x 1067/256 codes towards
-        // the phase and leaves the estimate; the first sample back in range
-        // ends the pull, and the count of three starts again
+        // the phase and leaves the estimate; the pull holds until a pair in
+        // range has measured the pulled code (316.67), which then steps
         load_code(10, 300);
-        edge_case("dropped after load",            16, 10, 300, 0);
-        edge_case("late at full scale pulls up",   16, 10, 316, 0);
-        edge_case("pull: next sample dropped",     16, 10, 316, 0);
-        edge_case("pull held while saturated",     16, 10, 316, 0);
-        edge_case("pull: next sample dropped",      9, 10, 316, 0);
-        edge_case("back in range ends the pull",    9, 10, 300, 0);
-        edge_case("dropped after the pull",         8, 10, 300, 0);
-        edge_case("kept after the pull",            7, 10, 300, 0);
-        edge_case("step after the pull",            6, 10, 295, 1);
+        edge_case("dropped after load",               16, 10, 300, 0);
+        edge_case("late at full scale pulls up",      16, 10, 316, 0);
+        edge_case("dropped after the pull",           16, 10, 316, 0);
+        edge_case("same side: pull held",             16, 10, 316, 0);
+        edge_case("back in range: pull held",          9, 10, 316, 0);
+        edge_case("pair under the pull steps from it", 9, 10, 316, 1);
+        edge_case("dropped after the step",            8, 10, 316, 1);
+        edge_case("kept after the step",               7, 10, 316, 1);
+        edge_case("drift -1 from the pulled code",     6, 10, 312, 1);
 
         load_code(10, 300);
-        edge_case("dropped after load",             0, 10, 300, 0);
-        edge_case("early at full scale pulls down", -16, 10, 283, 0);
-        edge_case("pull: next sample dropped",     -16, 10, 283, 0);
-        edge_case("back in range ends the pull",    -5, 10, 300, 0);
+        edge_case("dropped after load",                0, 10, 300, 0);
+        edge_case("early at full scale pulls down",  -16, 10, 283, 0);
+        edge_case("dropped after the pull",           16, 10, 283, 0);
+        edge_case("other side: pull reverses",        16, 10, 316, 0);
+        edge_case("dropped after the reversal",       -5, 10, 316, 0);
+        edge_case("kept",                             -7, 10, 316, 0);
+        edge_case("drift -2 steps and is not settled", -9, 10, 308, 0);
 
         // saturation in the stepping slot pulls instead of stepping
         load_code(10, 300);

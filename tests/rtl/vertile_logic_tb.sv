@@ -50,6 +50,15 @@ module vertile_logic_tb;
 
     always #10000 clk = ~clk;
 
+    // every wait below is bounded by this
+    initial begin
+        #400us;
+        $display("FAIL watchdog: the bench ran past 400 us");
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
     vertile_logic dut (
         .ref_clk           (clk),
         .rst               (rst),
