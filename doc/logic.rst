@@ -427,3 +427,505 @@ The synthesis run ``python3 scripts/logic_power.py build/work/logic/power``
 gave 1425 cells, of which 109 are flops, 11741 um2 of cell area and
 0.387 mW. These figures come from the synthesised netlist, without
 placement or wiring.
+
+7. Acquisition and control
+==========================
+
+7.1 Design
+----------
+
+``vertile_logic`` wraps ``loop_logic`` with the blocks that bring the loop
+into lock and keep it there: band search, the calibration sequencer, the
+frequency-locked step, lock detection, the standby and restart sequencer,
+the ratio table and the register block. It runs on REF, apart from the fb
+edge counter of ``freq_count`` and the two arrival flags of
+``cal_sequencer``, which are clocked by the fb of each counting path.
+
+Whenever the loop does not track, ``loop_logic`` is held in its reset and
+the code is loaded through ``coarse_start`` and ``fine_start``, so the DCO
+word always comes from the one code register. The counter ratio is
+launched on the falling edge of REF for every source, half a period before
+the rising edge that loads a code. The TDC error is decoded again in
+``vertile_logic`` and taken on the same falling edge as in ``loop_logic``.
+
+7.2 Modes
+---------
+
+The sequencer of ``vertile_logic`` has the modes listed below. The mode is
+read in the status register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 76
+
+   * - Code
+     - Mode
+     - Action
+   * - 0
+     - off
+     - DCO parked, ratio table cleared. Setting ``run`` starts a cold start.
+   * - 1
+     - wake
+     - DCO and counter started from park, for band search
+   * - 2
+     - search
+     - Band search at every ratio still pending, each result stored in the ratio table
+   * - 3
+     - calibrate
+     - Main DCO handed to ``cal_sequencer``, both rings raced at the boundaries of the operating band
+   * - 4
+     - interpolate
+     - Table entries of the ratios not searched filled in 1/N
+   * - 5
+     - restart
+     - DCO parked for one cycle, then restarted on a REF edge from the held code
+   * - 6
+     - acquire
+     - Frequency-locked step, until a pair of samples drifts by less than 2 TDC steps
+   * - 7
+     - track
+     - PI loop of ``loop_logic``, lock detection and the fb count watch
+   * - 8
+     - standby
+     - DCO parked, code held
+   * - 9
+     - change
+     - One cycle: new N launched and the table code loaded
+
+A cold start searches N = 8, N = 16 and the requested N, calibrates at the
+band found for the requested N, interpolates the other ratios, restarts
+the DCO aligned to REF and acquires. Calibration comes before the
+frequency-locked step because it stops the main ring. Where no X exists,
+every ratio not yet searched is searched instead of interpolated. A loss of
+lock while tracking loads the present code into the frequency-locked step.
+A second loss without lock in between, a loss where no X exists, a wrong
+fb count and an acquisition that has not settled after 160 cycles all run
+band search again at the present N, then restart and acquire.
+
+7.3 Band search
+---------------
+
+``freq_count`` counts rising fb edges in a 10-bit counter clocked by fb
+and passes it to REF in Gray code through two flops. A measurement sets a
+code, waits 3 cycles and takes the difference of two counts 32 REF cycles
+apart, 35 cycles in all. The DCO runs throughout, so the restart latency
+does not enter the count.
+
+The coarse search is a successive approximation on the number of slow
+bands. It counts at the requested N with F = 511, and a band is slow when
+it gives fewer than 32 edges. The band taken is the first that is not
+slow. The fine search then counts at N = 4, where the target is 8 N edges,
+on the 16 points F = 32 u + 16. The top point is tried first, and F is set
+to 32 times the number of slow points (511 when all are slow). A band
+that is slow by less than one count can pass as fast, so when every fine
+point is slow and K is below 30, the band above is searched once. A search
+takes 10 measurements (350 cycles, 7 us), or 11 with that retry.
+
+One count of the coarse window is 3.1 % of the frequency, and one count of
+the fine window is 1/(8 N), 1.6 % at N = 8 and 0.8 % at N = 16. The
+frequency-locked step removes what is left.
+
+7.4 Calibration sequencer
+-------------------------
+
+``cal_sequencer`` runs the two passes at each calibrated boundary as set
+out in the calibration datasheet (section 4.2, Search), with X_start from
+the register block. One comparison takes the steps below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cycle
+     - Action
+   * - 0
+     - Codes set for both rings, counters and arbiter held in reset
+   * - 1
+     - Codes in both code registers
+   * - 2
+     - Counter resets and ``arbiter_clear`` released, rings still stopped
+   * - 3
+     - Both enables raised on one REF edge
+   * - 4 and later
+     - Each path sets its flag at its first retimed fb edge. Both rings
+       stop once both flags are up. When both flags have passed two REF
+       flops, ``comp_leads`` is taken, and stop and reset follow.
+
+A comparison takes 7 cycles when both edges come within one REF period of
+the start, and 1 more for each later period. The rings stop on the second
+flag, before the faster path can give a second fb edge, because the
+arbiter keeps the decision of the last pair of edges and fb at N = 4 is
+high for only two DCO periods. A comparison in which either flag has not
+arrived 8 cycles after the enables rose ends the calibration with
+``cal_fail``.
+So does a pass in which the moving path does not lead at code 511. Then X
+stays 511 and ``cross_enable`` stays low. Otherwise X is the larger
+boundary code plus G, at most 511, and ``cross_enable`` is set.
+
+7.5 Frequency-locked step
+-------------------------
+
+A code set by ``freq_lock`` reaches the DCO one REF edge later, so two
+consecutive samples measure it alone from the third edge after a change.
+Each such pair in range steps the code in force by the drift times the FLL
+gain (1/256 code per TDC step of drift a cycle). The step is settled when
+the drift is under 2 steps, and the loop then tracks from that code.
+
+A saturated sample has no drift to give, so it steers by its sign. The
+code is pulled by four steps of drift a cycle (4 times the FLL gain)
+towards the phase, without changing the estimate, and the pull is kept
+until a pair in range has measured the pulled code. A phase that crosses
+the TDC range therefore still gives one frequency step. The first sample
+after a load is not used, because a restarted ring has given no fb edge
+at that strobe.
+
+7.6 Lock detection
+------------------
+
+Lock is declared after 32 consecutive cycles with the error within 2 TDC
+steps. Loss is reported after 8 consecutive cycles at full scale (error
+16 or -16). A restart and a ratio change blank the loss count for the 32
+cycles that follow. While tracking, the fb count of every 32 cycles must
+be 31 to 33, because a ring at a multiple of the target frequency puts an
+fb edge near every REF edge and can hold the TDC in range.
+
+7.7 Standby and relock
+----------------------
+
+In standby the code is held, ``dco_enable`` is low, ``div_rst`` holds the
+counter in reset and ``tdc_hold`` is high. A standby request is taken in
+the track mode. When it is cleared, the restart sequence runs as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Edge
+     - Action
+   * - falling before r
+     - N minus ``first_trim`` launched to the counter
+   * - rising r
+     - ``dco_enable`` raised and ``div_rst`` released, from the held code
+   * - falling after r
+     - N launched, ahead of the first terminal count
+   * - rising r + 1
+     - First fb near this edge, sampled by the TDC
+
+``dco_enable`` passes an analog delay line set by ``delay_select``, which
+changes only while the ring is stopped. Together with the trim of the
+first count in whole DCO periods, it sets the first fb inside the TDC
+range. Its 31 steps must span one DCO period at 400 MHz (2.5 ns), and one
+step must stay well under the TDC range of 0.96 ns. ``enable_delay`` and
+``first_trim`` are register settings, to be set from the restart latency
+of the corner. The frequency-locked step then presets the code from the
+drift between the first two samples, and loss of lock is blanked.
+
+7.8 Ratio change and table
+--------------------------
+
+A new ratio written while tracking is applied in one cycle of the change
+mode. The new N is launched on the falling edge of that cycle and the
+table code is loaded on the next rising edge, so both act from the same
+reference cycle. The frequency-locked step and tracking follow, with loss
+of lock blanked. The code of the present ratio is stored in the table
+when lock is declared and again before a change or standby. A ratio with
+no entry is searched first.
+
+The table holds one code for each N from 8 to 16. After calibration, each
+ratio not searched takes the code value c = K (512 - X) + F interpolated
+between the codes of N = 8 and N = 16 with the weight (2N - 16)/N, since
+the period is close to linear in c and equal to 20 ns / N. c is then
+divided back into (K, F) with F at or above X, one quotient bit a cycle.
+The weights, in units of 1/256, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 11 11 11 11 11 11 14
+
+   * - N
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - Weight
+     - 57
+     - 102
+     - 140
+     - 171
+     - 197
+     - 219
+     - 239
+
+7.9 Register map
+----------------
+
+The register block has a plain synchronous interface: a word is written on
+the rising edge of REF while ``reg_write`` is high, and ``reg_read_data``
+follows ``reg_address`` in the same cycle. Addresses are 6 bits and words
+16 bits. The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 10 54
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Function
+   * - 0x00
+     - CONTROL
+     - 0, 1
+     - 0, 0
+     - ``run`` (cold start on setting, off on clearing), ``standby``
+   * - 0x01
+     - RATIO
+     - 4:0
+     - 16
+     - Requested N. A write outside 8 to 16 is ignored.
+   * - 0x02
+     - X_START
+     - 8:0
+     - 192
+     - First code of each calibration pass
+   * - 0x03
+     - GUARD
+     - 3:0
+     - 4
+     - G, added to the larger boundary code
+   * - 0x04
+     - HYSTERESIS
+     - 8:0
+     - 8
+     - H of the code map
+   * - 0x05
+     - RELOCK
+     - 4:0, 9:8
+     - 0, 0
+     - ``enable_delay`` (delay line select), ``first_trim`` (DCO periods)
+   * - 0x06
+     - STATUS
+     - 0, 1, 2, 7:4
+     - read only
+     - ``locked``, ``cal_fail``, ``cross_enable``, mode (section 7.2)
+   * - 0x07
+     - X_CODE
+     - 8:0
+     - read only
+     - X in force
+   * - 0x08
+     - CODE
+     - 13:9, 8:0
+     - read only
+     - K and F of the loop state
+   * - 0x10 + N - 8
+     - ALPHA[N]
+     - 11:0
+     - 3680 / N
+     - Proportional gain at N, 1/256 code per TDC step
+   * - 0x20 + N - 8
+     - BETA[N]
+     - 11:0
+     - 128 / N
+     - Integral gain at N
+   * - 0x30 + N - 8
+     - FLL[N]
+     - 11:0
+     - 17067 / N
+     - FLL gain at N, 1/256 code per TDC step of drift a cycle
+
+The reset gains are rounded to the nearest integer. They hold the loop
+gain alpha N dT / dTDC at 0.21 and the FLL gain at dTDC / (N dT) for
+dTDC / dT = 66.7, the design point of the loop. Other addresses read 0.
+
+7.10 Ports
+----------
+
+The ports of ``vertile_logic`` are listed below. Widths are in bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 10 54
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``ref_clk``, ``rst``
+     - in
+     - 1
+     - REF, and synchronous reset
+   * - ``reg_write``, ``reg_address``, ``reg_write_data``
+     - in
+     - 1, 6, 16
+     - Register write
+   * - ``reg_read_data``
+     - out
+     - 16
+     - Register read, section 7.9
+   * - ``tdc_q``
+     - in
+     - 32
+     - TDC word
+   * - ``fb``
+     - in
+     - 1
+     - Retimed fb of the main counting path
+   * - ``pass``, ``seg``, ``fine_code``
+     - out
+     - 30, 15, 5
+     - Main DCO code word (section 2.2)
+   * - ``dco_enable``
+     - out
+     - 1
+     - Main DCO enable, into the delay line
+   * - ``delay_select``
+     - out
+     - 5
+     - Delay line select, 0 during calibration
+   * - ``div_n``, ``div_rst``
+     - out
+     - 5, 1
+     - Main counter ratio (falling edge of REF) and reset
+   * - ``tdc_hold``
+     - out
+     - 1
+     - High while the DCO is parked, apart from calibration
+   * - ``replica_fb``, ``comp_leads``
+     - in
+     - 1, 1
+     - Retimed fb of the replica path, and the arbiter decision
+   * - ``replica_pass``, ``replica_seg``, ``replica_fine_code``
+     - out
+     - 30, 15, 5
+     - Replica code word
+   * - ``replica_enable``, ``replica_div_rst``
+     - out
+     - 1, 1
+     - Replica enable and counter reset (the replica counter runs at N = 4)
+   * - ``arbiter_clear``
+     - out
+     - 1
+     - Arbiter clear
+   * - ``locked``, ``cal_fail``, ``mode``
+     - out
+     - 1, 1, 4
+     - Status
+
+``main_enable`` and ``replica_enable`` of a comparison are gated
+asynchronously by the arrival flags, and the flags are cleared
+asynchronously by the REF-domain counter reset. These paths are exempt
+from REF timing.
+
+7.11 Verification
+-----------------
+
+Every block has an Icarus testbench in ``tests/rtl/``, which
+``tests/test_logic_blocks.py`` compiles and runs. A bench passes when it
+prints ``PASS`` and ``failures = 0`` and no error or ``FAIL`` line. The
+DCO, counter, TDC and arbiter are behavioural stand-ins
+(``tests/rtl/path_standin.sv``): period(K, F) = slow(K) - F times the fine
+step, the k-th rising edge k periods after the start delay, fb set at the
+n-th edge and cleared at n/2, and a 30 ps TDC step with zero error when
+fb rises 20 ps after REF. The benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Testbench
+     - Cases
+   * - ``band_search_tb``
+     - Codes and cycle counts at N = 16, 8 and 12, the retry in the band
+       above, targets beyond band 30 and below band 0, a ring twice too
+       fast, and the counter ratio of each phase. Each expected code comes
+       from the stand-in's ideal counts, with every point of the search at
+       least one count from its target.
+   * - ``cal_sequencer_tb``
+     - X at the band of N = 8 with the boundary above larger and with the
+       boundary below larger, a path offset of each sign (mean
+       unchanged), K = 30 and K = 0 with one boundary, judged edges 15 ns
+       after the start, G = 15, no X, a dead replica (timeout after 11
+       cycles) and recovery, with the number of comparisons, exactly one fb
+       edge of each path per comparison, and no decision read before both
+       edges
+   * - ``freq_lock_tb``
+     - Steps for drifts of +4, -4, +1, -1 and +2, a carry and a borrow
+       through X, crossings off, the pull of a saturated sample of each
+       sign and its release, saturation in the stepping slot, one step every
+       third edge, and hold while disabled
+   * - ``lock_detect_tb``
+     - Lock on the 32nd cycle at +2 and -2 and not on the 31st, restart of
+       the count at +3 and -3, loss on the 8th saturated cycle of each sign
+       and not the 7th, blanking for 32 cycles, loss before lock, and
+       disable
+   * - ``standby_tb``
+     - Park and restart cycle by cycle, N minus the trim and N on their
+       falling edges, the delay select held while running, and no restart
+       while park is high
+   * - ``ratio_change_tb``
+     - Interpolated codes at N = 9 to 15 worked by hand, a visited ratio
+       kept, codes below X in band 0, no interpolation without both end
+       codes, the busy time, and the falling-edge launch
+   * - ``registers_tb``
+     - Reset values, every setting, ratio writes in and out of range, the
+       gain table and the gains of the selected ratio
+   * - ``vertile_logic_tb``
+     - Whole logic: outputs known in and after reset and after a reset
+       while tracking, cold start at N = 16 (searched codes, X = 182,
+       lock), ratio changes to 15, 9 and 16 (N launched 10 ns before the
+       code, within 0.5 % after 1.5 us, lock again), standby (code held,
+       ring stopped), relock with the ring 1 % slow and 1 % fast (first
+       sample in range, lock within 2 us), a ring that turns twice as fast
+       while tracking (caught by the fb count, band search, lock), and a
+       cold start where no X exists (cal_fail, crossings off, every ratio
+       searched, lock, and loss of lock going straight to band search)
+
+The figures of ``vertile_logic_tb`` are listed below. They come from the
+behavioural stand-ins, with the relock delay set to 13 steps of 80 ps and a
+trim of one period, and not from the schematic or the model. Times are
+REF cycles of 20 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Cycles
+     - Time (us)
+   * - Cold start at N = 16, run to lock
+     - 1034
+     - 20.7
+   * - Ratio change 16 to 15, change to lock
+     - 71
+     - 1.42
+   * - Ratio change 15 to 9, change to lock
+     - 46
+     - 0.92
+   * - Relock, ring 1 % slow, restart to lock
+     - 49
+     - 0.98
+   * - Relock, ring 1 % fast, restart to lock
+     - 49
+     - 0.98
+   * - Cold start where no X exists, run to lock
+     - 3330
+     - 66.6
+
+Lock here is the lock flag, 32 cycles within 2 TDC steps (60 ps). The
+first sample after each relock was 6 steps off. ``python3 -m pytest -q
+tests/test_logic_blocks.py`` runs all eight benches in about 3 s of CPU.
+Each of 18 single changes to the RTL (among them an arbiter read before
+both edges, X from one pass, no stop on the second flag, N launched on
+the rising edge, no trim, no fb count watch and a pull that never
+engages) made at least one bench fail.
+
+Synthesis of ``vertile_logic`` with the flow's Yosys script onto
+sky130_fd_sc_hd at tt gave 9002 cells and 78809 um2, and OpenSTA gave
+3.41 mW at 50 MHz with every net toggling once in ten cycles, 78 % of it
+in the flops. These figures come from the synthesised netlist, without
+placement or wiring, from a scratch run of the same commands as
+``scripts/logic_power.py`` with the top set to ``vertile_logic``.
