@@ -15,12 +15,12 @@ C {devices/iopin.sym} 720 -120 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 840 -120 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 60 60 0 0 {name=mnsa
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
-ad=0.435 pd=3.58
-as=0.435 ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.87 pd=6.58
+as=0.87 ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -29,15 +29,15 @@ C {devices/lab_pin.sym} 80 30 0 1 {name=l0 sig_type=std_logic lab=s_x}
 C {devices/lab_pin.sym} 40 60 0 0 {name=l1 sig_type=std_logic lab=ring_in}
 C {devices/lab_pin.sym} 80 90 0 1 {name=l2 sig_type=std_logic lab=s_s}
 C {devices/lab_pin.sym} 80 60 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {drives two clock gates} 120 20 0 0 0.2 0.2 {}
+T {drives the clock gates of 24 flops: sharp s_x edges keep the master window over 250 ps in the top band at ss_hot} 120 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 60 0 0 {name=mnsb
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
-ad=0.435 pd=3.58
-as=0.435 ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.87 pd=6.58
+as=0.87 ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -46,15 +46,15 @@ C {devices/lab_pin.sym} 340 30 0 1 {name=l4 sig_type=std_logic lab=s_s}
 C {devices/lab_pin.sym} 300 60 0 0 {name=l5 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 340 90 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 340 60 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {series pair} 380 20 0 0 0.2 0.2 {}
+T {series pair, as wide as the pull-up} 380 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 580 60 0 0 {name=mpsa
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
-ad=0.435 pd=3.58
-as=0.435 ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.87 pd=6.58
+as=0.87 ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 600 90 0 1 {name=l8 sig_type=std_logic lab=s_x}
 C {devices/lab_pin.sym} 560 60 0 0 {name=l9 sig_type=std_logic lab=ring_in}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 60 0 1 {name=l11 sig_type=std_logic lab=VDD}
-T {drives two clock gates} 640 20 0 0 0.2 0.2 {}
+T {as wide as the pull-down} 640 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 60 0 0 {name=mpsb
 L=0.15
 W=0.42
@@ -202,12 +202,12 @@ C {devices/lab_pin.sym} 600 220 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {series enable} 640 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=mpma
 L=0.15
-W=6.0
+W=12.0
 nf=1
 mult=1
-ad=1.74 pd=12.58
-as=1.74 ps=12.58
-nrd=0.04833 nrs=0.04833
+ad=3.48 pd=24.58
+as=3.48 ps=24.58
+nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -216,15 +216,15 @@ C {devices/lab_pin.sym} 860 250 0 1 {name=l44 sig_type=std_logic lab=m_p}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l45 sig_type=std_logic lab=s_x}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {series pull-up, the late edge} 900 180 0 0 0.2 0.2 {}
+T {series pull-up, the late edge: wide, so the master opens soon after the slave shuts} 900 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 220 0 0 {name=mpmb
 L=0.15
-W=6.0
+W=12.0
 nf=1
 mult=1
-ad=1.74 pd=12.58
-as=1.74 ps=12.58
-nrd=0.04833 nrs=0.04833
+ad=3.48 pd=24.58
+as=3.48 ps=24.58
+nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

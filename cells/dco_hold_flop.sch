@@ -255,11 +255,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 730 0 1 {name=l60 sig_type=std_logic lab=d_h}
+C {devices/lab_pin.sym} 80 730 0 1 {name=l60 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 40 760 0 0 {name=l61 sig_type=std_logic lab=take}
 C {devices/lab_pin.sym} 80 790 0 1 {name=l62 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 80 760 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {hold gate in series with the master gate, minimum} 120 720 0 0 0.2 0.2 {}
+T {hold gate, minimum: takes d while take is high} 120 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 760 0 0 {name=mpht
 L=0.15
 W=0.42
@@ -272,15 +272,87 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 790 0 1 {name=l64 sig_type=std_logic lab=d_h}
+C {devices/lab_pin.sym} 340 790 0 1 {name=l64 sig_type=std_logic lab=held}
 C {devices/lab_pin.sym} 300 760 0 0 {name=l65 sig_type=std_logic lab=take_b}
 C {devices/lab_pin.sym} 340 730 0 1 {name=l66 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 340 760 0 1 {name=l67 sig_type=std_logic lab=VDD}
 T {hold gate, minimum} 380 720 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 580 840 0 0 {name=Cw11 gnd=VSS value=0.2f m=1}
-C {devices/lab_pin.sym} 580 830 0 0 {name=l68 sig_type=std_logic lab=d_h}
+C {devices/lab_pin.sym} 580 830 0 0 {name=l68 sig_type=std_logic lab=held}
 C {devices/parax_cap.sym} 840 840 0 0 {name=Cw12 gnd=VSS value=0.5f m=1}
 C {devices/lab_pin.sym} 840 830 0 0 {name=l69 sig_type=std_logic lab=take}
 T {take and take_b run along the flop row} 870 840 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1100 840 0 0 {name=Cw13 gnd=VSS value=0.5f m=1}
 C {devices/lab_pin.sym} 1100 830 0 0 {name=l70 sig_type=std_logic lab=take_b}
+C {sky130_fd_pr/nfet_01v8.sym} 60 960 0 0 {name=mnhi
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218 pd=1.42
+as=0.1218 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 930 0 1 {name=l_mnhi_a sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 40 960 0 0 {name=l_mnhi_g sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 80 990 0 1 {name=l_mnhi_c sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 960 0 1 {name=l_mnhi_b sig_type=std_logic lab=VSS}
+T {minimum, light load on the held node} 120 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 960 0 0 {name=mphi
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436 pd=2.26
+as=0.2436 ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 340 930 0 1 {name=l_mphi_a sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 960 0 0 {name=l_mphi_g sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 340 990 0 1 {name=l_mphi_c sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 340 960 0 1 {name=l_mphi_b sig_type=std_logic lab=VDD}
+T {twice the pull-down} 380 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 960 0 0 {name=mnhd
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad=0.2436 pd=2.26
+as=0.2436 ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 600 930 0 1 {name=l_mnhd_a sig_type=std_logic lab=d_h}
+C {devices/lab_pin.sym} 560 960 0 0 {name=l_mnhd_g sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 600 990 0 1 {name=l_mnhd_c sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 600 960 0 1 {name=l_mnhd_b sig_type=std_logic lab=VSS}
+T {drives the master gate, so m fills within the short open window} 640 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 960 0 0 {name=mphd
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad=0.4872 pd=3.94
+as=0.4872 ps=3.94
+nrd=0.1726 nrs=0.1726
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 930 0 1 {name=l_mphd_a sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 960 0 0 {name=l_mphd_g sig_type=std_logic lab=held_b}
+C {devices/lab_pin.sym} 860 990 0 1 {name=l_mphd_c sig_type=std_logic lab=d_h}
+C {devices/lab_pin.sym} 860 960 0 1 {name=l_mphd_b sig_type=std_logic lab=VDD}
+T {twice the pull-down} 900 920 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1100 1040 0 0 {name=Cw14 gnd=VSS value=0.2f m=1}
+C {devices/lab_pin.sym} 1100 1030 0 0 {name=l71 sig_type=std_logic lab=held_b}
+C {devices/parax_cap.sym} 1360 1040 0 0 {name=Cw15 gnd=VSS value=0.2f m=1}
+C {devices/lab_pin.sym} 1360 1030 0 0 {name=l72 sig_type=std_logic lab=d_h}

@@ -129,12 +129,12 @@ C {devices/parax_cap.sym} 1100 280 0 0 {name=Cw4 gnd=VSS value=0.2f m=1}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l28 sig_type=std_logic lab=take_p}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 60 0 0 {name=mnba
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
-ad=0.29 pd=2.58
-as=0.29 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.58 pd=4.58
+as=0.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -146,12 +146,12 @@ C {devices/lab_pin.sym} 1640 60 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {drives the hold gates of the fine flops} 1680 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 60 0 0 {name=mpba
 L=0.15
-W=2.0
+W=4.0
 nf=1
 mult=1
-ad=0.58 pd=4.58
-as=0.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 pd=8.58
+as=1.16 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

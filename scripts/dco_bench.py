@@ -6,8 +6,9 @@
 
 The DCO drives clk_buffer into 150 fF of spine, and tap drives a retime_flop
 and one kit inverter in place of the divider's clock input. Every code pin
-and en is driven through a kit inverter. Periods are timed between rising
-edges of the DCO output, from the third edge after each code change.
+and en is driven through a kit inverter. Each code is timed between rising
+edges of the DCO output inside its own window, which opens when the take
+pulse that loaded it falls and closes when the next take pulse rises.
 """
 import sys
 from pathlib import Path
@@ -22,15 +23,16 @@ SPINE_LOAD   = 150e-15
 START        = 0.2e-9
 STEPS        = 50
 BUS_DELAY    = 0.3e-9
-LATENCY_LOW  = 3.0
-LATENCY_HIGH = 5.0
+LOAD_HIGH    = 1.5
+TAKE_LOW     = 2.0
+TAKE_HIGH    = 3.5
+SETTLE       = 1
 BAND_CYCLES  = 1
-STEP_CYCLES  = 1
+STEP_CYCLES  = 2
 DUTY_CYCLES  = 3
-BAND_MARGIN  = 2.0
+MARGIN       = 0.3
 GROUP_SPREAD = 1.6
 GROUP_SIZE   = 30
-FINE_MARGIN  = 1.4
 TARGET_HIGH  = 1.25e-9
 TARGET_LOW   = 2.5e-9
 BAND_LIMIT   = 3.1e-9
@@ -69,56 +71,62 @@ def circuit(netlist, corner, first):
     netlist.add("", ".option method=trap trtol=1 klu")
 
 
-def schedule(segments, margin):
-    """Code and load events and timing windows for (code, period, cycles) segments.
+def schedule(segments):
+    """Code and load events for (code, period, cycles) segments, take spans and stop time.
 
-    The load pin rises at each change and the bus follows BUS_DELAY later,
-    as behind the code register. The DCO takes the word LATENCY_LOW to
-    LATENCY_HIGH periods after the load edge, so the next change is made
-    while a code is still being timed, and each window lies between the
-    latest start of its code and the earliest start of the next one.
-    margin is the spare time of each dwell, in periods of its estimate.
+    The load pin rises at each change, for LOAD_HIGH periods, and the bus
+    follows BUS_DELAY later, as behind the code register. take rises
+    TAKE_LOW to TAKE_HIGH periods of the old code after the load edge and
+    lasts about a period. Each change waits until the code before it has
+    had its settling period and its timed cycles after its own take, even
+    when that take came late and the next one comes early. The short load
+    pulse lets the synchroniser settle from its fall before the window.
     """
     events = {pin: [] for pin in deck.CODE_PINS}
     events["load"] = [(0.0, 0)]
-    changes = []
-    now = START
-    for code, period, cycles in segments:
+    loads = []
+    now, before = START, segments[0][1]
+    for index, (code, period, cycles) in enumerate(segments):
         for pin, bit in deck.code_bits(*code).items():
-            events[pin].append((now + BUS_DELAY if changes else 0.0, bit))
-        dwell = (LATENCY_HIGH - LATENCY_LOW + cycles + margin) * period
-        events["load"] += [(now, 1), (now + dwell / 2, 0)]
-        changes.append((now, period))
-        now += dwell
-    windows = []
-    for (when, period), following in zip(changes, changes[1:] + [(now, None)]):
-        later = following[1] or period
-        windows.append((when + LATENCY_HIGH * period, following[0] + LATENCY_LOW * later))
-    return events, windows, now + LATENCY_LOW * changes[-1][1]
+            events[pin].append((now + BUS_DELAY if index else 0.0, bit))
+        events["load"] += [(now, 1), (now + LOAD_HIGH * max(before, period), 0)]
+        loads.append((now, period))
+        now += (TAKE_HIGH * before + max(before, period) - TAKE_LOW * period
+                + (SETTLE + cycles + 1 + MARGIN) * period)
+        before = period
+    spans = [(load, following + TAKE_LOW * period)
+             for (load, period), (following, _) in zip(loads, loads[1:] + [(now, None)])]
+    return events, spans, spans[-1][1]
 
 
-def run_groups(corner, name, groups, nodes, margin):
-    """One transient a group of segments; each group's waveform and windows."""
+def run_groups(corner, name, groups, nodes):
+    """One transient a group of segments; each group's waveform and code windows."""
     netlist = deck.Deck(f"vertile dco: {name}", corner.vdd)
     circuit(netlist, corner, groups[0][0][0])
     commands, plans = [], []
     for index, segments in enumerate(groups):
-        events, windows, stop = schedule(segments, margin)
+        events, spans, stop = schedule(segments)
         step = min(period for _, period, _ in segments) / STEPS
         commands += [netlist.alter(pin, items) for pin, items in events.items()]
         commands += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                     f"wrdata {name}{index}.txt {' '.join(nodes)}", "destroy all"]
-        plans.append(windows)
+                     f"wrdata {name}{index}.txt {' '.join(nodes + ['v(xdco.take)'])}", "destroy all"]
+        plans.append((spans, stop))
     netlist.control(*commands)
     minutes = deck.run(netlist, name, corner.workdir)
-    runs = [(wave.load(corner.workdir / f"{name}{index}.txt"), windows)
-            for index, windows in enumerate(plans)]
+    runs = []
+    half = corner.vdd / 2
+    for index, (spans, stop) in enumerate(plans):
+        data = wave.load(corner.workdir / f"{name}{index}.txt")
+        take = data["v(xdco.take)"]
+        windows = measure.take_windows(wave.crossings(data["time"], take, half, "rise"),
+                                       wave.crossings(data["time"], take, half, "fall"), spans, stop)
+        runs.append((data, windows))
     return runs, minutes
 
 
 def window_periods(data, windows, cycles, vdd):
     rises = wave.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
-    return [measure.mean_period(rises, start, stop, 0, cycles) for start, stop in windows]
+    return [measure.mean_period(rises, start, stop, SETTLE, cycles) for start, stop in windows]
 
 
 def chunks(segments, size):
@@ -150,7 +158,7 @@ def band_table(corner, scale):
     bands = [((coarse, fine), estimate(coarse, fine, scale), BAND_CYCLES)
              for coarse in range(max(lowest, 0), 31) for fine in (0, deck.FINE_MAX)]
     groups = [slowest] + [chunk for group in period_groups(bands) for chunk in chunks(group, GROUP_SIZE)]
-    runs, minutes = run_groups(corner, "band", groups, ["v(out)"], BAND_MARGIN)
+    runs, minutes = run_groups(corner, "band", groups, ["v(out)"])
     slowest_period = window_periods(*runs[0], BAND_CYCLES, corner.vdd)[0]
     periods = [period for data, windows in runs[1:]
                for period in window_periods(data, windows, BAND_CYCLES, corner.vdd)]
@@ -162,7 +170,7 @@ def band_table(corner, scale):
 
 # ======================================================================= fine steps and duty
 def fine_segments(table, bands):
-    """Each carry pair of each band as the codes a, b, a; then the duty codes."""
+    """Each carry pair of each band as the codes a, b; then the duty codes."""
     def period_of(coarse, fine):
         slow, fast = table[coarse]
         return slow + (fast - slow) * fine / deck.FINE_MAX
@@ -171,7 +179,7 @@ def fine_segments(table, bands):
     for coarse in bands:
         for low, high in deck.fine_carries():
             pairs.append((coarse, low, high))
-            for fine in (low, high, low):
+            for fine in (low, high):
                 segments.append(((coarse, fine), period_of(coarse, fine), STEP_CYCLES))
     duty_codes = []
     for period in (TARGET_LOW, TARGET_HIGH):
@@ -184,12 +192,12 @@ def fine_segments(table, bands):
 def fine_sweep(corner, table):
     bands = measure.bands_holding(table, TARGET_HIGH)
     segments, pairs, duty_codes = fine_segments(table, bands)
-    count = 3 * len(pairs)
-    groups = chunks(segments[:count], 3 * (GROUP_SIZE // 3)) + [segments[count:]]
-    runs, minutes = run_groups(corner, "fine", groups, ["v(out)", "v(spine)"], FINE_MARGIN)
+    count = 2 * len(pairs)
+    groups = chunks(segments[:count], 2 * (GROUP_SIZE // 2)) + [segments[count:]]
+    runs, minutes = run_groups(corner, "fine", groups, ["v(out)", "v(spine)"])
     periods = [period for data, windows in runs[:-1]
                for period in window_periods(data, windows, STEP_CYCLES, corner.vdd)]
-    steps = [measure.pair_step(*periods[3 * index:3 * index + 3]) for index in range(len(pairs))]
+    steps = [measure.pair_step(*periods[2 * index:2 * index + 2]) for index in range(len(pairs))]
 
     half = corner.vdd / 2
     duties = []
@@ -197,9 +205,10 @@ def fine_sweep(corner, table):
     rises = wave.crossings(data["time"], data["v(out)"], half, "rise")
     for start, stop in windows:
         taken = rises[rises >= start]
-        if len(taken) == 0:
-            raise measure.MeasureError(f"no clock edge after {start:.4g} s")
-        duties.append(measure.duty_range(data["time"], data["v(spine)"], half, taken[0], stop))
+        if len(taken) <= SETTLE:
+            raise measure.MeasureError(f"no settled clock edge after {start:.4g} s")
+        duties.append(measure.duty_range(data["time"], data["v(spine)"], half, taken[SETTLE], stop,
+                                         least=DUTY_CYCLES))
     return bands, pairs, steps, duties, duty_codes, minutes
 
 

@@ -33,16 +33,34 @@ def mean_period(rises, start, stop, settle, cycles):
     return float((inside[settle + cycles] - inside[settle]) / cycles)
 
 
-def pair_step(first, second, third):
-    """Period fall from the lower code of a pair to the higher, timed a, b, a.
-
-    Timing the lower code before and after the higher one cancels a slow
-    drift of the ring. A positive step is the right sign.
-    """
-    for period in (first, second, third):
+def pair_step(lower, higher):
+    """Period fall from the lower code of a pair to the higher; positive is the right sign."""
+    for period in (lower, higher):
         if not np.isfinite(period) or period <= 0:
             raise MeasureError(f"period {period!r} is not a positive number")
-    return (first + third) / 2 - second
+    return lower - higher
+
+
+def take_windows(take_rises, take_falls, spans, stop):
+    """Window of each code, from the fall of its take to the rise of the next take.
+
+    spans holds, for each code, the load edge and the earliest time at which
+    the next code's take can rise. The DCO takes the word while take is
+    high, so each span must hold exactly one take fall; the first may hold
+    two, because take is also high while en is low. A missing or extra
+    pulse is a fault of the code path.
+    """
+    rises = np.asarray(take_rises, float)
+    falls = np.asarray(take_falls, float)
+    windows = []
+    for index, (load, bound) in enumerate(spans):
+        inside = falls[(falls > load) & (falls < bound)]
+        if len(inside) == 0 or len(inside) > (2 if index == 0 else 1):
+            raise MeasureError(f"{len(inside)} take pulses end between {load:.4g} and {bound:.4g} s")
+        later = rises[rises > inside[-1]]
+        end = float(later[0]) if len(later) else float(stop)
+        windows.append((float(inside[-1]), min(end, float(stop))))
+    return windows
 
 
 def check_table(table):

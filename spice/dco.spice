@@ -50,17 +50,17 @@ Xcell29 fwd29   fwd30  ret30 ret29   code_pass29 VDD VSS dco_coarse_cell_odd
 Xcell30 fwd30   fwd31  VSS   ret30   VSS         VDD VSS dco_coarse_cell
 
 * ------------------------------------------------------------------ load sync
-* load is sampled on the fall of ring_in. take is high for the one cycle
-* after a load edge, and while en is low, and lets every code flop take the
-* bus once, so the whole word is taken in one cycle from a settled bus.
+* load is sampled on the fall of ring_in, on the fine flops' clock. take is
+* high for the one cycle after a load edge, and while en is low, and lets
+* every code flop take the bus once, so the whole word is taken in one cycle
+* from a settled bus.
 * Two stages resolve a load edge that lands on the sampling edge before the
 * edge is detected, because a take that rises late still reaches the gated
 * clocks but misses the fine flops, which take their bits first.
-Xclock_sync en ring_in ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_clock
-Xsync1 load  sync1 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
-Xsync2 sync1 sync2 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
-Xsync3 sync2 sync3 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
-Xsync4 sync3 sync4 ckm_sync ckm_b_sync cks_sync cks_b_sync VDD VSS dco_code_flop
+Xsync1 load  sync1 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
+Xsync2 sync1 sync2 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
+Xsync3 sync2 sync3 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
+Xsync4 sync3 sync4 ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_code_flop
 Xpulse sync3 sync4 en take take_b VDD VSS dco_load_pulse
 
 * ------------------------------------------------------------------ code clocks
@@ -132,7 +132,7 @@ Xflop_fine3  fine3  code_fine3  take take_b ckm_fine ckm_b_fine cks_fine cks_b_f
 Xflop_fine4  fine4  code_fine4  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
 
 * ------------------------------------------------------------------ taps
-Xout ring_out out VDD VSS dco_tap
-Xtap ring_out tap VDD VSS dco_tap
+Xout ring_out out VDD VSS dco_out_tap
+Xtap ring_out tap VDD VSS dco_out_tap
 
 .ends dco

@@ -88,21 +88,31 @@ def test_largest_rise_in_either_order_and_none():
 
 
 def test_pair_step_of_a_half_picosecond_each_way():
-    assert measure.pair_step(1.25e-9, 1.2495e-9, 1.25e-9) == pytest.approx(0.5e-12)
-    assert measure.pair_step(1.25e-9, 1.2505e-9, 1.25e-9) == pytest.approx(-0.5e-12)
-
-
-def test_pair_step_cancels_a_linear_drift():
-    drift = 0.2e-12
-    step = measure.pair_step(1.25e-9, 1.2495e-9 + drift, 1.25e-9 + 2 * drift)
-    assert step == pytest.approx(0.5e-12)
+    assert measure.pair_step(1.25e-9, 1.2495e-9) == pytest.approx(0.5e-12)
+    assert measure.pair_step(1.25e-9, 1.2505e-9) == pytest.approx(-0.5e-12)
 
 
 def test_pair_step_rejects_a_missing_period():
     with pytest.raises(measure.MeasureError):
-        measure.pair_step(1.25e-9, float("nan"), 1.25e-9)
+        measure.pair_step(1.25e-9, float("nan"))
     with pytest.raises(measure.MeasureError):
-        measure.pair_step(1.25e-9, -1.0, 1.25e-9)
+        measure.pair_step(-1.0, 1.25e-9)
+
+
+def test_take_windows_run_from_each_take_fall_to_the_next_rise():
+    spans = [(1e-9, 5e-9), (4e-9, 12e-9), (11e-9, 19e-9), (18e-9, 25e-9)]
+    rises = [5e-9, 12e-9, 19e-9]
+    for falls in ([3e-9, 6e-9, 13e-9, 20e-9], [1.2e-9, 3e-9, 6e-9, 13e-9, 20e-9]):
+        windows = measure.take_windows(rises, falls, spans, 25e-9)
+        assert windows == [(3e-9, 5e-9), (6e-9, 12e-9), (13e-9, 19e-9), (20e-9, 25e-9)]
+
+
+def test_take_windows_fail_on_a_missing_or_extra_take():
+    spans = [(1e-9, 5e-9), (4e-9, 12e-9), (11e-9, 19e-9)]
+    with pytest.raises(measure.MeasureError):
+        measure.take_windows([5e-9], [3e-9, 6e-9], spans, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.take_windows([5e-9, 12e-9, 12.5e-9], [3e-9, 6e-9, 12.3e-9, 13e-9], spans, 25e-9)
 
 
 def test_mean_period_skips_the_settling_edges():
@@ -118,7 +128,7 @@ def test_mean_period_of_a_half_picosecond_step_through_the_edge_timing():
         time, value = clock(periods, step=0.1e-12)
         rises = wave.crossings(time, value, 0.9, "rise")
         edges = np.concatenate([[0.0], np.cumsum(periods)])
-        windows = [(edges[0], edges[8]), (edges[8], edges[16]), (edges[16], edges[24])]
+        windows = [(edges[0], edges[8]), (edges[8], edges[16])]
         found = [measure.mean_period(rises, start + 1e-13, stop + 1e-13, 1, 5) for start, stop in windows]
         assert measure.pair_step(*found) == pytest.approx(step, abs=0.05e-12)
 
