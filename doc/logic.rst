@@ -924,7 +924,8 @@ the rising edge, no trim, no fb count watch and a pull that never
 engages) made at least one bench fail.
 
 Synthesis of ``vertile_logic`` with the flow's Yosys script onto
-sky130_fd_sc_hd at tt gave 9002 cells and 78809 um2, and OpenSTA gave
+sky130_fd_sc_hd at tt gave 9002 cells, of which 1142 are flops (324 of
+them the gain table), and 78809 um2, and OpenSTA gave
 3.41 mW at 50 MHz with every net toggling once in ten cycles, 78 % of it
 in the flops. These figures come from the synthesised netlist, without
 placement or wiring, from a scratch run of the same commands as
