@@ -879,15 +879,17 @@ fb rises 20 ps after REF. The benches are listed below.
        lock), ratio changes to 15, 9 and 16 (N launched 10 ns before the
        code, within 0.5 % after 1.5 us, lock again), standby (code held,
        ring stopped), relock with the ring 1 % slow and 1 % fast (first
-       sample in range, lock within 2 us), a ring that turns twice as fast
+       sample in range, lock within 2 us), a restart latency 1 ns longer
+       met by the delay select, a ring that turns twice as fast
        while tracking (caught by the fb count, band search, lock), and a
        cold start where no X exists (cal_fail, crossings off, every ratio
        searched, lock, and loss of lock going straight to band search)
 
-The figures of ``vertile_logic_tb`` are listed below. They come from the
-behavioural stand-ins, with the relock delay set to 13 steps of 80 ps and a
-trim of one period, and not from the schematic or the model. Times are
-REF cycles of 20 ns.
+The figures of ``vertile_logic_tb`` are listed below, each counted from
+the register write to the rise of ``locked``, as the bench prints them.
+They come from the behavioural stand-ins, with the relock delay set to 13
+steps of 80 ps and a trim of one period, and not from the schematic or the
+model. Times are REF cycles of 20 ns.
 
 .. list-table::
    :header-rows: 1
@@ -896,27 +898,31 @@ REF cycles of 20 ns.
    * - Figure
      - Cycles
      - Time (us)
-   * - Cold start at N = 16, run to lock
-     - 1034
+   * - Cold start at N = 16
+     - 1037
      - 20.7
-   * - Ratio change 16 to 15, change to lock
-     - 71
-     - 1.42
-   * - Ratio change 15 to 9, change to lock
-     - 46
-     - 0.92
-   * - Relock, ring 1 % slow, restart to lock
-     - 49
-     - 0.98
-   * - Relock, ring 1 % fast, restart to lock
-     - 49
-     - 0.98
-   * - Cold start where no X exists, run to lock
-     - 3330
+   * - Ratio change 16 to 15
+     - 79
+     - 1.58
+   * - Ratio change 15 to 9
+     - 48
+     - 0.96
+   * - Relock, ring 1 % slow
+     - 51
+     - 1.02
+   * - Relock, ring 1 % fast
+     - 52
+     - 1.04
+   * - Relock, restart latency 1 ns longer, delay select 1
+     - 42
+     - 0.84
+   * - Cold start where no X exists
+     - 3332
      - 66.6
 
 Lock here is the lock flag, 32 cycles within 2 TDC steps (60 ps). The
-first sample after each relock was 6 steps off. ``python3 -m pytest -q
+first sample after a relock was 6 steps off with the ring 1 % off, and 2
+steps off with the longer latency. ``python3 -m pytest -q
 tests/test_logic_blocks.py`` runs all eight benches in about 3 s of CPU.
 Each of 18 single changes to the RTL (among them an arbiter read before
 both edges, X from one pass, no stop on the second flag, N launched on

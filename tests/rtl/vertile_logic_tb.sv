@@ -332,6 +332,22 @@ module vertile_logic_tb;
         wait_lock(200, cycles);
         check("lock after the relock cases", locked && mode == TRACK);
 
+        // a restart latency 1 ns longer, met by 12 steps less of delay line
+        repeat (40) @(posedge clk);
+        write_register(6'h00, 16'h0003);
+        ring.start_delay = 1220.0;
+        write_register(6'h05, 16'h0101);
+        mark = cycle;
+        write_register(6'h00, 16'h0001);
+        wait_lock(200, cycles);
+        first_error = first_sample_after(mark);
+        check("1 ns restart offset met by the delay select", first_error > -4 && first_error < 4
+                                                              && locked && cycle - mark <= 100);
+        $display("     relock with 1 ns more latency: first sample %0d, lock after %0d cycles",
+                 first_error, cycle - mark);
+        ring.start_delay = 220.0;
+        write_register(6'h05, 16'h010D);
+
         // ------------------------------------------------------------- loss of lock
         // the ring turns twice as fast: loss, a frequency-locked step that
         // cannot settle, then band search at N = 16 and lock again
