@@ -924,7 +924,7 @@ Lock here is the lock flag, 32 cycles within 2 TDC steps (60 ps). The
 first sample after a relock was 6 steps off with the ring 1 % off, and 2
 steps off with the longer latency. ``python3 -m pytest -q
 tests/test_logic_blocks.py`` runs all eight benches in about 3 s of CPU.
-Each of 18 single changes to the RTL (among them an arbiter read before
+Each of 15 single changes to the RTL (among them an arbiter read before
 both edges, X from one pass, no stop on the second flag, N launched on
 the rising edge, no trim, no fb count watch and a pull that never
 engages) made at least one bench fail.
