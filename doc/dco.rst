@@ -487,11 +487,15 @@ their own in three free-running groups and the binary fine stage (run folder
 
 Bench ``dco`` times periods between rising edges of the DCO output, with
 the spine load in place, and takes duty at the spine. Every code change
-drives ``load`` high, as REF does at the top level, and the code bus follows
-300 ps later. The DCO acts on a new word 3.5 to 4.5 periods after the load
-edge (measured at tt), so the bench times each code between 5 periods after
-its own load edge and 3 periods after the next one, and the next change is
-made while a code is still being timed. Slow and fast bands run in separate
+drives ``load`` high for 1.5 periods, as REF does at the top level, and the
+code bus follows 300 ps later. The synchroniser raises ``take`` 2 to 3.5
+periods of the old code after the load edge, and the DCO takes the word
+while ``take`` is high. Each code is timed in its own window, which opens at
+the fall of its ``take`` pulse and closes at the rise of the next one, and
+the first period in the window is dropped. The bench reads ``take`` from the
+waveform and fails unless each load edge gave exactly one pulse. The load
+edges are spaced so that a late ``take`` followed by an early one still
+leaves the periods that the code needs. Slow and fast bands run in separate
 transients, each with at least 50 time steps in its shortest period.
 
 The overlap ratio of band K is the fine range of band K+1,
@@ -505,11 +509,12 @@ corner. The lower bands are not timed, to keep the run short, and
 The fine step is timed at every carry of the fine word: 0 to 1, the binary
 carries 1 to 2, 3 to 4, 7 to 8 and 15 to 16, every segment step
 (32 k - 1 to 32 k for k = 1 to 15) and 510 to 511, in every band whose fine
-range holds 800 MHz. Each pair is timed as a, b, a in one transient, one
-period each, and the step is the mean period of a less that of b, so that a
-slow drift of the ring cancels. ``fine_step_ps`` is the largest step in size,
-``fine_step_signed_ps`` the same step with its sign, and
-``fine_step_rise_ps`` the largest rise of the period, with its band and code.
+range holds 800 MHz. Each pair is timed as a then b in one transient, two
+periods each, and the step is the mean period of a less that of b.
+``fine_step_ps`` is the largest step in size, ``fine_step_signed_ps`` the
+same step with its sign, and ``fine_step_rise_ps`` the largest rise of the
+period, with its band and code. The duty of the 400 and 800 MHz codes is
+taken over three periods of each.
 
 The error of a step from the time step was found once at tt, on the earlier
 fine stage, with the codes (29, 255), (29, 256), (29, 255): trtol = 1 and a

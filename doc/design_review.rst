@@ -24,12 +24,12 @@ Each finding below, made on the plan before design work, is a concrete case that
      - fb high for one DCO period falls before the TDC strobe when the DCO is more than about 8 % fast, so a fast DCO reads as late and band search or loss of lock runs away.
      - High
      - div_tspc holds fb high from terminal count to count N/2, so a lead up to about 10 ns reads full scale early.
-     - Bench tdc prints ``full_scale_errors`` for leads of 1, 2, 5 and 10 ns; bench divider prints ``fb_high_min_pct``. Logic bench case with the DCO twice too fast: not built yet (logic bench).
+     - Bench tdc prints ``full_scale_errors`` for leads of 1, 2, 5 and 10 ns; bench divider prints ``fb_high_min_pct``. Icarus testbench ``vertile_logic_tb`` runs a ring that turns twice as fast while tracking (caught by the fb count, then band search and lock), on behavioural stand-ins. The logic bench around the model: not built yet.
    * - R2
      - Band search from a first-edge race after a restart leaves stored codes 2.5 to 8 % fast, so a ratio change at ff_cold misses 1.5 us.
      - High
      - freq_count counts fb over 32 reference cycles with the DCO running, then a frequency-locked step; the ratio table holds locked or interpolated codes; a new N waits for terminal count.
-     - Model row ratio_step at every corner and adjacent pair, and a logic bench case with a 1 ns restart offset: not built yet (model, logic bench).
+     - Icarus testbenches ``band_search_tb`` (counted search, retry in the band above) and ``vertile_logic_tb`` (a restart latency 1 ns longer met by the delay select, ratio changes), on behavioural stand-ins. Model row ratio_step at every corner and adjacent pair: not built yet (model).
    * - R3
      - Taking X as the larger of the two passes adds the offset between the counting paths and leaves a hole of 25 to 40 ps at every boundary, where the loop limit-cycles.
      - High
@@ -49,7 +49,7 @@ Each finding below, made on the plan before design work, is a concrete case that
      - At ss_hot 800 MHz may lie only in the top band, which has no band above it, so calibration fails and crossing is forbidden.
      - High
      - Both the boundary above and the one below the operating band are calibrated, where each exists, and X is the larger result plus G.
-     - Bench dco_cal calibrates both boundaries at every corner. Logic bench case with K = 30: not built yet (logic bench).
+     - Bench dco_cal calibrates both boundaries at every corner. Icarus testbench ``cal_sequencer_tb`` has cases at K = 30 and K = 0 with one boundary.
    * - R7
      - With an integer (K, F) state, beta times e rounds to zero for small errors and the loop holds a static error.
      - Medium
@@ -99,7 +99,7 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - Band search sets only K, so at cold start the target can lie half a coarse step away; fb then drifts about 1.2 ns a reference cycle against a 0.96 ns TDC span and the frequency-locked step never sees two samples in range.
      - High
      - Extend the count-based search to the upper bits of F with the counter at N = 4, then restart the counter aligned to REF.
-     - Not built yet: band search and the model's cold start at every ratio, listed in ``signoff/pending``.
+     - Icarus testbench ``band_search_tb`` checks the searched codes, the counter ratio of each phase and the aligned restart at N = 16, 8 and 12; ``vertile_logic_tb`` runs a cold start at N = 16 to lock. The model's cold start at every ratio: not built yet, listed in ``signoff/pending``.
    * - S2
      - With a guard G, (K+1, X) is about 5 ps faster than (K, 511); a target in that gap makes the loop alternate between the two codes and the phase moves about 40 ps a cycle.
      - High
@@ -109,12 +109,12 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - At relock a first count trimmed in whole DCO periods can leave fb 1.25 ns off, past the TDC range, so the integral path gets no preset.
      - Medium
      - Also delay the DCO enable in steps finer than the TDC range, over one DCO period; run relock at every ratio with the worst residue.
-     - Not built yet (standby sequencer, model row relock), listed.
+     - Icarus testbenches ``standby_tb`` (delay select, trim) and ``vertile_logic_tb`` (relock with the ring 1 % slow and 1 % fast, first sample in range). The enable delay line and the model row relock: not built yet, listed.
    * - S4
      - On a ratio change the new code acts at once but the new N waits for terminal count, so fb lands about 2.2 ns early and stays out of range.
      - High
      - Launch N on the falling REF edge before the code's rising edge; let saturated samples steer by sign; require lock to return in the bench.
-     - Not built yet (ratio table, model row ratio_step), listed.
+     - Icarus testbenches ``ratio_change_tb`` (falling-edge launch, table codes) and ``freq_lock_tb`` (saturated samples steer by sign), and ``vertile_logic_tb`` (lock returns after ratio changes to 15, 9 and 16). Model row ratio_step: not built yet, listed.
    * - S5
      - A carry or borrow that reaches the edge between the coarse line and the fine stage mixes old coarse with new fine delay, giving a half period near 44 % at tt.
      - High
@@ -124,7 +124,7 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - A calibration comparison at 400 MHz needs 40 ns for the 4th fb but the logic reads the arbiter after 20 ns, sees the cleared state and sets cal_fail.
      - High
      - Read the arbiter only after both 4th fb edges, with a timeout, then stop and reset.
-     - Bench dco_cal judges the first retimed fb edges and stops the paths only after both have arrived, because fb at N = 4 is high for two DCO periods and a later edge aliases. Calibration sequencer and its logic bench case at N = 8: not built yet, listed.
+     - Bench dco_cal judges the first retimed fb edges and stops the paths only after both have arrived, because fb at N = 4 is high for two DCO periods and a later edge aliases. Icarus testbench ``cal_sequencer_tb`` runs the sequencer at the band of N = 8, reads no decision before both edges and times out on a dead replica.
 
 3. Findings on the first landing
 ================================
