@@ -509,12 +509,16 @@ corner. The lower bands are not timed, to keep the run short, and
 The fine step is timed at every carry of the fine word: 0 to 1, the binary
 carries 1 to 2, 3 to 4, 7 to 8 and 15 to 16, every segment step
 (32 k - 1 to 32 k for k = 1 to 15) and 510 to 511, in every band whose fine
-range holds 800 MHz. Each pair is timed as a then b in one transient, two
-periods each, and the step is the mean period of a less that of b.
-``fine_step_ps`` is the largest step in size, ``fine_step_signed_ps`` the
-same step with its sign, and ``fine_step_rise_ps`` the largest rise of the
-period, with its band and code. The duty of the 400 and 800 MHz codes is
-taken over three periods of each.
+range holds 800 MHz. Each pair is timed as a then b in one transient, one
+period each, and the step is the period of a less that of b. The fine
+transients take at least 150 time steps a period, where 50 left the period
+of one code scattering by about 0.5 ps from cycle to cycle, and each starts
+with its first code once more, untimed, because the period drifts by about
+1 ps over the first periods after a start. ``fine_step_ps`` is the largest
+step in size, ``fine_step_signed_ps`` the same step with its sign, and
+``fine_step_rise_ps`` the largest rise of the period, with its band and
+code. The duty of the 400 and 800 MHz codes is taken over three periods of
+each.
 
 The error of a step from the time step was found once at tt, on the earlier
 fine stage, with the codes (29, 255), (29, 256), (29, 255): trtol = 1 and a

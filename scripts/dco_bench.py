@@ -22,13 +22,14 @@ import waveform as wave  # noqa: E402
 SPINE_LOAD   = 150e-15
 START        = 0.2e-9
 STEPS        = 50
+FINE_STEPS   = 150
 BUS_DELAY    = 0.3e-9
 LOAD_HIGH    = 1.5
 TAKE_LOW     = 2.0
 TAKE_HIGH    = 3.5
 SETTLE       = 1
 BAND_CYCLES  = 1
-STEP_CYCLES  = 2
+STEP_CYCLES  = 1
 DUTY_CYCLES  = 3
 MARGIN       = 0.3
 GROUP_SPREAD = 1.6
@@ -79,19 +80,19 @@ def schedule(segments):
     TAKE_LOW to TAKE_HIGH periods of the old code after the load edge and
     lasts about a period. Each change waits until the code before it has
     had its settling period and its timed cycles after its own take, even
-    when that take came late and the next one comes early. The short load
-    pulse lets the synchroniser settle from its fall before the window.
+    when that take came late and the next one comes early.
     """
     events = {pin: [] for pin in deck.CODE_PINS}
     events["load"] = [(0.0, 0)]
     loads = []
     now, before = START, segments[0][1]
     for index, (code, period, cycles) in enumerate(segments):
+        slower = max(before, period)
         for pin, bit in deck.code_bits(*code).items():
             events[pin].append((now + BUS_DELAY if index else 0.0, bit))
-        events["load"] += [(now, 1), (now + LOAD_HIGH * max(before, period), 0)]
+        events["load"] += [(now, 1), (now + LOAD_HIGH * slower, 0)]
         loads.append((now, period))
-        now += (TAKE_HIGH * before + max(before, period) - TAKE_LOW * period
+        now += (TAKE_HIGH * before + slower - TAKE_LOW * period
                 + (SETTLE + cycles + 1 + MARGIN) * period)
         before = period
     spans = [(load, following + TAKE_LOW * period)
@@ -99,14 +100,21 @@ def schedule(segments):
     return events, spans, spans[-1][1]
 
 
-def run_groups(corner, name, groups, nodes):
-    """One transient a group of segments; each group's waveform and code windows."""
+def run_groups(corner, name, groups, nodes, steps=STEPS, lead=False):
+    """One transient a group of segments; each group's waveform and code windows.
+
+    With lead, a group starts with its first code once more, untimed,
+    because the ring's period drifts by about 1 ps over the first periods
+    after a start.
+    """
+    if lead:
+        groups = [[(group[0][0], group[0][1], 2)] + group for group in groups]
     netlist = deck.Deck(f"vertile dco: {name}", corner.vdd)
     circuit(netlist, corner, groups[0][0][0])
     commands, plans = [], []
     for index, segments in enumerate(groups):
         events, spans, stop = schedule(segments)
-        step = min(period for _, period, _ in segments) / STEPS
+        step = min(period for _, period, _ in segments) / steps
         commands += [netlist.alter(pin, items) for pin, items in events.items()]
         commands += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      f"wrdata {name}{index}.txt {' '.join(nodes + ['v(xdco.take)'])}", "destroy all"]
@@ -120,7 +128,7 @@ def run_groups(corner, name, groups, nodes):
         take = data["v(xdco.take)"]
         windows = measure.take_windows(wave.crossings(data["time"], take, half, "rise"),
                                        wave.crossings(data["time"], take, half, "fall"), spans, stop)
-        runs.append((data, windows))
+        runs.append((data, windows[1:] if lead else windows))
     return runs, minutes
 
 
@@ -193,15 +201,16 @@ def fine_sweep(corner, table):
     bands = measure.bands_holding(table, TARGET_HIGH)
     segments, pairs, duty_codes = fine_segments(table, bands)
     count = 2 * len(pairs)
-    groups = chunks(segments[:count], 2 * (GROUP_SIZE // 2)) + [segments[count:]]
-    runs, minutes = run_groups(corner, "fine", groups, ["v(out)", "v(spine)"])
-    periods = [period for data, windows in runs[:-1]
+    groups = chunks(segments[:count], 2 * (GROUP_SIZE // 2))
+    runs, minutes = run_groups(corner, "fine", groups, ["v(out)"], FINE_STEPS, lead=True)
+    periods = [period for data, windows in runs
                for period in window_periods(data, windows, STEP_CYCLES, corner.vdd)]
     steps = [measure.pair_step(*periods[2 * index:2 * index + 2]) for index in range(len(pairs))]
 
     half = corner.vdd / 2
     duties = []
-    data, windows = runs[-1]
+    runs, minutes_duty = run_groups(corner, "duty", [segments[count:]], ["v(out)", "v(spine)"])
+    data, windows = runs[0]
     rises = wave.crossings(data["time"], data["v(out)"], half, "rise")
     for start, stop in windows:
         taken = rises[rises >= start]
@@ -209,7 +218,7 @@ def fine_sweep(corner, table):
             raise measure.MeasureError(f"no settled clock edge after {start:.4g} s")
         duties.append(measure.duty_range(data["time"], data["v(spine)"], half, taken[SETTLE], stop,
                                          least=DUTY_CYCLES))
-    return bands, pairs, steps, duties, duty_codes, minutes
+    return bands, pairs, steps, duties, duty_codes, minutes + minutes_duty
 
 
 def write_steps(path, pairs, steps):
