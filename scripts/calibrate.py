@@ -33,17 +33,20 @@ TARGET_PERIOD    = 1.25e-9     # 800 MHz picks the operating band
 RATIO            = 4           # both counters during a comparison
 COMPARE_EDGE     = 1           # retimed fb edge judged by the arbiter
 GUARD            = 4           # G, codes added to the larger boundary result
-STRIDE           = 1           # first search step, doubled while the decision holds
+SEARCH_LIMIT     = 10          # comparisons a pass before the search gives up
+BISECT_WIDTH     = 4           # codes of a bracket halved, not cut by its leads
 SPINE_LOAD       = 150e-15
 STEPS            = 50          # time steps in the shortest period of a transient
-GROUP_SPREAD     = 1.6         # longest over shortest period in one transient
 EDGE             = 40e-12      # driver input ramp
-START            = 0.3e-9      # enable rise of a period run
-RESTART          = 1.3         # periods the ring is stopped between two codes
-SETTLE_EDGES     = 2           # rising edges dropped after a start
-WINDOW           = 6.0         # estimated periods a code runs in a period run
+START            = 0.3e-9      # enable rise of every transient
+RELEASE          = 0.1e-9      # counter reset and arbiter clear release
+SETTLE_EDGES     = 1           # rising edges dropped after a start
+MEAN_PERIODS     = 4           # periods averaged, an even count
+WINDOW           = 7.0         # estimated periods a code runs in a period run
 FIRST_WINDOW     = 8.0         # the same before any period of the corner is known
-SETTLE_LIMIT     = 10e-12      # three periods after a start must agree this well
+SETTLE_SPREAD    = 0.008       # periods after a start must agree this well, of the period
+STOP_MARGIN      = 0.5         # periods from the later expected judged edge to the stop
+LATE_READ        = 1.5         # periods more for an arbiter still deciding at the stop
 ARBITER_BOUND    = 5e-12       # offset and dead zone allowed to the arbiter
 
 # Gate-delay scale of each process against tt, for dwell times only.
@@ -55,45 +58,47 @@ class CalibrationError(Exception):
 
 
 # ======================================================================= search
-def search(decide, start, stride=STRIDE):
+def search(decide, start, slope, limit=SEARCH_LIMIT):
     """Smallest fine code at which the moving path leads, or None.
 
-    From start the code steps down while the moving path leads, else up
-    until it leads. Each step doubles the last while the decision holds,
-    and the bracket found is then halved down to one code. decide(code)
-    runs one comparison and returns True when the moving path leads.
+    decide(code) runs one comparison and returns (leads, lead), where lead
+    is how much earlier the moving path's judged fb edge came (negative when
+    it came later). slope is the lead that one code gains. Until a leading
+    code lies above a lagging one, each step goes one code past the code
+    where the last lead would vanish, and at least two codes, because the
+    arbiter's offset moves the decision away from zero lead. The bracket is
+    then halved. The search ends at a leading code with a lagging code one
+    below it, the step the sequencer itself stops on.
     """
-    if stride < 1:
-        raise CalibrationError("search stride must be at least 1")
-    code = min(max(int(start), 0), FINE_MAX)
-    step = stride
-    if decide(code):
-        while True:
-            leading = code
-            if code == 0:
-                return 0
-            code = max(0, code - step)
-            step *= 2
-            if not decide(code):
-                low, high = code, leading
-                break
-    else:
-        while True:
-            lagging = code
-            if code == FINE_MAX:
-                return None
-            code = min(FINE_MAX, code + step)
-            step *= 2
-            if decide(code):
-                low, high = lagging, code
-                break
-    while high - low > 1:
-        middle = (low + high) // 2
-        if decide(middle):
-            high = middle
+    if not slope > 0:
+        raise CalibrationError("the search needs a positive lead per code")
+    code = min(max(int(round(start)), 0), FINE_MAX)
+    low, high, width = None, None, None
+    for _ in range(limit):
+        leads, lead = decide(code)
+        step = max(2, int(round(abs(lead) / slope)) + 1)
+        if leads:
+            high, high_lead = code, lead
         else:
-            low = middle
-    return high
+            low, low_lead = code, lead
+
+        if high is not None and low is not None:
+            if high - low == 1:
+                return high
+            middle = (low + high) // 2
+            if high - low > BISECT_WIDTH and high_lead > low_lead and (width is None or 2 * (high - low) <= width):
+                middle = int(round(low + (high - low) * -low_lead / (high_lead - low_lead)))
+            width = high - low
+            code = min(max(middle, low + 1), high - 1)
+        elif high is not None:
+            if high == 0:
+                return 0
+            code = max(high - step, 0)
+        else:
+            if low == FINE_MAX:
+                return None
+            code = min(low + step, FINE_MAX)
+    raise CalibrationError(f"the search found no threshold in {limit} comparisons from code {start}")
 
 
 def boundary_code(first, second):
@@ -295,129 +300,91 @@ def code_events(prefix, when, code):
 
 
 # ======================================================================= period runs
-def group_codes(codes, period_of, spread=GROUP_SPREAD):
-    """Codes in runs of similar period, slowest first, in their given order within a run."""
-    ordered = sorted(codes, key=lambda code: -period_of(*code))
-    groups, current = [], []
-    for code in ordered:
-        if current and period_of(*current[0]) > spread * period_of(*code):
-            groups.append(current)
-            current = []
-        current.append(code)
-    if current:
-        groups.append(current)
-    return groups
+def settled_period(rises, begin, end, settle=SETTLE_EDGES, count=MEAN_PERIODS, spread=SETTLE_SPREAD):
+    """Mean period after the settling edges of one code window, and its standard error.
 
-
-def settled_period(rises, begin, end, settle=SETTLE_EDGES, limit=SETTLE_LIMIT):
-    """Median of the three periods after the settling edges of one code window.
-
-    rises are the rising-edge times of the whole run. The three periods
-    must lie within limit of each other, so a code that has not settled
-    fails; the median keeps a single period off by the solver's step
-    error out of the result.
+    rises are the rising-edge times of the whole run. The periods averaged
+    must lie within spread of their mean of each other, so a code that has
+    not settled fails. The solver's error grows with its step, a fiftieth
+    of the period, so the bound does too. The count is even because the
+    solver's grid makes consecutive periods alternate by a few ps.
     """
     taken = rises[(rises >= begin) & (rises < end)]
-    if len(taken) < settle + 4:
+    if len(taken) < settle + count + 1:
         raise CalibrationError(f"{len(taken)} rising edges in the window at {begin:.4g} s, "
-                               f"{settle + 4} needed")
-    periods = np.diff(taken[settle:settle + 4])
-    if periods.max() - periods.min() > limit:
+                               f"{settle + count + 1} needed")
+    periods = np.diff(taken[settle:settle + count + 1])
+    if periods.max() - periods.min() > spread * periods.mean():
         listed = ", ".join(f"{period * 1e12:.2f}" for period in periods)
         raise CalibrationError(f"periods of {listed} ps in the window at {begin:.4g} s: "
                                "the code has not settled")
-    return float(np.median(periods))
+    return float(periods.mean()), float(periods.std(ddof=1) / math.sqrt(count))
+
+
+@dataclass
+class Periods:
+    periods: dict
+    errors:  dict
+    races:   dict
+    minutes: float
 
 
 def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, window=WINDOW):
-    """Period of each code at the main DCO output.
+    """Period of each code at the main DCO output, and the time to its judged fb edge.
 
-    Codes of similar period share one transient, whose time step is a
-    fiftieth of its shortest period. The ring is stopped between codes and
-    started again at the next one; its dwell comes from period_of(K, F).
-    Returns {code: period} and the minutes taken.
+    Every code runs in its own transient from the operating point, so the
+    ring starts fully at rest with the code already taken, as in a
+    comparison. Its counter is released before the enable, and the run
+    lasts window periods of period_of(K, F), with a fiftieth of that
+    period as time step.
     """
     if not codes:
         raise CalibrationError("a period run needs at least one code")
-    groups = group_codes(list(dict.fromkeys(codes)), period_of)
+    codes = list(dict.fromkeys(codes))
     netlist = circuit(header, netlist_path, vdd, f"vertile dco_cal: {name}", False)
-    code_nodes = [f"main_{pin}" for pin in deck.CODE_PINS]
-
-    commands, plans = [], []
-    for index, group in enumerate(groups):
-        windows, enable = [], [(0.0, 0)]
-        code_items = {node: [] for node in code_nodes}
-        now, changed = START, 0.0
-        for code in group:
-            for node, item in code_events("main", changed, code).items():
-                code_items[node].append(item)
-            period = period_of(*code)
-            enable += [(now, 1), (now + window * period, 0)]
-            windows.append((code, now, now + window * period))
-            changed = now + (window + RESTART / 2) * period
-            now += (window + RESTART) * period
-        step = min(period_of(*code) for code in group) / STEPS
-        commands += [netlist.alter(node, items, EDGE) for node, items in code_items.items()]
-        commands += [netlist.alter("main_en", enable, EDGE),
-                     f"tran {step:.4g} {now:.6g} 0 {step:.4g}",
-                     f"wrdata {name}{index}.txt v(main_out)", "destroy all"]
-        plans.append(windows)
-    netlist.control(*commands)
-    minutes = run_deck(netlist, name, workdir)
-
-    periods = {}
-    for index, windows in enumerate(plans):
-        data = wave.load(Path(workdir) / f"{name}{index}.txt")
-        rises = wave.crossings(data["time"], data["v(main_out)"], vdd / 2, "rise")
-        for code, begin, end in windows:
-            periods[code] = settled_period(rises, begin, end)
-    return periods, minutes
-
-
-def race_run(header, netlist_path, vdd, workdir, codes, name, period_of):
-    """Time from the enable to the first retimed fb edge of each code, main path alone.
-
-    Each code starts from rest in its own transient with the counter
-    released before the enable, as in a comparison. Returns {code: time}
-    and the minutes taken.
-    """
-    netlist = circuit(header, netlist_path, vdd, f"vertile dco_cal: {name}", False)
-    release = START - Bench.START_LEAD
-    commands = []
+    commands, stops = [], []
     for index, code in enumerate(codes):
         period = period_of(*code)
-        stop = START + (RATIO * COMPARE_EDGE + 1.5) * period
+        stop = START + window * period
+        stops.append(stop)
         commands += [netlist.alter(node, [item], EDGE) for node, item in code_events("main", 0.0, code).items()]
-        commands += [netlist.alter("main_rst", [(0.0, 1), (release, 0)], EDGE),
-                     netlist.alter("main_en", [(0.0, 0), (START, 1)], EDGE),
+        commands += [netlist.alter("main_en", [(0.0, 0), (START, 1)], EDGE),
+                     netlist.alter("main_rst", [(0.0, 1), (RELEASE, 0)], EDGE),
                      f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
-                     f"wrdata {name}{index}.txt v(main_fb)", "destroy all"]
+                     f"wrdata {name}{index}.txt v(main_out) v(main_fb)", "destroy all"]
     netlist.control(*commands)
     minutes = run_deck(netlist, name, workdir)
 
-    times = {}
-    for index, code in enumerate(codes):
+    result = Periods({}, {}, {}, minutes)
+    for index, (code, stop) in enumerate(zip(codes, stops)):
         data = wave.load(Path(workdir) / f"{name}{index}.txt")
-        rises = wave.crossings(data["time"], data["v(main_fb)"], vdd / 2, "rise")
-        rises = rises[rises > START]
-        if len(rises) < COMPARE_EDGE:
-            raise CalibrationError(f"no fb edge {COMPARE_EDGE} after the start of {code}")
-        times[code] = float(rises[COMPARE_EDGE - 1] - START)
-    return times, minutes
+        rises = wave.crossings(data["time"], data["v(main_out)"], vdd / 2, "rise")
+        fb_rises = wave.crossings(data["time"], data["v(main_fb)"], vdd / 2, "rise")
+        result.periods[code], result.errors[code] = settled_period(rises, START, stop)
+        result.races[code] = race_time(fb_rises, START, stop)
+    return result
 
 
-def race_start(guess, held_time, guess_time, slope):
-    """Fine code where the moving path's first fb edge meets the held path's.
+def race_time(fb_rises, begin, end, edge=COMPARE_EDGE):
+    """Time from the enable to the judged fb edge inside one code window."""
+    taken = fb_rises[(fb_rises > begin) & (fb_rises < end)]
+    if len(taken) < edge:
+        raise CalibrationError(f"no fb edge {edge} in the window at {begin:.4g} s")
+    return float(taken[edge - 1] - begin)
 
-    guess is a code of the moving band, with its race time guess_time
-    against held_time of the held code. slope is the period step of one
-    fine code in the moving band; the first fb edge moves by about
-    RATIO + 1/2 periods of it.
+
+def race_start(held_time, slow_time, fast_time):
+    """Fine code of the moving band whose judged fb edge meets the held code's.
+
+    slow_time and fast_time are the race times of the moving band at F = 0
+    and F = 511, taken as straight in F. Returns the code, clipped to the
+    fine range, and the race time gained by one code.
     """
-    if not slope > 0:
-        raise CalibrationError("the moving band has no fine slope")
-    code = guess + (guess_time - held_time) / ((RATIO * COMPARE_EDGE + 0.5) * slope)
-    return int(min(max(round(code), 0), FINE_MAX))
+    gain = (slow_time - fast_time) / FINE_MAX
+    if not gain > 0:
+        raise CalibrationError("the moving band's fb edge does not come earlier as F rises")
+    code = (slow_time - held_time) / gain
+    return int(min(max(round(code), 0), FINE_MAX)), gain
 
 
 # ======================================================================= comparisons
@@ -430,7 +397,6 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
-        self.started = False
 
     def command(self, text):
         self.count += 1
@@ -449,31 +415,10 @@ class Session:
                     continue
                 break
             reply.append(line.rstrip())
-        # A stop point ends the transient with a doAnalyses line, which is
-        # the normal end of every step here. With mismatch the first stop
-        # reports too many iterations instead of a pause, and the transient
-        # resumes from it unharmed, so that line is dropped only where the
-        # stop condition was met in the same reply.
-        stopped = any("condition met: stop" in line.lower() for line in reply)
-        kept = [line for line in reply
-                if not (stopped and line.lower().lstrip().startswith("doanalyses:"))]
-        failed = deck.failure("\n".join(kept))
+        failed = deck.failure("\n".join(reply))
         if failed is not None:
             raise CalibrationError(f"comparisons: ngspice printed '{failed}'")
         return reply
-
-    def run_to(self, when, tran):
-        self.command("delete all")
-        self.command(f"stop when time > {when:.9g}")
-        if self.started:
-            self.command("resume")
-        else:
-            self.command(tran)
-            self.started = True
-        now = self.value("time[length(time)-1]")
-        if now < when:
-            raise CalibrationError(f"transient stopped at {now:.4g} s before {when:.4g} s")
-        return now
 
     def value(self, expression):
         for line in self.command(f"print {expression}"):
@@ -505,6 +450,8 @@ class Comparison:
     stop:         float
     comp_leads:   int
     moving_leads: bool
+    lead:         float
+    waveform:     str
 
 
 @dataclass
@@ -515,60 +462,81 @@ class Result:
     expected:    dict = field(default_factory=dict)
     comparisons: list = field(default_factory=list)
     periods:     dict = field(default_factory=dict)
+    errors:      dict = field(default_factory=dict)
+    races:       dict = field(default_factory=dict)
+    late_reads:  int = 0
     minutes:     float = 0.0
     cpu_minutes: float = 0.0
 
 
 class Bench:
-    """Main path, replica and arbiter in one transient driven over a pipe."""
+    """Main path, replica and arbiter, one transient a comparison, driven over a pipe.
 
-    RESET_HOLD = 0.3e-9     # counters and arbiter held in reset before a start
-    START_LEAD = 0.2e-9     # reset release to enable rise
+    Each comparison starts from the operating point with its codes in
+    place. A code set while a ring is stopped reaches the fine stage only
+    at the first ring edge after the start, so a restart would run its
+    first traversal at the previous code, and a short rest leaves the ring
+    nodes unlike those after a REF cycle at rest.
+    """
 
-    def __init__(self, header, netlist_path, vdd, workdir, period_of, fastest):
+    def __init__(self, header, netlist_path, vdd, workdir, law):
         self.vdd = vdd
-        self.period_of = period_of
-        self.events = parked_events(True)
-        netlist = circuit(header, netlist_path, vdd, "vertile dco_cal: comparisons", True)
-        self.netlist = netlist
-        step = fastest / STEPS
-        self.tran = f"tran {step:.4g} 10u 0 {step:.4g}"
-        path = Path(workdir) / "comparisons.sp"
-        path.write_text(netlist.text())
-        self.session = Session(path, workdir, Path(workdir) / "comparisons.log")
+        self.law = law
+        self.workdir = Path(workdir)
+        self.levels = {}
+        self.netlist = circuit(header, netlist_path, vdd, "vertile dco_cal: comparisons", True)
+        path = self.workdir / "comparisons.sp"
+        path.write_text(self.netlist.text())
+        self.session = Session(path, workdir, self.workdir / "comparisons.log")
         self.session.command("set num_threads=1")
-        self.session.command("save v(main_fb) v(replica_fb) v(comp_leads) v(main_out) v(replica_en)")
-        self.now = 0.2e-9
+        self.session.command("set wr_singlescale")
+        self.session.command("set wr_vecnames")
+        self.session.command("save v(main_fb) v(replica_fb) v(comp_leads) v(main_out)")
+        for node in ("main_en", "replica_en"):
+            self.session.command(self.netlist.alter(node, [(0.0, 0), (START, 1)], EDGE))
+        for node in ("main_rst", "replica_rst", "clear"):
+            self.session.command(self.netlist.alter(node, [(0.0, 1), (RELEASE, 0)], EDGE))
         self.comparisons = []
+        self.late_reads = 0
 
-    def apply(self, changes, when):
-        for node, bit in changes.items():
-            if self.events[node][-1][1] != bit:
-                self.events[node].append((when, bit))
-                self.session.command(self.netlist.alter(node, self.events[node], EDGE))
+    def judged(self, node):
+        name = f"judged_{node}"
+        self.session.command(f"meas tran {name} when v({node})={self.vdd / 2:.4g} "
+                             f"rise={COMPARE_EDGE} from={START:.9g}")
+        return self.session.value(name)
 
     def compare(self, main_code, replica_code, boundary, moving):
-        """One comparison from rest; True when the moving path leads."""
+        """One comparison from rest; (moving path leads, its lead in seconds)."""
         codes = {node: bit for node, (_, bit) in code_events("main", 0.0, main_code).items()}
         codes.update({node: bit for node, (_, bit) in code_events("replica", 0.0, replica_code).items()})
-        begin = self.now
-        self.apply(codes, begin)
-        self.apply({"main_rst": 0, "replica_rst": 0, "clear": 0}, begin + self.RESET_HOLD)
-        start = begin + self.RESET_HOLD + self.START_LEAD
-        self.apply({"main_en": 1, "replica_en": 1}, start)
+        for node, bit in codes.items():
+            if self.levels.get(node) != bit:
+                self.session.command(self.netlist.alter(node, [(0.0, bit)], EDGE))
+                self.levels[node] = bit
 
-        # The judged fb edge comes about RATIO + 1/4 periods after the start.
-        # Stop 0.6 periods after it, well before the next fb edge.
-        slowest = max(self.period_of(*main_code), self.period_of(*replica_code))
-        stop = start + (RATIO * COMPARE_EDGE + 0.85) * slowest + 0.2e-9
-        self.session.run_to(stop, self.tran)
+        # Stop half a period after the later judged edge expected from the
+        # race times, far ahead of the next fb edge four periods on.
+        slowest = max(self.law.period(*main_code), self.law.period(*replica_code))
+        fastest = min(self.law.period(*main_code), self.law.period(*replica_code))
+        expected = max(self.law.race(*main_code), self.law.race(*replica_code))
+        stop = START + expected + STOP_MARGIN * slowest + 0.1e-9
+        step = fastest / STEPS
+        self.session.command(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
         level = self.session.value("v(comp_leads)[length(time)-1]")
-        self.apply({"main_en": 0, "replica_en": 0}, stop)
-        self.apply({"main_rst": 1, "replica_rst": 1, "clear": 1}, stop + 0.1e-9)
 
-        # The rings run on for up to one period after the enable falls, so
-        # the counters stay in reset until they are at rest.
-        self.now = stop + 1.1 * slowest
+        # An arbiter still deciding at the stop was given a lead under a ps.
+        # The comparison runs again with a later stop, as the sequencer reads
+        # it a REF cycle on, still ahead of the next fb edge.
+        if self.vdd / 3 <= level <= 2 * self.vdd / 3:
+            self.late_reads += 1
+            self.session.command("destroy all")
+            stop += LATE_READ * slowest
+            self.session.command(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
+            level = self.session.value("v(comp_leads)[length(time)-1]")
+        main_edge, replica_edge = self.judged("main_fb"), self.judged("replica_fb")
+        name = f"comparison{len(self.comparisons)}.txt"
+        self.session.command(f"wrdata {name} v(main_fb) v(replica_fb) v(comp_leads) v(main_out)")
+        self.session.command("destroy all")
 
         if level > 2 * self.vdd / 3:
             comp_leads = 1
@@ -577,15 +545,12 @@ class Bench:
         else:
             raise CalibrationError(f"comp_leads at {level:.3g} V, not a logic level")
         moving_leads = bool(comp_leads) if moving == "replica" else not comp_leads
+        lead = main_edge - replica_edge if moving == "replica" else replica_edge - main_edge
         self.comparisons.append(Comparison(boundary, moving, main_code, replica_code,
-                                           start, stop, comp_leads, moving_leads))
-        return moving_leads
+                                           START, stop, comp_leads, moving_leads, lead, name))
+        return moving_leads, lead
 
     def finish(self):
-        self.session.run_to(self.now, self.tran)
-        self.session.command("set wr_singlescale")
-        self.session.command("set wr_vecnames")
-        self.session.command("wrdata comparisons.txt v(main_fb) v(replica_fb) v(comp_leads) v(main_out)")
         self.session.close()
 
 
@@ -601,72 +566,63 @@ def boundary_codes(band):
 
 
 def band_periods(header, netlist_path, vdd, workdir, target, scale):
-    """Both fine ends of the operating band and of the bands either side of it.
+    """Fine ends of the operating band and its upper neighbour, and F = 511 below.
 
     The bands come from the estimate and the run is widened by one band a
     side until the operating band has a measured neighbour on each side
-    that exists.
+    that exists. The lowest band is needed at F = 511 alone.
     """
     guess = min([k for k in range(COARSE_MAX + 1) if estimate_period(k, FINE_MAX, scale) <= target],
                 default=COARSE_MAX)
     low, high = max(0, guess - 1), min(COARSE_MAX, guess + 1)
-    periods, minutes, window = {}, 0.0, FIRST_WINDOW
+    measured = Periods({}, {}, {}, 0.0)
+    window = FIRST_WINDOW
     for run in range(COARSE_MAX):
-        codes = [(k, f) for k in range(low, high + 1) for f in (0, FINE_MAX) if (k, f) not in periods]
-        measured, spent = period_run(header, netlist_path, vdd, workdir, codes, f"bands{run}",
-                                     lambda k, f: estimate_period(k, f, scale), window)
-        periods.update(measured)
-        minutes += spent
-        top = {k: p for (k, f), p in periods.items() if f == FINE_MAX}
+        codes = [(low, FINE_MAX)] + [(k, f) for k in range(low + 1, high + 1) for f in (0, FINE_MAX)]
+        codes = [code for code in codes if code not in measured.periods]
+        found = period_run(header, netlist_path, vdd, workdir, codes, f"bands{run}",
+                           lambda k, f: estimate_period(k, f, scale), window)
+        for part in ("periods", "errors", "races"):
+            getattr(measured, part).update(getattr(found, part))
+        measured.minutes += found.minutes
+        top = {k: p for (k, f), p in measured.periods.items() if f == FINE_MAX}
         reached = [k for k, p in top.items() if p <= target]
         if reached:
             band = min(reached)
             if (band == 0 or band - 1 >= low) and (band == COARSE_MAX or band + 1 <= high):
-                return periods, operating_band(top, target), minutes
+                return measured, operating_band(top, target)
         if low == 0 and high == COARSE_MAX:
             raise CalibrationError(f"no band reaches {target * 1e12:.0f} ps")
         low, high = max(0, low - 1), min(COARSE_MAX, high + 1)
-        scale, window = fitted_scale(periods), WINDOW
+        scale, window = fitted_scale(measured.periods), WINDOW
     raise CalibrationError("the band search did not end")
 
 
-def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD, stride=STRIDE,
-        reference=None):
-    """Calibrate the boundaries above and below the band holding the target period.
-
-    With a reference fine code, both passes are also run inside the operating
-    band against (band, reference), where the mean must return the reference;
-    the result is kept under the name "inside".
-    """
+def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD):
+    """Calibrate the boundaries above and below the band holding the target period."""
     header, netlist, workdir = Path(header), Path(netlist), Path(workdir)
     begin = clock.time()
     cpu_begin = child_cpu()
 
-    # Operating band and both ends of its neighbours
+    # Operating band, its neighbours and their race times
     scale = corner_scale(os.environ.get("SIGNOFF_PROCESS", "tt"), vdd,
                          float(os.environ.get("SIGNOFF_TEMP", "25") or 25))
-    periods, band, _ = band_periods(header, netlist, vdd, workdir, target, scale)
-    result = Result(band=band, x_code=None, periods=periods)
+    measured, band = band_periods(header, netlist, vdd, workdir, target, scale)
+    result = Result(band=band, x_code=None, periods=measured.periods, errors=measured.errors,
+                    races=measured.races)
     boundaries = boundary_codes(band)
 
-    # Search start of each boundary from the first fb edge after a start,
-    # because the delay from the enable to the first ring edge differs
-    # between bands and does not cancel in the two passes
-    scale = fitted_scale(periods)
-    law = BandLaw(periods, scale)
-    guesses, slopes = {}, {}
+    # X_start where the judged fb edges meet, straight in F between the
+    # race times of the upper band's ends. The race times hold the delay
+    # from the enable to the first ring edge, which differs between bands.
+    gains = {}
     for name, lower in boundaries:
-        points = {f: p for (k, f), p in periods.items() if k == lower + 1}
-        guesses[name] = int(round(crossing_code(points, periods[(lower, FINE_MAX)])))
-        slopes[name] = (points[0] - points[FINE_MAX]) / FINE_MAX
-    codes = [code for name, lower in boundaries for code in ((lower, FINE_MAX), (lower + 1, guesses[name]))]
-    times, _ = race_run(header, netlist, vdd, workdir, list(dict.fromkeys(codes)), "race", law.period)
-    for name, lower in boundaries:
-        result.expected[name] = race_start(guesses[name], times[(lower, FINE_MAX)],
-                                           times[(lower + 1, guesses[name])], slopes[name])
+        result.expected[name], gains[name] = race_start(measured.races[(lower, FINE_MAX)],
+                                                        measured.races[(lower + 1, 0)],
+                                                        measured.races[(lower + 1, FINE_MAX)])
 
-    fastest = min(law.period(lower, FINE_MAX) for _, lower in boundaries)
-    bench = Bench(header, netlist, vdd, workdir, law.period, fastest)
+    law = BandLaw(measured.periods, fitted_scale(measured.periods), measured.races)
+    bench = Bench(header, netlist, vdd, workdir, law)
     try:
         for name, lower in boundaries:
             start = result.expected[name]
@@ -677,21 +633,14 @@ def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD, stride
             def main_moves(code, lower=lower, name=name):
                 return bench.compare((lower + 1, code), (lower, FINE_MAX), name, "main")
 
-            result.passes[name] = (search(replica_moves, start, stride),
-                                   search(main_moves, start, stride))
-
-        if reference is not None:
-            held = (band, reference)
-            result.passes["inside"] = (
-                search(lambda code: bench.compare(held, (band, code), "inside", "replica"),
-                       reference, stride),
-                search(lambda code: bench.compare((band, code), held, "inside", "main"),
-                       reference, stride))
+            result.passes[name] = (search(replica_moves, start, gains[name]),
+                                   search(main_moves, start, gains[name]))
     except BaseException:
         bench.session.close()
         raise
     bench.finish()
     result.comparisons = bench.comparisons
+    result.late_reads = bench.late_reads
 
     above = ("above" in result.passes, boundary_code(*result.passes.get("above", (None, None))))
     below = ("below" in result.passes, boundary_code(*result.passes.get("below", (None, None))))
@@ -708,18 +657,32 @@ def child_cpu():
 
 
 class BandLaw:
-    """Period of a code, straight between measured fine codes of its band, else estimated."""
+    """Period and race time of a code, straight between measured fine codes of its band.
 
-    def __init__(self, periods, scale):
+    A band with fewer than two measured codes takes the estimate, and its
+    race time is RATIO * COMPARE_EDGE + 1 periods.
+    """
+
+    def __init__(self, periods, scale, races=None):
         self.periods = periods
         self.scale = scale
+        self.races = races or {}
+
+    @staticmethod
+    def straight(values, coarse, fine):
+        points = {f: value for (k, f), value in values.items() if k == coarse}
+        if len(points) < 2:
+            return points.get(fine)
+        codes = sorted(points)
+        return float(np.interp(fine, codes, [points[code] for code in codes]))
 
     def period(self, coarse, fine):
-        points = {f: p for (k, f), p in self.periods.items() if k == coarse}
-        if len(points) >= 2:
-            codes = sorted(points)
-            return float(np.interp(fine, codes, [points[code] for code in codes]))
-        return estimate_period(coarse, fine, self.scale)
+        value = self.straight(self.periods, coarse, fine)
+        return estimate_period(coarse, fine, self.scale) if value is None else value
+
+    def race(self, coarse, fine):
+        value = self.straight(self.races, coarse, fine)
+        return (RATIO * COMPARE_EDGE + 1) * self.period(coarse, fine) if value is None else value
 
 
 # ======================================================================= decision check
@@ -735,18 +698,21 @@ def judged_edges(time, value, level, start, stop, edge=COMPARE_EDGE):
     return float(rises[edge - 1])
 
 
-def decision_errors(data, comparisons, vdd, bound=ARBITER_BOUND):
+def decision_errors(waveforms, comparisons, vdd, bound=ARBITER_BOUND):
     """Decisions that disagree with the measured fb edges by more than the bound.
 
-    The lead is the main path's judged fb edge minus the replica's, so a
-    positive lead means the replica came first and comp_leads must be 1.
-    Returns the count and the lead of each comparison.
+    waveforms holds one waveform a comparison, in order. The lead is the
+    main path's judged fb edge minus the replica's, so a positive lead
+    means the replica came first and comp_leads must be 1. Returns the
+    count and the lead of each comparison.
     """
-    time, level = data["time"], vdd / 2
+    if len(waveforms) != len(comparisons):
+        raise CalibrationError(f"{len(waveforms)} waveforms for {len(comparisons)} comparisons")
+    level = vdd / 2
     errors, leads = 0, []
-    for item in comparisons:
-        main = judged_edges(time, data["v(main_fb)"], level, item.start, item.stop)
-        replica = judged_edges(time, data["v(replica_fb)"], level, item.start, item.stop)
+    for data, item in zip(waveforms, comparisons):
+        main = judged_edges(data["time"], data["v(main_fb)"], level, item.start, item.stop)
+        replica = judged_edges(data["time"], data["v(replica_fb)"], level, item.start, item.stop)
         lead = main - replica
         leads.append(lead)
         if abs(lead) > bound and (lead > 0) != bool(item.comp_leads):

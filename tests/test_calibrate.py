@@ -14,52 +14,98 @@ import waveform as wave  # noqa: E402
 
 
 class Counter:
-    """Comparison stand-in: the moving path leads from a threshold code up."""
+    """Comparison stand-in: the moving path leads from a threshold code up.
 
-    def __init__(self, threshold):
+    The lead grows by slope a code and is half a code at the threshold.
+    """
+
+    def __init__(self, threshold, slope=2.5e-12):
         self.threshold = threshold
+        self.slope = slope
         self.codes = []
 
     def __call__(self, code):
         self.codes.append(code)
-        return self.threshold is not None and code >= self.threshold
+        if self.threshold is None:
+            return False, -(cal.FINE_MAX + 100 - code) * self.slope
+        lead = (code - self.threshold + 0.5) * self.slope
+        return lead > 0, lead
 
 
 # ======================================================================= search
 @pytest.mark.parametrize("threshold", [0, 1, 37, 40, 41, 100, 510, 511])
 @pytest.mark.parametrize("start", [0, 36, 60, 511])
 def test_search_finds_the_threshold_from_either_side(threshold, start):
-    assert cal.search(Counter(threshold), start) == threshold
+    assert cal.search(Counter(threshold), start, 2.5e-12) == threshold
 
 
-def test_search_steps_up_with_doubling_steps_then_halves():
+def test_search_jumps_one_code_past_the_lead_and_halves_the_bracket():
     decide = Counter(45)
-    assert cal.search(decide, 40) == 45
-    assert decide.codes == [40, 41, 43, 47, 45, 44]
-
-
-def test_search_steps_down_while_leading():
+    assert cal.search(decide, 20, 2.5e-12) == 45
+    assert decide.codes == [20, 45, 44]
     decide = Counter(30)
-    assert cal.search(decide, 33) == 30
-    assert decide.codes == [33, 32, 30, 26, 28, 29]
+    assert cal.search(decide, 60, 2.5e-12) == 30
+    assert decide.codes == [60, 29, 30]
 
 
-def test_search_takes_two_comparisons_from_a_good_start():
-    for start in (44, 45):
-        decide = Counter(45)
-        assert cal.search(decide, start) == 45
-        assert len(decide.codes) == 2
+def test_search_steps_two_codes_where_the_lead_is_small():
+    decide = Counter(45)
+    assert cal.search(decide, 44, 1e-9) == 45
+    assert decide.codes == [44, 46, 45]
+
+
+def test_search_past_an_arbiter_offset_takes_four_comparisons():
+    # the arbiter needs 4 ps of lead, about two codes
+    codes = []
+
+    def decide(code):
+        codes.append(code)
+        lead = (code - 100 + 0.5) * 2.5e-12
+        return lead > 4e-12, lead
+
+    assert cal.search(decide, 90, 2.5e-12) == 102
+    assert len(codes) <= 4
+
+
+def test_search_with_a_slope_twice_too_small_still_ends_on_the_threshold():
+    decide = Counter(100)
+    assert cal.search(decide, 50, 1.25e-12) == 100
+    assert len(decide.codes) <= 9
+
+
+def test_search_with_scattered_leads_ends_on_a_leading_code_above_a_lagging_one():
+    generator = np.random.default_rng(7)
+    for threshold in (60, 217, 400):
+        decisions = {}
+
+        def decide(code):
+            lead = (code - threshold + 0.5) * 2.5e-12 + generator.normal(0, 5e-12)
+            decisions[code] = lead > 0
+            return lead > 0, lead
+
+        found = cal.search(decide, threshold - 20, 2.5e-12)
+        assert decisions[found] and not decisions[found - 1]
+        assert abs(found - threshold) <= 8
 
 
 def test_search_reports_no_code_where_the_path_never_leads():
     decide = Counter(None)
-    assert cal.search(decide, 500) is None
+    assert cal.search(decide, 500, 2.5e-12) is None
     assert decide.codes[-1] == cal.FINE_MAX
 
 
-def test_search_refuses_a_zero_stride():
+def test_search_fails_loudly_after_its_limit_and_refuses_a_bad_slope():
+    def flipping(code):
+        return code % 2 == 0, 0.0
+
     with pytest.raises(cal.CalibrationError):
-        cal.search(Counter(3), 0, stride=0)
+        cal.search(lambda code: (False, 0.0) if code < 400 else (True, 0.0), 10, 2.5e-12, limit=5)
+    with pytest.raises(cal.CalibrationError):
+        cal.search(Counter(3), 0, 0.0)
+    with pytest.raises(cal.CalibrationError):
+        cal.search(Counter(3), 0, -1e-12)
+    with pytest.raises(cal.CalibrationError):
+        cal.search(flipping, 100, 2.5e-12)
 
 
 # ======================================================================= codes
@@ -117,39 +163,58 @@ def test_crossing_code_refuses_a_band_that_does_not_speed_up():
         cal.crossing_code({0: 1100e-12}, 1200e-12)
 
 
-def test_race_start_moves_towards_the_later_path_in_both_signs():
-    slope = 0.5e-12
-    edge_step = (cal.RATIO * cal.COMPARE_EDGE + 0.5) * slope
-    assert cal.race_start(100, 5e-9, 5e-9 + 10 * edge_step, slope) == 110
-    assert cal.race_start(100, 5e-9, 5e-9 - 10 * edge_step, slope) == 90
-    assert cal.race_start(5, 5e-9, 5e-9 - 10 * edge_step, slope) == 0
+def test_race_start_meets_the_held_edge_straight_in_f():
+    # the moving band's judged edge comes 5.6 ns at F = 0 and 5.0 ns at 511
+    code, gain = cal.race_start(5.4e-9, 5.6e-9, 5.0e-9)
+    assert code == round(511 / 3)
+    assert gain == pytest.approx(0.6e-9 / 511)
+    assert cal.race_start(5.7e-9, 5.6e-9, 5.0e-9)[0] == 0
+    assert cal.race_start(4.9e-9, 5.6e-9, 5.0e-9)[0] == cal.FINE_MAX
     with pytest.raises(cal.CalibrationError):
-        cal.race_start(100, 5e-9, 5e-9, 0.0)
+        cal.race_start(5.4e-9, 5.0e-9, 5.6e-9)
 
 
-def test_codes_are_grouped_by_period_slowest_first():
-    groups = cal.group_codes([(30, 511), (0, 511), (29, 511), (1, 511)],
-                             lambda k, f: cal.estimate_period(k, f))
-    assert groups[0][0] == (0, 511)
-    assert groups[-1][-1] == (30, 511)
-    for group in groups:
-        periods = [cal.estimate_period(*code) for code in group]
-        assert max(periods) <= cal.GROUP_SPREAD * min(periods)
+def test_race_time_takes_the_judged_fb_edge_of_its_own_window():
+    fb_rises = np.array([0.2, 5.3, 12.0, 21.9]) * 1e-9
+    assert cal.race_time(fb_rises, 0.3e-9, 10e-9) == pytest.approx(5.0e-9)
+    assert cal.race_time(fb_rises, 10e-9, 20e-9) == pytest.approx(2.0e-9)
+    with pytest.raises(cal.CalibrationError):
+        cal.race_time(fb_rises, 12.5e-9, 21e-9)
+
+
+def test_band_law_is_straight_in_f_and_estimates_an_unmeasured_band():
+    periods = {(27, 0): 1500e-12, (27, 511): 1200e-12, (26, 511): 1370e-12}
+    races = {(27, 0): 7.0e-9, (27, 511): 5.6e-9, (26, 511): 6.4e-9}
+    law = cal.BandLaw(periods, 1.0, races)
+    assert law.period(27, 255.5) == pytest.approx(1350e-12)
+    assert law.race(27, 511 / 4) == pytest.approx(6.65e-9)
+    assert law.race(26, 511) == pytest.approx(6.4e-9)
+    assert law.period(20, 511) == pytest.approx(cal.estimate_period(20, 511))
+    assert law.race(20, 511) == pytest.approx((cal.RATIO + 1) * cal.estimate_period(20, 511))
 
 
 # ======================================================================= periods
-def test_settled_period_drops_the_settling_edges_and_takes_the_median():
-    rises = np.array([0.5, 1.9, 3.15, 4.4, 5.653, 6.903, 7.5]) * 1e-9
-    assert cal.settled_period(rises, 0.0, 7e-9) == pytest.approx(1.25e-9)
-    assert cal.settled_period(rises, 0.0, 7.6e-9) == pytest.approx(1.25e-9)
+def test_settled_period_drops_the_settling_edge_and_averages_four_periods():
+    # first period 1.4 ns, then 1.251 and 1.249 ns alternating
+    rises = np.cumsum([0.5, 1.4, 1.251, 1.249, 1.251, 1.249, 0.3]) * 1e-9
+    period, error = cal.settled_period(rises, 0.0, 8e-9)
+    assert period == pytest.approx(1.25e-9)
+    assert error == pytest.approx(np.std([1.251, 1.249] * 2, ddof=1) * 1e-9 / 2)
+    assert cal.settled_period(rises[:-1], 0.0, 7e-9)[0] == pytest.approx(1.25e-9)
 
 
 def test_settled_period_refuses_an_unsettled_code_or_a_short_window():
-    rises = np.array([0.5, 1.9, 3.15, 4.40, 5.67, 6.94]) * 1e-9
+    rises = np.cumsum([0.5, 1.4, 1.25, 1.25, 1.25, 1.262]) * 1e-9
     with pytest.raises(cal.CalibrationError):
-        cal.settled_period(rises, 0.0, 7e-9)
+        cal.settled_period(rises, 0.0, 9e-9)
     with pytest.raises(cal.CalibrationError):
-        cal.settled_period(rises[:5], 0.0, 7e-9)
+        cal.settled_period(rises[:5], 0.0, 9e-9)
+
+
+def test_settled_period_allows_a_spread_in_proportion_to_the_period():
+    # 12 ps fails at 1.25 ns and passes at 2.5 ns
+    slow = np.cumsum([0.5, 2.6, 2.5, 2.5, 2.5, 2.512]) * 1e-9
+    assert cal.settled_period(slow, 0.0, 20e-9)[0] == pytest.approx(2.503e-9)
 
 
 def test_boundary_steps_find_rise_and_drop_in_either_order():
@@ -183,28 +248,51 @@ def test_compensated_periods_add_the_fine_difference_between_measured_bands():
     periods[(0, x_code)] = periods[(0, cal.FINE_MAX)] + 40e-12
     periods[(30, x_code)] = periods[(30, cal.FINE_MAX)] + 20e-12
     periods[(20, x_code)] = periods[(20, cal.FINE_MAX)] + 31e-12
-    compensated = bench.compensated_periods(periods, x_code)
+    compensated = bench.compensated_periods(periods, x_code, 0, 30)
     assert compensated[10] == pytest.approx(periods[(10, cal.FINE_MAX)] + 35.5e-12)
     assert compensated[20] == pytest.approx(periods[(20, x_code)])
     assert compensated[25] == pytest.approx(periods[(25, cal.FINE_MAX)] + 25.5e-12)
     assert sorted(compensated) == list(range(1, 31))
-    del periods[(0, cal.FINE_MAX)], periods[(0, x_code)]
-    assert sorted(bench.compensated_periods(periods, x_code)) == list(range(2, 31))
+    assert sorted(bench.compensated_periods(periods, x_code, 18, 28)) == list(range(19, 29))
 
 
 def test_compensated_periods_refuse_a_missing_band():
     periods = {(k, cal.FINE_MAX): 1e-9 for k in range(31) if k != 12}
     periods[(0, 100)] = 1.02e-9
     with pytest.raises(bench.BenchFailure):
-        bench.compensated_periods(periods, 100)
+        bench.compensated_periods(periods, 100, 0, 30)
+    assert sorted(bench.compensated_periods(periods, 100, 13, 30)) == list(range(14, 31))
     with pytest.raises(bench.BenchFailure):
-        bench.compensated_periods({(k, cal.FINE_MAX): 1e-9 for k in range(31)}, 100)
+        bench.compensated_periods({(k, cal.FINE_MAX): 1e-9 for k in range(31)}, 100, 0, 30)
 
 
-def test_staircase_codes_cover_every_band_and_the_fine_difference():
-    codes = bench.staircase_codes(28, 250, 18)
-    assert [code for code in codes if code[1] == cal.FINE_MAX] == [(k, cal.FINE_MAX) for k in range(18, 31)]
-    assert [code for code in codes if code[1] == 250] == [(18, 250), (27, 250), (28, 250), (29, 250), (30, 250)]
+def test_difference_residual_has_the_sign_of_the_middle_band():
+    periods = {(k, cal.FINE_MAX): 2000e-12 - 150e-12 * k for k in range(10, 20)}
+    for k, added in ((10, 150e-12), (14, 147e-12), (18, 140e-12)):
+        periods[(k, 250)] = periods[(k, cal.FINE_MAX)] + added
+    assert bench.difference_residual(periods, 250, 10, 14, 18) == pytest.approx(2e-12)
+    periods[(14, 250)] -= 4e-12
+    assert bench.difference_residual(periods, 250, 10, 14, 18) == pytest.approx(-2e-12)
+    with pytest.raises(bench.BenchFailure):
+        bench.difference_residual(periods, 250, 10, 15, 18)
+    with pytest.raises(bench.BenchFailure):
+        bench.difference_residual(periods, 250, 14, 10, 18)
+
+
+def test_staircase_codes_cover_the_bands_in_use_and_skip_measured_ones():
+    codes = bench.staircase_codes(27, 250, 18)
+    assert [code for code in codes if code[1] == cal.FINE_MAX] == [(k, cal.FINE_MAX) for k in range(18, 29)]
+    assert [code for code in codes if code[1] == 250] == [(19, 250), (23, 250), (27, 250), (28, 250)]
+    measured = {(26, cal.FINE_MAX): 1e-9, (27, cal.FINE_MAX): 1e-9, (28, cal.FINE_MAX): 1e-9}
+    assert not set(bench.staircase_codes(27, 250, 18, measured)) & set(measured)
+
+
+def test_staircase_in_the_top_band_ends_at_the_boundary_below():
+    highest, middle, at_x = bench.staircase_bands(30, 20)
+    assert highest == 30
+    assert at_x == [21, middle, 30]
+    with pytest.raises(bench.BenchFailure):
+        bench.staircase_bands(22, 20)
 
 
 def test_lowest_band_holds_400_mhz_one_band_down():
@@ -227,36 +315,42 @@ def fb_pair(lead, start=1e-9, period=5e-9, count=cal.COMPARE_EDGE, step=1e-12):
 
 
 def comparison(comp_leads, start=1e-9, stop=1e-9 + (cal.COMPARE_EDGE + 0.5) * 5e-9):
-    return cal.Comparison("above", "replica", (29, 511), (30, 100), start, stop, comp_leads, bool(comp_leads))
+    return cal.Comparison("above", "replica", (29, 511), (30, 100), start, stop, comp_leads,
+                          bool(comp_leads), 0.0, "comparison0.txt")
 
 
 def test_decisions_agree_with_fb_edges_in_both_orders():
     for lead, comp_leads in ((20e-12, 1), (-20e-12, 0)):
-        errors, leads = cal.decision_errors(fb_pair(lead), [comparison(comp_leads)], 1.8)
+        errors, leads = cal.decision_errors([fb_pair(lead)], [comparison(comp_leads)], 1.8)
         assert errors == 0
         assert leads[0] == pytest.approx(lead, abs=2e-12)
 
 
 def test_a_wrong_decision_is_counted_and_one_inside_the_arbiter_bound_is_not():
-    errors, _ = cal.decision_errors(fb_pair(20e-12), [comparison(0)], 1.8)
+    errors, _ = cal.decision_errors([fb_pair(20e-12)], [comparison(0)], 1.8)
     assert errors == 1
-    errors, _ = cal.decision_errors(fb_pair(-20e-12), [comparison(1)], 1.8)
+    errors, _ = cal.decision_errors([fb_pair(-20e-12)], [comparison(1)], 1.8)
     assert errors == 1
-    errors, _ = cal.decision_errors(fb_pair(2e-12, step=0.1e-12), [comparison(0)], 1.8)
+    errors, _ = cal.decision_errors([fb_pair(2e-12, step=0.1e-12)], [comparison(0)], 1.8)
     assert errors == 0
 
 
 def test_a_missing_fb_edge_fails_the_check():
     data = fb_pair(20e-12, count=cal.COMPARE_EDGE - 1)
     with pytest.raises(cal.CalibrationError):
-        cal.decision_errors(data, [comparison(1)], 1.8)
+        cal.decision_errors([data], [comparison(1)], 1.8)
 
 
 def test_an_edge_after_the_judged_one_before_the_stop_fails():
     data = fb_pair(20e-12, count=cal.COMPARE_EDGE + 2)
     stop = 1e-9 + (cal.COMPARE_EDGE + 1.5) * 5e-9
     with pytest.raises(cal.CalibrationError):
-        cal.decision_errors(data, [comparison(1, stop=stop)], 1.8)
+        cal.decision_errors([data], [comparison(1, stop=stop)], 1.8)
+
+
+def test_a_waveform_missing_for_a_comparison_fails():
+    with pytest.raises(cal.CalibrationError):
+        cal.decision_errors([fb_pair(20e-12)], [comparison(1), comparison(1)], 1.8)
 
 
 def test_garbled_comparison_waveform_fails(tmp_path):
@@ -286,3 +380,14 @@ def test_every_deck_opens_with_the_same_main_path(tmp_path):
     main = alone[1:alone.index(".option method=trap klu")]
     assert both[1:1 + len(main)] == main
     assert any(line.startswith("Xreplica ") for line in both[1 + len(main):])
+
+
+def test_start_difference_removes_the_judged_periods_of_the_period_difference():
+    held, moved = (26, cal.FINE_MAX), (27, 250)
+    periods = {held: 1380e-12, moved: 1377e-12}
+    races = {held: 6.000e-9, moved: 6.010e-9}
+    # 4 periods 3 ps shorter would bring the edge 12 ps early, so 22 ps is start delay
+    assert bench.start_difference(races, periods, held, moved) == pytest.approx(22e-12)
+    assert bench.start_difference(races, periods, moved, held) == pytest.approx(-22e-12)
+    with pytest.raises(bench.BenchFailure):
+        bench.start_difference({held: 6e-9}, periods, held, moved)
