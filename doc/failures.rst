@@ -233,6 +233,6 @@ DCO code path and bench, second pass
 ------------------------------------
 
 31. **Duty 58.9 % at ff_cold in the CI run.** The duty window opened five periods of the new code after the load edge, but the load latency counts periods of the old code. After the change from band 15 to band 26 the window held the transitional period (2244 ps, 59 % high). Fix: each code is timed from the fall of its own ``take`` pulse to the rise of the next one, after one settling period, and the bench fails unless every load gives exactly one ``take``. A scratch run at ff_cold then gave 50.5 % at 800 MHz.
-32. **Fine steps scattered from -0.5 to 2.9 ps at tt.** Every ``take`` lengthens one ring period by about 5.5 ps at tt, and the next by about 1.3 ps, because the gated clocks and 54 flops switch on ``ring_in``. Windows of one period placed from estimates caught that period for some codes and not for others. Fix: the ``take``-aligned windows of entry 31, two periods a code. Scratch runs then gave steps of 0.8 to 2.0 ps at every corner. The lengthened period recurs once a reference cycle in the loop and is a source of reference spur.
+32. **Fine steps scattered from -0.5 to 2.9 ps at tt.** Two causes. Every ``take`` lengthens one ring period by about 4.5 ps at tt, because the gated clocks and 54 flops switch on ``ring_in``, and windows placed from estimates caught that period for some codes and not for others. And at 50 time steps a period the period of one code scattered by about 0.5 ps from cycle to cycle, and by 2 ps with trtol = 7. Fix: the ``take``-aligned windows of entry 31, and at least 150 time steps a period in the fine transients, which cost about 15 % more time. In a scratch run at tt the step 255 to 256 of band 28 then read 1.63 and 1.61 ps in two pairs of one transient, and the period of one code held within 0.1 ps from cycle to cycle. The lengthened period recurs once a reference cycle in the loop and is a source of reference spur.
 33. **Band 30 at ss_hot lost fine words.** Segment 8 was not taken at F = 288 and segment 10 at F = 352, and above F = 416 no word was taken. Cause: the master of ``dco_hold_flop`` was open for only about 170 ps at a 1050 ps period, because ``ring_in`` is high for 478 ps there and the code clock spent the rest in its 1.5 um NAND (driving about 30 fF) and its 6 um series pull-up, and the master shared charge with the floating hold node. Tried: a hold gate three times as wide (partly better), a master gate twice as wide (the clock pulse then reached only 0.58 V, worse), the clock from a tap copy of ``ring_in`` (lost words above F = 447). Fix: one code clock for the synchroniser and the fine flops, with a 3 um NAND and 12 um series pull-up, so ``ring_in`` carries the same gate width as before, and a buffered hold node in ``dco_hold_flop``. The master window is then 300 to 420 ps, and every step of band 30 up to F = 511 has the right sign at ss_hot (scratch run).
 34. **Output tap too strongly skewed.** ``dco_out_tap``, which lengthens the high phase at ``tap`` and ``out``, was first drawn with a 0.55 um pull-up and a 0.6 um pull-down and added about 70 ps of high time at tt and 95 ps at ss_hot (58.7 % at the spine at 800 MHz, ss_hot), where 20 ps was aimed at. The input edges from the ring are slow, so the skew follows the inverter thresholds more than the drive. Fix: 0.75 um pull-up and 0.85 um pull-down, which gave 51.7 to 53.5 % at the spine at 400 and 800 MHz and 46.6 to 48.3 % at ``tap`` in band 30 in scratch runs at the three corners.

@@ -11,6 +11,7 @@ edges of the DCO output inside its own window, which opens when the take
 pulse that loaded it falls and closes when the next take pulse rises.
 """
 import sys
+from concurrent import futures
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -34,6 +35,7 @@ DUTY_CYCLES  = 3
 MARGIN       = 0.3
 GROUP_SPREAD = 1.6
 GROUP_SIZE   = 30
+JOBS         = 3
 TARGET_HIGH  = 1.25e-9
 TARGET_LOW   = 2.5e-9
 BAND_LIMIT   = 3.1e-9
@@ -100,30 +102,35 @@ def schedule(segments):
     return events, spans, spans[-1][1]
 
 
+def group_deck(corner, title, segments, nodes, steps, output):
+    """Deck of one transient over segments; its take spans and stop time."""
+    netlist = deck.Deck(f"vertile dco: {title}", corner.vdd)
+    circuit(netlist, corner, segments[0][0])
+    events, spans, stop = schedule(segments)
+    step = min(period for _, period, _ in segments) / steps
+    netlist.control(*[netlist.alter(pin, items) for pin, items in events.items()],
+                    f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                    f"wrdata {output} {' '.join(nodes + ['v(xdco.take)'])}")
+    return netlist, spans, stop
+
+
 def run_groups(corner, name, groups, nodes, steps=STEPS, lead=False):
-    """One transient a group of segments; each group's waveform and code windows.
+    """One transient a group of segments, JOBS at a time; each group's waveform and windows.
 
     With lead, a group starts with its first code once more, untimed,
     because the ring's period drifts by about 1 ps over the first periods
-    after a start.
+    after a start. The minutes returned are the sum over the transients.
     """
     if lead:
         groups = [[(group[0][0], group[0][1], 2)] + group for group in groups]
-    netlist = deck.Deck(f"vertile dco: {name}", corner.vdd)
-    circuit(netlist, corner, groups[0][0][0])
-    commands, plans = [], []
-    for index, segments in enumerate(groups):
-        events, spans, stop = schedule(segments)
-        step = min(period for _, period, _ in segments) / steps
-        commands += [netlist.alter(pin, items) for pin, items in events.items()]
-        commands += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                     f"wrdata {name}{index}.txt {' '.join(nodes + ['v(xdco.take)'])}", "destroy all"]
-        plans.append((spans, stop))
-    netlist.control(*commands)
-    minutes = deck.run(netlist, name, corner.workdir)
+    plans = [group_deck(corner, f"{name} {index}", segments, nodes, steps, f"{name}{index}.txt")
+             for index, segments in enumerate(groups)]
+    with futures.ThreadPoolExecutor(JOBS) as pool:
+        minutes = sum(pool.map(lambda item: deck.run(item[1][0], f"{name}{item[0]}", corner.workdir),
+                               enumerate(plans)))
     runs = []
     half = corner.vdd / 2
-    for index, (spans, stop) in enumerate(plans):
+    for index, (_, spans, stop) in enumerate(plans):
         data = wave.load(corner.workdir / f"{name}{index}.txt")
         take = data["v(xdco.take)"]
         windows = measure.take_windows(wave.crossings(data["time"], take, half, "rise"),
