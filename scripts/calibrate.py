@@ -43,8 +43,7 @@ RELEASE          = 0.1e-9      # counter reset and arbiter clear release
 SETTLE_EDGES     = 1           # rising edges dropped after a start
 MEAN_PERIODS     = 4           # periods averaged, an even count
 WINDOW           = 7.0         # estimated periods a code runs in a period run
-FIRST_WINDOW     = 8.0         # the same before any period of the corner is known
-SETTLE_SPREAD    = 0.008       # periods after a start must agree this well, of the period
+SETTLE_SPREAD    = 0.015       # periods after a start must agree this well, of the period
 STOP_MARGIN      = 0.5         # periods from the later expected judged edge to the stop
 LATE_READ        = 1.5         # periods more for an arbiter still deciding at the stop
 ARBITER_BOUND    = 5e-12       # offset and dead zone allowed to the arbiter
@@ -62,13 +61,14 @@ def search(decide, start, slope, limit=SEARCH_LIMIT):
     """Smallest fine code at which the moving path leads, or None.
 
     decide(code) runs one comparison and returns (leads, lead), where lead
-    is how much earlier the moving path's judged fb edge came (negative when
-    it came later). slope is the lead that one code gains. Until a leading
-    code lies above a lagging one, each step goes one code past the code
-    where the last lead would vanish, and at least two codes, because the
-    arbiter's offset moves the decision away from zero lead. The bracket is
-    then halved. The search ends at a leading code with a lagging code one
-    below it, the step the sequencer itself stops on.
+    is how far the moving path's judged fb edge came ahead of the point
+    where the arbiter turns (negative when behind it). slope is the lead
+    that one code gains. Each next code is the first code expected to lead,
+    or the one below it where the last code led, cut straight between the
+    leads at the ends once a leading code lies above a lagging one. A
+    narrow bracket, or one that the last cut did not halve, is halved. The
+    search ends at a leading code with a lagging code one below it, the
+    step the sequencer itself stops on.
     """
     if not slope > 0:
         raise CalibrationError("the search needs a positive lead per code")
@@ -76,28 +76,29 @@ def search(decide, start, slope, limit=SEARCH_LIMIT):
     low, high, width = None, None, None
     for _ in range(limit):
         leads, lead = decide(code)
-        step = max(2, int(round(abs(lead) / slope)) + 1)
         if leads:
             high, high_lead = code, lead
         else:
             low, low_lead = code, lead
+        first = math.floor(code - lead / slope) + 1
 
         if high is not None and low is not None:
             if high - low == 1:
                 return high
-            middle = (low + high) // 2
             if high - low > BISECT_WIDTH and high_lead > low_lead and (width is None or 2 * (high - low) <= width):
-                middle = int(round(low + (high - low) * -low_lead / (high_lead - low_lead)))
+                first = math.floor(low - low_lead * (high - low) / (high_lead - low_lead)) + 1
+            else:
+                first = (low + high + 1) // 2
             width = high - low
-            code = min(max(middle, low + 1), high - 1)
+            code = min(max(first if first < high else high - 1, low + 1), high - 1)
         elif high is not None:
             if high == 0:
                 return 0
-            code = max(high - step, 0)
+            code = min(max(first - 1, 0), high - 1)
         else:
             if low == FINE_MAX:
                 return None
-            code = min(low + step, FINE_MAX)
+            code = max(min(first, FINE_MAX), low + 1)
     raise CalibrationError(f"the search found no threshold in {limit} comparisons from code {start}")
 
 
@@ -469,6 +470,29 @@ class Result:
     cpu_minutes: float = 0.0
 
 
+class Turn:
+    """Lead of the main fb edge over the replica's at which comp_leads turns to 1.
+
+    Every decision of a run narrows it: the largest lead decided 0 and the
+    smallest decided 1. Until both exist, and where they cross, it is the
+    middle of what is known, or zero.
+    """
+
+    def __init__(self):
+        self.zero, self.one = None, None
+
+    def add(self, lead, comp_leads):
+        if comp_leads:
+            self.one = lead if self.one is None else min(self.one, lead)
+        else:
+            self.zero = lead if self.zero is None else max(self.zero, lead)
+
+    def point(self):
+        if self.zero is None or self.one is None:
+            return 0.0
+        return (self.zero + self.one) / 2
+
+
 class Bench:
     """Main path, replica and arbiter, one transient a comparison, driven over a pipe.
 
@@ -498,6 +522,7 @@ class Bench:
             self.session.command(self.netlist.alter(node, [(0.0, 1), (RELEASE, 0)], EDGE))
         self.comparisons = []
         self.late_reads = 0
+        self.turn = Turn()
 
     def judged(self, node):
         name = f"judged_{node}"
@@ -548,7 +573,12 @@ class Bench:
         lead = main_edge - replica_edge if moving == "replica" else replica_edge - main_edge
         self.comparisons.append(Comparison(boundary, moving, main_code, replica_code,
                                            START, stop, comp_leads, moving_leads, lead, name))
-        return moving_leads, lead
+
+        # The search steers by the lead past the arbiter's turn point, which
+        # lies on the replica's side for one pass and the main's for the other.
+        turn = self.turn.point()
+        self.turn.add(main_edge - replica_edge, comp_leads)
+        return moving_leads, lead - turn if moving == "replica" else lead + turn
 
     def finish(self):
         self.session.close()
@@ -576,12 +606,11 @@ def band_periods(header, netlist_path, vdd, workdir, target, scale):
                 default=COARSE_MAX)
     low, high = max(0, guess - 1), min(COARSE_MAX, guess + 1)
     measured = Periods({}, {}, {}, 0.0)
-    window = FIRST_WINDOW
     for run in range(COARSE_MAX):
         codes = [(low, FINE_MAX)] + [(k, f) for k in range(low + 1, high + 1) for f in (0, FINE_MAX)]
         codes = [code for code in codes if code not in measured.periods]
         found = period_run(header, netlist_path, vdd, workdir, codes, f"bands{run}",
-                           lambda k, f: estimate_period(k, f, scale), window)
+                           lambda k, f: estimate_period(k, f, scale))
         for part in ("periods", "errors", "races"):
             getattr(measured, part).update(getattr(found, part))
         measured.minutes += found.minutes
@@ -594,7 +623,7 @@ def band_periods(header, netlist_path, vdd, workdir, target, scale):
         if low == 0 and high == COARSE_MAX:
             raise CalibrationError(f"no band reaches {target * 1e12:.0f} ps")
         low, high = max(0, low - 1), min(COARSE_MAX, high + 1)
-        scale, window = fitted_scale(measured.periods), WINDOW
+        scale = fitted_scale(measured.periods)
     raise CalibrationError("the band search did not end")
 
 

@@ -48,10 +48,13 @@ def test_search_jumps_one_code_past_the_lead_and_halves_the_bracket():
     assert decide.codes == [60, 29, 30]
 
 
-def test_search_steps_two_codes_where_the_lead_is_small():
+def test_search_tests_the_neighbour_where_the_lead_is_small():
     decide = Counter(45)
     assert cal.search(decide, 44, 1e-9) == 45
-    assert decide.codes == [44, 46, 45]
+    assert decide.codes == [44, 45]
+    decide = Counter(45)
+    assert cal.search(decide, 46, 1e-9) == 45
+    assert decide.codes == [46, 45, 44]
 
 
 def test_search_past_an_arbiter_offset_takes_four_comparisons():
@@ -88,6 +91,26 @@ def test_search_with_scattered_leads_ends_on_a_leading_code_above_a_lagging_one(
         assert abs(found - threshold) <= 8
 
 
+def test_turn_point_lies_between_the_decisions_in_either_order():
+    turn = cal.Turn()
+    assert turn.point() == 0.0
+    turn.add(-8e-12, 0)
+    assert turn.point() == 0.0
+    turn.add(1e-12, 1)
+    assert turn.point() == pytest.approx(-3.5e-12)
+    turn.add(-4.5e-12, 0)
+    turn.add(-3.5e-12, 1)
+    turn.add(-20e-12, 0)
+    turn.add(30e-12, 1)
+    assert turn.point() == pytest.approx(-4e-12)
+    other = cal.Turn()
+    other.add(30e-12, 1)
+    other.add(-3.5e-12, 1)
+    other.add(-20e-12, 0)
+    other.add(-4.5e-12, 0)
+    assert other.point() == pytest.approx(-4e-12)
+
+
 def test_search_reports_no_code_where_the_path_never_leads():
     decide = Counter(None)
     assert cal.search(decide, 500, 2.5e-12) is None
@@ -104,8 +127,7 @@ def test_search_fails_loudly_after_its_limit_and_refuses_a_bad_slope():
         cal.search(Counter(3), 0, 0.0)
     with pytest.raises(cal.CalibrationError):
         cal.search(Counter(3), 0, -1e-12)
-    with pytest.raises(cal.CalibrationError):
-        cal.search(flipping, 100, 2.5e-12)
+    assert cal.search(flipping, 100, 2.5e-12) == 100
 
 
 # ======================================================================= codes
@@ -204,7 +226,7 @@ def test_settled_period_drops_the_settling_edge_and_averages_four_periods():
 
 
 def test_settled_period_refuses_an_unsettled_code_or_a_short_window():
-    rises = np.cumsum([0.5, 1.4, 1.25, 1.25, 1.25, 1.262]) * 1e-9
+    rises = np.cumsum([0.5, 1.4, 1.25, 1.25, 1.25, 1.272]) * 1e-9
     with pytest.raises(cal.CalibrationError):
         cal.settled_period(rises, 0.0, 9e-9)
     with pytest.raises(cal.CalibrationError):
@@ -212,9 +234,12 @@ def test_settled_period_refuses_an_unsettled_code_or_a_short_window():
 
 
 def test_settled_period_allows_a_spread_in_proportion_to_the_period():
-    # 12 ps fails at 1.25 ns and passes at 2.5 ns
-    slow = np.cumsum([0.5, 2.6, 2.5, 2.5, 2.5, 2.512]) * 1e-9
-    assert cal.settled_period(slow, 0.0, 20e-9)[0] == pytest.approx(2.503e-9)
+    # 22 ps fails at 1.25 ns and passes at 2.5 ns
+    slow = np.cumsum([0.5, 2.6, 2.5, 2.5, 2.5, 2.522]) * 1e-9
+    assert cal.settled_period(slow, 0.0, 20e-9)[0] == pytest.approx(2.5055e-9)
+    fast = np.cumsum([0.5, 1.3, 1.25, 1.25, 1.25, 1.272]) * 1e-9
+    with pytest.raises(cal.CalibrationError):
+        cal.settled_period(fast, 0.0, 20e-9)
 
 
 def test_boundary_steps_find_rise_and_drop_in_either_order():
