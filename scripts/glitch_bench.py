@@ -10,6 +10,7 @@ and the code bus changing BUS_DELAY later, as behind the code register.
 import csv
 import re
 import sys
+from concurrent import futures
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -29,6 +30,7 @@ OFFSETS    = {"top": (-20e-12, 20e-12), "middle": (0.0,), "bottom": (0.0,)}
 SKEW       = 50e-12
 BUS_DELAY  = 0.3e-9
 LEAD       = 2.5
+JOBS       = 3
 
 # Gate-delay scale of each process against tt, used only to size runs.
 PROCESS_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.8}
@@ -145,7 +147,7 @@ class Plan:
         return [f"v(xdco.{node})" for node in sorted(nodes)] + ["v(spine)", "v(tap)"]
 
 
-def build(corner, line, kind, plans, name):
+def build(corner, line, kind, plans, name, first=0):
     deck = dk.Deck(f"vertile dco_glitch: {name}", corner.vdd)
     deck.include(corner.header, corner.netlist, dco_path())
     deck.section("supply")
@@ -166,13 +168,19 @@ def build(corner, line, kind, plans, name):
     for index, plan in enumerate(plans):
         commands += [deck.alter(node, events) for node, events in plan.events(kind).items()]
         commands += [f"tran {plan.step:.4g} {plan.stop:.6g} 0 {plan.step:.4g}",
-                     f"wrdata {name}{index}.txt {' '.join(plan.probes())}", "destroy all"]
+                     f"wrdata {name}{first + index}.txt {' '.join(plan.probes())}", "destroy all"]
     deck.control(*commands)
     return deck
 
 
 def simulate(corner, line, kind, plans, name):
-    minutes = dk.run(build(corner, line, kind, plans, name), name, corner.workdir)
+    """Every plan's waveform, the plans split into up to JOBS decks run side by side."""
+    size = -(-len(plans) // JOBS)
+    parts = [(first, plans[first:first + size]) for first in range(0, len(plans), size)]
+    with futures.ThreadPoolExecutor(JOBS) as pool:
+        minutes = sum(pool.map(
+            lambda part: dk.run(build(corner, line, kind, part[1], name, part[0]), f"{name}_{part[0]}", corner.workdir),
+            parts))
     return [wave.load(corner.workdir / f"{name}{index}.txt") for index in range(len(plans))], minutes
 
 
