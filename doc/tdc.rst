@@ -113,21 +113,39 @@ phase error is the offset of that code centre.
 4. Testbench
 ============
 
-``benches/tdc.sp`` drives ``fb`` and ``ref`` through kit inverters
+``scripts/tdc_bench.py`` drives ``fb`` and ``ref`` through kit inverters
 (``sky130_fd_sc_hd__inv_2``) and loads every output with a
-``sky130_fd_sc_hd__inv_1`` and 3 fF of route. It first reads four leads of 1,
-2, 5 and 10 ns, with ``fb`` held high past the strobe, which must all read
-32. The first of these reads also times the line and the strobe path, and
-from them the deck places the sweep. The sweep moves the lead by a tenth of
-the estimated LSB a cycle, from 2.5 LSB above the estimated threshold of slice
-31 to 2.5 LSB below that of slice 0, in about 380 cycles. ``fb`` stays high
-until the strobe of the earliest sample has decided, and the cycle is long
-enough for its falling edge to leave the line before the next strobe.
+``sky130_fd_sc_hd__inv_1`` and 3 fF of route. A short first run reads a lead
+of 1 ns and times the line and the strobe path, and from them the bench
+places a grid of leads. The grid steps by a tenth of the estimated LSB, from
+2.5 LSB above the estimated threshold of slice 31 to 2.5 LSB below that of
+slice 0, in about 385 points. Every point is one cycle of a sweep in which
+``fb`` stays high until the strobe of the earliest point has decided, and
+the cycle is long enough for its falling edge to leave the line before the
+next strobe.
+
+Only the points near a code edge are simulated. The first pass reads four
+leads of 1, 2, 5 and 10 ns with ``fb`` held high past the strobe, which must
+all read 32, and then every eighth grid point. Each later pass takes the
+middle of every interval between sampled points across which the code
+steps, until every code edge lies between two neighbouring grid points,
+which takes three more passes. Each later pass starts with one more
+full-scale read at 1 ns and takes its points in falling order of lead, at
+the cycle and ``fb`` width of the first pass, so every sample is taken as in
+the whole sweep. About 150 samples stand in for the 385 cycles of the whole
+sweep.
 
 ``scripts/tdc_measure.py`` takes the lead at the pins and the word 1 ns after
-each strobe, and rejects an unresolved bit, a sweep that does not run from
-code 0 to code 32, uneven leads and a step coarser than a tenth of the LSB. It
-prints the figures below.
+each strobe, and fits the leads to a straight line over their grid points.
+Every point that was not simulated lies between two sampled points that read
+the same code, and takes that code. The code-density count over the grid is
+therefore the count of the whole sweep wherever the code falls monotonically
+with the lead. A code can flicker close to its edge (one sample of the whole
+sweep at tt read 29, 28 and 29 over 8 ps), and there the edge is taken at the
+last point that reached it, which moves a code width by one grid step at
+most. The script rejects an unresolved bit, a sweep that does not run from
+code 0 to code 32, a code edge not resolved to one grid step, uneven leads
+and a step coarser than a tenth of the LSB. It prints the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +159,7 @@ prints the figures below.
      - Largest error of a code width from the mean, and its code. A missing
        code counts as 1.
    * - ``dnl_bound_lsb``
-     - Sweep step over the LSB, the most by which the step alone can move a
+     - Grid step over the LSB, the most by which the step alone can move a
        measured width
    * - ``offset_ps``, ``offset_lsb``
      - Lead at the centre of code 16, positive when ``fb`` is early
@@ -149,6 +167,8 @@ prints the figures below.
      - Full-scale reads that gave less than 32
    * - ``bubbles``
      - Words that are not a thermometer code
+   * - ``sweep_samples``, ``passes``
+     - Grid points simulated, and the passes that took them
 
 5. Results
 ==========

@@ -25,6 +25,7 @@ RATIO_PINS = ("v(n4)", "v(n3)", "v(n2)", "v(n1)", "v(n0)")
 DIVIDER_CURRENT = ("i(vdd_div)", "vdd_div#branch")
 POWER_FREQUENCY = 800e6
 STEPS_PER_CYCLE = 50
+RATIOS = range(8, 17)
 
 # Clock edges after N at which the first rise lands, and the edges between the
 # terminal count and the rise it causes.
@@ -106,7 +107,8 @@ def check_window(data, level, start, stop, output, lag, tally):
         tally.errors += (edges - 1 - last) // expected
 
 
-def count(data):
+def count(data, ratios=()):
+    """Figures of every window; each ratio in ratios must have a whole period of each output."""
     for name in ("time", CLOCK, RESET, SUPPLY, *RATIO_PINS, *OUTPUTS):
         if name not in data:
             raise wave.WaveError(f"waveform has no column {name}")
@@ -122,6 +124,10 @@ def count(data):
         for output, lag in OUTPUTS.items():
             check_window(data, level, start, stop, output, lag, tallies[output])
 
+    for output, tally in tallies.items():
+        missing = sorted(set(ratios) - tally.ratios)
+        if missing:
+            raise wave.WaveError(f"{output} has no whole period at ratio {', '.join(map(str, missing))}")
     measured = tallies[MEASURED]
     if not measured.shares:
         raise wave.WaveError(f"{MEASURED} has no whole period to measure")
@@ -164,7 +170,7 @@ def power(data, level, spans, supply_current):
 def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "divider.txt"
     try:
-        figures = count(wave.load(path))
+        figures = count(wave.load(path), RATIOS)
         for name, value in figures.items():
             wave.figure(name, value)
     except wave.WaveError as error:

@@ -2,12 +2,21 @@
 # ---------------------------------------------------------------------------
 # tdc_measure.py: TDC step, linearity and full-scale reads
 # ---------------------------------------------------------------------------
-"""Figures of the tdc bench from the waveforms that benches/tdc.sp writes.
+"""Figures of the tdc bench from the waveforms that its passes write.
 
-tdc_edges.txt holds v(fb), v(ref) and the strobe at full resolution, and
-tdc_q.txt the 32 outputs resampled on a grid. Each strobe gives one sample:
-the lead of fb over ref at the pins (positive when fb is early) and the bits
-read a fixed time after the strobe.
+Every pass n leaves tdc_edges{n}.txt, with v(fb), v(ref) and the strobe at
+full resolution, tdc_q{n}.txt, with the 32 outputs resampled on a grid, and
+tdc_plan{n}.txt, with the grid point of each of its samples in time order
+(-1 for a full-scale read). Each strobe gives one sample: the lead of fb over
+ref at the pins (positive when fb is early) and the bits read a fixed time
+after the strobe.
+
+The grid is the uniform lead sweep of the bench, from the earliest fb at
+point 0 down by one step a point. The passes sample it sparsely: every
+eighth point, then the middle of every bracket around a code edge until
+each edge lies between two neighbouring points. A code-density count over
+the grid then reads exactly what the whole sweep would read wherever the
+code falls monotonically with the lead.
 """
 import os
 import sys
@@ -27,6 +36,9 @@ SWEEP_LIMIT = 0.85e-9
 STEP_SPREAD = 0.1
 MAX_STEP_LSB = 0.1
 STRAY_LIMIT = 5e-12
+PLAN = "tdc_plan{}.txt"
+EDGES = "tdc_edges{}.txt"
+OUTPUTS = "tdc_q{}.txt"
 
 
 class TdcError(Exception):
@@ -131,45 +143,129 @@ def transfer(leads, codes):
 
 
 def full_scale(leads, codes):
-    """Full-scale leads that did not read all ones; each lead must be present."""
-    errors = 0
-    for target in FULL_SCALE_LEADS:
-        match = np.nonzero(np.abs(leads - target) < FULL_SCALE_MATCH)[0]
-        if len(match) != 1:
-            raise TdcError(f"{len(match)} samples near a lead of {target * 1e9:g} ns, expected 1")
-        errors += int(codes[match[0]] != BITS)
-    return errors
+    """Full-scale reads that did not give all ones; every lead must be read at least once."""
+    leads, codes = np.asarray(leads, float), np.asarray(codes, int)
+    near = np.abs(leads[:, None] - np.array(FULL_SCALE_LEADS)[None, :]) < FULL_SCALE_MATCH
+    if not np.all(near.any(axis=1)):
+        raise TdcError("a full-scale read is at none of the full-scale leads")
+    for target, found in zip(FULL_SCALE_LEADS, near.any(axis=0)):
+        if not found:
+            raise TdcError(f"no full-scale read near a lead of {target * 1e9:g} ns")
+    return int(np.count_nonzero(codes != BITS))
 
 
-def straighten(leads):
-    """Leads of a linear sweep, in time order, fitted to a straight line.
+def straighten(points, leads):
+    """Leads of the sweep samples, fitted to a straight line over their grid points.
 
     Edge times carry up to a few picoseconds of interpolation noise, which
     would otherwise show up as uneven steps. A lead that strays by more than
     a step, or by more than STRAY_LIMIT where the step is finer, is an error.
+    Returns the intercept and slope of the fit.
     """
-    index = np.arange(len(leads))
-    slope, intercept = np.polyfit(index, leads, 1)
-    fitted = intercept + slope * index
+    points, leads = np.asarray(points, float), np.asarray(leads, float)
+    if len(np.unique(points)) < 3:
+        raise TdcError("too few sweep samples")
+    slope, intercept = np.polyfit(points, leads, 1)
+    fitted = intercept + slope * points
     if np.max(np.abs(leads - fitted)) > max(abs(slope), STRAY_LIMIT):
         raise TdcError("sweep leads stray from a straight line")
-    return fitted
+    return intercept, slope
+
+
+# ---------------------------------------------------------------- grid
+def code_edges(points, codes):
+    """Bracket of every code edge from 1 to 32 on the grid.
+
+    Each bracket runs from the last sampled point (lowest lead) whose code
+    reached the edge to the next sampled point.
+    """
+    points = np.asarray(points, int)
+    codes = np.asarray(codes, int)
+    order = np.argsort(points)
+    points, codes = points[order], codes[order]
+    if len(points) < 2 or points[0] != 0:
+        raise TdcError("the sweep samples do not start at grid point 0")
+    if np.any(np.diff(points) == 0):
+        raise TdcError("a grid point was sampled twice")
+    if codes[0] != BITS or codes[-1] != 0:
+        raise TdcError(f"sweep reads {codes[0]} at its earliest fb and {codes[-1]} "
+                       f"at its latest, not {BITS} and 0")
+    brackets = []
+    for edge in range(1, BITS + 1):
+        last = np.nonzero(codes >= edge)[0][-1]
+        brackets.append((int(points[last]), int(points[last + 1])))
+    return brackets
+
+
+def refine(points, codes):
+    """Grid points to sample next, the middle of every bracket wider than one point."""
+    middles = {(low + high) // 2 for low, high in code_edges(points, codes) if high - low > 1}
+    return sorted(middles)
+
+
+def expand(points, codes):
+    """Codes at every grid point, as a sweep over the whole grid would read them."""
+    brackets = code_edges(points, codes)
+    for edge, (low, high) in enumerate(brackets, start=1):
+        if high - low != 1:
+            raise TdcError(f"code edge {edge} lies between grid points {low} and {high}, not neighbours")
+    grid = np.arange(int(np.max(points)) + 1)
+    lasts = np.array([low for low, _ in brackets])
+    return grid, np.count_nonzero(lasts[None, :] >= grid[:, None], axis=1)
+
+
+# ---------------------------------------------------------------- passes
+def load_plan(path):
+    """Grid points of one pass's samples in time order, -1 for a full-scale read."""
+    if not path.is_file():
+        raise TdcError(f"{path}: no such plan")
+    try:
+        points = [int(word) for word in path.read_text().split()]
+    except ValueError as error:
+        raise TdcError(f"{path}: unreadable grid point ({error})") from None
+    if not points or min(points) < -1:
+        raise TdcError(f"{path}: no grid points")
+    return np.array(points)
+
+
+def read_passes(directory):
+    """Grid points, leads and words of every sample of every pass."""
+    directory = Path(directory)
+    count = len(list(directory.glob(PLAN.format("*"))))
+    if not count:
+        raise TdcError(f"{directory}: no pass plans")
+    points, leads, words = [], [], []
+    for index in range(count):
+        plan = load_plan(directory / PLAN.format(index))
+        edges = wave.load(directory / EDGES.format(index))
+        outputs = wave.load(directory / OUTPUTS.format(index))
+        pass_leads, pass_words = samples(edges, outputs)
+        if len(pass_leads) != len(plan):
+            raise TdcError(f"pass {index} has {len(pass_leads)} samples for {len(plan)} planned")
+        points.append(plan)
+        leads.append(pass_leads)
+        words.append(pass_words)
+    return np.concatenate(points), np.concatenate(leads), np.concatenate(words)
+
+
+def grid_figures(points, leads, words):
+    """Every figure from the samples of all passes."""
+    codes = words.sum(axis=1)
+    sweep = points >= 0
+    if np.any(leads[sweep] >= SWEEP_LIMIT):
+        raise TdcError("a sweep sample has a full-scale lead")
+    intercept, slope = straighten(points[sweep], leads[sweep])
+    grid, grid_codes = expand(points[sweep], codes[sweep])
+    figures = transfer(intercept + slope * grid, grid_codes)
+    figures["full_scale_errors"] = full_scale(leads[~sweep], codes[~sweep])
+    figures["bubbles"] = bubbles(words)
+    figures["sweep_samples"] = int(np.count_nonzero(sweep))
+    return figures
 
 
 # ---------------------------------------------------------------- main
 def measure(directory):
-    directory = Path(directory)
-    edges = wave.load(directory / "tdc_edges.txt")
-    outputs = wave.load(directory / "tdc_q.txt")
-    leads, words = samples(edges, outputs)
-    codes = words.sum(axis=1)
-    sweep = leads < SWEEP_LIMIT
-    if np.count_nonzero(sweep) < 3:
-        raise TdcError("too few sweep samples")
-    figures = transfer(straighten(leads[sweep]), codes[sweep])
-    figures["full_scale_errors"] = full_scale(leads[~sweep], codes[~sweep])
-    figures["bubbles"] = bubbles(words)
-    return figures
+    return grid_figures(*read_passes(directory))
 
 
 def main(argv):

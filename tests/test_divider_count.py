@@ -143,11 +143,25 @@ def write(path, data):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    path = write(tmp_path / "divider.txt", bench([window(8)]))
+    path = write(tmp_path / "divider.txt", bench([window(ratio, periods=1) for ratio in range(8, 17)]))
     assert counter.main(["divider_count.py", str(path)]) == 0
     printed = capsys.readouterr().out
     assert "count_errors = 0" in printed
-    assert "ratios_run = 1" in printed
+    assert "ratios_run = 9" in printed
+
+
+def test_main_fails_on_a_ratio_without_a_whole_period(tmp_path, capsys):
+    plan = [window(ratio, periods=1) for ratio in range(8, 17) if ratio != 13]
+    assert counter.main(["divider_count.py", str(write(tmp_path / "divider.txt", bench(plan)))]) == 1
+    assert "13" in capsys.readouterr().err
+
+
+def test_ratio_reached_by_a_change_counts_as_run():
+    # 9 at the start, 12 from edge 22 in mid-period: 12 has whole periods
+    figures = counter.count(bench([window(9, rises=[9, 18, 27, 39, 51], changes=[(22, 12)])]), ratios=(9, 12))
+    assert figures["ratios_run"] == 2
+    with pytest.raises(wave.WaveError):
+        counter.count(bench([window(9, rises=[9, 18, 27, 39, 51], changes=[(22, 12)])]), ratios=(9, 12, 13))
 
 
 @pytest.mark.parametrize("text", ["", "time v(clk)\n0 0\n1e-9 x\n2e-9 0\n"])

@@ -117,35 +117,141 @@ def test_uneven_sweep_fails():
         tdc.transfer(leads, read(leads, thresholds(25 * PS, 0.0)))
 
 
+def straight(points, leads):
+    intercept, slope = tdc.straighten(points, leads)
+    return intercept + slope * np.asarray(points)
+
+
 def test_straighten_removes_edge_noise_and_rejects_a_stray():
-    clean = (500 - 5 * np.arange(100)) * PS
+    points = np.arange(100)
+    clean = (500 - 5 * points) * PS
     noisy = clean + np.random.default_rng(2).uniform(-1.5, 1.5, 100) * PS
-    assert np.allclose(tdc.straighten(noisy), clean, atol=1 * PS)
+    assert np.allclose(straight(points, noisy), clean, atol=1 * PS)
     noisy[40] += 20 * PS
     with pytest.raises(tdc.TdcError):
-        tdc.straighten(noisy)
+        tdc.straighten(points, noisy)
 
 
 def test_straighten_allows_a_few_picoseconds_on_a_fine_sweep():
-    clean = (500 - 2.5 * np.arange(300)) * PS
+    points = np.arange(300)
+    clean = (500 - 2.5 * points) * PS
     noisy = clean.copy()
     noisy[100] += 4 * PS
-    assert np.allclose(tdc.straighten(noisy), clean, atol=0.1 * PS)
+    assert np.allclose(straight(points, noisy), clean, atol=0.1 * PS)
     noisy[200] -= 8 * PS
     with pytest.raises(tdc.TdcError):
-        tdc.straighten(noisy)
+        tdc.straighten(points, noisy)
+
+
+def test_straighten_follows_grid_points_not_sample_order():
+    points = np.array([0, 40, 8, 16, 3, 33, 24, 12])
+    leads = (400 - 2.5 * points) * PS
+    assert np.allclose(straight(points, leads), leads, atol=0.01 * PS)
+    with pytest.raises(tdc.TdcError):
+        tdc.straighten(np.arange(len(points)), leads)
+
+
+# ---------------------------------------------------------------- grid
+GRID_STEP = 2.5 * PS
+
+
+def grid_leads(count=400, first=500 * PS):
+    return first - GRID_STEP * np.arange(count)
+
+
+def bisect(edges, count=401, coarse=8, reader=None):
+    """Grid points and codes that the bench's passes sample, and the number of passes."""
+    leads = grid_leads(count)
+    reader = reader or (lambda points: read(leads[points], edges))
+    points = np.arange(0, count, coarse)
+    codes = reader(points)
+    passes = 1
+    while True:
+        extra = tdc.refine(points, codes)
+        if not extra:
+            return points, codes, passes
+        points = np.concatenate([points, extra])
+        codes = np.concatenate([codes, reader(np.array(extra))])
+        passes += 1
+
+
+@pytest.mark.parametrize("offset", [-30 * PS, 17 * PS])
+def test_bisection_reads_what_the_whole_sweep_reads(offset):
+    widths = np.full(31, 27.0)
+    widths[0] = 39.0
+    widths[1::2] -= 4.0
+    edges = thresholds(27 * PS, offset, widths * PS)
+    points, codes, passes = bisect(edges)
+    assert passes == 4
+    assert len(points) < 0.45 * 401
+    grid, grid_codes = tdc.expand(points, codes)
+    leads = grid_leads(401)
+    assert np.array_equal(grid_codes, read(leads, edges))
+    assert tdc.transfer(leads[grid], grid_codes) == tdc.transfer(leads, read(leads, edges))
+
+
+def test_narrow_codes_share_a_bracket_and_are_still_resolved():
+    widths = np.full(31, 27.0)
+    widths[9] = 4.0
+    widths[10] = 50.0
+    edges = thresholds(27 * PS, 0.0, widths * PS)
+    points, codes, _ = bisect(edges)
+    grid, grid_codes = tdc.expand(points, codes)
+    assert np.array_equal(grid_codes, read(grid_leads(401), edges))
+
+
+def test_flicker_just_past_an_edge_moves_it_by_a_step_at_most():
+    edges = thresholds(27 * PS, 0.0)
+    leads = grid_leads(401)
+
+    def reader(points):
+        codes = read(leads[points], edges)
+        below = np.any((leads[points, None] < edges[None, :]) & (leads[points, None] > edges[None, :] - 6 * PS), axis=1)
+        return np.where(below & (points % 2 == 0), codes + 1, codes)
+
+    points, codes, _ = bisect(edges, reader=reader)
+    grid, grid_codes = tdc.expand(points, codes)
+    figures = tdc.transfer(leads[grid], grid_codes)
+    assert figures["lsb_ps"] == pytest.approx(27, abs=0.3)
+    assert figures["dnl_lsb"] <= 2 * GRID_STEP / (27 * PS) + 1e-9
+
+
+def test_unresolved_edge_fails():
+    leads = grid_leads(401)
+    points = np.arange(0, 401, 8)
+    with pytest.raises(tdc.TdcError):
+        tdc.expand(points, read(leads[points], thresholds(27 * PS, 0.0)))
+
+
+def test_grid_must_start_at_zero_and_hold_each_point_once():
+    leads = grid_leads(401)
+    edges = thresholds(27 * PS, 0.0)
+    points, codes, _ = bisect(edges)
+    with pytest.raises(tdc.TdcError):
+        tdc.code_edges(points[1:], codes[1:])
+    with pytest.raises(tdc.TdcError):
+        tdc.code_edges(np.append(points, points[5]), np.append(codes, codes[5]))
+    with pytest.raises(tdc.TdcError):
+        tdc.code_edges(points, 32 - codes)
+    assert tdc.refine(points, codes) == []
+    assert leads[0] > edges[-1]
 
 
 # ---------------------------------------------------------------- full scale
 def test_full_scale_counts_each_short_read():
-    leads = np.array([1.0, 2.0, 5.0, 10.0]) * 1e-9
-    assert tdc.full_scale(leads, np.array([32, 32, 32, 32])) == 0
-    assert tdc.full_scale(leads, np.array([32, 0, 31, 32])) == 2
+    leads = np.array([1.0, 2.0, 5.0, 10.0, 1.0, 1.0]) * 1e-9
+    assert tdc.full_scale(leads, np.array([32, 32, 32, 32, 32, 32])) == 0
+    assert tdc.full_scale(leads, np.array([32, 0, 31, 32, 32, 30])) == 3
 
 
 def test_full_scale_needs_every_lead():
     with pytest.raises(tdc.TdcError):
-        tdc.full_scale(np.array([1.0, 2.0, 5.0]) * 1e-9, np.array([32, 32, 32]))
+        tdc.full_scale(np.array([1.0, 2.0, 5.0, 1.0]) * 1e-9, np.array([32, 32, 32, 32]))
+
+
+def test_full_scale_read_at_a_stray_lead_fails():
+    with pytest.raises(tdc.TdcError):
+        tdc.full_scale(np.array([1.0, 2.0, 5.0, 10.0, 3.0]) * 1e-9, np.full(5, 32))
 
 
 def test_bubbles_counts_broken_thermometers():
@@ -158,8 +264,8 @@ def test_bubbles_counts_broken_thermometers():
 
 
 # ---------------------------------------------------------------- files
-def write_run(folder, leads, codes, vdd=1.8, spacing=15e-9, garble=None, middle=None):
-    """wrdata files of a bench run: edges at full resolution, outputs on a grid."""
+def write_pass(folder, index, leads, codes, plan, vdd=1.8, spacing=15e-9, garble=None, middle=None):
+    """wrdata files and plan of one pass: edges at full resolution, outputs on a grid."""
     starts = 12e-9 + spacing * np.arange(len(leads))
     edge = 20 * PS
 
@@ -178,7 +284,7 @@ def write_run(folder, leads, codes, vdd=1.8, spacing=15e-9, garble=None, middle=
     lines = ["time " + " ".join(signals)]
     columns = [np.interp(times, *zip(*points)) for points in signals.values()]
     lines += [f"{time:.15g} " + " ".join(f"{value:.6g}" for value in row) for time, *row in zip(times, *columns)]
-    (folder / "tdc_edges.txt").write_text("\n".join(lines) + "\n")
+    (folder / tdc.EDGES.format(index)).write_text("\n".join(lines) + "\n")
 
     grid = np.arange(0, stop, 0.25e-9)
     bits = np.zeros((len(grid), 32))
@@ -192,31 +298,55 @@ def write_run(folder, leads, codes, vdd=1.8, spacing=15e-9, garble=None, middle=
     lines += [" ".join(f"{value:.6g}" for value in (time, *row)) for time, row in zip(grid, bits)]
     if garble is not None:
         lines[garble] = lines[garble].replace(" ", " x", 1)
-    (folder / "tdc_q.txt").write_text("\n".join(lines) + "\n")
+    (folder / tdc.OUTPUTS.format(index)).write_text("\n".join(lines) + "\n")
+    (folder / tdc.PLAN.format(index)).write_text("\n".join(str(point) for point in plan) + "\n")
 
 
-def bench_case(lsb=5 * PS, offset=-10 * PS):
-    sweep = (100 - 0.5 * np.arange(401)) * PS
-    leads = np.concatenate([sweep, np.array([1.0, 2.0, 5.0, 10.0]) * 1e-9])
-    codes = read(leads, thresholds(lsb, offset))
-    return leads, codes
+FULL = np.array([1.0, 2.0, 5.0, 10.0]) * 1e-9
+
+
+def bench_case(folder, lsb=5 * PS, offset=-10 * PS, full_first=True, **faults):
+    """Two passes over a 0.5 ps grid: full-scale reads and every eighth point, then the rest near edges."""
+    leads = (100 - 0.5 * np.arange(401)) * PS
+    edges = thresholds(lsb, offset)
+    coarse = np.arange(0, 401, 8)
+    extra = sorted({point for low, high in tdc.code_edges(coarse, read(leads[coarse], edges))
+                    for point in range(low + 1, high)})
+    passes = [(FULL, [-1] * 4), (leads[coarse], list(coarse))]
+    passes = passes if full_first else passes[::-1]
+    plan0 = np.concatenate([passes[0][1], passes[1][1]])
+    leads0 = np.concatenate([passes[0][0], passes[1][0]])
+    write_pass(folder, 0, leads0, read(leads0, edges), plan0, **faults)
+    write_pass(folder, 1, np.r_[FULL[:1], leads[extra]], read(np.r_[FULL[:1], leads[extra]], edges), [-1] + extra)
 
 
 def test_run_folder_gives_every_figure(tmp_path):
-    leads, codes = bench_case()
-    codes[-2] = 30
-    write_run(tmp_path, leads, codes)
+    bench_case(tmp_path)
     figures = tdc.measure(tmp_path)
     assert figures["lsb_ps"] == pytest.approx(5, abs=0.3)
     assert figures["offset_ps"] == pytest.approx(-10, abs=1.5)
-    assert figures["full_scale_errors"] == 1
+    assert figures["full_scale_errors"] == 0
     assert figures["bubbles"] == 0
+    assert figures["sweep_samples"] < 401
 
 
-def test_full_scale_reads_may_come_first(tmp_path):
-    leads, codes = bench_case(lsb=5.5 * PS, offset=8 * PS)
-    order = np.r_[len(leads) - 4:len(leads), 0:len(leads) - 4]
-    write_run(tmp_path, leads[order], codes[order])
+def test_short_full_scale_read_is_counted(tmp_path):
+    bench_case(tmp_path)
+    plan = tdc.load_plan(tmp_path / tdc.PLAN.format(1))
+    lines = (tmp_path / tdc.OUTPUTS.format(1)).read_text().splitlines()
+    # the full-scale read of pass 1 is its first sample, read 12.7 ns in and later
+    for row in range(1, len(lines)):
+        words = lines[row].split()
+        if 12.7e-9 <= float(words[0]) < 27.7e-9:
+            words[32] = "0"
+            lines[row] = " ".join(words)
+    (tmp_path / tdc.OUTPUTS.format(1)).write_text("\n".join(lines) + "\n")
+    assert plan[0] == -1
+    assert tdc.measure(tmp_path)["full_scale_errors"] == 1
+
+
+def test_full_scale_reads_may_come_last(tmp_path):
+    bench_case(tmp_path, lsb=5.5 * PS, offset=8 * PS, full_first=False)
     figures = tdc.measure(tmp_path)
     assert figures["lsb_ps"] == pytest.approx(5.5, abs=0.3)
     assert figures["offset_ps"] == pytest.approx(8, abs=1.5)
@@ -224,20 +354,38 @@ def test_full_scale_reads_may_come_first(tmp_path):
 
 
 def test_missing_output_file_fails(tmp_path):
-    write_run(tmp_path, *bench_case())
-    (tmp_path / "tdc_q.txt").unlink()
+    bench_case(tmp_path)
+    (tmp_path / tdc.OUTPUTS.format(1)).unlink()
     with pytest.raises(wave.WaveError):
         tdc.measure(tmp_path)
 
 
+def test_missing_plan_fails(tmp_path):
+    bench_case(tmp_path)
+    (tmp_path / tdc.PLAN.format(0)).unlink()
+    with pytest.raises(tdc.TdcError):
+        tdc.measure(tmp_path)
+
+
+def test_plan_that_does_not_match_the_samples_fails(tmp_path):
+    bench_case(tmp_path)
+    path = tmp_path / tdc.PLAN.format(1)
+    path.write_text(path.read_text() + "400\n")
+    with pytest.raises(tdc.TdcError):
+        tdc.measure(tmp_path)
+    path.write_text("-1\nseven\n")
+    with pytest.raises(tdc.TdcError):
+        tdc.measure(tmp_path)
+
+
 def test_garbled_output_file_fails(tmp_path):
-    write_run(tmp_path, *bench_case(), garble=40)
+    bench_case(tmp_path, garble=40)
     with pytest.raises(wave.WaveError):
         tdc.measure(tmp_path)
 
 
 def test_unresolved_bit_fails(tmp_path):
-    write_run(tmp_path, *bench_case(), middle=30)
+    bench_case(tmp_path, middle=30)
     with pytest.raises(tdc.TdcError):
         tdc.measure(tmp_path)
 
