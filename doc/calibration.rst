@@ -122,6 +122,7 @@ between them. The table below gives the schematic figures of bench
 
 The figures are at the resolution of the sweep (0.25 ps). The specification
 of the block is an offset and a dead zone under 5 ps each.
+
 3. Replica
 ==========
 
@@ -179,35 +180,47 @@ reset and the arbiter cleared. Its steps are:
 1. Both codes are set while both rings are stopped.
 2. Both counter resets and ``clear`` are released 0.2 ns before the start.
 3. Both enables rise together.
-4. The enables fall 0.6 periods after the expected first retimed fb edge
-   of the slower path, which comes about 4.25 periods after the start.
+4. The enables fall half a period of the slower path after its judged fb
+   edge is expected, and 0.1 ns more.
 5. ``comp_leads`` is read, and the counters and arbiter are reset.
-6. The next comparison starts 1.1 periods later, when both rings are at
-   rest.
 
-The arbiter judges the first retimed fb edge of each path. fb is high for
-only two DCO periods at a ratio of 4, and the hold latch keeps the last
-decision, so the paths must be stopped before a second fb edge arrives.
-Judging a later edge aliases once the two periods differ by more than
-about 12 %. A comparison lasts about 8 ns at the band holding 800 MHz.
+Where ``comp_leads`` is still between a third and two thirds of the supply
+at the stop, the arbiter was given a lead of well under a picosecond and is
+still resolving. The comparison is then run again with the stop 1.5 periods
+later, which is still ahead of the next fb edge, as the sequencer reads the
+arbiter a REF cycle after the start.
 
-The first fb edge comes one start delay plus four periods after the
-enable. The start delay (from the enable to the first ring edge) can
-differ between band K at F = 511 and band K+1 at the same period, and the
-two passes do not cancel it, because it belongs to the codes and not to
-the rings. The calibrated X is therefore the code at which the first fb
-edges meet, not the code at which the periods meet. The boundary change at
-the calibrated boundaries (section 5.2) shows the gap between the two.
+The arbiter judges the first retimed fb edge of each path, which comes one
+start delay and four periods after the enable. fb is high for only two DCO
+periods at a ratio of 4, and the hold latch keeps the last decision, so the
+paths must be stopped before a second fb edge arrives. Judging a later edge
+aliases once the two periods differ by more than about 12 %. A comparison
+lasts about 7 ns at the band holding 800 MHz.
+
+A code set while a ring is stopped waits in the master latches of the code
+flops and reaches the ring at the first ring edge after the start. The
+first traversal after a start therefore runs at the previous code. A
+sequencer that moves the code by one step a comparison sees this as a shift
+of well under a code, but a jump of many codes, such as the swap of roles
+between two passes, moves the judged edge by up to half the period
+difference of the two codes.
+
+The start delay (from the enable to the first ring edge) can differ between
+band K at F = 511 and band K+1 at the same period, and the two passes do
+not cancel it, because it belongs to the codes and not to the rings. The
+calibrated X is therefore the code at which the first fb edges meet, not
+the code at which the periods meet. The boundary change at the calibrated
+boundaries (section 5.2) shows the gap between the two, and the bench
+prints the start delay difference that causes it.
 
 4.2 Search
 ----------
 
 Each pass starts at X_start. The code steps down while the moving path
-leads, else up until it leads. The step is one code and doubles after each
-comparison that keeps the decision, and the bracket found is then halved
-down to one code. A start within one code of the result takes two
-comparisons. A pass in which the moving path never leads up to code 511
-finds nothing, and then no X exists. The settings are listed below.
+leads, else up until it leads, and the result is the lowest code at which
+it leads, found where a leading code lies one above a lagging one. A pass
+in which the moving path never leads up to code 511 finds nothing, and then
+no X exists. The settings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -219,9 +232,6 @@ finds nothing, and then no X exists. The settings are listed below.
    * - X_start
      - see section 5.2
      - First code of each pass
-   * - First step
-     - 1
-     - Doubled while the decision holds
    * - Counter ratio
      - 4
      - n of both counters during a comparison
@@ -232,7 +242,7 @@ finds nothing, and then no X exists. The settings are listed below.
      - 4
      - Guard added to the larger boundary code
 
-G is a first value. It has not yet been sized from the mismatch runs.
+G is a first value. It has not been sized from the mismatch runs.
 
 5. Testbench dco_cal
 ====================
@@ -246,6 +256,15 @@ The bench is a command bench (``scripts/dco_cal_bench.py``) built on
 ``load`` is held low, because every code is set while its ring is stopped.
 The main path drives ``clk_buffer`` into 150 fF, its ``div_tspc``, its
 ``retime_flop`` and two ``tdc_delay`` elements.
+
+Every code and every comparison runs in its own transient, which starts
+from the operating point with the codes in place. The rings then start
+fully at rest with every code bit taken, as after a REF cycle at rest in
+silicon. A restart in one transient would run its first traversal at the
+previous code (section 4.1), and in the first tt run of the present DCO
+the race time of code (28, 0) came out 141 ps early that way after
+(26, 511). A transient costs one operating point, about 4 s with both
+DCOs, which is less than the rest time that a restart needs.
 
 ngspice draws the mismatch of each device in netlist order, once a run.
 Every deck of a run therefore opens with the same lines for the main path
@@ -269,48 +288,65 @@ The bench runs the steps below, each a separate ngspice run.
      - Content
    * - Bands
      - Main path alone. period(K, 0) and period(K, 511) of the band
-       estimated to hold 800 MHz and one band either side, widened until
-       the operating band (the slowest band whose (K, 511) reaches 1.25 ns)
-       has both neighbours.
-   * - Race
-     - Main path alone, each code from rest with its counter released as in
-       a comparison. The time to the first fb edge of (K, 511) and of (K+1,
-       x) at each calibrated boundary, x being the straight-line period
-       crossing. X_start is x moved by the difference of the two times
-       over 4.5 times the fine step of band K+1.
+       estimated to hold 800 MHz and of the band above, and
+       period(K, 511) of the band below, widened until the operating band
+       (the slowest band whose (K, 511) reaches 1.25 ns) has both
+       neighbours. Each code also gives its race time, from the enable to
+       the judged fb edge with the counter released as in a comparison.
    * - Comparisons
-     - Main path, replica and arbiter in one transient, driven over a pipe
-       so that each code follows the decision before it. Both passes at
-       each calibrated boundary.
+     - Main path, replica and arbiter, one transient a comparison, driven
+       over a pipe so that each code follows the decision before it. Both
+       passes at each calibrated boundary.
    * - Staircase
      - Main path alone. period(K, 511) of every band from the one below
-       400 MHz up to band 30, and period(K, X) of that lowest band, of band
-       30, of the operating band and of its neighbours.
+       400 MHz up to the band above the operating band (band 30 at most),
+       and period(K, X) of four bands: the one above the lowest, the
+       operating band, the band above it and the band halfway between the
+       first two. Codes timed in the bands step are not run again.
 
-In the period runs each code runs from a start for six estimated periods
-(eight in the first bands run and 7.5 in the staircase),
-the first two rising edges of the output are dropped, and the period is the
-median of the next three. The three periods must lie within 10 ps, or the
-run fails. Codes of similar period share one transient, whose time step is
-a fiftieth of its shortest period.
+X_start is the code at which the race time of band K+1, taken as straight
+in F between F = 0 and F = 511, equals that of (K, 511). The same two
+race times give the lead that one code gains. The sequencer walks one code
+a comparison from X_start, and the bench reaches the same result with fewer
+comparisons. Each lead is counted from the arbiter's turn point, the lead
+of the main fb edge over the replica's at which ``comp_leads`` turns to 1.
+It lies a few ps from zero, and every decision of the run narrows it. The
+next code is the first code expected to lead, or the one below it where
+the last code led. Once a leading code lies above a lagging one, a bracket
+wider than four codes is cut straight between the leads at its ends, and a
+narrower one, or one that the last cut did not halve, is halved. Each pass
+ends as the sequencer does, at a leading code with a lagging code one below
+it. A pass gives up after 10 comparisons, and the run fails.
+
+In the period runs each code runs from its start for seven estimated
+periods. The first rising edge of the
+output is dropped and the period is the mean of the next four periods, an
+even count because the solver's grid makes consecutive periods alternate
+by 2 to 3 ps. The four periods must lie within 1.5 % of their mean, or the
+run fails. The time step is a fiftieth of the estimated period.
 
 The boundary change is period(K+1, X) - period(K, 511). Where band K+1 was
 timed at X, its own period is used. Elsewhere period(K+1, X) is
 period(K+1, 511) plus the fine difference period(K, X) - period(K, 511),
-taken straight in K between the bands where it was timed.
+taken straight in K between the bands where it was timed. The difference
+in the middle band less the straight line between its neighbours at X
+checks that line.
 
-Every comparison is checked against the waveform. The judged fb edge of
+Every comparison is checked against its waveform. The judged fb edge of
 each path must come between the start and the stop, and the next fb edge
 after the stop, or the run fails. A decision that disagrees with the order
 of the two judged edges at mid-supply by more than 5 ps (the bound on the
-arbiter's offset and dead zone) counts as a decision error.
+arbiter's offset and dead zone) counts as a decision error. The leads that
+steered the search are taken by ngspice's ``meas`` and must match the
+waveform.
 
 5.3 Figures
 -----------
 
 The bench prints the figures below. It exits non-zero when an ngspice run
-fails, when a measured edge or period is missing or unsettled, and when no
-X exists, naming the pass that found nothing.
+fails, when a measured edge or period is missing or unsettled, when a
+search does not end, and when no X exists, naming the pass that found
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +356,10 @@ X exists, naming the pass that found nothing.
      - Meaning
    * - ``period_rise_ps``
      - Largest period(K+1, X) - period(K, 511) over the timed boundaries
+   * - ``period_rise_error_ps``
+     - Standard error of that figure from the scatter of the periods
+       averaged, with the fine difference check added where band K+1 was
+       not timed at X
    * - ``drop_max_ps``
      - Largest period(K, 511) - period(K+1, X) over the timed boundaries
    * - ``period_rise_k``, ``drop_max_k``
@@ -335,13 +375,24 @@ X exists, naming the pass that found nothing.
    * - ``x_code``
      - X, the larger boundary code plus G
    * - ``comparisons``
-     - Comparisons in the transient
+     - Comparisons run
+   * - ``late_reads``
+     - Comparisons run again for an arbiter still deciding at the stop
    * - ``decision_errors``
      - Decisions that disagree with the judged fb edges
-   * - ``staircase_lowest_k``
-     - Lowest band timed in the staircase
-   * - ``fine_difference_spread_ps``
-     - Spread of period(K, X) - period(K, 511) over the bands timed at X
+   * - ``lead_mismatch_ps``
+     - Largest difference between a lead that steered the search and the
+       same lead from the waveform
+   * - ``start_difference_above_ps``, ``start_difference_below_ps``
+     - Race time of (K+1, X) less that of (K, 511), less four times their
+       period difference, at each calibrated boundary
+   * - ``staircase_lowest_k``, ``staircase_highest_k``
+     - Lowest and highest band timed in the staircase
+   * - ``period_error_max_ps``
+     - Largest standard error of a timed period
+   * - ``fine_difference_residual_ps``
+     - Fine difference of the middle band less the straight line between
+       its neighbours at X
    * - ``calibration_minutes``, ``staircase_minutes``, ``dco_cal_minutes``
      - Wall minutes of the calibration, the staircase and the run
    * - ``dco_cal_cpu_minutes``
