@@ -144,27 +144,27 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - A carry (20, 511) to (21, 197) at tt gives a 1058 ps low pulse (44.0 % of the new 2401 ps period), because the fine bits are taken on the fall of ring_in and pass7 to pass29 on its rise. Each of the 39 code flops also samples the bus on its own, so a bus edge near a capture edge can split the word by a whole cycle.
      - High
      - The logic's code register holds the word and a load edge (REF at the top level) is brought into the ring by four flops on the fall of ring_in; ``take`` then opens every group's clock once, each group placed inside its own window (fine bits on the fall of ring_in with take gating their data, cells 0 and 1 two tap buffers later, cells 2 to 6 on the fall of line_in, cells 7 to 29 on the rise of ring_in), so the whole word is taken in one cycle from a settled bus. There is no separate 50-bit shadow register, and the fine bits do not follow the turning cell's group; the window table from measured delays at ss_hot, tt and ff_cold is in ``doc/dco.rst``.
-     - Bench ``dco_glitch`` runs carries and borrows in the top, middle and bottom bands with the load edge swept around the sampling edge and the bus skewed, at spine and tap, and prints ``period_error_carry_ps`` and ``period_error_borrow_ps``. Open: in the top band a carry still runs one traversal at the new coarse code with the old fine code, because the varactors follow their control more than 200 ps after the fine flop, so the period errors reach 65 ps (carry) and 152 ps (borrow) at tt.
+     - Bench ``dco_glitch`` runs carries and borrows in the top, middle and bottom bands with the load edge swept around the sampling edge and the bus skewed, at spine and tap, and prints ``period_error_carry_ps`` and ``period_error_borrow_ps``. Open: in the top band a carry still runs one traversal at the new coarse code with the old fine code, because the varactors follow their control more than 200 ps after the fine flop, so the period errors across a carry and a borrow reach 61.3 and 46.8 ps at tt, 59.7 and 62.3 ps at ss_hot, 43.3 and 86.6 ps at ff_cold (schematic, scratch runs of bench dco_glitch).
    * - R14
      - Bit 8 has 6.52 um of varactor width at L = 1 um against 6.73 um for bits 0 to 7 at lengths from 0.245 to 1 um, so the code step 255 to 256 raises the period, by 5.3 ps at ss_hot in band 30. The DCO is not monotonic in its fine code.
      - High
      - Fifteen equal thermometer segments of 32 units over five binary bits, decoded in the logic ahead of the code register; the small bits sized from their measured carry steps, bits 0 and 1 as the difference of a device pair.
-     - Bench ``fine_stage`` (one cell, in the ring's place at 800 MHz) prints the largest step with its sign over every carry and segment step and fails on a rise: 1.15 ps at ss_hot, 1.19 ps at tt, 1.16 ps at ff_cold, none rising. Bench ``dco`` times every carry pair as a, b, a in every band that holds 800 MHz and prints the largest step with its sign and the largest rise (row fine_step). In the CI run at ss_hot it read rises of 20 to 31 ps at the segment steps 287 to 352 of band 30, where the new word is taken late or in part, so the row stays open.
+     - Bench ``fine_stage`` (one cell, in the ring's place at 800 MHz) prints the largest step with its sign over every carry and segment step and fails on a rise: 1.15 ps at ss_hot, 1.19 ps at tt, 1.16 ps at ff_cold, none rising. Bench ``dco`` times every carry pair as a, b, a in every band that holds 800 MHz and prints the largest step with its sign and the largest rise (row fine_step). Met on the schematic after the code clock was sharpened and the dco bench's windows were set by the take pulses (scratch runs of the present bench numerics, run folders vertile.sim.dco and r2ff.sim.dco): largest step 1.87 ps at tt, 1.72 ps at ss_hot and 1.85 ps at ff_cold, with the largest rise 0 ps, 0 ps and 0.10 ps, under the figure's 0.3 ps error. An earlier CI run at ss_hot read rises of 20 to 31 ps at the segment steps 287 to 352 of band 30, where the new word was taken late or in part.
    * - R15
      - Band periods came from one period and fine codes from two, with trtol = 1, whose own error was about 1.2 % of a period, five times the 3 ps limit.
      - Medium
-     - Each pair of fine codes is timed as a, b, a in one transient, one period each after the new code has acted, with trtol = 1 and at least 50 time steps a period, so that a slow drift cancels.
-     - Shown once at tt on the earlier fine stage, (29, 255), (29, 256), (29, 255): the bench's settings gave a step of -1.35 ps and a 0.25 ps fixed-step run -1.44 ps, 0.09 ps apart, under a tenth of the 3 ps limit (``doc/dco.rst``). The measurement's tests include a known 0.5 ps step of each sign.
+     - Each fine code is timed over one period between its own take pulses, after an untimed lead-in code, at 150 time steps a period with trtol = 1, and the two codes of a pair follow each other in one transient. Band periods and duty keep 50 time steps a period.
+     - Shown at tt on the present cells with codes (28, 255) and (28, 256) twice in one transient, schematic, scratch runs fixedwork and loose150work: a fixed 0.25 ps step gave steps of 1.641 and 1.564 ps, the bench's schedule at 150 steps a period 1.671 and 1.534 ps (0.03 ps apart), and at 50 steps a period 2.356 and 1.483 ps, which is why the fine pairs run at 150. The measurement's tests include a known 0.5 ps step of each sign.
    * - R16
      - Even and odd TDC slices decide on edges of opposite polarity, so code widths alternate (40 and 24 ps at tt, DNL 1.24), and a sweep in steps of a third of an LSB cannot decide 0.9.
      - High
      - A pseudo-differential line of two complementary inverter chains, each slice inverting both rails and passing them on crossed, so every sampler decides on a rising plus input; ``tdc_split`` buffers each pin onto the two rails.
-     - Bench ``tdc`` sweeps in steps of a tenth of an LSB and prints ``dnl_lsb`` beside ``dnl_bound_lsb``: 0.43 at tt, 0.53 at ss_hot, 0.57 at ff_cold, bound 0.1 (row tdc_dnl).
+     - Bench ``tdc`` sweeps in steps of a tenth of an LSB and prints ``dnl_lsb`` beside ``dnl_bound_lsb``, simulating only the grid points near a code edge: 0.34 at tt, 0.42 at ss_hot, 0.37 at ff_cold, bound 0.1 (row tdc_dnl, scratch run val6 of the present bench, schematic).
    * - R17
      - The shortest pulse of the top-band change at tt (436.8 ps) is an ordinary high pulse of the old band, counted against a new period 17 % longer, so any timing fails although the new code never touched the pulse.
      - Medium
      - A change lasts from the first ring edge at which any bit of the new code acts until every bit acts and two periods have passed, with the buffer delay to spine and tap; every pulse that ends inside it counts against 45 % of the new period.
-     - Bench ``dco_glitch`` prints ``min_pulse_pct`` by this definition and ``min_pulse_old_definition_pct`` beside it, with the single-band cases kept. Missed at tt (43.68 %) and ff_cold (43.89 %), met at ss_hot (45.19 %): the shortest pulses are the short half periods of band 30 at tap.
+     - Bench ``dco_glitch`` prints ``min_pulse_pct`` by this definition and ``min_pulse_old_definition_pct`` beside it, with the single-band cases kept. With output taps that lengthen the short high phase of band 30 it reads 46.12 % at tt and 46.54 % at ss_hot, and misses at ff_cold (44.82 %), where the shortest pulse is the low phase of band 29 at the spine; the bands alternate in duty by about 3 % with the parity of the turning cell (schematic, scratch runs vertile.sim.dco_glitch and r2ff.sim.dco_glitch). Matching the edge skews of the even and odd coarse cells is the open fix.
    * - R18
      - With X = 511 and H = 8, (12, 511.5) plus one code carries to (13, 511), about 150 ps of period faster than the map assumes, and the first transistor loop ran away from K = 29 to 5 this way.
      - High
@@ -179,7 +179,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - final_error_ps included the TDC's static offset: code 16 was read with fb about 3 LSB late, so a perfect lock read 66 to 107 ps, while the last 5 of 25 cycles could pass a loop that still rang.
      - High
      - The TDC's strobe path is trimmed so that the centre of code 16, the decode's zero, lies within 0.18 LSB of zero lead at every corner. The loop bench judges the error over the last 10 cycles after settling and prints each cycle's fb count and DCO period error, and power as the analog supply power of its run plus the logic power, each printed.
-     - Bench ``tdc`` prints ``offset_ps`` and ``offset_lsb`` (-0.01 LSB at tt, -0.18 at ss_hot, +0.17 at ff_cold). ``tests/test_loop_measure.py`` checks the last-10-cycle window on a known error sequence. Bench ``loop`` is not in CI yet.
+     - Bench ``tdc`` prints ``offset_ps`` and ``offset_lsb`` (-0.05 LSB at tt, -0.13 at ss_hot, +0.17 at ff_cold in scratch run val6). ``tests/test_loop_measure.py`` checks the last-10-cycle window on a known error sequence. Bench ``loop`` is not in CI yet.
    * - R21
      - The edge start set H = X - 109 + 4 = 66, so the first edge borrowed whatever the sign of the error and band_crossings could not fail.
      - High
@@ -204,7 +204,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - f_max at ss_hot was 969 MHz on the schematic, under the plan's 1 GHz, and extraction of the drawn fine stage will slow the ring.
      - Medium
      - Low-threshold NMOS and wider devices in dco_enable, and a shorter fixed delay in the fine stage (438 ps rise plus fall at ss_hot, from 484).
-     - Bench ``dco`` in the CI run at commit e3ee928, schematic: f_max 1014.9 MHz at ss_hot (1299.9 at tt, 1622.4 at ff_cold); 800 MHz at ss_hot lies in band 29 (1483.0 to 1162.3 ps) with band 30 above it. The margin over 1 GHz at ss_hot is small, and the new code path's loads on ring_in took back about 30 ps of the stage's gain.
+     - Bench ``dco`` in the CI run at commit e3ee928, schematic: f_max 1014.9 MHz at ss_hot (1299.9 at tt, 1622.4 at ff_cold); 800 MHz at ss_hot lies in band 29 (1483.0 to 1162.3 ps) with band 30 above it. With the present code clock and output taps, scratch runs of bench dco give 1019.7 MHz at ss_hot, 1306.2 at tt and 1658.2 at ff_cold. The margin over 1 GHz at ss_hot is small, and the code path's loads on ring_in took back about 30 ps of the stage's gain.
    * - R26
      - The failure record said the TDC's sense amplifier had been replaced by a master-slave flop, while the landed slice was a sense amplifier with a hold latch.
      - Low

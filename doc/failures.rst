@@ -208,7 +208,7 @@ DCO code path
 DCO bench
 ---------
 
-19. **Band periods timed over one period with trtol = 1, about 1.2 % of a period.** Fix: fine steps timed as a, b, a pairs with at least 50 time steps a period, checked once against a 0.25 ps fixed-step run (0.09 ps apart on a -1.4 ps step).
+19. **Band periods timed over one period with trtol = 1, about 1.2 % of a period.** Fix: fine steps timed as a, b, a pairs with at least 50 time steps a period, checked once against a 0.25 ps fixed-step run (0.09 ps apart on a -1.4 ps step) on the earlier fine stage. The present schedule is that of entry 32.
 20. **Fine sweep stuck at its first code.** In the fine sweep the DCO kept the code it had at the start for the whole transient, while every band run took its codes. Cause: the ``load`` driver's alter vector held about 470 numbers, and ngspice dropped it with the line "alter: too many args", which no failure rule caught, so ``load`` never rose and no word was taken. Fix: transients of at most 30 codes, ``deck.py`` refuses an alter vector of over 400 numbers, and the failure rule includes that line.
 21. **A new DCO port broke the benches mid-run.** The ``load`` port and new leaf cells arrived while benches ran, and ngspice stopped on an unknown subcircuit. Fix: the benches map the dco and replica ports by name from the ``.subckt`` line (``deck.subckt_ports``), and the configuration lists every leaf cell.
 
@@ -236,3 +236,6 @@ DCO code path and bench, second pass
 32. **Fine steps scattered from -0.5 to 2.9 ps at tt.** Two causes. Every ``take`` lengthens one ring period by about 4.5 ps at tt, because the gated clocks and 54 flops switch on ``ring_in``, and windows placed from estimates caught that period for some codes and not for others. And at 50 time steps a period the period of one code scattered by about 0.5 ps from cycle to cycle, and by 2 ps with trtol = 7. Fix: the ``take``-aligned windows of entry 31, and at least 150 time steps a period in the fine transients, which cost about 15 % more time. In a scratch run at tt the step 255 to 256 of band 28 then read 1.63 and 1.61 ps in two pairs of one transient, and the period of one code held within 0.1 ps from cycle to cycle. The lengthened period recurs once a reference cycle in the loop and is a source of reference spur.
 33. **Band 30 at ss_hot lost fine words.** Segment 8 was not taken at F = 288 and segment 10 at F = 352, and above F = 416 no word was taken. Cause: the master of ``dco_hold_flop`` was open for only about 170 ps at a 1050 ps period, because ``ring_in`` is high for 478 ps there and the code clock spent the rest in its 1.5 um NAND (driving about 30 fF) and its 6 um series pull-up, and the master shared charge with the floating hold node. Tried: a hold gate three times as wide (partly better), a master gate twice as wide (the clock pulse then reached only 0.58 V, worse), the clock from a tap copy of ``ring_in`` (lost words above F = 447). Fix: one code clock for the synchroniser and the fine flops, with a 3 um NAND and 12 um series pull-up, so ``ring_in`` carries the same gate width as before, and a buffered hold node in ``dco_hold_flop``. The master window is then 300 to 420 ps, and every step of band 30 up to F = 511 has the right sign at ss_hot (scratch run).
 34. **Output tap too strongly skewed.** ``dco_out_tap``, which lengthens the high phase at ``tap`` and ``out``, was first drawn with a 0.55 um pull-up and a 0.6 um pull-down and added about 70 ps of high time at tt and 95 ps at ss_hot (58.7 % at the spine at 800 MHz, ss_hot), where 20 ps was aimed at. The input edges from the ring are slow, so the skew follows the inverter thresholds more than the drive. Fix: 0.75 um pull-up and 0.85 um pull-down, which gave 51.7 to 53.5 % at the spine at 400 and 800 MHz and 46.6 to 48.3 % at ``tap`` in band 30 in scratch runs at the three corners.
+35. **Band 29 low phase under 45 % at ff_cold.** Bench ``dco_glitch`` reads 44.82 % at ff_cold for the low phase of band 29 at the spine after a borrow or a step down from band 30. The bands alternate in duty by about 3 % with the parity of the turning cell (a scratch probe put (29, 511) at 55.2 % high at the spine at ff_cold), so the output taps' skew that lifts the short high phase of band 30 over 45 % pushes band 29 under it. Not fixed: the edge skews of the even and odd coarse cells are to be matched, then the taps set again.
+36. **A bench named an uncommitted script.** The configuration's tdc entry was committed pointing at ``scripts/tdc_bench.py`` while the script itself was not, so the clean-clone CI run failed rows tdc_lsb and tdc_dnl that had been met. Fix: the script, its measurement and its tests were committed together; CI on a clean clone is the check.
+37. **Benches killed for memory in CI.** With three decks a bench at once, dco and dco_glitch at three corners and the other benches ran about 24 ngspice processes together, the band decks of dco using up to 1.5 GB each, and the kernel killed a band deck at each corner (ngspice exit -9), so every dco row gave no value. Fix: both benches run one deck at a time again.

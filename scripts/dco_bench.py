@@ -35,7 +35,9 @@ DUTY_CYCLES  = 3
 MARGIN       = 0.3
 GROUP_SPREAD = 1.6
 GROUP_SIZE   = 30
-JOBS         = 3
+# One deck at a time. signoff runs every bench at every corner at once, and
+# three decks a bench (up to 1.5 GB each) ran the machine out of memory.
+JOBS         = 1
 TARGET_HIGH  = 1.25e-9
 TARGET_LOW   = 2.5e-9
 BAND_LIMIT   = 3.1e-9
