@@ -24,26 +24,26 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs of the sign-off run that `.ci/run` made on a clean clone at commit e3ee928, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C). Every figure comes from the schematics, with estimated wire loads and no extraction. That run had not ended when this table was written (bench dco at ff_cold was still in its fine sweep), so its `spec/table.md` and verdict are not quoted. Its verdict will be SIGNOFF FAIL: bench dco stopped at tt and at ss_hot on a fine-step rise, so those corners gave no value for any DCO row. Commit 66526c8 makes the bench print that rise beside the row instead of stopping; the whole CI was not run again after it. Every row that is not met stands in `signoff/pending` with its reason and best figure. The calibration, closed-loop, model, noise, logic bench and flow rows have no bench in the sign-off configuration.
+The figures below were read from the bench logs of the sign-off run that `.ci/run` made on a clean clone at commit 1a6be3b, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C). Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN: every row listed as met passed, and every row that is open failed as listed. Every row that is not met stands in `signoff/pending` with its reason and best figure. The calibration, closed-loop, model, noise, logic bench and flow rows have no bench in the sign-off configuration.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Highest DCO frequency at the spine (MHz) | at least 800 | 1299.9 | 1014.9 | 1622.4 | met on the schematic |
-| Lowest DCO frequency at the spine (MHz) | at most 400 | 174.2 | 135.0 | 226.3 | met on the schematic |
-| Largest fine period step, bands holding 800 MHz (ps) | at most 3 | 2.93 | 30.8 (a rise) | not finished | missed |
-| Fine range over coarse step, worst band | at least 1.3 | 1.70 | 1.65 | 1.71 | met on the schematic |
-| Lowest duty cycle at the spine (%) | at least 45 | 49.65 | 51.55 | not finished | met where measured |
-| Highest duty cycle at the spine (%) | at most 55 | 53.43 | 53.39 | not finished | met where measured |
-| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 43.68 | 45.19 | 43.89 | missed |
-| Mean TDC step (ps) | at most 60 | 27.25 | 34.60 | 21.41 | met on the schematic |
-| Largest TDC step error (LSB) | at most 0.9 | 0.43 | 0.53 | 0.57 | met on the schematic |
+| Highest DCO frequency at the spine (MHz) | at least 800 | 1306.2 | 1019.7 | 1658.2 | met on the schematic |
+| Lowest DCO frequency at the spine (MHz) | at most 400 | 174.3 | 135.1 | 226.4 | met on the schematic |
+| Largest fine period step, bands holding 800 MHz (ps) | at most 3 | 1.87 | 1.72 | 1.85 | met on the schematic; largest rise 0, 0 and 0.10 ps, under the figure's 0.3 ps error |
+| Fine range over coarse step, worst band | at least 1.3 | 1.71 | 1.65 | 1.70 | met on the schematic |
+| Lowest duty cycle at the spine (%) | at least 45 | 50.60 | 53.05 | 53.45 | met on the schematic |
+| Highest duty cycle at the spine (%) | at most 55 | 51.91 | 53.26 | 54.11 | met on the schematic |
+| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.12 | 46.54 | 44.82 | missed at ff_cold |
+| Mean TDC step (ps) | at most 60 | 27.10 | 34.81 | 21.41 | met on the schematic |
+| Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.37 | met on the schematic |
 | Wrong divider periods, N = 8 to 16, DCO at its top code | at most 0 | 0 | 0 | 0 | met on the schematic |
-| Period rise across a coarse boundary after calibration (ps) | at most 0 | not in CI | not in CI | not in CI | 3.93 at tt with mismatch, sample 1, outside CI |
+| Period rise across a coarse boundary after calibration (ps) | at most 0 | not in CI | | | -14.9 at ss_hot in a scratch run on earlier cells; 3.93 at tt with mismatch, sample 1, outside CI |
 | Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 17.5 in the settling run of a scratch run |
 | Coarse-band crossings while locking | at least 1 | not in CI | | | 3 in the settling run of a scratch run |
 | Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 5.16 in a two-cycle transistor check |
 
-The model, noise, relock, ratio-step, peaking, bandwidth, logic bench and flow rows are not built yet and are listed in `signoff/pending`.
+The TDC and divider figures at tt, ss_hot and ff_cold match those of the scratch run val6 of the same benches. The model, noise, relock, ratio-step, peaking, bandwidth, logic bench and flow rows are not built yet and are listed in `signoff/pending`.
 
 ## 3. Use
 
@@ -89,15 +89,15 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The CPU minutes below are the minutes of one run on one core, from the CI run of section 2, in which eight runs shared the eight cores. The benches of that run took about 380 core-minutes, over the 240 that CI aims at, and the run had taken over an hour when this was written. dco_cal and the loop take longer still and stay out of CI; their minutes come from single runs at tt (`make dco_cal`, `make loop`, or the same benches in a scratch configuration).
+The minutes below are the ngspice minutes that each bench printed in the CI run at commit 1a6be3b, summed over its runs, which ran one after another. They are wall minutes of runs that shared the eight cores with the other benches of the run and, for part of the time, with two scratch calibration runs, so they are longer than the same runs alone: unloaded scratch runs of the same benches took 45.7, 37.0 and 52.8 minutes for dco, 19.0, 14.6 and 28.7 for dco_glitch, about 6 a corner for tdc and about 4 for divider. `time` gave 269.7 user CPU minutes for the whole CI run, 78.8 minutes of wall time. The benches in CI take about 225 core-minutes alone, under the 240 that CI aims at, but dco_cal and the loop stay out of CI; their minutes come from single runs (`make dco_cal`, `make loop`, or the same benches in a scratch configuration).
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
-| dco | 61.1 | 46.6 | over 64, not finished when this was written | yes |
-| dco_glitch | 21.3 | 17.2 | 30.0 | yes |
-| tdc | 23.4 | 24.1 | 26.5 | yes |
-| divider | 22.4 | 24.1 | 21.8 | yes |
-| dco_cal | 20.7 (calibration 14.6) | not run | not run | no |
+| dco | 62.1 | 51.2 | 78.5 | yes |
+| dco_glitch | 28.8 | 24.4 | 36.1 | yes |
+| tdc | 15.3 | 15.2 | 13.5 | yes |
+| divider | about 4 (scratch run, alone) | about 4 | about 4 | yes |
+| dco_cal | 15.3 (scratch run on earlier cells, failed in the staircase) | 11.7 (scratch run on earlier cells) | 33.4 (scratch run on earlier cells, failed in the staircase) | no |
 | dco_cal, one mismatch sample | 36.0 | | | no |
 | loop | about 60 (calibration 16.6, ten transistor cycles about 40, not finished in 60) | not run | not run | no |
 
