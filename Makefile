@@ -10,8 +10,8 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/cells/%.spice)
 XSCHEMRC  := $(BUILD)/xschem/xschemrc
 
-.PHONY: all cells logic test signoff dco_cal loop clean
-all: cells logic
+.PHONY: all cells logic model logic_bench test signoff dco_cal loop clean
+all: cells logic model
 
 # ----------------------------------------------------------------- schematics
 cells: $(NETLISTS)
@@ -39,6 +39,19 @@ $(COSIM): $(RTL)
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && ngspice vlnggen -- --top-module cosim_top $(abspath $(RTL)) >vlnggen.log 2>&1
 	test -s $@
+
+# ----------------------------------------------------------------- loop model
+MODEL       := $(sort $(wildcard model/*.sv))
+MODEL_IMAGE := $(BUILD)/model/logic_bench_tb.vvp
+
+model: $(MODEL_IMAGE)
+
+$(MODEL_IMAGE): tests/model/logic_bench_tb.sv $(MODEL) $(sort $(wildcard rtl/*.sv))
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+logic_bench: all
+	$(PYTHON) scripts/logic_bench.py cases reset
 
 # ----------------------------------------------------------------- tests and sign-off
 test: all

@@ -575,9 +575,11 @@ A saturated sample has no drift to give, so it steers by its sign. The
 code is pulled by four steps of drift a cycle (4 times the FLL gain)
 towards the phase, without changing the estimate, and the pull is kept
 until a pair in range has measured the pulled code. A phase that crosses
-the TDC range therefore still gives one frequency step. The first sample
-after a load is not used, because a restarted ring has given no fb edge
-at that strobe.
+the TDC range therefore still gives one frequency step. A pull that leaves
+the phase saturated on the same side for six cycles was too small, so the
+estimate is moved to the pulled code and the pull is repeated from there.
+The first sample after a load is not used, because a restarted ring has
+given no fb edge at that strobe.
 
 7.6 Lock detection
 ------------------
@@ -855,8 +857,9 @@ fb rises 20 ps after REF. The benches are listed below.
    * - ``freq_lock_tb``
      - Steps for drifts of +4, -4, +1, -1 and +2, a carry and a borrow
        through X, crossings off, the pull of a saturated sample of each
-       sign and its release, saturation in the stepping slot, one step every
-       third edge, and hold while disabled
+       sign and its release, a pull repeated after six saturated cycles on
+       one side, saturation in the stepping slot, one step every third edge,
+       and hold while disabled
    * - ``lock_detect_tb``
      - Lock on the 32nd cycle at +2 and -2 and not on the 31st, restart of
        the count at +3 and -3, loss on the 8th saturated cycle of each sign
@@ -936,3 +939,238 @@ them the gain table), and 78809 um2, and OpenSTA gave
 in the flops. These figures come from the synthesised netlist, without
 placement or wiring, from a scratch run of the same commands as
 ``scripts/logic_power.py`` with the top set to ``vertile_logic``.
+
+8. Loop model and logic bench
+=============================
+
+8.1 Model
+---------
+
+The loop model in ``model/`` closes ``vertile_logic`` around real-number
+SystemVerilog models of the analog blocks, and ``vertile_model`` holds
+them all. Each block model follows the equation listed below. Times are
+in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Model
+     - Law
+   * - ``dco_model``
+     - P(K, F) = P0(K) - (P0(K) - P511(K)) w(F) / w(511), with w(F) = F + e
+       floor(F / 32), from a table of P0 and P511 for each band. The
+       first rising edge comes the enable gate plus P / 2 after the
+       enable, and the ring stops low. A code word that is unknown or not
+       a thermometer code is counted and runs the ring at (0, 0).
+   * - ``divider_model``
+     - Output high at the terminal count and low at count N / 2. N is
+       taken at the release of reset and at every terminal count.
+   * - ``retime_model``
+     - fb follows the counter output one DCO edge later, delayed by the
+       divider latency.
+   * - ``tdc_model``
+     - Code c holds the leads of fb over REF from edge c to edge c + 1.
+       Code 16 is centred on the offset, and the widths alternate between
+       the narrowest and the widest code width of the bench, even codes
+       wide. fb low at the strobe, or a held line, reads 0.
+   * - ``arbiter_model``
+     - ``comp_leads`` is set when the replica fb rose before the main fb
+       by more than the offset.
+   * - Delay line
+     - ``dco_enable`` reaches the ring ``delay_select`` steps later.
+
+The segment excess e gives the largest fine step of the bench at the
+segment edge where the bench found it, so that a step into a segment is
+1 + e binary steps. The fine gain of a band is (P0 - P511) / 511.
+
+8.2 Parameters
+--------------
+
+``scripts/model_params.py`` reads ``tests/cases/model_tt.txt``, completes
+the band table and writes the plain file that the models load. The
+figures were typed from the schematic runs listed below, all at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 42
+
+   * - Parameter
+     - Value
+     - Source
+   * - P0 and P511, bands 17 to 30
+     - 3093.1 to 1034.3 ps and 2777.5 to 765.6 ps
+     - bench ``dco``
+   * - Lowest and highest frequency
+     - 174.29 and 1306.21 MHz
+     - bench ``dco``
+   * - Largest fine step
+     - 1.8716 ps at (27, 127)
+     - bench ``dco``
+   * - TDC step, offset
+     - 27.0948 ps, -1.459 ps
+     - bench ``tdc``
+   * - Narrowest and widest TDC code
+     - 18.203 and 36.406 ps
+     - bench ``tdc``
+   * - Divider latency
+     - 249 ps
+     - fit run of bench ``loop``
+   * - Enable gate, delay step, replica offset
+     - 30 ps, 80 ps, 0 ps
+     - not measured, plan values
+
+Bands 0 to 16 were not measured. They are filled in on a straight line
+from band 0 at the lowest frequency to band 17, each with the fine range of
+band 17. The register gains are set for each N from the fine gain of the
+band that holds 20 ns / N at the loop gain of 0.21, and the relock word
+from the delay select and trim that put the first fb nearest zero lead.
+
+8.3 Assertions
+--------------
+
+The model checks the logic with the assertions listed below. Each failure
+is printed and counted, and the bench fails every case in which one fired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Assertion
+     - Rule
+   * - monotonic
+     - P(K + 1, X) is at most P(K, 511) at both boundaries of the
+       calibrated band when ``cross_enable`` rises, and at the boundary of
+       every band crossing made in acquisition or tracking
+   * - no crossing
+     - No change of K in acquisition or tracking while ``cross_enable`` is
+       low, and never more than one band a cycle
+   * - fb count
+     - N DCO edges between consecutive fb edges while locked
+   * - code range
+     - Every code word known and a thermometer code out of reset, X known,
+       and every counter ratio from 4 to 16
+
+8.4 Logic bench
+---------------
+
+Bench ``logic`` runs ``python3 scripts/logic_bench.py cases reset``. Its
+part ``cases`` runs ``tests/model/logic_bench_tb.sv`` with the model at tt.
+Every case starts with a reset and register writes of the gains and the
+relock word, and counts as a miss if a check or an assertion fails. The
+bench prints ``cases`` and ``failures``, and the name of every missed
+case. A case that misses stays in the bench. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Checks
+   * - ``cold_start_n8``, ``_n12``, ``_n16``
+     - Lock, X within one code of the model's own boundary code plus G,
+       frequency within 0.2 % and error within 2 TDC steps 40 cycles later
+   * - ``ratio_8_to_9``, ``ratio_9_to_8``, ``ratio_16_to_15``, ``ratio_15_to_16``
+     - From a cold start at the first ratio: within 0.5 % 1.5 us after the
+       write, lock again at the new ratio within 200 cycles, no band search
+   * - ``relock_n9_slow``, ``relock_n9_fast``
+     - At the ratio whose relock word leaves the largest residue, the ring
+       made 1 % slow and then 1 % fast in standby: first sample inside the
+       TDC range, error within 200 ps 2 us after the restart, lock flag
+       within 2 us, no band search
+   * - ``loss_and_recovery``
+     - Ring 5 % fast at once while locked at N = 16: loss reported, lock
+       again within 0.2 %
+   * - ``no_x``
+     - Bands 28 to 30 made slower than band 27, so no X exists at N = 16:
+       ``cal_fail``, X = 511, ``cross_enable`` low, lock inside band 27, no
+       crossing in 100 cycles of tracking
+   * - ``crossings_k30``, ``crossings_k0``
+     - Ring scaled so that the target lies in band 30 (N = 16) or band 1
+       (N = 8) near X. A drift of 3 % (5 %) and back must borrow and carry
+       while lock holds, and a drift past the end of the range must hold
+       the code at (30, 511) or (0, 0) with no wrap
+
+The figures below come from the run of ``signoff sim signoff/vertile.toml
+logic --corner tt`` of the commit that added the bench, made on the model
+and not on the schematic. The relock cases ran at N = 9, with a delay
+select of 10, a trim of one period and a residue of 32.1 ps. Times are REF
+cycles of 20 ns, counted from the register write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Case
+     - Result
+     - Figures
+   * - ``cold_start_n8``
+     - pass
+     - Lock after 1192 cycles at (19, 454), X = 277
+   * - ``cold_start_n12``
+     - pass
+     - Lock after 1553 cycles at (25, 283), X = 266
+   * - ``cold_start_n16``
+     - pass
+     - Lock after 1119 cycles at (27, 457), X = 259
+   * - ``ratio_8_to_9``
+     - pass
+     - 0.012 % fast at 1.5 us, lock flag after 89 cycles
+   * - ``ratio_9_to_8``
+     - pass
+     - 0.003 % fast at 1.5 us, lock flag after 47 cycles
+   * - ``ratio_16_to_15``
+     - pass
+     - 0.023 % slow at 1.5 us, lock flag after 59 cycles
+   * - ``ratio_15_to_16``
+     - pass
+     - 0.008 % slow at 1.5 us, lock flag after 54 cycles
+   * - ``relock_n9_slow``
+     - pass
+     - First sample +6 steps, 1 step (27 ps) at 2 us, lock flag after 52 cycles
+   * - ``relock_n9_fast``
+     - pass
+     - First sample -8 steps, 1 step (27 ps) at 2 us, lock flag after 52 cycles
+   * - ``loss_and_recovery``
+     - pass
+     - Lock again 651 cycles after the step, through one band search
+   * - ``no_x``
+     - pass
+     - Lock after 3366 cycles at (27, 456)
+   * - ``crossings_k30``
+     - pass
+     - Lock at (30, 271), one borrow and one carry, largest error 4 steps
+   * - ``crossings_k0``
+     - pass
+     - Lock at (1, 364), one borrow and one carry, largest error 5 steps
+
+Before the repeated pull of section 7.5, ``ratio_8_to_9`` missed. The code
+interpolated for N = 9 was 0.77 % slow, one pull of four steps of drift
+left the phase saturated, and the acquisition ran into band search after
+160 cycles.
+
+8.5 Reset test
+--------------
+
+Part ``reset`` of the bench runs ``tests/model/logic_reset_tb.sv`` with
+``vertile_logic`` alone, nine times from power-up. Seed 0 leaves every
+flop unknown, as Icarus starts it. Seeds 1 to 8 write fixed random words
+into every flop through a VPI task (``tests/model/deposit.c``), because a
+procedural write to an enum needs a cast. The flops are the targets of
+nonblocking writes in the RTL. Reset is held for two REF edges, then the
+logic idles for 20 cycles and runs 1500 cycles of a cold start, with fixed
+fb edges on both paths. Every output is sampled after each REF edge, and
+``reg_read_data`` at all 64 addresses.
+
+An output counts as unknown for a seed when it holds an x or z bit, or
+when it differs from the same sample of seed 0, because an output that
+depends on the power-up contents is unknown in the chip. The bench prints
+``reset_unknowns``, the number of such pairs of seed and output. The run
+above gave 0. A flop left out of reset, an output left floating and a reset
+that depends on the old contents each made ``tests/test_logic_bench.py``
+count unknowns.
+
+``python3 -m pytest -q tests/test_logic_bench.py tests/test_model.py
+tests/test_model_params.py`` tests the log reading, the flop list, the
+block models and the parameter file. The whole bench takes about 13 s of
+CPU.

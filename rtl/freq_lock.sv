@@ -7,7 +7,9 @@
 // give. It steers by its sign instead: the code is pulled by four steps of
 // drift a cycle towards the phase, and the pull is kept until a pair in
 // range has measured the pulled code, so that a phase crossing the TDC
-// range still yields a frequency step.
+// range still yields a frequency step. A pull that leaves the phase
+// saturated on the same side for six cycles was too small, so the
+// estimate moves to the pulled code and the pull is repeated from there.
 
 module freq_lock (
     input  logic              clk,
@@ -34,6 +36,8 @@ module freq_lock (
     logic               pair;
     logic signed [1:0]  pull;
     logic signed [1:0]  pull_sign;
+    logic               same_side;
+    logic [2:0]         pull_wait;
     logic [7:0]         fraction;
     logic [4:0]         state_coarse;
     logic [8:0]         state_fine;
@@ -47,6 +51,8 @@ module freq_lock (
     logic [8:0]         pulled_fine;
     logic [7:0]         pulled_fraction;
 
+    localparam logic [2:0] REPULL_CYCLES = 3'd6;
+
     // age counts edges since the code last changed: at 1 the sample shows
     // the ring after the change, at 2 the pair shows the new code alone
     always_comb begin
@@ -55,6 +61,7 @@ module freq_lock (
         last_saturated = (error_last == 6'sd16) || (error_last == -6'sd16);
         pair           = age == 2'd2 && !saturated && !last_saturated;
         pull_sign      = (error < 0) ? -2'sd1 : 2'sd1;
+        same_side      = saturated && pull == pull_sign;
         step           = 20'(drift) * $signed({8'd0, gain});
         pull_step      = 20'(pull_sign) * $signed({6'd0, gain, 2'b00});
     end
@@ -73,11 +80,12 @@ module freq_lock (
         .fraction_next (stepped_fraction)
     );
 
-    // estimate plus the pull of a saturated sample
+    // estimate plus the pull of a saturated sample, or the pulled code
+    // plus a repeated pull
     code_map pull_map (
-        .coarse        (state_coarse),
-        .fine          (state_fine),
-        .fraction      (state_fraction),
+        .coarse        (same_side ? coarse   : state_coarse),
+        .fine          (same_side ? fine     : state_fine),
+        .fraction      (same_side ? fraction : state_fraction),
         .correction    (pull_step),
         .x_code        (x_code),
         .hysteresis    (hysteresis),
@@ -97,6 +105,7 @@ module freq_lock (
             fine           <= '0;
             fraction       <= '0;
             pull           <= '0;
+            pull_wait      <= '0;
             age            <= '0;
             error_last     <= '0;
             settled        <= 1'b0;
@@ -108,12 +117,17 @@ module freq_lock (
             fine           <= fine_start;
             fraction       <= '0;
             pull           <= '0;
+            pull_wait      <= '0;
             age            <= '0;
             settled        <= 1'b0;
         end else if (enable) begin
             error_last <= error;
             if (age != 2'd2)
                 age <= age + 2'd1;
+            if (!same_side)
+                pull_wait <= '0;
+            else if (pull_wait != REPULL_CYCLES)
+                pull_wait <= pull_wait + 3'd1;
 
             // saturated: pull towards the phase, once a side
             if (age != 2'd0 && saturated && pull != pull_sign) begin
@@ -123,6 +137,17 @@ module freq_lock (
                 fraction <= pulled_fraction;
                 age      <= '0;
                 settled  <= 1'b0;
+
+            // pull too small: estimate moved to the pulled code
+            end else if (age != 2'd0 && same_side && pull_wait == REPULL_CYCLES) begin
+                state_coarse   <= coarse;
+                state_fine     <= fine;
+                state_fraction <= fraction;
+                coarse         <= pulled_coarse;
+                fine           <= pulled_fine;
+                fraction       <= pulled_fraction;
+                pull_wait      <= '0;
+                age            <= '0;
 
             // pair in range: step the code in force by its drift
             end else if (pair) begin

@@ -149,6 +149,18 @@ module freq_lock_tb;
         edge_case("saturated in the step slot",     16, 10, 316, 0);
         check("estimate unchanged by a pull", dut.state_fine == 300 && fraction == 0);
 
+        // a pull too small to bring the phase back is repeated after six
+        // cycles on the same side, from an estimate moved to the pulled code
+        load_code(10, 300);
+        edge_case("dropped after load",                16, 10, 300, 0);
+        edge_case("late at full scale pulls up",       16, 10, 316, 0);
+        repeat (6)
+            edge_case("same side: pull held",          16, 10, 316, 0);
+        edge_case("late for six cycles: pull repeated", 16, 10, 333, 0);
+        check("estimate moved to the first pull", dut.state_fine == 316 && fraction == 172);
+        edge_case("dropped after the repeat",          16, 10, 333, 0);
+        edge_case("other side: pull from the estimate", -16, 10, 300, 0);
+
         // one step every third edge
         step_case("first step",                     10, 300,   0,    3,     7,   10, 316, 172, 0);
         error = 12;

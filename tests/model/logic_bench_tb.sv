@@ -1,0 +1,488 @@
+// ---------------------------------------------------------------------------
+// logic_bench_tb.sv: self-checking cases of the logic around the model
+// ---------------------------------------------------------------------------
+
+`timescale 1ps / 1fs
+
+module logic_bench_tb;
+
+    // ======================================================================= bench
+    logic        clk = 0;
+    logic        rst = 1;
+    logic        reg_write = 0;
+    logic [5:0]  reg_address = 0;
+    logic [15:0] reg_write_data = 0;
+    logic [15:0] reg_read_data;
+    logic        locked;
+    logic        cal_fail;
+    logic [3:0]  mode;
+
+    always #10000 clk = ~clk;
+
+    vertile_model model (
+        .ref_clk        (clk),
+        .rst            (rst),
+        .reg_write      (reg_write),
+        .reg_address    (reg_address),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (reg_read_data),
+        .locked         (locked),
+        .cal_fail       (cal_fail),
+        .mode           (mode)
+    );
+
+    localparam int SEARCH = 2, ACQUIRE = 6, TRACK = 7, STANDBY = 8;
+    localparam int GUARD = 4;
+
+    // every wait below is bounded in cycles, and this bounds the whole run
+    initial begin
+        #4ms;
+        $display("ERROR watchdog: the bench ran past 4 ms");
+        $finish;
+    end
+
+    // ======================================================================= case bookkeeping
+    string case_name;
+    int    case_misses;
+    int    case_assertions;
+    int    attributed = 0;
+
+    task automatic begin_case(input string name);
+        case_name       = name;
+        case_misses     = 0;
+        case_assertions = model.assertion_failures;
+    endtask
+
+    task automatic check(input string what, input logic ok);
+        if (ok !== 1'b1) begin
+            case_misses++;
+            $display("MISS %s: %s", case_name, what);
+        end
+    endtask
+
+    task automatic end_case();
+        attributed += model.assertion_failures - case_assertions;
+        if (model.assertion_failures != case_assertions)
+            check($sformatf("%0d assertions fired", model.assertion_failures - case_assertions), 0);
+        if (case_misses == 0) $display("CASE %s PASS", case_name);
+        else                  $display("CASE %s FAIL", case_name);
+    endtask
+
+    // ======================================================================= logs
+    int cycle = 0;
+    int error_log  [0:199999];
+    int coarse_log [0:199999];
+    int fine_log   [0:199999];
+    int mode_log   [0:199999];
+    int lock_log   [0:199999];
+
+    always @(posedge clk) begin
+        #3;
+        error_log[cycle]  = model.logic_core.error;
+        coarse_log[cycle] = model.word_coarse();
+        fine_log[cycle]   = model.word_fine();
+        mode_log[cycle]   = mode;
+        lock_log[cycle]   = locked;
+        cycle++;
+    end
+
+    function automatic int magnitude(input int value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    function automatic int largest_error(input int first, input int last);
+        int worst = 0;
+        for (int n = first; n <= last; n++)
+            if (magnitude(error_log[n]) > worst) worst = magnitude(error_log[n]);
+        return worst;
+    endfunction
+
+    function automatic int lock_held(input int first, input int last);
+        for (int n = first; n <= last; n++)
+            if (!lock_log[n]) return 0;
+        return 1;
+    endfunction
+
+    // cycles from first to the next rise of the lock flag
+    function automatic int lock_rise(input int first);
+        for (int n = first + 1; n < cycle; n++)
+            if (lock_log[n] && !lock_log[n - 1]) return n - first;
+        return -1;
+    endfunction
+
+    function automatic int visits(input int which, input int first, input int last);
+        int count = 0;
+        for (int n = first; n <= last; n++)
+            if (mode_log[n] == which && (n == first || mode_log[n - 1] != which)) count++;
+        return count;
+    endfunction
+
+    function automatic int band_changes(input int first, input int last, input int step);
+        int count = 0;
+        for (int n = first + 1; n <= last; n++)
+            if (coarse_log[n] - coarse_log[n - 1] == step && mode_log[n] == TRACK
+                && mode_log[n - 1] == TRACK) count++;
+        return count;
+    endfunction
+
+    // ======================================================================= settings
+    int          cold_ratios [0:2] = '{8, 12, 16};
+    int          ratio_from  [0:3] = '{8, 9, 16, 15};
+    int          ratio_to    [0:3] = '{9, 8, 15, 16};
+    string       parameter_file;
+    string       settings_file;
+    string       relock_file;
+    logic [21:0] settings [0:26];
+    logic [15:0] relock_words [8:16];
+    int          relock_ratio = 16;
+    real         lsb;
+    int          window_200ps;
+
+    // register writes applied after every reset, address in bits 21:16
+    initial begin
+        if (!$value$plusargs("params=%s", parameter_file)
+            || !$value$plusargs("settings=%s", settings_file)
+            || !$value$plusargs("relock=%s", relock_file)
+            || !$value$plusargs("relock_ratio=%d", relock_ratio))
+            $fatal(1, "needs +params=FILE, +settings=FILE, +relock=FILE and +relock_ratio=N");
+        $readmemh(settings_file, settings);
+        $readmemh(relock_file, relock_words);
+        foreach (settings[i])
+            if ($isunknown(settings[i])) $fatal(1, "register settings missing in %s", settings_file);
+        foreach (relock_words[i])
+            if ($isunknown(relock_words[i])) $fatal(1, "relock words missing in %s", relock_file);
+    end
+
+    // ======================================================================= helpers
+    task automatic write_register(input logic [5:0] where, input logic [15:0] value);
+        @(negedge clk) begin reg_write = 1; reg_address = where; reg_write_data = value; end
+        @(negedge clk) reg_write = 0;
+    endtask
+
+    task automatic wait_cycles(input int count);
+        repeat (count) @(posedge clk);
+        #4;
+    endtask
+
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = 0;
+        while (!locked && cycles < limit) begin
+            @(posedge clk);
+            #4 cycles++;
+        end
+    endtask
+
+    task automatic wait_loss(input int limit, output int cycles);
+        cycles = 0;
+        while (locked && cycles < limit) begin
+            @(posedge clk);
+            #4 cycles++;
+        end
+    endtask
+
+    task automatic set_speed(input real speed);
+        model.main_dco.speed    = speed;
+        model.replica_dco.speed = speed;
+    endtask
+
+    // ring drift at a fixed number of cycles, as a slow change of temperature
+    task automatic ramp_speed(input real target, input int cycles);
+        real start;
+        start = model.main_dco.speed;
+        for (int n = 1; n <= cycles; n++) begin
+            @(posedge clk);
+            model.main_dco.speed = start + (target - start) * n / cycles;
+        end
+        #4;
+    endtask
+
+    function automatic real period_now();
+        return model.main_dco.period_of(model.word_coarse(), model.word_fine());
+    endfunction
+
+    function automatic real frequency_error(input int ratio);
+        return (period_now() * ratio - 20000.0) / 20000.0;
+    endfunction
+
+    // mean fine step of the band that holds a period, at a ring speed
+    function automatic real fine_gain(input real period, input real speed);
+        for (int k = 30; k >= 0; k--)
+            if (model.main_dco.period_f0[k] / speed >= period)
+                return (model.main_dco.period_f0[k] - model.main_dco.period_f511[k]) / 511.0 / speed;
+        return (model.main_dco.period_f0[0] - model.main_dco.period_f511[0]) / 511.0 / speed;
+    endfunction
+
+    // compensation code of the model at the boundary from K to K + 1
+    function automatic int model_x(input int coarse);
+        real limit;
+        limit = model.main_dco.period_of(coarse, 511);
+        for (int code = 0; code <= 511; code++)
+            if (model.main_dco.period_of(coarse + 1, code) <= limit) return code;
+        return 512;
+    endfunction
+
+    function automatic int expected_x(input int band);
+        int x = 0;
+        if (band > 0  && model_x(band - 1) > x) x = model_x(band - 1);
+        if (band < 30 && model_x(band) > x)     x = model_x(band);
+        return x + GUARD > 511 ? 511 : x + GUARD;
+    endfunction
+
+    // gain_scale corrects the gain words for a ring whose speed was scaled
+    task automatic cold_start(input int ratio, input int limit, output int cycles,
+                              input real gain_scale = 1.0);
+        @(negedge clk) rst = 1;
+        repeat (3) @(posedge clk);
+        @(negedge clk) rst = 0;
+        for (int i = 0; i < 27; i++)
+            write_register(settings[i][21:16], 16'($rtoi(settings[i][15:0] * gain_scale + 0.5)));
+        write_register(6'h05, relock_words[ratio]);
+        write_register(6'h01, 16'(ratio));
+        write_register(6'h00, 16'h0001);
+        wait_lock(limit, cycles);
+    endtask
+
+    // first error after the restart edge, as the logic decodes it
+    function automatic int first_sample_after(input int from);
+        for (int n = from; n < cycle; n++)
+            if (mode_log[n] == ACQUIRE) return error_log[n + 2];
+        return 99;
+    endfunction
+
+    // ======================================================================= cases
+    initial begin
+        int cycles;
+        int mark;
+        int band;
+
+        #1;
+        model.load(parameter_file);
+        lsb          = model.tdc.lsb;
+        window_200ps = $rtoi(200.0 / lsb);
+        repeat (2) @(posedge clk);
+
+        // ------------------------------------------------------------- cold starts
+        foreach (cold_ratios[i]) begin
+            begin_case($sformatf("cold_start_n%0d", cold_ratios[i]));
+            set_speed(1.0);
+            mark = cycle;
+            cold_start(cold_ratios[i], 3000, cycles);
+            band = model.calibrated_band;
+            check("locked within 60 us", locked && mode == TRACK);
+            check($sformatf("X %0d against %0d of the model at band %0d", model.logic_core.x_code,
+                            expected_x(band), band),
+                  magnitude(model.logic_core.x_code - expected_x(band)) <= 1
+                  && model.logic_core.cross_enable && !cal_fail);
+            wait_cycles(40);
+            check($sformatf("frequency off by %.3f %%", 100.0 * frequency_error(cold_ratios[i])),
+                  magnitude($rtoi(1.0e5 * frequency_error(cold_ratios[i]))) < 200);
+            check("in lock within 2 TDC steps", largest_error(cycle - 30, cycle - 1) <= 2);
+            $display("     %s: lock after %0d cycles at (%0d, %0d), X %0d", case_name, cycles,
+                     model.word_coarse(), model.word_fine(), model.logic_core.x_code);
+            end_case();
+
+        end
+
+        // ------------------------------------------------------------- ratio changes
+        // by one at both ends of the range, each from its own cold start
+        foreach (ratio_from[i])
+            ratio_case(ratio_from[i], ratio_to[i]);
+
+        // ------------------------------------------------------------- relock
+        relock_case();
+
+        // ------------------------------------------------------------- loss of lock
+        // at N = 16: the ring turns 5 % fast at once
+        begin_case("loss_and_recovery");
+        set_speed(1.0);
+        cold_start(16, 3000, cycles);
+        wait_cycles(40);
+        mark = cycle;
+        model.main_dco.speed = model.main_dco.speed * 1.05;
+        wait_loss(100, cycles);
+        check("loss reported", !locked && cycles < 100);
+        wait_lock(3000, cycles);
+        check("lock again", locked && mode == TRACK);
+        wait_cycles(40);
+        check($sformatf("frequency off by %.3f %%", 100.0 * frequency_error(16)),
+              magnitude($rtoi(1.0e5 * frequency_error(16))) < 200);
+        $display("     %s: lock again after %0d cycles, %0d band searches", case_name, cycle - mark,
+                 visits(SEARCH, mark, cycle - 1));
+        end_case();
+
+        // ------------------------------------------------------------- no X
+        no_x_case();
+
+        // ------------------------------------------------------------- band ends
+        band_end_case(30, 16);
+        band_end_case(0, 8);
+
+        // an assertion between cases would belong to no case
+        if (model.assertion_failures != attributed)
+            $display("ERROR %0d assertions fired outside the cases", model.assertion_failures - attributed);
+        $display("done");
+        $finish;
+    end
+
+    // ----------------------------------------------------------------- ratio change
+    task automatic ratio_case(input int from, input int to);
+        int  cycles;
+        int  mark;
+        real settle_error;
+        begin_case($sformatf("ratio_%0d_to_%0d", from, to));
+        set_speed(1.0);
+        cold_start(from, 3000, cycles);
+        wait_cycles(40);
+        check($sformatf("locked at N %0d first", from), locked && mode == TRACK);
+        mark = cycle;
+        write_register(6'h01, 16'(to));
+        wait_cycles(75);
+        settle_error = 100.0 * frequency_error(to);
+        check($sformatf("within 0.5 %% after 1.5 us (%.3f %%)", settle_error),
+              magnitude($rtoi(1.0e5 * frequency_error(to))) < 500);
+        wait_lock(200, cycles);
+        check("lock again at the new ratio", locked && mode == TRACK && model.div_n == to);
+        check("no band search", visits(SEARCH, mark, cycle - 1) == 0);
+        $display("     %s: %.3f %% off at 1.5 us, lock flag after %0d cycles", case_name, settle_error,
+                 lock_rise(mark));
+        end_case();
+    endtask
+
+    // ----------------------------------------------------------------- relock
+    // At the ratio of the worst residue of the delay select, the held code
+    // is made 1 % slow and then 1 % fast by the ring's speed.
+    task automatic relock_case();
+        int   cycles;
+        int   mark;
+        int   first;
+        real  factor [0:1];
+        string which [0:1];
+        factor[0] = 1.0 / 1.01;
+        factor[1] = 1.01;
+        which[0]  = "slow";
+        which[1]  = "fast";
+
+        // the first case holds the cold start that both relocks come from
+        begin_case($sformatf("relock_n%0d_%s", relock_ratio, which[0]));
+        set_speed(1.0);
+        cold_start(relock_ratio, 3000, cycles);
+        wait_cycles(40);
+        check($sformatf("locked at N %0d first", relock_ratio), locked && mode == TRACK);
+
+        for (int i = 0; i < 2; i++) begin
+            if (i > 0) begin_case($sformatf("relock_n%0d_%s", relock_ratio, which[i]));
+            write_register(6'h00, 16'h0003);
+            wait_cycles(20);
+            check("standby: ring stopped", mode == STANDBY && !model.dco_enable && !model.main_clk);
+            model.main_dco.speed = model.main_dco.speed * factor[i];
+            mark = cycle;
+            write_register(6'h00, 16'h0001);
+            wait_cycles(101);
+            first = first_sample_after(mark);
+            check($sformatf("first sample %0d inside the TDC range", first), first > -16 && first < 16);
+            check($sformatf("within 200 ps at 2 us (largest %0d steps)", largest_error(cycle - 10, cycle - 1)),
+                  largest_error(cycle - 10, cycle - 1) <= window_200ps);
+            check("no band search", visits(SEARCH, mark, cycle - 1) == 0);
+            check("lock flag within 2 us", lock_rise(mark) >= 0 && lock_rise(mark) <= 100);
+            $display("     %s: first sample %0d, %.0f ps at 2 us, lock flag after %0d cycles", case_name,
+                     first, lsb * largest_error(cycle - 10, cycle - 1), lock_rise(mark));
+            end_case();
+        end
+    endtask
+
+    // ----------------------------------------------------------------- no X
+    // Bands above the operating band of N = 16 are slower than it at F =
+    // 511, so calibration finds no X.
+    task automatic no_x_case();
+        int cycles;
+        int mark;
+        int band;
+        begin_case("no_x");
+        model.load(parameter_file);
+        set_speed(1.0);
+        band = 27;
+        for (int k = band + 1; k <= 30; k++) begin
+            model.main_dco.period_f0[k]      = model.main_dco.period_f0[band] + 40.0;
+            model.main_dco.period_f511[k]    = model.main_dco.period_f511[band] + 40.0;
+            model.replica_dco.period_f0[k]   = model.main_dco.period_f0[k];
+            model.replica_dco.period_f511[k] = model.main_dco.period_f511[k];
+        end
+        cold_start(16, 8000, cycles);
+        mark = cycle;
+        check("cal_fail, X = 511, crossings off", cal_fail && model.logic_core.x_code == 511
+                                                 && !model.logic_core.cross_enable);
+        check("lock inside band 27", locked && mode == TRACK && model.word_coarse() == band);
+        wait_cycles(100);
+        check("no crossing while tracking", band_changes(mark, cycle - 1, 1) == 0
+                                           && band_changes(mark, cycle - 1, -1) == 0);
+        check("in lock within 2 TDC steps", largest_error(cycle - 30, cycle - 1) <= 2);
+        $display("     %s: lock after %0d cycles at (%0d, %0d)", case_name, cycles, model.word_coarse(),
+                 model.word_fine());
+        end_case();
+        model.load(parameter_file);
+    endtask
+
+    // ----------------------------------------------------------------- band ends
+    // The ring is scaled so that the ratio's target lies 40 codes above X
+    // in band 30 (or 100 in band 1), then drifts so that the loop borrows and
+    // carries across the boundary, and at last past the end of the range,
+    // where the code must saturate and never wrap.
+    task automatic band_end_case(input int end_band, input int ratio);
+        int  cycles;
+        int  mark;
+        int  inner;
+        int  depth;
+        real drift;
+        int  first;
+        int  wrapped;
+        real target;
+        real speed;
+        inner  = (end_band == 30) ? 30 : 1;
+        depth = (end_band == 30) ? 40 : 100;
+        drift  = (end_band == 30) ? 1.03 : 1.05;
+        begin_case($sformatf("crossings_k%0d", end_band));
+        model.load(parameter_file);
+        set_speed(1.0);
+        target = 20000.0 / ratio;
+        speed  = model.main_dco.period_of(inner, expected_x(inner) + depth) / target;
+        set_speed(speed);
+        cold_start(ratio, 8000, cycles, fine_gain(target, 1.0) / fine_gain(target, speed));
+        check($sformatf("locked in band %0d", inner), locked && model.word_coarse() == inner);
+        $display("     %s: lock after %0d cycles at (%0d, %0d)", case_name, cycles, model.word_coarse(),
+                 model.word_fine());
+
+        // a faster ring crosses the boundary below band 30 (or above band
+        // 0), and the way back crosses it again
+        mark = cycle;
+        ramp_speed(speed * drift, 1200);
+        wait_cycles(40);
+        ramp_speed(speed, 1200);
+        wait_cycles(40);
+        check("borrowed and carried while tracking", band_changes(mark, cycle - 1, -1) > 0
+                                                      && band_changes(mark, cycle - 1, 1) > 0);
+        check("locked through the drift", lock_held(mark, cycle - 1)
+                                          && largest_error(mark, cycle - 1) < 16);
+        $display("     %s: %0d borrows and %0d carries, largest error %0d steps", case_name,
+                 band_changes(mark, cycle - 1, -1), band_changes(mark, cycle - 1, 1),
+                 largest_error(mark, cycle - 1));
+
+        // past the end of the range, up to the loss of lock and the
+        // frequency-locked step that follows it
+        mark = cycle;
+        ramp_speed((end_band == 30) ? speed * 0.84 : speed * 1.08, 3000);
+        wait_cycles(20);
+        first = 0;
+        wrapped = 0;
+        for (int n = mark; n < cycle; n++)
+            if (mode_log[n] == TRACK || mode_log[n] == ACQUIRE) begin
+                if (coarse_log[n] == end_band && fine_log[n] == (end_band == 30 ? 511 : 0)) first++;
+                if (magnitude(coarse_log[n] - end_band) > 1) wrapped++;
+            end
+        check($sformatf("code held at the end of the range for %0d cycles", first), first > 0);
+        check($sformatf("%0d cycles away from the end band", wrapped), wrapped == 0);
+        end_case();
+        model.load(parameter_file);
+        set_speed(1.0);
+    endtask
+
+endmodule
