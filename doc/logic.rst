@@ -1046,7 +1046,9 @@ is printed and counted, and the bench fails every case in which one fired.
      - No change of K in acquisition or tracking while ``cross_enable`` is
        low, and never more than one band a cycle
    * - fb count
-     - N DCO edges between consecutive fb edges while locked
+     - N DCO edges between consecutive fb edges that both came while
+       locked and tracking, with N the ratio in force and not the ratio
+       sent to the counter
    * - code range
      - Every code word known and a thermometer code out of reset, X known,
        and every counter ratio from 4 to 16
@@ -1091,9 +1093,9 @@ case. A case that misses stays in the bench. The cases are listed below.
        while lock holds, and a drift past the end of the range must hold
        the code at (30, 511) or (0, 0) with no wrap
 
-The figures below come from the run of ``signoff sim signoff/vertile.toml
-logic --corner tt`` of the commit that added the bench, made on the model
-and not on the schematic. The relock cases ran at N = 9, with a delay
+The figures below come from a run of ``signoff sim signoff/vertile.toml
+logic --corner tt`` at commit 503c17d, made on the model and not on the
+schematic. The relock cases ran at N = 9, with a delay
 select of 10, a trim of one period and a residue of 32.1 ps. Times are REF
 cycles of 20 ns, counted from the register write.
 

@@ -214,20 +214,24 @@ module vertile_model (
         running_last = running;
     end
 
-    // fb counts N DCO edges while locked
-    int   main_edges  = 0;
+    // fb counts the N in force, and not the ratio sent to the counter,
+    // between two fb edges that both came while locked and tracking
+    int   main_edges   = 0;
     logic locked_at_fb = 0;
     int   n_at_fb      = 0;
+    logic tracking;
 
     always @(posedge main_clk) main_edges++;
 
     always @(posedge fb) begin
-        if (locked && locked_at_fb && div_n == n_at_fb && main_edges != div_n)
+        tracking = locked && mode == TRACK;
+        if (tracking && locked_at_fb && logic_core.current_n == n_at_fb
+            && main_edges != logic_core.current_n)
             assertion("fb count", $sformatf("%0d DCO edges between fb edges at N %0d",
-                                            main_edges, div_n));
+                                            main_edges, logic_core.current_n));
         main_edges   = 0;
-        locked_at_fb = locked;
-        n_at_fb      = div_n;
+        locked_at_fb = tracking;
+        n_at_fb      = logic_core.current_n;
     end
 
     always @(main_divider.bad_ratios or replica_divider.bad_ratios)
