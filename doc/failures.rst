@@ -239,3 +239,4 @@ DCO code path and bench, second pass
 35. **Band 29 low phase under 45 % at ff_cold.** Bench ``dco_glitch`` reads 44.82 % at ff_cold for the low phase of band 29 at the spine after a borrow or a step down from band 30. The bands alternate in duty by about 3 % with the parity of the turning cell (a scratch probe put (29, 511) at 55.2 % high at the spine at ff_cold), so the output taps' skew that lifts the short high phase of band 30 over 45 % pushes band 29 under it. Not fixed: the edge skews of the even and odd coarse cells are to be matched, then the taps set again.
 36. **A bench named an uncommitted script.** The configuration's tdc entry was committed pointing at ``scripts/tdc_bench.py`` while the script itself was not, so the clean-clone CI run failed rows tdc_lsb and tdc_dnl that had been met. Fix: the script, its measurement and its tests were committed together; CI on a clean clone is the check.
 37. **Benches killed for memory in CI.** With three decks a bench at once, dco and dco_glitch at three corners and the other benches ran about 24 ngspice processes together, the band decks of dco using up to 1.5 GB each, and the kernel killed a band deck at each corner (ngspice exit -9), so every dco row gave no value. Fix: both benches run one deck at a time again.
+38. **Ratio change 8 to 9 left the phase saturated.** In bench ``logic`` the code interpolated for N = 9 from the cold-start codes was 0.77 % slow, and the frequency-locked step pulled once a side by four steps of drift, which was too little, so the TDC stayed saturated until the 160-cycle timeout sent the logic back to band search. Fix: when the phase stays saturated on one side for six cycles, ``freq_lock`` moves its estimate to the pulled code and pulls again from there. ``freq_lock_tb`` holds the case, and the old RTL fails it.
