@@ -488,45 +488,83 @@ their own in three free-running groups and the binary fine stage (run folder
 Bench ``dco`` times periods between rising edges of the DCO output, with
 the spine load in place, and takes duty at the spine. Every code change
 drives ``load`` high for 1.5 periods, as REF does at the top level, and the
-code bus follows 300 ps later. The synchroniser raises ``take`` 2 to 3.5
-periods of the old code after the load edge, and the DCO takes the word
-while ``take`` is high. Each code is timed in its own window, which opens at
-the fall of its ``take`` pulse and closes at the rise of the next one, and
-the first period in the window is dropped. The bench reads ``take`` from the
-waveform and fails unless each load edge gave exactly one pulse. The load
-edges are spaced so that a late ``take`` followed by an early one still
-leaves the periods that the code needs. Slow and fast bands run in separate
-transients, each with at least 50 time steps in its shortest period.
+code bus follows 300 ps later. The synchroniser samples the load edge on a
+fall of ``ring_in``, raises ``take`` two falls later and drops it on the
+next fall, and the DCO takes the word while ``take`` is high. Each code is
+timed in its own window, which opens at the fall of its ``take`` pulse and
+closes at the rise of the next one, and the first period in the window is
+dropped. Load edges are placed four periods of the old code apart, plus the
+periods that the new code is timed for and 0.3 of a period, so that every
+window holds its periods at any phase of the load edge. The delay of the
+synchroniser comes on top of its four falls, and a ``take`` pulse can end
+after the next load edge. The bench therefore looks for the end of each
+pulse from two old periods after its load edge to two periods after the
+next load edge, and fails unless it finds exactly one.
+
+The codes run in a few long transients, one at a time, because every bench
+runs at every corner at once in CI. The band codes are sorted by period and
+cut into four transients, each in code order, and the fine codes run in one
+transient for each band. Every transient has 150 time steps in its shortest
+period (method trap, trtol = 1, KLU and device bypass), and ngspice keeps
+only the DCO output, the spine and ``take``. The band transients take that
+period from the bench's estimate, which gave 134 to 142 steps in the
+measured period of (30, 511). Every transient first runs its
+own first code once more, untimed, because the period drifts by about 1 ps
+over the first periods after a start. No fine transient holds two bands,
+and in a band transient (K, 511) follows (K, 0) wherever both are in it,
+because a code timed right after a change of band can read long (see the
+end of this section). ``dco_minutes`` is the CPU time of the finished
+ngspice runs as the operating system counts it. In scratch runs dco3t,
+dco3s and dco3f (schematic) the bench took 31.5, 26.8 and 39.5 minutes at
+tt, ss_hot and ff_cold, of which the two fine transients took 19.0, 18.8
+and 20.0. Each timed code costs about 4.3 of its periods, most of them the
+latency of the synchroniser.
 
 The overlap ratio of band K is the fine range of band K+1,
 period(K+1, 0) - period(K+1, 511), over the coarse step below it,
 period(K, 511) - period(K+1, 511). A compensation code exists only where it is
-at least 1. Bench ``dco`` times the bands whose slow end lies under 3.1 ns by
-its estimate, and the band below them, which hold 400 to 800 MHz at every
-corner. The lower bands are not timed, to keep the run short, and
-``f_min_mhz`` comes from code (0, 0) alone.
+at least 1. Bench ``dco`` times (K, 0) and (K, 511) from the lowest band whose
+F = 511 end can hold 400 MHz by its estimate taken 12 % fast, up to band 30,
+and (K, 511) of the band below them. It fails unless that band runs slower
+than 400 MHz at F = 511, so every band that can hold 400 to 800 MHz is in
+the table. The lower bands are not timed, to keep the run short, and
+``f_min_mhz`` comes from code (0, 0) alone, timed last in the slowest band
+transient.
 
 The fine step is timed at every carry of the fine word: 0 to 1, the binary
 carries 1 to 2, 3 to 4, 7 to 8 and 15 to 16, every segment step
 (32 k - 1 to 32 k for k = 1 to 15) and 510 to 511, in every band whose fine
 range holds 800 MHz. Each pair is timed as a then b in one transient, one
-period each, and the step is the period of a less that of b. The fine
-transients take at least 150 time steps a period, where 50 left the period
-of one code scattering by about 0.5 ps from cycle to cycle, and each starts
-with its first code once more, untimed, because the period drifts by about
-1 ps over the first periods after a start. ``fine_step_ps`` is the largest
-step in size, ``fine_step_signed_ps`` the same step with its sign, and
+period each, and the step is the period of a less that of b. Code 1, which
+belongs to two pairs, is timed once. ``fine_step_ps`` is the largest step in
+size, ``fine_step_signed_ps`` the same step with its sign, and
 ``fine_step_rise_ps`` the largest rise of the period, with its band and
-code. The duty of the 400 and 800 MHz codes is taken over three periods of
-each.
+code. The duty of the 800 and 400 MHz codes is taken over three whole
+periods of each. They run untimed ahead of the first code of the fastest
+and of the slowest fine transient.
 
-The error of a step from the time step was found once at tt, on the earlier
-fine stage, with the codes (29, 255), (29, 256), (29, 255): trtol = 1 and a
-22 ps largest step gave -1.35 ps, and a 0.25 ps fixed step gave -1.44 ps, so
-the two agree within 0.09 ps, under a tenth of the 3 ps limit
-(``build/work/lead``, 43 s against 501 s of CPU). The same two settings gave
-periods of one code 1.26 ps apart (0.12 %) with the same cycle-to-cycle drift
-within 0.01 ps.
+The error of a fine step from the time step was found at tt on the present
+cells, with the codes (28, 255) and (28, 256) twice in one transient
+(schematic, scratch runs fixedwork and loose150work). A fixed 0.25 ps step
+gave steps of 1.641 and 1.564 ps, 150 time steps a period gave 1.671 and
+1.534 ps, within 0.03 ps of them, and 50 steps a period gave 2.356 and
+1.483 ps. The bench prints 0.3 ps as the error of the figure
+(``fine_step_error_ps``).
+
+Band periods converge more slowly. At tt (schematic, scratch runs ref2_tt150
+and ref2_tt100 of the bench's own transients) the codes (28, 511), (27, 511)
+and (28, 0) ran at 1051.2, 1217.8 and 1335.5 ps with a 5.1 ps step, at
+1052.1, 1219.0 and 1336.3 ps with a 7.7 ps step, and at 1053.2, 1220.9 and
+1337.2 ps in a band transient at 50 steps a period (16.2 ps). The overlap
+ratio of band 27 is 1.706, 1.703 and 1.693 from the three. Code (30, 511) ran
+at 765.0 to 765.2 ps with the 5.1 ps step.
+
+A code timed right after a change of band reads long. At ss_hot
+(schematic), the pairs of band 30 that followed a code of band 29 in one
+transient read steps of 1.86 to 2.33 ps (scratch run dcos), and the same
+pairs read 0.90 to 1.35 ps in a transient of band 30 alone (scratch run
+dco3s), while the pairs that followed a code of band 30 agreed within 0.2 ps
+between the two runs.
 
 Bench ``dco_glitch`` changes the code in three bands: band 29 (top), the
 highest band whose fastest code runs below 400 MHz by the estimate of the

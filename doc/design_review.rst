@@ -153,7 +153,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
    * - R15
      - Band periods came from one period and fine codes from two, with trtol = 1, whose own error was about 1.2 % of a period, five times the 3 ps limit.
      - Medium
-     - Each fine code is timed over one period between its own take pulses, after an untimed lead-in code, at 150 time steps a period with trtol = 1, and the two codes of a pair follow each other in one transient. Band periods and duty keep 50 time steps a period.
+     - Each fine code is timed over one period between its own take pulses, after an untimed lead-in code, at 150 time steps a period with trtol = 1, and the two codes of a pair follow each other in one transient. Band periods and duty run at 150 time steps a period as well, because at 50 the band periods came out 1.2 to 2.4 ps long (DCO datasheet, section 5).
      - Shown at tt on the present cells with codes (28, 255) and (28, 256) twice in one transient, schematic, scratch runs fixedwork and loose150work: a fixed 0.25 ps step gave steps of 1.641 and 1.564 ps, the bench's schedule at 150 steps a period 1.671 and 1.534 ps (0.03 ps apart), and at 50 steps a period 2.356 and 1.483 ps, which is why the fine pairs run at 150. The measurement's tests include a known 0.5 ps step of each sign.
    * - R16
      - Even and odd TDC slices decide on edges of opposite polarity, so code widths alternate (40 and 24 ps at tt, DNL 1.24), and a sweep in steps of a third of an LSB cannot decide 0.9.

@@ -10,6 +10,7 @@ and en is driven through a kit inverter. Each code is timed between rising
 edges of the DCO output inside its own window, which opens when the take
 pulse that loaded it falls and closes when the next take pulse rises.
 """
+import resource
 import sys
 from concurrent import futures
 from pathlib import Path
@@ -22,25 +23,29 @@ import waveform as wave  # noqa: E402
 # ======================================================================= settings
 SPINE_LOAD   = 150e-15
 START        = 0.2e-9
-STEPS        = 50
-FINE_STEPS   = 150
+# Time steps in the shortest period of a deck, for bands and fine codes
+# alike. At 50 the band periods came out 1.2 to 2.4 ps long at tt.
+STEPS        = 150
 BUS_DELAY    = 0.3e-9
 LOAD_HIGH    = 1.5
 TAKE_LOW     = 2.0
-TAKE_HIGH    = 3.5
 SETTLE       = 1
 BAND_CYCLES  = 1
 STEP_CYCLES  = 1
 DUTY_CYCLES  = 3
+LEAD_CYCLES  = 2
 MARGIN       = 0.3
-GROUP_SPREAD = 1.6
-GROUP_SIZE   = 30
+BAND_DECKS   = 4
 # One deck at a time. signoff runs every bench at every corner at once, and
 # three decks a bench (up to 1.5 GB each) ran the machine out of memory.
 JOBS         = 1
 TARGET_HIGH  = 1.25e-9
 TARGET_LOW   = 2.5e-9
-BAND_LIMIT   = 3.1e-9
+
+# The estimate below runs 4 to 13 % slow at the three corners. Bands are
+# chosen as if it could run 12 % slow, and the bench fails if the timed
+# table still starts above 400 MHz.
+ESTIMATE_LOW = 0.88
 
 # The largest error of a fine step from the time step, found once against a
 # fixed 0.25 ps step (doc/dco.rst, section 5), printed beside the steps.
@@ -73,35 +78,54 @@ def circuit(netlist, corner, first):
     netlist.tie("load", 0)
     for pin, bit in deck.code_bits(*first).items():
         netlist.tie(pin, bit)
-    netlist.add("", ".option method=trap trtol=1 klu")
+    # Device bypass skips the evaluation of devices whose terminals have not
+    # moved, mostly the idle code flops. It costs 16 % less and moved the
+    # periods of a fine pair by under 0.1 ps against a fixed 0.25 ps step.
+    netlist.add("", ".option method=trap trtol=1 klu bypass=1")
 
 
 def schedule(segments):
     """Code and load events for (code, period, cycles) segments, take spans and stop time.
 
-    The load pin rises at each change, for LOAD_HIGH periods, and the bus
-    follows BUS_DELAY later, as behind the code register. take rises
-    TAKE_LOW to TAKE_HIGH periods of the old code after the load edge and
-    lasts about a period. Each change waits until the code before it has
-    had its settling period and its timed cycles after its own take, even
-    when that take came late and the next one comes early.
+    The first code is on the pins from the start. For every later code the
+    load pin rises for LOAD_HIGH periods and the bus follows BUS_DELAY
+    later, as behind the code register. The synchroniser takes a load edge
+    on the first fall of ring_in after it, raises take two falls later and
+    drops it one fall after that, so the window of a code holds one rising
+    edge fewer than the ring falls that lie between its load edge and the
+    next. Load edges are spaced for SETTLE + cycles + 2 falls, the first
+    four at the old code's period, and the last code runs four periods past
+    its virtual next load. The delay from a fall to a take edge shifts both
+    ends of a window alike.
     """
     events = {pin: [] for pin in deck.CODE_PINS}
     events["load"] = [(0.0, 0)]
-    loads = []
-    now, before = START, segments[0][1]
-    for index, (code, period, cycles) in enumerate(segments):
+    first_code, first_period, first_cycles = segments[0]
+    for pin, bit in deck.code_bits(*first_code).items():
+        events[pin].append((0.0, bit))
+
+    loads = [0.0]
+    now = START + (SETTLE + first_cycles + MARGIN) * first_period
+    for (_, before, _), (code, period, cycles) in zip(segments, segments[1:]):
         slower = max(before, period)
         for pin, bit in deck.code_bits(*code).items():
-            events[pin].append((now + BUS_DELAY if index else 0.0, bit))
+            events[pin].append((now + BUS_DELAY, bit))
         events["load"] += [(now, 1), (now + LOAD_HIGH * slower, 0)]
-        loads.append((now, period))
-        now += (TAKE_HIGH * before + slower - TAKE_LOW * period
-                + (SETTLE + cycles + 1 + MARGIN) * period)
-        before = period
-    spans = [(load, following + TAKE_LOW * period)
-             for (load, period), (following, _) in zip(loads, loads[1:] + [(now, None)])]
-    return events, spans, spans[-1][1]
+        loads.append(now)
+        now += 4 * before + (SETTLE + cycles - 2 + MARGIN) * slower
+
+    stop = now + 4 * max(segments[-1][1], segments[-2][1] if len(segments) > 1 else 0.0)
+
+    # The delay of the synchroniser flops and the pulse gate comes on top of
+    # the four falls, so a take pulse can end after the next load edge (by
+    # 1 ps in one tt run). A span therefore opens TAKE_LOW old periods after
+    # its load edge, where the take before it has ended and its own has not.
+    befores = [period for _, period, _ in segments[:-1]]
+    opens = [0.0] + [load + TAKE_LOW * before for load, before in zip(loads[1:], befores)]
+    spans = [(start, following + TAKE_LOW * period)
+             for start, following, (_, period, _) in zip(opens, loads[1:], segments)]
+    spans.append((opens[-1], stop))
+    return events, spans, stop
 
 
 def group_deck(corner, title, segments, nodes, steps, output):
@@ -110,26 +134,31 @@ def group_deck(corner, title, segments, nodes, steps, output):
     circuit(netlist, corner, segments[0][0])
     events, spans, stop = schedule(segments)
     step = min(period for _, period, _ in segments) / steps
+    vectors = " ".join(nodes + ["v(xdco.take)"])
     netlist.control(*[netlist.alter(pin, items) for pin, items in events.items()],
+                    f"save {vectors}",
                     f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                    f"wrdata {output} {' '.join(nodes + ['v(xdco.take)'])}")
+                    "rusage everything",
+                    f"wrdata {output} {vectors}")
     return netlist, spans, stop
 
 
-def run_groups(corner, name, groups, nodes, steps=STEPS, lead=False):
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def run_groups(corner, name, groups, nodes, steps):
     """One transient a group of segments, JOBS at a time; each group's waveform and windows.
 
-    With lead, a group starts with its first code once more, untimed,
-    because the ring's period drifts by about 1 ps over the first periods
-    after a start. The minutes returned are the sum over the transients.
+    The minutes returned are the CPU time of the transients.
     """
-    if lead:
-        groups = [[(group[0][0], group[0][1], 2)] + group for group in groups]
     plans = [group_deck(corner, f"{name} {index}", segments, nodes, steps, f"{name}{index}.txt")
              for index, segments in enumerate(groups)]
+    before = cpu_minutes()
     with futures.ThreadPoolExecutor(JOBS) as pool:
-        minutes = sum(pool.map(lambda item: deck.run(item[1][0], f"{name}{item[0]}", corner.workdir),
-                               enumerate(plans)))
+        list(pool.map(lambda item: deck.run(item[1][0], f"{name}{item[0]}", corner.workdir),
+                      enumerate(plans)))
     runs = []
     half = corner.vdd / 2
     for index, (_, spans, stop) in enumerate(plans):
@@ -137,97 +166,171 @@ def run_groups(corner, name, groups, nodes, steps=STEPS, lead=False):
         take = data["v(xdco.take)"]
         windows = measure.take_windows(wave.crossings(data["time"], take, half, "rise"),
                                        wave.crossings(data["time"], take, half, "fall"), spans, stop)
-        runs.append((data, windows[1:] if lead else windows))
-    return runs, minutes
+        runs.append((data, windows))
+    return runs, cpu_minutes() - before
 
 
-def window_periods(data, windows, cycles, vdd):
+def window_periods(data, windows, segments, vdd):
+    """Mean period of each segment's timed cycles, and the fewest spare edges of any window."""
     rises = wave.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
-    return [measure.mean_period(rises, start, stop, SETTLE, cycles) for start, stop in windows]
+    periods, spare = [], None
+    for (start, stop), (_, _, cycles) in zip(windows, segments):
+        periods.append(measure.mean_period(rises, start, stop, SETTLE, cycles))
+        extra = int(((rises >= start) & (rises <= stop)).sum()) - (SETTLE + cycles + 1)
+        spare = extra if spare is None else min(spare, extra)
+    return periods, spare
 
 
-def chunks(segments, size):
-    """Consecutive runs of at most size segments."""
-    return [segments[index:index + size] for index in range(0, len(segments), size)]
+def by_period(runs, count):
+    """Runs of segments sorted by period and cut into count decks of about
+    equal total period, so that each deck's time step suits all its codes."""
+    runs = sorted(runs, key=lambda run: min(item[1] for item in run))
+    total = sum(item[1] for run in runs for item in run)
+    decks, load = [[]], 0.0
+    for run in runs:
+        weight = sum(item[1] for item in run)
+        if decks[-1] and load + weight / 2 > total * len(decks) / count:
+            decks.append([])
+        decks[-1] += run
+        load += weight
+    return decks
 
 
 # ======================================================================= band table
-def period_groups(segments, spread=GROUP_SPREAD):
-    """Segments in runs of periods within a ratio of spread, each its own transient.
+def band_codes(scale):
+    """Codes of the band table: (K, 0) and (K, 511) from the lowest band that
+    can hold 400 MHz up, and (K, 511) of the band under it."""
+    lowest = min(coarse for coarse in range(31)
+                 if ESTIMATE_LOW * estimate(coarse, deck.FINE_MAX, scale) <= TARGET_LOW)
+    codes = [(coarse, fine) for coarse in range(lowest, 31) for fine in (0, deck.FINE_MAX)]
+    if lowest > 0:
+        codes.insert(0, (lowest - 1, deck.FINE_MAX))
+    return codes
 
-    The time step of a transient follows its shortest period, so slow codes
-    are timed apart from fast ones.
+
+def band_groups(segments, slowest):
+    """BAND_DECKS decks of band codes cut by period, each in code order and
+    led by its own first code, untimed; code (0, 0) goes last in the slowest.
+
+    In code order (K, 511) follows (K, 0) of its own band wherever both are
+    in one deck, because a code timed right after a change of band can read
+    long.
     """
-    groups = []
-    for segment in segments:
-        periods = [item[1] for item in groups[-1]] + [segment[1]] if groups else []
-        if groups and max(periods) <= spread * min(periods):
-            groups[-1].append(segment)
-        else:
-            groups.append([segment])
-    return groups
+    groups = [sorted(group) for group in by_period([[segment] for segment in segments], BAND_DECKS)]
+    groups[-1].append(slowest)
+    return [[(group[0][0], group[0][1], LEAD_CYCLES)] + group for group in groups]
 
 
 def band_table(corner, scale):
-    """Periods at (K, 0) and (K, 511) for the bands that hold 400 to 800 MHz, and at (0, 0)."""
-    lowest = min(coarse for coarse in range(31) if estimate(coarse, 0, scale) <= BAND_LIMIT) - 1
-    slowest = [((0, 0), estimate(0, 0, scale), BAND_CYCLES)]
-    bands = [((coarse, fine), estimate(coarse, fine, scale), BAND_CYCLES)
-             for coarse in range(max(lowest, 0), 31) for fine in (0, deck.FINE_MAX)]
-    groups = [slowest] + [chunk for group in period_groups(bands) for chunk in chunks(group, GROUP_SIZE)]
-    runs, minutes = run_groups(corner, "band", groups, ["v(out)"])
-    slowest_period = window_periods(*runs[0], BAND_CYCLES, corner.vdd)[0]
-    periods = [period for data, windows in runs[1:]
-               for period in window_periods(data, windows, BAND_CYCLES, corner.vdd)]
-    table = {}
-    for ((coarse, fine), _, _), period in zip(bands, periods):
-        table.setdefault(coarse, [None, None])[0 if fine == 0 else 1] = period
-    return {coarse: tuple(pair) for coarse, pair in table.items()}, slowest_period, minutes
+    """Band table, the band under it as (K, period at 511), the period at (0, 0)."""
+    segments = [(code, estimate(*code, scale), BAND_CYCLES) for code in band_codes(scale)]
+    slowest = ((0, 0), estimate(0, 0, scale), BAND_CYCLES)
+    if slowest[0] in [code for code, _, _ in segments]:
+        raise measure.MeasureError("code (0, 0) is in the band table; the band estimate is wrong")
+
+    groups = band_groups(segments, slowest)
+    runs, minutes = run_groups(corner, "band", groups, ["v(out)"], STEPS)
+    periods, spare = {}, None
+    for group, (data, windows) in zip(groups, runs):
+        found, extra = window_periods(data, windows, group, corner.vdd)
+        spare = extra if spare is None else min(spare, extra)
+        periods.update({code: period for (code, _, _), period in zip(group[1:], found[1:])})
+
+    timed = [code for code, _, _ in segments]
+    table = {coarse: (periods[(coarse, 0)], periods[(coarse, deck.FINE_MAX)])
+             for coarse in range(31) if (coarse, 0) in timed}
+    lower = min(table) - 1
+    below = (lower, periods[(lower, deck.FINE_MAX)]) if lower >= 0 else None
+    return table, below, periods[(0, 0)], spare, minutes
 
 
 # ======================================================================= fine steps and duty
-def fine_segments(table, bands):
-    """Each carry pair of each band as the codes a, b; then the duty codes."""
+def fine_chain():
+    """Fine codes in timing order: every carry pair a, b with b right after a,
+    and a code shared by two pairs timed once."""
+    codes = []
+    for low, high in deck.fine_carries():
+        if not codes or codes[-1] != low:
+            codes.append(low)
+        codes.append(high)
+    return codes
+
+
+def fine_plan(table, bands):
+    """Fine segments in runs that hold whole carry pairs of one band, the pairs, the duty segments."""
     def period_of(coarse, fine):
         slow, fast = table[coarse]
         return slow + (fast - slow) * fine / deck.FINE_MAX
 
-    segments, pairs = [], []
+    carries = deck.fine_carries()
+    runs = []
     for coarse in bands:
-        for low, high in deck.fine_carries():
-            pairs.append((coarse, low, high))
-            for fine in (low, high):
-                segments.append(((coarse, fine), period_of(coarse, fine), STEP_CYCLES))
-    duty_codes = []
-    for period in (TARGET_LOW, TARGET_HIGH):
+        for fine in fine_chain():
+            if not runs or runs[-1][-1][0] != (coarse, fine - 1) or (fine - 1, fine) not in carries:
+                runs.append([])
+            runs[-1].append(((coarse, fine), period_of(coarse, fine), STEP_CYCLES))
+
+    pairs = [(coarse, low, high) for coarse in bands for low, high in carries]
+    duty = []
+    for period in (TARGET_HIGH, TARGET_LOW):
         coarse = measure.band_holding(table, period)
-        duty_codes.append((coarse, measure.fine_for(table, coarse, period)))
-    segments += [(code, period_of(*code), DUTY_CYCLES) for code in duty_codes]
-    return segments, pairs, duty_codes
+        code = (coarse, measure.fine_for(table, coarse, period))
+        duty.append((code, period_of(*code), DUTY_CYCLES + 1))
+    return runs, pairs, duty
+
+
+def fine_groups(runs, duty):
+    """One deck a band, fastest band first, each led by untimed codes.
+
+    Every deck starts with its own first code once more, because the period
+    drifts by about 1 ps over the first periods after a start. No band
+    shares a deck, because pairs timed right after a change of band read
+    steps 0.7 to 1.0 ps too large in band 30 at ss_hot. The 800 MHz duty
+    code goes ahead of the lead of the fastest deck and the 400 MHz one
+    ahead of the slowest.
+    Returns the decks, the number of untimed codes at the head of each, and
+    the deck and place of each duty code.
+    """
+    bands = sorted({run[0][0][0] for run in runs}, reverse=True)
+    decks = []
+    for band in bands:
+        own = sorted((run for run in runs if run[0][0][0] == band), key=lambda run: min(item[1] for item in run))
+        segments = [segment for run in own for segment in run]
+        decks.append([(segments[0][0], segments[0][1], LEAD_CYCLES)] + segments)
+
+    fast, slow = sorted(duty, key=lambda item: item[1])
+    last = len(decks) - 1
+    places = {fast[0]: (0, 0), slow[0]: (last, 1 if last == 0 else 0)}
+    decks[last].insert(0, slow)
+    decks[0].insert(0, fast)
+    heads = [1 + sum(index == deck_index for deck_index, _ in places.values()) for index in range(len(decks))]
+    return decks, heads, places
 
 
 def fine_sweep(corner, table):
     bands = measure.bands_holding(table, TARGET_HIGH)
-    segments, pairs, duty_codes = fine_segments(table, bands)
-    count = 2 * len(pairs)
-    groups = chunks(segments[:count], 2 * (GROUP_SIZE // 2))
-    runs, minutes = run_groups(corner, "fine", groups, ["v(out)"], FINE_STEPS, lead=True)
-    periods = [period for data, windows in runs
-               for period in window_periods(data, windows, STEP_CYCLES, corner.vdd)]
-    steps = [measure.pair_step(*periods[2 * index:2 * index + 2]) for index in range(len(pairs))]
+    runs, pairs, duty = fine_plan(table, bands)
+    groups, heads, places = fine_groups(runs, duty)
+    results, minutes = run_groups(corner, "fine", groups, ["v(out)", "v(spine)"], STEPS)
 
     half = corner.vdd / 2
-    duties = []
-    runs, minutes_duty = run_groups(corner, "duty", [segments[count:]], ["v(out)", "v(spine)"])
-    data, windows = runs[0]
-    rises = wave.crossings(data["time"], data["v(out)"], half, "rise")
-    for start, stop in windows:
-        taken = rises[rises >= start]
+    periods, duties, spare = {}, {}, None
+    for group, head, (data, windows) in zip(groups, heads, results):
+        found, extra = window_periods(data, windows, group, corner.vdd)
+        spare = extra if spare is None else min(spare, extra)
+        periods.update({code: period for (code, _, _), period in zip(group[head:], found[head:])})
+    for code, (index, place) in places.items():
+        data, windows = results[index]
+        start, stop = windows[place]
+        rises = wave.crossings(data["time"], data["v(out)"], half, "rise")
+        taken = rises[(rises >= start) & (rises <= stop)]
         if len(taken) <= SETTLE:
             raise measure.MeasureError(f"no settled clock edge after {start:.4g} s")
-        duties.append(measure.duty_range(data["time"], data["v(spine)"], half, taken[SETTLE], stop,
-                                         least=DUTY_CYCLES))
-    return bands, pairs, steps, duties, duty_codes, minutes + minutes_duty
+        duties[code] = measure.duty_range(data["time"], data["v(spine)"], half, taken[SETTLE], stop,
+                                          least=DUTY_CYCLES)
+    steps = [measure.pair_step(periods[(coarse, low)], periods[(coarse, high)]) for coarse, low, high in pairs]
+    duty_codes = [code for code, _, _ in duty]
+    return bands, pairs, steps, [duties[code] for code in duty_codes], duty_codes, spare, minutes
 
 
 def write_steps(path, pairs, steps):
@@ -240,22 +343,29 @@ def write_steps(path, pairs, steps):
 # ======================================================================= bench
 def bench(corner):
     scale = PROCESS_SCALE.get(corner.process, 1.35)
-    table, slowest, minutes_table = band_table(corner, scale)
+    table, below, slowest, spare_band, minutes_table = band_table(corner, scale)
     with open(corner.workdir / "band_table.csv", "w") as output:
         output.write("coarse,period_f0_ps,period_f511_ps\n")
+        if below:
+            output.write(f"{below[0]},,{below[1] * 1e12:.3f}\n")
         for coarse in sorted(table):
             output.write(f"{coarse},{table[coarse][0] * 1e12:.3f},{table[coarse][1] * 1e12:.3f}\n")
-    ratio, worst = measure.overlap(table)
+    measure.check_reach(table, below, TARGET_LOW)
+    ratio, worst = measure.overlap(table, below)
+    staircase = {coarse: fast for coarse, (_, fast) in table.items()}
+    if below:
+        staircase[below[0]] = below[1]
     wave.figure("f_max_mhz", 1e-6 / table[30][1])
     wave.figure("f_min_mhz", 1e-6 / slowest)
     wave.figure("overlap_ratio", ratio)
     wave.figure("overlap_worst_band", worst)
-    wave.figure("overlap_lowest_band", min(table))
-    wave.figure("coarse_step_max_ps", max(table[k][1] - table[k + 1][1] for k in table if k + 1 in table) * 1e12)
+    wave.figure("overlap_lowest_band", min(staircase))
+    wave.figure("coarse_step_max_ps",
+                max(staircase[k] - staircase[k + 1] for k in staircase if k + 1 in staircase) * 1e12)
     wave.figure("fine_range_min_ps", min(slow - fast for slow, fast in table.values()) * 1e12)
     wave.figure("band_minutes", minutes_table)
 
-    bands, pairs, steps, duties, duty_codes, minutes_fine = fine_sweep(corner, table)
+    bands, pairs, steps, duties, duty_codes, spare_fine, minutes_fine = fine_sweep(corner, table)
     write_steps(corner.workdir / "fine_steps.csv", pairs, steps)
     largest, where = measure.largest_step(steps)
     rise, rise_where = measure.largest_rise(steps)
@@ -266,14 +376,16 @@ def bench(corner):
     wave.figure("fine_step_band", pairs[where][0])
     wave.figure("fine_step_code", pairs[where][1])
     wave.figure("fine_step_rise_ps", rise * 1e12)
+    wave.figure("fine_step_rise_band", pairs[rise_where][0])
+    wave.figure("fine_step_rise_code", pairs[rise_where][1])
     wave.figure("fine_step_error_ps", STEP_ERROR * 1e12)
     wave.figure("duty_min_pct", min(low for low, _ in duties))
     wave.figure("duty_max_pct", max(high for _, high in duties))
-    for name, (coarse, fine) in zip(("duty_400", "duty_800"), duty_codes):
+    for name, (coarse, fine) in zip(("duty_800", "duty_400"), duty_codes):
         wave.figure(f"{name}_coarse", coarse)
         wave.figure(f"{name}_fine", fine)
-    wave.figure("fine_step_rise_band", pairs[rise_where][0])
-    wave.figure("fine_step_rise_code", pairs[rise_where][1])
+    wave.figure("window_spare_edges_min", min(spare_band, spare_fine))
+    wave.figure("fine_minutes", minutes_fine)
     wave.figure("dco_minutes", minutes_table + minutes_fine)
 
 

@@ -44,19 +44,19 @@ def pair_step(lower, higher):
 def take_windows(take_rises, take_falls, spans, stop):
     """Window of each code, from the fall of its take to the rise of the next take.
 
-    spans holds, for each code, the load edge and the earliest time at which
-    the next code's take can rise. The DCO takes the word while take is
-    high, so each span must hold exactly one take fall; the first may hold
-    two, because take is also high while en is low. A missing or extra
-    pulse is a fault of the code path.
+    spans holds, for each code, the earliest time at which its take can end
+    and the earliest time at which the next code's take can rise. The DCO
+    takes the word while take is high, so each span must hold exactly one
+    take fall; the first may hold two, because take is also high while en
+    is low. A missing or extra pulse is a fault of the code path.
     """
     rises = np.asarray(take_rises, float)
     falls = np.asarray(take_falls, float)
     windows = []
-    for index, (load, bound) in enumerate(spans):
-        inside = falls[(falls > load) & (falls < bound)]
+    for index, (start, bound) in enumerate(spans):
+        inside = falls[(falls > start) & (falls < bound)]
         if len(inside) == 0 or len(inside) > (2 if index == 0 else 1):
-            raise MeasureError(f"{len(inside)} take pulses end between {load:.4g} and {bound:.4g} s")
+            raise MeasureError(f"{len(inside)} take pulses end between {start:.4g} and {bound:.4g} s")
         later = rises[rises > inside[-1]]
         end = float(later[0]) if len(later) else float(stop)
         windows.append((float(inside[-1]), min(end, float(stop))))
@@ -71,21 +71,31 @@ def check_table(table):
             raise MeasureError(f"band {coarse} has no valid period")
 
 
-def overlap(table):
+def overlap(table, below=None):
     """Worst band of fine range over coarse step.
 
     The coarse step below band K+1 is period(K, 511) - period(K+1, 511). The
     fine range of band K+1, period(K+1, 0) - period(K+1, 511), has to bridge
     it for a compensation code to exist. The ratio of the two is taken for
     every adjacent pair of bands, and the smallest is returned with its K.
+    below, where given, is (K, period(K, 511)) of the band under the table,
+    timed at F = 511 alone.
     """
     check_table(table)
+    staircase = {coarse: fast for coarse, (_, fast) in table.items()}
+    if below is not None:
+        coarse, period = below
+        if coarse in table or coarse + 1 not in table:
+            raise MeasureError(f"band {coarse} is not the band under the table")
+        if not np.isfinite(period) or period <= 0:
+            raise MeasureError(f"band {coarse} has no valid period")
+        staircase[coarse] = period
     worst = None
-    for coarse in sorted(table):
+    for coarse in sorted(staircase):
         upper = coarse + 1
         if upper not in table:
             continue
-        step = table[coarse][1] - table[upper][1]
+        step = staircase[coarse] - table[upper][1]
         if step <= 0:
             raise MeasureError(f"period does not fall from band {coarse} to {upper}")
         ratio = (table[upper][0] - table[upper][1]) / step
@@ -94,6 +104,25 @@ def overlap(table):
     if worst is None:
         raise MeasureError("no adjacent bands in the table")
     return worst
+
+
+def check_reach(table, below, period):
+    """Fail unless the timed bands reach past period at the slow end.
+
+    Some band must hold the period, and the band under the lowest timed band
+    must be slower than it at F = 511, or be absent because the table starts
+    at band 0. Otherwise a band that can hold the period, or the boundary
+    under it, was never timed.
+    """
+    bands_holding(table, period)
+    if below is None:
+        if min(table) != 0:
+            raise MeasureError(f"no band under band {min(table)} was timed")
+        return
+    coarse, slowest = below
+    if not slowest > period:
+        raise MeasureError(f"band {coarse} at F = 511 runs at {slowest * 1e12:.1f} ps, under "
+                           f"{period * 1e12:.1f} ps, and the bands below it were not timed")
 
 
 def bands_holding(table, period):

@@ -154,3 +154,31 @@ def test_garbled_waveform_fails(tmp_path):
     path.write_text("time v(spine)\n0 0\n1e-9 x\n2e-9 1.8\n")
     with pytest.raises(wave.WaveError):
         wave.load(path)
+
+
+# ======================================================================= reach of the table
+def test_overlap_takes_the_band_under_the_table():
+    table = band(300e-12, 450e-12)
+    below = (-1, table[0][1] + 400e-12)
+    ratio, worst = measure.overlap({k + 1: pair for k, pair in table.items()}, (0, below[1]))
+    assert ratio == pytest.approx(450 / 400)
+    assert worst == 0
+
+
+def test_overlap_rejects_a_bad_band_under_the_table():
+    table = {k + 1: pair for k, pair in band(300e-12, 450e-12).items()}
+    for below in ((0, float("nan")), (0, -1.0), (2, 2e-9), (-1, 3e-9)):
+        with pytest.raises(measure.MeasureError):
+            measure.overlap(table, below)
+
+
+def test_check_reach_needs_a_slower_band_under_the_table():
+    table = {28: (1.40e-9, 1.10e-9), 29: (1.26e-9, 0.96e-9), 30: (1.10e-9, 0.80e-9)}
+    measure.check_reach(table, (27, 1.27e-9), 1.25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_reach(table, (27, 1.24e-9), 1.25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_reach(table, None, 1.25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_reach(table, (27, 1.6e-9), 1.5e-9)
+    measure.check_reach({0: (1.40e-9, 1.10e-9), 1: (1.26e-9, 0.96e-9)}, None, 1.25e-9)
