@@ -240,3 +240,6 @@ DCO code path and bench, second pass
 36. **A bench named an uncommitted script.** The configuration's tdc entry was committed pointing at ``scripts/tdc_bench.py`` while the script itself was not, so the clean-clone CI run failed rows tdc_lsb and tdc_dnl that had been met. Fix: the script, its measurement and its tests were committed together; CI on a clean clone is the check.
 37. **Benches killed for memory in CI.** With three decks a bench at once, dco and dco_glitch at three corners and the other benches ran about 24 ngspice processes together, the band decks of dco using up to 1.5 GB each, and the kernel killed a band deck at each corner (ngspice exit -9), so every dco row gave no value. Fix: both benches run one deck at a time again.
 38. **Ratio change 8 to 9 left the phase saturated.** In bench ``logic`` the code interpolated for N = 9 from the cold-start codes was 0.77 % slow, and the frequency-locked step pulled once a side by four steps of drift, which was too little, so the TDC stayed saturated until the 160-cycle timeout sent the logic back to band search. Fix: when the phase stays saturated on one side for six cycles, ``freq_lock`` moves its estimate to the pulled code and pulls again from there. ``freq_lock_tb`` holds the case, and the old RTL fails it.
+39. **A take pulse counted in the next code's window.** After the dco bench was packed into few transients, its load edges were spaced 4.3 old periods apart, but the synchroniser's flop and gate delays add to its four falls, so at tt a take pulse ended 1 ps after the next load edge and the bench stopped on the count of take pulses. Fix: a code's span opens two old periods after its own load edge, and the synchroniser model in the bench's tests carries the take delay and setup time.
+40. **Fine steps read too large in band 30 at ss_hot.** Fine decks sorted by period put a band-30 pair right after a band-29 code, and a code timed after a change of band reads long, so band-30 steps read 1.86 to 2.33 ps where band 30 alone gave 0.90 to 1.35 ps. Fix: one fine transient a band, and band decks in code order, each led by an untimed code.
+41. **Band periods read long at 50 steps a period.** At 50 steps a period the band periods read 1.2 to 2.4 ps long against 5 ps steps, and the first code of a deck, timed straight from start-up, read 0.3 to 0.7 ps long (f_max at ff_cold 0.107 % low). Fix: every band deck has a lead code, and the band decks run at 150 steps a period.
