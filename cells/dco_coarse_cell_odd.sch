@@ -184,12 +184,12 @@ C {devices/lab_pin.sym} 340 220 0 1 {name=l39 sig_type=std_logic lab=VDD}
 T {static, wide to hide the stack} 380 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 220 0 0 {name=mnta
 L=0.15
-W=1.4
+W=0.9
 nf=1
 mult=1
-ad=0.406 pd=3.38
-as=0.406 ps=3.38
-nrd=0.2071 nrs=0.2071
+ad=0.261 pd=2.38
+as=0.261 ps=2.38
+nrd=0.3222 nrs=0.3222
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -198,15 +198,15 @@ C {devices/lab_pin.sym} 600 190 0 1 {name=l40 sig_type=std_logic lab=ret_out}
 C {devices/lab_pin.sym} 560 220 0 0 {name=l41 sig_type=std_logic lab=fwd_in}
 C {devices/lab_pin.sym} 600 250 0 1 {name=l42 sig_type=std_logic lab=turn_n}
 C {devices/lab_pin.sym} 600 220 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {turning branch, small as it loads the forward line} 640 180 0 0 0.2 0.2 {}
+T {turning pull-down, narrower than in the even cell so that both fall alike} 640 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 220 0 0 {name=mntb
 L=0.15
-W=3.5
+W=2.2
 nf=1
 mult=1
-ad=1.015 pd=7.58
-as=1.015 ps=7.58
-nrd=0.08286 nrs=0.08286
+ad=0.638 pd=4.98
+as=0.638 ps=4.98
+nrd=0.1318 nrs=0.1318
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -215,15 +215,15 @@ C {devices/lab_pin.sym} 860 190 0 1 {name=l44 sig_type=std_logic lab=turn_n}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l45 sig_type=std_logic lab=pass_b}
 C {devices/lab_pin.sym} 860 250 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l47 sig_type=std_logic lab=VSS}
-T {static, wide to hide the stack} 900 180 0 0 0.2 0.2 {}
+T {static, 2.5 times the turning pull-down} 900 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 220 0 0 {name=mpta
 L=0.15
-W=2.1
+W=3.2
 nf=1
 mult=1
-ad=0.609 pd=4.78
-as=0.609 ps=4.78
-nrd=0.1381 nrs=0.1381
+ad=0.928 pd=6.98
+as=0.928 ps=6.98
+nrd=0.09063 nrs=0.09063
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -232,15 +232,15 @@ C {devices/lab_pin.sym} 1120 250 0 1 {name=l48 sig_type=std_logic lab=ret_out}
 C {devices/lab_pin.sym} 1080 220 0 0 {name=l49 sig_type=std_logic lab=fwd_in}
 C {devices/lab_pin.sym} 1120 190 0 1 {name=l50 sig_type=std_logic lab=turn_p}
 C {devices/lab_pin.sym} 1120 220 0 1 {name=l51 sig_type=std_logic lab=VDD}
-T {turning branch, small as it loads the forward line} 1160 180 0 0 0.2 0.2 {}
+T {turning pull-up, wider than in the even cell so that both rise alike: a skewed turning branch makes the duty alternate by band parity} 1160 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 220 0 0 {name=mptb
 L=0.15
-W=5.0
+W=8.0
 nf=1
 mult=1
-ad=1.45 pd=10.58
-as=1.45 ps=10.58
-nrd=0.058 nrs=0.058
+ad=2.32 pd=16.58
+as=2.32 ps=16.58
+nrd=0.03625 nrs=0.03625
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1380 250 0 1 {name=l52 sig_type=std_logic lab=turn_p}
 C {devices/lab_pin.sym} 1340 220 0 0 {name=l53 sig_type=std_logic lab=pass}
 C {devices/lab_pin.sym} 1380 190 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 220 0 1 {name=l55 sig_type=std_logic lab=VDD}
-T {static, wide to hide the stack} 1420 180 0 0 0.2 0.2 {}
+T {static, 2.5 times the turning pull-up} 1420 180 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 60 440 0 0 {name=Cw0 gnd=VSS value=1f m=1}
 C {devices/lab_pin.sym} 60 430 0 0 {name=l56 sig_type=std_logic lab=fwd_in}
 T {half of the hop to the abutting cell} 90 440 0 0 0.2 0.2 {}

@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 80 60 0 1 {name=l3 sig_type=std_logic lab=VSS}
 T {minimum, light load on the ring node} 120 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 60 0 0 {name=mpia
 L=0.15
-W=0.75
+W=0.68
 nf=1
 mult=1
-ad=0.2175 pd=2.08
-as=0.2175 ps=2.08
-nrd=0.3867 nrs=0.3867
+ad=0.1972 pd=1.94
+as=0.1972 ps=1.94
+nrd=0.4265 nrs=0.4265
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 340 60 0 1 {name=l7 sig_type=std_logic lab=VDD}
 T {weak pull-up, so the output falls late} 380 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 60 0 0 {name=mnoa
 L=0.15
-W=0.85
+W=0.76
 nf=1
 mult=1
-ad=0.2465 pd=2.28
-as=0.2465 ps=2.28
-nrd=0.3412 nrs=0.3412
+ad=0.2204 pd=2.1
+as=0.2204 ps=2.1
+nrd=0.3816 nrs=0.3816
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 600 30 0 1 {name=l8 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 560 60 0 0 {name=l9 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 600 90 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 60 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {weak pull-down, so the output falls late: about 15 ps more high time at tt, against the short high phase of the top bands} 640 20 0 0 0.2 0.2 {}
+T {weak pull-down, so the output falls late, against the short high phase of band 30, which a carry into it runs once at the old fine code} 640 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 60 0 0 {name=mpoa
 L=0.15
 W=2.3

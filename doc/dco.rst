@@ -30,9 +30,24 @@ gate that parks it low. A parked cell therefore holds the same levels as a
 passing cell after the falling edge of ``line_in`` has gone by, and with
 ``line_in`` low the whole line sits at one state for every code.
 
+The turning branch of a cell carries the rising edge on one traversal and
+the falling edge on the next, and which of the two runs on its pull-up follows
+the parity of the cell. A branch whose rise is slower than its fall therefore
+lengthens the high phase of the bands that turn at an odd cell and shortens it
+in the bands that turn at an even cell. With the even cell's devices in both
+cells, the odd cell's turning branch rose in 109 ps and fell in 33 ps at
+ff_cold, against 75 and 47 ps in the even cell, and the duty alternated by 3 to
+4 % from band to band (scratch probe runs, schematic). The odd cell's turning
+branch therefore has a wider pull-up (3.2 um, select 8 um) and a narrower
+pull-down (0.9 um, select 2.2 um), which bring its rise and fall within 5 ps
+of the even cell's.
+
 ``out`` and ``tap`` are taken from the enable output through two-inverter
-buffers (``dco_tap``). ``out`` drives ``clk_buffer`` into the 150 fF spine and
-``tap`` drives the clock inputs of ``div_tspc`` and ``retime_flop``.
+buffers (``dco_out_tap``) whose weak first pull-up (0.68 um) and weak second
+pull-down (0.76 um) lengthen the high phase, against the short high phase of
+band 30. ``out``
+drives ``clk_buffer`` into the 150 fF spine and ``tap`` drives the clock
+inputs of ``div_tspc`` and ``retime_flop``.
 
 2. Codes
 ========
@@ -266,9 +281,13 @@ The leaf cells of the DCO are listed below.
      - ``take`` = ``sync3`` and not ``sync4``, or ``en`` low, and its
        complement.
    * - ``dco_tap``
-     - 4
-     - Two-inverter buffers for ``out`` and ``tap``, and two in series from
-       ``ring_in`` for the clock node of cells 0 and 1.
+     - 2
+     - Two-inverter buffers in series from ``ring_in`` for the clock node of
+       cells 0 and 1.
+   * - ``dco_out_tap``
+     - 2
+     - Two-inverter buffers for ``out`` and ``tap`` that lengthen the high
+       phase.
 
 4. Results
 ==========
@@ -409,78 +428,129 @@ The band tables of that run are listed below, in ps of period.
      - 1316.0
      - 985.3
 
-The code-change figures from bench ``dco_glitch`` are listed below. They come
-from the schematic, from runs of the bench under a development configuration
-(run folders ``glitchwork.sim.gss/spec/gss/ss_hot``,
-``glitchwork.sim.gtt/spec/gtt/tt`` and ``glitchwork.sim.gff/spec/gff/ff_cold``).
-The last column is the earlier code path, with 39 flops sampling the bus on
-their own in three free-running groups and the binary fine stage (run folder
-``glitchwork.sim.dco_glitch/spec/dco_glitch/tt``).
+The duty of the top bands in steady operation is listed below, in percent
+high at the spine and at ``tap``. It comes from the schematic, from scratch
+probe runs that start the ring from standby at each code and average three
+periods (run folders ``gprobe_tt`` and ``gprobe_ff``). The first two columns
+hold the cells of commit 9ac9ee2, whose odd cell had the even cell's turning
+branch, and the last two the present cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 13 13 13 17 14
+   :widths: 20 20 20 20 20
+
+   * - Code (K, F)
+     - tt, earlier
+     - ff_cold, earlier
+     - tt
+     - ff_cold
+   * - (30, 0)
+     - 47.98 / 47.59
+     - 48.13 / 46.65
+     - 48.96 / 48.63
+     - 48.91 / 47.51
+   * - (30, 511)
+     - 47.73 / 47.27
+     - 48.53 / 46.60
+     - 49.12 / 48.67
+     - 49.64 / 47.77
+   * - (29, 0)
+     - 52.26 / 51.90
+     - 52.82 / 51.54
+     - 49.72 / 49.39
+     - 50.14 / 48.92
+   * - (29, 511)
+     - 53.87 / 53.40
+     - 55.14 / 53.52
+     - 50.06 / 49.67
+     - 51.32 / 49.71
+   * - (28, 511)
+     - 50.43 / 50.01
+     - 51.12 / 49.70
+     - 51.48 / 51.11
+     - 51.96 / 50.62
+
+A run of the same codes on the present cells at ss_hot (run folder
+``gprobe_ss``) reads 49.4 to 51.6 % at the spine and 49.6 to 51.9 % at
+``tap``.
+
+The same runs give the coarse step below band 29 as 151.7 ps at tt against
+138.2 ps before, so the overlap ratio of band 28 falls from 1.90 to 1.79 at
+tt, and that of band 29 rises from 1.80 to 1.94. At ss_hot the ratios of
+bands 28 and 29 read 1.65 and 1.89, and (30, 511) runs at 979.6 ps
+(1020.8 MHz). Bench ``dco`` was not rerun on the present cells.
+
+The code-change figures from bench ``dco_glitch`` on the present cells are
+listed below. They come from the schematic, from ``signoff sim`` runs under a
+scratch configuration (run folders ``gfix_ss3``, ``gfix_tt3`` and
+``gfix_ff3``). The CI run at commit 1a6be3b, with the earlier odd cell, read
+``min_pulse_pct`` as 46.54, 46.12 and 44.82 at ss_hot, tt and ff_cold, the
+shortest pulse being the low phase of band 29 at the spine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
 
    * - Figure
      - ss_hot
      - tt
      - ff_cold
-     - earlier path, tt
      - Limit
    * - ``min_pulse_pct``
-     - 45.19
-     - 43.68
-     - 43.89
-     - 37.69
+     - 47.27
+     - 46.68
+     - 46.44
      - at least 45
    * - ``min_pulse_spine_pct``
-     - 45.19
-     - 44.27
-     - 46.16
-     - 38.29
+     - 47.27
+     - 47.06
+     - 47.44
      -
    * - ``min_pulse_tap_pct``
-     - 45.29
-     - 43.68
-     - 43.89
-     - 37.69
+     - 47.38
+     - 46.68
+     - 46.44
      -
    * - ``min_pulse_old_definition_pct``
-     - 38.39
-     - 37.81
-     - 38.69
-     - 38.29
+     - 42.02
+     - 41.55
+     - 42.18
      -
    * - ``period_error_carry_ps``
-     - 62.9
-     - 64.7
-     - 45.5
-     - 142.5
+     - 32.2
+     - 21.7
+     - 18.5
      -
    * - ``period_error_borrow_ps``
-     - 121.7
-     - 152.2
-     - 86.1
-     - 182.1
+     - 23.6
+     - 31.5
+     - 102.4
      -
    * - ``split_traversals_max``
-     - 0
-     - 0
-     - 0
-     - 2
+     - 1
+     - 1
+     - 1
      -
    * - ``select_margin_ps``
-     - 20.6
-     - 21.9
-     - 26.5
-     - not measured
+     - -19.4
+     - -16.3
+     - -11.1
      -
    * - ``glitch_minutes``
-     - 15.2
-     - 18.1
-     - 29.5
-     - 10.7
+     - 13.0
+     - 13.4
+     - 21.1
      -
+
+At tt and ff_cold the shortest pulse is the high phase at ``tap`` of the
+traversal that a carry from (29, 511) into band 30 runs at the new coarse code
+and, in effect, the old fine code. At ss_hot it is a pulse of the same carry
+at the spine.
+The negative ``select_margin_ps`` and the split of one traversal come from the
+borrows, whose fine bits settle 5 to 19 ps outside their window at every
+corner. The bench was not run on the earlier cells with the present
+definition of these two figures, so whether they predate the change of the
+odd cell is not known.
 
 5. Definitions and limits of the benches
 ========================================
@@ -582,16 +652,21 @@ step 255 to 256 raised the period) is gone with the segmented bank: bench
 ``fine_stage`` puts the largest step at 1.15 to 1.19 ps at the three corners,
 with no step of the wrong sign.
 
-``min_pulse_pct`` is 43.68 at tt and 43.89 at ff_cold, under 45, and 45.19 at
-ss_hot. The shortest pulses are in the top band, at ``tap``. The shorter half
-of band 30 at ``tap`` is 44.5 % of the period at tt and 43.9 % at ff_cold, so
-every pulse of the new code after a step into band 30 counts below the limit. The carry into band 30 adds one
-traversal with the new coarse code and the old fine code, because the fine
-flops settle only about 200 ps before ``ring_out`` rises in band 30 and the
-varactors follow more slowly. An earlier fine clock is not available in every
-band, since every node ahead of the fall of ``ring_in`` moves with the band.
-The fix lies in a faster varactor control path or a wider duty margin of band
-30 at ``tap``.
+``min_pulse_pct`` is met at every corner, with its least margin at the
+carry into band 30. That carry still runs one traversal at the new coarse
+code with the old fine code, because the fine flops settle only about 200 ps
+before ``ring_out`` rises in band 30 and the varactors follow more slowly. An
+earlier fine clock is not available in every band, since every node ahead of
+the fall of ``ring_in`` moves with the band. ``dco_out_tap`` lengthens the
+high phase at ``out`` and ``tap`` to cover that traversal.
+
+Widening the turning pull-up in both cells also evened out the duty, but it
+shortened the low phase of ``ring_in`` in band 30 by about 40 ps at ff_cold.
+The window of cells 0 and 1 closes on the rise of ``line_in`` in band 30, so
+the select of cell 0 then settled only 5 ps before it at ff_cold, and at tt
+the select of cell 0 was not taken at all in a step down from band 30 (scratch
+runs of bench ``dco_glitch``, schematic). The timing of
+band 30 is therefore left as it was, and only the odd cell was changed.
 
 ``split_traversals_max`` counts the code flop outputs, so it reads 0 where
 the varactors lag by one traversal. The period errors of the top band (up to
