@@ -164,7 +164,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - The shortest pulse of the top-band change at tt (436.8 ps) is an ordinary high pulse of the old band, counted against a new period 17 % longer, so any timing fails although the new code never touched the pulse.
      - Medium
      - A change lasts from the first ring edge at which any bit of the new code acts until every bit acts and two periods have passed, with the buffer delay to spine and tap; every pulse that ends inside it counts against 45 % of the new period.
-     - Bench ``dco_glitch`` prints ``min_pulse_pct`` by this definition and ``min_pulse_old_definition_pct`` beside it, with the single-band cases kept. With output taps that lengthen the short high phase of band 30 it reads 46.12 % at tt and 46.54 % at ss_hot, and misses at ff_cold (44.82 %), where the shortest pulse is the low phase of band 29 at the spine; the bands alternate in duty by about 3 % with the parity of the turning cell (schematic, scratch runs vertile.sim.dco_glitch and r2ff.sim.dco_glitch). Matching the edge skews of the even and odd coarse cells is the open fix.
+     - Bench ``dco_glitch`` prints ``min_pulse_pct`` by this definition and ``min_pulse_old_definition_pct`` beside it, with the single-band cases kept. With the odd coarse cell's turning branch matched to the even cell's, so that band duty no longer alternates with the turning cell's parity, and output taps that lengthen the high phase for the carry into band 30, it reads 47.27 % at ss_hot, 46.68 % at tt and 46.44 % at ff_cold (schematic, scratch runs gfix_ss3, gfix_tt3, gfix_ff3); the shortest pulse is the tap's high phase in the carry from (29, 511) into band 30. Before the match it missed at ff_cold (44.82 %, the low phase of band 29 at the spine).
    * - R18
      - With X = 511 and H = 8, (12, 511.5) plus one code carries to (13, 511), about 150 ps of period faster than the map assumes, and the first transistor loop ran away from K = 29 to 5 this way.
      - High

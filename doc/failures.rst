@@ -236,10 +236,11 @@ DCO code path and bench, second pass
 32. **Fine steps scattered from -0.5 to 2.9 ps at tt.** Two causes. Every ``take`` lengthens one ring period by about 4.5 ps at tt, because the gated clocks and 54 flops switch on ``ring_in``, and windows placed from estimates caught that period for some codes and not for others. And at 50 time steps a period the period of one code scattered by about 0.5 ps from cycle to cycle, and by 2 ps with trtol = 7. Fix: the ``take``-aligned windows of entry 31, and at least 150 time steps a period in the fine transients, which cost about 15 % more time. In a scratch run at tt the step 255 to 256 of band 28 then read 1.63 and 1.61 ps in two pairs of one transient, and the period of one code held within 0.1 ps from cycle to cycle. The lengthened period recurs once a reference cycle in the loop and is a source of reference spur.
 33. **Band 30 at ss_hot lost fine words.** Segment 8 was not taken at F = 288 and segment 10 at F = 352, and above F = 416 no word was taken. Cause: the master of ``dco_hold_flop`` was open for only about 170 ps at a 1050 ps period, because ``ring_in`` is high for 478 ps there and the code clock spent the rest in its 1.5 um NAND (driving about 30 fF) and its 6 um series pull-up, and the master shared charge with the floating hold node. Tried: a hold gate three times as wide (partly better), a master gate twice as wide (the clock pulse then reached only 0.58 V, worse), the clock from a tap copy of ``ring_in`` (lost words above F = 447). Fix: one code clock for the synchroniser and the fine flops, with a 3 um NAND and 12 um series pull-up, so ``ring_in`` carries the same gate width as before, and a buffered hold node in ``dco_hold_flop``. The master window is then 300 to 420 ps, and every step of band 30 up to F = 511 has the right sign at ss_hot (scratch run).
 34. **Output tap too strongly skewed.** ``dco_out_tap``, which lengthens the high phase at ``tap`` and ``out``, was first drawn with a 0.55 um pull-up and a 0.6 um pull-down and added about 70 ps of high time at tt and 95 ps at ss_hot (58.7 % at the spine at 800 MHz, ss_hot), where 20 ps was aimed at. The input edges from the ring are slow, so the skew follows the inverter thresholds more than the drive. Fix: 0.75 um pull-up and 0.85 um pull-down, which gave 51.7 to 53.5 % at the spine at 400 and 800 MHz and 46.6 to 48.3 % at ``tap`` in band 30 in scratch runs at the three corners.
-35. **Band 29 low phase under 45 % at ff_cold.** Bench ``dco_glitch`` reads 44.82 % at ff_cold for the low phase of band 29 at the spine after a borrow or a step down from band 30. The bands alternate in duty by about 3 % with the parity of the turning cell (a scratch probe put (29, 511) at 55.2 % high at the spine at ff_cold), so the output taps' skew that lifts the short high phase of band 30 over 45 % pushes band 29 under it. Not fixed: the edge skews of the even and odd coarse cells are to be matched, then the taps set again.
+35. **Band 29 low phase under 45 % at ff_cold.** Bench ``dco_glitch`` read 44.82 % at ff_cold for the low phase of band 29 at the spine after a borrow or a step down from band 30, because band duty alternated by 3 to 4 % with the parity of the turning cell ((29, 511) was 55.1 % high at the spine at ff_cold). Cause: the odd cell's turning branch, built with the even cell's devices, rose in 109 ps and fell in 33 ps at ff_cold against 75 and 47 ps in the even cell, and the turning branch's rise sets the high phase of a band that turns at an odd cell and the low phase of one that turns at an even cell. Fix: in ``dco_coarse_cell_odd`` a 3.2 um turning pull-up (select 8 um) and a 0.9 um pull-down (select 2.2 um), within 5 ps of the even cell at ff_cold, and output taps of a 0.68 um pull-up and a 0.76 um pull-down to lift the carry into band 30. ``min_pulse_pct`` then read 47.27, 46.68 and 46.44 % at ss_hot, tt and ff_cold (schematic, scratch runs gfix_ss3, gfix_tt3, gfix_ff3). The tap sizes of entry 34 were replaced by these.
 36. **A bench named an uncommitted script.** The configuration's tdc entry was committed pointing at ``scripts/tdc_bench.py`` while the script itself was not, so the clean-clone CI run failed rows tdc_lsb and tdc_dnl that had been met. Fix: the script, its measurement and its tests were committed together; CI on a clean clone is the check.
 37. **Benches killed for memory in CI.** With three decks a bench at once, dco and dco_glitch at three corners and the other benches ran about 24 ngspice processes together, the band decks of dco using up to 1.5 GB each, and the kernel killed a band deck at each corner (ngspice exit -9), so every dco row gave no value. Fix: both benches run one deck at a time again.
 38. **Ratio change 8 to 9 left the phase saturated.** In bench ``logic`` the code interpolated for N = 9 from the cold-start codes was 0.77 % slow, and the frequency-locked step pulled once a side by four steps of drift, which was too little, so the TDC stayed saturated until the 160-cycle timeout sent the logic back to band search. Fix: when the phase stays saturated on one side for six cycles, ``freq_lock`` moves its estimate to the pulled code and pulls again from there. ``freq_lock_tb`` holds the case, and the old RTL fails it.
 39. **A take pulse counted in the next code's window.** After the dco bench was packed into few transients, its load edges were spaced 4.3 old periods apart, but the synchroniser's flop and gate delays add to its four falls, so at tt a take pulse ended 1 ps after the next load edge and the bench stopped on the count of take pulses. Fix: a code's span opens two old periods after its own load edge, and the synchroniser model in the bench's tests carries the take delay and setup time.
 40. **Fine steps read too large in band 30 at ss_hot.** Fine decks sorted by period put a band-30 pair right after a band-29 code, and a code timed after a change of band reads long, so band-30 steps read 1.86 to 2.33 ps where band 30 alone gave 0.90 to 1.35 ps. Fix: one fine transient a band, and band decks in code order, each led by an untimed code.
 41. **Band periods read long at 50 steps a period.** At 50 steps a period the band periods read 1.2 to 2.4 ps long against 5 ps steps, and the first code of a deck, timed straight from start-up, read 0.3 to 0.7 ps long (f_max at ff_cold 0.107 % low). Fix: every band deck has a lead code, and the band decks run at 150 steps a period.
+42. **Widening the turning pull-up of both coarse cells broke the code path of cells 0 and 1.** A first try widened the turning branch of the even and the odd cell alike. Duty evened out, but band 30 ran 21 ps faster at ff_cold and the low phase of ``ring_in`` in band 30 shortened by about 40 ps, while the window of cells 0 and 1 closes when ``line_in`` rises in band 30. The select of cell 0 then settled only 5 ps before that edge at ff_cold (a 44.80 % pulse at the tap on a step down), and at tt it was not taken at all in a step down from band 30, which stopped the bench. Fix: the even cell and band 30's timing are left alone and only the odd cell is changed.
