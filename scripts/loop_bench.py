@@ -240,6 +240,25 @@ class BandLaw:
         return text
 
 
+def missing_ends(periods):
+    """Fine ends that a band with a single measured code lacks.
+
+    The calibration times the band below the operating band at F = 511
+    alone, and the band law needs both ends of every band it holds.
+    """
+    bands = {}
+    for coarse, fine in periods:
+        bands.setdefault(coarse, set()).add(fine)
+    return [(coarse, end) for coarse in sorted(bands) for end in (0, deck.FINE_MAX)
+            if end not in bands[coarse]]
+
+
+def complete_bands(periods):
+    """Periods of the bands measured at both fine ends."""
+    missing = {coarse for coarse, _ in missing_ends(periods)}
+    return {code: period for code, period in periods.items() if code[0] not in missing}
+
+
 def position(coarse, fine, x_code):
     """Code on one monotonic scale: (K + 1, X) sits one code above (K, 511)."""
     return coarse * (deck.FINE_MAX + 1 - x_code) + fine
@@ -334,7 +353,10 @@ def behavioural_dco(lines, law, vdd):
 
 
 def control(lines, stop, vectors, name, step=TARGET / STEPS):
-    lines.add("", ".option method=trap klu")
+    # Device bypass skips the stopped replica and the idle TDC slices
+    # between their edges. The time step follows the ring's edges, not the
+    # step given here, so bypass is where the transistor run saves time.
+    lines.add("", ".option method=trap klu bypass=1")
     lines.control(f"save {' '.join(vectors)}",
                   f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                   f"wrdata {name}.txt {' '.join(vectors)}")
@@ -349,6 +371,12 @@ class Fit:
     edges_to_fb: float
     latency: float
     minutes: float
+
+
+# The DCO takes a code three to four cycles after the load edge, so a
+# code's periods are read from six cycles after its load edge.
+FIT_TAKE  = 6
+FIT_DWELL = 13
 
 
 def fit_run(corner, lock_code, codes):
@@ -374,7 +402,7 @@ def fit_run(corner, lock_code, codes):
 
     period = TARGET
     first = enable + (RATIO + 3) * period
-    dwell = 10 * period
+    dwell = FIT_DWELL * period
     times = [0.0] + [first + index * dwell for index in range(len(codes))]
     schedule = [lock_code] + list(codes)
     for pin in deck.CODE_PINS:
@@ -403,7 +431,7 @@ def fit_run(corner, lock_code, codes):
 
     periods = {}
     for code, begin in zip(codes, times[1:]):
-        inside = taps[(taps > begin + 3 * period) & (taps < begin + dwell)]
+        inside = taps[(taps > begin + COSIM_DELAY + FIT_TAKE * period) & (taps < begin + dwell)]
         if len(inside) < 4:
             raise BenchError(f"fit run: too few DCO edges at {code}")
         periods[code] = float(np.mean(np.diff(inside)))
@@ -645,6 +673,22 @@ def loop_run(corner, name, law, x_code, start, error, cycles, transistors, predi
     return record
 
 
+def transistor_failures(counts, cycles, sign_errors, judged, ratio=RATIO):
+    """What the transistor cycles got wrong, as messages; empty where they pass."""
+    counts = np.asarray(counts, int)
+    failures = []
+    if len(counts) < cycles:
+        failures.append(f"{len(counts)} fb intervals, {cycles} needed")
+    wrong = counts[counts != ratio]
+    if len(wrong):
+        failures.append(f"fb count {wrong[0]} where {ratio} is due")
+    if judged == 0:
+        failures.append("no correction large enough to judge")
+    elif sign_errors:
+        failures.append(f"{sign_errors} of {judged} corrections went the wrong way")
+    return failures
+
+
 # ======================================================================= main
 def figure(name, value):
     wave.figure(name, value)
@@ -668,16 +712,20 @@ def main():
     except calibrate.CalibrationError as error:
         raise BenchError(f"calibration: {error}") from None
     figure("calibration_minutes", calibration.minutes)
+    figure("calibration_cpu_minutes", calibration.cpu_minutes)
     if calibration.x_code is None:
         raise BenchError("calibration found no X, so the loop may not cross a band")
     x_code = int(calibration.x_code)
-    law = BandLaw(calibration.periods)
+    law = BandLaw(complete_bands(calibration.periods))
     coarse, fine = law.lock(TARGET)
     figure("x_code", x_code)
 
-    # local fine gain and divider latency
+    # local fine gain, divider latency and the band ends that calibration left out
     centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
-    fit = fit_run(corner, (coarse, centre), [(coarse, centre - FINE_SPAN), (coarse, centre + FINE_SPAN)])
+    fit_codes = [(coarse, centre - FINE_SPAN), (coarse, centre + FINE_SPAN)] + missing_ends(calibration.periods)
+    cpu = calibrate.child_cpu()
+    fit = fit_run(corner, (coarse, centre), fit_codes)
+    figure("fit_cpu_minutes", calibrate.child_cpu() - cpu)
     periods = dict(calibration.periods)
     periods.update(fit.periods)
     law = BandLaw(periods)
@@ -690,8 +738,10 @@ def main():
     figure("divider_latency_ps", fit.latency * 1e12)
 
     # TDC step and offset on transistors
+    cpu = calibrate.child_cpu()
     tdc_step, tdc_offset, tdc_minutes = tdc_fit_run(corner)
     figure("tdc_fit_minutes", tdc_minutes)
+    figure("tdc_fit_cpu_minutes", calibrate.child_cpu() - cpu)
     figure("tdc_step_ps", tdc_step * 1e12)
     figure("tdc_offset_ps", tdc_offset * 1e12)
     figure("loop_gain", measure.loop_gain(ALPHA_WORD / 256, RATIO, fine_step, tdc_step))
@@ -708,11 +758,13 @@ def main():
     figure("settle_start_distance", start.distance)
     # The stand-in's first fb comes a quarter cycle before its Nth cycle.
     first = ENABLE_AT + DRIVER_DELAY + (RATIO - 0.25) * law.period(start.coarse, start.fine)
+    cpu = calibrate.child_cpu()
     settle = loop_run(corner, "settle", law, x_code, (start.coarse, start.fine), start.sign * START_ERROR,
                       cycles, transistors=False, predicted_fb=first, tdc=(tdc_step, tdc_offset))
     settled_at = measure.settling_cycle(settle.errors - tdc_offset, 2 * tdc_step)
     pulling, settled_crossings = measure.crossings_split(settle.coarse)
     figure("settle_minutes", settle.minutes)
+    figure("settle_cpu_minutes", calibrate.child_cpu() - cpu)
     figure("settle_cycles", len(settle.ref))
     figure("settle_start_error_ps", settle.errors[0] * 1e12)
     figure("settle_settled_cycle", settled_at if settled_at is not None else len(settle.ref))
@@ -720,6 +772,9 @@ def main():
     figure("settle_final_offset_ps", float(np.mean(measure.settled_window(settle.errors))) * 1e12)
     figure("settle_period_error_ps", float(np.max(np.abs(settle.periods[-SETTLED:] - TARGET))) * 1e12)
     figure("band_crossings", measure.band_crossings(settle.coarse))
+    outside = sorted(set(int(code) for code in settle.coarse) - set(law.bands))
+    if outside:
+        raise BenchError(f"settling run reached band {outside[0]}, which the stand-in's law does not hold")
     figure("settle_pull_in_crossings", pulling)
     figure("settle_settled_crossings", settled_crossings)
 
@@ -728,6 +783,7 @@ def main():
     lock_period = law.period(coarse, lock_fine)
     predicted = fit.first_fb + fit.edges_to_fb * (lock_period - fit.start_period)
     error = tdc_offset + LOCK_STEPS * tdc_step
+    cpu = calibrate.child_cpu()
     locked = loop_run(corner, "transistor", law, x_code, (coarse, lock_fine), error,
                       LOCK_CYCLES, transistors=True, predicted_fb=predicted)
     steps = measure.decoded_errors(locked.ones)
@@ -735,6 +791,7 @@ def main():
     places = np.array([position(k, f, x_code) for k, f in zip(locked.coarse, locked.fine)])
     sign_errors, judged = measure.sign_errors(expected, np.diff(places), np.diff(locked.periods))
     figure("transistor_minutes", locked.minutes)
+    figure("transistor_cpu_minutes", calibrate.child_cpu() - cpu)
     figure("transistor_cycles", len(locked.ref))
     figure("transistor_start_error_ps", locked.errors[0] * 1e12)
     figure("transistor_final_error_ps", float(np.nanmax(np.abs(locked.errors))) * 1e12)
@@ -754,6 +811,13 @@ def main():
     figure("power_mw_logic", logic)
     figure("power_mw", locked.power * 1e3 + logic)
     figure("minutes", (clock.time() - begin) / 60)
+    figure("cpu_minutes", calibrate.child_cpu())
+
+    # The transistor cycles must count N and correct the right way, or
+    # the settling run's figures do not stand for the circuit.
+    failures = transistor_failures(locked.counts, LOCK_CYCLES, sign_errors, judged)
+    if failures:
+        raise BenchError("transistor run: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

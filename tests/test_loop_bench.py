@@ -57,6 +57,16 @@ def test_band_expression_selects_each_band():
     assert text.endswith("pwl(v(fine_in), 0, 0.735000, 511, 0.510160))")
 
 
+def test_a_band_timed_at_one_end_is_left_to_the_fit():
+    periods = linear_periods(735, 150, 0.44, bands=(25, 26, 27))
+    del periods[(25, 0)]
+    del periods[(27, 511)]
+    assert bench.missing_ends(periods) == [(25, 0), (27, 511)]
+    assert sorted(bench.complete_bands(periods)) == [(26, 0), (26, 511)]
+    assert bench.missing_ends(linear_periods(735, 150, 0.44)) == []
+    assert bench.missing_ends({}) == []
+
+
 # ======================================================================= start
 def test_position_joins_bands_at_x():
     assert bench.position(26, 171, 171) == bench.position(25, 511, 171) + 1
@@ -175,3 +185,24 @@ def test_dco_and_replica_nets_cover_the_present_levels():
     for name, nets in (("dco", bench.dco_nets("ref")), ("replica", bench.replica_nets())):
         path = bench.DCO_SPICE if name == "dco" else bench.REPLICA_SPICE
         assert bench.instance("X", name, path, nets).endswith(name)
+
+
+# ======================================================================= transistor cycles
+def test_transistor_cycles_pass_with_n_and_right_corrections():
+    assert bench.transistor_failures([16] * 10, 10, 0, 2) == []
+
+
+def test_transistor_cycles_fail_on_a_count_off_by_one_either_way():
+    for wrong in (15, 17, 8, 32):
+        counts = [16] * 10
+        counts[3] = wrong
+        failures = bench.transistor_failures(counts, 10, 0, 2)
+        assert failures == [f"fb count {wrong} where 16 is due"]
+
+
+def test_transistor_cycles_fail_on_a_wrong_sign_short_or_unjudged_record():
+    assert bench.transistor_failures([16] * 10, 10, 1, 2) == ["1 of 2 corrections went the wrong way"]
+    assert bench.transistor_failures([16] * 9, 10, 0, 2) == ["9 fb intervals, 10 needed"]
+    assert bench.transistor_failures([16] * 10, 10, 0, 0) == ["no correction large enough to judge"]
+    assert bench.transistor_failures([], 10, 0, 0) == ["0 fb intervals, 10 needed",
+                                                       "no correction large enough to judge"]

@@ -99,6 +99,6 @@ The minutes below are the ngspice minutes that each bench printed in the CI run 
 | divider | about 4 (scratch run, alone) | about 4 | about 4 | yes |
 | dco_cal | 15.3 (scratch run on earlier cells, failed in the staircase) | 11.7 (scratch run on earlier cells) | 33.4 (scratch run on earlier cells, failed in the staircase) | no |
 | dco_cal, one mismatch sample | 36.0 | | | no |
-| loop | about 60 (calibration 16.6, ten transistor cycles about 40, not finished in 60) | not run | not run | no |
+| loop | 44.5 CPU (scratch run: calibration 12.2, fit 2.3, TDC fit 1.0, settling 0.1, ten transistor cycles 28.9) | not run | not run | no |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
