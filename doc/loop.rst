@@ -341,7 +341,13 @@ each code for 13 periods. A fit run alone with this window, on the codes
 of the run above (3.0 CPU minutes), read 1260.5 ps at (27, 467), 1240.3 ps
 at (27, 499) and 1681.1 ps at (26, 0), so the local fine step is 0.633 ps
 and not 0.460 ps, the loop gain 0.34 and not 0.25, and the lock code
-stays (27, 483.6). The settling run has not been repeated with this fit.
+stays (27, 483.6). The settling run was repeated outside signoff, with
+the bench's own functions, on the calibration periods of the run above,
+this fit and the same TDC fit. It started at (28, 258) 24.4 codes off,
+crossed one band, stayed within two TDC steps from cycle 50 of 126, and
+gave 29.4 ps over the last 10 cycles, a limit cycle of about one TDC step
+either way. It took 0.09 CPU minutes. The whole bench has not been run
+with this fit.
 
 The bench takes about 45 CPU minutes at tt, over the 20 minutes that CI
 allows a bench at a corner, so it stays in ``benches/long.toml``. The
