@@ -244,3 +244,6 @@ DCO code path and bench, second pass
 40. **Fine steps read too large in band 30 at ss_hot.** Fine decks sorted by period put a band-30 pair right after a band-29 code, and a code timed after a change of band reads long, so band-30 steps read 1.86 to 2.33 ps where band 30 alone gave 0.90 to 1.35 ps. Fix: one fine transient a band, and band decks in code order, each led by an untimed code.
 41. **Band periods read long at 50 steps a period.** At 50 steps a period the band periods read 1.2 to 2.4 ps long against 5 ps steps, and the first code of a deck, timed straight from start-up, read 0.3 to 0.7 ps long (f_max at ff_cold 0.107 % low). Fix: every band deck has a lead code, and the band decks run at 150 steps a period.
 42. **Widening the turning pull-up of both coarse cells broke the code path of cells 0 and 1.** A first try widened the turning branch of the even and the odd cell alike. Duty evened out, but band 30 ran 21 ps faster at ff_cold and the low phase of ``ring_in`` in band 30 shortened by about 40 ps, while the window of cells 0 and 1 closes when ``line_in`` rises in band 30. The select of cell 0 then settled only 5 ps before that edge at ff_cold (a 44.80 % pulse at the tap on a step down), and at tt it was not taken at all in a step down from band 30, which stopped the bench. Fix: the even cell and band 30's timing are left alone and only the odd cell is changed.
+43. **The loop bench stopped after calibration** with "band 26 lacks F = 0 or F = 511". The calibration now times the band below the operating band at F = 511 only, but the loop bench's band law needs both ends of every band it may reach. Fix: the loop's fit run times the missing ends, and the settling run fails when it leaves the law.
+44. **The loop's fit read each code too early.** It read from three periods after the code change, but the DCO takes a code three to four cycles after its load edge, so each reading held one period of the code before: (26, 0) read 1575 ps against about 1682 ps, and the fine step 0.460 ps against 0.633 ps. Fix: each code is read from six cycles after its load edge, with a dwell of 13 periods.
+45. **The transistor cycles of the loop start off lock.** Not fixed. In the tt run fb came 260.8 ps early where 75.8 ps late was planned, because the DCO of the transistor loop deck runs 12.6 to 14.0 ps (about 28 fine codes) faster than the fit deck's at the same code in every cycle, and the TDC saturated from the second cycle. Device bypass, the load pin and the mapping of pass pins and fine segments from the logic were ruled out by runs; the cause is open.
