@@ -32,7 +32,7 @@ FINE_MAX   = deck.FINE_MAX
 TARGET_PERIOD    = 1.25e-9     # 800 MHz picks the operating band
 RATIO            = 4           # both counters during a comparison
 COMPARE_EDGE     = 1           # retimed fb edge judged by the arbiter
-GUARD            = 4           # G, codes added to the larger boundary result
+GUARD            = 20          # G, codes added to the larger boundary result
 SEARCH_LIMIT     = 10          # comparisons a pass before the search gives up
 BISECT_WIDTH     = 4           # codes of a bracket halved, not cut by its leads
 SPINE_LOAD       = 150e-15
@@ -330,28 +330,33 @@ class Periods:
     minutes: float
 
 
-def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, window=WINDOW):
+def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, window=WINDOW,
+               count=MEAN_PERIODS, raced=None):
     """Period of each code at the main DCO output, and the time to its judged fb edge.
 
     Every code runs in its own transient from the operating point, so the
     ring starts fully at rest with the code already taken, as in a
     comparison. Its counter is released before the enable, and the run
-    lasts window periods of period_of(K, F), with a fiftieth of that
-    period as time step.
+    lasts window periods of period_of(K, F), with time_step() of that
+    period. count periods are averaged. Where raced names
+    the codes that need a race time, the others need no fb edge, and only
+    the raced codes run for the full WINDOW.
     """
     if not codes:
         raise CalibrationError("a period run needs at least one code")
     codes = list(dict.fromkeys(codes))
     netlist = circuit(header, netlist_path, vdd, f"vertile dco_cal: {name}", False)
-    commands, stops = [], []
+    commands, stops = ["save v(main_out) v(main_fb)"], []
     for index, code in enumerate(codes):
         period = period_of(*code)
-        stop = START + window * period
+        raced_code = raced is None or code in raced
+        stop = START + (max(window, WINDOW) if raced_code else window) * period
+        step = time_step(period)
         stops.append(stop)
         commands += [netlist.alter(node, [item], EDGE) for node, item in code_events("main", 0.0, code).items()]
         commands += [netlist.alter("main_en", [(0.0, 0), (START, 1)], EDGE),
                      netlist.alter("main_rst", [(0.0, 1), (RELEASE, 0)], EDGE),
-                     f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
+                     f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      f"wrdata {name}{index}.txt v(main_out) v(main_fb)", "destroy all"]
     netlist.control(*commands)
     minutes = run_deck(netlist, name, workdir)
@@ -361,9 +366,20 @@ def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, windo
         data = wave.load(Path(workdir) / f"{name}{index}.txt")
         rises = wave.crossings(data["time"], data["v(main_out)"], vdd / 2, "rise")
         fb_rises = wave.crossings(data["time"], data["v(main_fb)"], vdd / 2, "rise")
-        result.periods[code], result.errors[code] = settled_period(rises, START, stop)
-        result.races[code] = race_time(fb_rises, START, stop)
+        result.periods[code], result.errors[code] = settled_period(rises, START, stop, count=count)
+        if raced is None or code in raced:
+            result.races[code] = race_time(fb_rises, START, stop)
     return result
+
+
+def time_step(period, steps=STEPS, longest=TARGET_PERIOD):
+    """Time step of a period run: a fiftieth of the period, and no longer than at 800 MHz.
+
+    The ring's edges take the same time in every band, so a step that
+    follows a slow band's period resolves them worse. A fiftieth of 2.4 ns
+    moved periods by up to 25 ps from one cycle to the next at tt.
+    """
+    return min(period, longest) / steps
 
 
 def race_time(fb_rises, begin, end, edge=COMPARE_EDGE):
@@ -374,17 +390,25 @@ def race_time(fb_rises, begin, end, edge=COMPARE_EDGE):
     return float(taken[edge - 1] - begin)
 
 
-def race_start(held_time, slow_time, fast_time):
+def race_start(held_time, races):
     """Fine code of the moving band whose judged fb edge meets the held code's.
 
-    slow_time and fast_time are the race times of the moving band at F = 0
-    and F = 511, taken as straight in F. Returns the code, clipped to the
-    fine range, and the race time gained by one code.
+    races maps measured fine codes of the moving band to their race times,
+    which must fall as F rises, taken as straight between neighbours.
+    Returns the code, clipped to the fine range, and the race time gained
+    by one code between the two measured codes around it.
     """
-    gain = (slow_time - fast_time) / FINE_MAX
-    if not gain > 0:
+    codes = sorted(races)
+    if len(codes) < 2:
+        raise CalibrationError("the moving band needs two raced fine codes")
+    if any(races[low] <= races[high] for low, high in zip(codes, codes[1:])):
         raise CalibrationError("the moving band's fb edge does not come earlier as F rises")
-    code = (slow_time - held_time) / gain
+    index = 0
+    while index < len(codes) - 2 and races[codes[index + 1]] > held_time:
+        index += 1
+    low, high = codes[index], codes[index + 1]
+    gain = (races[low] - races[high]) / (high - low)
+    code = low + (races[low] - held_time) / gain
     return int(min(max(round(code), 0), FINE_MAX)), gain
 
 
@@ -641,20 +665,35 @@ def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD):
                     races=measured.races)
     boundaries = boundary_codes(band)
 
-    # X_start where the judged fb edges meet, straight in F between the
-    # race times of the upper band's ends. The race times hold the delay
-    # from the enable to the first ring edge, which differs between bands.
+    # X_start where the judged fb edges meet. The race times hold the delay
+    # from the enable to the first ring edge, which is not straight in F,
+    # so the upper band is also raced where its period meets (K, 511).
+    middles = {}
+    for name, lower in boundaries:
+        ends = {fine: measured.periods[(lower + 1, fine)] for fine in (0, FINE_MAX)}
+        middle = crossing_code(ends, measured.periods[(lower, FINE_MAX)])
+        middles[name] = min(max(int(round(middle)), 1), FINE_MAX - 1)
+    law = BandLaw(measured.periods, fitted_scale(measured.periods))
+    found = period_run(header, netlist, vdd, workdir, [(lower + 1, middles[name]) for name, lower in boundaries],
+                       "middle", law.period)
+    for part in ("periods", "errors", "races"):
+        getattr(measured, part).update(getattr(found, part))
     gains = {}
     for name, lower in boundaries:
-        result.expected[name], gains[name] = race_start(measured.races[(lower, FINE_MAX)],
-                                                        measured.races[(lower + 1, 0)],
-                                                        measured.races[(lower + 1, FINE_MAX)])
+        raced = {fine: measured.races[(lower + 1, fine)] for fine in (0, middles[name], FINE_MAX)}
+        result.expected[name], gains[name] = race_start(measured.races[(lower, FINE_MAX)], raced)
 
     law = BandLaw(measured.periods, fitted_scale(measured.periods), measured.races)
     bench = Bench(header, netlist, vdd, workdir, law)
+
+    # Searches. A mismatch between the rings moves the two passes apart by
+    # equal codes, so the second pass starts as far below X_start as the
+    # first ended above it. At the next boundary each pass starts as far
+    # from its X_start as the same pass ended at the boundary before.
+    shifts = None
     try:
         for name, lower in boundaries:
-            start = result.expected[name]
+            expected = result.expected[name]
 
             def replica_moves(code, lower=lower, name=name):
                 return bench.compare((lower, FINE_MAX), (lower + 1, code), name, "replica")
@@ -662,8 +701,15 @@ def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD):
             def main_moves(code, lower=lower, name=name):
                 return bench.compare((lower + 1, code), (lower, FINE_MAX), name, "main")
 
-            result.passes[name] = (search(replica_moves, start, gains[name]),
-                                   search(main_moves, start, gains[name]))
+            if shifts is None:
+                first = search(replica_moves, expected, gains[name])
+                second = search(main_moves, expected if first is None else 2 * expected - first, gains[name])
+            else:
+                first = search(replica_moves, expected + shifts[0], gains[name])
+                second = search(main_moves, expected + shifts[1], gains[name])
+            result.passes[name] = (first, second)
+            if first is not None and second is not None:
+                shifts = (first - expected, second - expected)
     except BaseException:
         bench.session.close()
         raise

@@ -9,8 +9,6 @@ import sys
 import time as clock
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import calibrate  # noqa: E402
 import deck  # noqa: E402
@@ -20,13 +18,15 @@ COARSE_MAX = calibrate.COARSE_MAX
 FINE_MAX   = calibrate.FINE_MAX
 
 # 400 MHz, the slowest output. Bands slower than the one below it are not
-# timed, because a fiftieth of their period is too coarse a step to resolve
-# a boundary and a finer step costs hours.
+# timed, because the loop never enters them and a step fine enough for
+# their edges costs hours.
 SLOWEST_PERIOD = 2.5e-9
 
-# Estimated periods a staircase code runs. The estimate of the slow bands
-# comes from a scale fitted near 800 MHz and can be 15 % short.
-STAIR_WINDOW = 7.0
+# Estimated periods a staircase code runs and periods averaged. Four rising
+# edges are needed, and the first comes about 0.5 ns after the enable. The
+# estimate fitted near 800 MHz was within 1.5 % of the slow bands at tt.
+STAIR_WINDOW  = 4.0
+STAIR_PERIODS = 2
 
 
 class BenchFailure(Exception):
@@ -34,46 +34,6 @@ class BenchFailure(Exception):
 
 
 # ======================================================================= boundaries
-def fine_difference(periods, x_code):
-    """period(K, X) - period(K, 511) at every band where both were measured."""
-    return {coarse: periods[(coarse, x_code)] - periods[(coarse, FINE_MAX)]
-            for coarse in range(COARSE_MAX + 1)
-            if (coarse, x_code) in periods and (coarse, FINE_MAX) in periods}
-
-
-def compensated_periods(periods, x_code, lowest, highest):
-    """period(K, X) of every band from lowest + 1 to highest.
-
-    A band measured at X keeps its own period. Any other band takes its
-    period at F = 511 plus the fine difference, straight in K between the
-    bands where the difference was measured.
-    """
-    difference = fine_difference(periods, x_code)
-    if not difference:
-        raise BenchFailure(f"no band was measured at both F = {x_code} and F = {FINE_MAX}")
-    bands = sorted(difference)
-    values = [difference[coarse] for coarse in bands]
-    compensated = {}
-    for coarse in range(lowest + 1, highest + 1):
-        if (coarse, x_code) in periods:
-            compensated[coarse] = periods[(coarse, x_code)]
-        elif (coarse, FINE_MAX) in periods:
-            compensated[coarse] = periods[(coarse, FINE_MAX)] + float(np.interp(coarse, bands, values))
-        else:
-            raise BenchFailure(f"band {coarse} was not measured at F = {FINE_MAX}")
-    return compensated
-
-
-def difference_residual(periods, x_code, low, middle, high):
-    """Fine difference measured at the middle band minus the straight line between the other two."""
-    difference = fine_difference(periods, x_code)
-    missing = [coarse for coarse in (low, middle, high) if coarse not in difference]
-    if missing or not low < middle < high:
-        raise BenchFailure(f"fine difference check needs bands {low} < {middle} < {high} at both codes")
-    line = np.interp(middle, [low, high], [difference[low], difference[high]])
-    return difference[middle] - float(line)
-
-
 def lowest_band(scale, slowest=SLOWEST_PERIOD):
     """Band below the slowest one that holds the slowest period in use."""
     holding = [coarse for coarse in range(COARSE_MAX + 1)
@@ -81,27 +41,31 @@ def lowest_band(scale, slowest=SLOWEST_PERIOD):
     return max(0, min(holding) - 1)
 
 
-def staircase_bands(band, lowest):
-    """Highest band timed and the bands timed at X.
-
-    The boundaries run from lowest up to the calibrated one above the
-    operating band, or the one below it in band 30. X is timed at both
-    calibrated boundaries, next to the lowest one and in the middle, which
-    checks the straight line used between them.
-    """
-    highest = min(band + 1, COARSE_MAX)
-    middle = (lowest + 1 + band) // 2
-    if not lowest + 1 < middle < band:
-        raise BenchFailure(f"bands {lowest} to {band} are too few for the staircase")
-    return highest, middle, sorted({lowest + 1, middle, band, highest})
+def highest_band(band):
+    """Top band of the staircase: the one above the operating band, or band 30."""
+    return min(band + 1, COARSE_MAX)
 
 
 def staircase_codes(band, x_code, lowest, measured=()):
-    """Codes of the staircase not already in measured."""
-    highest, _, at_x = staircase_bands(band, lowest)
-    codes = [(coarse, FINE_MAX) for coarse in range(lowest, highest + 1)]
-    codes += [(coarse, x_code) for coarse in at_x]
+    """(K, 511) and (K + 1, X) of every boundary in use, not already in measured."""
+    codes = []
+    for coarse in range(lowest, highest_band(band)):
+        codes += [(coarse, FINE_MAX), (coarse + 1, x_code)]
     return [code for code in codes if code not in measured]
+
+
+def boundary_periods(periods, x_code, lowest, highest):
+    """period(K, 511) and period(K + 1, X) of every boundary from lowest to highest."""
+    top, compensated = {}, {}
+    for coarse in range(lowest, highest):
+        for code in ((coarse, FINE_MAX), (coarse + 1, x_code)):
+            if code not in periods:
+                raise BenchFailure(f"code {code} of boundary {coarse} was not timed")
+        top[coarse] = periods[(coarse, FINE_MAX)]
+        compensated[coarse + 1] = periods[(coarse + 1, x_code)]
+    if not top:
+        raise BenchFailure(f"no boundary between bands {lowest} and {highest}")
+    return top, compensated
 
 
 # ======================================================================= tables
@@ -115,15 +79,13 @@ def write_comparisons(path, comparisons, leads):
                             f"{item.start * 1e9:.3f}", item.comp_leads, f"{lead * 1e12:.2f}"])
 
 
-def write_staircase(path, periods, compensated, x_code):
+def write_staircase(path, top, compensated, x_code):
     with open(path, "w", newline="") as output:
         table = csv.writer(output)
-        table.writerow(["k", "period_k_511_ps", f"period_k1_x{x_code}_ps", "measured_at_x", "change_ps"])
-        for upper in sorted(compensated):
-            coarse = upper - 1
-            top, next_band = periods[(coarse, FINE_MAX)], compensated[coarse + 1]
-            table.writerow([coarse, f"{top * 1e12:.3f}", f"{next_band * 1e12:.3f}",
-                            int((coarse + 1, x_code) in periods), f"{(next_band - top) * 1e12:.3f}"])
+        table.writerow(["k", "period_k_511_ps", f"period_k1_x{x_code}_ps", "change_ps"])
+        for coarse in sorted(top):
+            held, moved = top[coarse], compensated[coarse + 1]
+            table.writerow([coarse, f"{held * 1e12:.3f}", f"{moved * 1e12:.3f}", f"{(moved - held) * 1e12:.3f}"])
 
 
 def cpu_minutes():
@@ -168,38 +130,29 @@ def bench(corner):
         raise BenchFailure(f"no X exists: the moving path never led in {', '.join(failed)}")
     wave.figure("x_code", result.x_code)
 
-    # Staircase of the bands in use, at F = 511 and at X
+    # Staircase: both codes of every boundary in use
     scale = calibrate.fitted_scale(result.periods)
     lowest = lowest_band(scale)
-    highest, middle, _ = staircase_bands(result.band, lowest)
+    highest = highest_band(result.band)
     codes = staircase_codes(result.band, result.x_code, lowest, result.periods)
     law = calibrate.BandLaw(result.periods, scale)
+    raced = [(lower + 1, result.x_code) for _, lower in calibrate.boundary_codes(result.band)]
     stair = calibrate.period_run(corner.header, corner.netlist, corner.vdd, corner.workdir, codes,
-                                 "stair", law.period, STAIR_WINDOW)
+                                 "stair", law.period, STAIR_WINDOW, STAIR_PERIODS, raced)
     periods = {**result.periods, **stair.periods}
     period_errors = {**result.errors, **stair.errors}
-    races = {**result.races, **stair.races}
-    compensated = compensated_periods(periods, result.x_code, lowest, highest)
-    top = {coarse: periods[(coarse, FINE_MAX)] for coarse in range(lowest, highest)}
-    write_staircase(corner.workdir / "staircase.csv", periods, compensated, result.x_code)
+    top, compensated = boundary_periods(periods, result.x_code, lowest, highest)
+    write_staircase(corner.workdir / "staircase.csv", top, compensated, result.x_code)
     rise, rise_band, drop, drop_band = calibrate.boundary_steps(top, compensated)
-    residual = difference_residual(periods, result.x_code, lowest + 1, middle, result.band)
-
-    # Error of the printed rise: both means, and the straight line in K
-    # where band K + 1 was not timed at X
-    used = [(rise_band, FINE_MAX), (rise_band + 1, result.x_code)]
-    if used[1] not in periods:
-        used[1] = (rise_band + 1, FINE_MAX)
-    rise_error = math.sqrt(sum(period_errors[code] ** 2 for code in used))
-    if (rise_band + 1, result.x_code) not in periods:
-        rise_error += abs(residual)
+    rise_error = math.sqrt(period_errors[(rise_band, FINE_MAX)] ** 2
+                           + period_errors[(rise_band + 1, result.x_code)] ** 2)
 
     # Start delay at each calibrated boundary: the race difference that the
     # period difference does not explain
     for name, lower in calibrate.boundary_codes(result.band):
         held, moved = (lower, FINE_MAX), (lower + 1, result.x_code)
         wave.figure(f"start_difference_{name}_ps",
-                    start_difference(races, periods, held, moved) * 1e12)
+                    start_difference({**result.races, **stair.races}, periods, held, moved) * 1e12)
 
     wave.figure("period_rise_ps", rise * 1e12)
     wave.figure("period_rise_k", rise_band)
@@ -209,7 +162,6 @@ def bench(corner):
     wave.figure("staircase_lowest_k", lowest)
     wave.figure("staircase_highest_k", highest)
     wave.figure("period_error_max_ps", max(period_errors[code] for code in periods) * 1e12)
-    wave.figure("fine_difference_residual_ps", residual * 1e12)
     wave.figure("staircase_minutes", stair.minutes)
     wave.figure("dco_cal_minutes", (clock.time() - begin) / 60)
     wave.figure("dco_cal_cpu_minutes", cpu_minutes())

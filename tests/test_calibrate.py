@@ -187,13 +187,28 @@ def test_crossing_code_refuses_a_band_that_does_not_speed_up():
 
 def test_race_start_meets_the_held_edge_straight_in_f():
     # the moving band's judged edge comes 5.6 ns at F = 0 and 5.0 ns at 511
-    code, gain = cal.race_start(5.4e-9, 5.6e-9, 5.0e-9)
+    ends = {0: 5.6e-9, 511: 5.0e-9}
+    code, gain = cal.race_start(5.4e-9, ends)
     assert code == round(511 / 3)
     assert gain == pytest.approx(0.6e-9 / 511)
-    assert cal.race_start(5.7e-9, 5.6e-9, 5.0e-9)[0] == 0
-    assert cal.race_start(4.9e-9, 5.6e-9, 5.0e-9)[0] == cal.FINE_MAX
+    assert cal.race_start(5.7e-9, ends)[0] == 0
+    assert cal.race_start(4.9e-9, ends)[0] == cal.FINE_MAX
     with pytest.raises(cal.CalibrationError):
-        cal.race_start(5.4e-9, 5.0e-9, 5.6e-9)
+        cal.race_start(5.4e-9, {0: 5.0e-9, 511: 5.6e-9})
+    with pytest.raises(cal.CalibrationError):
+        cal.race_start(5.4e-9, {0: 5.6e-9})
+
+
+def test_race_start_uses_the_two_raced_codes_around_the_held_edge():
+    races = {0: 5.6e-9, 200: 5.3e-9, 511: 5.2e-9}
+    code, gain = cal.race_start(5.45e-9, races)
+    assert code == 100
+    assert gain == pytest.approx(1.5e-12)
+    code, gain = cal.race_start(5.25e-9, races)
+    assert code == round(200 + 311 / 2)
+    assert gain == pytest.approx(0.1e-9 / 311)
+    with pytest.raises(cal.CalibrationError):
+        cal.race_start(5.45e-9, {0: 5.6e-9, 200: 5.1e-9, 511: 5.2e-9})
 
 
 def test_race_time_takes_the_judged_fb_edge_of_its_own_window():
@@ -223,6 +238,17 @@ def test_settled_period_drops_the_settling_edge_and_averages_four_periods():
     assert period == pytest.approx(1.25e-9)
     assert error == pytest.approx(np.std([1.251, 1.249] * 2, ddof=1) * 1e-9 / 2)
     assert cal.settled_period(rises[:-1], 0.0, 7e-9)[0] == pytest.approx(1.25e-9)
+
+
+def test_settled_period_of_two_periods_needs_four_edges():
+    rises = np.cumsum([0.5, 1.4, 1.252, 1.248, 9.0]) * 1e-9
+    period, error = cal.settled_period(rises, 0.0, 5e-9, count=2)
+    assert period == pytest.approx(1.25e-9)
+    assert error == pytest.approx(2e-12)
+    with pytest.raises(cal.CalibrationError):
+        cal.settled_period(rises[:3], 0.0, 5e-9, count=2)
+    with pytest.raises(cal.CalibrationError):
+        cal.settled_period(np.cumsum([0.5, 1.4, 1.25, 1.28]) * 1e-9, 0.0, 5e-9, count=2)
 
 
 def test_settled_period_refuses_an_unsettled_code_or_a_short_window():
@@ -267,57 +293,45 @@ def test_boundary_steps_refuse_missing_or_garbled_periods():
         cal.boundary_steps({0: 1e-9}, {1: float("nan")})
 
 
-def test_compensated_periods_add_the_fine_difference_between_measured_bands():
+def test_boundary_periods_pair_each_band_top_with_the_next_band_at_x():
     x_code = 200
-    periods = {(k, cal.FINE_MAX): 2000e-12 - 30e-12 * k for k in range(31)}
-    periods[(0, x_code)] = periods[(0, cal.FINE_MAX)] + 40e-12
-    periods[(30, x_code)] = periods[(30, cal.FINE_MAX)] + 20e-12
-    periods[(20, x_code)] = periods[(20, cal.FINE_MAX)] + 31e-12
-    compensated = bench.compensated_periods(periods, x_code, 0, 30)
-    assert compensated[10] == pytest.approx(periods[(10, cal.FINE_MAX)] + 35.5e-12)
-    assert compensated[20] == pytest.approx(periods[(20, x_code)])
-    assert compensated[25] == pytest.approx(periods[(25, cal.FINE_MAX)] + 25.5e-12)
-    assert sorted(compensated) == list(range(1, 31))
-    assert sorted(bench.compensated_periods(periods, x_code, 18, 28)) == list(range(19, 29))
+    periods = {(k, cal.FINE_MAX): 2000e-12 - 30e-12 * k for k in range(18, 30)}
+    periods.update({(k, x_code): 2035e-12 - 30e-12 * k for k in range(19, 30)})
+    top, compensated = bench.boundary_periods(periods, x_code, 18, 28)
+    assert sorted(top) == list(range(18, 28))
+    assert sorted(compensated) == list(range(19, 29))
+    assert compensated[19] - top[18] == pytest.approx(5e-12)
+    assert top[27] == periods[(27, cal.FINE_MAX)]
+    assert compensated[28] == periods[(28, x_code)]
 
 
-def test_compensated_periods_refuse_a_missing_band():
-    periods = {(k, cal.FINE_MAX): 1e-9 for k in range(31) if k != 12}
-    periods[(0, 100)] = 1.02e-9
+def test_boundary_periods_refuse_a_boundary_not_timed_at_either_code():
+    x_code = 200
+    periods = {(k, cal.FINE_MAX): 1e-9 for k in range(18, 30)}
+    periods.update({(k, x_code): 1e-9 for k in range(19, 30)})
+    for missing in ((23, x_code), (23, cal.FINE_MAX)):
+        partial = {code: value for code, value in periods.items() if code != missing}
+        with pytest.raises(bench.BenchFailure, match="23"):
+            bench.boundary_periods(partial, x_code, 18, 28)
     with pytest.raises(bench.BenchFailure):
-        bench.compensated_periods(periods, 100, 0, 30)
-    assert sorted(bench.compensated_periods(periods, 100, 13, 30)) == list(range(14, 31))
-    with pytest.raises(bench.BenchFailure):
-        bench.compensated_periods({(k, cal.FINE_MAX): 1e-9 for k in range(31)}, 100, 0, 30)
+        bench.boundary_periods(periods, x_code, 20, 20)
 
 
-def test_difference_residual_has_the_sign_of_the_middle_band():
-    periods = {(k, cal.FINE_MAX): 2000e-12 - 150e-12 * k for k in range(10, 20)}
-    for k, added in ((10, 150e-12), (14, 147e-12), (18, 140e-12)):
-        periods[(k, 250)] = periods[(k, cal.FINE_MAX)] + added
-    assert bench.difference_residual(periods, 250, 10, 14, 18) == pytest.approx(2e-12)
-    periods[(14, 250)] -= 4e-12
-    assert bench.difference_residual(periods, 250, 10, 14, 18) == pytest.approx(-2e-12)
-    with pytest.raises(bench.BenchFailure):
-        bench.difference_residual(periods, 250, 10, 15, 18)
-    with pytest.raises(bench.BenchFailure):
-        bench.difference_residual(periods, 250, 14, 10, 18)
-
-
-def test_staircase_codes_cover_the_bands_in_use_and_skip_measured_ones():
+def test_staircase_codes_time_both_codes_of_every_boundary_and_skip_measured_ones():
     codes = bench.staircase_codes(27, 250, 18)
-    assert [code for code in codes if code[1] == cal.FINE_MAX] == [(k, cal.FINE_MAX) for k in range(18, 29)]
-    assert [code for code in codes if code[1] == 250] == [(19, 250), (23, 250), (27, 250), (28, 250)]
+    assert [code for code in codes if code[1] == cal.FINE_MAX] == [(k, cal.FINE_MAX) for k in range(18, 28)]
+    assert [code for code in codes if code[1] == 250] == [(k, 250) for k in range(19, 29)]
     measured = {(26, cal.FINE_MAX): 1e-9, (27, cal.FINE_MAX): 1e-9, (28, cal.FINE_MAX): 1e-9}
     assert not set(bench.staircase_codes(27, 250, 18, measured)) & set(measured)
+    assert len(bench.staircase_codes(27, 250, 18, measured)) == len(codes) - 2
 
 
 def test_staircase_in_the_top_band_ends_at_the_boundary_below():
-    highest, middle, at_x = bench.staircase_bands(30, 20)
-    assert highest == 30
-    assert at_x == [21, middle, 30]
-    with pytest.raises(bench.BenchFailure):
-        bench.staircase_bands(22, 20)
+    codes = bench.staircase_codes(30, 250, 20)
+    assert max(codes) == (30, 250)
+    assert (30, cal.FINE_MAX) not in codes
+    assert bench.highest_band(30) == 30
+    assert bench.highest_band(27) == 28
 
 
 def test_lowest_band_holds_400_mhz_one_band_down():
@@ -416,3 +430,9 @@ def test_start_difference_removes_the_judged_periods_of_the_period_difference():
     assert bench.start_difference(races, periods, moved, held) == pytest.approx(-22e-12)
     with pytest.raises(bench.BenchFailure):
         bench.start_difference({held: 6e-9}, periods, held, moved)
+
+
+def test_time_step_follows_the_period_up_to_800_mhz():
+    assert cal.time_step(1.0e-9) == pytest.approx(20e-12)
+    assert cal.time_step(1.25e-9) == pytest.approx(25e-12)
+    assert cal.time_step(2.4e-9) == pytest.approx(25e-12)
