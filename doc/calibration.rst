@@ -213,6 +213,14 @@ the code at which the periods meet. The boundary change at the calibrated
 boundaries (section 5.2) shows the gap between the two, and the bench
 prints the start delay difference that causes it.
 
+The first period after a start is longer than the later ones where F is
+below 511, and it is not where F = 511. In the tt run ``cal_tt2`` (section
+6) the main DCO ran 1395.5 ps and then 1378 to 1385 ps at (27, 252), and
+1381 to 1387 ps throughout at (26, 511). The race time is therefore not
+straight in F between F = 0 and F = 511, and it steps by up to 25 ps at a
+segment carry (255 to 256 in band 27 at tt), about ten times the lead that
+one code gives elsewhere.
+
 4.2 Search
 ----------
 
@@ -239,10 +247,16 @@ no X exists. The settings are listed below.
      - 1
      - Retimed fb edge that the arbiter judges
    * - G
-     - 4
+     - 20
      - Guard added to the larger boundary code
 
-G is a first value. It has not been sized from the mismatch runs.
+The calibrated boundaries are the two next to the operating band, but one
+X serves every boundary from 400 MHz up. In the tt run with G = 4
+(``cal_tt2``) the boundaries with K even needed more X the lower they lay
+(boundary changes of -4.6, -2.7, -0.5 and +3.1 ps at K = 26, 24, 22 and
+20), while those with K odd dropped by 17 to 28 ps. G was raised to 20,
+which is 5.4 codes for the rise at K = 20 and about 10 codes of margin for
+mismatch and for the scatter of X. It is not sized statistically.
 
 5. Testbench dco_cal
 ====================
@@ -263,8 +277,16 @@ fully at rest with every code bit taken, as after a REF cycle at rest in
 silicon. A restart in one transient would run its first traversal at the
 previous code (section 4.1), and in the first tt run of the present DCO
 the race time of code (28, 0) came out 141 ps early that way after
-(26, 511). A transient costs one operating point, about 4 s with both
-DCOs, which is less than the rest time that a restart needs.
+(26, 511). In a bands deck of run ``cal.sim.dco_cal`` (tt), rerun outside signoff
+with one code, the operating point of the main path took 0.4 s and seven
+periods at 800 MHz took 14 s, so the transients cost their time steps and
+little else.
+
+The comparisons deck needs about 3.0 GB, and the period runs about
+1.5 GB. The comparisons deck holds 2.96 GB after parsing alone, before any
+vector is saved, and removing its 100 code drivers saved 0.13 GB, so the
+size comes from the kit's device models of two DCOs. Every deck saves only
+the vectors that the bench reads.
 
 ngspice draws the mismatch of each device in netlist order, once a run.
 Every deck of a run therefore opens with the same lines for the main path
@@ -293,44 +315,55 @@ The bench runs the steps below, each a separate ngspice run.
        (the slowest band whose (K, 511) reaches 1.25 ns) has both
        neighbours. Each code also gives its race time, from the enable to
        the judged fb edge with the counter released as in a comparison.
+   * - Middle
+     - Main path alone. Period and race time of band K+1 at the code
+       where its period, straight in F, meets that of (K, 511), at each
+       calibrated boundary.
    * - Comparisons
      - Main path, replica and arbiter, one transient a comparison, driven
        over a pipe so that each code follows the decision before it. Both
        passes at each calibrated boundary.
    * - Staircase
-     - Main path alone. period(K, 511) of every band from the one below
-       400 MHz up to the band above the operating band (band 30 at most),
-       and period(K, X) of four bands: the one above the lowest, the
-       operating band, the band above it and the band halfway between the
-       first two. Codes timed in the bands step are not run again.
+     - Main path alone. period(K, 511) and period(K+1, X) of every
+       boundary from the band below 400 MHz up to the calibrated boundary
+       above the operating band (below it in band 30). Codes timed in the
+       earlier steps are not run again.
 
-X_start is the code at which the race time of band K+1, taken as straight
-in F between F = 0 and F = 511, equals that of (K, 511). The same two
-race times give the lead that one code gains. The sequencer walks one code
-a comparison from X_start, and the bench reaches the same result with fewer
-comparisons. Each lead is counted from the arbiter's turn point, the lead
-of the main fb edge over the replica's at which ``comp_leads`` turns to 1.
-It lies a few ps from zero, and every decision of the run narrows it. The
-next code is the first code expected to lead, or the one below it where
-the last code led. Once a leading code lies above a lagging one, a bracket
-wider than four codes is cut straight between the leads at its ends, and a
+X_start is the code at which the race time of band K+1, straight in F
+between the two raced codes around it (F = 0, the middle code and
+F = 511), equals that of (K, 511). The same two race times give the lead
+that one code gains. The sequencer walks one code a comparison from
+X_start, and the bench reaches the same result with fewer comparisons.
+Each lead is counted from the arbiter's turn point, the lead of the main
+fb edge over the replica's at which ``comp_leads`` turns to 1. It lies a
+few ps from zero, and every decision of the run narrows it. The next code
+is the first code expected to lead, or the one below it where the last
+code led. Once a leading code lies above a lagging one, a bracket wider
+than four codes is cut straight between the leads at its ends, and a
 narrower one, or one that the last cut did not halve, is halved. Each pass
 ends as the sequencer does, at a leading code with a lagging code one below
 it. A pass gives up after 10 comparisons, and the run fails.
 
-In the period runs each code runs from its start for seven estimated
-periods. The first rising edge of the
-output is dropped and the period is the mean of the next four periods, an
-even count because the solver's grid makes consecutive periods alternate
-by 2 to 3 ps. The four periods must lie within 1.5 % of their mean, or the
-run fails. The time step is a fiftieth of the estimated period.
+Mismatch between the rings moves the two passes of a boundary apart by
+equal codes. The second pass therefore starts as far below X_start as the
+first pass ended above it, and at the second boundary each pass starts as
+far from its own X_start as the same pass ended at the first boundary.
+The start does not change the result, only the number of comparisons.
 
-The boundary change is period(K+1, X) - period(K, 511). Where band K+1 was
-timed at X, its own period is used. Elsewhere period(K+1, X) is
-period(K+1, 511) plus the fine difference period(K, X) - period(K, 511),
-taken straight in K between the bands where it was timed. The difference
-in the middle band less the straight line between its neighbours at X
-checks that line.
+In the bands and middle steps each code runs from its start for seven
+estimated periods. The first rising edge of the output is dropped and the
+period is the mean of the next four periods, an even count because the
+solver's grid makes consecutive periods alternate by 2 to 3 ps. In the
+staircase each code runs for four estimated periods, and the period is the
+mean of two periods after the dropped edge. The periods averaged must lie
+within 1.5 % of their mean, or the run fails. The time step is a fiftieth
+of the estimated period, and no more than 25 ps (a fiftieth of 1.25 ns).
+With a fiftieth of the period in the slow bands, the first tt run gave
+periods of 2374 to 2422 ps in one window of a slow band and failed (run
+``cal.sim.dco_cal``).
+
+The boundary change is period(K+1, X) - period(K, 511), both timed, at
+every boundary of the staircase.
 
 Every comparison is checked against its waveform. The judged fb edge of
 each path must come between the start and the stop, and the next fb edge
@@ -358,8 +391,7 @@ nothing.
      - Largest period(K+1, X) - period(K, 511) over the timed boundaries
    * - ``period_rise_error_ps``
      - Standard error of that figure from the scatter of the periods
-       averaged, with the fine difference check added where band K+1 was
-       not timed at X
+       averaged
    * - ``drop_max_ps``
      - Largest period(K, 511) - period(K+1, X) over the timed boundaries
    * - ``period_rise_k``, ``drop_max_k``
@@ -390,9 +422,6 @@ nothing.
      - Lowest and highest band timed in the staircase
    * - ``period_error_max_ps``
      - Largest standard error of a timed period
-   * - ``fine_difference_residual_ps``
-     - Fine difference of the middle band less the straight line between
-       its neighbours at X
    * - ``calibration_minutes``, ``staircase_minutes``, ``dco_cal_minutes``
      - Wall minutes of the calibration, the staircase and the run
    * - ``dco_cal_cpu_minutes``
@@ -411,117 +440,153 @@ samples at tt.
 6. Results
 ==========
 
-The table below gives the schematic figures of bench ``dco_cal`` at tt,
-from ``signoff sim`` of a working configuration with no samples (run folder
-``build/signoff/calwork.sim.dco_cal``). The staircase of that run stopped
-on a window too short for the slowest bands timed, which was then
-lengthened, so the run gives no boundary figures. ss_hot and ff_cold have
-not been run with the present DCO, and rows ``monotonic``,
-``monotonic_mismatch`` and ``boundary_drop`` have no figure yet.
+6.1 Corners
+-----------
+
+The table below gives the schematic figures of bench ``dco_cal`` with
+G = 20, from ``signoff sim`` with no samples (run folders
+``build/signoff/cal_corners`` for ss_hot and ff_cold, and the nominal run
+of ``build/signoff/cal_samples`` for tt). The CPU minutes are the bench's
+own figure, ngspice included. Every run peaked at 2.98 GB, in its
+comparisons deck.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 44
+   :widths: 34 22 22 22
 
    * - Figure
      - tt
-     - Note
+     - ss_hot
+     - ff_cold
    * - ``band``
      - 27
-     - Operating band
-   * - ``x_expected_above``
-     - 210
-     - X_start above
-   * - ``x1_above``
-     - 218
-     - X1 above
-   * - ``x2_above``
-     - 210
-     - X2 above
+     - 29
+     - 25
    * - ``x_above``
-     - 214
-     - Boundary code above
-   * - ``x_expected_below``
-     - 248
-     - X_start below
-   * - ``x1_below``
-     - 248
-     - X1 below
-   * - ``x2_below``
-     - 256
-     - X2 below
+     - 220
+     - 260
+     - 235
    * - ``x_below``
-     - 252
-     - Boundary code below
+     - 259
+     - 215
+     - 270
    * - ``x_code``
-     - 256
-     - X, with G = 4
+     - 279
+     - 280
+     - 290
    * - ``comparisons``
+     - 14
+     - 13
      - 20
-     - In one transient
    * - ``decision_errors``
      - 0
-     - Beyond 5 ps
-   * - ``calibration_minutes``
-     - 14.57
-     - Wall
+     - 0
+     - 0
+   * - ``start_difference_above_ps``
+     - 1.30
+     - 30.84
+     - 0.75
+   * - ``start_difference_below_ps``
+     - 8.59
+     - 14.23
+     - 5.78
+   * - ``period_rise_ps``
+     - -6.33 (K = 20)
+     - -22.84 (K = 29)
+     - -0.80 (K = 16)
+   * - ``period_rise_error_ps``
+     - 1.11
+     - 0.48
+     - 0.47
+   * - ``drop_max_ps``
+     - 37.15 (K = 27)
+     - 46.77 (K = 27)
+     - 28.65 (K = 23)
+   * - ``dco_cal_cpu_minutes``
+     - 13.67
+     - 13.07
+     - 43.50
 
-Sample 1 of the mismatch run at tt (``.option seed=1`` with
-``MC_MM_SWITCH`` set, the header that signoff writes for that sample) was
-run outside signoff in ``build/work/cal/s1``, and its calibration is
-complete. Its operating band was 27, as at tt. The pass results are listed
-below.
+Row ``monotonic`` (0 ps) is met at every corner, by 0.80 ps at ff_cold
+(K = 16), and the stretch row ``boundary_drop`` (3 ps) is missed at every
+corner. With G = 4 the same
+bench gave a rise of +3.12 ps at K = 20 at tt (run ``cal_tt2``, X = 263)
+and -12.07 ps at K = 29 at ss_hot (run ``cal_ss1``, X = 264), 13.1 and
+13.2 CPU minutes. The boundary changes alternate with the parity of K,
+because the even and odd coarse cells differ, and the drop comes from the
+odd boundaries.
+
+6.2 Mismatch
+------------
+
+The table below gives the mismatch samples at tt with G = 20. Samples 1
+to 3 come from ``signoff sim`` with six samples (run folder
+``build/signoff/cal_samples``, stopped after sample 3 for lack of
+time). Samples 5 and 6 were run outside signoff in
+``build/signoff/cal_manual``, each with the header that signoff wrote for
+sample 1 and its seed changed to the sample's. The printed figures of
+sample 6 were lost when its log was overwritten, so its row comes from
+its ``staircase.csv`` and ``comparisons.csv``, and its minutes are wall
+minutes. Sample 4 was not run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 12 14 14 14 22 16 14
 
-   * - Boundary
-     - X_start
-     - X1
-     - X2
-     - Mean
-     - Mean at tt
-   * - Above
-     - 210
-     - 195
-     - 233
+   * - Sample
+     - x_above
+     - x_below
+     - X
+     - ``period_rise_ps``
+     - ``drop_max_ps``
+     - CPU min
+   * - 1
      - 214
-     - 214
-   * - Below
-     - 261
-     - 237
-     - 277
+     - 253
+     - 273
+     - -2.42 (K = 20)
+     - 37.71
+     - 20.23
+   * - 2
+     - 224
      - 257
-     - 252
+     - 277
+     - -4.59 (K = 22)
+     - 32.95
+     - 15.08
+   * - 3
+     - 223
+     - 248
+     - 268
+     - +1.66 (K = 24)
+     - 27.17
+     - 18.50
+   * - 5
+     - 213
+     - 251
+     - 271
+     - -2.51 (K = 20)
+     - 31.94
+     - 15.14
+   * - 6
+     - 222
+     - 257
+     - 277
+     - -3.69 (K = 22)
+     - 33.15
+     - about 16
 
-Mismatch between the rings moves each pass by 19 or 20 codes, and the mean
-cancels it to within 5 codes of the run without mismatch. X is 261, the 40
-comparisons gave no decision error, and the calibration took 28.7 minutes,
-because each pass took about ten comparisons. The staircase of the sample
-(bands 19 to 30) gave ``period_rise_ps`` = 3.93 at K = 26, which misses row
-``monotonic_mismatch`` (0 ps), and ``drop_max_ps`` = 30.0 at K = 27, which
-misses the stretch row ``boundary_drop`` (3 ps). The fine difference at X
-spread by 29.9 ps over the bands timed at X, so the straight line in K
-between them is a coarse estimate for the bands between 19 and 26. The
-whole sample took 35.9 CPU minutes (``staircase.csv`` and
-``comparisons.csv`` in its folder).
+Sample 3 misses row ``monotonic_mismatch`` with a rise of 1.66 ps at
+K = 24, a boundary that is not calibrated. Its X came out 11 codes below
+the run without mismatch, while its boundaries with K even needed as much
+as before, so G = 20 was short by about 3 codes there. The other four
+samples met the row by 2.42 ps or more, each at an even boundary below the
+calibrated ones (K = 20 or 22).
 
-The minutes are wall minutes on a machine shared by other simulations
-(load average 8 to 14 on 8 cores), and the CPU minutes are close to them.
-One comparison costs about 40 s there, because every time step evaluates
-both DCOs with their code flops and both counters.
-
-The leads in ``comparisons.csv`` scatter by 5 to 10 ps between codes one
-apart, two to four times the shift that one code gives (about 2.5 ps at the
-judged edge). The period of a running ring scatters by 1 to 5 ps from one
-cycle to the next at a time step of a fiftieth of its period, and the
-judged edge adds about five such periods. The two passes of one boundary
-therefore differ by up to 8 codes, and X is known to about 4 codes.
-
-At tt the race start equalled one pass result at each boundary and lay 8
-codes from the other. Its error costs about three comparisons a pass, and
-the run took 20 comparisons where 8 would have served.
+Mismatch between the rings moved the two passes of a boundary up to 33
+codes from their mean (sample 1, 220 and 286 below), and the means stayed
+within 11 codes of the run without mismatch. The samples took 16 to 21
+comparisons against 14 at tt without mismatch.
 
 7. Known limits
 ===============
@@ -535,15 +600,25 @@ The limits below stand against the rows of this bench.
    * - Limit
      - Effect
    * - Run time
-     - 20 minutes a corner at tt on the shared machine, against 15 planned.
-       The comparisons take three quarters of it.
+     - 13.1 to 13.7 CPU minutes a run at tt and ss_hot, 43.5 at ff_cold and
+       15.1 to 20.2 a mismatch sample, against about 10 planned, for nine
+       runs in all. The comparisons take three quarters of it, 28 s each at
+       tt and about 70 s each at ff_cold, where every time step costs about
+       2.5 times as much as at tt.
+   * - Memory
+     - The comparisons deck peaks at 2.98 GB, over the 2 GB planned for
+       runs that share the machine in CI (section 5.1).
    * - Bands below 400 MHz
-     - Not timed. A fiftieth of their period moves a period by up to 90 ps
-       from one cycle to the next in band 0, and a step fine enough costs
-       hours. The loop never enters them.
+     - Not timed. A step fine enough for their edges costs hours, and the
+       loop never enters them.
    * - Period resolution
-     - 1 to 5 ps a period at the time step used, against a boundary row of
-       0 ps and a stretch row of 3 ps.
+     - Two periods a staircase code, with a standard error of up to
+       3.4 ps, against a boundary row of 0 ps and a stretch row of 3 ps.
+   * - One X
+     - The calibration sees only the two boundaries next to the operating
+       band, and G covers the others. It was raised from 4 to 20 after the
+       tt run found a rise at K = 20, and it is not sized statistically.
+       Mismatch sample 3 still rises by 1.66 ps at K = 24.
    * - Start delay
      - X is the code at which the first fb edges meet. It differs from the
        code at which the periods meet by the difference of the start delays

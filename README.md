@@ -64,7 +64,7 @@ signoff run signoff/vertile.toml
 
 `.ci/run` does both from a clean clone and prints `signoff/pending`. While designing, one bench runs at one corner with `signoff sim signoff/vertile.toml BENCH --corner tt`.
 
-The calibration bench and the closed loop take too long for CI and run one corner at a time from `benches/long.toml` (`SAMPLES=6` adds the mismatch samples of calibration):
+The closed loop takes too long for CI and runs one corner at a time from `benches/long.toml`, which also reaches the calibration bench (`SAMPLES=6` adds its mismatch samples):
 
 ```
 make dco_cal CORNER=tt
@@ -89,7 +89,7 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the ngspice minutes that each bench printed in the CI run at commit 1a6be3b, summed over its runs, which ran one after another. They are wall minutes of runs that shared the eight cores with the other benches of the run and, for part of the time, with two scratch calibration runs, so they are longer than the same runs alone: unloaded scratch runs of the same benches took 45.7, 37.0 and 52.8 minutes for dco, 19.0, 14.6 and 28.7 for dco_glitch, about 6 a corner for tdc and about 4 for divider. `time` gave 269.7 user CPU minutes for the whole CI run, 78.8 minutes of wall time. The benches in CI take about 225 core-minutes alone, under the 240 that CI aims at, but dco_cal and the loop stay out of CI; their minutes come from single runs (`make dco_cal`, `make loop`, or the same benches in a scratch configuration).
+The minutes below are the ngspice minutes that each bench printed in the CI run at commit 1a6be3b, summed over its runs, which ran one after another. They are wall minutes of runs that shared the eight cores with the other benches of the run and, for part of the time, with two scratch calibration runs, so they are longer than the same runs alone: unloaded scratch runs of the same benches took 45.7, 37.0 and 52.8 minutes for dco, 19.0, 14.6 and 28.7 for dco_glitch, about 6 a corner for tdc and about 4 for divider. `time` gave 269.7 user CPU minutes for the whole CI run, 78.8 minutes of wall time. The benches in CI took about 225 core-minutes alone at that commit, under the 240 that CI aims at. dco_cal has entered CI since, with nine runs of 13.1 to 43.5 CPU minutes each, so CI now needs more than the 240. The loop stays out of CI. The minutes of dco_cal and the loop come from single runs (`signoff sim` of a scratch configuration, or `make loop`), and those of dco_cal are the CPU minutes that the bench printed, ngspice included.
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
@@ -97,8 +97,8 @@ The minutes below are the ngspice minutes that each bench printed in the CI run 
 | dco_glitch | 28.8 | 24.4 | 36.1 | yes |
 | tdc | 15.3 | 15.2 | 13.5 | yes |
 | divider | about 4 (scratch run, alone) | about 4 | about 4 | yes |
-| dco_cal | 15.3 (scratch run on earlier cells, failed in the staircase) | 11.7 (scratch run on earlier cells) | 33.4 (scratch run on earlier cells, failed in the staircase) | no |
-| dco_cal, one mismatch sample | 36.0 | | | no |
+| dco_cal | 13.7 (run cal_samples) | 13.1 (run cal_corners) | 43.5 (run cal_corners) | yes |
+| dco_cal, each mismatch sample | 15.1 to 20.2 (runs cal_samples and cal_manual, samples 1 to 3, 5 and 6) | | | yes |
 | loop | about 60 (calibration 16.6, ten transistor cycles about 40, not finished in 60) | not run | not run | no |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
