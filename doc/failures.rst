@@ -247,3 +247,7 @@ DCO code path and bench, second pass
 43. **The loop bench stopped after calibration** with "band 26 lacks F = 0 or F = 511". The calibration now times the band below the operating band at F = 511 only, but the loop bench's band law needs both ends of every band it may reach. Fix: the loop's fit run times the missing ends, and the settling run fails when it leaves the law.
 44. **The loop's fit read each code too early.** It read from three periods after the code change, but the DCO takes a code three to four cycles after its load edge, so each reading held one period of the code before: (26, 0) read 1575 ps against about 1682 ps, and the fine step 0.460 ps against 0.633 ps. Fix: each code is read from six cycles after its load edge, with a dwell of 13 periods.
 45. **The transistor cycles of the loop start off lock.** Not fixed. In the tt run fb came 260.8 ps early where 75.8 ps late was planned, because the DCO of the transistor loop deck runs 12.6 to 14.0 ps (about 28 fine codes) faster than the fit deck's at the same code in every cycle, and the TDC saturated from the second cycle. Device bypass, the load pin and the mapping of pass pins and fine segments from the logic were ruled out by runs; the cause is open.
+46. **Calibration staircase "code has not settled" at tt.** One window of the staircase read 2374 to 2422 ps, because the period runs' time step was a fiftieth of the period, 48 ps at 2.4 ns, too coarse for the edges of the slow bands. Fix: the period runs' step is capped at 25 ps.
+47. **Period rise at boundaries that are not calibrated.** One X serves every boundary, but only the two boundaries next to the operating band are calibrated, and with G = 4 the boundaries with K even needed more X the lower they lay (-4.6, -2.7, -0.5 and +3.1 ps at K = 26, 24, 22 and 20 at tt, on the coarse cells before the odd cell was matched). The earlier staircase timed X at four bands and interpolated the rest, so it never saw K = 20. Fix: every boundary in use is timed at both codes, and G is 20. Not fixed for mismatch: sample 3 at tt rises by 1.66 ps at K = 24, where its X came out 11 codes below the run without mismatch.
+48. **The calibration race is not straight in F.** At codes with F below 511 the first period after a start is 10 to 17 ps longer than the later ones, and not at F = 511, and the race jumps by about 25 ps at the 255 to 256 segment carry. Worked round by a third race at the code where the periods meet, which changes only the number of comparisons. The cause is not found.
+49. **Calibration decks of 3 GB.** The comparisons deck holds 2.96 GB after parsing alone; saving two vectors did not move the peak and removing its 100 code drivers saved 0.13 GB, so the size is the kit's device models of two DCOs. Not fixed; CI runs sign-off on six cores so that six such decks fit in memory.
