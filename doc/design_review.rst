@@ -34,12 +34,12 @@ Each finding below, made on the plan before design work, is a concrete case that
      - Taking X as the larger of the two passes adds the offset between the counting paths and leaves a hole of 25 to 40 ps at every boundary, where the loop limit-cycles.
      - High
      - X is the mean of the two passes plus a guard G, and the two counting paths are identical.
-     - Bench dco_cal prints ``period_rise_ps`` (row monotonic) and ``drop_max_ps`` (stretch row boundary_drop), and in its one run at tt both passes against a code inside one band (256) gave 218 and 294, whose mean is that code; bench loop is to lock across a boundary (row band_crossing). Neither is in CI yet. With the first coarse cell no X existed; the present cell overlaps (ratio 1.66 at tt) and dco_cal has not been rerun with it.
+     - Bench dco_cal prints ``period_rise_ps`` (row monotonic, in CI at tt, ss_hot and ff_cold) and ``drop_max_ps`` (stretch row boundary_drop), timing (K, 511) and (K+1, X) at every boundary in use. In scratch runs with G = 20, on the coarse cells before the odd cell was matched, it found X = 279, 280 and 290 at tt, ss_hot and ff_cold with period rises of -6.33, -22.84 and -0.80 ps and no decision error (runs cal_samples and cal_corners). Bench loop is to lock across a boundary (row band_crossing) and is not in CI yet.
    * - R4
      - A replica ripple counter without reset compared the main's 4th edge with a replica edge of arbitrary count, so X was arbitrary.
      - High
      - The replica has its own div_tspc and retime_flop, reset with the main's before every start.
-     - Bench dco_cal runs consecutive comparisons at different X in one transient and prints ``decision_errors`` against the measured periods. Its one run at tt, with the first coarse cell, gave 6, from an unequal load on the two fb nodes, since balanced and not rerun.
+     - Bench dco_cal runs consecutive comparisons at different X in one transient and prints ``decision_errors`` against the measured periods. The scratch runs at three corners and five mismatch samples with G = 20 gave none (runs cal_samples, cal_corners, cal_manual).
    * - R5
      - A latch on the coarse bits alone lets the fine code change first at a carry, so every crossing kicks the phase the same way.
      - Medium
@@ -69,7 +69,7 @@ Each finding below, made on the plan before design work, is a concrete case that
      - Raising X from 0 in two passes takes about 90 minutes of simulation a run, which breaks the CI time.
      - High
      - The search starts below the expected X and moves both ways, one comparison a reference cycle; other boundaries come from the coarse staircase.
-     - The minutes of each bench run are recorded in the README.
+     - The minutes of each bench run are recorded in the README. In scratch runs dco_cal took 13.7, 13.1 and 43.5 CPU minutes at tt, ss_hot and ff_cold, and 15 to 20 a mismatch sample, with 13 to 21 comparisons.
    * - R11
      - The noise terms came from two different loops; with one transfer and the real steps the total reached 16.3 ps.
      - Medium
@@ -213,10 +213,10 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
    * - R27
      - The benches took 3 to 4 times the plan's minutes (dco 11 to 22, dco_glitch 15 to 17, tdc 10 to 18, divider 9 to 11 a corner, dco_cal 51, the loop 73), so calibration and the loop could not enter CI.
      - High
-     - dco_cal searches from a start found by a short race of the main path, in steps that double while the decision holds; the dco bench times fine pairs with one period each and slow bands apart from fast ones; the TDC sweep keeps to the codes with a small margin.
-     - Not met. The README records each bench's CPU minutes from the CI run. The block benches alone take more than the 240 core-minutes, and dco_cal (20 to 36 CPU minutes a run, 9 runs) and the loop (about 60 a corner) stay out of CI, with their rows in ``signoff/pending``.
+     - dco_cal races the main path at the two boundaries of the operating band and at the code where their periods meet for X_start, then compares in steps that double while the decision holds; bench dco packs its codes into few transients, one fine transient a band at 150 steps a period, each led by an untimed code; the TDC sweep keeps to the grid points near a code edge; CI runs sign-off on six cores so that six calibration decks of 3 GB fit in memory.
+     - Not met. dco, dco_glitch, dco_cal, tdc, divider and logic are in CI at their corners, the loop is not. In scratch runs dco took 31.6, 26.9 and 39.6 CPU minutes at tt, ss_hot and ff_cold (from 45.7, 37.0 and 52.8), dco_glitch 13.4, 13.0 and 21.1, tdc about 6 and divider about 4 a corner, and dco_cal 13 to 44 a run over nine runs, about 370 core-minutes in all against the 240 aimed at. The loop took 44.5 CPU minutes at tt (calibration 12.2, ten transistor cycles 28.9) and stays out of CI. The README records each bench's CPU minutes from the CI run.
    * - R28
      - Monotonic operation with mismatch was never measured.
      - High
      - dco_cal takes the kit's mismatch per device instance from signoff's sample header, so the two rings and the arbiter get independent mismatch, with the main path first in every deck so that each deck draws the same mismatch.
-     - Row monotonic_mismatch (6 samples at tt). Sample 1, run outside signoff with its header, found X = 261 with no decision error and a period rise of 3.93 ps at K = 26, which misses the row; dco_cal is not in CI yet.
+     - Row monotonic_mismatch (6 samples at tt), in CI. In scratch runs with G = 20 on the coarse cells before the odd cell was matched, samples 1, 2, 5 and 6 met it by 2.42 ps or more, and sample 3 rose by 1.66 ps at K = 24, a boundary that is not calibrated, where its X came out 11 codes below the run without mismatch; the row stays in ``signoff/pending``.
