@@ -34,12 +34,12 @@ Each finding below, made on the plan before design work, is a concrete case that
      - Taking X as the larger of the two passes adds the offset between the counting paths and leaves a hole of 25 to 40 ps at every boundary, where the loop limit-cycles.
      - High
      - X is the mean of the two passes plus a guard G, and the two counting paths are identical.
-     - Bench dco_cal prints ``period_rise_ps`` (row monotonic, in CI at tt, ss_hot and ff_cold) and ``drop_max_ps`` (stretch row boundary_drop), timing (K, 511) and (K+1, X) at every boundary in use. In scratch runs with G = 20, on the coarse cells before the odd cell was matched, it found X = 279, 280 and 290 at tt, ss_hot and ff_cold with period rises of -6.33, -22.84 and -0.80 ps and no decision error (runs cal_samples and cal_corners). Bench loop is to lock across a boundary (row band_crossing) and is not in CI yet.
+     - Bench dco_cal prints ``period_rise_ps`` (row monotonic, in CI at tt, ss_hot and ff_cold) and ``drop_max_ps`` (stretch row boundary_drop), timing (K, 511) and (K+1, X) at every boundary in use. In the CI run at commit 906fa7c, with G = 20 on the matched coarse cells, it found X = 258, 287 and 273 at tt, ss_hot and ff_cold with period rises of -4.73, -22.30 and -3.43 ps (row monotonic met on the schematic) and drops of up to 15.7, 52.6 and 15.8 ps (stretch row missed). Bench loop is to lock across a boundary (row band_crossing) and is not in CI yet.
    * - R4
      - A replica ripple counter without reset compared the main's 4th edge with a replica edge of arbitrary count, so X was arbitrary.
      - High
      - The replica has its own div_tspc and retime_flop, reset with the main's before every start.
-     - Bench dco_cal runs consecutive comparisons at different X in one transient and prints ``decision_errors`` against the measured periods. The scratch runs at three corners and five mismatch samples with G = 20 gave none (runs cal_samples, cal_corners, cal_manual).
+     - Bench dco_cal runs consecutive comparisons at different X in one transient and prints ``decision_errors`` against the measured periods. Scratch runs at three corners and five mismatch samples with G = 20 gave none (runs cal_samples, cal_corners, cal_manual).
    * - R5
      - A latch on the coarse bits alone lets the fine code change first at a carry, so every crossing kicks the phase the same way.
      - Medium
@@ -69,7 +69,7 @@ Each finding below, made on the plan before design work, is a concrete case that
      - Raising X from 0 in two passes takes about 90 minutes of simulation a run, which breaks the CI time.
      - High
      - The search starts below the expected X and moves both ways, one comparison a reference cycle; other boundaries come from the coarse staircase.
-     - The minutes of each bench run are recorded in the README. In scratch runs dco_cal took 13.7, 13.1 and 43.5 CPU minutes at tt, ss_hot and ff_cold, and 15 to 20 a mismatch sample, with 13 to 21 comparisons.
+     - The minutes of each bench run are recorded in the README. In the CI run at commit 906fa7c dco_cal took 16.1, 17.4 and 40.9 CPU minutes at tt, ss_hot and ff_cold, and 13.5 to 25.9 a mismatch sample, with 15 to 23 comparisons.
    * - R11
      - The noise terms came from two different loops; with one transfer and the real steps the total reached 16.3 ps.
      - Medium
@@ -214,9 +214,9 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - The benches took 3 to 4 times the plan's minutes (dco 11 to 22, dco_glitch 15 to 17, tdc 10 to 18, divider 9 to 11 a corner, dco_cal 51, the loop 73), so calibration and the loop could not enter CI.
      - High
      - dco_cal races the main path at the two boundaries of the operating band and at the code where their periods meet for X_start, then compares in steps that double while the decision holds; bench dco packs its codes into few transients, one fine transient a band at 150 steps a period, each led by an untimed code; the TDC sweep keeps to the grid points near a code edge; CI runs sign-off on six cores so that six calibration decks of 3 GB fit in memory.
-     - Not met. dco, dco_glitch, dco_cal, tdc, divider and logic are in CI at their corners, the loop is not. In scratch runs dco took 31.6, 26.9 and 39.6 CPU minutes at tt, ss_hot and ff_cold (from 45.7, 37.0 and 52.8), dco_glitch 13.4, 13.0 and 21.1, tdc about 6 and divider about 4 a corner, and dco_cal 13 to 44 a run over nine runs, about 370 core-minutes in all against the 240 aimed at. The loop took 44.5 CPU minutes at tt (calibration 12.2, ten transistor cycles 28.9) and stays out of CI. The README records each bench's CPU minutes from the CI run.
+     - Not met. dco, dco_glitch, dco_cal, tdc, divider and logic are in CI at their corners, and the loop is not. In the CI run at commit 906fa7c the benches took about 362 core-minutes (66 minutes of wall time on six runs at once): dco 30.8, 25.6 and 36.8 CPU minutes at tt, ss_hot and ff_cold (from 45.7, 37.0 and 52.8 alone before), dco_glitch 16.5, 13.4 and 24.5, tdc 6.3 to 7.4, divider 3.9 to 5.1, dco_cal 16.1, 17.4 and 40.9 and 13.5 to 25.9 for each of its six mismatch samples, logic 0.3. The loop took 44.5 CPU minutes at tt in a scratch run (calibration 12.2, ten transistor cycles 28.9). Calibration is half of the total; its decks hold 3 GB for the device models of two DCOs.
    * - R28
      - Monotonic operation with mismatch was never measured.
      - High
      - dco_cal takes the kit's mismatch per device instance from signoff's sample header, so the two rings and the arbiter get independent mismatch, with the main path first in every deck so that each deck draws the same mismatch.
-     - Row monotonic_mismatch (6 samples at tt), in CI. In scratch runs with G = 20 on the coarse cells before the odd cell was matched, samples 1, 2, 5 and 6 met it by 2.42 ps or more, and sample 3 rose by 1.66 ps at K = 24, a boundary that is not calibrated, where its X came out 11 codes below the run without mismatch; the row stays in ``signoff/pending``.
+     - Row monotonic_mismatch (6 samples at tt), in CI. In the CI run at commit 906fa7c with G = 20 on the matched coarse cells, sample 1 rose by 3.85 ps at K = 23 (X = 253) and sample 5 by 0.96 ps at K = 20 (X = 252), boundaries that are not calibrated, while samples 2, 3, 4 and 6 fell by 4.54, 5.01, 0.92 and 7.34 ps. The row is missed and stands in ``signoff/pending``: one X serves every boundary, and only the two next to the operating band are calibrated.

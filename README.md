@@ -24,26 +24,31 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs of the sign-off run that `.ci/run` made on a clean clone at commit 1a6be3b, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C). Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN: every row listed as met passed, and every row that is open failed as listed. Every row that is not met stands in `signoff/pending` with its reason and best figure. The calibration, closed-loop, model, noise, logic bench and flow rows have no bench in the sign-off configuration.
+The figures below were read from the bench logs and `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone at commit 906fa7c, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF FAIL, on row monotonic_mismatch alone: two of its six samples rise at a boundary, and that commit had taken the row out of `signoff/pending` after runs of three samples on the present cells. The next commit lists the row again with these figures; the whole CI was not run again after it. Every other row that failed stands in `signoff/pending` with its reason and best figure.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Highest DCO frequency at the spine (MHz) | at least 800 | 1306.2 | 1019.7 | 1658.2 | met on the schematic |
-| Lowest DCO frequency at the spine (MHz) | at most 400 | 174.3 | 135.1 | 226.4 | met on the schematic |
-| Largest fine period step, bands holding 800 MHz (ps) | at most 3 | 1.87 | 1.72 | 1.85 | met on the schematic; largest rise 0, 0 and 0.10 ps, under the figure's 0.3 ps error |
-| Fine range over coarse step, worst band | at least 1.3 | 1.71 | 1.65 | 1.70 | met on the schematic |
-| Lowest duty cycle at the spine (%) | at least 45 | 50.60 | 53.05 | 53.45 | met on the schematic |
-| Highest duty cycle at the spine (%) | at most 55 | 51.91 | 53.26 | 54.11 | met on the schematic |
-| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.12 | 46.54 | 44.82 | missed at ff_cold |
-| Mean TDC step (ps) | at most 60 | 27.10 | 34.81 | 21.41 | met on the schematic |
+| Highest DCO frequency at the spine (MHz) | at least 800 | 1308.3 | 1022.1 | 1660.0 | met on the schematic |
+| Lowest DCO frequency at the spine (MHz) | at most 400 | 173.5 | 134.4 | 225.5 | met on the schematic |
+| Largest fine period step, bands holding 800 MHz (ps) | at most 3 | 1.81 | 1.57 | 1.69 | met on the schematic, no step rising |
+| Fine range over coarse step, worst band | at least 1.3 | 1.81 | 1.65 | 1.84 | met on the schematic |
+| Lowest duty cycle at the spine (%) | at least 45 | 51.47 | 49.83 | 52.09 | met on the schematic |
+| Highest duty cycle at the spine (%) | at most 55 | 52.45 | 51.55 | 52.54 | met on the schematic |
+| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.68 | 47.27 | 46.44 | met on the schematic |
+| Period rise across a coarse boundary after calibration (ps) | at most 0 | -4.73 | -22.30 | -3.43 | met on the schematic |
+| Same, six mismatch samples at tt (ps) | at most 0 | 3.85 (sample 1) | | | missed: samples 1 and 5 rise by 3.85 and 0.96 ps, the other four fall by 0.92 to 7.34 ps |
+| Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 15.70 | 52.58 | 15.77 | missed (stretch row) |
+| Mean TDC step (ps) | at most 60 | 27.09 | 34.81 | 21.41 | met on the schematic |
 | Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.37 | met on the schematic |
 | Wrong divider periods, N = 8 to 16, DCO at its top code | at most 0 | 0 | 0 | 0 | met on the schematic |
-| Period rise across a coarse boundary after calibration (ps) | at most 0 | not in CI | | | -14.9 at ss_hot in a scratch run on earlier cells; 3.93 at tt with mismatch, sample 1, outside CI |
-| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 17.5 in the settling run of a scratch run |
-| Coarse-band crossings while locking | at least 1 | not in CI | | | 3 in the settling run of a scratch run |
-| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 5.16 in a two-cycle transistor check |
+| Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
+| Cases run by the self-checking logic bench | at least 8 | 13 | | | met |
+| Outputs unknown after reset | at most 0 | 0 | | | met |
+| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 12.7 in the settling run of a scratch run, whose transistor cycles started off lock |
+| Coarse-band crossings while locking | at least 1 | not in CI | | | 1 in the settling run of a scratch run |
+| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 4.20 in the transistor cycles of a scratch run |
 
-The TDC and divider figures at tt, ss_hot and ff_cold match those of the scratch run val6 of the same benches. The model, noise, relock, ratio-step, peaking, bandwidth, logic bench and flow rows are not built yet and are listed in `signoff/pending`.
+The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
 ## 3. Use
 
@@ -89,16 +94,17 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the ngspice minutes that each bench printed in the CI run at commit 1a6be3b, summed over its runs, which ran one after another. They are wall minutes of runs that shared the eight cores with the other benches of the run and, for part of the time, with two scratch calibration runs, so they are longer than the same runs alone: unloaded scratch runs of the same benches took 45.7, 37.0 and 52.8 minutes for dco, 19.0, 14.6 and 28.7 for dco_glitch, about 6 a corner for tdc and about 4 for divider. `time` gave 269.7 user CPU minutes for the whole CI run, 78.8 minutes of wall time. The benches in CI took about 225 core-minutes alone at that commit, under the 240 that CI aims at. dco_cal has entered CI since, with nine runs of 13.1 to 43.5 CPU minutes each, so CI now needs more than the 240. The loop stays out of CI. The minutes of dco_cal and the loop come from single runs (`signoff sim` of a scratch configuration, or `make loop`), and those of dco_cal are the CPU minutes that the bench printed, ngspice included.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 906fa7c, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, so the runs did not wait for a core. `time` gave 361.7 user CPU minutes for the whole CI run and 66.2 minutes of wall time. The benches took about 362 core-minutes, half again the 240 that CI aims at, and 181 of them are dco_cal's nine runs; the loop, at 44.5 CPU minutes a corner in a scratch run, stays out of CI.
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
-| dco | 62.1 | 51.2 | 78.5 | yes |
-| dco_glitch | 28.8 | 24.4 | 36.1 | yes |
-| tdc | 15.3 | 15.2 | 13.5 | yes |
-| divider | about 4 (scratch run, alone) | about 4 | about 4 | yes |
-| dco_cal | 13.7 (run cal_samples) | 13.1 (run cal_corners) | 43.5 (run cal_corners) | yes |
-| dco_cal, each mismatch sample | 15.1 to 20.2 (runs cal_samples and cal_manual, samples 1 to 3, 5 and 6) | | | yes |
-| loop | 44.5 CPU (scratch run: calibration 12.2, fit 2.3, TDC fit 1.0, settling 0.1, ten transistor cycles 28.9) | not run | not run | no |
+| dco | 30.8 | 25.6 | 36.8 | yes |
+| dco_glitch | 16.5 | 13.4 | 24.5 | yes |
+| tdc | 6.3 | 6.3 | 7.4 | yes |
+| divider | 3.9 | 4.9 | 5.1 | yes |
+| dco_cal | 16.1 | 17.4 | 40.9 | yes |
+| dco_cal, mismatch samples 1 to 6 | 25.9, 13.5, 14.4, 15.9, 18.6, 17.8 | | | yes |
+| logic | 0.3 (no corner) | | | yes |
+| loop | 44.5 (scratch run: calibration 12.2, fit 2.3, TDC fit 1.0, settling 0.1, ten transistor cycles 28.9) | not run | not run | no |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
