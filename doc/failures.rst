@@ -252,3 +252,4 @@ DCO code path and bench, second pass
 48. **The calibration race is not straight in F.** At codes with F below 511 the first period after a start is 10 to 17 ps longer than the later ones, and not at F = 511, and the race jumps by about 25 ps at the 255 to 256 segment carry. Worked round by a third race at the code where the periods meet, which changes only the number of comparisons. The cause is not found.
 49. **Calibration decks of 3 GB.** The comparisons deck holds 2.96 GB after parsing alone; saving two vectors did not move the peak and removing its 100 code drivers saved 0.13 GB, so the size is the kit's device models of two DCOs. Not fixed; CI runs sign-off on six cores so that six such decks fit in memory.
 50. **A row taken out of the pending list on half its samples.** On the matched coarse cells, scratch runs of dco_cal at tt fell at every boundary without mismatch and in samples 2 and 3, so row monotonic_mismatch was taken out of ``signoff/pending`` before samples 1 and 4 to 6 had run. In the CI run at commit 906fa7c sample 1 rose by 3.85 ps at K = 23 and sample 5 by 0.96 ps at K = 20, and the verdict was SIGNOFF FAIL. Fix: the row is listed again with those figures; a row leaves the list only after every corner and sample it judges has met it.
+51. **The guard register is narrower than the guard the rings need.** ``registers.sv`` holds G in 4 bits with a reset value of 4, and ``cal_sequencer.sv`` adds it to the boundary code, while bench dco_cal needs G = 20 on the schematic at tt, ss_hot and ff_cold (CI run at commit 906fa7c) and G = 28 for five mismatch samples at tt (scratch run g28). Not fixed: the register, the sequencer's adder, their testbenches and the logic bench's settings are to be widened to 6 bits together.
