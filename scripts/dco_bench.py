@@ -352,9 +352,7 @@ def bench(corner):
             output.write(f"{coarse},{table[coarse][0] * 1e12:.3f},{table[coarse][1] * 1e12:.3f}\n")
     measure.check_reach(table, below, TARGET_LOW)
     ratio, worst = measure.overlap(table, below)
-    staircase = {coarse: fast for coarse, (_, fast) in table.items()}
-    if below:
-        staircase[below[0]] = below[1]
+    staircase = measure.staircase(table, below)
     wave.figure("f_max_mhz", 1e-6 / table[30][1])
     wave.figure("f_min_mhz", 1e-6 / slowest)
     wave.figure("overlap_ratio", ratio)

@@ -71,6 +71,24 @@ def check_table(table):
             raise MeasureError(f"band {coarse} has no valid period")
 
 
+def staircase(table, below=None):
+    """Period at F = 511 of every timed band, with the band under the table.
+
+    below, where given, is (K, period(K, 511)) of the band under the table,
+    timed at F = 511 alone.
+    """
+    check_table(table)
+    steps = {coarse: fast for coarse, (_, fast) in table.items()}
+    if below is not None:
+        coarse, period = below
+        if coarse in table or coarse + 1 not in table:
+            raise MeasureError(f"band {coarse} is not the band under the table")
+        if not np.isfinite(period) or period <= 0:
+            raise MeasureError(f"band {coarse} has no valid period")
+        steps[coarse] = period
+    return steps
+
+
 def overlap(table, below=None):
     """Worst band of fine range over coarse step.
 
@@ -78,24 +96,15 @@ def overlap(table, below=None):
     fine range of band K+1, period(K+1, 0) - period(K+1, 511), has to bridge
     it for a compensation code to exist. The ratio of the two is taken for
     every adjacent pair of bands, and the smallest is returned with its K.
-    below, where given, is (K, period(K, 511)) of the band under the table,
-    timed at F = 511 alone.
+    below is as in staircase().
     """
-    check_table(table)
-    staircase = {coarse: fast for coarse, (_, fast) in table.items()}
-    if below is not None:
-        coarse, period = below
-        if coarse in table or coarse + 1 not in table:
-            raise MeasureError(f"band {coarse} is not the band under the table")
-        if not np.isfinite(period) or period <= 0:
-            raise MeasureError(f"band {coarse} has no valid period")
-        staircase[coarse] = period
+    steps = staircase(table, below)
     worst = None
-    for coarse in sorted(staircase):
+    for coarse in sorted(steps):
         upper = coarse + 1
         if upper not in table:
             continue
-        step = staircase[coarse] - table[upper][1]
+        step = steps[coarse] - table[upper][1]
         if step <= 0:
             raise MeasureError(f"period does not fall from band {coarse} to {upper}")
         ratio = (table[upper][0] - table[upper][1]) / step
