@@ -44,9 +44,9 @@ The figures below were read from the bench logs and `spec/table.md` of the sign-
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
 | Cases run by the self-checking logic bench | at least 8 | 13 | | | met |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 12.7 in the settling run of a scratch run, whose transistor cycles started off lock |
-| Coarse-band crossings while locking | at least 1 | not in CI | | | 1 in the settling run of a scratch run |
-| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 4.20 in the transistor cycles of a scratch run |
+| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 12.7 in the settling run on fitted stand-ins of scratch run vertile_long.sim.loop (schematic blocks), whose transistor cycles started off lock |
+| Coarse-band crossings while locking | at least 1 | not in CI | | | 1 in the settling run of scratch run vertile_long.sim.loop |
+| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 4.20 in the transistor cycles (schematic) of scratch run vertile_long.sim.loop |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
