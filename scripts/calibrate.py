@@ -32,7 +32,7 @@ FINE_MAX   = deck.FINE_MAX
 TARGET_PERIOD    = 1.25e-9     # 800 MHz picks the operating band
 RATIO            = 4           # both counters during a comparison
 COMPARE_EDGE     = 1           # retimed fb edge judged by the arbiter
-GUARD            = 20          # G, codes added to the larger boundary result
+GUARD            = 28          # G, codes added to the larger boundary result
 SEARCH_LIMIT     = 10          # comparisons a pass before the search gives up
 BISECT_WIDTH     = 4           # codes of a bracket halved, not cut by its leads
 SPINE_LOAD       = 150e-15
@@ -292,7 +292,8 @@ def circuit(header, netlist_path, vdd, title, with_replica):
         for node in ([f"replica_{pin}" for pin in deck.CODE_PINS]
                      + ["replica_en", "replica_load", "replica_rst", "clear"]):
             netlist.driver(node, events[node], EDGE)
-    netlist.add("", ".option method=trap klu")
+    # Device bypass skips the stopped ring and the idle code flops.
+    netlist.add("", ".option method=trap klu bypass=1")
     return netlist
 
 
