@@ -160,10 +160,20 @@ module vertile_model (
         return 32 * $countones(seg) + fine_code;
     endfunction
 
+    // X of the boundary from band K to K + 1, as the code map takes it
+    function automatic int boundary_x(input int coarse);
+        if (coarse == logic_core.cal_band)
+            return logic_core.x_above;
+        else if (coarse + 1 == logic_core.cal_band)
+            return logic_core.x_below;
+        else
+            return logic_core.x_code;
+    endfunction
+
     // Period must not rise across the boundary from band K to K + 1
-    // with the X in force.
+    // with the X in force there.
     function automatic real boundary_rise(input int coarse);
-        return main_dco.period_of(coarse + 1, logic_core.x_code)
+        return main_dco.period_of(coarse + 1, boundary_x(coarse))
                - main_dco.period_of(coarse, 511);
     endfunction
 
@@ -178,7 +188,7 @@ module vertile_model (
         for (int k = calibrated_band - 1; k <= calibrated_band; k++)
             if (k >= 0 && k < 30 && boundary_rise(k) > 0.0)
                 assertion("monotonic", $sformatf("X %0d: period rises %.2f ps from band %0d to %0d",
-                                                 logic_core.x_code, boundary_rise(k), k, k + 1));
+                                                 boundary_x(k), boundary_rise(k), k, k + 1));
     end
 
     // monotonic map at every crossing the loop makes, no crossing while
@@ -204,7 +214,8 @@ module vertile_model (
                 crossings++;
                 if (boundary_rise(word_coarse() < coarse_last ? word_coarse() : coarse_last) > 0.0)
                     assertion("monotonic", $sformatf("crossing %0d to %0d with X %0d rises %.2f ps",
-                              coarse_last, word_coarse(), logic_core.x_code,
+                              coarse_last, word_coarse(),
+                              boundary_x(word_coarse() < coarse_last ? word_coarse() : coarse_last),
                               boundary_rise(word_coarse() < coarse_last ? word_coarse() : coarse_last)));
             end
         end

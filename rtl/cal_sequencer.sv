@@ -10,7 +10,8 @@ module cal_sequencer #(
     input  logic       start,
     input  logic [4:0] band,
     input  logic [8:0] x_start,
-    input  logic [3:0] guard,
+    input  logic [5:0] guard,
+    input  logic [5:0] near_guard,
     input  logic       main_fb,
     input  logic       replica_fb,
     input  logic       comp_leads,
@@ -18,6 +19,9 @@ module cal_sequencer #(
     output logic       done,
     output logic       cal_fail,
     output logic [8:0] x_code,
+    output logic [8:0] x_above,
+    output logic [8:0] x_below,
+    output logic [4:0] cal_band,
     output logic       cross_enable,
     output logic [4:0] main_coarse,
     output logic [8:0] main_fine,
@@ -94,6 +98,7 @@ module cal_sequencer #(
     logic [8:0]         boundary;
     logic [8:0]         best;
     logic [9:0]         guarded;
+    logic [9:0]         near;
 
     always_comb begin
         moving_leads = second_pass ? !leads : leads;
@@ -114,7 +119,8 @@ module cal_sequencer #(
         pass_mean = ({1'b0, first_result} + {1'b0, 9'(high_next)} + 10'd1) >> 1;
         boundary  = 9'(pass_mean);
         best      = (found_any && largest > boundary) ? largest : boundary;
-        guarded   = {1'b0, best} + {6'd0, guard};
+        guarded   = {1'b0, best} + {4'd0, guard};
+        near      = {1'b0, boundary} + {4'd0, near_guard};
     end
 
     // ======================================================================= sequence
@@ -128,6 +134,9 @@ module cal_sequencer #(
             done         <= 1'b0;
             cal_fail     <= 1'b0;
             x_code       <= 9'd511;
+            x_above      <= 9'd511;
+            x_below      <= 9'd511;
+            cal_band     <= '0;
             cross_enable <= 1'b0;
             running      <= 1'b0;
             counter_reset <= 1'b1;
@@ -155,6 +164,9 @@ module cal_sequencer #(
                         busy         <= 1'b1;
                         cal_fail     <= 1'b0;
                         x_code       <= 9'd511;
+                        x_above      <= 9'd511;
+                        x_below      <= 9'd511;
+                        cal_band     <= band;
                         cross_enable <= 1'b0;
                         found_any    <= 1'b0;
                         largest      <= '0;
@@ -191,6 +203,8 @@ module cal_sequencer #(
                         busy          <= 1'b0;
                         done          <= 1'b1;
                         cal_fail      <= 1'b1;
+                        x_above       <= 9'd511;
+                        x_below       <= 9'd511;
                         running       <= 1'b0;
                         counter_reset <= 1'b1;
                         arbiter_clear <= 1'b1;
@@ -214,6 +228,8 @@ module cal_sequencer #(
                         busy     <= 1'b0;
                         done     <= 1'b1;
                         cal_fail <= 1'b1;
+                        x_above  <= 9'd511;
+                        x_below  <= 9'd511;
 
                     end else if (pass_found && !second_pass) begin
                         second_pass  <= 1'b1;
@@ -227,6 +243,8 @@ module cal_sequencer #(
                         second_pass <= 1'b0;
                         found_any   <= 1'b1;
                         largest     <= best;
+                        if (upper) x_above <= (near > 10'd511) ? 9'd511 : 9'(near);
+                        else       x_below <= (near > 10'd511) ? 9'd511 : 9'(near);
                         trial       <= x_start;
                         low         <= -11'sd1;
                         high        <= 11'sd512;

@@ -7,6 +7,10 @@
 // chattering across a boundary when its lock point sits next to X. Carries
 // move the integer part only, at most one band a cycle.
 //
+// X is that of the boundary crossed. The two boundaries of the calibrated
+// band take their own codes (x_above, x_below), every other one the code
+// x_code, which carries the larger guard.
+//
 // With cross_enable low the coarse code holds and fine.fraction saturates
 // at 0.00 and 511.FF. X = 511 does not forbid crossings by itself: a carry
 // then lands one band up at nearly the same fine code, a full coarse step
@@ -20,6 +24,9 @@ module code_map #(
     input  logic [7:0]         fraction,
     input  logic signed [19:0] correction,
     input  logic [8:0]         x_code,
+    input  logic [8:0]         x_above,
+    input  logic [8:0]         x_below,
+    input  logic [4:0]         cal_band,
     input  logic [8:0]         hysteresis,
     input  logic               cross_enable,
     output logic [4:0]         coarse_next,
@@ -33,11 +40,24 @@ module code_map #(
     logic signed [21:0] whole;
     logic signed [21:0] landed;
     logic signed [21:0] threshold;
+    logic [8:0]         x_up;
+    logic [8:0]         x_down;
+
+    function automatic logic [8:0] boundary_x(input logic [4:0] lower);
+        if (lower == cal_band)
+            return x_above;
+        else if (lower + 5'd1 == cal_band)
+            return x_below;
+        else
+            return x_code;
+    endfunction
 
     always_comb begin
         sum           = $signed({5'd0, fine, fraction}) + 22'(correction);
         whole         = sum >>> 8;
-        threshold     = $signed({13'd0, x_code}) - $signed({13'd0, hysteresis});
+        x_up          = boundary_x(coarse);
+        x_down        = boundary_x(coarse - 5'd1);
+        threshold     = $signed({13'd0, x_down}) - $signed({13'd0, hysteresis});
         if (threshold < 0) threshold = '0;
         coarse_next   = coarse;
         fraction_next = 8'(sum);
@@ -46,12 +66,12 @@ module code_map #(
         // carry
         if (cross_enable && whole > FINE_TOP && coarse < 5'(COARSE_MAX)) begin
             coarse_next = coarse + 5'd1;
-            landed      = whole - 22'sd512 + $signed({13'd0, x_code});
+            landed      = whole - 22'sd512 + $signed({13'd0, x_up});
 
         // borrow
         end else if (cross_enable && (whole < threshold || whole < 0) && coarse > 5'd0) begin
             coarse_next = coarse - 5'd1;
-            landed      = whole + 22'sd512 - $signed({13'd0, x_code});
+            landed      = whole + 22'sd512 - $signed({13'd0, x_down});
         end
 
         // ends of the code range, and one band a cycle

@@ -7,8 +7,12 @@ module loop_logic (
     input  logic        rst,
     input  logic [31:0] tdc_q,
     input  logic [8:0]  x_code,
+    input  logic [8:0]  x_above,
+    input  logic [8:0]  x_below,
+    input  logic [4:0]  cal_band,
     input  logic [11:0] alpha,
     input  logic [11:0] beta,
+    input  logic [11:0] fll_gain,
     input  logic [4:0]  ratio,
     input  logic [4:0]  coarse_start,
     input  logic [8:0]  fine_start,
@@ -26,6 +30,11 @@ module loop_logic (
     logic [31:0]        tdc_sampled;
     logic signed [5:0]  error;
     logic signed [19:0] correction;
+    logic signed [19:0] step;
+    logic signed [5:0]  error_last;
+    logic signed [6:0]  drift;
+    logic               in_range;
+    logic [2:0]         since_crossing;
     logic [4:0]         coarse_next;
     logic [8:0]         fine_next;
     logic [7:0]         fraction_next;
@@ -52,12 +61,42 @@ module loop_logic (
         .correction (correction)
     );
 
+    // Crossing aid
+    // A crossing lands up to G codes off the frequency the loop had, and
+    // at N = 16 that step runs the phase out of the TDC's range before the
+    // proportional path has caught it. For three cycles from the first
+    // sample that sees the new band, the drift of each pair in range is
+    // also taken out as a frequency step, as freq_lock does.
+    always_comb begin
+        drift    = 7'(error) - 7'(error_last);
+        in_range = error != 6'sd16 && error != -6'sd16
+                   && error_last != 6'sd16 && error_last != -6'sd16;
+        step     = correction;
+        if (since_crossing == 3'd1 && in_range)
+            step = correction + 20'(drift) * $signed({8'd0, fll_gain});
+    end
+
+    always_ff @(posedge ref_clk)
+        if (rst) begin
+            error_last     <= '0;
+            since_crossing <= 3'd4;
+        end else begin
+            error_last <= error;
+            if (coarse_next != coarse)
+                since_crossing <= 3'd0;
+            else if (since_crossing != 3'd4)
+                since_crossing <= since_crossing + 3'd1;
+        end
+
     code_map map (
         .coarse        (coarse),
         .fine          (fine),
         .fraction      (fraction),
-        .correction    (correction),
+        .correction    (step),
         .x_code        (x_code),
+        .x_above       (x_above),
+        .x_below       (x_below),
+        .cal_band      (cal_band),
         .hysteresis    (hysteresis),
         .cross_enable  (cross_enable),
         .coarse_next   (coarse_next),

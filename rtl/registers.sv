@@ -16,7 +16,8 @@ module registers (
     output logic [4:0]  ratio,
     output logic        ratio_written,
     output logic [8:0]  x_start,
-    output logic [3:0]  guard,
+    output logic [5:0]  guard,
+    output logic [5:0]  near_guard,
     output logic [8:0]  hysteresis,
     output logic [4:0]  enable_delay,
     output logic [1:0]  first_trim,
@@ -31,6 +32,8 @@ module registers (
     input  logic        cross_enable,
     input  logic [3:0]  mode,
     input  logic [8:0]  x_code,
+    input  logic [8:0]  x_above,
+    input  logic [8:0]  x_below,
     input  logic [4:0]  coarse,
     input  logic [8:0]  fine
 );
@@ -45,6 +48,8 @@ module registers (
     localparam logic [5:0] STATUS       = 6'h06;
     localparam logic [5:0] X_CODE       = 6'h07;
     localparam logic [5:0] CODE         = 6'h08;
+    localparam logic [5:0] X_ABOVE      = 6'h09;
+    localparam logic [5:0] X_BELOW      = 6'h0A;
     localparam logic [1:0] ALPHA_TABLE  = 2'd1;
     localparam logic [1:0] BETA_TABLE   = 2'd2;
     localparam logic [1:0] FLL_TABLE    = 2'd3;
@@ -79,8 +84,9 @@ module registers (
             ratio         <= 5'd16;
             ratio_written <= 1'b0;
             x_start       <= 9'd192;
-            guard         <= 4'd4;
-            hysteresis    <= 9'd8;
+            guard         <= 6'd28;
+            near_guard    <= 6'd12;
+            hysteresis    <= 9'd36;
             enable_delay  <= '0;
             first_trim    <= '0;
             for (int i = 0; i < 9; i++) begin
@@ -104,7 +110,10 @@ module registers (
                             ratio_written <= write_data[4:0] != ratio;
                         end
                     X_START:    x_start    <= write_data[8:0];
-                    GUARD:      guard      <= write_data[3:0];
+                    GUARD: begin
+                        guard      <= write_data[5:0];
+                        near_guard <= write_data[13:8];
+                    end
                     HYSTERESIS: hysteresis <= write_data[8:0];
                     RELOCK: begin
                         enable_delay <= write_data[4:0];
@@ -128,12 +137,14 @@ module registers (
             CONTROL:    read_data = {14'd0, standby, run};
             RATIO:      read_data = {11'd0, ratio};
             X_START:    read_data = {7'd0, x_start};
-            GUARD:      read_data = {12'd0, guard};
+            GUARD:      read_data = {2'd0, near_guard, 2'd0, guard};
             HYSTERESIS: read_data = {7'd0, hysteresis};
             RELOCK:     read_data = {6'd0, first_trim, 3'd0, enable_delay};
             STATUS:     read_data = {8'd0, mode, 1'b0, cross_enable, cal_fail, locked};
             X_CODE:     read_data = {7'd0, x_code};
             CODE:       read_data = {2'd0, coarse, fine};
+            X_ABOVE:    read_data = {7'd0, x_above};
+            X_BELOW:    read_data = {7'd0, x_below};
             default:
                 if (table_select != 2'd0 && table_index <= 4'd8)
                     case (table_select)

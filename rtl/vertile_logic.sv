@@ -59,7 +59,8 @@ module vertile_logic (
     logic        standby_request;
     logic [4:0]  ratio;
     logic [8:0]  x_start;
-    logic [3:0]  guard;
+    logic [5:0]  guard;
+    logic [5:0]  near_guard;
     logic [8:0]  hysteresis;
     logic [4:0]  enable_delay;
     logic [1:0]  first_trim;
@@ -99,6 +100,9 @@ module vertile_logic (
     logic        cal_start;
     logic        cal_done;
     logic [8:0]  x_code;
+    logic [8:0]  x_above;
+    logic [8:0]  x_below;
+    logic [4:0]  cal_band;
     logic        cross_enable;
     logic [4:0]  cal_main_coarse;
     logic [8:0]  cal_main_fine;
@@ -172,6 +176,7 @@ module vertile_logic (
         .ratio_written (),
         .x_start       (x_start),
         .guard         (guard),
+        .near_guard    (near_guard),
         .hysteresis    (hysteresis),
         .enable_delay  (enable_delay),
         .first_trim    (first_trim),
@@ -184,6 +189,8 @@ module vertile_logic (
         .cross_enable  (cross_enable),
         .mode          (mode),
         .x_code        (x_code),
+        .x_above       (x_above),
+        .x_below       (x_below),
         .coarse        (coarse),
         .fine          (fine)
     );
@@ -224,6 +231,7 @@ module vertile_logic (
         .band           (table_coarse),
         .x_start        (x_start),
         .guard          (guard),
+        .near_guard     (near_guard),
         .main_fb        (fb),
         .replica_fb     (replica_fb),
         .comp_leads     (comp_leads),
@@ -231,6 +239,9 @@ module vertile_logic (
         .done           (cal_done),
         .cal_fail       (cal_fail),
         .x_code         (x_code),
+        .x_above        (x_above),
+        .x_below        (x_below),
+        .cal_band       (cal_band),
         .cross_enable   (cross_enable),
         .main_coarse    (cal_main_coarse),
         .main_fine      (cal_main_fine),
@@ -292,6 +303,9 @@ module vertile_logic (
         .error        (error),
         .gain         (fll_gain),
         .x_code       (x_code),
+        .x_above      (x_above),
+        .x_below      (x_below),
+        .cal_band     (cal_band),
         .hysteresis   (hysteresis),
         .cross_enable (cross_enable),
         .coarse       (fll_coarse),
@@ -316,8 +330,12 @@ module vertile_logic (
         .rst          (loop_rst),
         .tdc_q        (tdc_q),
         .x_code       (x_code),
+        .x_above      (x_above),
+        .x_below      (x_below),
+        .cal_band     (cal_band),
         .alpha        (alpha),
         .beta         (beta),
+        .fll_gain     (fll_gain),
         .ratio        (current_n),
         .coarse_start (loop_coarse_start),
         .fine_start   (loop_fine_start),

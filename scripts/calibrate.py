@@ -9,6 +9,7 @@ The loop bench and the dco_cal bench both call run() before they measure:
     import calibrate
     result = calibrate.run(header, netlist, vdd, workdir)
     result.x_code          # None where no X exists
+    result.boundary_x(k)   # X of the boundary from band k to k + 1
 """
 import math
 import os
@@ -33,6 +34,7 @@ TARGET_PERIOD    = 1.25e-9     # 800 MHz picks the operating band
 RATIO            = 4           # both counters during a comparison
 COMPARE_EDGE     = 1           # retimed fb edge judged by the arbiter
 GUARD            = 28          # G, codes added to the larger boundary result
+NEAR_GUARD       = 12          # codes added to each calibrated boundary's own result
 SEARCH_LIMIT     = 10          # comparisons a pass before the search gives up
 BISECT_WIDTH     = 4           # codes of a bracket halved, not cut by its leads
 SPINE_LOAD       = 150e-15
@@ -107,6 +109,24 @@ def boundary_code(first, second):
     if first is None or second is None:
         return None
     return int(math.ceil((first + second) / 2))
+
+
+def near_code(code, guard=NEAR_GUARD):
+    """Own code of a calibrated boundary: its result plus the near guard, or None."""
+    return None if code is None else min(FINE_MAX, code + guard)
+
+
+def boundary_x(lower, band, x_code, near):
+    """X that the code map takes at the boundary from band lower to lower + 1.
+
+    The two boundaries of the calibrated band take their own codes in
+    near ("above", "below"); every other boundary takes x_code.
+    """
+    if lower == band and near.get("above") is not None:
+        return near["above"]
+    if lower + 1 == band and near.get("below") is not None:
+        return near["below"]
+    return x_code
 
 
 def final_code(above, below, guard=GUARD):
@@ -493,6 +513,10 @@ class Result:
     late_reads:  int = 0
     minutes:     float = 0.0
     cpu_minutes: float = 0.0
+    near:        dict = field(default_factory=dict)
+
+    def boundary_x(self, lower):
+        return boundary_x(lower, self.band, self.x_code, self.near)
 
 
 class Turn:
@@ -652,7 +676,7 @@ def band_periods(header, netlist_path, vdd, workdir, target, scale):
     raise CalibrationError("the band search did not end")
 
 
-def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD):
+def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, target=TARGET_PERIOD):
     """Calibrate the boundaries above and below the band holding the target period."""
     header, netlist, workdir = Path(header), Path(netlist), Path(workdir)
     begin = clock.time()
@@ -721,6 +745,9 @@ def run(header, netlist, vdd, workdir, guard=GUARD, target=TARGET_PERIOD):
     above = ("above" in result.passes, boundary_code(*result.passes.get("above", (None, None))))
     below = ("below" in result.passes, boundary_code(*result.passes.get("below", (None, None))))
     result.x_code = final_code(above, below, guard)
+    if result.x_code is not None:
+        result.near = {name: near_code(boundary_code(*result.passes[name]), near_guard)
+                       for name in result.passes}
     result.minutes = (clock.time() - begin) / 60
     result.cpu_minutes = child_cpu() - cpu_begin
     return result

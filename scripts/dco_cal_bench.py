@@ -46,23 +46,26 @@ def highest_band(band):
     return min(band + 1, COARSE_MAX)
 
 
-def staircase_codes(band, x_code, lowest, measured=()):
-    """(K, 511) and (K + 1, X) of every boundary in use, not already in measured."""
+def staircase_codes(band, landing, lowest, measured=()):
+    """(K, 511) and (K + 1, X) of every boundary in use, not already in measured.
+
+    landing(K) is the X that the code map takes at the boundary from K to K + 1.
+    """
     codes = []
     for coarse in range(lowest, highest_band(band)):
-        codes += [(coarse, FINE_MAX), (coarse + 1, x_code)]
+        codes += [(coarse, FINE_MAX), (coarse + 1, landing(coarse))]
     return [code for code in codes if code not in measured]
 
 
-def boundary_periods(periods, x_code, lowest, highest):
+def boundary_periods(periods, landing, lowest, highest):
     """period(K, 511) and period(K + 1, X) of every boundary from lowest to highest."""
     top, compensated = {}, {}
     for coarse in range(lowest, highest):
-        for code in ((coarse, FINE_MAX), (coarse + 1, x_code)):
+        for code in ((coarse, FINE_MAX), (coarse + 1, landing(coarse))):
             if code not in periods:
                 raise BenchFailure(f"code {code} of boundary {coarse} was not timed")
         top[coarse] = periods[(coarse, FINE_MAX)]
-        compensated[coarse + 1] = periods[(coarse + 1, x_code)]
+        compensated[coarse + 1] = periods[(coarse + 1, landing(coarse))]
     if not top:
         raise BenchFailure(f"no boundary between bands {lowest} and {highest}")
     return top, compensated
@@ -79,13 +82,14 @@ def write_comparisons(path, comparisons, leads):
                             f"{item.start * 1e9:.3f}", item.comp_leads, f"{lead * 1e12:.2f}"])
 
 
-def write_staircase(path, top, compensated, x_code):
+def write_staircase(path, top, compensated, landing):
     with open(path, "w", newline="") as output:
         table = csv.writer(output)
-        table.writerow(["k", "period_k_511_ps", f"period_k1_x{x_code}_ps", "change_ps"])
+        table.writerow(["k", "x", "period_k_511_ps", "period_k1_x_ps", "change_ps"])
         for coarse in sorted(top):
             held, moved = top[coarse], compensated[coarse + 1]
-            table.writerow([coarse, f"{held * 1e12:.3f}", f"{moved * 1e12:.3f}", f"{(moved - held) * 1e12:.3f}"])
+            table.writerow([coarse, landing(coarse), f"{held * 1e12:.3f}", f"{moved * 1e12:.3f}",
+                            f"{(moved - held) * 1e12:.3f}"])
 
 
 def cpu_minutes():
@@ -129,28 +133,37 @@ def bench(corner):
                   for index, code in enumerate(pair) if code is None]
         raise BenchFailure(f"no X exists: the moving path never led in {', '.join(failed)}")
     wave.figure("x_code", result.x_code)
+    for name, code in result.near.items():
+        wave.figure(f"x_near_{name}", code)
+    wave.figure("near_guard", calibrate.NEAR_GUARD)
 
     # Staircase: both codes of every boundary in use
     scale = calibrate.fitted_scale(result.periods)
     lowest = lowest_band(scale)
     highest = highest_band(result.band)
-    codes = staircase_codes(result.band, result.x_code, lowest, result.periods)
+    landing = result.boundary_x
+    codes = staircase_codes(result.band, landing, lowest, result.periods)
     law = calibrate.BandLaw(result.periods, scale)
-    raced = [(lower + 1, result.x_code) for _, lower in calibrate.boundary_codes(result.band)]
+    raced = [(lower + 1, landing(lower)) for _, lower in calibrate.boundary_codes(result.band)]
     stair = calibrate.period_run(corner.header, corner.netlist, corner.vdd, corner.workdir, codes,
                                  "stair", law.period, STAIR_WINDOW, STAIR_PERIODS, raced)
     periods = {**result.periods, **stair.periods}
     period_errors = {**result.errors, **stair.errors}
-    top, compensated = boundary_periods(periods, result.x_code, lowest, highest)
-    write_staircase(corner.workdir / "staircase.csv", top, compensated, result.x_code)
+    top, compensated = boundary_periods(periods, landing, lowest, highest)
+    write_staircase(corner.workdir / "staircase.csv", top, compensated, landing)
     rise, rise_band, drop, drop_band = calibrate.boundary_steps(top, compensated)
     rise_error = math.sqrt(period_errors[(rise_band, FINE_MAX)] ** 2
-                           + period_errors[(rise_band + 1, result.x_code)] ** 2)
+                           + period_errors[(rise_band + 1, landing(rise_band))] ** 2)
+
+    # Calibrated boundaries alone, on their own codes
+    for name, lower in calibrate.boundary_codes(result.band):
+        if lower in top:
+            wave.figure(f"near_change_{name}_ps", (compensated[lower + 1] - top[lower]) * 1e12)
 
     # Start delay at each calibrated boundary: the race difference that the
     # period difference does not explain
     for name, lower in calibrate.boundary_codes(result.band):
-        held, moved = (lower, FINE_MAX), (lower + 1, result.x_code)
+        held, moved = (lower, FINE_MAX), (lower + 1, landing(lower))
         wave.figure(f"start_difference_{name}_ps",
                     start_difference({**result.races, **stair.races}, periods, held, moved) * 1e12)
 

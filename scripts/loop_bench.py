@@ -37,7 +37,7 @@ RATIO        = 16
 TARGET       = REF_PERIOD / RATIO
 ALPHA        = 0.9
 BETA         = 0.03
-HYSTERESIS   = 8
+HYSTERESIS   = 36
 START_ERROR  = 300e-12
 START_STEPS  = 4
 LOCK_STEPS   = 3
@@ -63,6 +63,8 @@ ENABLE_AT = LOAD_EDGE + COSIM_DELAY + TAKE_DELAY + 1e-9
 
 ALPHA_WORD = round(ALPHA * 256)
 BETA_WORD  = round(BETA * 256)
+# FLL gain of the register table at N = 16, as the chip resets it
+FLL_WORD   = (17067 + RATIO // 2) // RATIO
 
 # ======================================================================= pins
 RATIO_PINS = [f"n{bit}" for bit in range(4, -1, -1)]
@@ -117,8 +119,12 @@ COSIM_NODES = {
 }
 
 
-def settings_words(x_code, coarse, fine, cross_enable=1):
-    return [0x5EED, x_code, ALPHA_WORD, BETA_WORD, RATIO, coarse, fine, HYSTERESIS, cross_enable]
+def settings_words(calibration, coarse, fine, cross_enable=1):
+    """Settings file of the cosimulated logic, with X and the calibrated band's own codes."""
+    above, below = (calibration.near.get(name) for name in ("above", "below"))
+    return [0x5EED, calibration.x_code, ALPHA_WORD, BETA_WORD, RATIO, coarse, fine, HYSTERESIS, cross_enable,
+            FLL_WORD, deck.FINE_MAX if above is None else above, deck.FINE_MAX if below is None else below,
+            calibration.band]
 
 
 def segment_decoder():
@@ -259,9 +265,12 @@ def complete_bands(periods):
     return {code: period for code, period in periods.items() if code[0] not in missing}
 
 
-def position(coarse, fine, x_code):
-    """Code on one monotonic scale: (K + 1, X) sits one code above (K, 511)."""
-    return coarse * (deck.FINE_MAX + 1 - x_code) + fine
+def position(coarse, fine, landing):
+    """Code on one monotonic scale: (K + 1, X) sits one code above (K, 511).
+
+    landing(K) is the X of the boundary from K to K + 1.
+    """
+    return sum(deck.FINE_MAX + 1 - landing(lower) for lower in range(coarse)) + fine
 
 
 @dataclass
@@ -272,7 +281,7 @@ class Start:
     distance: float
 
 
-def choose_start(law, lock, x_code, hysteresis=HYSTERESIS, margin=None):
+def choose_start(law, lock, landing, hysteresis=HYSTERESIS, margin=None):
     """Start code a few proportional steps past the nearer band edge of the lock.
 
     From the band above, the start sits just above the borrow threshold
@@ -283,14 +292,14 @@ def choose_start(law, lock, x_code, hysteresis=HYSTERESIS, margin=None):
     if margin is None:
         margin = math.ceil(START_STEPS * ALPHA)
     coarse, fine = lock
-    here = position(coarse, fine, x_code)
+    here = position(coarse, fine, landing)
     candidates = []
-    if coarse + 1 in law.bands and x_code - hysteresis + margin >= 0:
-        start = (coarse + 1, x_code - hysteresis + margin)
-        candidates.append(Start(*start, -1, position(*start, x_code) - here))
+    if coarse + 1 in law.bands and landing(coarse) - hysteresis + margin >= 0:
+        start = (coarse + 1, landing(coarse) - hysteresis + margin)
+        candidates.append(Start(*start, -1, position(*start, landing) - here))
     if coarse - 1 in law.bands:
         start = (coarse - 1, deck.FINE_MAX - margin)
-        candidates.append(Start(*start, +1, here - position(*start, x_code)))
+        candidates.append(Start(*start, +1, here - position(*start, landing)))
     candidates = [item for item in candidates if item.distance > 0]
     if not candidates:
         raise BenchError(f"lock code ({coarse}, {fine:.0f}) has no measured band edge beside it")
@@ -492,10 +501,10 @@ class Record:
     minutes: float = 0.0
 
 
-def loop_deck(corner, name, law, x_code, start, ref_edges, stop, transistors, tdc=None):
+def loop_deck(corner, name, law, calibration, start, ref_edges, stop, transistors, tdc=None):
     """Closed loop with the cosimulated logic; REF edge 0 loads the start code."""
     vdd = corner.vdd
-    words = settings_words(x_code, *start)
+    words = settings_words(calibration, *start)
     (corner.workdir / "loop_settings.hex").write_text("".join(f"{word:04x}\n" for word in words))
 
     lines = new_deck(f"vertile loop: {name}", corner)
@@ -523,7 +532,7 @@ def loop_deck(corner, name, law, x_code, start, ref_edges, stop, transistors, td
 
     if transistors:
         lines.section("replica and arbiter, stopped as in tracking")
-        replica = deck.code_bits(min(start[0] + 1, deck.COARSE_MAX), x_code)
+        replica = deck.code_bits(min(start[0] + 1, deck.COARSE_MAX), calibration.x_code)
         for pin in deck.CODE_PINS:
             lines.tie(f"replica_{pin}", replica[pin], supply="VDDB")
         lines.tie("replica_en", 0, supply="VDDB")
@@ -609,7 +618,7 @@ def reference_edges(first, cycles):
     return [LOAD_EDGE] + [first + index * REF_PERIOD for index in range(cycles + 1)]
 
 
-def read_record(corner, name, x_code):
+def read_record(corner, name):
     """Per-cycle record from REF edge 1, the first sampled edge."""
     data = wave.load(corner.workdir / f"{name}.txt")
     t, half = data["time"], corner.vdd / 2
@@ -641,13 +650,13 @@ def read_record(corner, name, x_code):
     return record
 
 
-def write_record(corner, name, record, x_code):
+def write_record(corner, name, record, landing):
     rows = ["cycle  ref_ns  error_ps  ones  coarse  fine  position  fb_count  period_error_ps"]
     for index in range(len(record.ref)):
         count = record.counts[index] if index < len(record.counts) else -1
         rows.append(f"{index + 1:5d}  {record.ref[index] * 1e9:8.3f}  {record.errors[index] * 1e12:8.1f}  "
                     f"{record.ones[index]:4d}  {record.coarse[index]:6d}  {record.fine[index]:4d}  "
-                    f"{position(record.coarse[index], record.fine[index], x_code):8d}  {count:8d}  "
+                    f"{position(record.coarse[index], record.fine[index], landing):8d}  {count:8d}  "
                     f"{(record.periods[index] - TARGET) * 1e12:15.3f}")
     text = "\n".join(rows) + "\n"
     (corner.workdir / f"{name}_record.txt").write_text(text)
@@ -655,21 +664,21 @@ def write_record(corner, name, record, x_code):
     print(text, end="")
 
 
-def loop_run(corner, name, law, x_code, start, error, cycles, transistors, predicted_fb=None, tdc=None):
+def loop_run(corner, name, law, calibration, start, error, cycles, transistors, predicted_fb=None, tdc=None):
     """Start run to the first fb where none is predicted, then the loop with REF placed to give error."""
     minutes = 0.0
     if predicted_fb is None:
         probe = reference_edges(REF_PERIOD + 0.2e-9, 1)
-        lines = loop_deck(corner, f"{name}_start", law, x_code, start, probe,
+        lines = loop_deck(corner, f"{name}_start", law, calibration, start, probe,
                           probe[0] + 2.3e-9 + (RATIO + 6) * TARGET, transistors, tdc)
         minutes += deck.run(lines, f"{name}_start", corner.workdir)
         predicted_fb = first_fb(corner, f"{name}_start")
     edges = reference_edges(predicted_fb - error, cycles)
-    lines = loop_deck(corner, name, law, x_code, start, edges, edges[-1] + 1e-9, transistors, tdc)
+    lines = loop_deck(corner, name, law, calibration, start, edges, edges[-1] + 1e-9, transistors, tdc)
     minutes += deck.run(lines, name, corner.workdir)
-    record = read_record(corner, name, x_code)
+    record = read_record(corner, name)
     record.minutes = minutes
-    write_record(corner, name, record, x_code)
+    write_record(corner, name, record, calibration.boundary_x)
     return record
 
 
@@ -715,10 +724,12 @@ def main():
     figure("calibration_cpu_minutes", calibration.cpu_minutes)
     if calibration.x_code is None:
         raise BenchError("calibration found no X, so the loop may not cross a band")
-    x_code = int(calibration.x_code)
+    landing = calibration.boundary_x
     law = BandLaw(complete_bands(calibration.periods))
     coarse, fine = law.lock(TARGET)
-    figure("x_code", x_code)
+    figure("x_code", calibration.x_code)
+    for name, code in calibration.near.items():
+        figure(f"x_near_{name}", code)
 
     # local fine gain, divider latency and the band ends that calibration left out
     centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
@@ -749,7 +760,7 @@ def main():
     figure("beta_code", BETA_WORD)
 
     # settling run on the fitted stand-ins
-    start = choose_start(law, (coarse, fine), x_code)
+    start = choose_start(law, (coarse, fine), landing)
     # The model ignores cycle slips, so the run is twice its estimate.
     cycles = 2 * settling_cycles(start.distance, fine_step, tdc_step, limit=SETTLE_MAX) + SETTLED
     cycles = min(SETTLE_MAX, max(SETTLE_MIN, cycles))
@@ -759,7 +770,7 @@ def main():
     # The stand-in's first fb comes a quarter cycle before its Nth cycle.
     first = ENABLE_AT + DRIVER_DELAY + (RATIO - 0.25) * law.period(start.coarse, start.fine)
     cpu = calibrate.child_cpu()
-    settle = loop_run(corner, "settle", law, x_code, (start.coarse, start.fine), start.sign * START_ERROR,
+    settle = loop_run(corner, "settle", law, calibration, (start.coarse, start.fine), start.sign * START_ERROR,
                       cycles, transistors=False, predicted_fb=first, tdc=(tdc_step, tdc_offset))
     settled_at = measure.settling_cycle(settle.errors - tdc_offset, 2 * tdc_step)
     pulling, settled_crossings = measure.crossings_split(settle.coarse)
@@ -784,11 +795,11 @@ def main():
     predicted = fit.first_fb + fit.edges_to_fb * (lock_period - fit.start_period)
     error = tdc_offset + LOCK_STEPS * tdc_step
     cpu = calibrate.child_cpu()
-    locked = loop_run(corner, "transistor", law, x_code, (coarse, lock_fine), error,
+    locked = loop_run(corner, "transistor", law, calibration, (coarse, lock_fine), error,
                       LOCK_CYCLES, transistors=True, predicted_fb=predicted)
     steps = measure.decoded_errors(locked.ones)
     expected = measure.expected_changes(steps, ALPHA_WORD, BETA_WORD)[:-1]
-    places = np.array([position(k, f, x_code) for k, f in zip(locked.coarse, locked.fine)])
+    places = np.array([position(k, f, landing) for k, f in zip(locked.coarse, locked.fine)])
     sign_errors, judged = measure.sign_errors(expected, np.diff(places), np.diff(locked.periods))
     figure("transistor_minutes", locked.minutes)
     figure("transistor_cpu_minutes", calibrate.child_cpu() - cpu)

@@ -297,7 +297,7 @@ def test_boundary_periods_pair_each_band_top_with_the_next_band_at_x():
     x_code = 200
     periods = {(k, cal.FINE_MAX): 2000e-12 - 30e-12 * k for k in range(18, 30)}
     periods.update({(k, x_code): 2035e-12 - 30e-12 * k for k in range(19, 30)})
-    top, compensated = bench.boundary_periods(periods, x_code, 18, 28)
+    top, compensated = bench.boundary_periods(periods, lambda lower: x_code, 18, 28)
     assert sorted(top) == list(range(18, 28))
     assert sorted(compensated) == list(range(19, 29))
     assert compensated[19] - top[18] == pytest.approx(5e-12)
@@ -312,22 +312,22 @@ def test_boundary_periods_refuse_a_boundary_not_timed_at_either_code():
     for missing in ((23, x_code), (23, cal.FINE_MAX)):
         partial = {code: value for code, value in periods.items() if code != missing}
         with pytest.raises(bench.BenchFailure, match="23"):
-            bench.boundary_periods(partial, x_code, 18, 28)
+            bench.boundary_periods(partial, lambda lower: x_code, 18, 28)
     with pytest.raises(bench.BenchFailure):
-        bench.boundary_periods(periods, x_code, 20, 20)
+        bench.boundary_periods(periods, lambda lower: x_code, 20, 20)
 
 
 def test_staircase_codes_time_both_codes_of_every_boundary_and_skip_measured_ones():
-    codes = bench.staircase_codes(27, 250, 18)
+    codes = bench.staircase_codes(27, lambda lower: 250, 18)
     assert [code for code in codes if code[1] == cal.FINE_MAX] == [(k, cal.FINE_MAX) for k in range(18, 28)]
     assert [code for code in codes if code[1] == 250] == [(k, 250) for k in range(19, 29)]
     measured = {(26, cal.FINE_MAX): 1e-9, (27, cal.FINE_MAX): 1e-9, (28, cal.FINE_MAX): 1e-9}
-    assert not set(bench.staircase_codes(27, 250, 18, measured)) & set(measured)
-    assert len(bench.staircase_codes(27, 250, 18, measured)) == len(codes) - 2
+    assert not set(bench.staircase_codes(27, lambda lower: 250, 18, measured)) & set(measured)
+    assert len(bench.staircase_codes(27, lambda lower: 250, 18, measured)) == len(codes) - 2
 
 
 def test_staircase_in_the_top_band_ends_at_the_boundary_below():
-    codes = bench.staircase_codes(30, 250, 20)
+    codes = bench.staircase_codes(30, lambda lower: 250, 20)
     assert max(codes) == (30, 250)
     assert (30, cal.FINE_MAX) not in codes
     assert bench.highest_band(30) == 30
@@ -416,7 +416,7 @@ def test_every_deck_opens_with_the_same_main_path(tmp_path):
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     alone = cal.circuit(header, cells, 1.8, "period run", False).lines
     both = cal.circuit(header, cells, 1.8, "comparisons", True).lines
-    main = alone[1:alone.index(".option method=trap klu")]
+    main = alone[1:alone.index(next(line for line in alone if line.startswith(".option")))]
     assert both[1:1 + len(main)] == main
     assert any(line.startswith("Xreplica ") for line in both[1 + len(main):])
 
@@ -436,3 +436,30 @@ def test_time_step_follows_the_period_up_to_800_mhz():
     assert cal.time_step(1.0e-9) == pytest.approx(20e-12)
     assert cal.time_step(1.25e-9) == pytest.approx(25e-12)
     assert cal.time_step(2.4e-9) == pytest.approx(25e-12)
+
+
+def test_calibrated_boundaries_take_their_own_codes_and_the_rest_x():
+    near = {"above": 240, "below": 228}
+    assert cal.boundary_x(27, 27, 268, near) == 240
+    assert cal.boundary_x(26, 27, 268, near) == 228
+    assert cal.boundary_x(25, 27, 268, near) == 268
+    assert cal.boundary_x(28, 27, 268, near) == 268
+    assert cal.boundary_x(29, 30, 268, {"below": 250}) == 250
+    assert cal.boundary_x(30, 30, 268, {"below": 250}) == 268
+
+
+def test_near_code_adds_its_guard_and_saturates():
+    assert cal.near_code(228, 12) == 240
+    assert cal.near_code(505, 12) == cal.FINE_MAX
+    assert cal.near_code(None, 12) is None
+
+
+def test_staircase_times_each_calibrated_boundary_at_its_own_code():
+    near = {"above": 240, "below": 228}
+    codes = bench.staircase_codes(27, lambda lower: cal.boundary_x(lower, 27, 268, near), 24)
+    assert (28, 240) in codes and (27, 228) in codes
+    assert (25, 268) in codes and (26, 268) in codes
+    assert (28, 268) not in codes and (27, 268) not in codes
+    periods = {code: 1e-9 for code in codes}
+    top, compensated = bench.boundary_periods(periods, lambda lower: cal.boundary_x(lower, 27, 268, near), 24, 28)
+    assert sorted(compensated) == [25, 26, 27, 28]

@@ -19,6 +19,8 @@ FIRST_EDGE = 10e-9
 # ======================================================================= settings
 #            5EED     X  alpha beta  N   K0   F0   H  cross_enable
 SETTINGS = [0x5EED, 200, 224,   8, 16, 12, 500,  8]
+# FLL gain 0 (no crossing aid), X above and below as X, no calibrated band
+LATER    = [0, 200, 200, 31]
 
 # ======================================================================= REF cycles
 # Ones in the TDC word for each cycle after reset (error = 16 - ones) and the
@@ -37,6 +39,20 @@ CROSSING = [(12, 503), (12, 497), (12, 500), (13, 202), (13, 195), (12, 486)]
 # With crossings off the fourth cycle saturates at 511.FF and the rest follow
 # from there: 511.996 - 6.75 = 505.25, then 505.25 - 21.5 = 483.75.
 FROZEN = [(12, 503), (12, 497), (12, 500), (12, 511), (12, 505), (12, 483)]
+
+# With band 12 calibrated, X above 180 and X below 190, the carry lands at
+# 514 - 512 + 180 = 182.53, the hold is judged against 180 - 8 = 172 and the
+# borrow lands at 154 + 512 - 180 = 486.28.
+NEAR = [0, 180, 190, 12]
+NEAR_CROSSING = [(12, 503), (12, 497), (12, 500), (13, 182), (13, 175), (12, 486)]
+
+# A sixth cycle late 4 instead of early 16 moves 175.78 by -864 / 256 to
+# 172.41, which holds. With an FLL gain of 256 (one code a step of drift)
+# the first pair after the carry, 8 then 4, adds -4 codes: 168.41 borrows to
+# (12, 168 + 512 - 180 = 500.41). A flipped sign would give (13, 176).
+AIDED_WORDS = [12, 19, 16, 0, 8, 12]
+UNAIDED = [(12, 503), (12, 497), (12, 500), (13, 182), (13, 175), (13, 172)]
+AIDED = [(12, 503), (12, 497), (12, 500), (13, 182), (13, 175), (12, 500)]
 
 
 def library():
@@ -137,21 +153,38 @@ def run(folder, settings, words):
 
 
 def test_cycles_through_a_carry_and_a_borrow(tmp_path):
-    start, steps = run(tmp_path, SETTINGS + [1], WORDS)
+    start, steps = run(tmp_path, SETTINGS + [1] + LATER, WORDS)
     assert start == (12, 500, 16)
     assert steps == [code + (16,) for code in CROSSING]
 
 
 def test_crossings_off_clamps_the_band(tmp_path):
-    start, steps = run(tmp_path, SETTINGS + [0], WORDS)
+    start, steps = run(tmp_path, SETTINGS + [0] + LATER, WORDS)
     assert start == (12, 500, 16)
     assert steps == [code + (16,) for code in FROZEN]
 
 
+def test_calibrated_band_crosses_at_its_own_codes(tmp_path):
+    start, steps = run(tmp_path, SETTINGS + [1] + NEAR, WORDS)
+    assert start == (12, 500, 16)
+    assert steps == [code + (16,) for code in NEAR_CROSSING]
+
+
+def test_crossing_aid_takes_out_the_first_drift_after_a_carry(tmp_path):
+    _, steps = run(tmp_path / "unaided", SETTINGS + [1] + NEAR, AIDED_WORDS)
+    assert steps == [code + (16,) for code in UNAIDED]
+    _, steps = run(tmp_path / "aided", SETTINGS + [1, 256] + NEAR[1:], AIDED_WORDS)
+    assert steps == [code + (16,) for code in AIDED]
+
+
 @pytest.mark.parametrize("settings, reason", [
     (SETTINGS, "no cross_enable word"),
-    (SETTINGS + [2], "no cross_enable word"),
-    ([0x5EEE] + SETTINGS[1:] + [1], "no 5EED header"),
+    (SETTINGS + [2] + LATER, "no cross_enable word"),
+    ([0x5EEE] + SETTINGS[1:] + [1] + LATER, "no 5EED header"),
+    (SETTINGS + [1], "no FLL gain word"),
+    (SETTINGS + [1, 0], "no X above or X below"),
+    (SETTINGS + [1, 0, 200, 200], "no calibrated band"),
+    (SETTINGS + [1, 0, 200, 200, 32], "no calibrated band"),
 ])
 def test_bad_settings_stop_the_run(tmp_path, settings, reason):
     returncode, log, _ = simulate(tmp_path, settings, WORDS)

@@ -68,13 +68,24 @@ def test_a_band_timed_at_one_end_is_left_to_the_fit():
 
 
 # ======================================================================= start
+def uniform(x_code):
+    return lambda lower: x_code
+
+
 def test_position_joins_bands_at_x():
-    assert bench.position(26, 171, 171) == bench.position(25, 511, 171) + 1
+    assert bench.position(26, 171, uniform(171)) == bench.position(25, 511, uniform(171)) + 1
+
+
+def test_position_joins_each_band_at_its_own_x():
+    landing = lambda lower: {25: 150, 26: 190}.get(lower, 171)
+    assert bench.position(26, 150, landing) == bench.position(25, 511, landing) + 1
+    assert bench.position(27, 190, landing) == bench.position(26, 511, landing) + 1
+    assert bench.position(27, 0, landing) - bench.position(26, 0, landing) == 512 - 190
 
 
 def test_lock_near_the_top_starts_above_with_fb_early():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law, (26, 480.0), 171, hysteresis=8, margin=4)
+    start = bench.choose_start(law, (26, 480.0), uniform(171), hysteresis=8, margin=4)
     assert (start.coarse, start.fine, start.sign) == (27, 171 - 8 + 4, -1)
     # the start sits 512 - 8 + 4 codes up the scale from band 26's F = 0
     assert start.distance == pytest.approx(508 - 480)
@@ -82,7 +93,7 @@ def test_lock_near_the_top_starts_above_with_fb_early():
 
 def test_lock_near_the_bottom_starts_below_with_fb_late():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law, (26, 190.0), 171, hysteresis=8, margin=4)
+    start = bench.choose_start(law, (26, 190.0), uniform(171), hysteresis=8, margin=4)
     assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
     assert start.distance == pytest.approx(190 - 171 + 1 + 4)
 
@@ -90,7 +101,7 @@ def test_lock_near_the_bottom_starts_below_with_fb_late():
 def test_start_needs_a_measured_band_beside_the_lock():
     law = bench.BandLaw(linear_periods(735, 150, 0.44, bands=(26,)))
     with pytest.raises(deck.BenchError):
-        bench.choose_start(law, (26, 300.0), 171)
+        bench.choose_start(law, (26, 300.0), uniform(171))
 
 
 def test_settling_estimate_grows_with_the_start_distance():
@@ -103,8 +114,18 @@ def test_settling_estimate_grows_with_the_start_distance():
 # ======================================================================= register gains
 def test_register_gains_do_not_follow_the_corner():
     assert bench.ALPHA_WORD == 230 and bench.BETA_WORD == 8
-    words = bench.settings_words(171, 25, 507)
-    assert words == [0x5EED, 171, 230, 8, 16, 25, 507, bench.HYSTERESIS, 1]
+    calibration = bench.calibrate.Result(band=26, x_code=171, near={"above": 160, "below": 150})
+    words = bench.settings_words(calibration, 25, 507)
+    assert words == [0x5EED, 171, 230, 8, 16, 25, 507, bench.HYSTERESIS, 1, 1067, 160, 150, 26]
+    top = bench.calibrate.Result(band=30, x_code=171, near={"below": 150})
+    assert bench.settings_words(top, 29, 400)[-3:] == [511, 150, 30]
+
+
+def test_start_from_above_sits_over_the_borrow_threshold_of_its_own_boundary():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44))
+    landing = lambda lower: 150 if lower == 26 else 171
+    start = bench.choose_start(law, (26, 480.0), landing, hysteresis=8, margin=4)
+    assert (start.coarse, start.fine, start.sign) == (27, 150 - 8 + 4, -1)
 
 
 # ======================================================================= cosim ports
@@ -164,7 +185,7 @@ def test_segment_decoder_gives_the_binary_count():
 
 def test_lock_in_the_hysteresis_gap_still_starts_below():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law, (26, 168.0), 171, hysteresis=8, margin=4)
+    start = bench.choose_start(law, (26, 168.0), uniform(171), hysteresis=8, margin=4)
     assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
     assert start.distance == pytest.approx(168 - 171 + 1 + 4)
 

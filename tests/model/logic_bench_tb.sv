@@ -32,7 +32,8 @@ module logic_bench_tb;
     );
 
     localparam int SEARCH = 2, ACQUIRE = 6, TRACK = 7, STANDBY = 8;
-    localparam int GUARD = 4;
+    localparam int GUARD      = 28;
+    localparam int NEAR_GUARD = 12;
 
     // every wait below is bounded in cycles, and this bounds the whole run
     initial begin
@@ -228,6 +229,11 @@ module logic_bench_tb;
         return x + GUARD > 511 ? 511 : x + GUARD;
     endfunction
 
+    // own code of the boundary from K to K + 1, next to the calibrated band
+    function automatic int expected_near_x(input int coarse);
+        return model_x(coarse) + NEAR_GUARD > 511 ? 511 : model_x(coarse) + NEAR_GUARD;
+    endfunction
+
     // gain_scale corrects the gain words for a ring whose speed was scaled
     task automatic cold_start(input int ratio, input int limit, output int cycles,
                               input real gain_scale = 1.0);
@@ -273,6 +279,14 @@ module logic_bench_tb;
                             expected_x(band), band),
                   magnitude(model.logic_core.x_code - expected_x(band)) <= 1
                   && model.logic_core.cross_enable && !cal_fail);
+            check($sformatf("X above %0d and below %0d against %0d and %0d of the model",
+                            model.logic_core.x_above, model.logic_core.x_below,
+                            band < 30 ? expected_near_x(band) : 511, band > 0 ? expected_near_x(band - 1) : 511),
+                  (band == 30 ? model.logic_core.x_above == 511
+                              : magnitude(model.logic_core.x_above - expected_near_x(band)) <= 1)
+                  && (band == 0 ? model.logic_core.x_below == 511
+                                : magnitude(model.logic_core.x_below - expected_near_x(band - 1)) <= 1)
+                  && model.logic_core.cal_band == band);
             wait_cycles(40);
             check($sformatf("frequency off by %.3f %%", 100.0 * frequency_error(cold_ratios[i])),
                   magnitude($rtoi(1.0e5 * frequency_error(cold_ratios[i]))) < 200);
@@ -423,10 +437,11 @@ module logic_bench_tb;
     endtask
 
     // ----------------------------------------------------------------- band ends
-    // The ring is scaled so that the ratio's target lies 40 codes above X
-    // in band 30 (or 100 in band 1), then drifts so that the loop borrows and
-    // carries across the boundary, and at last past the end of the range,
-    // where the code must saturate and never wrap.
+    // The ring is scaled so that the ratio's target lies 40 codes above the
+    // X of the boundary below band 30 (or 100 above that below band 1), then
+    // drifts by 5 %, which takes the code below X - H, so that the loop
+    // borrows and carries across the boundary, and at last past the end of
+    // the range, where the code must saturate and never wrap.
     task automatic band_end_case(input int end_band, input int ratio);
         int  cycles;
         int  mark;
@@ -439,12 +454,12 @@ module logic_bench_tb;
         real speed;
         inner  = (end_band == 30) ? 30 : 1;
         depth = (end_band == 30) ? 40 : 100;
-        drift  = (end_band == 30) ? 1.03 : 1.05;
+        drift  = 1.05;
         begin_case($sformatf("crossings_k%0d", end_band));
         model.load(parameter_file);
         set_speed(1.0);
         target = 20000.0 / ratio;
-        speed  = model.main_dco.period_of(inner, expected_x(inner) + depth) / target;
+        speed  = model.main_dco.period_of(inner, expected_near_x(inner - 1) + depth) / target;
         set_speed(speed);
         cold_start(ratio, 8000, cycles, fine_gain(target, 1.0) / fine_gain(target, speed));
         check($sformatf("locked in band %0d", inner), locked && model.word_coarse() == inner);

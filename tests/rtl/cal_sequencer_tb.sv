@@ -22,7 +22,11 @@ module cal_sequencer_tb;
     logic        start = 0;
     logic [4:0]  band = 18;
     logic [8:0]  x_start = 192;
-    logic [3:0]  guard = 4;
+    logic [5:0]  guard = 4;
+    logic [5:0]  near_guard = 2;
+    logic [8:0]  x_above;
+    logic [8:0]  x_below;
+    logic [4:0]  cal_band;
     logic        busy;
     logic        done;
     logic        cal_fail;
@@ -54,6 +58,7 @@ module cal_sequencer_tb;
         .band           (band),
         .x_start        (x_start),
         .guard          (guard),
+        .near_guard     (near_guard),
         .main_fb        (main_fb),
         .replica_fb     (replica_fb),
         .comp_leads     (comp_leads),
@@ -61,6 +66,9 @@ module cal_sequencer_tb;
         .done           (done),
         .cal_fail       (cal_fail),
         .x_code         (x_code),
+        .x_above        (x_above),
+        .x_below        (x_below),
+        .cal_band       (cal_band),
         .cross_enable   (cross_enable),
         .main_coarse    (main_coarse),
         .main_fine      (main_fine),
@@ -194,6 +202,8 @@ module cal_sequencer_tb;
         //         name                                   K  fail    X  comps  cycles
         set_bands(150.0, 141.0);
         calibrate("N = 8 band, boundary above larger",   18, 0,    202,    32, 0);
+        check("own codes 198 + 2 above and 178 + 2 below, band 18",
+              x_above == 200 && x_below == 180 && cal_band == 18);
 
         // the replica starting 20 ps late swaps the two passes; the mean holds
         set_delays(200.0, 220.0);
@@ -203,11 +213,14 @@ module cal_sequencer_tb;
         set_delays(220.0, 200.0);
         set_bands(132.0, 150.0);
         calibrate("boundary below larger",               18, 0,    222,    36, 0);
+        check("own codes 178 + 2 above and 218 + 2 below", x_above == 180 && x_below == 220);
 
         // a single boundary at either end of the coarse range
         set_bands(150.0, 150.0);
         calibrate("K = 30 has only the boundary below", 30, 0,    182,    16, 0);
+        check("K = 30: no X above", x_above == 511 && x_below == 180 && cal_band == 30);
         calibrate("K = 0 has only the boundary above",   0, 0,    182,    16, 0);
+        check("K = 0: no X below", x_above == 180 && x_below == 511 && cal_band == 0);
 
         // judged edges 15 ns after the start, later than one REF period
         set_delays(15020.0, 15000.0);
@@ -216,14 +229,15 @@ module cal_sequencer_tb;
 
         // guard at its top
         set_delays(220.0, 200.0);
-        guard = 15;
-        calibrate("guard 15",                            18, 0,    213,    32, 0);
+        guard = 63;
+        calibrate("guard 63",                            18, 0,    261,    32, 0);
         guard = 4;
 
         // band 19 is 20 ps slower than band 18 at every F, so the replica
         // never leads in pass 1, which climbs 192, 193, 195, ... 447, 511
         set_bands(150.0, -20.0);
         calibrate("no X: cal_fail, X = 511, no crossing",18, 1,    511,    10, 0);
+        check("no X: own codes 511", x_above == 511 && x_below == 511);
 
         // a replica that never starts runs into the timeout of the first
         // comparison: start, load, arm, run, then 8 cycles

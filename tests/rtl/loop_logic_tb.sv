@@ -37,6 +37,9 @@ module loop_logic_tb;
     logic [7:0]         map_fraction;
     logic signed [19:0] map_correction;
     logic [8:0]         map_x;
+    logic [8:0]         map_x_above;
+    logic [8:0]         map_x_below;
+    logic [4:0]         map_cal_band;
     logic [8:0]         map_hysteresis;
     logic               map_cross;
     logic [4:0]         map_coarse_next;
@@ -49,6 +52,9 @@ module loop_logic_tb;
         .fraction      (map_fraction),
         .correction    (map_correction),
         .x_code        (map_x),
+        .x_above       (map_x_above),
+        .x_below       (map_x_below),
+        .cal_band      (map_cal_band),
         .hysteresis    (map_hysteresis),
         .cross_enable  (map_cross),
         .coarse_next   (map_coarse_next),
@@ -66,6 +72,9 @@ module loop_logic_tb;
         map_fraction   = fraction;
         map_correction = correction;
         map_x          = x_code;
+        map_x_above    = x_code;
+        map_x_below    = x_code;
+        map_cal_band   = 5'd31;
         map_hysteresis = hysteresis;
         map_cross      = crossing;
         #1;
@@ -74,6 +83,27 @@ module loop_logic_tb;
         if (map_coarse_next != coarse_expected || map_fine_next != fine_expected
             || map_fraction_next != fraction_expected)
             $display("     got (%0d, %0d, %0d)", map_coarse_next, map_fine_next, map_fraction_next);
+    endtask
+
+    // The calibrated band's two boundaries take their own codes, every
+    // other boundary X.
+    task automatic near_case(input string name, input int cal_band, input int x_above, input int x_below,
+                             input int coarse, input int fine, input int correction,
+                             input int coarse_expected, input int fine_expected);
+        map_coarse     = coarse;
+        map_fine       = fine;
+        map_fraction   = 0;
+        map_correction = correction;
+        map_x          = 200;
+        map_x_above    = x_above;
+        map_x_below    = x_below;
+        map_cal_band   = cal_band;
+        map_hysteresis = 8;
+        map_cross      = 1;
+        #1;
+        check(name, map_coarse_next == coarse_expected && map_fine_next == fine_expected);
+        if (map_coarse_next != coarse_expected || map_fine_next != fine_expected)
+            $display("     got (%0d, %0d)", map_coarse_next, map_fine_next);
     endtask
 
     // ======================================================================= loop
@@ -87,6 +117,8 @@ module loop_logic_tb;
     logic [8:0]  fine_start;
     logic [8:0]  hysteresis;
     logic        cross_enable = 1;
+    logic [11:0] fll_gain     = 0;
+    logic [4:0]  cal_band     = 31;
     logic [29:0] pass;
     logic [14:0] seg;
     logic [4:0]  fine_code;
@@ -102,6 +134,10 @@ module loop_logic_tb;
         .x_code       (x_code),
         .alpha        (alpha),
         .beta         (beta),
+        .fll_gain     (fll_gain),
+        .x_above      (x_code),
+        .x_below      (x_code),
+        .cal_band     (cal_band),
         .ratio        (5'd16),
         .coarse_start (coarse_start),
         .fine_start   (fine_start),
@@ -208,6 +244,8 @@ module loop_logic_tb;
     // ======================================================================= cases
     initial begin
         int decode_misses;
+        int unaided;
+        int aided;
 
         // decode
         decode_case("decode zero error",      thermometer(16), 0);
@@ -249,6 +287,15 @@ module loop_logic_tb;
         map_case("X = 511 carries at F - 1",    12, 511, 8'h80,     256,  511, 8, 1,    13, 511, 8'h80);
         map_case("X = 511 borrows below 503",   29, 173, 8'h00,    -256,  511, 8, 1,    28, 173, 8'h00);
         map_case("X = 511 borrows at the foot", 12,   2, 8'h40,   -1280,  511, 8, 1,    11,   0, 8'h00);
+
+        // own codes of the calibrated band's boundaries
+        //                                   band above below   K    F   corr   K'   F'
+        near_case("carry lands at X above",     5, 180, 190,   5, 510,   512,   6, 180);
+        near_case("carry into the band at X below", 6, 180, 190, 5, 510,  512,   6, 190);
+        near_case("borrow through X below",     6, 180, 190,   6, 182,  -256,   5, 503);
+        near_case("hold at X below - H",        6, 180, 190,   6, 183,  -256,   6, 182);
+        near_case("far carry takes X",          9, 180, 190,   5, 510,   512,   6, 200);
+        near_case("far borrow takes X",         9, 180, 190,   6, 192,  -256,   5, 503);
 
         // filter in incremental form, alpha 0.875, beta 1/32
         alpha = 12'd224;
@@ -330,6 +377,22 @@ module loop_logic_tb;
         hysteresis = 16;
         run_loop(400, 200, 190, 6, 205, 0.0, code_value(6, 195, 0, 190));
         check("boundary holds at H = 16", changes(200, 399) == 0 && largest_error(300, 399) <= 1);
+
+        // A carry that lands 30 codes fast, as a guard does. The aid takes
+        // the drift of the first pair after the crossing out as a frequency
+        // step of fll_gain codes a step of drift, 1 / gain here.
+        hysteresis = 40;
+        fll_gain   = 0;
+        run_loop(60, 200, 170, 5, 505, 0.0, code_value(5, 511, 0, 170) + 3.0);
+        unaided = largest_error(0, 59);
+        check("unaided carry runs the TDC to full scale", unaided == 16);
+        fll_gain   = 12'd1024;
+        run_loop(60, 200, 170, 5, 505, 0.0, code_value(5, 511, 0, 170) + 3.0);
+        aided = largest_error(0, 59);
+        check("aided carry while tracking", coarse == 6 && changes(0, 59) == 1 && largest_error(40, 59) <= 1);
+        check($sformatf("aid cuts the phase step of a carry, %0d steps against %0d", aided, unaided),
+              aided < unaided);
+        fll_gain   = 0;
 
         // X = 511 at the lock code (29, 173): with crossings on every cycle
         // borrows, with them off the loop holds its band and its lock. A

@@ -26,7 +26,7 @@ module registers_tb;
     logic        run, standby, ratio_written;
     logic [4:0]  ratio, enable_delay;
     logic [8:0]  x_start, hysteresis;
-    logic [3:0]  guard;
+    logic [5:0]  guard, near_guard;
     logic [1:0]  first_trim;
     logic [4:0]  gain_ratio = 16;
     logic [11:0] alpha, beta, fll_gain;
@@ -46,6 +46,7 @@ module registers_tb;
         .ratio_written (ratio_written),
         .x_start       (x_start),
         .guard         (guard),
+        .near_guard    (near_guard),
         .hysteresis    (hysteresis),
         .enable_delay  (enable_delay),
         .first_trim    (first_trim),
@@ -58,6 +59,8 @@ module registers_tb;
         .cross_enable  (1'b1),
         .mode          (4'd7),
         .x_code        (9'd202),
+        .x_above       (9'd183),
+        .x_below       (9'd177),
         .coarse        (5'd26),
         .fine          (9'd320)
     );
@@ -89,9 +92,9 @@ module registers_tb;
         read_all();
         check("X_start after reset", words[6'h02] == 192 && x_start == 192);
         read_all();
-        check("guard after reset", words[6'h03] == 4 && guard == 4);
+        check("guards after reset", words[6'h03] == 16'h0C1C && guard == 28 && near_guard == 12);
         read_all();
-        check("hysteresis after reset", words[6'h04] == 8 && hysteresis == 8);
+        check("hysteresis after reset", words[6'h04] == 36 && hysteresis == 36);
         read_all();
         check("relock after reset", words[6'h05] == 0 && enable_delay == 0 && first_trim == 0);
         read_all();
@@ -109,9 +112,11 @@ module registers_tb;
         read_all();
         check("X", words[6'h07] == 202);
         read_all();
+        check("X above and below", words[6'h09] == 183 && words[6'h0A] == 177);
+        read_all();
         check("code", words[6'h08] == {2'd0, 5'd26, 9'd320});
         read_all();
-        check("unmapped reads 0", words[6'h09] == 0 && words[6'h19] == 0
+        check("unmapped reads 0", words[6'h0B] == 0 && words[6'h19] == 0
                                   && words[6'h3F] == 0);
 
         // settings
@@ -119,10 +124,10 @@ module registers_tb;
         read_all();
         check("run and standby", run && standby && words[6'h00] == 3);
         write_word(6'h02, 16'h00F0);
-        write_word(6'h03, 16'h000F);
+        write_word(6'h03, 16'h3F3F);
         write_word(6'h04, 16'h0010);
         write_word(6'h05, 16'h0213);
-        check("X_start, guard, hysteresis", x_start == 240 && guard == 15 && hysteresis == 16);
+        check("X_start, guard, hysteresis", x_start == 240 && guard == 63 && near_guard == 63 && hysteresis == 16);
         read_all();
         check("enable delay and trim", enable_delay == 19 && first_trim == 2
                                        && words[6'h05] == 16'h0213);

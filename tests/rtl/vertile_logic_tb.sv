@@ -229,6 +229,10 @@ module vertile_logic_tb;
         reset_logic();
         write_register(6'h05, 16'h010D);
 
+        // the codes worked out below are for both guards at 4 and H = 8
+        write_register(6'h03, 16'h0404);
+        write_register(6'h04, 16'd8);
+
         // ------------------------------------------------------------- cold start
         start_cycle = cycle;
         write_register(6'h00, 16'h0001);
