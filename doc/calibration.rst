@@ -26,8 +26,19 @@ X1 and X2, rounded up. The mean cancels the first-order offsets between the
 rings, the counting paths and the arbiter, because each offset moves the
 two passes in opposite directions. The boundary above the operating band
 and the one below it are calibrated where they exist (in band 30 only the
-one below), and X is the larger boundary code plus a guard G. Where the
-moving path never leads in a pass, no X exists.
+one below). Each of the two keeps its own code, its boundary code plus a
+near guard, and every other boundary takes the common X, the larger
+boundary code plus a guard G. Where the moving path never leads in a pass,
+no X exists.
+
+The two guards differ because they cover different errors. The near guard
+covers the calibration's own error at a boundary that was judged, mostly
+the difference of the start delays over the four judged periods. G also
+covers boundaries that were never judged, whose overlap differs from the
+calibrated ones with the parity of K and with mismatch. A crossing lands up
+to its guard faster than the loop ran, so the guard sets the phase step of
+every crossing the loop makes near its operating band, and there the small
+near guard applies.
 
 2. Arbiter
 ==========
@@ -247,8 +258,11 @@ no X exists. The settings are listed below.
      - 1
      - Retimed fb edge that the arbiter judges
    * - G
-     - 20
-     - Guard added to the larger boundary code
+     - 28
+     - Guard added to the larger boundary code for the common X
+   * - Near guard
+     - 12
+     - Guard added to each calibrated boundary's own code
 
 The calibrated boundaries are the two next to the operating band, but one
 X serves every boundary from 400 MHz up. In the tt run with G = 4

@@ -77,6 +77,14 @@ chattering across the boundary when its lock point lies in the gap that the
 guard leaves. Each band therefore spans 512 - X codes, and a crossing moves
 K by at most one a cycle.
 
+X is that of the boundary crossed. The two boundaries of the band that was
+calibrated take their own codes, X above and X below, each its calibrated
+boundary code plus the near guard (12 codes at reset). Every other
+boundary takes the common X, the larger boundary code plus the guard G (28
+at reset). A crossing lands up to its guard faster than the loop ran, and
+the loop must walk that far down again without borrowing back, so H must
+exceed the guard by the loop's own ripple; H resets to 36.
+
 3.2 Crossings off
 -----------------
 
@@ -127,7 +135,24 @@ saturated in the same way.
      - 0
      - (K, 0.00)
 
-Band 0 has no band below it, so there F runs below X - H down to 0.
+Band 0 has no band below it, so there F runs below X - H down to 0. X in
+the table is that of the boundary crossed: X above for a carry out of the
+calibrated band or a borrow into it from the band above, X below for the
+boundary under it, the common X elsewhere.
+
+3.4 Crossing aid
+----------------
+
+A crossing changes the period by the boundary's guard and by the error of
+its calibration at once. At N = 16 the phase moves by N times that change
+in every cycle, and with two cycles from a code to the sample that sees it,
+a step of 12 codes took the TDC to full scale in the loop model before the
+proportional path had answered (failure note in section 4 of the failure
+log). The first pair of samples after a crossing that are both in range
+therefore also steps the code by their drift times the FLL gain of the
+ratio, which is the frequency error in codes, as ``freq_lock`` does. Only
+that pair is used, so a wrong gain costs one cycle and cannot chain into
+further crossings.
 
 4. Block ports
 ==============
@@ -201,7 +226,15 @@ Every block port is listed below, one table a block. Widths are in bits.
    * - ``x_code``
      - in
      - 9
-     - Compensation code X
+     - Common compensation code X
+   * - ``x_above``, ``x_below``
+     - in
+     - 9, 9
+     - Own codes of the calibrated band's boundary above and below
+   * - ``cal_band``
+     - in
+     - 5
+     - Band that calibration judged
    * - ``hysteresis``
      - in
      - 9
@@ -246,7 +279,7 @@ Every block port is listed below, one table a block. Widths are in bits.
      - 30, 15, 5
      - DCO code word, section 2.2, each bit from a flop
 
-``loop_logic`` holds the four blocks above:
+``loop_logic`` holds the four blocks above and the crossing aid:
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +304,19 @@ Every block port is listed below, one table a block. Widths are in bits.
    * - ``x_code``, ``hysteresis``
      - in
      - 9, 9
-     - X and H
+     - Common X and H
+   * - ``x_above``, ``x_below``, ``cal_band``
+     - in
+     - 9, 9, 5
+     - Own codes of the calibrated band's two boundaries, and that band
    * - ``alpha``, ``beta``
      - in
      - 12, 12
      - Loop gains
+   * - ``fll_gain``
+     - in
+     - 12
+     - Codes a step of drift, 1/256 code, for the crossing aid
    * - ``ratio``
      - in
      - 5
@@ -385,8 +426,21 @@ below.
    * - 9
      - cross_enable
      - 0 or 1
+   * - 10
+     - FLL gain
+     - ``fll_gain``, 11:0
+   * - 11
+     - X above
+     - ``x_above``, 8:0
+   * - 12
+     - X below
+     - ``x_below``, 8:0
+   * - 13
+     - Calibrated band
+     - ``cal_band``, 4:0
 
-A missing file, a wrong header or a ninth word other than 0 or 1 makes the
+A missing file, a wrong header, a ninth word other than 0 or 1, or a
+missing later word (a file of an earlier, shorter layout) makes the
 library print a line starting ``cosim_top:`` with the reason and end ngspice
 with exit status 1. ``$fatal`` is not used there, because the shim frees the
 Verilator context after setup and a ``$fatal`` or ``$finish`` then leaves
@@ -404,9 +458,10 @@ The checks of the logic are listed below.
    * - Check
      - Content
    * - Icarus testbench (``tests/rtl/loop_logic_tb.sv``, run by ``tests/test_loop_logic.py``)
-     - 55 known-answer cases: outputs known after reset, decode with
+     - Known-answer cases: outputs known after reset, decode with
        bubbles, the code map with and without crossings (X = 511 from both band edges, K = 0 and K = 30
-       under the largest correction), the DCO word at every F and every K,
+       under the largest correction, the calibrated band's own codes against the common X),
+       the crossing aid against the same carry without it, the DCO word at every F and every K,
        the filter's first steps and sign, and closed loops around a
        behavioural DCO (static error removed, locking across a band both
        ways, hysteresis in a guard gap, the runaway and the cycling over
@@ -417,7 +472,9 @@ The checks of the logic are listed below.
        only, six REF cycles (late, early, zero, a carry, a hold inside the
        hysteresis, a borrow) with X = 200 and H = 8, checked against codes
        worked by hand after every cycle, the same cycles with crossings off,
-       and the refusal of bad settings. Swapped gains, a flipped error sign,
+       with the calibrated band's own codes, and with the crossing aid
+       (an FLL gain of 256 turns a hold into a borrow), and the refusal of
+       bad settings. Swapped gains, a flipped error sign,
        a carry that leaves out X or a borrow that ignores H each fail it.
    * - Synthesis (``scripts/logic_power.py`` with ``flow/synth_logic.ys``)
      - Yosys onto sky130_fd_sc_hd at tt, then OpenSTA power at 50 MHz with
@@ -560,7 +617,9 @@ arrived 8 cycles after the enables rose ends the calibration with
 ``cal_fail``.
 So does a pass in which the moving path does not lead at code 511. Then X
 stays 511 and ``cross_enable`` stays low. Otherwise X is the larger
-boundary code plus G, at most 511, and ``cross_enable`` is set.
+boundary code plus G, at most 511, each calibrated boundary keeps its own
+code plus the near guard as X above or X below, and ``cross_enable`` is
+set. A failed calibration leaves X above and X below at 511 as well.
 
 7.5 Frequency-locked step
 -------------------------
@@ -695,14 +754,15 @@ follows ``reg_address`` in the same cycle. Addresses are 6 bits and words
      - First code of each calibration pass
    * - 0x03
      - GUARD
-     - 3:0
-     - 4
-     - G, added to the larger boundary code
+     - 5:0, 13:8
+     - 28, 12
+     - G, added to the larger boundary code for the common X, and the near
+       guard, added to each calibrated boundary's own code
    * - 0x04
      - HYSTERESIS
      - 8:0
-     - 8
-     - H of the code map
+     - 36
+     - H of the code map, to exceed the guard of any boundary crossed
    * - 0x05
      - RELOCK
      - 4:0, 9:8
@@ -723,6 +783,16 @@ follows ``reg_address`` in the same cycle. Addresses are 6 bits and words
      - 13:9, 8:0
      - read only
      - K and F of the loop state
+   * - 0x09
+     - X_ABOVE
+     - 8:0
+     - read only
+     - Own code of the calibrated band's boundary above (511 where none)
+   * - 0x0A
+     - X_BELOW
+     - 8:0
+     - read only
+     - Own code of the calibrated band's boundary below (511 where none)
    * - 0x10 + N - 8
      - ALPHA[N]
      - 11:0
