@@ -26,9 +26,9 @@ X1 and X2, rounded up. The mean cancels the first-order offsets between the
 rings, the counting paths and the arbiter, because each offset moves the
 two passes in opposite directions. The boundary above the operating band
 and the one below it are calibrated where they exist (in band 30 only the
-one below). Each of the two keeps its own code, its boundary code plus a
-near guard, and every other boundary takes the common X, the larger
-boundary code plus a guard G. Where the moving path never leads in a pass,
+one below). Each of the two keeps its own code, the larger of its two
+passes plus a near guard, and every other boundary takes the common X, the
+larger boundary code plus a guard G. Where the moving path never leads in a pass,
 no X exists.
 
 The two guards differ because they cover different errors. The near guard
@@ -261,8 +261,8 @@ no X exists. The settings are listed below.
      - 28
      - Guard added to the larger boundary code for the common X
    * - Near guard
-     - 12
-     - Guard added to each calibrated boundary's own code
+     - 8
+     - Guard added to the larger pass of each calibrated boundary
 
 The calibrated boundaries are the two next to the operating band, but one
 X serves every boundary from 400 MHz up. In the tt run with G = 4

@@ -78,8 +78,8 @@ guard leaves. Each band therefore spans 512 - X codes, and a crossing moves
 K by at most one a cycle.
 
 X is that of the boundary crossed. The two boundaries of the band that was
-calibrated take their own codes, X above and X below, each its calibrated
-boundary code plus the near guard (12 codes at reset). Every other
+calibrated take their own codes, X above and X below, each the larger of
+its two calibration passes plus the near guard (8 codes at reset). Every other
 boundary takes the common X, the larger boundary code plus the guard G (28
 at reset). A crossing lands up to its guard faster than the loop ran, and
 the loop must walk that far down again without borrowing back, so H must
@@ -617,8 +617,8 @@ arrived 8 cycles after the enables rose ends the calibration with
 ``cal_fail``.
 So does a pass in which the moving path does not lead at code 511. Then X
 stays 511 and ``cross_enable`` stays low. Otherwise X is the larger
-boundary code plus G, at most 511, each calibrated boundary keeps its own
-code plus the near guard as X above or X below, and ``cross_enable`` is
+boundary code plus G, at most 511, each calibrated boundary keeps the
+larger of its two passes plus the near guard as X above or X below, and ``cross_enable`` is
 set. A failed calibration leaves X above and X below at 511 as well.
 
 7.5 Frequency-locked step
@@ -755,9 +755,9 @@ follows ``reg_address`` in the same cycle. Addresses are 6 bits and words
    * - 0x03
      - GUARD
      - 5:0, 13:8
-     - 28, 12
+     - 28, 8
      - G, added to the larger boundary code for the common X, and the near
-       guard, added to each calibrated boundary's own code
+       guard, added to the larger pass of each calibrated boundary
    * - 0x04
      - HYSTERESIS
      - 8:0

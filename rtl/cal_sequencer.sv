@@ -99,6 +99,7 @@ module cal_sequencer #(
     logic [8:0]         best;
     logic [9:0]         guarded;
     logic [9:0]         near;
+    logic [8:0]         later;
 
     always_comb begin
         moving_leads = second_pass ? !leads : leads;
@@ -120,7 +121,11 @@ module cal_sequencer #(
         boundary  = 9'(pass_mean);
         best      = (found_any && largest > boundary) ? largest : boundary;
         guarded   = {1'b0, best} + {4'd0, guard};
-        near      = {1'b0, boundary} + {4'd0, near_guard};
+        // A boundary's own code starts from the larger of its two passes:
+        // where the rings' offset differs between the two bands, the mean
+        // can fall far below the boundary, the larger pass much less.
+        later     = (9'(high_next) > first_result) ? 9'(high_next) : first_result;
+        near      = {1'b0, later} + {4'd0, near_guard};
     end
 
     // ======================================================================= sequence

@@ -85,7 +85,7 @@ module registers (
             ratio_written <= 1'b0;
             x_start       <= 9'd192;
             guard         <= 6'd28;
-            near_guard    <= 6'd12;
+            near_guard    <= 6'd8;
             hysteresis    <= 9'd36;
             enable_delay  <= '0;
             first_trim    <= '0;

@@ -34,7 +34,7 @@ TARGET_PERIOD    = 1.25e-9     # 800 MHz picks the operating band
 RATIO            = 4           # both counters during a comparison
 COMPARE_EDGE     = 1           # retimed fb edge judged by the arbiter
 GUARD            = 28          # G, codes added to the larger boundary result
-NEAR_GUARD       = 12          # codes added to each calibrated boundary's own result
+NEAR_GUARD       = 8           # codes added to the larger pass of each calibrated boundary
 SEARCH_LIMIT     = 10          # comparisons a pass before the search gives up
 BISECT_WIDTH     = 4           # codes of a bracket halved, not cut by its leads
 SPINE_LOAD       = 150e-15
@@ -111,9 +111,17 @@ def boundary_code(first, second):
     return int(math.ceil((first + second) / 2))
 
 
-def near_code(code, guard=NEAR_GUARD):
-    """Own code of a calibrated boundary: its result plus the near guard, or None."""
-    return None if code is None else min(FINE_MAX, code + guard)
+def near_code(first, second, guard=NEAR_GUARD):
+    """Own code of a calibrated boundary: the larger pass plus the near guard, or None.
+
+    The mean of the passes cancels an offset between the rings that is the
+    same in both bands. Where it differs between the bands, the mean can
+    fall far below the boundary (42 codes in one mismatch sample at tt),
+    and the larger pass much less.
+    """
+    if first is None or second is None:
+        return None
+    return min(FINE_MAX, max(first, second) + guard)
 
 
 def boundary_x(lower, band, x_code, near):
@@ -746,8 +754,7 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
     below = ("below" in result.passes, boundary_code(*result.passes.get("below", (None, None))))
     result.x_code = final_code(above, below, guard)
     if result.x_code is not None:
-        result.near = {name: near_code(boundary_code(*result.passes[name]), near_guard)
-                       for name in result.passes}
+        result.near = {name: near_code(*result.passes[name], near_guard) for name in result.passes}
     result.minutes = (clock.time() - begin) / 60
     result.cpu_minutes = child_cpu() - cpu_begin
     return result

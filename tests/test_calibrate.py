@@ -448,10 +448,12 @@ def test_calibrated_boundaries_take_their_own_codes_and_the_rest_x():
     assert cal.boundary_x(30, 30, 268, {"below": 250}) == 268
 
 
-def test_near_code_adds_its_guard_and_saturates():
-    assert cal.near_code(228, 12) == 240
-    assert cal.near_code(505, 12) == cal.FINE_MAX
-    assert cal.near_code(None, 12) is None
+def test_near_code_takes_the_larger_pass_in_either_order_and_saturates():
+    assert cal.near_code(139, 236, 8) == 244
+    assert cal.near_code(236, 139, 8) == 244
+    assert cal.near_code(505, 500, 8) == cal.FINE_MAX
+    assert cal.near_code(None, 236, 8) is None
+    assert cal.near_code(236, None, 8) is None
 
 
 def test_staircase_times_each_calibrated_boundary_at_its_own_code():

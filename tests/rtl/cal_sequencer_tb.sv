@@ -202,8 +202,8 @@ module cal_sequencer_tb;
         //         name                                   K  fail    X  comps  cycles
         set_bands(150.0, 141.0);
         calibrate("N = 8 band, boundary above larger",   18, 0,    202,    32, 0);
-        check("own codes 198 + 2 above and 178 + 2 below, band 18",
-              x_above == 200 && x_below == 180 && cal_band == 18);
+        check("own codes 209 + 2 above and 189 + 2 below, the later passes, band 18",
+              x_above == 211 && x_below == 191 && cal_band == 18);
 
         // the replica starting 20 ps late swaps the two passes; the mean holds
         set_delays(200.0, 220.0);
@@ -213,14 +213,14 @@ module cal_sequencer_tb;
         set_delays(220.0, 200.0);
         set_bands(132.0, 150.0);
         calibrate("boundary below larger",               18, 0,    222,    36, 0);
-        check("own codes 178 + 2 above and 218 + 2 below", x_above == 180 && x_below == 220);
+        check("own codes 189 + 2 above and 229 + 2 below", x_above == 191 && x_below == 231);
 
         // a single boundary at either end of the coarse range
         set_bands(150.0, 150.0);
         calibrate("K = 30 has only the boundary below", 30, 0,    182,    16, 0);
-        check("K = 30: no X above", x_above == 511 && x_below == 180 && cal_band == 30);
+        check("K = 30: no X above", x_above == 511 && x_below == 191 && cal_band == 30);
         calibrate("K = 0 has only the boundary above",   0, 0,    182,    16, 0);
-        check("K = 0: no X below", x_above == 180 && x_below == 511 && cal_band == 0);
+        check("K = 0: no X below", x_above == 191 && x_below == 511 && cal_band == 0);
 
         // judged edges 15 ns after the start, later than one REF period
         set_delays(15020.0, 15000.0);
