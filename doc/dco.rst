@@ -590,6 +590,19 @@ tt, ss_hot and ff_cold, of which the two fine transients took 19.0, 18.8
 and 20.0. Each timed code costs about 4.3 of its periods, most of them the
 latency of the synchroniser.
 
+In the CI run at commit 906fa7c the bench took 30.8, 25.6 and 36.8 minutes,
+of which the fine transients took 18.7, 18.5 and 18.6. The fine transients
+hold 1.02 to 1.07 times the time steps that their step limit allows, so the
+limit and not the truncation error sets their cost, at 14 to 18 ms of CPU a
+step. The limit cannot be raised. In scratch decks of seven codes of band 28
+at tt, written by the bench with the pair (28, 255), (28, 256) twice and
+(28, 127), (28, 128) once (schematic, run folders base_tt, s120_tt and
+s100_tt), 120 and 100 time steps a period moved the three steps by up to 0.22
+and 0.52 ps against 150. Nor can the codes come closer together. A window holds its
+three rising edges only if four falls of ``ring_in`` lie between two load
+edges, so load edges at least four periods apart are the floor of the
+schedule, 7 % under its present spacing.
+
 The overlap ratio of band K is the fine range of band K+1,
 period(K+1, 0) - period(K+1, 511), over the coarse step below it,
 period(K, 511) - period(K+1, 511). A compensation code exists only where it is
@@ -682,6 +695,13 @@ are listed below.
      - Smallest distance of a settling code bit from the nearer edge of its
        window, negative outside it.
 
+The two changes of a step run are nine periods of the slower code apart, and
+every run ends 7.5 periods after its last change. In the CI run at commit
+906fa7c every change window closed within 6.2 periods of its change, and the
+bench fails where a window outlasts its run. ngspice keeps only the nodes
+that the bench reads. ``glitch_minutes`` is the CPU time of the finished
+ngspice runs. Up to the CI run at commit 906fa7c it was their elapsed time.
+
 6. Known misses
 ===============
 
@@ -710,7 +730,39 @@ band 30 is therefore left as it was, and only the odd cell was changed.
 the varactors lag by one traversal. The period errors of the top band (up to
 152 ps across a borrow at tt) show that lag.
 
-Bench ``dco_glitch`` takes 15 to 30 minutes of ngspice a corner, against the
-5 minutes planned. Every change needs three to four cycles of load latency and
+Bench ``dco_glitch`` takes 13 to 24 CPU minutes a corner, against the 5
+minutes planned. Every change needs three to four cycles of load latency and
 two periods after it, and each run starts from standby so that the change can
-be placed against the sampling edge.
+be placed against the sampling edge. The twelve runs that find the sampling
+edges and the periods hold about a third of the time steps, and the eleven
+runs of changes the rest. Every time step costs 33 to 44 ms of CPU.
+
+The run time is listed below, from the schematic. The CI run at commit
+906fa7c printed elapsed minutes. Scratch runs
+gss2, gtt2 and gff2 ran the present schedule and gave every figure of that
+CI run unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - ss_hot
+     - tt
+     - ff_cold
+   * - CI run, minutes
+     - 13.4
+     - 16.5
+     - 24.5
+   * - CI run, time steps
+     - 24243
+     - 29336
+     - 35045
+   * - gss2, gtt2, gff2, CPU minutes
+     - 12.7
+     - 14.8
+     - 23.6
+   * - gss2, gtt2, gff2, time steps
+     - 22563
+     - 27261
+     - 32576

@@ -9,6 +9,7 @@ and the code bus changing BUS_DELAY later, as behind the code register.
 """
 import csv
 import re
+import resource
 import sys
 from concurrent import futures
 from pathlib import Path
@@ -45,6 +46,13 @@ CAPTURE = {
 
 # Periods from a change to the first acting traversal, by the kind of input.
 LATENCY = {"load": 5.5, "bus": 1.5}
+
+# Periods after the latency before the next change of a run, and before the
+# end of the run after its last change. Every change window of the CI run at
+# commit 906fa7c closed within 6.2 periods of its change, and judge() fails
+# a window that outlasts the run.
+SPACING = 3.5
+TAIL    = 2.0
 
 
 # ======================================================================= DCO netlist
@@ -166,7 +174,8 @@ def build(corner, line, kind, plans, name, first=0):
 
     # Every instant has an edge in flight, so the step is set by truncation error.
     deck.add("", ".option method=trap trtol=1 klu")
-    commands = []
+    probes = sorted({probe for plan in plans for probe in plan.probes()})
+    commands = [f"save {' '.join(probes)}"]
     for index, plan in enumerate(plans):
         commands += [deck.alter(node, events) for node, events in plan.events(kind).items()]
         commands += [f"tran {plan.step:.4g} {plan.stop:.6g} 0 {plan.step:.4g}",
@@ -175,15 +184,24 @@ def build(corner, line, kind, plans, name, first=0):
     return deck
 
 
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def simulate(corner, line, kind, plans, name):
-    """Every plan's waveform, the plans split into up to JOBS decks run side by side."""
+    """Every plan's waveform, the plans split into up to JOBS decks run side by side.
+
+    The minutes returned are the CPU time of the finished ngspice runs.
+    """
     size = -(-len(plans) // JOBS)
     parts = [(first, plans[first:first + size]) for first in range(0, len(plans), size)]
+    before = cpu_minutes()
     with futures.ThreadPoolExecutor(JOBS) as pool:
-        minutes = sum(pool.map(
+        list(pool.map(
             lambda part: dk.run(build(corner, line, kind, part[1], name, part[0]), f"{name}_{part[0]}", corner.workdir),
             parts))
-    return [wave.load(corner.workdir / f"{name}{index}.txt") for index in range(len(plans))], minutes
+    return [wave.load(corner.workdir / f"{name}{index}.txt") for index in range(len(plans))], cpu_minutes() - before
 
 
 # ======================================================================= bands
@@ -252,7 +270,8 @@ def sweep_plans(kind, bands, starts, periods, vdd):
                 run_cases.append((names[index], coarse, old, new, periods,
                                   f"{node} {direction}" if controlled else "none",
                                   offset if controlled else None, skew if controlled else -skew))
-                when += (LATENCY[kind] + 3.5) * max(periods[old], periods[new])
+                after = SPACING if index < len(codes) - 1 else TAIL
+                when += (LATENCY[kind] + after) * max(periods[old], periods[new])
             plan.stop = when
             plans.append(plan)
             cases.append(run_cases)
