@@ -698,9 +698,10 @@ are listed below.
 The two changes of a step run are nine periods of the slower code apart, and
 every run ends 7.5 periods after its last change. In the CI run at commit
 906fa7c every change window closed within 6.2 periods of its change, and the
-bench fails where a window outlasts its run. ngspice keeps only the nodes
-that the bench reads. ``glitch_minutes`` is the CPU time of the finished
-ngspice runs. Up to the CI run at commit 906fa7c it was their elapsed time.
+bench fails where a window outlasts its run. Every deck runs with device
+bypass, and ngspice keeps only the nodes that the bench reads.
+``glitch_minutes`` is the CPU time of the finished ngspice runs. Up to the CI
+run at commit 906fa7c it was their elapsed time.
 
 6. Known misses
 ===============
@@ -730,17 +731,22 @@ band 30 is therefore left as it was, and only the odd cell was changed.
 the varactors lag by one traversal. The period errors of the top band (up to
 152 ps across a borrow at tt) show that lag.
 
-Bench ``dco_glitch`` takes 13 to 24 CPU minutes a corner, against the 5
+Bench ``dco_glitch`` takes 8 to 18 CPU minutes a corner, against the 5
 minutes planned. Every change needs three to four cycles of load latency and
 two periods after it, and each run starts from standby so that the change can
 be placed against the sampling edge. The twelve runs that find the sampling
 edges and the periods hold about a third of the time steps, and the eleven
-runs of changes the rest. Every time step costs 33 to 44 ms of CPU.
+runs of changes the rest. Every time step costs 22 to 32 ms of CPU with
+device bypass and 33 to 44 ms without it.
 
-The run time is listed below, from the schematic. The CI run at commit
-906fa7c printed elapsed minutes. Scratch runs
-gss2, gtt2 and gff2 ran the present schedule and gave every figure of that
-CI run unchanged.
+The run time is listed below, from the schematic. The CI run at commit 906fa7c
+printed elapsed minutes. Scratch runs gss2, gtt2 and gff2 ran the present
+schedule without device bypass and gave every figure of that CI run unchanged.
+Scratch runs gss1, gtt1 and gff1 ran the present bench. Against the CI run
+they moved no pulse figure of any case by more than 0.07 % of the new period,
+``select_margin_ps`` by more than 0.06 ps or a period error by more than
+1.1 ps. ``min_pulse_pct`` moved by +0.02, +0.01 and -0.03 % at ss_hot, tt and
+ff_cold, and X of the middle band at ff_cold from 262 to 261.
 
 .. list-table::
    :header-rows: 1
@@ -766,3 +772,11 @@ CI run unchanged.
      - 22563
      - 27261
      - 32576
+   * - gss1, gtt1, gff1, CPU minutes
+     - 8.3
+     - 10.9
+     - 17.7
+   * - gss1, gtt1, gff1, time steps
+     - 22549
+     - 27226
+     - 33077

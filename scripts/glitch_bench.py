@@ -172,8 +172,10 @@ def build(corner, line, kind, plans, name, first=0):
     for node, events in plans[0].events(kind).items():
         deck.driver(node, events)
 
-    # Every instant has an edge in flight, so the step is set by truncation error.
-    deck.add("", ".option method=trap trtol=1 klu")
+    # Every instant has an edge in flight, so the step is set by truncation
+    # error. Device bypass skips the devices whose terminals have not moved,
+    # mostly the idle code flops, and saves a quarter to a third of the time.
+    deck.add("", ".option method=trap trtol=1 klu bypass=1")
     probes = sorted({probe for plan in plans for probe in plan.probes()})
     commands = [f"save {' '.join(probes)}"]
     for index, plan in enumerate(plans):
