@@ -264,13 +264,15 @@ no X exists. The settings are listed below.
      - 8
      - Guard added to the larger pass of each calibrated boundary
 
-The calibrated boundaries are the two next to the operating band, but one
-X serves every boundary from 400 MHz up. In the tt run with G = 4
-(``cal_tt2``) the boundaries with K even needed more X the lower they lay
-(boundary changes of -4.6, -2.7, -0.5 and +3.1 ps at K = 26, 24, 22 and
-20), while those with K odd dropped by 17 to 28 ps. G was raised to 20,
-which is 5.4 codes for the rise at K = 20 and about 10 codes of margin for
-mismatch and for the scatter of X. It is not sized statistically.
+The common X serves every boundary from 400 MHz up except the two that
+were calibrated. In a tt run with G = 4 (``cal_tt2``) the boundaries with K
+even needed more X the lower they lay (boundary changes of -4.6, -2.7, -0.5
+and +3.1 ps at K = 26, 24, 22 and 20). G = 20 then left mismatch samples 1
+and 5 rising by 3.85 and 0.96 ps at K = 23 and 20 in the CI run at commit
+906fa7c, and G = 28 met the row in every sample. G is not sized
+statistically. The near guard of 8 codes over the larger pass was chosen
+on the runs of section 6 themselves, so those runs do not test it
+independently.
 
 5. Testbench dco_cal
 ====================
@@ -458,11 +460,14 @@ samples at tt.
 -----------
 
 The table below gives the schematic figures of bench ``dco_cal`` with
-G = 20, from ``signoff sim`` with no samples (run folders
-``build/signoff/cal_corners`` for ss_hot and ff_cold, and the nominal run
-of ``build/signoff/cal_samples`` for tt). The CPU minutes are the bench's
-own figure, ngspice included. Every run peaked at 2.98 GB, in its
-comparisons deck.
+G = 28 and a near guard of 8, from ``signoff sim`` with no samples at
+ss_hot and ff_cold (run folders ``build/signoff/g5ss.sim.dco_cal`` and
+``build/signoff/g5ff.sim.dco_cal``) and the nominal run of the mismatch
+set at tt (``build/signoff/g5mm.sim.dco_cal``). The two passes of each
+calibrated boundary are given as first and second, and the boundary
+changes at the calibrated boundaries are those of their own codes. The
+CPU minutes are the bench's own figure, ngspice included, while three
+other runs of the bench and two loop decks shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -476,131 +481,128 @@ comparisons deck.
      - 27
      - 29
      - 25
-   * - ``x_above``
-     - 220
-     - 260
-     - 235
-   * - ``x_below``
-     - 259
-     - 215
-     - 270
+   * - Passes above
+     - 232, 239
+     - 267, 265
+     - 253, 255
+   * - Passes below
+     - 237, 240
+     - 210, 208
+     - 240, 249
    * - ``x_code``
-     - 279
-     - 280
-     - 290
+     - 267
+     - 294
+     - 282
+   * - ``x_near_above``, ``x_near_below``
+     - 247, 248
+     - 275, 218
+     - 263, 257
+   * - ``near_change_above_ps``, ``near_change_below_ps``
+     - -8.63, -9.80
+     - -14.92, -7.47
+     - -6.05, -3.15
    * - ``comparisons``
-     - 14
-     - 13
-     - 20
+     - 15
+     - 15
+     - 21
    * - ``decision_errors``
      - 0
      - 0
      - 0
-   * - ``start_difference_above_ps``
-     - 1.30
-     - 30.84
-     - 0.75
-   * - ``start_difference_below_ps``
-     - 8.59
-     - 14.23
-     - 5.78
    * - ``period_rise_ps``
-     - -6.33 (K = 20)
-     - -22.84 (K = 29)
-     - -0.80 (K = 16)
+     - -8.63 (K = 27)
+     - -7.47 (K = 28)
+     - -3.15 (K = 24)
    * - ``period_rise_error_ps``
-     - 1.11
-     - 0.48
-     - 0.47
+     - 2.62
+     - 0.44
+     - 1.52
    * - ``drop_max_ps``
-     - 37.15 (K = 27)
-     - 46.77 (K = 27)
-     - 28.65 (K = 23)
+     - 17.31 (K = 25)
+     - 56.99 (K = 26)
+     - 19.26 (K = 16)
    * - ``dco_cal_cpu_minutes``
-     - 13.67
-     - 13.07
-     - 43.50
+     - 12.36
+     - 12.61
+     - 29.49
 
-Row ``monotonic`` (0 ps) is met at every corner, by 0.80 ps at ff_cold
-(K = 16), and the stretch row ``boundary_drop`` (3 ps) is missed at every
-corner. With G = 4 the same
-bench gave a rise of +3.12 ps at K = 20 at tt (run ``cal_tt2``, X = 263)
-and -12.07 ps at K = 29 at ss_hot (run ``cal_ss1``, X = 264), 13.1 and
-13.2 CPU minutes. The boundary changes alternate with the parity of K,
-because the even and odd coarse cells differ, and the drop comes from the
-odd boundaries.
+Row ``monotonic`` (0 ps) is met at every corner, by 3.15 ps at ff_cold,
+where the worst boundary is the calibrated one below the operating band.
+The stretch row ``boundary_drop`` (3 ps) is missed at every corner. At
+ss_hot the two calibrated boundaries differ by 57 codes, so the common X
+of 294 drops the period by 44 to 57 ps at every boundary it serves, and the
+loop's crossings next to its band step by 15 and 7 ps.
 
 6.2 Mismatch
 ------------
 
-The table below gives the mismatch samples at tt with G = 20. Samples 1
-to 3 come from ``signoff sim`` with six samples (run folder
-``build/signoff/cal_samples``, stopped after sample 3 for lack of
-time). Samples 5 and 6 were run outside signoff in
-``build/signoff/cal_manual``, each with the header that signoff wrote for
-sample 1 and its seed changed to the sample's. The printed figures of
-sample 6 were lost when its log was overwritten, so its row comes from
-its ``staircase.csv`` and ``comparisons.csv``, and its minutes are wall
-minutes. Sample 4 was not run.
+The table below gives the six mismatch samples at tt from the same set
+(``build/signoff/g5mm.sim.dco_cal``, ``signoff sim`` with six samples).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 14 14 22 16 14
+   :widths: 10 16 16 10 14 20 14
 
    * - Sample
-     - x_above
-     - x_below
+     - Passes above
+     - Passes below
      - X
+     - Own codes
      - ``period_rise_ps``
-     - ``drop_max_ps``
      - CPU min
    * - 1
-     - 214
-     - 253
-     - 273
-     - -2.42 (K = 20)
-     - 37.71
-     - 20.23
+     - 139, 236
+     - 205, 269
+     - 265
+     - 244, 277
+     - -2.83 (K = 23)
+     - 26.27
    * - 2
-     - 224
-     - 257
-     - 277
-     - -4.59 (K = 22)
-     - 32.95
-     - 15.08
+     - 237, 250
+     - 232, 247
+     - 272
+     - 258, 255
+     - -3.73 (K = 26)
+     - 11.91
    * - 3
-     - 223
-     - 248
-     - 268
-     - +1.66 (K = 24)
-     - 27.17
-     - 18.50
+     - 229, 252
+     - 209, 235
+     - 269
+     - 260, 243
+     - -10.54 (K = 20)
+     - 16.45
+   * - 4
+     - 234, 239
+     - 235, 241
+     - 266
+     - 247, 249
+     - -5.92 (K = 19)
+     - 12.84
    * - 5
-     - 213
-     - 251
-     - 271
-     - -2.51 (K = 20)
-     - 31.94
-     - 15.14
+     - 218, 246
+     - 220, 240
+     - 260
+     - 254, 248
+     - -6.05 (K = 20)
+     - 15.39
    * - 6
-     - 222
-     - 257
-     - 277
-     - -3.69 (K = 22)
-     - 33.15
-     - about 16
+     - 255, 225
+     - 207, 229
+     - 268
+     - 263, 237
+     - -5.37 (K = 26)
+     - 14.15
 
-Sample 3 misses row ``monotonic_mismatch`` with a rise of 1.66 ps at
-K = 24, a boundary that is not calibrated. Its X came out 11 codes below
-the run without mismatch, while its boundaries with K even needed as much
-as before, so G = 20 was short by about 3 codes there. The other four
-samples met the row by 2.42 ps or more, each at an even boundary below the
-calibrated ones (K = 20 or 22).
-
-Mismatch between the rings moved the two passes of a boundary up to 33
-codes from their mean (sample 1, 220 and 286 below), and the means stayed
-within 11 codes of the run without mismatch. The samples took 16 to 21
-comparisons against 14 at tt without mismatch.
+Row ``monotonic_mismatch`` (0 ps in every sample) is met, by 2.83 ps in
+sample 1 at K = 23, a boundary served by the common X. The own codes
+changed the period at their boundaries by -3.73 to -20.97 ps. Sample 1's
+first pass above the band ended 97 codes below its second, and the mean of
+the two would have left its own code 42 codes under the boundary (failure
+53). Sample 4 gave two decisions that disagreed with the waveform leads by
+more than the 5 ps allowed to the arbiter. The samples took 14 to 26
+comparisons against 15 at tt without mismatch, and the nine runs 151 CPU
+minutes in all, against 181 in the CI run at commit 906fa7c, mostly from
+device bypass in the calibration decks.
 
 7. Known limits
 ===============
@@ -614,11 +616,9 @@ The limits below stand against the rows of this bench.
    * - Limit
      - Effect
    * - Run time
-     - 13.1 to 13.7 CPU minutes a run at tt and ss_hot, 43.5 at ff_cold and
-       15.1 to 20.2 a mismatch sample, against about 10 planned, for nine
-       runs in all. The comparisons take three quarters of it, 28 s each at
-       tt and about 70 s each at ff_cold, where every time step costs about
-       2.5 times as much as at tt.
+     - 12.4 and 12.6 CPU minutes at tt and ss_hot, 29.5 at ff_cold and 11.9
+       to 26.3 a mismatch sample (section 6), against about 10 planned, for
+       nine runs in all. The comparisons take about three quarters of it.
    * - Memory
      - The comparisons deck peaks at 2.98 GB, over the 2 GB planned for
        runs that share the machine in CI (section 5.1).
@@ -627,12 +627,17 @@ The limits below stand against the rows of this bench.
        loop never enters them.
    * - Period resolution
      - Two periods a staircase code, with a standard error of up to
-       3.4 ps, against a boundary row of 0 ps and a stretch row of 3 ps.
-   * - One X
+       2.8 ps in the runs of section 6, against a boundary row of 0 ps and
+       a stretch row of 3 ps.
+   * - Common X
      - The calibration sees only the two boundaries next to the operating
-       band, and G covers the others. It was raised from 4 to 20 after the
-       tt run found a rise at K = 20, and it is not sized statistically.
-       Mismatch sample 3 still rises by 1.66 ps at K = 24.
+       band, and G covers the others. It is not sized statistically, and it
+       drops the period by up to 57 ps a boundary at ss_hot, so a loop that
+       leaves its calibrated band crosses with that step.
+   * - Own codes
+     - The larger pass plus 8 codes was chosen on the runs that test it.
+       A replica whose offset differs more between two bands than in the
+       six samples run could still leave an own code under its boundary.
    * - Start delay
      - X is the code at which the first fb edges meet. It differs from the
        code at which the periods meet by the difference of the start delays

@@ -255,3 +255,5 @@ DCO code path and bench, second pass
 51. **The guard register is narrower than the guard the rings need.** ``registers.sv`` holds G in 4 bits with a reset value of 4, and ``cal_sequencer.sv`` adds it to the boundary code, while bench dco_cal needs G = 20 on the schematic at tt, ss_hot and ff_cold (CI run at commit 906fa7c) and G = 28 for five mismatch samples at tt (scratch run g28). Fixed: G is 6 bits with a reset value of 28, and the near guard of entry 52 has its own 6 bits in the same register.
 52. **A guard of 28 codes ran the TDC to full scale at every crossing.** With G = 28 in the logic's reset values, bench ``logic`` (local runs of ``scripts/logic_bench.py cases``, model at tt) missed case ``crossings_k30``: with H = 8 the loop borrowed and carried 5 times each across the boundary below band 30 at N = 16 and reached 16 TDC steps, and with H = 36 one borrow reached 16 steps and lost lock. Cause: a crossing lands up to its guard faster or slower than the loop ran, the phase moves by N times that change every cycle, and two cycles pass before the code answers, so a step of about 10 codes already filled the TDC's 16 steps (G = 12 reached 16 steps, G = 8 reached 10). With H under the guard, the loop walked back below X - H and borrowed again. Fix: the two boundaries of the calibrated band take their own codes plus a near guard (12 first, 8 since entry 53), only the others take the common X with G = 28; H resets to 36; and the first pair of samples after a crossing steps the code by its drift times the FLL gain. Every logic case then passes, the band-end cases with a largest error of 6 steps at a near guard of 12 and 8 and 7 steps at 8. The band-end case drifts by 5 % at both ends, where band 30 drifted by 3 %, because the drift must carry the code below X - H = X - 36 to cross.
 53. **An own code 42 codes under its boundary.** With each calibrated boundary's own code taken as the mean of its passes plus 12, bench dco_cal (scratch run g4, schematic) rose by 17.07 ps at K = 27 in mismatch sample 1 at tt. Its passes at that boundary were 139 and 236, 97 codes apart, and their mean 188, where the periods put the boundary near 230. Cause: the mean cancels an offset between the main ring and the replica only where it is the same in both bands, and in this sample the replica's band 28 ran about 35 ps a period ahead of the main's while its band 27 matched (leads of 172 ps at code 233 in the first pass). Fix: the own code is the larger pass plus a near guard of 8. On the g4 runs that rule would have left every calibrated boundary of tt, ss_hot, ff_cold and samples 1 to 4 at or above the boundary the periods give, by 7 codes or more with the guard; the rule and the guard were chosen on those same runs, so they are not held out.
+54. **Scratch glitch decks gave other figures than signoff.** Decks run outside signoff read the top carry's spine pulse as 46.82 % against 47.06 % in the CI run and spent 40 to 60 s parsing. Cause: signoff's start-up file (``ngbehavior=hsa``, ``ng_nomodcheck``, ``numdgt=10``) was not read. Fix: scratch decks are run with ``SPICE_USERINIT_DIR`` set to signoff's spice folder, after which they repeat the CI figures.
+55. **``glitch_minutes`` was elapsed time.** The glitch bench printed wall minutes under a CPU heading, so runs that shared the machine read long. Fix: the CPU time of the finished ngspice runs, as ``dco_minutes`` gives it.
