@@ -17,24 +17,26 @@ a pull-in across a band takes up to a few hundred cycles. The bench
 corner.
 
 1. The compensation calibration (replica and arbiter on transistors) gives
-   X and the period of the bands beside the target. It times the operating
-   band and the band above at F = 0 and F = 511, and the band below at
-   F = 511 alone.
-2. The fit run puts the transistor DCO, with ``clk_buffer`` and 150 fF of
-   spine, ``div_tspc`` and ``retime_flop``, at two fine codes 16 codes either
-   side of the lock estimate, then at each band end that the calibration
-   did not time. Each code is read from six DCO cycles after its load edge,
-   because the DCO takes a code three to four cycles after that edge. The
-   run gives the local fine step, the divider latency, the time of the
-   first fb after a start and the missing band ends.
-3. The TDC fit run reads the transistor TDC at 16 known fb delays and fits
+   X and a first estimate of the lock code (K, F) from its band periods.
+2. The probe run holds the transistor DCO path at that estimate for ten
+   periods. The estimate is moved by the probe's period error over the
+   calibration's mean fine step of the band.
+3. The fit run puts the transistor DCO, with ``clk_buffer`` and 150 fF of
+   spine, ``div_tspc`` and ``retime_flop``, at two fine codes 16 codes
+   either side of the moved estimate, then at both ends of the lock band
+   and of the band that the settling run starts in. Each code is read from
+   six DCO cycles after its load edge, because the DCO takes a code three
+   to four cycles after that edge. The run gives the band law, the local
+   fine step, the divider latency and the time of the first fb after a
+   start at the estimate.
+4. The TDC fit run reads the transistor TDC at 16 known fb delays and fits
    the TDC step and the phase error read as mid-scale (the offset).
-4. The settling run closes the loop through the co-simulated logic around
-   behavioural stand-ins fitted in steps 1 to 3, and starts beside a band
+5. The settling run closes the loop through the co-simulated logic around
+   behavioural stand-ins fitted in steps 3 and 4, and starts beside a band
    edge with a phase error of about 300 ps.
-5. The transistor run closes the loop on transistors alone, started at the
+6. The transistor run closes the loop on transistors alone, started at the
    lock code, for ten reference cycles.
-6. The logic power comes from OpenSTA on the synthesised netlist at 50 MHz.
+7. The logic power comes from OpenSTA on the synthesised netlist at 50 MHz.
 
 Every figure below names the run that made it. All come from the schematic,
 with estimated wire loads and no extraction.
@@ -75,13 +77,14 @@ measured steps. The table below lists the settings.
 
 The stand-in DCO (``tests/standins/dco.spice``) integrates its phase from a
 period that the bench computes from the code pins with the band law of step
-1 and step 2. The law is straight between the measured fine codes of each
-band. The stand-in raises fb once every 16 cycles of its phase, so it also
+3. The law is straight between the measured fine codes of each band. It
+holds no period of the calibration, which times its decks at a longer step
+(section 4). The stand-in raises fb once every 16 cycles of its phase, so it also
 stands in for the divider and the retime flop, and the fb count of this run
 is 16 by construction. Its code takes effect 2.5 DCO periods after the
 logic sets it, as the transistor DCO takes its code bus two to three cycles
 after the REF edge on its ``load`` input. The stand-in TDC (``tests/standins/tdc.spice``) is a
-delay line of event delays with the step and offset of step 3, so the
+delay line of event delays with the step and offset of step 4, so the
 offset of the transistor TDC stays in the measured phase error. Both are
 bench files and never part of the IP. The run fails if the loop reaches a
 band that the law does not hold.
@@ -116,10 +119,13 @@ Every analog block is on transistors: the DCO with ``clk_buffer`` and the
 150 fF spine, ``div_tspc``, ``retime_flop``, the TDC with a kit inverter on
 each output, and the replica and ``cal_arbiter`` stopped as in tracking.
 The logic is co-simulated, and REF drives the ``load`` input of the DCO.
-The run starts at the lock code with fb late by
-the TDC offset plus three TDC steps, so that the first correction is a few
-codes. REF is placed from the first fb time of the fit run, corrected by
-the change of period between the fit code and the lock code.
+The run starts at the lock code with fb late by the TDC offset plus three
+TDC steps, so that the first correction is a few codes. REF is placed from
+the first fb time of the fit run, corrected by the change of period between
+the fit's start code and the lock code. Its driver's input edge is placed
+earlier by the REF delay of the TDC fit run, because the phase error is read
+where REF crosses half the supply at the TDC. The run ends two DCO periods
+after the last REF edge's 1 ns, so that a DCO edge follows the last fb.
 
 A cycle's fb count is the number of DCO edges between consecutive fb rising
 edges and must be 16. A correction is judged wherever the filter, fed with
@@ -133,30 +139,113 @@ when fewer than ten fb intervals are recorded, when no correction is large
 enough to judge, or when any judged correction goes the wrong way, because
 the settling run stands for the circuit only while these hold.
 
-Every transistor deck runs with device bypass (``.option bypass=1``). The
-time step of these decks is set by the truncation error at the ring's
-edges, not by the largest step given to ``tran``, so a larger step saves
-nothing. In a 14 ns window of the transistor loop deck (the DCO start),
-a largest step of 25 ps and of 62.5 ps gave 1117 and 1036 time points
-for the same 2.1 CPU minutes, and ``trtol`` = 20 or ``itl4`` = 50 left the
-point count unchanged. Bypass cut the same window from 2.08 to 1.71 CPU
-minutes with the same points, because the stopped replica and the idle
-TDC slices are no longer evaluated at every iteration.
+The bench fails as well when the first transistor cycle starts more than
+three TDC steps from its planned error, because such a run pulls in with a
+saturated TDC and does not show the loop in lock.
 
-The transistor deck of the run in section 5 was run again without bypass
-for its first two cycles (66 ns, 10.4 CPU minutes). It gave the same TDC
-words (26 and 32), codes (483 and 473) and fb counts (16 and 16) as the
-run with bypass, phase errors within 0.6 ps and cycle periods within
-0.05 ps.
+Every transistor deck of the bench (probe, fit, TDC fit and transistor run)
+runs with device bypass, a largest step of 10 ps and the tolerances
+``abstol`` = 1e-10, ``vntol`` = 1e-5 and ``chgtol`` = 1e-13, so that the
+fits time the DCO and TDC as the transistor run does. The calibration keeps
+its own step of a fiftieth of the period, at most 25 ps, and only X and the
+first lock estimate are taken from it.
+
+The step was found from the offset of the earlier tt run, in which the
+transistor cycles ran about 13 ps a period faster than the fit at the same
+code. The fit deck then ran at a largest step of 25 ps and held it at
+nearly every point, and the loop deck's truncation-error control held its
+own steps between 4 and 21 ps (median 12 ps), with 242 rejected points in
+24 ns. Short decks held at (27, 483) from the start of the ring at tt
+showed the step alone to be the cause, as the table below lists. Each
+period is the mean of the eleven periods after 9 ns in a 24 ns run, from
+scratch runs made outside signoff on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Deck
+     - Largest step (ps)
+     - Tolerances
+     - Period (ps)
+     - Points
+     - CPU min
+   * - Fit deck
+     - 25
+     - default
+     - 1242.8
+     - 1008
+     - 0.91
+   * - Fit deck, ``load`` on REF, TDC clocked by REF
+     - 25
+     - default
+     - 1242.6
+     - 1035
+     - 0.83
+   * - Fit deck
+     - 10
+     - default
+     - 1227.9
+     - 2419
+     - 1.57
+   * - Fit deck
+     - 5
+     - default
+     - 1225.6
+     - 4820
+     - 2.89
+   * - Fit deck with replica, arbiter and their drivers
+     - 10
+     - default
+     - 1227.9
+     - 2419
+     - 2.97
+   * - Loop deck
+     - 25
+     - default
+     - 1228.3
+     - 2032
+     - 3.63
+   * - Loop deck
+     - 10
+     - default
+     - 1227.5
+     - 2669
+     - 3.93
+   * - Loop deck, replica pins on ideal sources
+     - 10
+     - default
+     - 1227.6
+     - 2675
+     - 3.21 to 3.40
+   * - Loop deck, replica pins on ideal sources
+     - 10
+     - loose
+     - 1227.9
+     - 2431
+     - 2.66
+
+The load pulse, the clocked TDC and the replica leave the period within
+0.2 ps, and the co-simulated drivers, monitors and bridges of the loop deck
+within 0.6 ps at the same step. The period error of the trapezoidal rule
+grows about as the square of the step, so the ring reads 2.3 ps (0.2 %)
+slow at 10 ps against 5 ps and 17 ps (1.4 %) slow at 25 ps. The looser
+tolerances end the rejected points, take 3.7 in place of 4.1 iterations a
+point and cut the deck's CPU by about a sixth. The replica's static pins
+are held by ideal sources in place of kit inverters, which cuts it by
+about a tenth. Neither feeds an IP supply.
 
 5. Results
 ==========
 
-The figures below come from one run of bench ``loop`` at tt (1.8 V, 25 C),
-made with ``signoff sim`` from ``benches/long.toml`` on the schematic, with
-the bench of this revision except the fit's reading window (section 6).
-The run took 44.5 CPU minutes on a machine shared with other simulations.
-The table below lists the CPU minutes of its parts.
+The figures below come from scratch run ``loop2tt`` of bench ``loop`` at tt
+(1.8 V, 25 C), made with ``signoff sim`` on the schematic. Its first
+transistor deck ended 1 ns after the last REF edge and placed REF by its
+driver's input edge, so the run stopped at the fb count of the last
+interval. The transistor cycles were run again, outside signoff, from the
+deck that the bench of this revision writes for the fits of ``loop2tt``
+(run ``resume2_tt``), and the figures of that deck are given. The parts
+took the CPU minutes below on a machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -164,18 +253,22 @@ The table below lists the CPU minutes of its parts.
 
    * - Part
      - CPU minutes
-   * - Calibration (band runs and 21 comparisons)
-     - 12.2
-   * - Fit run
-     - 2.3
+   * - Calibration (band runs and comparisons)
+     - 8.1
+   * - Probe run
+     - 1.2
+   * - Fit run, six codes
+     - 7.8
    * - TDC fit run
-     - 1.0
-   * - Settling run, 118 cycles
-     - 0.1
+     - 1.7
+   * - Settling run, 600 cycles
+     - 0.4
    * - Transistor run, ten cycles
-     - 28.9
+     - 26.1
    * - Logic power
-     - 0.04
+     - 0.1
+   * - Sum
+     - 45.3
 
 The next table lists the block fits.
 
@@ -188,33 +281,51 @@ The next table lists the block fits.
      - Unit
      - Run and type
    * - ``x_code``
-     - 262
+     - 267
      -
      - calibration, transistors
-   * - ``lock_k``, ``lock_f``
-     - 27, 482.6
+   * - ``probe_f``
+     - 471
      -
-     - calibration and fit, transistors
+     - calibration, transistors
+   * - ``probe_period_ps``
+     - 1235.2
+     - ps
+     - probe, transistors
+   * - ``lock_k``, ``lock_f``
+     - 27, 445.9
+     -
+     - fit, transistors
    * - ``fine_step_ps``
-     - 0.460
+     - 0.576
      - ps
      - fit, transistors
    * - ``divider_latency_ps``
-     - 246
+     - 244.6
      - ps
      - fit, transistors
    * - ``tdc_step_ps``
-     - 26.6
+     - 26.12
      - ps
      - TDC fit, transistors
    * - ``tdc_offset_ps``
-     - -3.9
+     - 0.18
+     - ps
+     - TDC fit, transistors
+   * - ``ref_delay_ps``
+     - 93.0
      - ps
      - TDC fit, transistors
    * - ``loop_gain``
-     - 0.249
+     - 0.317
      -
      - fit and TDC fit
+
+The calibration's law put the lock at (27, 471), where the probe read
+1235.2 ps, and the fit at 10 ps put it at (27, 445.9). Against the earlier
+run at 25 ps the lock moved down by 37 codes, and the fine step fell from
+0.633 to 0.576 ps, the TDC step from 26.6 to 26.1 ps and the TDC offset
+from -3.9 to +0.2 ps.
 
 The settling run gave the figures below.
 
@@ -227,35 +338,35 @@ The settling run gave the figures below.
      - Unit
      - Run and type
    * - Start code
-     - (28, 258)
+     - (28, 263)
      -
      - settling, behavioural DCO and TDC
    * - ``settle_start_distance``
-     - 25.4
+     - 62.1
      - codes
      - settling, behavioural DCO and TDC
    * - ``settle_start_error_ps``
-     - -329.1
+     - -328.0
      - ps
      - settling, behavioural DCO and TDC
    * - ``settle_settled_cycle``
-     - 65 of 118
+     - 318 of 600
      -
      - settling, behavioural DCO and TDC
    * - ``final_error_ps``
-     - 12.7
+     - 18.8
      - ps
      - settling, behavioural DCO and TDC
    * - ``settle_final_offset_ps``
-     - 6.2
+     - -14.1
      - ps
      - settling, behavioural DCO and TDC
    * - ``settle_period_error_ps``
-     - 0.27
+     - 0.08
      - ps
      - settling, behavioural DCO and TDC
    * - ``band_crossings``
-     - 1
+     - 3
      -
      - settling, behavioural DCO and TDC
    * - ``settle_settled_crossings``
@@ -264,10 +375,13 @@ The settling run gave the figures below.
      - settling, behavioural DCO and TDC
 
 The run starts in band 28 just above its borrow threshold, with fb early,
-and the first correction borrows into band 27. The phase error then grows
-to -2.06 ns with the TDC saturated while the frequency error is worked off
-at the integral gain, and the loop pulls in from cycle 53 and stays within
-two TDC steps from cycle 65.
+and the first correction borrows into band 27. Because the lock lies 62
+codes away, fb slips by more than the TDC range in every cycle, and the
+phase error wraps through a whole reference period 18 times while the
+integral path works off the frequency error. One of these slips reads fb
+late and carries back into band 28 at cycle 26, which borrows again at
+cycle 36. The loop pulls in from about cycle 260 and stays within two TDC
+steps from cycle 318, at (27, 446) with one code of dither.
 
 The transistor run gave the figures below.
 
@@ -288,15 +402,27 @@ The transistor run gave the figures below.
      -
      - transistor run
    * - ``transistor_corrections``, ``transistor_sign_errors``
-     - 2, 0
+     - 1, 0
      -
      - transistor run
+   * - ``transistor_planned_error_ps``
+     - 78.6
+     - ps
+     - transistor run
    * - ``transistor_start_error_ps``
-     - -260.8
+     - 80.7
+     - ps
+     - transistor run
+   * - ``transistor_start_miss_steps``
+     - 0.08
+     -
+     - transistor run
+   * - ``transistor_final_error_ps``
+     - 80.8
      - ps
      - transistor run
    * - ``transistor_period_error_ps``
-     - 14.2
+     - 1.80
      - ps
      - transistor run
    * - ``power_mw_analog``
@@ -312,44 +438,117 @@ The transistor run gave the figures below.
      - mW
      - sum
 
-Every cycle counted 16 DCO edges, and both judged corrections lowered the
-code while fb was early. The run did not start in lock, however. It was
-set to start with fb 75.8 ps late at the lock code (27, 483), and fb came
-260.8 ps early, with a DCO period 14.2 ps short in the first cycle. The
-TDC saturated from the second cycle, and the code fell from 483 to 464 at
-the integral gain over the ten cycles. Over these cycles the period stayed
-12.6 to 14.0 ps under the band law at the code applied, so the DCO of the
-transistor loop deck runs about 13 ps (28 fine codes) faster than the fit
-run's DCO at the same code.
+Every cycle counted 16 DCO edges. The run started with fb 80.7 ps late
+against 78.6 ps planned, 0.08 TDC steps off. At the first sampled REF edge
+the filter asked for 2.8 codes up, and the code went from 446 to 448 while
+the period fell by 1.73 ps. The later corrections were under one code and
+were not judged. The error passed zero at cycle 5 and stayed within one
+TDC step from there (-18.5 to +3.0 ps), at (27, 445). Over the ten cycles
+the period stayed within 1.8 ps of 1250 ps.
+
+The transistor deck of ``loop2tt``, with REF placed by its input edge, was
+run again with the default tolerances at the same 10 ps step (run
+``finer_tt``, 32.1 CPU minutes against about 25 for the bench's
+tolerances). Every cycle counted 16 DCO edges in both. The table below
+lists the cycles of the two runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18
+
+   * - Cycle
+     - Error (ps), bench tolerances
+     - Error (ps), default tolerances
+     - TDC word, bench / default
+     - F, bench / default
+   * - 1
+     - -11.7
+     - -20.7
+     - 17 / 17
+     - 446 / 446
+   * - 2
+     - -10.5
+     - -30.8
+     - 17 / 18
+     - 445 / 445
+   * - 3
+     - -4.0
+     - -35.3
+     - 17 / 18
+     - 445 / 444
+   * - 4
+     - 4.0
+     - -28.8
+     - 16 / 18
+     - 445 / 444
+   * - 5
+     - 12.1
+     - -20.7
+     - 16 / 17
+     - 445 / 443
+   * - 6
+     - 20.9
+     - -8.0
+     - 15 / 17
+     - 445 / 444
+   * - 7
+     - 29.9
+     - 0.7
+     - 15 / 16
+     - 446 / 444
+   * - 8
+     - 31.5
+     - 7.9
+     - 15 / 16
+     - 446 / 445
+   * - 9
+     - 30.7
+     - 8.4
+     - 15 / 16
+     - 446 / 445
+   * - 10
+     - 30.2
+     - 7.2
+     - 15 / 16
+     - 446 / 445
+
+The default tolerances put the first fb 9 ps earlier after 20 ns of ring,
+which matches the 0.3 ps a period that the short decks of section 4 showed
+between the two. The TDC then read one step more at cycle 2, and the two
+runs kept up to two codes and 20 to 33 ps apart, each within 36 ps of
+zero. Because this deck started one TDC step early, no correction reached
+one code in either run, so neither judged a sign; every code move that was
+made went the way the filter asked.
 
 6. Open points
 ==============
 
-The offset of about 13 ps between the DCO of the transistor loop deck and
-that of the fit run is not explained. Until it is, the ten transistor
-cycles start off lock and pull in with a saturated TDC, and the lock code
-of the settling run's law differs from the transistor loop's by about 28
-codes.
-
-In the run above the fit read each code's period from three periods after
-its code change, while the DCO takes a code three to four cycles after its
-load edge. The periods at (27, 467) and (27, 499) each included one period
-of the previous code, and (26, 0), which the calibration did not time,
-read 1575 ps against about 1682 ps, because it included one period of
-(27, 499). The fit now reads from six cycles after the load edge and holds
-each code for 13 periods. A fit run alone with this window, on the codes
-of the run above (3.0 CPU minutes), read 1260.5 ps at (27, 467), 1240.3 ps
-at (27, 499) and 1681.1 ps at (26, 0), so the local fine step is 0.633 ps
-and not 0.460 ps, the loop gain 0.34 and not 0.25, and the lock code
-stays (27, 483.6). The settling run was repeated outside signoff, with
-the bench's own functions, on the calibration periods of the run above,
-this fit and the same TDC fit. It started at (28, 258) 24.4 codes off,
-crossed one band, stayed within two TDC steps from cycle 50 of 126, and
-gave 29.4 ps over the last 10 cycles, a limit cycle of about one TDC step
-either way. It took 0.09 CPU minutes. The whole bench has not been run
-with this fit.
-
 The bench takes about 45 CPU minutes at tt, over the 20 minutes that CI
-allows a bench at a corner, so it stays in ``benches/long.toml``. The
-transistor run is 29 of them. The lock rows at ss_hot and ff_cold were not
-run.
+allows a bench at a corner, so it stays in ``benches/long.toml``. The ten
+transistor cycles are 26 of them. They cost 0.11 CPU minutes a ns at the
+10 ps step, against 0.16 with the default tolerances and kit-inverter ties
+at that step, and 0.13 in the earlier run, whose solver took its own
+longer steps.
+
+The whole bench with both fixes of section 5 has run at ss_hot and ff_cold
+only (section 7). At tt its transistor cycles were run from the bench's deck
+outside signoff.
+
+The calibration still times its periods at a fiftieth of the period, at
+most 25 ps, so they read about 1.2 % long at tt. The bench takes only X and
+the first lock estimate from it. X compares two rings timed at the same
+step, and how much the step moves it has not been measured.
+
+From the band edge beside the lock the settling run starts 62 codes off at
+tt, so it slips cycles for about 250 reference cycles before it pulls in,
+because the co-simulated logic has no frequency-locked step.
+
+At the same start code the transistor loop's first fb came 12 ps later
+than the fit's, where the one code between them should make it 11 ps
+earlier. The REF delay of the loop deck was 19 ps longer than the TDC fit's
+(111.8 against 93.0 ps), because REF also drives the DCO's ``load`` input
+there. The two nearly cancel, and the cause of the first is not known.
+
+The finer-tolerance comparison was made on the deck that started one TDC
+step early, so it judged no correction.
+

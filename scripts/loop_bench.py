@@ -41,13 +41,14 @@ HYSTERESIS   = 8
 START_ERROR  = 300e-12
 START_STEPS  = 4
 LOCK_STEPS   = 3
+START_MISS   = 3
 SETTLED      = measure.SETTLED_CYCLES
 SETTLE_MIN   = 60
 SETTLE_MAX   = 600
 LOCK_CYCLES  = 10
 FINE_SPAN    = 16
 SPINE_LOAD   = 150e-15
-STEPS        = 50
+TRAN_STEP    = 10e-12
 SETTLE_STEP  = 100e-12
 TAKE_DELAY   = 2.5 * TARGET
 LOAD_EDGE    = 0.2e-9
@@ -272,7 +273,7 @@ class Start:
     distance: float
 
 
-def choose_start(law, lock, x_code, hysteresis=HYSTERESIS, margin=None):
+def choose_start(bands, lock, x_code, hysteresis=HYSTERESIS, margin=None):
     """Start code a few proportional steps past the nearer band edge of the lock.
 
     From the band above, the start sits just above the borrow threshold
@@ -285,16 +286,36 @@ def choose_start(law, lock, x_code, hysteresis=HYSTERESIS, margin=None):
     coarse, fine = lock
     here = position(coarse, fine, x_code)
     candidates = []
-    if coarse + 1 in law.bands and x_code - hysteresis + margin >= 0:
+    if coarse + 1 in bands and x_code - hysteresis + margin >= 0:
         start = (coarse + 1, x_code - hysteresis + margin)
         candidates.append(Start(*start, -1, position(*start, x_code) - here))
-    if coarse - 1 in law.bands:
+    if coarse - 1 in bands:
         start = (coarse - 1, deck.FINE_MAX - margin)
         candidates.append(Start(*start, +1, here - position(*start, x_code)))
     candidates = [item for item in candidates if item.distance > 0]
     if not candidates:
         raise BenchError(f"lock code ({coarse}, {fine:.0f}) has no measured band edge beside it")
     return min(candidates, key=lambda item: item.distance)
+
+
+def refined_fine(fine, period, target, slope):
+    """Fine code that gives target, from the period at fine and a slope in seconds per code."""
+    if not (slope > 0 and math.isfinite(period) and period > 0):
+        raise BenchError(f"no usable slope ({slope:.3g}) or period ({period:.3g}) for the lock estimate")
+    return fine + (period - target) / slope
+
+
+def fit_codes(coarse, centre, start_coarse):
+    """Codes of the fit run: two beside the lock and both ends of the lock and start bands."""
+    codes = [(coarse, centre - FINE_SPAN), (coarse, centre + FINE_SPAN)]
+    for band in sorted({coarse, start_coarse}):
+        codes += [(band, 0), (band, deck.FINE_MAX)]
+    return codes
+
+
+def predicted_first_fb(fit, law, lock):
+    """First fb of a start at lock, from the fit run's start at a nearby code."""
+    return fit.first_fb + fit.edges_to_fb * (law.period(*lock) - law.period(*fit.start_code))
 
 
 def settling_cycles(distance, fine_step, tdc_step, limit=SETTLE_MAX):
@@ -352,11 +373,15 @@ def behavioural_dco(lines, law, vdd):
               f"Xdco en period fb VDD 0 dco_standin ratio={RATIO}")
 
 
-def control(lines, stop, vectors, name, step=TARGET / STEPS):
-    # Device bypass skips the stopped replica and the idle TDC slices
-    # between their edges. The time step follows the ring's edges, not the
-    # step given here, so bypass is where the transistor run saves time.
-    lines.add("", ".option method=trap klu bypass=1")
+def control(lines, stop, vectors, name, step=TRAN_STEP):
+    # Every transistor deck of this bench shares one largest step and one
+    # set of tolerances, so the fits time the DCO and TDC exactly as the
+    # loop deck runs them. At a fiftieth of the period (25 ps) the ring
+    # ran 15 ps slow at tt against 10 ps, while the loop deck's solver
+    # held its own steps near 12 ps, and the fit mistimed the loop by 28
+    # fine codes. The looser current and charge tolerances end the
+    # rejected steps of the loop deck and save a sixth of its time.
+    lines.add("", ".option method=trap klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13")
     lines.control(f"save {' '.join(vectors)}",
                   f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                   f"wrdata {name}.txt {' '.join(vectors)}")
@@ -366,6 +391,7 @@ def control(lines, stop, vectors, name, step=TARGET / STEPS):
 @dataclass
 class Fit:
     periods: dict
+    start_code: tuple
     start_period: float
     first_fb: float
     edges_to_fb: float
@@ -377,16 +403,12 @@ class Fit:
 # code's periods are read from six cycles after its load edge.
 FIT_TAKE  = 6
 FIT_DWELL = 13
+PROBE_PERIODS = 10
 
 
-def fit_run(corner, lock_code, codes):
-    """DCO path on transistors: first fb from a start at lock_code, then a period at each code.
-
-    The start is the same as that of the transistor loop, so the first fb
-    there comes at first_fb plus edges_to_fb times the change of period.
-    """
-    enable, release = ENABLE_AT, RELEASE_AT
-    lines = new_deck("vertile loop: DCO and divider fit", corner)
+def dco_path_deck(corner, title, start, times, codes):
+    """DCO path on transistors from start, taking each code at its time with a load pulse."""
+    lines = new_deck(title, corner)
     lines.include(DCO_SPICE, TDC_SPICE)
     supplies(lines)
     transistor_dco(lines, "load")
@@ -397,21 +419,43 @@ def fit_run(corner, lock_code, codes):
         lines.tie(pin, bit, supply="VDDB")
     for pin in Q_PINS:
         lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
-    lines.driver("en", [(0.0, 0), (enable, 1)], supply="VDDB")
-    lines.driver("div_rst", [(0.0, 1), (release, 0)], supply="VDDB")
+    lines.driver("en", [(0.0, 0), (ENABLE_AT, 1)], supply="VDDB")
+    lines.driver("div_rst", [(0.0, 1), (RELEASE_AT, 0)], supply="VDDB")
+    schedule = [(0.0, start)] + list(zip(times, codes))
+    for pin in deck.CODE_PINS:
+        lines.driver(pin, [(when, deck.code_bits(*code)[pin]) for when, code in schedule], supply="VDDB")
+    loads = [(0.0, 0)]
+    for when in times:
+        loads += [(when + COSIM_DELAY, 1), (when + COSIM_DELAY + 5e-9, 0)]
+    lines.driver("load", loads, supply="VDDB")
+    return lines
 
+
+def probe_period(corner, code):
+    """Period of the transistor DCO path held at one code from its start."""
+    lines = dco_path_deck(corner, "vertile loop: DCO probe", code, [], [])
+    control(lines, ENABLE_AT + PROBE_PERIODS * TARGET, ["v(tap)"], "probe")
+    minutes = deck.run(lines, "probe", corner.workdir)
+    data = wave.load(corner.workdir / "probe.txt")
+    taps = wave.crossings(data["time"], data["v(tap)"], corner.vdd / 2, "rise")
+    inside = taps[taps > ENABLE_AT + 3 * TARGET]
+    if len(inside) < 4:
+        raise BenchError(f"probe run: {len(inside)} DCO edges at {code}")
+    return float(np.mean(np.diff(inside))), minutes
+
+
+def fit_run(corner, start, codes):
+    """DCO path on transistors: first fb from a start code, then a period at each code.
+
+    The start lies near that of the transistor loop, so the first fb there
+    comes at first_fb plus edges_to_fb times the change of period.
+    """
+    enable = ENABLE_AT
     period = TARGET
     first = enable + (RATIO + 3) * period
     dwell = FIT_DWELL * period
-    times = [0.0] + [first + index * dwell for index in range(len(codes))]
-    schedule = [lock_code] + list(codes)
-    for pin in deck.CODE_PINS:
-        lines.driver(pin, [(when, deck.code_bits(*code)[pin]) for when, code in zip(times, schedule)],
-                     supply="VDDB")
-    loads = [(0.0, 0)]
-    for when in times[1:]:
-        loads += [(when + COSIM_DELAY, 1), (when + COSIM_DELAY + 5e-9, 0)]
-    lines.driver("load", loads, supply="VDDB")
+    times = [first + index * dwell for index in range(len(codes))]
+    lines = dco_path_deck(corner, "vertile loop: DCO and divider fit", start, times, codes)
     stop = times[-1] + dwell
     control(lines, stop, ["v(tap)", "v(fb_count)", "v(fb)"], "fit")
     minutes = deck.run(lines, "fit", corner.workdir)
@@ -421,7 +465,7 @@ def fit_run(corner, lock_code, codes):
     taps = wave.crossings(t, data["v(tap)"], half, "rise")
     fb = wave.crossings(t, data["v(fb)"], half, "rise")
     counts = wave.crossings(t, data["v(fb_count)"], half, "rise")
-    if len(fb) == 0 or fb[0] > times[1] or len(counts) == 0:
+    if len(fb) == 0 or fb[0] > times[0] or len(counts) == 0:
         raise BenchError("fit run: no fb before the first code change")
     before = taps[(taps > enable) & (taps < fb[0])]
     if len(before) < 6:
@@ -430,12 +474,12 @@ def fit_run(corner, lock_code, codes):
     latency = float(counts[0] - taps[taps < counts[0]][-1])
 
     periods = {}
-    for code, begin in zip(codes, times[1:]):
+    for code, begin in zip(codes, times):
         inside = taps[(taps > begin + COSIM_DELAY + FIT_TAKE * period) & (taps < begin + dwell)]
         if len(inside) < 4:
             raise BenchError(f"fit run: too few DCO edges at {code}")
         periods[code] = float(np.mean(np.diff(inside)))
-    return Fit(periods, start_period, float(fb[0]), float((fb[0] - before[0]) / start_period),
+    return Fit(periods, tuple(start), start_period, float(fb[0]), float((fb[0] - before[0]) / start_period),
                latency, minutes)
 
 
@@ -445,7 +489,11 @@ TDC_SWEEP  = [(-370e-12 + 40e-12 * index) for index in range(16)]
 
 
 def tdc_fit_run(corner):
-    """Transistor TDC read at known fb delays; returns step, offset and minutes."""
+    """Transistor TDC read at known fb delays; returns step, offset, REF delay and minutes.
+
+    The REF delay runs from a driver's input edge to the REF crossing at
+    the TDC, so that a REF edge can be placed by its crossing.
+    """
     lines = new_deck("vertile loop: TDC fit", corner)
     lines.include(TDC_SPICE)
     supplies(lines)
@@ -475,7 +523,8 @@ def tdc_fit_run(corner):
     rows = ["error_ps  ones"] + [f"{error * 1e12:8.1f}  {count:4d}" for error, count in zip(errors, ones)]
     (corner.workdir / "tdc_fit_codes.txt").write_text("\n".join(rows) + "\n")
     step, offset = measure.tdc_fit(errors, ones)
-    return step, offset, minutes
+    planned = 2e-9 + TDC_PERIOD * np.arange(len(TDC_SWEEP))
+    return step, offset, float(np.mean(rises - planned)), minutes
 
 
 # ======================================================================= loop runs
@@ -523,13 +572,13 @@ def loop_deck(corner, name, law, x_code, start, ref_edges, stop, transistors, td
 
     if transistors:
         lines.section("replica and arbiter, stopped as in tracking")
+        # These pins never move while tracking, so ideal sources hold them
+        # in place of kit inverters that would be solved at every step.
         replica = deck.code_bits(min(start[0] + 1, deck.COARSE_MAX), x_code)
-        for pin in deck.CODE_PINS:
-            lines.tie(f"replica_{pin}", replica[pin], supply="VDDB")
-        lines.tie("replica_en", 0, supply="VDDB")
-        lines.tie("replica_load", 0, supply="VDDB")
-        lines.tie("replica_rst", 1, supply="VDDB")
-        lines.tie("clear", 1, supply="VDDB")
+        levels = {f"replica_{pin}": replica[pin] for pin in deck.CODE_PINS}
+        levels.update(replica_en=0, replica_load=0, replica_rst=1, clear=1)
+        for node, bit in levels.items():
+            lines.add(f"V{node} {node} 0 {vdd if bit else 0:g}")
         lines.add(instance("Xreplica", "replica", REPLICA_SPICE, replica_nets()),
                   "Xarbiter fb replica_fb clear comp_leads VDD 0 cal_arbiter",
                   f"Xleads_load comp_leads 0 0 VDDB VDDB comp_leads_logic {LOAD}")
@@ -655,8 +704,12 @@ def write_record(corner, name, record, x_code):
     print(text, end="")
 
 
-def loop_run(corner, name, law, x_code, start, error, cycles, transistors, predicted_fb=None, tdc=None):
-    """Start run to the first fb where none is predicted, then the loop with REF placed to give error."""
+def loop_run(corner, name, law, x_code, start, error, cycles, transistors, predicted_fb=None, tdc=None,
+             ref_delay=0.0):
+    """Start run to the first fb where none is predicted, then the loop with REF placed to give error.
+
+    ref_delay is the time from a REF driver's input edge to its crossing.
+    """
     minutes = 0.0
     if predicted_fb is None:
         probe = reference_edges(REF_PERIOD + 0.2e-9, 1)
@@ -664,8 +717,11 @@ def loop_run(corner, name, law, x_code, start, error, cycles, transistors, predi
                           probe[0] + 2.3e-9 + (RATIO + 6) * TARGET, transistors, tdc)
         minutes += deck.run(lines, f"{name}_start", corner.workdir)
         predicted_fb = first_fb(corner, f"{name}_start")
-    edges = reference_edges(predicted_fb - error, cycles)
-    lines = loop_deck(corner, name, law, x_code, start, edges, edges[-1] + 1e-9, transistors, tdc)
+    edges = reference_edges(predicted_fb - error - ref_delay, cycles)
+    # The run goes on two DCO periods past the last fb, because the fb
+    # count of the last interval needs a DCO edge after its fb edge.
+    stop = edges[-1] + 1e-9 + 2 * TARGET
+    lines = loop_deck(corner, name, law, x_code, start, edges, stop, transistors, tdc)
     minutes += deck.run(lines, name, corner.workdir)
     record = read_record(corner, name, x_code)
     record.minutes = minutes
@@ -673,10 +729,15 @@ def loop_run(corner, name, law, x_code, start, error, cycles, transistors, predi
     return record
 
 
-def transistor_failures(counts, cycles, sign_errors, judged, ratio=RATIO):
-    """What the transistor cycles got wrong, as messages; empty where they pass."""
+def transistor_failures(counts, cycles, sign_errors, judged, start_miss, ratio=RATIO):
+    """What the transistor cycles got wrong, as messages; empty where they pass.
+
+    start_miss is the first error less the planned one, in TDC steps.
+    """
     counts = np.asarray(counts, int)
     failures = []
+    if not abs(start_miss) <= START_MISS:
+        failures.append(f"started {start_miss:+.1f} TDC steps from the planned error")
     if len(counts) < cycles:
         failures.append(f"{len(counts)} fb intervals, {cycles} needed")
     wrong = counts[counts != ratio]
@@ -720,15 +781,28 @@ def main():
     coarse, fine = law.lock(TARGET)
     figure("x_code", x_code)
 
-    # local fine gain, divider latency and the band ends that calibration left out
-    centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
-    fit_codes = [(coarse, centre - FINE_SPAN), (coarse, centre + FINE_SPAN)] + missing_ends(calibration.periods)
+    # lock estimate at the bench's own step
+    # The calibration times its periods at a longer step, which lengthens
+    # them, so its law places the lock only roughly. Every period of the
+    # law below comes from this bench's decks.
+    guess = int(round(min(max(fine, 0), deck.FINE_MAX)))
     cpu = calibrate.child_cpu()
-    fit = fit_run(corner, (coarse, centre), fit_codes)
+    probe, probe_minutes = probe_period(corner, (coarse, guess))
+    slope = (law.period(coarse, 0) - law.period(coarse, deck.FINE_MAX)) / deck.FINE_MAX
+    fine = refined_fine(guess, probe, TARGET, slope)
+    figure("probe_minutes", probe_minutes)
+    figure("probe_cpu_minutes", calibrate.child_cpu() - cpu)
+    figure("probe_period_ps", probe * 1e12)
+    figure("probe_f", guess)
+
+    # local fine gain, divider latency and the ends of the bands the loop uses
+    centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
+    band_range = [band for band in (coarse - 1, coarse, coarse + 1) if 0 <= band <= deck.COARSE_MAX]
+    start_coarse = choose_start(band_range, (coarse, centre), x_code).coarse
+    cpu = calibrate.child_cpu()
+    fit = fit_run(corner, (coarse, centre), fit_codes(coarse, centre, start_coarse))
     figure("fit_cpu_minutes", calibrate.child_cpu() - cpu)
-    periods = dict(calibration.periods)
-    periods.update(fit.periods)
-    law = BandLaw(periods)
+    law = BandLaw(fit.periods)
     coarse, fine = law.lock(TARGET)
     fine_step = law.local_step(coarse, centre)
     figure("fit_minutes", fit.minutes)
@@ -739,17 +813,18 @@ def main():
 
     # TDC step and offset on transistors
     cpu = calibrate.child_cpu()
-    tdc_step, tdc_offset, tdc_minutes = tdc_fit_run(corner)
+    tdc_step, tdc_offset, ref_delay, tdc_minutes = tdc_fit_run(corner)
     figure("tdc_fit_minutes", tdc_minutes)
     figure("tdc_fit_cpu_minutes", calibrate.child_cpu() - cpu)
     figure("tdc_step_ps", tdc_step * 1e12)
     figure("tdc_offset_ps", tdc_offset * 1e12)
+    figure("ref_delay_ps", ref_delay * 1e12)
     figure("loop_gain", measure.loop_gain(ALPHA_WORD / 256, RATIO, fine_step, tdc_step))
     figure("alpha_code", ALPHA_WORD)
     figure("beta_code", BETA_WORD)
 
     # settling run on the fitted stand-ins
-    start = choose_start(law, (coarse, fine), x_code)
+    start = choose_start(law.bands, (coarse, fine), x_code)
     # The model ignores cycle slips, so the run is twice its estimate.
     cycles = 2 * settling_cycles(start.distance, fine_step, tdc_step, limit=SETTLE_MAX) + SETTLED
     cycles = min(SETTLE_MAX, max(SETTLE_MIN, cycles))
@@ -780,12 +855,11 @@ def main():
 
     # ten cycles on transistors from the lock code
     lock_fine = int(round(fine))
-    lock_period = law.period(coarse, lock_fine)
-    predicted = fit.first_fb + fit.edges_to_fb * (lock_period - fit.start_period)
+    predicted = predicted_first_fb(fit, law, (coarse, lock_fine))
     error = tdc_offset + LOCK_STEPS * tdc_step
     cpu = calibrate.child_cpu()
     locked = loop_run(corner, "transistor", law, x_code, (coarse, lock_fine), error,
-                      LOCK_CYCLES, transistors=True, predicted_fb=predicted)
+                      LOCK_CYCLES, transistors=True, predicted_fb=predicted, ref_delay=ref_delay)
     steps = measure.decoded_errors(locked.ones)
     expected = measure.expected_changes(steps, ALPHA_WORD, BETA_WORD)[:-1]
     places = np.array([position(k, f, x_code) for k, f in zip(locked.coarse, locked.fine)])
@@ -794,6 +868,9 @@ def main():
     figure("transistor_cpu_minutes", calibrate.child_cpu() - cpu)
     figure("transistor_cycles", len(locked.ref))
     figure("transistor_start_error_ps", locked.errors[0] * 1e12)
+    figure("transistor_planned_error_ps", error * 1e12)
+    start_miss = (locked.errors[0] - error) / tdc_step
+    figure("transistor_start_miss_steps", start_miss)
     figure("transistor_final_error_ps", float(np.nanmax(np.abs(locked.errors))) * 1e12)
     figure("transistor_count_errors", int(np.count_nonzero(locked.counts != RATIO)) + max(0, LOCK_CYCLES - len(locked.counts)))
     figure("transistor_corrections", judged)
@@ -815,7 +892,7 @@ def main():
 
     # The transistor cycles must count N and correct the right way, or
     # the settling run's figures do not stand for the circuit.
-    failures = transistor_failures(locked.counts, LOCK_CYCLES, sign_errors, judged)
+    failures = transistor_failures(locked.counts, LOCK_CYCLES, sign_errors, judged, start_miss)
     if failures:
         raise BenchError("transistor run: " + "; ".join(failures))
 

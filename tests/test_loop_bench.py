@@ -74,7 +74,7 @@ def test_position_joins_bands_at_x():
 
 def test_lock_near_the_top_starts_above_with_fb_early():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law, (26, 480.0), 171, hysteresis=8, margin=4)
+    start = bench.choose_start(law.bands, (26, 480.0), 171, hysteresis=8, margin=4)
     assert (start.coarse, start.fine, start.sign) == (27, 171 - 8 + 4, -1)
     # the start sits 512 - 8 + 4 codes up the scale from band 26's F = 0
     assert start.distance == pytest.approx(508 - 480)
@@ -82,7 +82,7 @@ def test_lock_near_the_top_starts_above_with_fb_early():
 
 def test_lock_near_the_bottom_starts_below_with_fb_late():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law, (26, 190.0), 171, hysteresis=8, margin=4)
+    start = bench.choose_start(law.bands, (26, 190.0), 171, hysteresis=8, margin=4)
     assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
     assert start.distance == pytest.approx(190 - 171 + 1 + 4)
 
@@ -90,7 +90,7 @@ def test_lock_near_the_bottom_starts_below_with_fb_late():
 def test_start_needs_a_measured_band_beside_the_lock():
     law = bench.BandLaw(linear_periods(735, 150, 0.44, bands=(26,)))
     with pytest.raises(deck.BenchError):
-        bench.choose_start(law, (26, 300.0), 171)
+        bench.choose_start(law.bands, (26, 300.0), 171)
 
 
 def test_settling_estimate_grows_with_the_start_distance():
@@ -164,7 +164,7 @@ def test_segment_decoder_gives_the_binary_count():
 
 def test_lock_in_the_hysteresis_gap_still_starts_below():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law, (26, 168.0), 171, hysteresis=8, margin=4)
+    start = bench.choose_start(law.bands, (26, 168.0), 171, hysteresis=8, margin=4)
     assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
     assert start.distance == pytest.approx(168 - 171 + 1 + 4)
 
@@ -189,20 +189,58 @@ def test_dco_and_replica_nets_cover_the_present_levels():
 
 # ======================================================================= transistor cycles
 def test_transistor_cycles_pass_with_n_and_right_corrections():
-    assert bench.transistor_failures([16] * 10, 10, 0, 2) == []
+    assert bench.transistor_failures([16] * 10, 10, 0, 2, 0.4) == []
 
 
 def test_transistor_cycles_fail_on_a_count_off_by_one_either_way():
     for wrong in (15, 17, 8, 32):
         counts = [16] * 10
         counts[3] = wrong
-        failures = bench.transistor_failures(counts, 10, 0, 2)
+        failures = bench.transistor_failures(counts, 10, 0, 2, 0.0)
         assert failures == [f"fb count {wrong} where 16 is due"]
 
 
 def test_transistor_cycles_fail_on_a_wrong_sign_short_or_unjudged_record():
-    assert bench.transistor_failures([16] * 10, 10, 1, 2) == ["1 of 2 corrections went the wrong way"]
-    assert bench.transistor_failures([16] * 9, 10, 0, 2) == ["9 fb intervals, 10 needed"]
-    assert bench.transistor_failures([16] * 10, 10, 0, 0) == ["no correction large enough to judge"]
-    assert bench.transistor_failures([], 10, 0, 0) == ["0 fb intervals, 10 needed",
-                                                       "no correction large enough to judge"]
+    assert bench.transistor_failures([16] * 10, 10, 1, 2, 0.0) == ["1 of 2 corrections went the wrong way"]
+    assert bench.transistor_failures([16] * 9, 10, 0, 2, 0.0) == ["9 fb intervals, 10 needed"]
+    assert bench.transistor_failures([16] * 10, 10, 0, 0, 0.0) == ["no correction large enough to judge"]
+    assert bench.transistor_failures([], 10, 0, 0, 0.0) == ["0 fb intervals, 10 needed",
+                                                            "no correction large enough to judge"]
+
+
+def test_transistor_cycles_fail_off_lock_either_way_or_unread():
+    # the tt run before the common step started 12.7 steps early
+    for miss in (-12.7, 3.5, -3.5):
+        assert bench.transistor_failures([16] * 10, 10, 0, 2, miss) == [
+            f"started {miss:+.1f} TDC steps from the planned error"]
+    assert bench.transistor_failures([16] * 10, 10, 0, 2, -2.9) == []
+    assert bench.transistor_failures([16] * 10, 10, 0, 2, float("nan")) == [
+        "started +nan TDC steps from the planned error"]
+
+
+# ======================================================================= fit
+def test_refined_fine_moves_a_fast_ring_down():
+    # 22 ps fast at 0.64 ps a code: 34.4 codes lower, not 17 or 69
+    assert bench.refined_fine(483, 1227.9e-12, 1250e-12, 0.64e-12) == pytest.approx(448.47, abs=0.01)
+    assert bench.refined_fine(448, 1260e-12, 1250e-12, 0.5e-12) == pytest.approx(468)
+
+
+def test_refined_fine_refuses_an_unusable_slope_or_period():
+    for slope, period in ((0.0, 1.2e-9), (-0.5e-12, 1.2e-9), (0.5e-12, float("nan")), (0.5e-12, 0.0)):
+        with pytest.raises(deck.BenchError):
+            bench.refined_fine(400, period, 1250e-12, slope)
+
+
+def test_fit_codes_hold_the_lock_and_start_bands_once():
+    assert bench.fit_codes(27, 450, 28) == [(27, 434), (27, 466), (27, 0), (27, 511), (28, 0), (28, 511)]
+    assert bench.fit_codes(27, 450, 26) == [(27, 434), (27, 466), (26, 0), (26, 511), (27, 0), (27, 511)]
+    assert bench.fit_codes(27, 450, 27) == [(27, 434), (27, 466), (27, 0), (27, 511)]
+
+
+def test_first_fb_follows_the_change_of_period_from_the_fit_start():
+    law = bench.BandLaw(linear_periods(735, 150, 0.5))
+    fit = bench.Fit({}, (26, 200), 1.2e-9, 28e-9, 19.0, 0.2e-9, 1.0)
+    # ten codes lower is 5 ps slower, over 19 edges 95 ps later
+    assert bench.predicted_first_fb(fit, law, (26, 190)) == pytest.approx(28.095e-9)
+    assert bench.predicted_first_fb(fit, law, (26, 210)) == pytest.approx(27.905e-9)
+    assert bench.predicted_first_fb(fit, law, (26, 200)) == pytest.approx(28e-9)
