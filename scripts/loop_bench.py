@@ -463,8 +463,12 @@ def fit_run(corner, start, codes):
     data = wave.load(corner.workdir / "fit.txt")
     t, half = data["time"], corner.vdd / 2
     taps = wave.crossings(t, data["v(tap)"], half, "rise")
+    # At ff_cold fb leaves the operating point just under half the supply
+    # and settles high within 0.2 ns, so edges before the enable are not fb.
     fb = wave.crossings(t, data["v(fb)"], half, "rise")
+    fb = fb[fb > enable]
     counts = wave.crossings(t, data["v(fb_count)"], half, "rise")
+    counts = counts[counts > enable]
     if len(fb) == 0 or fb[0] > times[0] or len(counts) == 0:
         raise BenchError("fit run: no fb before the first code change")
     before = taps[(taps > enable) & (taps < fb[0])]
