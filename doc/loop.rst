@@ -530,9 +530,10 @@ transistor cycles are 26 of them. They cost 0.11 CPU minutes a ns at the
 at that step, and 0.13 in the earlier run, whose solver took its own
 longer steps.
 
-The whole bench with both fixes of section 5 has run at ss_hot and ff_cold
-only (section 7). At tt its transistor cycles were run from the bench's deck
-outside signoff.
+The whole bench with both fixes of section 5 has run in one command at
+ss_hot only (section 7). At tt its transistor cycles were run from the
+bench's deck outside signoff, and at ff_cold the bench stopped in its
+settling run, which does not pull in.
 
 The calibration still times its periods at a fiftieth of the period, at
 most 25 ps, so they read about 1.2 % long at tt. The bench takes only X and
@@ -552,3 +553,88 @@ there. The two nearly cancel, and the cause of the first is not known.
 The finer-tolerance comparison was made on the deck that started one TDC
 step early, so it judged no correction.
 
+
+7. Other corners
+================
+
+Scratch runs ``loop2ss`` and ``loop2ff`` ran the whole bench with
+``signoff sim`` at ss_hot and ff_cold on the schematic, with the bench of
+the tt run's transistor deck (section 5). At ff_cold the fit run took a
+start-up edge of fb as its first fb and stopped. The fit's output was then
+read with the fit of this revision, which ignores fb edges before the
+enable, and the TDC fit and settling run were made outside signoff with the
+bench's own functions (run ``ff_rest``). The table below lists the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - Calibration, CPU minutes
+     - 8.5
+     - 19.7
+   * - Probe, fit, TDC fit and settling runs, CPU minutes
+     - 1.0, 6.8, 1.5, 0.3
+     - 1.3, 7.8 (wall time), 1.6, 0.4
+   * - ``x_code``
+     - 294
+     - 282
+   * - ``lock_k``, ``lock_f``
+     - 29, 364.3
+     - 25, 376.0
+   * - ``fine_step_ps``
+     - 0.663
+     - 0.474
+   * - ``tdc_step_ps``, ``tdc_offset_ps``
+     - 33.49, 9.51
+     - 21.09, 0.14
+   * - ``ref_delay_ps``
+     - 103.3
+     - 88.1
+   * - ``loop_gain``
+     - 0.285
+     - 0.323
+   * - Start code, ``settle_start_distance``
+     - (28, 507), 75.3 codes
+     - (24, 507), 99.0 codes
+   * - ``settle_settled_cycle``
+     - 521 of 600
+     - not settled in 600
+   * - ``final_error_ps``
+     - 24.9
+     - none (fb slips in the last cycles)
+   * - ``band_crossings``
+     - 9
+     - not printed (9 band changes while slipping)
+   * - Transistor run, CPU minutes
+     - 22.8
+     - not run
+   * - ``transistor_start_error_ps``, planned
+     - 110.5, 110.0
+     - not run
+   * - ``transistor_count_errors``
+     - 0
+     - not run
+   * - ``transistor_corrections``, ``transistor_sign_errors``
+     - 1, 0
+     - not run
+   * - ``power_mw_analog``, ``power_mw``
+     - 3.36, 3.75
+     - not run
+   * - Whole bench, CPU minutes
+     - 40.9
+     - 30.9 up to the settling run
+
+At ss_hot the settling run starts in the band below, 75 codes off, slips 60
+cycles and crosses back and forth nine times while pulling in, and stays
+within two TDC steps from cycle 521 of 600. Its transistor cycles started
+0.02 TDC steps from plan, counted 16 DCO edges every cycle and made one
+judged correction the right way. At ff_cold the start lies 99
+codes off. fb keeps slipping whole reference periods, and over each slip
+the saturated TDC reads early and late about equally, so the integral path
+gains little, and after 600 cycles the loop still slips at F = 322 against
+the lock at F = 376, with the DCO 25 to 27 ps a period slow. The PI loop
+alone cannot pull in from that start, and the bench fails at ff_cold in its
+settling run.

@@ -44,9 +44,9 @@ The figures below were read from the bench logs and `spec/table.md` of the sign-
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
 | Cases run by the self-checking logic bench | at least 8 | 13 | | | met |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 12.7 in the settling run on fitted stand-ins of scratch run vertile_long.sim.loop (schematic blocks), whose transistor cycles started off lock |
-| Coarse-band crossings while locking | at least 1 | not in CI | | | 1 in the settling run of scratch run vertile_long.sim.loop |
-| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 4.20 in the transistor cycles (schematic) of scratch run vertile_long.sim.loop |
+| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 18.8 in the settling run on fitted stand-ins of scratch run loop2tt (schematic blocks); its ten transistor cycles started 0.08 TDC steps from plan and counted 16 every cycle |
+| Coarse-band crossings while locking | at least 1 | not in CI | | | 3 in the settling run of scratch run loop2tt while pulling in, none in the last 10 cycles |
+| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 4.20 in the transistor cycles (schematic) of scratch run loop2tt, run again outside signoff from the bench's deck |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
@@ -94,7 +94,7 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 906fa7c, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, so the runs did not wait for a core. `time` gave 361.7 user CPU minutes for the whole CI run and 66.2 minutes of wall time. The benches took about 362 core-minutes, half again the 240 that CI aims at, and 181 of them are dco_cal's nine runs; the loop, at 44.5 CPU minutes a corner in a scratch run, stays out of CI.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 906fa7c, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, so the runs did not wait for a core. `time` gave 361.7 user CPU minutes for the whole CI run and 66.2 minutes of wall time. The benches took about 362 core-minutes, half again the 240 that CI aims at, and 181 of them are dco_cal's nine runs; the loop, at 45.3 CPU minutes at tt in a scratch run, stays out of CI.
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
@@ -105,6 +105,6 @@ The minutes below are the CPU minutes of each bench run in the CI run at commit 
 | dco_cal | 16.1 | 17.4 | 40.9 | yes |
 | dco_cal, mismatch samples 1 to 6 | 25.9, 13.5, 14.4, 15.9, 18.6, 17.8 | | | yes |
 | logic | 0.3 (no corner) | | | yes |
-| loop | 44.5 (scratch run: calibration 12.2, fit 2.3, TDC fit 1.0, settling 0.1, ten transistor cycles 28.9) | not run | not run | no |
+| loop | 45.3 (scratch run loop2tt: calibration 8.1, probe 1.2, fit 7.8, TDC fit 1.7, settling 0.4, ten transistor cycles 26.1) | 40.9 (scratch run loop2ss) | 30.9 up to its settling run, which does not pull in (scratch runs loop2ff and ff_rest) | no |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
