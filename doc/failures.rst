@@ -246,7 +246,7 @@ DCO code path and bench, second pass
 42. **Widening the turning pull-up of both coarse cells broke the code path of cells 0 and 1.** A first try widened the turning branch of the even and the odd cell alike. Duty evened out, but band 30 ran 21 ps faster at ff_cold and the low phase of ``ring_in`` in band 30 shortened by about 40 ps, while the window of cells 0 and 1 closes when ``line_in`` rises in band 30. The select of cell 0 then settled only 5 ps before that edge at ff_cold (a 44.80 % pulse at the tap on a step down), and at tt it was not taken at all in a step down from band 30, which stopped the bench. Fix: the even cell and band 30's timing are left alone and only the odd cell is changed.
 43. **The loop bench stopped after calibration** with "band 26 lacks F = 0 or F = 511". The calibration now times the band below the operating band at F = 511 only, but the loop bench's band law needs both ends of every band it may reach. Fix: the loop's fit run times the missing ends, and the settling run fails when it leaves the law.
 44. **The loop's fit read each code too early.** It read from three periods after the code change, but the DCO takes a code three to four cycles after its load edge, so each reading held one period of the code before: (26, 0) read 1575 ps against about 1682 ps, and the fine step 0.460 ps against 0.633 ps. Fix: each code is read from six cycles after its load edge, with a dwell of 13 periods.
-45. **The transistor cycles of the loop start off lock.** Not fixed. In the tt run fb came 260.8 ps early where 75.8 ps late was planned, because the DCO of the transistor loop deck runs 12.6 to 14.0 ps (about 28 fine codes) faster than the fit deck's at the same code in every cycle, and the TDC saturated from the second cycle. Device bypass, the load pin and the mapping of pass pins and fine segments from the logic were ruled out by runs; the cause is open.
+45. **The transistor cycles of the loop start off lock.** Not fixed. In the tt run fb came 260.8 ps early where 75.8 ps late was planned, because the DCO of the transistor loop deck runs 12.6 to 14.0 ps (about 28 fine codes) faster than the fit deck's at the same code in every cycle, and the TDC saturated from the second cycle. Device bypass, the load pin and the mapping of pass pins and fine segments from the logic were ruled out by runs. Cause: the solver's step. The fit deck ran at a largest step of 25 ps and held it at nearly every point, while the loop deck's truncation control took steps of 4 to 21 ps, and at 25 ps the trapezoidal rule lengthened the ring's period by about 15 ps (short decks at (27, 483) at tt: 1242.8 ps at 25 ps, 1227.9 ps at 10 ps, 1225.6 ps at 5 ps, and 1228.3 ps for the loop deck). Fix: every transistor deck of the loop bench runs at a largest step of 10 ps with one set of tolerances, and the band law comes from the bench's own decks; the transistor cycles at tt then started 80.7 ps late against 78.6 ps planned (run resume2_tt, outside signoff).
 46. **Calibration staircase "code has not settled" at tt.** One window of the staircase read 2374 to 2422 ps, because the period runs' time step was a fiftieth of the period, 48 ps at 2.4 ns, too coarse for the edges of the slow bands. Fix: the period runs' step is capped at 25 ps.
 47. **Period rise at boundaries that are not calibrated.** One X serves every boundary, but only the two boundaries next to the operating band are calibrated, and with G = 4 the boundaries with K even needed more X the lower they lay (-4.6, -2.7, -0.5 and +3.1 ps at K = 26, 24, 22 and 20 at tt, on the coarse cells before the odd cell was matched). The earlier staircase timed X at four bands and interpolated the rest, so it never saw K = 20. Fix: every boundary in use is timed at both codes, and G is 20. Not fixed for mismatch: sample 3 at tt rises by 1.66 ps at K = 24, where its X came out 11 codes below the run without mismatch.
 48. **The calibration race is not straight in F.** At codes with F below 511 the first period after a start is 10 to 17 ps longer than the later ones, and not at F = 511, and the race jumps by about 25 ps at the 255 to 256 segment carry. Worked round by a third race at the code where the periods meet, which changes only the number of comparisons. The cause is not found.
@@ -257,3 +257,8 @@ DCO code path and bench, second pass
 53. **An own code 42 codes under its boundary.** With each calibrated boundary's own code taken as the mean of its passes plus 12, bench dco_cal (scratch run g4, schematic) rose by 17.07 ps at K = 27 in mismatch sample 1 at tt. Its passes at that boundary were 139 and 236, 97 codes apart, and their mean 188, where the periods put the boundary near 230. Cause: the mean cancels an offset between the main ring and the replica only where it is the same in both bands, and in this sample the replica's band 28 ran about 35 ps a period ahead of the main's while its band 27 matched (leads of 172 ps at code 233 in the first pass). Fix: the own code is the larger pass plus a near guard of 8. On the g4 runs that rule would have left every calibrated boundary of tt, ss_hot, ff_cold and samples 1 to 4 at or above the boundary the periods give, by 7 codes or more with the guard; the rule and the guard were chosen on those same runs, so they are not held out.
 54. **Scratch glitch decks gave other figures than signoff.** Decks run outside signoff read the top carry's spine pulse as 46.82 % against 47.06 % in the CI run and spent 40 to 60 s parsing. Cause: signoff's start-up file (``ngbehavior=hsa``, ``ng_nomodcheck``, ``numdgt=10``) was not read. Fix: scratch decks are run with ``SPICE_USERINIT_DIR`` set to signoff's spice folder, after which they repeat the CI figures.
 55. **``glitch_minutes`` was elapsed time.** The glitch bench printed wall minutes under a CPU heading, so runs that shared the machine read long. Fix: the CPU time of the finished ngspice runs, as ``dco_minutes`` gives it.
+56. **The loop's transistor run ended before its last fb had a DCO edge after it.** The bench stopped with "DCO edges do not span the fb edges", because the run ended 1 ns after the last REF edge and a late fb came after the last DCO edge. Fix: the run goes on two DCO periods longer.
+57. **Transistor cycles started 3.45 TDC steps early, so no correction could be judged.** REF was placed by its driver's input edge, while the error is read at its crossing, 112 ps later at tt. Fix: REF is placed earlier by the delay the TDC fit measures, and a start more than three steps from its plan fails the bench.
+58. **The loop's fit at ff_cold took a start-up edge for its first fb.** fb starts just under half the supply and settles high within 0.2 ns. Fix: fb edges before the enable are ignored.
+59. **The settling run at ff_cold never pulls in.** From a start 99 codes off the phase slips whole reference periods with the TDC saturated, so the PI path gains almost nothing, and after 600 cycles the code was still slipping at F = 322 (runs loop2ff and ff_rest, outside CI). Not fixed: the co-simulated loop logic has no frequency-locked step for a saturated pull-in, and the start rule of review row R21 puts the start that far off.
+60. **Calibration periods read long.** calibrate.py times its period runs at a fiftieth of the period, at most 25 ps, where the loop bench found a 15 ps long period at 25 ps against 10 ps at tt. Both codes of a boundary pair are timed at the same step, so the boundary changes move much less than the periods, but the shift of X has not been measured. Not fixed.
