@@ -214,7 +214,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - The benches took 3 to 4 times the plan's minutes (dco 11 to 22, dco_glitch 15 to 17, tdc 10 to 18, divider 9 to 11 a corner, dco_cal 51, the loop 73), so calibration and the loop could not enter CI.
      - High
      - dco_cal races the main path at the two boundaries of the operating band and at the code where their periods meet for X_start, then compares in steps that double while the decision holds; bench dco packs its codes into few transients, one fine transient a band at 150 steps a period, each led by an untimed code; the TDC sweep keeps to the grid points near a code edge; CI runs sign-off on six cores so that six calibration decks of 3 GB fit in memory.
-     - Not met. dco, dco_glitch, dco_cal, tdc, divider and logic are in CI at their corners, and the loop is not. In the CI run at commit 906fa7c the benches took about 362 core-minutes (66 minutes of wall time on six runs at once): dco 30.8, 25.6 and 36.8 CPU minutes at tt, ss_hot and ff_cold (from 45.7, 37.0 and 52.8 alone before), dco_glitch 16.5, 13.4 and 24.5, tdc 6.3 to 7.4, divider 3.9 to 5.1, dco_cal 16.1, 17.4 and 40.9 and 13.5 to 25.9 for each of its six mismatch samples, logic 0.3. The loop took 44.5 CPU minutes at tt in a scratch run (calibration 12.2, ten transistor cycles 28.9). Calibration is half of the total; its decks hold 3 GB for the device models of two DCOs.
+     - Not met. dco, dco_glitch, dco_cal, tdc, divider and logic are in CI at their corners, and the loop is not. In the CI run at commit 3b21162 the benches took about 380 core-minutes (67.6 minutes of wall time on six runs at once): dco 39.3, 30.7 and 48.2 CPU minutes at tt, ss_hot and ff_cold, dco_glitch 12.9, 10.6 and 19.1 (runs that end 7.5 periods after their last change, with device bypass), tdc 10.1 to 11.6, divider 6.1 to 6.7, dco_cal 12.5, 13.1 and 32.4 and 12.7 to 27.2 for each of its six mismatch samples (device bypass in the calibration decks), logic 0.3. The same unchanged benches read about a quarter more than in the CI run at commit 906fa7c, because their CPU minutes follow the load on the machine. The loop took 45.3 CPU minutes at tt in scratch run loop2tt (calibration 8.1, ten transistor cycles 26.1). Calibration decks still hold 3 GB for the device models of two DCOs.
    * - R28
      - Monotonic operation with mismatch was never measured.
      - High

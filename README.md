@@ -24,7 +24,7 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs and `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone at commit 906fa7c, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF FAIL, on row monotonic_mismatch alone: two of its six samples rise at a boundary, and that commit had taken the row out of `signoff/pending` after runs of three samples on the present cells. The next commit lists the row again with these figures; the whole CI was not run again after it. Every other row that failed stands in `signoff/pending` with its reason and best figure.
+The figures below were read from the bench logs and `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone at commit 3b21162, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN: every row that failed or was not measured stands in `signoff/pending` with its reason and best figure. The loop rows below come from scratch runs, because bench loop is not in CI.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -34,10 +34,10 @@ The figures below were read from the bench logs and `spec/table.md` of the sign-
 | Fine range over coarse step, worst band | at least 1.3 | 1.81 | 1.65 | 1.84 | met on the schematic |
 | Lowest duty cycle at the spine (%) | at least 45 | 51.47 | 49.83 | 52.09 | met on the schematic |
 | Highest duty cycle at the spine (%) | at most 55 | 52.45 | 51.55 | 52.54 | met on the schematic |
-| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.68 | 47.27 | 46.44 | met on the schematic |
-| Period rise across a coarse boundary after calibration (ps) | at most 0 | -4.73 | -22.30 | -3.43 | met on the schematic |
-| Same, six mismatch samples at tt (ps) | at most 0 | 3.85 (sample 1) | | | missed: samples 1 and 5 rise by 3.85 and 0.96 ps, the other four fall by 0.92 to 7.34 ps |
-| Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 15.70 | 52.58 | 15.77 | missed (stretch row) |
+| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.69 | 47.29 | 46.41 | met on the schematic |
+| Period rise across a coarse boundary after calibration (ps) | at most 0 | -8.63 | -7.47 | -3.15 | met on the schematic |
+| Same, six mismatch samples at tt (ps) | at most 0 | -2.83 (sample 1) | | | met on the schematic, the six samples from -10.54 to -2.83 ps |
+| Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 17.31 | 56.99 | 19.26 | missed (stretch row) |
 | Mean TDC step (ps) | at most 60 | 27.09 | 34.81 | 21.41 | met on the schematic |
 | Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.37 | met on the schematic |
 | Wrong divider periods, N = 8 to 16, DCO at its top code | at most 0 | 0 | 0 | 0 | met on the schematic |
@@ -94,16 +94,16 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 906fa7c, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, so the runs did not wait for a core. `time` gave 361.7 user CPU minutes for the whole CI run and 66.2 minutes of wall time. The benches took about 362 core-minutes, half again the 240 that CI aims at, and 181 of them are dco_cal's nine runs; the loop, at 45.3 CPU minutes at tt in a scratch run, stays out of CI.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 3b21162, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, and for its last 20 minutes a scratch loop run shared the machine. `time` gave 379.7 user CPU minutes for the whole CI run and 67.6 minutes of wall time. The benches took about 380 core-minutes against the 240 that CI aims at. Device bypass cut dco_cal's nine runs from 181 to 168 minutes and the shorter glitch runs cut dco_glitch from 54 to 43, but the unchanged benches dco, tdc and divider read 43 minutes more than in the CI run at commit 906fa7c (30.8 against 39.3 minutes for dco at tt), so a bench's CPU minutes move by a quarter with the load on the machine. The loop, at 45.3 CPU minutes at tt in a scratch run, stays out of CI.
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
-| dco | 30.8 | 25.6 | 36.8 | yes |
-| dco_glitch | 16.5 | 13.4 | 24.5 | yes |
-| tdc | 6.3 | 6.3 | 7.4 | yes |
-| divider | 3.9 | 4.9 | 5.1 | yes |
-| dco_cal | 16.1 | 17.4 | 40.9 | yes |
-| dco_cal, mismatch samples 1 to 6 | 25.9, 13.5, 14.4, 15.9, 18.6, 17.8 | | | yes |
+| dco | 39.3 | 30.7 | 48.2 | yes |
+| dco_glitch | 12.9 | 10.6 | 19.1 | yes |
+| tdc | 11.1 | 10.1 | 11.6 | yes |
+| divider | 6.1 | 6.2 | 6.7 | yes |
+| dco_cal | 12.5 | 13.1 | 32.4 | yes |
+| dco_cal, mismatch samples 1 to 6 | 27.2, 12.7, 17.9, 14.6, 18.4, 18.7 | | | yes |
 | logic | 0.3 (no corner) | | | yes |
 | loop | 45.3 (scratch run loop2tt: calibration 8.1, probe 1.2, fit 7.8, TDC fit 1.7, settling 0.4, ten transistor cycles 26.1) | 40.9 (scratch run loop2ss) | 30.9 up to its settling run, which does not pull in (scratch runs loop2ff and ff_rest) | no |
 
