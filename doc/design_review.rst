@@ -183,7 +183,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
    * - R21
      - The edge start set H = X - 109 + 4 = 66, so the first edge borrowed whatever the sign of the error and band_crossings could not fail.
      - High
-     - The design H = 8 in every run, a start 4 codes past the band edge nearer the lock, so that the loop crosses only if it corrects the right way, and crossings counted only before the last 10 cycles; none may fall in them.
+     - The design H in every run (8, and 36 since failure 52), a start 4 codes past the band edge nearer the lock, so that the loop crosses only if it corrects the right way, and crossings counted only before the last 10 cycles; none may fall in them.
      - ``tests/test_loop_measure.py`` checks that a crossing made while settled does not count. The settling run at tt in a scratch run crossed 3 bands while pulling in and none in the last 10 cycles; bench ``loop`` is not in CI yet.
    * - R22
      - test_cosim drove one all-late word, for which a single step gives 15 codes whether alpha and beta are swapped or not.

@@ -63,8 +63,14 @@ measured steps. The table below lists the settings.
      - 8 / 256
      - Codes per TDC step and cycle, 0.03 at the design point
    * - H
-     - 8
-     - Design hysteresis of the borrow threshold
+     - 36
+     - Design hysteresis of the borrow threshold (8 in the runs of section 7 and of section 5 outside 5.1)
+   * - FLL gain
+     - 1067 / 256
+     - Codes a step of drift for the crossing aid, the reset value at N = 16
+   * - X above, X below
+     - from calibration
+     - Own codes of the calibrated band's boundaries (one X for every boundary in the runs of section 7 and of section 5 outside 5.1)
    * - cross_enable
      - 1
      - Calibration found X
@@ -519,6 +525,21 @@ runs kept up to two codes and 20 to 33 ps apart, each within 36 ps of
 zero. Because this deck started one TDC step early, no correction reached
 one code in either run, so neither judged a sign; every code move that was
 made went the way the filter asked.
+
+5.1 Run with the calibrated band's own codes
+---------------------------------------------
+
+Scratch run ``loop3tt`` ran the whole bench in one ``signoff sim`` command
+at tt with the present logic: the calibrated band's own codes (247 above
+and 248 below, common X 267), the crossing aid and H = 36 (schematic). The
+settling run started at (28, 215), 34 codes from the lock at (27, 445.9),
+crossed one band while pulling in, settled from cycle 117 of 260 and read
+24.0 ps over its last 10 cycles. The ten transistor cycles started 80.7 ps
+late against 78.6 ps planned (0.08 TDC steps), counted 16 DCO edges every
+cycle and made one judged correction, of the right sign. Power was 3.81 mW
+analog and 0.46 mW logic, 4.27 mW. The run took 51.6 CPU minutes
+(calibration 10.1, fit 9.6, TDC fit 1.9, settling 0.2, transistor cycles
+28.2), with the last 20 minutes of a CI run sharing the machine.
 
 6. Open points
 ==============

@@ -44,9 +44,9 @@ The figures below were read from the bench logs and `spec/table.md` of the sign-
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
 | Cases run by the self-checking logic bench | at least 8 | 13 | | | met |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 18.8 in the settling run on fitted stand-ins of scratch run loop2tt (schematic blocks); its ten transistor cycles started 0.08 TDC steps from plan and counted 16 every cycle |
-| Coarse-band crossings while locking | at least 1 | not in CI | | | 3 in the settling run of scratch run loop2tt while pulling in, none in the last 10 cycles |
-| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 4.20 in the transistor cycles (schematic) of scratch run loop2tt, run again outside signoff from the bench's deck |
+| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 24.0 in the settling run on fitted stand-ins of scratch run loop3tt (schematic blocks); its ten transistor cycles started 0.08 TDC steps from plan, counted 16 every cycle and corrected the right way |
+| Coarse-band crossings while locking | at least 1 | not in CI | | | 1 in the settling run of scratch run loop3tt while pulling in, none in the last 10 cycles |
+| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 4.27 in the transistor cycles (schematic, 3.81 analog and 0.46 logic) of scratch run loop3tt |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
@@ -94,7 +94,7 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 3b21162, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, and for its last 20 minutes a scratch loop run shared the machine. `time` gave 379.7 user CPU minutes for the whole CI run and 67.6 minutes of wall time. The benches took about 380 core-minutes against the 240 that CI aims at. Device bypass cut dco_cal's nine runs from 181 to 168 minutes and the shorter glitch runs cut dco_glitch from 54 to 43, but the unchanged benches dco, tdc and divider read 43 minutes more than in the CI run at commit 906fa7c (30.8 against 39.3 minutes for dco at tt), so a bench's CPU minutes move by a quarter with the load on the machine. The loop, at 45.3 CPU minutes at tt in a scratch run, stays out of CI.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 3b21162, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, and for its last 20 minutes a scratch loop run shared the machine. `time` gave 379.7 user CPU minutes for the whole CI run and 67.6 minutes of wall time. The benches took about 380 core-minutes against the 240 that CI aims at. Device bypass cut dco_cal's nine runs from 181 to 168 minutes and the shorter glitch runs cut dco_glitch from 54 to 43, but the unchanged benches dco, tdc and divider read 43 minutes more than in the CI run at commit 906fa7c (30.8 against 39.3 minutes for dco at tt), so a bench's CPU minutes move by a quarter with the load on the machine. The loop, at 51.6 CPU minutes at tt in a scratch run, stays out of CI.
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
@@ -105,6 +105,6 @@ The minutes below are the CPU minutes of each bench run in the CI run at commit 
 | dco_cal | 12.5 | 13.1 | 32.4 | yes |
 | dco_cal, mismatch samples 1 to 6 | 27.2, 12.7, 17.9, 14.6, 18.4, 18.7 | | | yes |
 | logic | 0.3 (no corner) | | | yes |
-| loop | 45.3 (scratch run loop2tt: calibration 8.1, probe 1.2, fit 7.8, TDC fit 1.7, settling 0.4, ten transistor cycles 26.1) | 40.9 (scratch run loop2ss) | 30.9 up to its settling run, which does not pull in (scratch runs loop2ff and ff_rest) | no |
+| loop | 51.6 (scratch run loop3tt: calibration 10.1, probe 1.5, fit 9.6, TDC fit 1.9, settling 0.2, ten transistor cycles 28.2) | 40.9 (scratch run loop2ss) | 30.9 up to its settling run, which does not pull in (scratch runs loop2ff and ff_rest) | no |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
