@@ -13,7 +13,6 @@ The loop bench and the dco_cal bench both call run() before they measure:
 """
 import math
 import os
-import resource
 import subprocess
 import sys
 import time as clock
@@ -688,7 +687,7 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
     """Calibrate the boundaries above and below the band holding the target period."""
     header, netlist, workdir = Path(header), Path(netlist), Path(workdir)
     begin = clock.time()
-    cpu_begin = child_cpu()
+    cpu_begin = deck.child_cpu()
 
     # Operating band, its neighbours and their race times
     scale = corner_scale(os.environ.get("SIGNOFF_PROCESS", "tt"), vdd,
@@ -756,14 +755,8 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
     if result.x_code is not None:
         result.near = {name: near_code(*result.passes[name], near_guard) for name in result.passes}
     result.minutes = (clock.time() - begin) / 60
-    result.cpu_minutes = child_cpu() - cpu_begin
+    result.cpu_minutes = deck.child_cpu() - cpu_begin
     return result
-
-
-def child_cpu():
-    """CPU minutes of the finished ngspice runs started by this process."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 class BandLaw:

@@ -10,7 +10,6 @@ and en is driven through a kit inverter. Each code is timed between rising
 edges of the DCO output inside its own window, which opens when the take
 pulse that loaded it falls and closes when the next take pulse rises.
 """
-import resource
 import sys
 from concurrent import futures
 from pathlib import Path
@@ -143,11 +142,6 @@ def group_deck(corner, title, segments, nodes, steps, output):
     return netlist, spans, stop
 
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def run_groups(corner, name, groups, nodes, steps):
     """One transient a group of segments, JOBS at a time; each group's waveform and windows.
 
@@ -155,7 +149,7 @@ def run_groups(corner, name, groups, nodes, steps):
     """
     plans = [group_deck(corner, f"{name} {index}", segments, nodes, steps, f"{name}{index}.txt")
              for index, segments in enumerate(groups)]
-    before = cpu_minutes()
+    before = deck.child_cpu()
     with futures.ThreadPoolExecutor(JOBS) as pool:
         list(pool.map(lambda item: deck.run(item[1][0], f"{name}{item[0]}", corner.workdir),
                       enumerate(plans)))
@@ -167,7 +161,7 @@ def run_groups(corner, name, groups, nodes, steps):
         windows = measure.take_windows(wave.crossings(data["time"], take, half, "rise"),
                                        wave.crossings(data["time"], take, half, "fall"), spans, stop)
         runs.append((data, windows))
-    return runs, cpu_minutes() - before
+    return runs, deck.child_cpu() - before
 
 
 def window_periods(data, windows, segments, vdd):

@@ -9,6 +9,7 @@ ngspice run failed.
 """
 import os
 import re
+import resource
 import subprocess
 import time as clock
 from dataclasses import dataclass
@@ -225,6 +226,12 @@ def failure(log_text):
         if any(text in lowered for text in FAILURE_TEXT):
             return line.strip()
     return None
+
+
+def child_cpu():
+    """CPU minutes of the finished ngspice runs started by this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def run(deck, name, workdir):

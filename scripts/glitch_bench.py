@@ -9,7 +9,6 @@ and the code bus changing BUS_DELAY later, as behind the code register.
 """
 import csv
 import re
-import resource
 import sys
 from concurrent import futures
 from pathlib import Path
@@ -186,11 +185,6 @@ def build(corner, line, kind, plans, name, first=0):
     return deck
 
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def simulate(corner, line, kind, plans, name):
     """Every plan's waveform, the plans split into up to JOBS decks run side by side.
 
@@ -198,12 +192,12 @@ def simulate(corner, line, kind, plans, name):
     """
     size = -(-len(plans) // JOBS)
     parts = [(first, plans[first:first + size]) for first in range(0, len(plans), size)]
-    before = cpu_minutes()
+    before = dk.child_cpu()
     with futures.ThreadPoolExecutor(JOBS) as pool:
         list(pool.map(
             lambda part: dk.run(build(corner, line, kind, part[1], name, part[0]), f"{name}_{part[0]}", corner.workdir),
             parts))
-    return [wave.load(corner.workdir / f"{name}{index}.txt") for index in range(len(plans))], cpu_minutes() - before
+    return [wave.load(corner.workdir / f"{name}{index}.txt") for index in range(len(plans))], dk.child_cpu() - before
 
 
 # ======================================================================= bands

@@ -801,12 +801,12 @@ def main():
     # them, so its law places the lock only roughly. Every period of the
     # law below comes from this bench's decks.
     guess = int(round(min(max(fine, 0), deck.FINE_MAX)))
-    cpu = calibrate.child_cpu()
+    cpu = deck.child_cpu()
     probe, probe_minutes = probe_period(corner, (coarse, guess))
     slope = (law.period(coarse, 0) - law.period(coarse, deck.FINE_MAX)) / deck.FINE_MAX
     fine = refined_fine(guess, probe, TARGET, slope)
     figure("probe_minutes", probe_minutes)
-    figure("probe_cpu_minutes", calibrate.child_cpu() - cpu)
+    figure("probe_cpu_minutes", deck.child_cpu() - cpu)
     figure("probe_period_ps", probe * 1e12)
     figure("probe_f", guess)
 
@@ -814,9 +814,9 @@ def main():
     centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
     band_range = [band for band in (coarse - 1, coarse, coarse + 1) if 0 <= band <= deck.COARSE_MAX]
     start_coarse = choose_start(band_range, (coarse, centre), landing).coarse
-    cpu = calibrate.child_cpu()
+    cpu = deck.child_cpu()
     fit = fit_run(corner, (coarse, centre), fit_codes(coarse, centre, start_coarse))
-    figure("fit_cpu_minutes", calibrate.child_cpu() - cpu)
+    figure("fit_cpu_minutes", deck.child_cpu() - cpu)
     law = BandLaw(fit.periods)
     coarse, fine = law.lock(TARGET)
     fine_step = law.local_step(coarse, centre)
@@ -827,10 +827,10 @@ def main():
     figure("divider_latency_ps", fit.latency * 1e12)
 
     # TDC step and offset on transistors
-    cpu = calibrate.child_cpu()
+    cpu = deck.child_cpu()
     tdc_step, tdc_offset, ref_delay, tdc_minutes = tdc_fit_run(corner)
     figure("tdc_fit_minutes", tdc_minutes)
-    figure("tdc_fit_cpu_minutes", calibrate.child_cpu() - cpu)
+    figure("tdc_fit_cpu_minutes", deck.child_cpu() - cpu)
     figure("tdc_step_ps", tdc_step * 1e12)
     figure("tdc_offset_ps", tdc_offset * 1e12)
     figure("ref_delay_ps", ref_delay * 1e12)
@@ -848,13 +848,13 @@ def main():
     figure("settle_start_distance", start.distance)
     # The stand-in's first fb comes a quarter cycle before its Nth cycle.
     first = ENABLE_AT + DRIVER_DELAY + (RATIO - 0.25) * law.period(start.coarse, start.fine)
-    cpu = calibrate.child_cpu()
+    cpu = deck.child_cpu()
     settle = loop_run(corner, "settle", law, calibration, (start.coarse, start.fine), start.sign * START_ERROR,
                       cycles, transistors=False, predicted_fb=first, tdc=(tdc_step, tdc_offset))
     settled_at = measure.settling_cycle(settle.errors - tdc_offset, 2 * tdc_step)
     pulling, settled_crossings = measure.crossings_split(settle.coarse)
     figure("settle_minutes", settle.minutes)
-    figure("settle_cpu_minutes", calibrate.child_cpu() - cpu)
+    figure("settle_cpu_minutes", deck.child_cpu() - cpu)
     figure("settle_cycles", len(settle.ref))
     figure("settle_start_error_ps", settle.errors[0] * 1e12)
     figure("settle_settled_cycle", settled_at if settled_at is not None else len(settle.ref))
@@ -872,7 +872,7 @@ def main():
     lock_fine = int(round(fine))
     predicted = predicted_first_fb(fit, law, (coarse, lock_fine))
     error = tdc_offset + LOCK_STEPS * tdc_step
-    cpu = calibrate.child_cpu()
+    cpu = deck.child_cpu()
     locked = loop_run(corner, "transistor", law, calibration, (coarse, lock_fine), error,
                       LOCK_CYCLES, transistors=True, predicted_fb=predicted, ref_delay=ref_delay)
     steps = measure.decoded_errors(locked.ones)
@@ -880,7 +880,7 @@ def main():
     places = np.array([position(k, f, landing) for k, f in zip(locked.coarse, locked.fine)])
     sign_errors, judged = measure.sign_errors(expected, np.diff(places), np.diff(locked.periods))
     figure("transistor_minutes", locked.minutes)
-    figure("transistor_cpu_minutes", calibrate.child_cpu() - cpu)
+    figure("transistor_cpu_minutes", deck.child_cpu() - cpu)
     figure("transistor_cycles", len(locked.ref))
     figure("transistor_start_error_ps", locked.errors[0] * 1e12)
     figure("transistor_planned_error_ps", error * 1e12)
@@ -903,7 +903,7 @@ def main():
     figure("power_mw_logic", logic)
     figure("power_mw", locked.power * 1e3 + logic)
     figure("minutes", (clock.time() - begin) / 60)
-    figure("cpu_minutes", calibrate.child_cpu())
+    figure("cpu_minutes", deck.child_cpu())
 
     # The transistor cycles must count N and correct the right way, or
     # the settling run's figures do not stand for the circuit.

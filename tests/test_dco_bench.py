@@ -175,8 +175,8 @@ def test_band_codes_start_one_band_under_400_mhz():
 
 # ======================================================================= CPU time
 def test_cpu_minutes_count_a_finished_child():
-    before = bench.cpu_minutes()
+    before = deck.child_cpu()
     subprocess.run([sys.executable, "-c",
                     "import time\nwhile time.process_time() < 0.6: pass"], check=True)
-    spent = (bench.cpu_minutes() - before) * 60
+    spent = (deck.child_cpu() - before) * 60
     assert 0.6 <= spent < 0.9
