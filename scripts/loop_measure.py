@@ -210,3 +210,143 @@ def supply_power(time, current, supply, start, stop):
     if power <= 0:
         raise wave.WaveError("supply delivers no power; check the current's sign")
     return float(power)
+
+
+# ======================================================================= loop response
+HALF_POWER = 0.5 ** 0.5
+
+
+def loop_polynomials(gain, integral_ratio, take_fraction):
+    """Open-loop numerator and closed-loop characteristic polynomial in z.
+
+    With r[n] and p[n] the REF and fb phases at REF edge n in TDC steps,
+    e[n] = p[n] - r[n], and c[n] the code taken at edge n:
+
+        c[n+1] = c[n] + (alpha + beta) e[n] - alpha e[n-1]
+        p[n+1] = p[n] - K (f c[n-1] + (1 - f) c[n])
+
+    where K = N dT / dTDC, g = alpha K, rho = beta / alpha and f is the take
+    fraction. The open loop is
+
+        L(z) = g ((1 - f) z + f) / (z^2 (z - 1)) * ((1 + rho) z - 1) / (z - 1)
+
+    and the closed loop from r to p is L / (1 + L). Coefficients run from the
+    highest power of z down, as numpy.polyval takes them.
+    """
+    try:
+        gain, integral_ratio, take_fraction = float(gain), float(integral_ratio), float(take_fraction)
+    except (TypeError, ValueError):
+        raise wave.WaveError("loop gain, integral ratio and take fraction must be numbers") from None
+    if not all(math.isfinite(value) for value in (gain, integral_ratio, take_fraction)):
+        raise wave.WaveError("loop gain, integral ratio and take fraction must be finite")
+    if gain <= 0:
+        raise wave.WaveError(f"loop gain {gain:g} is not positive")
+    if integral_ratio < 0:
+        raise wave.WaveError(f"integral ratio {integral_ratio:g} is negative")
+    if not 0 <= take_fraction < 1:
+        raise wave.WaveError(f"take fraction {take_fraction:g} lies outside [0, 1)")
+
+    filter_zero = [1 + integral_ratio, -1.0]
+    filter_pole = [1.0, -1.0]
+    if integral_ratio == 0:
+        # Without the integral path the filter's zero sits on its pole at
+        # z = 1. Cancel both, or the pole is read as a marginal loop.
+        filter_zero, filter_pole = [1.0], [1.0]
+
+    numerator = gain * np.polymul([1 - take_fraction, take_fraction], filter_zero)
+    denominator = np.polymul([1.0, -1.0, 0.0, 0.0], filter_pole)
+    return numerator, np.polyadd(denominator, numerator)
+
+
+def closed_loop_poles(gain, integral_ratio, take_fraction):
+    """Roots of the closed-loop characteristic polynomial."""
+    _, characteristic = loop_polynomials(gain, integral_ratio, take_fraction)
+    return np.roots(characteristic)
+
+
+def closed_loop_response(gain, integral_ratio, take_fraction, ref_period=20e-9, points=4001):
+    """-3 dB bandwidth in Hz and peaking in dB of fb phase against REF phase.
+
+    The bandwidth is the first frequency from DC where |H| falls to
+    1/sqrt(2) of its DC value of 1. The peaking is the largest |H| up to
+    half the reference frequency, in dB and never below 0.
+    """
+    numerator, characteristic = loop_polynomials(gain, integral_ratio, take_fraction)
+    if not (math.isfinite(ref_period) and ref_period > 0):
+        raise wave.WaveError(f"reference period {ref_period:g} is not positive")
+    if points < 3:
+        raise wave.WaveError(f"{points} frequency points, 3 needed")
+
+    poles = np.roots(characteristic)
+    radius = float(np.max(np.abs(poles)))
+    if radius >= 1:
+        raise wave.WaveError(f"loop is unstable at g = {gain:g}: a pole lies at radius {radius:.4f}")
+
+    def magnitude(frequency):
+        z = np.exp(2j * np.pi * np.asarray(frequency) * ref_period)
+        return np.abs(np.polyval(numerator, z) / np.polyval(characteristic, z))
+
+    # grid up to half the reference frequency
+    frequencies = np.linspace(0.0, 0.5 / ref_period, int(points))
+    magnitudes = magnitude(frequencies)
+    below = np.nonzero(magnitudes < HALF_POWER)[0]
+    if len(below) == 0:
+        raise wave.WaveError("no -3 dB point below half the reference frequency")
+
+    # bisect the first crossing
+    low, high = frequencies[below[0] - 1], frequencies[below[0]]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if magnitude(middle) < HALF_POWER:
+            high = middle
+        else:
+            low = middle
+
+    peaking = max(0.0, 20 * math.log10(float(np.max(magnitudes))))
+    return 0.5 * (low + high), peaking
+
+
+# ======================================================================= decay judge
+def decay_failures(errors, tdc_step, cycles=5, ratio=0.5):
+    """Reasons a record of phase errors, in seconds, fails to decay.
+
+    The largest error over the last cycles must fall under ratio times the
+    largest before them, unless it is within two TDC steps, and must not
+    exceed the largest over the cycles just before by more than one step.
+    Returns an empty list where the record passes.
+    """
+    try:
+        errors = np.asarray(errors, float)
+    except (TypeError, ValueError):
+        raise wave.WaveError("phase errors are not numbers") from None
+    if errors.ndim != 1:
+        raise wave.WaveError("phase errors must be one record")
+    if not (math.isfinite(tdc_step) and tdc_step > 0):
+        raise wave.WaveError(f"TDC step {tdc_step:g} is not positive")
+    if int(cycles) != cycles or cycles < 1:
+        raise wave.WaveError(f"window of {cycles} cycles is not a positive whole number")
+    if not 0 < ratio <= 1:
+        raise wave.WaveError(f"decay ratio {ratio:g} lies outside (0, 1]")
+    cycles = int(cycles)
+
+    if len(errors) < 3 * cycles:
+        return [f"only {len(errors)} reference cycles, {3 * cycles} needed"]
+    missing = np.nonzero(~np.isfinite(errors))[0]
+    if len(missing):
+        return [f"fb has no edge near REF in {len(missing)} cycles, first at cycle {missing[0]}"]
+
+    # window peaks
+    magnitudes = np.abs(errors)
+    last = magnitudes[-cycles:].max()
+    before = magnitudes[:-cycles].max()
+    previous = magnitudes[-2 * cycles:-cycles].max()
+    floor = 2 * tdc_step
+
+    failures = []
+    if last > ratio * before and last > floor:
+        failures.append(f"phase error of {last * 1e12:.1f} ps over the last {cycles} cycles is above "
+                        f"{ratio:g} of the {before * 1e12:.1f} ps before them")
+    if last > previous + tdc_step:
+        failures.append(f"phase error still grows: {last * 1e12:.1f} ps over the last {cycles} cycles "
+                        f"against {previous * 1e12:.1f} ps over the {cycles} before")
+    return failures
