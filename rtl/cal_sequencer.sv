@@ -15,6 +15,11 @@ module cal_sequencer #(
     input  logic       main_fb,
     input  logic       replica_fb,
     input  logic       comp_leads,
+    input  logic       restore,
+    input  logic [8:0] restore_x_code,
+    input  logic [8:0] restore_x_above,
+    input  logic [8:0] restore_x_below,
+    input  logic [4:0] restore_band,
     output logic       busy,
     output logic       done,
     output logic       cal_fail,
@@ -159,6 +164,17 @@ module cal_sequencer #(
             found_any    <= 1'b0;
             timer        <= '0;
             leads        <= 1'b0;
+
+        // results of an earlier calibration, restored for a warm start
+        end else if (restore) begin
+            done         <= 1'b0;
+            cal_fail     <= 1'b0;
+            x_code       <= restore_x_code;
+            x_above      <= restore_x_above;
+            x_below      <= restore_x_below;
+            cal_band     <= restore_band;
+            cross_enable <= 1'b1;
+
         end else begin
             done <= 1'b0;
             case (state)

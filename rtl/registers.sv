@@ -13,6 +13,7 @@ module registers (
     // settings
     output logic        run,
     output logic        standby,
+    output logic        warm,
     output logic [4:0]  ratio,
     output logic        ratio_written,
     output logic [8:0]  x_start,
@@ -26,6 +27,14 @@ module registers (
     output logic [11:0] beta,
     output logic [11:0] fll_gain,
 
+    // warm start
+    output logic [8:0]  restore_x_code,
+    output logic [8:0]  restore_x_above,
+    output logic [8:0]  restore_x_below,
+    output logic [4:0]  restore_band,
+    output logic [4:0]  restore_coarse,
+    output logic [8:0]  restore_fine,
+
     // status
     input  logic        locked,
     input  logic        cal_fail,
@@ -34,6 +43,7 @@ module registers (
     input  logic [8:0]  x_code,
     input  logic [8:0]  x_above,
     input  logic [8:0]  x_below,
+    input  logic [4:0]  cal_band,
     input  logic [4:0]  coarse,
     input  logic [8:0]  fine
 );
@@ -50,15 +60,18 @@ module registers (
     localparam logic [5:0] CODE         = 6'h08;
     localparam logic [5:0] X_ABOVE      = 6'h09;
     localparam logic [5:0] X_BELOW      = 6'h0A;
+    localparam logic [5:0] CAL_BAND     = 6'h0B;
     localparam logic [1:0] ALPHA_TABLE  = 2'd1;
     localparam logic [1:0] BETA_TABLE   = 2'd2;
     localparam logic [1:0] FLL_TABLE    = 2'd3;
 
     // Reset gains keep the loop gain alpha N dT / dTDC at 0.21 and the FLL
-    // step at dTDC / (N dT) codes per step of drift, for dTDC / dT = 66.7.
-    localparam int ALPHA_N = 3680;
-    localparam int BETA_N  = 128;
-    localparam int FLL_N   = 17067;
+    // step at dTDC / (N dT) codes per step of drift, for dTDC / dT = 45. The
+    // transistor fits of the TDC step and the DCO fine step give 45.3 at tt,
+    // 50.5 at ss_hot and 44.5 at ff_cold.
+    localparam int ALPHA_N = 2419;
+    localparam int BETA_N  = 84;
+    localparam int FLL_N   = 11520;
 
     logic [11:0] alpha_table [0:8];
     logic [11:0] beta_table  [0:8];
@@ -81,6 +94,7 @@ module registers (
         if (rst) begin
             run           <= 1'b0;
             standby       <= 1'b0;
+            warm          <= 1'b0;
             ratio         <= 5'd16;
             ratio_written <= 1'b0;
             x_start       <= 9'd192;
@@ -89,6 +103,14 @@ module registers (
             hysteresis    <= 9'd36;
             enable_delay  <= '0;
             first_trim    <= '0;
+
+            restore_x_code  <= 9'd511;
+            restore_x_above <= 9'd511;
+            restore_x_below <= 9'd511;
+            restore_band    <= '0;
+            restore_coarse  <= '0;
+            restore_fine    <= '0;
+
             for (int i = 0; i < 9; i++) begin
                 alpha_table[i] <= 12'((ALPHA_N + (8 + i) / 2) / (8 + i));
                 beta_table[i]  <= 12'((BETA_N + (8 + i) / 2) / (8 + i));
@@ -101,6 +123,7 @@ module registers (
                     CONTROL: begin
                         run     <= write_data[0];
                         standby <= write_data[1];
+                        warm    <= write_data[2];
                     end
                     RATIO:
                         // ratios outside 8 to 16 are ignored
@@ -119,6 +142,16 @@ module registers (
                         enable_delay <= write_data[4:0];
                         first_trim   <= write_data[9:8];
                     end
+
+                    // results of an earlier calibration, for a warm start
+                    X_CODE:   restore_x_code  <= write_data[8:0];
+                    X_ABOVE:  restore_x_above <= write_data[8:0];
+                    X_BELOW:  restore_x_below <= write_data[8:0];
+                    CAL_BAND: restore_band    <= write_data[4:0];
+                    CODE: begin
+                        restore_coarse <= write_data[13:9];
+                        restore_fine   <= write_data[8:0];
+                    end
                     default: ;
                 endcase
             if (table_write)
@@ -134,7 +167,7 @@ module registers (
     always_comb begin
         read_data = '0;
         case (address)
-            CONTROL:    read_data = {14'd0, standby, run};
+            CONTROL:    read_data = {13'd0, warm, standby, run};
             RATIO:      read_data = {11'd0, ratio};
             X_START:    read_data = {7'd0, x_start};
             GUARD:      read_data = {2'd0, near_guard, 2'd0, guard};
@@ -145,6 +178,7 @@ module registers (
             CODE:       read_data = {2'd0, coarse, fine};
             X_ABOVE:    read_data = {7'd0, x_above};
             X_BELOW:    read_data = {7'd0, x_below};
+            CAL_BAND:   read_data = {11'd0, cal_band};
             default:
                 if (table_select != 2'd0 && table_index <= 4'd8)
                     case (table_select)

@@ -57,6 +57,7 @@ module vertile_logic (
     // ======================================================================= signals
     logic        run;
     logic        standby_request;
+    logic        warm;
     logic [4:0]  ratio;
     logic [8:0]  x_start;
     logic [5:0]  guard;
@@ -67,6 +68,12 @@ module vertile_logic (
     logic [11:0] alpha;
     logic [11:0] beta;
     logic [11:0] fll_gain;
+    logic [8:0]  restore_x_code;
+    logic [8:0]  restore_x_above;
+    logic [8:0]  restore_x_below;
+    logic [4:0]  restore_band;
+    logic [4:0]  restore_coarse;
+    logic [8:0]  restore_fine;
 
     logic [4:0]  current_n;
     logic [8:0]  pending;
@@ -97,6 +104,7 @@ module vertile_logic (
     logic [3:0]  search_index;
     logic [4:0]  search_ratio;
 
+    logic        warm_start;
     logic        cal_start;
     logic        cal_done;
     logic [8:0]  x_code;
@@ -164,35 +172,43 @@ module vertile_logic (
 
     // ======================================================================= registers
     registers register_block (
-        .clk           (ref_clk),
-        .rst           (rst),
-        .write         (reg_write),
-        .address       (reg_address),
-        .write_data    (reg_write_data),
-        .read_data     (reg_read_data),
-        .run           (run),
-        .standby       (standby_request),
-        .ratio         (ratio),
-        .ratio_written (),
-        .x_start       (x_start),
-        .guard         (guard),
-        .near_guard    (near_guard),
-        .hysteresis    (hysteresis),
-        .enable_delay  (enable_delay),
-        .first_trim    (first_trim),
-        .gain_ratio    (current_n),
-        .alpha         (alpha),
-        .beta          (beta),
-        .fll_gain      (fll_gain),
-        .locked        (locked),
-        .cal_fail      (cal_fail),
-        .cross_enable  (cross_enable),
-        .mode          (mode),
-        .x_code        (x_code),
-        .x_above       (x_above),
-        .x_below       (x_below),
-        .coarse        (coarse),
-        .fine          (fine)
+        .clk             (ref_clk),
+        .rst             (rst),
+        .write           (reg_write),
+        .address         (reg_address),
+        .write_data      (reg_write_data),
+        .read_data       (reg_read_data),
+        .run             (run),
+        .standby         (standby_request),
+        .warm            (warm),
+        .ratio           (ratio),
+        .ratio_written   (),
+        .x_start         (x_start),
+        .guard           (guard),
+        .near_guard      (near_guard),
+        .hysteresis      (hysteresis),
+        .enable_delay    (enable_delay),
+        .first_trim      (first_trim),
+        .gain_ratio      (current_n),
+        .alpha           (alpha),
+        .beta            (beta),
+        .fll_gain        (fll_gain),
+        .restore_x_code  (restore_x_code),
+        .restore_x_above (restore_x_above),
+        .restore_x_below (restore_x_below),
+        .restore_band    (restore_band),
+        .restore_coarse  (restore_coarse),
+        .restore_fine    (restore_fine),
+        .locked          (locked),
+        .cal_fail        (cal_fail),
+        .cross_enable    (cross_enable),
+        .mode            (mode),
+        .x_code          (x_code),
+        .x_above         (x_above),
+        .x_below         (x_below),
+        .cal_band        (cal_band),
+        .coarse          (coarse),
+        .fine            (fine)
     );
 
     // ======================================================================= band search
@@ -224,34 +240,43 @@ module vertile_logic (
     );
 
     // ======================================================================= calibration
+    // A warm start loads the restored results on the edge that leaves OFF,
+    // so the sequencer's reset must let that edge through.
+    assign warm_start = mode == OFF && run && warm;
+
     cal_sequencer calibration (
-        .clk            (ref_clk),
-        .rst            (rst || mode == OFF),
-        .start          (cal_start),
-        .band           (table_coarse),
-        .x_start        (x_start),
-        .guard          (guard),
-        .near_guard     (near_guard),
-        .main_fb        (fb),
-        .replica_fb     (replica_fb),
-        .comp_leads     (comp_leads),
-        .busy           (),
-        .done           (cal_done),
-        .cal_fail       (cal_fail),
-        .x_code         (x_code),
-        .x_above        (x_above),
-        .x_below        (x_below),
-        .cal_band       (cal_band),
-        .cross_enable   (cross_enable),
-        .main_coarse    (cal_main_coarse),
-        .main_fine      (cal_main_fine),
-        .replica_coarse (cal_replica_coarse),
-        .replica_fine   (cal_replica_fine),
-        .main_enable    (cal_main_enable),
-        .replica_enable (replica_enable),
-        .counter_reset  (cal_counter_reset),
-        .arbiter_clear  (arbiter_clear),
-        .div_n          (cal_n)
+        .clk             (ref_clk),
+        .rst             (rst || (mode == OFF && !warm_start)),
+        .start           (cal_start),
+        .band            (table_coarse),
+        .x_start         (x_start),
+        .guard           (guard),
+        .near_guard      (near_guard),
+        .main_fb         (fb),
+        .replica_fb      (replica_fb),
+        .comp_leads      (comp_leads),
+        .restore         (warm_start),
+        .restore_x_code  (restore_x_code),
+        .restore_x_above (restore_x_above),
+        .restore_x_below (restore_x_below),
+        .restore_band    (restore_band),
+        .busy            (),
+        .done            (cal_done),
+        .cal_fail        (cal_fail),
+        .x_code          (x_code),
+        .x_above         (x_above),
+        .x_below         (x_below),
+        .cal_band        (cal_band),
+        .cross_enable    (cross_enable),
+        .main_coarse     (cal_main_coarse),
+        .main_fine       (cal_main_fine),
+        .replica_coarse  (cal_replica_coarse),
+        .replica_fine    (cal_replica_fine),
+        .main_enable     (cal_main_enable),
+        .replica_enable  (replica_enable),
+        .counter_reset   (cal_counter_reset),
+        .arbiter_clear   (arbiter_clear),
+        .div_n           (cal_n)
     );
 
     // ======================================================================= ratio table
@@ -483,10 +508,21 @@ module vertile_logic (
 
             end else case (mode)
 
-                // cold start: every ratio's table entry is forgotten, and
-                // N = 8, N = 16 and the requested N are searched
+                // warm start: calibration results and code restored by
+                // software, then the restart path of a relock
                 OFF:
-                    if (run) begin
+                    if (warm_start) begin
+                        mode         <= RESTART;
+                        restart_step <= 2'd0;
+                        current_n    <= ratio;
+                        calibrated   <= 1'b1;
+                        pending      <= '0;
+                        hold_coarse  <= restore_coarse;
+                        hold_fine    <= restore_fine;
+
+                    // cold start: every ratio's table entry is forgotten, and
+                    // N = 8, N = 16 and the requested N are searched
+                    end else if (run) begin
                         mode         <= WAKE;
                         restart_step <= 2'd1;
                         current_n    <= ratio;

@@ -43,6 +43,7 @@ module cal_sequencer_tb;
     logic [4:0]  div_n;
     logic        comp_leads;
     logic        replica_dead = 0;
+    logic        restore = 0;
 
     logic [29:0] main_pass, replica_pass;
     logic [14:0] main_seg, replica_seg;
@@ -52,33 +53,38 @@ module cal_sequencer_tb;
     always #10000 clk = ~clk;
 
     cal_sequencer dut (
-        .clk            (clk),
-        .rst            (rst),
-        .start          (start),
-        .band           (band),
-        .x_start        (x_start),
-        .guard          (guard),
-        .near_guard     (near_guard),
-        .main_fb        (main_fb),
-        .replica_fb     (replica_fb),
-        .comp_leads     (comp_leads),
-        .busy           (busy),
-        .done           (done),
-        .cal_fail       (cal_fail),
-        .x_code         (x_code),
-        .x_above        (x_above),
-        .x_below        (x_below),
-        .cal_band       (cal_band),
-        .cross_enable   (cross_enable),
-        .main_coarse    (main_coarse),
-        .main_fine      (main_fine),
-        .replica_coarse (replica_coarse),
-        .replica_fine   (replica_fine),
-        .main_enable    (main_enable),
-        .replica_enable (replica_enable),
-        .counter_reset  (counter_reset),
-        .arbiter_clear  (arbiter_clear),
-        .div_n          (div_n)
+        .clk             (clk),
+        .rst             (rst),
+        .start           (start),
+        .band            (band),
+        .x_start         (x_start),
+        .guard           (guard),
+        .near_guard      (near_guard),
+        .main_fb         (main_fb),
+        .replica_fb      (replica_fb),
+        .comp_leads      (comp_leads),
+        .restore         (restore),
+        .restore_x_code  (9'd214),
+        .restore_x_above (9'd197),
+        .restore_x_below (9'd203),
+        .restore_band    (5'd21),
+        .busy            (busy),
+        .done            (done),
+        .cal_fail        (cal_fail),
+        .x_code          (x_code),
+        .x_above         (x_above),
+        .x_below         (x_below),
+        .cal_band        (cal_band),
+        .cross_enable    (cross_enable),
+        .main_coarse     (main_coarse),
+        .main_fine       (main_fine),
+        .replica_coarse  (replica_coarse),
+        .replica_fine    (replica_fine),
+        .main_enable     (main_enable),
+        .replica_enable  (replica_enable),
+        .counter_reset   (counter_reset),
+        .arbiter_clear   (arbiter_clear),
+        .div_n           (div_n)
     );
 
     code_register main_word (
@@ -248,6 +254,24 @@ module cal_sequencer_tb;
 
         // a later calibration clears cal_fail
         calibrate("recovery after a failure",            18, 0,    182,    32, 0);
+
+        // restored results: taken from a failed calibration in one edge,
+        // held through the next reset, replaced by the next calibration
+        set_bands(150.0, -20.0);
+        calibrate("no X before a restore",               18, 1,    511,    10, 0);
+        @(negedge clk) restore = 1;
+        @(posedge clk);
+        #1 restore = 0;
+        check("restore: results, cal_fail cleared, crossings on",
+              x_code == 214 && x_above == 197 && x_below == 203 && cal_band == 21
+              && !cal_fail && cross_enable && !busy && !done && counter_reset && !main_enable);
+        @(negedge clk) begin rst = 1; restore = 1; end
+        @(posedge clk);
+        #1 begin rst = 0; restore = 0; end
+        check("reset wins over a restore", x_code == 511 && x_above == 511 && x_below == 511
+                                           && cal_band == 0 && !cross_enable);
+        set_bands(150.0, 150.0);
+        calibrate("calibration after a restore",         18, 0,    182,    32, 0);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

@@ -23,13 +23,15 @@ module registers_tb;
     logic [5:0]  address = 0;
     logic [15:0] write_data = 0;
     logic [15:0] read_data;
-    logic        run, standby, ratio_written;
+    logic        run, standby, warm, ratio_written;
     logic [4:0]  ratio, enable_delay;
     logic [8:0]  x_start, hysteresis;
     logic [5:0]  guard, near_guard;
     logic [1:0]  first_trim;
     logic [4:0]  gain_ratio = 16;
     logic [11:0] alpha, beta, fll_gain;
+    logic [8:0]  restore_x_code, restore_x_above, restore_x_below, restore_fine;
+    logic [4:0]  restore_band, restore_coarse;
 
     always #10 clk = ~clk;
 
@@ -42,6 +44,7 @@ module registers_tb;
         .read_data     (read_data),
         .run           (run),
         .standby       (standby),
+        .warm          (warm),
         .ratio         (ratio),
         .ratio_written (ratio_written),
         .x_start       (x_start),
@@ -54,6 +57,12 @@ module registers_tb;
         .alpha         (alpha),
         .beta          (beta),
         .fll_gain      (fll_gain),
+        .restore_x_code  (restore_x_code),
+        .restore_x_above (restore_x_above),
+        .restore_x_below (restore_x_below),
+        .restore_band    (restore_band),
+        .restore_coarse  (restore_coarse),
+        .restore_fine    (restore_fine),
         .locked        (1'b1),
         .cal_fail      (1'b0),
         .cross_enable  (1'b1),
@@ -61,6 +70,7 @@ module registers_tb;
         .x_code        (9'd202),
         .x_above       (9'd183),
         .x_below       (9'd177),
+        .cal_band      (5'd25),
         .coarse        (5'd26),
         .fine          (9'd320)
     );
@@ -86,7 +96,7 @@ module registers_tb;
 
         // reset values
         read_all();
-        check("control after reset", words[6'h00] == 16'h0000 && !run && !standby);
+        check("control after reset", words[6'h00] == 16'h0000 && !run && !standby && !warm);
         read_all();
         check("ratio after reset", words[6'h01] == 16 && ratio == 16);
         read_all();
@@ -98,13 +108,17 @@ module registers_tb;
         read_all();
         check("relock after reset", words[6'h05] == 0 && enable_delay == 0 && first_trim == 0);
         read_all();
-        check("alpha N = 8 and 16", words[6'h10] == 460 && words[6'h18] == 230);
+        check("alpha N = 8 and 16", words[6'h10] == 302 && words[6'h18] == 151);
         read_all();
-        check("beta N = 8 and 16", words[6'h20] == 16 && words[6'h28] == 8);
+        check("beta N = 8 and 16", words[6'h20] == 11 && words[6'h28] == 5);
         read_all();
-        check("FLL gain N = 8 and 16", words[6'h30] == 2133 && words[6'h38] == 1067);
+        check("FLL gain N = 8 and 16", words[6'h30] == 1440 && words[6'h38] == 720);
         read_all();
-        check("alpha N = 12", words[6'h14] == 307);
+        check("alpha, beta and FLL gain N = 12", words[6'h14] == 202 && words[6'h24] == 7
+                                                 && words[6'h34] == 960);
+        check("restore values after reset", restore_x_code == 511 && restore_x_above == 511
+                                            && restore_x_below == 511 && restore_band == 0
+                                            && restore_coarse == 0 && restore_fine == 0);
 
         // status
         read_all();
@@ -116,13 +130,36 @@ module registers_tb;
         read_all();
         check("code", words[6'h08] == {2'd0, 5'd26, 9'd320});
         read_all();
-        check("unmapped reads 0", words[6'h0B] == 0 && words[6'h19] == 0
+        check("calibrated band", words[6'h0B] == 25);
+        read_all();
+        check("unmapped reads 0", words[6'h0C] == 0 && words[6'h0F] == 0 && words[6'h19] == 0
                                   && words[6'h3F] == 0);
+
+        // restore values: written through the result addresses, which
+        // still read the live results
+        write_word(6'h07, 16'hFEC8);
+        write_word(6'h09, 16'h00B4);
+        write_word(6'h0A, 16'h00BE);
+        write_word(6'h0B, 16'hFFEC);
+        write_word(6'h08, {2'b11, 5'd12, 9'd500});
+        read_all();
+        check("restore X, X above and X below", restore_x_code == 9'h0C8 && restore_x_above == 180
+                                                && restore_x_below == 190);
+        check("restore band and code", restore_band == 12 && restore_coarse == 12
+                                       && restore_fine == 500);
+        check("result addresses still read the live results",
+              words[6'h07] == 202 && words[6'h08] == {2'd0, 5'd26, 9'd320} && words[6'h09] == 183
+              && words[6'h0A] == 177 && words[6'h0B] == 25);
+        check("restore writes leave the settings", ratio == 16 && x_start == 192 && !run);
 
         // settings
         write_word(6'h00, 16'h0003);
         read_all();
-        check("run and standby", run && standby && words[6'h00] == 3);
+        check("run and standby", run && standby && !warm && words[6'h00] == 3);
+        write_word(6'h00, 16'hFFF5);
+        read_all();
+        check("run and warm", run && !standby && warm && words[6'h00] == 5);
+        write_word(6'h00, 16'h0003);
         write_word(6'h02, 16'h00F0);
         write_word(6'h03, 16'h3F3F);
         write_word(6'h04, 16'h0010);
@@ -155,10 +192,10 @@ module registers_tb;
         gain_ratio = 12;
         #1 check("gains of N = 12", alpha == 300 && beta == 9 && fll_gain == 1400);
         gain_ratio = 16;
-        #1 check("gains of N = 16", alpha == 230 && beta == 8 && fll_gain == 1067);
+        #1 check("gains of N = 16", alpha == 151 && beta == 5 && fll_gain == 720);
         write_word(6'h19, 12'd55);
         read_all();
-        check("write past the table ignored", words[6'h19] == 0 && words[6'h18] == 230);
+        check("write past the table ignored", words[6'h19] == 0 && words[6'h18] == 151);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

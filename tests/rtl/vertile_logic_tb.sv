@@ -189,6 +189,16 @@ module vertile_logic_tb;
 
     real relock_speed [0:1];
 
+    logic [15:0] saved_x;
+    logic [15:0] saved_above;
+    logic [15:0] saved_below;
+    logic [15:0] saved_band;
+    logic [15:0] saved_code;
+    logic [15:0] status;
+    int          warm_mode    [1:5];
+    logic        warm_enable  [1:5];
+    logic        warm_div_rst [1:5];
+
     // ======================================================================= stand-in settings
     // P(K, F) = 5300 - 150 K - 0.45 F ps in both rings; the replica starts
     // 20 ps ahead, so both boundaries calibrate to 178 and X = 178 + G.
@@ -255,6 +265,16 @@ module vertile_logic_tb;
         #1 check("in lock: within one step", largest_error(cycle - 20, cycle - 1) <= 1);
         $display("     cold start: lock after %0d cycles, code (%0d, %0d)",
                  mark - start_cycle, word_coarse(), word_fine());
+
+        // results and code kept for the warm start, as software reads them
+        read_register(6'h07, saved_x);
+        read_register(6'h09, saved_above);
+        read_register(6'h0A, saved_below);
+        read_register(6'h0B, saved_band);
+        read_register(6'h08, saved_code);
+        check("cold start results read back", saved_x == 182 && saved_above == dut.x_above
+                                              && saved_below == dut.x_below && saved_band == 26
+                                              && saved_code == {2'd0, 5'(word_coarse()), 9'(word_fine())});
 
         // ------------------------------------------------------------- ratio change
         // N = 15 from the table entry interpolated between the searched
@@ -371,6 +391,83 @@ module vertile_logic_tb;
         check("reset while tracking: known and off", outputs_known() && mode == OFF && !locked);
         @(negedge clk) rst = 0;
 
+        // ------------------------------------------------------------- warm start
+        // from the results and code of the cold start, with the cold
+        // start's own settings
+        nominal_rings();
+        write_register(6'h05, 16'h010D);
+        write_register(6'h03, 16'h0404);
+        write_register(6'h04, 16'd8);
+        write_register(6'h07, saved_x);
+        write_register(6'h09, saved_above);
+        write_register(6'h0A, saved_below);
+        write_register(6'h0B, saved_band);
+        write_register(6'h08, saved_code);
+        #1 check("warm start: restore values stored, live results untouched",
+                 dut.restore_x_code == saved_x && dut.restore_x_above == saved_above
+                 && dut.restore_x_below == saved_below && dut.restore_band == saved_band
+                 && {dut.restore_coarse, dut.restore_fine} == saved_code[13:0]
+                 && dut.x_code == 511 && dut.x_above == 511 && dut.x_below == 511
+                 && dut.cal_band == 0 && !dut.cross_enable && mode == OFF);
+
+        // edge 0 samples the write of run and warm
+        mark = cycle;
+        @(negedge clk) begin reg_write = 1; reg_address = 6'h00; reg_write_data = 16'h0005; end
+        @(posedge clk) #1;
+        @(negedge clk) reg_write = 0;
+        for (int n = 1; n <= 5; n++) begin
+            @(posedge clk) #1;
+            warm_mode[n]    = mode;
+            warm_enable[n]  = dco_enable;
+            warm_div_rst[n] = div_rst;
+            if (n == 1)
+                check("warm start: results restored on edge 1",
+                      dut.x_code == saved_x && dut.x_above == saved_above && dut.x_below == saved_below
+                      && dut.cal_band == saved_band && dut.cross_enable && !cal_fail
+                      && dut.current_n == 16 && dut.hold_coarse == saved_code[13:9]
+                      && dut.hold_fine == saved_code[8:0]);
+        end
+        check("warm start: restart from edge 1", warm_mode[1] == RESTART && warm_mode[2] == RESTART
+                                                 && warm_mode[3] == RESTART);
+        check("warm start: DCO enable and counter release on edge 4",
+              !warm_enable[1] && !warm_enable[2] && !warm_enable[3] && warm_enable[4]
+              && warm_div_rst[3] && !warm_div_rst[4] && warm_enable[5]);
+        check("warm start: acquire from edge 4", warm_mode[4] == ACQUIRE && warm_mode[5] == ACQUIRE);
+        check("warm start: restored code in the DCO word",
+              word_coarse() == saved_code[13:9] && word_fine() == saved_code[8:0]);
+        wait_lock(200, cycles);
+        first_error = first_sample_after(mark);
+        check("warm start: first fb inside the TDC range", first_error > -16 && first_error < 16);
+        check("warm start: lock within 2 us without search or calibration",
+              locked && mode == TRACK && cycle - mark <= 100
+              && visits(ACQUIRE, mark, cycle - 1) == 1 && visits(TRACK, mark, cycle - 1) == 1
+              && visits(SEARCH, mark, cycle - 1) == 0 && visits(CALIBRATE, mark, cycle - 1) == 0
+              && visits(WAKE, mark, cycle - 1) == 0);
+        check("warm start: band 26", word_coarse() == 26);
+        read_register(6'h06, status);
+        check("warm start: status reads crossings on and lock", status[2:0] == 3'b101);
+        $display("     warm start: first sample %0d, lock after %0d cycles", first_error, cycle - mark);
+
+        // run alone starts cold, whatever the restore registers hold
+        write_register(6'h00, 16'h0000);
+        write_register(6'h07, 16'd300);
+        write_register(6'h0B, 16'd12);
+        write_register(6'h08, {2'd0, 5'd12, 9'd100});
+        start_cycle = cycle;
+        write_register(6'h00, 16'h0001);
+        wait_lock(2000, cycles);
+        mark = cycle;
+        check("run without warm: cold start order", locked && mode == TRACK
+                                                     && visits(SEARCH, start_cycle, mark) == 1
+                                                     && visits(CALIBRATE, start_cycle, mark) == 1
+                                                     && visits(INTERPOLATE, start_cycle, mark) == 1);
+        check("run without warm: calibrated results", dut.x_code == 182 && dut.cal_band == 26
+                                                      && word_coarse() == 26);
+
+        @(negedge clk) rst = 1;
+        @(posedge clk) #1;
+        @(negedge clk) rst = 0;
+
         // ------------------------------------------------------------- no X
         // band 27 is 20 ps slower than band 26 at every F: calibration at
         // band 26 finds nothing above, so every ratio is searched
@@ -415,6 +512,11 @@ module vertile_logic_tb;
             @(posedge clk);
             #1 cycles++;
         end
+    endtask
+
+    task automatic read_register(input logic [5:0] where, output logic [15:0] value);
+        reg_address = where;
+        #1 value = reg_read_data;
     endtask
 
     task automatic read_status();
