@@ -64,9 +64,9 @@ module loop_logic (
     // Crossing aid
     // A crossing lands up to G codes off the frequency the loop had, and
     // at N = 16 that step runs the phase out of the TDC's range before the
-    // proportional path has caught it. For three cycles from the first
-    // sample that sees the new band, the drift of each pair in range is
-    // also taken out as a frequency step, as freq_lock does.
+    // proportional path has caught it. For one cycle, the first sample pair
+    // after the crossing also has its drift taken out as a frequency step,
+    // as freq_lock does, when both samples are in range.
     always_comb begin
         drift    = 7'(error) - 7'(error_last);
         in_range = error != 6'sd16 && error != -6'sd16
