@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# logic_power.py: synthesise the loop logic and report its power
+# logic_power.py: synthesise the whole logic and report its power
 # ---------------------------------------------------------------------------
 import os
 import re
@@ -10,9 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-
-
-RTL = ("tdc_decode", "loop_filter", "code_map", "code_register", "loop_logic")
+TOP     = "vertile_logic"
 
 
 class PowerError(Exception):
@@ -34,7 +32,7 @@ def total_watts(report):
 
 
 def logic_power_mw(workdir):
-    """Synthesise rtl/ onto sky130_fd_sc_hd at tt and return OpenSTA's power in mW."""
+    """Synthesise vertile_logic onto sky130_fd_sc_hd at tt and return OpenSTA's power in mW."""
     workdir = Path(workdir).resolve()
     build = workdir / "build" / "logic"
     build.mkdir(parents=True, exist_ok=True)
@@ -43,9 +41,10 @@ def logic_power_mw(workdir):
         raise PowerError(f"{liberty}: no Liberty")
     (build / "typical.lib").write_bytes(liberty.read_bytes())
     environment = dict(os.environ, TMPDIR="/tmp", LOGIC_LIB=str(build / "typical.lib"),
-                       LOGIC_NETLIST=str(build / "loop_logic.v"), LOGIC_TOP="loop_logic")
-    sources = " ".join(str(ROOT / "rtl" / f"{name}.sv") for name in RTL)
-    commands = f"read_slang {sources} --top loop_logic; script {ROOT / 'flow' / 'synth_logic.ys'}"
+                       LOGIC_NETLIST=str(build / f"{TOP}.v"), LOGIC_TOP=TOP)
+    # the cosim wrapper is a .v file, so it is left out
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    commands = f"read_slang {sources} --top {TOP}; script {ROOT / 'flow' / 'synth_logic.ys'}"
     synth = subprocess.run(["yosys", "-q", "-p", commands, "-l", str(build / "synth.log")],
                            cwd=workdir, env=environment, capture_output=True, text=True)
     if synth.returncode != 0:

@@ -43,6 +43,7 @@ def test_garbled_reports_fail(text):
 def test_synthesis_runs_in_a_relative_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     power = logic_power.logic_power_mw("work")
-    netlist = (tmp_path / "work" / "build" / "logic" / "loop_logic.v").read_text()
+    netlist = (tmp_path / "work" / "build" / "logic" / "vertile_logic.v").read_text()
+    assert "module vertile_logic(" in netlist
     assert "sky130_fd_sc_hd__dfxtp_1" in netlist
     assert 0.05 < power < 22
