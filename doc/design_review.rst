@@ -188,8 +188,8 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
    * - R22
      - test_cosim drove one all-late word, for which a single step gives 15 codes whether alpha and beta are swapped or not.
      - Medium
-     - The cosimulation test drives six REF cycles (late, early, zero, a carry, a hold inside the hysteresis, a borrow) with X = 200 and H = 8 through the Verilator library of the loop, checking exact codes after each, and the same cycles with crossings off.
-     - ``tests/test_cosim.py``. It failed, as it must, on copies with alpha and beta swapped, the error's sign flipped, a carry or a borrow without X, H ignored, a segment decode off by one and cross_enable ignored.
+     - The cosimulation test starts the whole logic warm through its register port and drives six REF cycles (late, early, zero, a carry, a hold inside the hysteresis, a borrow) with X = 200 and H = 8 through the Verilator library of the loop, checking exact codes after each. A warm start always sets ``cross_enable``, so the cycles with crossings off are left to the RTL testbench of ``loop_logic``.
+     - ``tests/test_cosim.py``. It failed, as it must, on copies with alpha and beta swapped, the error's sign flipped, a carry or a borrow without X, H ignored, a segment decode off by one and a restored code off by one.
    * - R23
      - The loop bench failed on "error:" in the lowercased log, dco_bench and calibrate on "error" in a line without "warning", so one ngspice fault failed one bench and passed another, and the code-to-bit functions existed three times with two bit orders.
      - Medium

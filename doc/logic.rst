@@ -148,11 +148,11 @@ its calibration at once. At N = 16 the phase moves by N times that change
 in every cycle, and with two cycles from a code to the sample that sees it,
 a step of 12 codes took the TDC to full scale in the loop model before the
 proportional path had answered (failure note in section 4 of the failure
-log). The first pair of samples after a crossing that are both in range
-therefore also steps the code by their drift times the FLL gain of the
-ratio, which is the frequency error in codes, as ``freq_lock`` does. Only
-that pair is used, so a wrong gain costs one cycle and cannot chain into
-further crossings.
+log). The first pair of samples after a crossing therefore also steps the
+code by their drift times the FLL gain of the ratio, which is the
+frequency error in codes, as ``freq_lock`` does, when both samples are in
+range. Only that pair is used, so a wrong gain costs one cycle and cannot
+chain into further crossings.
 
 4. Block ports
 ==============
@@ -348,13 +348,14 @@ Every block port is listed below, one table a block. Widths are in bits.
 5.1 Ports
 ---------
 
-``cosim_top`` packs ``loop_logic`` for ngspice's ``d_cosim`` through a
-Verilator library that ``make logic`` builds as ``build/cosim/cosim_top.so``.
-The Verilator shim of ngspice builds its bit masks in 32-bit integers, so no
-port is wider than 32 bits. vlnggen orders the ports by Verilator's storage
-width and not by declaration, so a deck must take the order from the
-generated ``inputs.h`` and ``outputs.h``. ``d_cosim`` maps the first node of
-each port to its most significant bit. The ports are listed below.
+``cosim_top`` packs the whole logic, ``vertile_logic`` (section 7), for
+ngspice's ``d_cosim`` through a Verilator library that ``make logic`` builds
+as ``build/cosim/cosim_top.so``. The Verilator shim of ngspice builds its
+bit masks in 32-bit integers, so no port is wider than 32 bits. vlnggen
+orders the ports by Verilator's storage width and not by declaration, so a
+deck must take the order from the generated ``inputs.h`` and ``outputs.h``.
+``d_cosim`` maps the first node of each port to its most significant bit.
+The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -364,14 +365,19 @@ each port to its most significant bit. The ports are listed below.
      - Direction
      - Width
      - Bits, most significant first
-   * - ``control``
-     - in
-     - 2
-     - ``ref``, ``rst``
    * - ``tdc_q``
      - in
      - 32
      - ``q31`` .. ``q0``
+   * - ``control``
+     - in
+     - 28
+     - ``ref_clk``, ``rst``, ``fb``, ``replica_fb``, ``comp_leads``,
+       ``reg_write``, ``reg_address[5:0]``, ``reg_write_data[15:0]``
+   * - ``read_data``
+     - out
+     - 16
+     - ``reg_read_data[15:0]``
    * - ``pass``
      - out
      - 30
@@ -379,72 +385,51 @@ each port to its most significant bit. The ports are listed below.
    * - ``code``
      - out
      - 25
-     - ``div_n4`` .. ``div_n0``, ``seg14`` .. ``seg0``, ``fine4`` .. ``fine0``
+     - ``div_n[4:0]``, ``seg[14:0]``, ``fine_code[4:0]``
+   * - ``path``
+     - out
+     - 17
+     - ``dco_enable``, ``div_rst``, ``tdc_hold``, ``replica_enable``,
+       ``replica_div_rst``, ``arbiter_clear``, ``locked``, ``cal_fail``,
+       ``mode[3:0]``, ``delay_select[4:0]``
+   * - ``replica_pass``
+     - out
+     - 30
+     - ``replica_pass[29:0]``
+   * - ``replica_code``
+     - out
+     - 20
+     - ``replica_seg[14:0]``, ``replica_fine_code[4:0]``
 
-The ``pass`` port followed by the last 20 bits of ``code`` gives the DCO's
-code inputs in its own port order. The generated headers list ``control``
-before ``tdc_q`` and ``pass`` before ``code``.
+The table follows the order of the generated headers. The ``pass`` port
+followed by the last 20 bits of ``code`` gives the DCO's code inputs in its
+own port order.
 
-5.2 Settings
-------------
+5.2 Setup
+---------
 
-The settings are read once at start from ``loop_settings.hex`` in the
-working folder of ngspice, one hexadecimal word a line, in the order listed
-below.
+The library reads no file. A deck sets the logic up through the register
+port, one write a REF cycle, and starts it warm (section 7.2), so that a
+transistor run reaches tracking a few reference cycles after the write of
+``run`` instead of tens of microseconds of band search and calibration. The
+writes from reset are listed below, last the one that starts the logic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 24 66
+   :widths: 26 74
 
-   * - Line
-     - Setting
-     - Bits used
-   * - 1
-     - Header
-     - Must be ``5EED``
-   * - 2
-     - X
-     - ``x_code``, 8:0
-   * - 3
-     - alpha
-     - 11:0
-   * - 4
-     - beta
-     - 11:0
-   * - 5
-     - N
-     - ``ratio``, 4:0
-   * - 6
-     - K0
-     - ``coarse_start``, 4:0
-   * - 7
-     - F0
-     - ``fine_start``, 8:0
-   * - 8
-     - H
-     - ``hysteresis``, 8:0
-   * - 9
-     - cross_enable
-     - 0 or 1
-   * - 10
-     - FLL gain
-     - ``fll_gain``, 11:0
-   * - 11
-     - X above
-     - ``x_above``, 8:0
-   * - 12
-     - X below
-     - ``x_below``, 8:0
-   * - 13
-     - Calibrated band
-     - ``cal_band``, 4:0
-
-A missing file, a wrong header, a ninth word other than 0 or 1, or a
-missing later word (a file of an earlier, shorter layout) makes the
-library print a line starting ``cosim_top:`` with the reason and end ngspice
-with exit status 1. ``$fatal`` is not used there, because the shim frees the
-Verilator context after setup and a ``$fatal`` or ``$finish`` then leaves
-ngspice waiting for ever.
+   * - Address
+     - Word
+   * - 0x10, 0x20, 0x30 + N - 8
+     - alpha, beta and the FLL gain of the ratio, when the reset gains do not fit
+   * - 0x01, 0x03, 0x04, 0x05
+     - Ratio, guards, H and relock word, when their reset values do not fit
+   * - 0x07, 0x09, 0x0A, 0x0B
+     - X, X above, X below and the calibrated band to restore
+   * - 0x08
+     - Start code, K in bits 13:9 and F in bits 8:0
+   * - 0x00
+     - 0x0005, ``run`` and ``warm``
 
 6. Verification
 ===============
@@ -469,21 +454,20 @@ The checks of the logic are listed below.
        past either end of K)
    * - Cosimulation (``tests/test_cosim.py``)
      - ``build/cosim/cosim_top.so`` under ``d_cosim`` with digital sources
-       only, six REF cycles (late, early, zero, a carry, a hold inside the
-       hysteresis, a borrow) with X = 200 and H = 8, checked against codes
-       worked by hand after every cycle, the same cycles with crossings off,
-       with the calibrated band's own codes, and with the crossing aid
-       (an FLL gain of 256 turns a hold into a borrow), and the refusal of
-       bad settings. Swapped gains, a flipped error sign,
-       a carry that leaves out X or a borrow that ignores H each fail it.
+       only. Register writes and a warm start at N = 16 from (12, 500),
+       checked edge by edge (mode, ``dco_enable``, ``div_rst``,
+       ``tdc_hold``, the code word and the restored results read back),
+       then six REF cycles of tracking (late, early, zero, a carry, a hold
+       inside the hysteresis, a borrow) with X = 200 and H = 8, checked
+       against codes worked by hand after every cycle, with the common X,
+       with the calibrated band's own codes, and with the crossing aid (an
+       FLL gain of 256 turns a hold into a borrow). Swapped gains, a flipped
+       error sign, a carry that leaves out X or a borrow that ignores H each
+       fail it.
    * - Synthesis (``scripts/logic_power.py`` with ``flow/synth_logic.ys``)
-     - Yosys onto sky130_fd_sc_hd at tt, then OpenSTA power at 50 MHz with
-       every net toggling once in ten cycles
-
-The synthesis run ``python3 scripts/logic_power.py build/work/logic/power``
-gave 1425 cells, of which 109 are flops, 11741 um2 of cell area and
-0.387 mW. These figures come from the synthesised netlist, without
-placement or wiring.
+     - ``vertile_logic`` by Yosys onto sky130_fd_sc_hd at tt, then OpenSTA
+       power at 50 MHz with every net toggling once in ten cycles (section
+       7.11)
 
 7. Acquisition and control
 ==========================
@@ -520,7 +504,8 @@ read in the status register.
      - Action
    * - 0
      - off
-     - DCO parked, ratio table cleared. Setting ``run`` starts a cold start.
+     - DCO parked, ratio table cleared. Setting ``run`` starts a cold
+       start, or a warm start when ``warm`` is set.
    * - 1
      - wake
      - DCO and counter started from park, for band search
@@ -558,6 +543,53 @@ lock while tracking loads the present code into the frequency-locked step.
 A second loss without lock in between, a loss where no X exists, a wrong
 fb count and an acquisition that has not settled after 160 cycles all run
 band search again at the present N, then restart and acquire.
+
+A warm start takes the results of an earlier cold start instead of
+running one, for example after the logic lost power while software kept
+what it had read. Software writes X, X above, X below, the calibrated band
+and the code read at lock to the addresses that report them (section
+7.9), then sets ``run`` and ``warm`` together. On the edge after that
+write the results take the restored values, ``cal_fail`` clears,
+``cross_enable`` is set, the logic counts as calibrated, N is taken from
+the ratio register and the held code becomes the restored code. The mode
+goes straight to restart, and the relock of section 7.7 follows. The edges
+are listed below, counted from the one that samples the write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Edge
+     - Mode after
+     - Action
+   * - 0
+     - off
+     - ``run`` and ``warm`` written
+   * - 1
+     - restart
+     - Results, N and held code restored, ratio table cleared
+   * - 2
+     - restart
+     - Restored code in the DCO word, ring parked
+   * - 3
+     - restart
+     - Restart armed, N minus ``first_trim`` launched on the falling edge after it
+   * - 4
+     - acquire
+     - ``dco_enable`` raised, ``div_rst`` and ``tdc_hold`` released,
+       ``freq_lock`` loaded with the restored code, loss of lock blanked
+   * - 5
+     - acquire
+     - First fb near this edge, sampled by the TDC
+
+``freq_lock`` then acquires as after a relock (section 7.5). It skips the
+sample taken at edge 4, so the samples of edges 5 and 6 make its first
+pair, which it uses on edge 7. With both in range and a drift under 2
+steps, the step is settled there and the mode turns to track on edge 8, the
+case that ``tests/test_cosim.py`` runs. Otherwise it steps or pulls the
+code until a pair settles, and after 160 cycles without settling it runs
+band search at the present N. The ratio table is empty after a warm start,
+so a later change to another ratio searches that ratio first.
 
 7.3 Band search
 ---------------
@@ -739,9 +771,10 @@ follows ``reg_address`` in the same cycle. Addresses are 6 bits and words
      - Function
    * - 0x00
      - CONTROL
-     - 0, 1
-     - 0, 0
-     - ``run`` (cold start on setting, off on clearing), ``standby``
+     - 0, 1, 2
+     - 0, 0, 0
+     - ``run`` (start on setting, off on clearing), ``standby``, ``warm``
+       (the start is a warm start, section 7.2)
    * - 0x01
      - RATIO
      - 4:0
@@ -776,42 +809,51 @@ follows ``reg_address`` in the same cycle. Addresses are 6 bits and words
    * - 0x07
      - X_CODE
      - 8:0
-     - read only
-     - X in force
+     - 511
+     - Read: X in force. Write: X to restore.
    * - 0x08
      - CODE
      - 13:9, 8:0
-     - read only
-     - K and F of the loop state
+     - 0, 0
+     - Read: K and F of the loop state. Write: code to restore.
    * - 0x09
      - X_ABOVE
      - 8:0
-     - read only
-     - Own code of the calibrated band's boundary above (511 where none)
+     - 511
+     - Read: own code of the calibrated band's boundary above (511 where
+       none). Write: X above to restore.
    * - 0x0A
      - X_BELOW
      - 8:0
-     - read only
-     - Own code of the calibrated band's boundary below (511 where none)
+     - 511
+     - Read: own code of the calibrated band's boundary below (511 where
+       none). Write: X below to restore.
+   * - 0x0B
+     - CAL_BAND
+     - 4:0
+     - 0
+     - Read: calibrated band. Write: band to restore.
    * - 0x10 + N - 8
      - ALPHA[N]
      - 11:0
-     - 3680 / N
+     - 2419 / N
      - Proportional gain at N, 1/256 code per TDC step
    * - 0x20 + N - 8
      - BETA[N]
      - 11:0
-     - 128 / N
+     - 84 / N
      - Integral gain at N
    * - 0x30 + N - 8
      - FLL[N]
      - 11:0
-     - 17067 / N
+     - 11520 / N
      - FLL gain at N, 1/256 code per TDC step of drift a cycle
 
 The reset gains are rounded to the nearest integer. They hold the loop
 gain alpha N dT / dTDC at 0.21 and the FLL gain at dTDC / (N dT) for
-dTDC / dT = 66.7, the design point of the loop. Other addresses read 0.
+dTDC / dT = 45, with beta / alpha = 128 / 3680. The ratio comes from the
+transistor fits of the TDC step and the DCO fine step, which give 45.3 at
+tt, 50.5 at ss_hot and 44.5 at ff_cold. Other addresses read 0.
 
 7.10 Ports
 ----------
@@ -923,7 +965,8 @@ fb rises 20 ps after REF. The benches are listed below.
        after the start, G = 15, no X, a dead replica (timeout after 11
        cycles) and recovery, with the number of comparisons, exactly one fb
        edge of each path per comparison, and no decision read before both
-       edges
+       edges. Restored results taken in one edge after a failed
+       calibration, reset winning over a restore, and a calibration after it.
    * - ``freq_lock_tb``
      - Steps for drifts of +4, -4, +1, -1 and +2, a carry and a borrow
        through X, crossings off, the pull of a saturated sample of each
@@ -944,8 +987,10 @@ fb rises 20 ps after REF. The benches are listed below.
        kept, codes below X in band 0, no interpolation without both end
        codes, the busy time, and the falling-edge launch
    * - ``registers_tb``
-     - Reset values, every setting, ratio writes in and out of range, the
-       gain table and the gains of the selected ratio
+     - Reset values, every setting, the warm bit, restore writes that leave
+       the live reads of their addresses, the calibrated band read, ratio
+       writes in and out of range, the gain table and the gains of the
+       selected ratio
    * - ``vertile_logic_tb``
      - Whole logic: outputs known in and after reset and after a reset
        while tracking, cold start at N = 16 (searched codes, X = 182,
@@ -954,15 +999,22 @@ fb rises 20 ps after REF. The benches are listed below.
        ring stopped), relock with the ring 1 % slow and 1 % fast (first
        sample in range, lock within 2 us), a restart latency 1 ns longer
        met by the delay select, a ring that turns twice as fast
-       while tracking (caught by the fb count, band search, lock), and a
-       cold start where no X exists (cal_fail, crossings off, every ratio
-       searched, lock, and loss of lock going straight to band search)
+       while tracking (caught by the fb count, band search, lock), a warm
+       start from the results and code read after the cold start (results
+       restored on edge 1, ``dco_enable`` raised and the counter released on
+       edge 4, acquire then track, lock within 2 us with no search or
+       calibration), ``run`` without ``warm`` starting cold whatever the
+       restore registers hold, and a cold start where no X exists
+       (cal_fail, crossings off, every ratio searched, lock, and loss of
+       lock going straight to band search)
 
 The figures of ``vertile_logic_tb`` are listed below, each counted from
 the register write to the rise of ``locked``, as the bench prints them.
 They come from the behavioural stand-ins, with the relock delay set to 13
 steps of 80 ps and a trim of one period, and not from the schematic or the
-model. Times are REF cycles of 20 ns.
+model. The bench runs with the reset gains, sized for dTDC / dT = 45,
+while the stand-ins have 30 ps / 0.45 ps = 66.7, so its loop gain is 0.14
+and not 0.21. Times are REF cycles of 20 ns.
 
 .. list-table::
    :header-rows: 1
@@ -972,43 +1024,50 @@ model. Times are REF cycles of 20 ns.
      - Cycles
      - Time (us)
    * - Cold start at N = 16
-     - 1037
-     - 20.7
+     - 1045
+     - 20.9
    * - Ratio change 16 to 15
      - 79
      - 1.58
    * - Ratio change 15 to 9
-     - 48
-     - 0.96
+     - 78
+     - 1.56
    * - Relock, ring 1 % slow
-     - 51
-     - 1.02
+     - 81
+     - 1.62
    * - Relock, ring 1 % fast
-     - 52
-     - 1.04
+     - 96
+     - 1.92
    * - Relock, restart latency 1 ns longer, delay select 1
      - 42
      - 0.84
+   * - Warm start from the cold start's results
+     - 42
+     - 0.84
    * - Cold start where no X exists
-     - 3332
-     - 66.6
+     - 3340
+     - 66.8
 
 Lock here is the lock flag, 32 cycles within 2 TDC steps (60 ps). The
-first sample after a relock was 6 steps off with the ring 1 % off, and 2
-steps off with the longer latency. ``python3 -m pytest -q
-tests/test_logic_blocks.py`` runs all eight benches in about 3 s of CPU.
-Each of 15 single changes to the RTL (among them an arbiter read before
-both edges, X from one pass, no stop on the second flag, N launched on
-the rising edge, no trim, no fb count watch and a pull that never
-engages) made at least one bench fail.
+first sample after a relock was 6 steps off with the ring 1 % off, 2
+steps off with the longer latency and 0 after the warm start. ``python3
+-m pytest -q tests/test_logic_blocks.py`` runs all eight benches in about
+3 s of CPU. Each of 15 single changes to the RTL (among them an arbiter
+read before both edges, X from one pass, no stop on the second flag, N
+launched on the rising edge, no trim, no fb count watch and a pull that
+never engages) made at least one bench fail.
 
-Synthesis of ``vertile_logic`` with the flow's Yosys script onto
-sky130_fd_sc_hd at tt gave 9002 cells, of which 1142 are flops (324 of
-them the gain table), and 78809 um2, and OpenSTA gave
-3.41 mW at 50 MHz with every net toggling once in ten cycles, 78 % of it
-in the flops. These figures come from the synthesised netlist, without
-placement or wiring, from a scratch run of the same commands as
-``scripts/logic_power.py`` with the top set to ``vertile_logic``.
+``python3 scripts/logic_power.py build/work/logic/power`` synthesises
+``vertile_logic`` (every file of ``rtl/`` but the cosimulation wrapper)
+onto sky130_fd_sc_hd at tt with ``flow/synth_logic.ys`` and reports its
+OpenSTA power from ``flow/logic_power.tcl``. REF is a 50 MHz clock, and fb
+and the replica fb, which clock the fb counter and the two arrival flags,
+are given 50 MHz as well (800 MHz / 16 in lock). The run stops when a flop
+is left outside every clock. Every net toggles once in ten cycles. The run
+gave 10440 cells, of which 1226 are flops (324 of them the gain table and
+21 in the fb clock domains), 88589 um2 and 3.75 mW, 77 % of it in the
+flops. The synthesis takes about 10 s. These figures come from the
+synthesised netlist, without placement or wiring.
 
 8. Loop model and logic bench
 =============================
