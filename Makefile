@@ -67,7 +67,7 @@ CORNER  ?= tt
 SAMPLES ?= 0
 
 dco_cal loop: all
-	signoff sim benches/long.toml $@ --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim signoff/vertile.toml $@ --corner $(CORNER) --samples $(SAMPLES)
 
 clean:
 	rm -rf $(BUILD)

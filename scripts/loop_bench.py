@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# loop_bench.py: closed loop at N = 16 in two runs
+# loop_bench.py: closed loop on transistors with the product logic
 # ---------------------------------------------------------------------------
-"""Bench loop: block fits, a settling run and ten transistor cycles.
+"""Bench loop: calibration, block fits and one transistor loop run.
 
 Runs from the project root as a signoff command bench, in $SIGNOFF_DIR.
 """
 import math
+import os
 import re
 import sys
 import time as clock
@@ -25,51 +26,131 @@ from deck import BenchError  # noqa: E402
 
 ROOT = deck.ROOT
 COSIM = ROOT / "build" / "cosim"
-STANDINS = ROOT / "tests" / "standins"
 DCO_SPICE = ROOT / "spice" / "dco.spice"
 REPLICA_SPICE = ROOT / "spice" / "replica.spice"
 TDC_SPICE = ROOT / "spice" / "tdc.spice"
+REGISTERS_RTL = ROOT / "rtl" / "registers.sv"
 LOAD = "sky130_fd_sc_hd__inv_1"
 
 # ======================================================================= settings
 REF_PERIOD   = 20e-9
 RATIO        = 16
 TARGET       = REF_PERIOD / RATIO
-ALPHA        = 0.9
-BETA         = 0.03
 HYSTERESIS   = 36
-START_ERROR  = 300e-12
+START_ERROR  = 200e-12
 START_STEPS  = 4
-LOCK_STEPS   = 3
 START_MISS   = 3
-SETTLED      = measure.SETTLED_CYCLES
-SETTLE_MIN   = 60
-SETTLE_MAX   = 600
-LOCK_CYCLES  = 10
+LOOP_CYCLES  = 24
+JUDGED       = 5
 FINE_SPAN    = 16
 SPINE_LOAD   = 150e-15
-TRAN_STEP    = 10e-12
-SETTLE_STEP  = 100e-12
 TAKE_DELAY   = 2.5 * TARGET
-LOAD_EDGE    = 0.2e-9
-RELEASE_AT   = 3.5e-9
-DRIVER_DELAY = 30e-12
+ENABLE_AT    = 2e-9
 COSIM_DELAY  = 300e-12
 BRIDGE_DELAY = 10e-12
 BRIDGE_EDGE  = 60e-12
 
-# The stand-in takes the start code TAKE_DELAY after the load edge, and
-# must hold it before the ring starts.
-ENABLE_AT = LOAD_EDGE + COSIM_DELAY + TAKE_DELAY + 1e-9
+# Time steps a DCO period. The loop only needs its period held well inside
+# its correction range, and the fits run at the same step, so that they
+# time the DCO as the loop deck runs it.
+STEPS = int(os.environ.get("VERTILE_LOOP_STEPS", "50"))
+if not 20 <= STEPS <= 400:
+    raise SystemExit(f"loop_bench: VERTILE_LOOP_STEPS = {STEPS} lies outside 20 to 400")
+TRAN_STEP = TARGET / STEPS
 
-ALPHA_WORD = round(ALPHA * 256)
-BETA_WORD  = round(BETA * 256)
-# FLL gain of the register table at N = 16, as the chip resets it
-FLL_WORD   = (17067 + RATIO // 2) // RATIO
+# ======================================================================= register port
+# Register setup runs on a 250 MHz REF while the ring is parked; the grid
+# of 50 MHz starts at the edge that raises the DCO enable.
+SETUP_PERIOD  = 4e-9
+SETUP_FIRST   = 2e-9
+RESET_EDGES   = 2
+# edges from the one that samples run to the one that raises the enable
+ENABLE_EDGES  = 4
+
+CONTROL  = 0x00
+X_CODE   = 0x07
+CODE     = 0x08
+X_ABOVE  = 0x09
+X_BELOW  = 0x0A
+CAL_BAND = 0x0B
+RUN      = 0x1
+WARM     = 0x4
+
+
+def reset_gains(path=REGISTERS_RTL):
+    """ALPHA_N, BETA_N and FLL_N of the register block's reset table."""
+    text = Path(path).read_text()
+    gains = {}
+    for name in ("ALPHA_N", "BETA_N", "FLL_N"):
+        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not match:
+            raise BenchError(f"{path}: no {name}")
+        gains[name] = int(match.group(1))
+    return gains
+
+
+def ratio_word(total, ratio=RATIO):
+    """Table entry of one ratio, rounded as the register block resets it."""
+    return (total + ratio // 2) // ratio
+
+
+GAINS      = reset_gains()
+ALPHA_WORD = ratio_word(GAINS["ALPHA_N"])
+BETA_WORD  = ratio_word(GAINS["BETA_N"])
+FLL_WORD   = ratio_word(GAINS["FLL_N"])
+
+
+def warm_writes(calibration, start):
+    """Register writes that restore the calibration and start code, then run."""
+    above, below = (calibration.near.get(name) for name in ("above", "below"))
+    coarse, fine = start
+    return [(X_CODE, calibration.x_code),
+            (X_ABOVE, deck.FINE_MAX if above is None else above),
+            (X_BELOW, deck.FINE_MAX if below is None else below),
+            (CAL_BAND, calibration.band),
+            (CODE, (coarse << 9) | fine),
+            (CONTROL, RUN | WARM)]
+
+
+def setup_edges(writes):
+    """Setup REF edges; the last raises the DCO enable."""
+    count = RESET_EDGES + len(writes) + ENABLE_EDGES
+    return [SETUP_FIRST + index * SETUP_PERIOD for index in range(count)]
+
+
+def port_stimulus(writes):
+    """d_source text of rst and the register port.
+
+    Each word is set up half a setup period before the edge that samples
+    it, and rst falls a quarter period after the last reset edge.
+    """
+    for address, data in writes:
+        if not (0 <= address < 64 and 0 <= data < 1 << 16):
+            raise BenchError(f"register write {address:#x} = {data:#x} does not fit the port")
+    edges = setup_edges(writes)
+    half = SETUP_PERIOD / 2
+
+    def row(when, rst, write, address, data):
+        bits = [rst, write] + [(address >> bit) & 1 for bit in range(5, -1, -1)] \
+            + [(data >> bit) & 1 for bit in range(15, -1, -1)]
+        return f"{when:.6e} " + " ".join(f"{bit}s" for bit in bits)
+
+    rows = ["* time  rst  write  address[5:0]  data[15:0]", row(0.0, 1, 0, 0, 0),
+            row(edges[RESET_EDGES - 1] + half / 2, 0, 0, 0, 0)]
+    for index, (address, data) in enumerate(writes):
+        rows.append(row(edges[RESET_EDGES + index] - half, 0, 1, address, data))
+    rows.append(row(edges[RESET_EDGES + len(writes) - 1] + half, 0, 0, 0, 0))
+    return "\n".join(rows) + "\n"
+
 
 # ======================================================================= pins
 RATIO_PINS = [f"n{bit}" for bit in range(4, -1, -1)]
 Q_PINS     = [f"q{bit}" for bit in range(31, -1, -1)]
+PORT_NODES = (["rst", "reg_write"] + [f"reg_address{bit}" for bit in range(5, -1, -1)]
+              + [f"reg_data{bit}" for bit in range(15, -1, -1)])
+PATH_NODES = (["en", "div_rst", "tdc_hold", "replica_enable", "replica_div_rst", "arbiter_clear",
+               "locked", "cal_fail"] + [f"mode{bit}" for bit in range(3, -1, -1)]
+              + [f"delay{bit}" for bit in range(4, -1, -1)])
 
 
 def instance(label, name, path, nets):
@@ -105,58 +186,19 @@ def fine_weights():
     return weights
 
 
-# The logic sends F[8:5] as 15 thermometer segments and F[4:0] in binary.
-LOGIC_SEGMENTS = 15
-LOGIC_BINARY   = 5
-LOGIC_FINE_PINS = ([f"seg{index}" for index in range(LOGIC_SEGMENTS - 1, -1, -1)]
-                   + [f"fine{bit}" for bit in range(LOGIC_BINARY - 1, -1, -1)])
-
 # Node lists of the cosimulated logic, by port name, most significant bit first.
 COSIM_NODES = {
-    "control": ["ref", "rst"],
-    "tdc_q":   Q_PINS,
-    "pass":    deck.PASS_PINS,
-    "code":    RATIO_PINS + LOGIC_FINE_PINS,
+    "tdc_q":        Q_PINS,
+    "control":      ["ref", "rst", "fb", "replica_fb", "comp_leads", "reg_write"]
+                    + [f"reg_address{bit}" for bit in range(5, -1, -1)]
+                    + [f"reg_data{bit}" for bit in range(15, -1, -1)],
+    "pass":         deck.PASS_PINS,
+    "code":         RATIO_PINS + deck.FINE_PINS,
+    "path":         PATH_NODES,
+    "replica_pass": [f"replica_logic_{pin}" for pin in deck.PASS_PINS],
+    "replica_code": [f"replica_logic_{pin}" for pin in deck.FINE_PINS],
+    "read_data":    [f"read_data{bit}" for bit in range(15, -1, -1)],
 }
-
-
-def settings_words(calibration, coarse, fine, cross_enable=1):
-    """Settings file of the cosimulated logic, with X and the calibrated band's own codes."""
-    above, below = (calibration.near.get(name) for name in ("above", "below"))
-    return [0x5EED, calibration.x_code, ALPHA_WORD, BETA_WORD, RATIO, coarse, fine, HYSTERESIS, cross_enable,
-            FLL_WORD, deck.FINE_MAX if above is None else above, deck.FINE_MAX if below is None else below,
-            calibration.band]
-
-
-def segment_decoder():
-    """Digital gates from the logic's segments to the binary pins fine8..fine5.
-
-    Bit k of the segment count is high over the intervals [a, a + 2^k) with
-    a an odd multiple of 2^k, and the count lies in such an interval when
-    seg[a - 1] is high and seg[a + 2^k - 1] is low.
-    """
-    lines = [".model decode_and d_and rise_delay=1p fall_delay=1p input_load=1e-15",
-             ".model decode_or d_or rise_delay=1p fall_delay=1p input_load=1e-15",
-             ".model decode_not d_inverter rise_delay=1p fall_delay=1p input_load=1e-15"]
-    for index in range(LOGIC_SEGMENTS):
-        lines.append(f"Anot_seg{index} d_seg{index} d_nseg{index} decode_not")
-    for bit in range(4):
-        width = 1 << bit
-        terms = []
-        for low in range(width, LOGIC_SEGMENTS + 1, 2 * width):
-            high = low + width
-            if high <= LOGIC_SEGMENTS:
-                name = f"d_bit{bit}_{low}"
-                lines.append(f"Aand_{bit}_{low} [d_seg{low - 1} d_nseg{high - 1}] {name} decode_and")
-                terms.append(name)
-            else:
-                terms.append(f"d_seg{low - 1}")
-        target = f"d_fine{bit + LOGIC_BINARY}"
-        if len(terms) == 1:
-            lines.append(f"Abuf_{bit} [{terms[0]} {terms[0]}] {target} decode_or")
-        else:
-            lines.append(f"Aor_{bit} [{' '.join(terms)}] {target} decode_or")
-    return lines
 
 
 # ======================================================================= cosim ports
@@ -234,18 +276,6 @@ class BandLaw:
         """Period step per fine code around fine."""
         return (self.period(coarse, fine - span) - self.period(coarse, fine + span)) / (2 * span)
 
-    def expression(self, coarse_node, fine_node):
-        """B-source expression of the period in ns."""
-        def band(coarse):
-            codes = sorted(self.points[coarse])
-            pairs = ", ".join(f"{code}, {self.points[coarse][code] * 1e9:.6f}" for code in codes)
-            return f"pwl(v({fine_node}), {pairs})"
-        bands = self.bands
-        text = band(bands[-1])
-        for coarse in reversed(bands[:-1]):
-            text = f"(v({coarse_node}) < {coarse + 0.5}) ? {band(coarse)} : ({text})"
-        return text
-
 
 def missing_ends(periods):
     """Fine ends that a band with a single measured code lacks.
@@ -286,12 +316,13 @@ def choose_start(bands, lock, landing, hysteresis=HYSTERESIS, margin=None):
     """Start code a few proportional steps past the nearer band edge of the lock.
 
     From the band above, the start sits just above the borrow threshold
-    X - H and runs fast, so fb starts early; from the band below it sits just
-    under F = 511 and runs slow, so fb starts late. The loop crosses only if
-    it corrects the right way. distance is the frequency error in codes.
+    X - H and runs fast (sign -1, fb drifts early); from the band below it
+    sits just under F = 511 and runs slow (sign +1, fb drifts late). The
+    loop crosses only if it corrects the right way. distance is the
+    frequency error in codes.
     """
     if margin is None:
-        margin = math.ceil(START_STEPS * ALPHA)
+        margin = math.ceil(START_STEPS * ALPHA_WORD / 256)
     coarse, fine = lock
     here = position(coarse, fine, landing)
     candidates = []
@@ -327,28 +358,6 @@ def predicted_first_fb(fit, law, lock):
     return fit.first_fb + fit.edges_to_fb * (law.period(*lock) - law.period(*fit.start_code))
 
 
-def settling_cycles(distance, fine_step, tdc_step, limit=SETTLE_MAX):
-    """Reference cycles for the loop to settle from a start distance codes off.
-
-    A cycle-by-cycle model of the filter in its own fixed point, with the
-    TDC saturating at 16 steps and the code acting one REF edge after its
-    sample. Returns the first cycle after which the error stays within two
-    TDC steps, or limit where it never does.
-    """
-    code = -distance
-    phase = START_ERROR * (1 if distance >= 0 else -1)
-    last = 0
-    errors = []
-    for _ in range(limit):
-        error = int(np.clip(math.floor(phase / tdc_step + 0.5), -16, 16))
-        errors.append(phase)
-        phase -= RATIO * code * fine_step
-        code += ((ALPHA_WORD + BETA_WORD) * error - ALPHA_WORD * last) / 256
-        last = error
-    settled = measure.settling_cycle(errors, 2 * tdc_step)
-    return limit if settled is None else settled
-
-
 # ======================================================================= deck pieces
 def new_deck(title, corner):
     lines = deck.Deck(title, corner.vdd)
@@ -370,28 +379,16 @@ def transistor_dco(lines, load):
               "Xretime tap fb_count fb VDD 0 retime_flop")
 
 
-def behavioural_dco(lines, law, vdd):
-    """DCO and divider stand-in with the band law fitted at this corner."""
-    weights = fine_weights()
-    lines.section("DCO and divider stand-in")
-    lines.add(f".func hi(x) {{0.5 + 0.5 * tanh(40 * (x - {vdd / 2:g}))}}",
-              "Bcoarse coarse_in 0 V = " + f"{deck.COARSE_MAX} - ("
-              + " + ".join(f"hi(v({pin}))" for pin in deck.PASS_PINS) + ")",
-              "Bfine fine_in 0 V = " + " + ".join(f"{weights[pin]} * hi(v({pin}))" for pin in deck.FINE_PINS),
-              f"Bperiod period 0 V = {law.expression('coarse_in', 'fine_in')}",
-              f"Xdco en period fb VDD 0 dco_standin ratio={RATIO}")
-
-
-def control(lines, stop, vectors, name, step=TRAN_STEP):
+def control(lines, stop, vectors, name, step=None):
     # Every transistor deck of this bench shares one largest step and one
     # set of tolerances, so the fits time the DCO and TDC exactly as the
-    # loop deck runs them. At a fiftieth of the period (25 ps) the ring
-    # ran 15 ps slow at tt against 10 ps, while the loop deck's solver
-    # held its own steps near 12 ps, and the fit mistimed the loop by 28
-    # fine codes. The looser current and charge tolerances end the
-    # rejected steps of the loop deck and save a sixth of its time.
+    # loop deck runs them. XSPICE drops trtol to 1 in a deck with 'A'
+    # devices, which the loop deck alone has, so xtrtol keeps it at the
+    # default 7 of the fits. The looser current and charge tolerances end
+    # the rejected steps of the loop deck and save a sixth of its time.
+    step = TRAN_STEP if step is None else step
     lines.add("", ".option method=trap klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13")
-    lines.control(f"save {' '.join(vectors)}",
+    lines.control("set xtrtol=7", f"save {' '.join(vectors)}",
                   f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                   f"wrdata {name}.txt {' '.join(vectors)}")
 
@@ -406,6 +403,7 @@ class Fit:
     edges_to_fb: float
     latency: float
     minutes: float
+    enable_delay: float = 0.0
 
 
 # The DCO takes a code three to four cycles after the load edge, so a
@@ -428,8 +426,10 @@ def dco_path_deck(corner, title, start, times, codes):
         lines.tie(pin, bit, supply="VDDB")
     for pin in Q_PINS:
         lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
+    # The counter leaves reset on the edge that enables the ring, as the
+    # restart logic releases it.
     lines.driver("en", [(0.0, 0), (ENABLE_AT, 1)], supply="VDDB")
-    lines.driver("div_rst", [(0.0, 1), (RELEASE_AT, 0)], supply="VDDB")
+    lines.driver("div_rst", [(0.0, 1), (ENABLE_AT, 0)], supply="VDDB")
     schedule = [(0.0, start)] + list(zip(times, codes))
     for pin in deck.CODE_PINS:
         lines.driver(pin, [(when, deck.code_bits(*code)[pin]) for when, code in schedule], supply="VDDB")
@@ -466,7 +466,7 @@ def fit_run(corner, start, codes):
     times = [first + index * dwell for index in range(len(codes))]
     lines = dco_path_deck(corner, "vertile loop: DCO and divider fit", start, times, codes)
     stop = times[-1] + dwell
-    control(lines, stop, ["v(tap)", "v(fb_count)", "v(fb)"], "fit")
+    control(lines, stop, ["v(tap)", "v(fb_count)", "v(fb)", "v(en)"], "fit")
     minutes = deck.run(lines, "fit", corner.workdir)
 
     data = wave.load(corner.workdir / "fit.txt")
@@ -492,8 +492,11 @@ def fit_run(corner, start, codes):
         if len(inside) < 4:
             raise BenchError(f"fit run: too few DCO edges at {code}")
         periods[code] = float(np.mean(np.diff(inside)))
+    enables = wave.crossings(t, data["v(en)"], half, "rise")
+    if len(enables) != 1:
+        raise BenchError(f"fit run: the DCO enable rose {len(enables)} times, once is due")
     return Fit(periods, tuple(start), start_period, float(fb[0]), float((fb[0] - before[0]) / start_period),
-               latency, minutes)
+               latency, minutes, float(enables[0]) - enable)
 
 
 # ======================================================================= TDC fit
@@ -540,7 +543,7 @@ def tdc_fit_run(corner):
     return step, offset, float(np.mean(rises - planned)), minutes
 
 
-# ======================================================================= loop runs
+# ======================================================================= loop run
 @dataclass
 class Record:
     ref: np.ndarray
@@ -548,97 +551,84 @@ class Record:
     ones: np.ndarray
     coarse: np.ndarray
     fine: np.ndarray
+    modes: np.ndarray
     counts: np.ndarray
     periods: np.ndarray
+    enable: float
     power: float = float("nan")
     minutes: float = 0.0
 
 
-def loop_deck(corner, name, law, calibration, start, ref_edges, stop, transistors, tdc=None):
-    """Closed loop with the cosimulated logic; REF edge 0 loads the start code."""
+def reference_edges(writes, first, cycles):
+    """Setup edges, then the 50 MHz grid from first, which must follow the enable edge."""
+    setup = setup_edges(writes)
+    if first < setup[-1] + REF_PERIOD / 2:
+        raise BenchError(f"first sampled REF edge at {first * 1e9:.2f} ns comes too soon after the enable")
+    return setup + [first + index * REF_PERIOD for index in range(cycles)]
+
+
+def loop_deck(corner, name, writes, edges, stop):
+    """Closed loop on transistors with vertile_logic, set up through its register port."""
     vdd = corner.vdd
-    words = settings_words(calibration, *start)
-    (corner.workdir / "loop_settings.hex").write_text("".join(f"{word:04x}\n" for word in words))
+    (corner.workdir / f"{name}_port.txt").write_text(port_stimulus(writes))
 
     lines = new_deck(f"vertile loop: {name}", corner)
-    if transistors:
-        lines.include(DCO_SPICE, REPLICA_SPICE, TDC_SPICE)
-    else:
-        lines.include(STANDINS / "dco.spice", STANDINS / "tdc.spice")
+    lines.include(DCO_SPICE, REPLICA_SPICE, TDC_SPICE)
     supplies(lines)
-    if transistors:
-        transistor_dco(lines, "ref")
-    else:
-        behavioural_dco(lines, law, vdd)
+    transistor_dco(lines, "ref")
 
-    if transistors:
-        lines.section("TDC and its loads")
-        lines.add("Xtdc fb ref " + " ".join(Q_PINS) + " VDD 0 tdc")
-        for pin in Q_PINS:
-            lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
-    else:
-        step, offset = tdc
-        front = max(1e-12, 1e-12 - 16.5 * step - offset)
-        lines.section("TDC stand-in")
-        lines.add("Xtdc fb ref " + " ".join(Q_PINS) + " VDD 0 tdc_standin",
-                  f"+ step={step:.4g} offset={offset:.4g} front={front:.4g}")
+    lines.section("TDC and its loads")
+    lines.add("Xtdc fb ref " + " ".join(Q_PINS) + " VDD 0 tdc")
+    for pin in Q_PINS:
+        lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
 
-    if transistors:
-        lines.section("replica and arbiter, stopped as in tracking")
-        # These pins never move while tracking, so ideal sources hold them
-        # in place of kit inverters that would be solved at every step.
-        replica = deck.code_bits(min(start[0] + 1, deck.COARSE_MAX), calibration.x_code)
-        levels = {f"replica_{pin}": replica[pin] for pin in deck.CODE_PINS}
-        levels.update(replica_en=0, replica_load=0, replica_rst=1, clear=1)
-        for node, bit in levels.items():
-            lines.add(f"V{node} {node} 0 {vdd if bit else 0:g}")
-        lines.add(instance("Xreplica", "replica", REPLICA_SPICE, replica_nets()),
-                  "Xarbiter fb replica_fb clear comp_leads VDD 0 cal_arbiter",
-                  f"Xleads_load comp_leads 0 0 VDDB VDDB comp_leads_logic {LOAD}")
+    lines.section("replica and arbiter, stopped as in tracking")
+    # These pins never move while tracking, so ideal sources hold them
+    # in place of kit inverters that would be solved at every step.
+    coarse = (writes[[address for address, _ in writes].index(CAL_BAND)][1])
+    x_code = writes[[address for address, _ in writes].index(X_CODE)][1]
+    replica = deck.code_bits(min(coarse + 1, deck.COARSE_MAX), x_code)
+    levels = {f"replica_{pin}": replica[pin] for pin in deck.CODE_PINS}
+    levels.update(replica_en=0, replica_load=0, replica_rst=1, clear=1)
+    for node, bit in levels.items():
+        lines.add(f"V{node} {node} 0 {vdd if bit else 0:g}")
+    lines.add(instance("Xreplica", "replica", REPLICA_SPICE, replica_nets()),
+              "Xarbiter fb replica_fb clear comp_leads VDD 0 cal_arbiter",
+              f"Xleads_load comp_leads 0 0 VDDB VDDB comp_leads_logic {LOAD}")
 
-    lines.section("reference and start")
+    lines.section("reference")
     events = [(0.0, 0)]
-    for edge in ref_edges:
-        events += [(edge, 1), (edge + REF_PERIOD / 2, 0)]
+    for index, edge in enumerate(edges):
+        high = SETUP_PERIOD / 2 if index + 1 < len(edges) and edges[index + 1] - edge < REF_PERIOD else REF_PERIOD / 2
+        events += [(edge, 1), (edge + high, 0)]
     lines.driver("ref", events, supply="VDDB")
-    lines.driver("en", [(0.0, 0), (ENABLE_AT, 1)], supply="VDDB")
-    if transistors:
-        lines.driver("div_rst", [(0.0, 1), (RELEASE_AT, 0)], supply="VDDB")
-    release = ref_edges[1] + 2e-9 if len(ref_edges) > 1 else stop
-    lines.add(f"Vrst rst_level 0 PWL(0 {vdd:g} {release:.6g} {vdd:g} {release + 50e-12:.6g} 0)")
 
     lines.section("logic")
     inputs = cosim_ports(COSIM / "cosim_top_obj_dir" / "inputs.h")
     outputs = cosim_ports(COSIM / "cosim_top_obj_dir" / "outputs.h")
     digital = {port: [f"d_{node}" for node in nodes] for port, nodes in COSIM_NODES.items()}
+    analog_in = ["ref", "fb", "replica_fb", "comp_leads"]
     lines.add(f".model logic d_cosim simulation=\"{COSIM / 'cosim_top.so'}\" delay={COSIM_DELAY:g}",
               f".model to_logic adc_bridge in_low={0.45 * vdd:.4g} in_high={0.55 * vdd:.4g}"
               f" rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
               f".model from_logic dac_bridge out_low={vdd:g} out_high=0"
               f" t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
-              f".model to_standin dac_bridge out_low=0 out_high={vdd:g}"
+              f".model to_monitor dac_bridge out_low=0 out_high={vdd:g}"
               f" t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
-              "* The transistor DCO takes its code two to three cycles after REF rises.",
-              f".model code_take d_buffer rise_delay={TAKE_DELAY:.4g} fall_delay={TAKE_DELAY:.4g}",
-              "Aref [ref rst_level] [d_ref d_rst] to_logic",
+              f".model port d_source input_file=\"{name}_port.txt\"",
+              f"Aport [{' '.join('d_' + node for node in PORT_NODES)}] port",
+              f"Ain [{' '.join(analog_in)}] [{' '.join('d_' + node for node in analog_in)}] to_logic",
               f"Aq [{' '.join(Q_PINS)}]", f"+ [{' '.join(digital['tdc_q'])}] to_logic",
               f"Acosim [{' '.join(cosim_nodes(inputs, digital))}]",
               f"+ [{' '.join(cosim_nodes(outputs, digital))}] logic")
-    # Until the DCO takes the segments, its binary fine8..fine5 are decoded
-    # from them in the digital domain, ahead of the bridges.
-    if deck.FINE_PINS != LOGIC_FINE_PINS:
-        if deck.FINE_SEGMENTS or deck.FINE_BINARY != LOGIC_BINARY + 4:
-            raise BenchError("the DCO's fine pins match neither the logic's nor a 9-bit binary code")
-        lines.add(*segment_decoder())
     # The bridges drive the inverse level, so the kit inverter after each
     # gives the pin the logic's own value.
-    for pin in deck.CODE_PINS + RATIO_PINS:
-        if transistors:
-            lines.add(f"A{pin} [d_{pin}] [{pin}_src] from_logic",
-                      f"X{pin}_driver {pin}_src 0 0 VDDB VDDB {pin} {deck.DRIVER}")
-        else:
-            lines.add(f"Atake_{pin} d_{pin} d_take_{pin} code_take",
-                      f"A{pin} [d_take_{pin}] [{pin}] to_standin")
+    for pin in deck.CODE_PINS + RATIO_PINS + ["en", "div_rst"]:
+        lines.add(f"A{pin} [d_{pin}] [{pin}_src] from_logic",
+                  f"X{pin}_driver {pin}_src 0 0 VDDB VDDB {pin} {deck.DRIVER}")
+    monitored = [f"mode{bit}" for bit in range(4)] + ["locked"]
+    lines.add(f"Amonitor [{' '.join('d_' + node for node in monitored)}] "
+              f"[{' '.join(node + '_mon' for node in monitored)}] to_monitor")
 
     lines.section("monitors")
     weights = fine_weights()
@@ -646,69 +636,51 @@ def loop_deck(corner, name, law, calibration, start, ref_edges, stop, transistor
               + " + ".join(f"v({pin}) / {vdd:g}" for pin in deck.PASS_PINS) + ")",
               "Bfine_mon fine_mon 0 V = "
               + " + ".join(f"{weights[pin]} * v({pin}) / {vdd:g}" for pin in deck.FINE_PINS),
-              "Bones_mon ones_mon 0 V = (" + " + ".join(f"v({pin})" for pin in Q_PINS) + f") / {vdd:g}")
-    vectors = ["v(ref)", "v(fb)", "v(coarse_mon)", "v(fine_mon)", "v(ones_mon)"]
-    if transistors:
-        vectors += ["v(tap)", "i(Vip)"]
-        control(lines, stop, vectors, name)
-    else:
-        control(lines, stop, vectors, name, step=SETTLE_STEP)
+              "Bones_mon ones_mon 0 V = (" + " + ".join(f"v({pin})" for pin in Q_PINS) + f") / {vdd:g}",
+              "Bmode_mon mode_mon 0 V = ("
+              + " + ".join(f"{1 << bit} * v(mode{bit}_mon)" for bit in range(4)) + f") / {vdd:g}")
+    vectors = ["v(ref)", "v(fb)", "v(en)", "v(coarse_mon)", "v(fine_mon)", "v(ones_mon)", "v(mode_mon)",
+               "v(tap)", "i(Vip)"]
+    control(lines, stop, vectors, name)
     return lines
 
 
-def first_fb(corner, name):
-    data = wave.load(corner.workdir / f"{name}.txt")
-    rises = wave.crossings(data["time"], data["v(fb)"], corner.vdd / 2, "rise")
-    if len(rises) == 0:
-        raise BenchError(f"{name}: no fb edge")
-    return float(rises[0])
-
-
-def reference_edges(first, cycles):
-    """Load edge, then the grid from first."""
-    if first < 12e-9:
-        raise BenchError(f"first REF edge at {first * 1e9:.2f} ns falls on the load pulse")
-    return [LOAD_EDGE] + [first + index * REF_PERIOD for index in range(cycles + 1)]
-
-
-def read_record(corner, name):
-    """Per-cycle record from REF edge 1, the first sampled edge."""
+def read_record(corner, name, first):
+    """Per-cycle record from the first sampled REF edge on."""
     data = wave.load(corner.workdir / f"{name}.txt")
     t, half = data["time"], corner.vdd / 2
     every_ref, every_error = measure.phase_errors(t, data["v(ref)"], data["v(fb)"], half, REF_PERIOD)
-    every_ref, every_error = every_ref[1:], every_error[1:]
-    cycles = int(np.count_nonzero(every_ref + REF_PERIOD < t[-1]))
-    if cycles < 2 or len(every_ref) < cycles + 1:
+    sampled = every_ref > first - 1e-9
+    ref, errors = every_ref[sampled], every_error[sampled]
+    cycles = int(np.count_nonzero(ref + REF_PERIOD < t[-1]))
+    if cycles < 2:
         raise BenchError(f"{name}: fewer than two sampled reference cycles")
-    ref, errors = every_ref[:cycles], every_error[:cycles]
+    ref, errors = ref[:cycles], errors[:cycles]
     ones = measure.sampled_codes(t, data["v(ones_mon)"], ref + 0.45 * REF_PERIOD, tolerance=0.3)
     coarse = measure.sampled_codes(t, data["v(coarse_mon)"], ref + 0.75 * REF_PERIOD)
     fine = measure.sampled_codes(t, data["v(fine_mon)"], ref + 0.75 * REF_PERIOD)
+    modes = measure.sampled_codes(t, data["v(mode_mon)"], ref + 0.75 * REF_PERIOD)
+    enables = wave.crossings(t, data["v(en)"], half, "rise")
+    if len(enables) != 1:
+        raise BenchError(f"{name}: the DCO enable rose {len(enables)} times, once is due")
     fb = wave.crossings(t, data["v(fb)"], half, "rise")
-    fb = fb[(fb > ref[0] - REF_PERIOD / 2) & (fb < t[-1] - 0.5e-9)]
-    if "v(tap)" in data:
-        taps = wave.crossings(t, data["v(tap)"], half, "rise")
-        counts = measure.edge_counts(taps, fb)
-        periods = measure.cycle_periods(taps, ref + 0.15 * REF_PERIOD, ref + REF_PERIOD)
-    else:
-        # The stand-in draws no DCO edge: its count is N by construction,
-        # and a cycle's period is the change of fb time over N. A cycle
-        # slip leaves a cycle without an fb near REF, and no period.
-        counts = np.full(len(fb) - 1, -1)
-        fb_times = every_ref[:cycles + 1] + every_error[:cycles + 1]
-        periods = np.diff(fb_times) / RATIO
-    record = Record(ref, errors, ones, coarse, fine, counts, periods)
-    if "i(vip)" in data:
-        record.power = measure.supply_power(t, data["i(vip)"], corner.vdd, ref[0], ref[-1] + REF_PERIOD)
+    fb = fb[(fb > enables[0]) & (fb < t[-1] - 0.5e-9)]
+    taps = wave.crossings(t, data["v(tap)"], half, "rise")
+    counts = measure.edge_counts(taps, fb)
+    periods = measure.cycle_periods(taps, ref + 0.15 * REF_PERIOD, ref + REF_PERIOD)
+    record = Record(ref, errors, ones, coarse, fine, modes, counts, periods, float(enables[0]))
+    window = ref[-JUDGED]
+    record.power = measure.supply_power(t, data["i(vip)"], corner.vdd, window, ref[-1] + REF_PERIOD)
     return record
 
 
 def write_record(corner, name, record, landing):
-    rows = ["cycle  ref_ns  error_ps  ones  coarse  fine  position  fb_count  period_error_ps"]
+    rows = ["cycle  ref_ns  error_ps  ones  mode  coarse  fine  position  fb_count  period_error_ps"]
     for index in range(len(record.ref)):
         count = record.counts[index] if index < len(record.counts) else -1
         rows.append(f"{index + 1:5d}  {record.ref[index] * 1e9:8.3f}  {record.errors[index] * 1e12:8.1f}  "
-                    f"{record.ones[index]:4d}  {record.coarse[index]:6d}  {record.fine[index]:4d}  "
+                    f"{record.ones[index]:4d}  {record.modes[index]:4d}  {record.coarse[index]:6d}  "
+                    f"{record.fine[index]:4d}  "
                     f"{position(record.coarse[index], record.fine[index], landing):8d}  {count:8d}  "
                     f"{(record.periods[index] - TARGET) * 1e12:15.3f}")
     text = "\n".join(rows) + "\n"
@@ -717,49 +689,21 @@ def write_record(corner, name, record, landing):
     print(text, end="")
 
 
-def loop_run(corner, name, law, calibration, start, error, cycles, transistors, predicted_fb=None, tdc=None,
-             ref_delay=0.0):
-    """Start run to the first fb where none is predicted, then the loop with REF placed to give error.
-
-    ref_delay is the time from a REF driver's input edge to its crossing.
-    """
-    minutes = 0.0
-    if predicted_fb is None:
-        probe = reference_edges(REF_PERIOD + 0.2e-9, 1)
-        lines = loop_deck(corner, f"{name}_start", law, calibration, start, probe,
-                          probe[0] + 2.3e-9 + (RATIO + 6) * TARGET, transistors, tdc)
-        minutes += deck.run(lines, f"{name}_start", corner.workdir)
-        predicted_fb = first_fb(corner, f"{name}_start")
-    edges = reference_edges(predicted_fb - error - ref_delay, cycles)
-    # The run goes on two DCO periods past the last fb, because the fb
-    # count of the last interval needs a DCO edge after its fb edge.
-    stop = edges[-1] + 1e-9 + 2 * TARGET
-    lines = loop_deck(corner, name, law, calibration, start, edges, stop, transistors, tdc)
-    minutes += deck.run(lines, name, corner.workdir)
-    record = read_record(corner, name)
-    record.minutes = minutes
-    write_record(corner, name, record, calibration.boundary_x)
-    return record
-
-
-def transistor_failures(counts, cycles, sign_errors, judged, start_miss, ratio=RATIO):
-    """What the transistor cycles got wrong, as messages; empty where they pass.
+def loop_failures(record, tdc_step, start_miss, ratio=RATIO, cycles=LOOP_CYCLES):
+    """What the transistor loop got wrong, as messages; empty where it passes.
 
     start_miss is the first error less the planned one, in TDC steps.
     """
-    counts = np.asarray(counts, int)
     failures = []
     if not abs(start_miss) <= START_MISS:
         failures.append(f"started {start_miss:+.1f} TDC steps from the planned error")
+    counts = np.asarray(record.counts, int)
     if len(counts) < cycles:
         failures.append(f"{len(counts)} fb intervals, {cycles} needed")
     wrong = counts[counts != ratio]
     if len(wrong):
         failures.append(f"fb count {wrong[0]} where {ratio} is due")
-    if judged == 0:
-        failures.append("no correction large enough to judge")
-    elif sign_errors:
-        failures.append(f"{sign_errors} of {judged} corrections went the wrong way")
+    failures += measure.decay_failures(record.errors, tdc_step, cycles=JUDGED)
     return failures
 
 
@@ -771,11 +715,12 @@ def figure(name, value):
 def main():
     begin = clock.time()
     corner = deck.corner()
-    for path in (COSIM / "cosim_top.so", STANDINS / "dco.spice"):
-        if not path.is_file():
-            raise BenchError(f"{path}: missing")
+    library = COSIM / "cosim_top.so"
+    if not library.is_file():
+        raise BenchError(f"{library}: missing")
     spiceinit = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
     (corner.workdir / ".spiceinit").write_text(spiceinit)
+    figure("steps_per_period", STEPS)
 
     # transistor calibration and band ends
     calibration_dir = corner.workdir / "calibration"
@@ -797,9 +742,9 @@ def main():
         figure(f"x_near_{name}", code)
 
     # lock estimate at the bench's own step
-    # The calibration times its periods at a longer step, which lengthens
-    # them, so its law places the lock only roughly. Every period of the
-    # law below comes from this bench's decks.
+    # The calibration times its periods at its own step, so its law places
+    # the lock only roughly. Every period of the law below comes from this
+    # bench's decks.
     guess = int(round(min(max(fine, 0), deck.FINE_MAX)))
     cpu = deck.child_cpu()
     probe, probe_minutes = probe_period(corner, (coarse, guess))
@@ -834,82 +779,75 @@ def main():
     figure("tdc_step_ps", tdc_step * 1e12)
     figure("tdc_offset_ps", tdc_offset * 1e12)
     figure("ref_delay_ps", ref_delay * 1e12)
-    figure("loop_gain", measure.loop_gain(ALPHA_WORD / 256, RATIO, fine_step, tdc_step))
+
+    # loop gain of the reset register table at the measured steps
+    gain = measure.loop_gain(ALPHA_WORD / 256, RATIO, fine_step, tdc_step)
+    bandwidth, peaking = measure.closed_loop_response(gain, BETA_WORD / ALPHA_WORD, TAKE_DELAY / REF_PERIOD)
     figure("alpha_code", ALPHA_WORD)
     figure("beta_code", BETA_WORD)
+    figure("fll_code", FLL_WORD)
+    figure("loop_gain", gain)
+    figure("loop_bandwidth_mhz", bandwidth / 1e6)
+    figure("loop_peaking_db", peaking)
 
-    # settling run on the fitted stand-ins
+    # start beside a calibrated boundary, with the phase error against the drift
     start = choose_start(law.bands, (coarse, fine), landing)
-    # The model ignores cycle slips, so the run is twice its estimate.
-    cycles = 2 * settling_cycles(start.distance, fine_step, tdc_step, limit=SETTLE_MAX) + SETTLED
-    cycles = min(SETTLE_MAX, max(SETTLE_MIN, cycles))
-    figure("settle_k_start", start.coarse)
-    figure("settle_f_start", start.fine)
-    figure("settle_start_distance", start.distance)
-    # The stand-in's first fb comes a quarter cycle before its Nth cycle.
-    first = ENABLE_AT + DRIVER_DELAY + (RATIO - 0.25) * law.period(start.coarse, start.fine)
-    cpu = deck.child_cpu()
-    settle = loop_run(corner, "settle", law, calibration, (start.coarse, start.fine), start.sign * START_ERROR,
-                      cycles, transistors=False, predicted_fb=first, tdc=(tdc_step, tdc_offset))
-    settled_at = measure.settling_cycle(settle.errors - tdc_offset, 2 * tdc_step)
-    pulling, settled_crossings = measure.crossings_split(settle.coarse)
-    figure("settle_minutes", settle.minutes)
-    figure("settle_cpu_minutes", deck.child_cpu() - cpu)
-    figure("settle_cycles", len(settle.ref))
-    figure("settle_start_error_ps", settle.errors[0] * 1e12)
-    figure("settle_settled_cycle", settled_at if settled_at is not None else len(settle.ref))
-    figure("final_error_ps", measure.final_error(settle.errors) * 1e12)
-    figure("settle_final_offset_ps", float(np.mean(measure.settled_window(settle.errors))) * 1e12)
-    figure("settle_period_error_ps", float(np.max(np.abs(settle.periods[-SETTLED:] - TARGET))) * 1e12)
-    figure("band_crossings", measure.band_crossings(settle.coarse))
-    outside = sorted(set(int(code) for code in settle.coarse) - set(law.bands))
-    if outside:
-        raise BenchError(f"settling run reached band {outside[0]}, which the stand-in's law does not hold")
-    figure("settle_pull_in_crossings", pulling)
-    figure("settle_settled_crossings", settled_crossings)
+    planned = tdc_offset - start.sign * START_ERROR
+    writes = warm_writes(calibration, (start.coarse, start.fine))
+    setup = setup_edges(writes)
+    enable = setup[-1] + ref_delay + BRIDGE_DELAY + COSIM_DELAY
+    first_fb = predicted_first_fb(fit, law, (start.coarse, start.fine)) - ENABLE_AT + enable
+    edges = reference_edges(writes, first_fb - planned - ref_delay, LOOP_CYCLES)
+    # The run goes on two DCO periods past the fb after the last REF edge,
+    # because the fb count of the last interval needs a DCO edge after it.
+    stop = edges[-1] + REF_PERIOD + 1e-9 + 2 * TARGET
+    figure("start_k", start.coarse)
+    figure("start_f", start.fine)
+    figure("start_distance", start.distance)
+    figure("planned_error_ps", planned * 1e12)
 
-    # ten cycles on transistors from the lock code
-    lock_fine = int(round(fine))
-    predicted = predicted_first_fb(fit, law, (coarse, lock_fine))
-    error = tdc_offset + LOCK_STEPS * tdc_step
     cpu = deck.child_cpu()
-    locked = loop_run(corner, "transistor", law, calibration, (coarse, lock_fine), error,
-                      LOCK_CYCLES, transistors=True, predicted_fb=predicted, ref_delay=ref_delay)
-    steps = measure.decoded_errors(locked.ones)
-    expected = measure.expected_changes(steps, ALPHA_WORD, BETA_WORD)[:-1]
-    places = np.array([position(k, f, landing) for k, f in zip(locked.coarse, locked.fine)])
-    sign_errors, judged = measure.sign_errors(expected, np.diff(places), np.diff(locked.periods))
-    figure("transistor_minutes", locked.minutes)
-    figure("transistor_cpu_minutes", deck.child_cpu() - cpu)
-    figure("transistor_cycles", len(locked.ref))
-    figure("transistor_start_error_ps", locked.errors[0] * 1e12)
-    figure("transistor_planned_error_ps", error * 1e12)
-    start_miss = (locked.errors[0] - error) / tdc_step
-    figure("transistor_start_miss_steps", start_miss)
-    figure("transistor_final_error_ps", float(np.nanmax(np.abs(locked.errors))) * 1e12)
-    figure("transistor_count_errors", int(np.count_nonzero(locked.counts != RATIO)) + max(0, LOCK_CYCLES - len(locked.counts)))
-    figure("transistor_corrections", judged)
-    figure("transistor_sign_errors", sign_errors if judged else LOCK_CYCLES)
-    figure("transistor_period_error_ps", float(np.max(np.abs(locked.periods - TARGET))) * 1e12)
+    lines = loop_deck(corner, "loop", writes, edges, stop)
+    minutes = deck.run(lines, "loop", corner.workdir)
+    record = read_record(corner, "loop", edges[len(setup)])
+    write_record(corner, "loop", record, landing)
+    start_miss = (record.errors[0] - planned) / tdc_step
+    figure("loop_minutes", minutes)
+    figure("loop_cpu_minutes", deck.child_cpu() - cpu)
+    figure("cycles", len(record.ref))
+    figure("enable_miss_ps", (record.enable - enable - fit.enable_delay) * 1e12)
+    figure("start_error_ps", record.errors[0] * 1e12)
+    figure("start_miss_steps", start_miss)
+    tracking = np.nonzero(record.modes == 7)[0]
+    figure("track_cycle", int(tracking[0]) + 1 if len(tracking) else -1)
+    figure("count_errors", int(np.count_nonzero(record.counts != RATIO)))
+    pulling, settled = measure.crossings_split(record.coarse, cycles=JUDGED)
+    figure("pull_in_crossings", pulling)
+    figure("settled_crossings", settled)
+    figure("band_crossings", measure.band_crossings(record.coarse, cycles=JUDGED))
+    figure("final_error_ps", measure.final_error(record.errors, cycles=JUDGED) * 1e12)
+    figure("final_offset_ps", float(np.mean(record.errors[-JUDGED:])) * 1e12)
+    figure("period_error_ps", float(np.max(np.abs(record.periods[-JUDGED:] - TARGET))) * 1e12)
 
-    # power, analog from the transistor run and logic from the netlist
+    # power, analog over the judged cycles and the whole logic from its netlist
     logic_begin = clock.time()
     try:
         logic = logic_power.logic_power_mw(corner.workdir)
     except logic_power.PowerError as error:
         raise BenchError(f"logic power: {error}") from None
     figure("logic_minutes", (clock.time() - logic_begin) / 60)
-    figure("power_mw_analog", locked.power * 1e3)
+    figure("power_mw_analog", record.power * 1e3)
     figure("power_mw_logic", logic)
-    figure("power_mw", locked.power * 1e3 + logic)
+    figure("power_mw", record.power * 1e3 + logic)
     figure("minutes", (clock.time() - begin) / 60)
     figure("cpu_minutes", deck.child_cpu())
 
-    # The transistor cycles must count N and correct the right way, or
-    # the settling run's figures do not stand for the circuit.
-    failures = transistor_failures(locked.counts, LOCK_CYCLES, sign_errors, judged, start_miss)
+    failures = loop_failures(record, tdc_step, start_miss)
+    if abs(record.enable - enable - fit.enable_delay) > 0.5e-9:
+        failures.append(f"DCO enable rose {(record.enable - enable - fit.enable_delay) * 1e9:+.2f} ns "
+                        "from its planned time")
     if failures:
-        raise BenchError("transistor run: " + "; ".join(failures))
+        raise BenchError("loop run: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
@@ -48,13 +49,6 @@ def test_band_law_refuses_a_band_without_ends_or_a_reversed_law():
         bench.BandLaw(periods)
     with pytest.raises(deck.BenchError):
         bench.BandLaw(linear_periods(735, 150, 0.44)).lock(5e-9)
-
-
-def test_band_expression_selects_each_band():
-    law = bench.BandLaw(linear_periods(735, 150, 0.44, bands=(29, 30)))
-    text = law.expression("coarse_in", "fine_in")
-    assert text.startswith("(v(coarse_in) < 29.5) ? pwl(v(fine_in), 0, 0.885000")
-    assert text.endswith("pwl(v(fine_in), 0, 0.735000, 511, 0.510160))")
 
 
 def test_a_band_timed_at_one_end_is_left_to_the_fit():
@@ -104,23 +98,6 @@ def test_start_needs_a_measured_band_beside_the_lock():
         bench.choose_start(law.bands, (26, 300.0), uniform(171))
 
 
-def test_settling_estimate_grows_with_the_start_distance():
-    near = bench.settling_cycles(5, 0.45e-12, 30e-12)
-    far = bench.settling_cycles(20, 0.45e-12, 30e-12)
-    assert 5 < near < far < bench.SETTLE_MAX
-    assert bench.settling_cycles(400, 0.45e-12, 30e-12) == bench.SETTLE_MAX
-
-
-# ======================================================================= register gains
-def test_register_gains_do_not_follow_the_corner():
-    assert bench.ALPHA_WORD == 230 and bench.BETA_WORD == 8
-    calibration = bench.calibrate.Result(band=26, x_code=171, near={"above": 160, "below": 150})
-    words = bench.settings_words(calibration, 25, 507)
-    assert words == [0x5EED, 171, 230, 8, 16, 25, 507, bench.HYSTERESIS, 1, 1067, 160, 150, 26]
-    top = bench.calibrate.Result(band=30, x_code=171, near={"below": 150})
-    assert bench.settings_words(top, 29, 400)[-3:] == [511, 150, 30]
-
-
 def test_start_from_above_sits_over_the_borrow_threshold_of_its_own_boundary():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
     landing = lambda lower: 150 if lower == 26 else 171
@@ -152,37 +129,6 @@ def test_cosim_ports_refuse_garbled_or_missing(tmp_path):
         bench.cosim_nodes([("pass", 29, 0)], {"pass": ["p0"]})
 
 
-def test_code_vector_carries_the_ratio_above_the_fine_pins():
-    nodes = bench.COSIM_NODES["code"]
-    assert nodes[:5] == ["n4", "n3", "n2", "n1", "n0"]
-    assert nodes[5:] == [f"seg{j}" for j in range(14, -1, -1)] + [f"fine{b}" for b in range(4, -1, -1)]
-    weights = bench.fine_weights()
-    assert sum(weights.values()) == deck.FINE_MAX
-
-
-def decode(lines, count):
-    """Evaluate the decoder gates for a segment count."""
-    levels = {f"d_seg{j}": int(count > j) for j in range(15)}
-    pending = [line.split() for line in lines if line.startswith("A")]
-    while pending:
-        name, *rest = pending.pop(0)
-        model = rest[-1]
-        inputs = " ".join(rest[:-2]).strip("[]").split() if rest[0].startswith("[") else [rest[0]]
-        output = rest[-2]
-        if any(node not in levels for node in inputs):
-            pending.append([name, *rest])
-            continue
-        values = [levels[node] for node in inputs]
-        levels[output] = {"decode_and": int(all(values)), "decode_or": int(any(values)),
-                          "decode_not": 1 - values[0]}[model]
-    return sum(levels[f"d_fine{5 + bit}"] << bit for bit in range(4))
-
-
-def test_segment_decoder_gives_the_binary_count():
-    lines = bench.segment_decoder()
-    assert [decode(lines, count) for count in range(16)] == list(range(16))
-
-
 def test_lock_in_the_hysteresis_gap_still_starts_below():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
     start = bench.choose_start(law.bands, (26, 168.0), uniform(171), hysteresis=8, margin=4)
@@ -208,35 +154,121 @@ def test_dco_and_replica_nets_cover_the_present_levels():
         assert bench.instance("X", name, path, nets).endswith(name)
 
 
-# ======================================================================= transistor cycles
-def test_transistor_cycles_pass_with_n_and_right_corrections():
-    assert bench.transistor_failures([16] * 10, 10, 0, 2, 0.4) == []
+# ======================================================================= register port
+def test_reset_gains_are_read_from_the_register_block(tmp_path):
+    path = tmp_path / "registers.sv"
+    path.write_text("    localparam int ALPHA_N = 2419;\n    localparam int BETA_N  = 84;\n"
+                    "    localparam int FLL_N   = 11520;\n")
+    assert bench.reset_gains(path) == {"ALPHA_N": 2419, "BETA_N": 84, "FLL_N": 11520}
+    path.write_text("    localparam int ALPHA_N = 2419;\n    localparam int FLL_N = 11520;\n")
+    with pytest.raises(deck.BenchError):
+        bench.reset_gains(path)
+    # the register block rounds each ratio's entry to nearest
+    assert bench.ratio_word(2419) == 151 and bench.ratio_word(84) == 5 and bench.ratio_word(11520) == 720
+    assert bench.ratio_word(2419, 8) == 302
+    assert bench.ALPHA_WORD == bench.ratio_word(bench.GAINS["ALPHA_N"])
 
 
-def test_transistor_cycles_fail_on_a_count_off_by_one_either_way():
-    for wrong in (15, 17, 8, 32):
-        counts = [16] * 10
-        counts[3] = wrong
-        failures = bench.transistor_failures(counts, 10, 0, 2, 0.0)
-        assert failures == [f"fb count {wrong} where 16 is due"]
+def test_warm_writes_restore_the_calibration_then_run():
+    calibration = bench.calibrate.Result(band=27, x_code=275, near={"above": 255, "below": 240})
+    assert bench.warm_writes(calibration, (28, 223)) == [
+        (0x07, 275), (0x09, 255), (0x0A, 240), (0x0B, 27), (0x08, (28 << 9) | 223), (0x00, 0x5)]
+    top = bench.calibrate.Result(band=30, x_code=275, near={"below": 240})
+    assert bench.warm_writes(top, (29, 500))[1:3] == [(0x09, 511), (0x0A, 240)]
 
 
-def test_transistor_cycles_fail_on_a_wrong_sign_short_or_unjudged_record():
-    assert bench.transistor_failures([16] * 10, 10, 1, 2, 0.0) == ["1 of 2 corrections went the wrong way"]
-    assert bench.transistor_failures([16] * 9, 10, 0, 2, 0.0) == ["9 fb intervals, 10 needed"]
-    assert bench.transistor_failures([16] * 10, 10, 0, 0, 0.0) == ["no correction large enough to judge"]
-    assert bench.transistor_failures([], 10, 0, 0, 0.0) == ["0 fb intervals, 10 needed",
-                                                            "no correction large enough to judge"]
+def port_rows(text):
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        time, *bits = line.split()
+        levels = [int(bit[0]) for bit in bits]
+        address = int("".join(map(str, levels[2:8])), 2)
+        data = int("".join(map(str, levels[8:24])), 2)
+        rows.append((float(time), levels[0], levels[1], address, data))
+    return rows
 
 
-def test_transistor_cycles_fail_off_lock_either_way_or_unread():
-    # the tt run before the common step started 12.7 steps early
-    for miss in (-12.7, 3.5, -3.5):
-        assert bench.transistor_failures([16] * 10, 10, 0, 2, miss) == [
+def test_port_stimulus_holds_each_word_across_its_sampling_edge():
+    writes = [(0x07, 275), (0x08, (28 << 9) | 223), (0x00, 0x5)]
+    edges = bench.setup_edges(writes)
+    assert len(edges) == bench.RESET_EDGES + 3 + bench.ENABLE_EDGES
+    rows = port_rows(bench.port_stimulus(writes))
+    times = [row[0] for row in rows]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+    def level(when):
+        return [row for row in rows if row[0] <= when][-1][1:]
+
+    for edge in edges[:bench.RESET_EDGES]:
+        assert level(edge)[0] == 1
+    for index, (address, data) in enumerate(writes):
+        assert level(edges[bench.RESET_EDGES + index]) == (0, 1, address, data)
+    for edge in edges[bench.RESET_EDGES + 3:]:
+        assert level(edge)[:2] == (0, 0)
+
+
+def test_port_stimulus_refuses_a_word_too_wide_for_the_port():
+    with pytest.raises(deck.BenchError):
+        bench.port_stimulus([(0x08, 1 << 16)])
+    with pytest.raises(deck.BenchError):
+        bench.port_stimulus([(64, 1)])
+
+
+def test_reference_grid_follows_the_enable_edge():
+    writes = [(0x00, 0x5)]
+    setup = bench.setup_edges(writes)
+    edges = bench.reference_edges(writes, setup[-1] + 20.3e-9, 3)
+    assert edges[:len(setup)] == setup
+    assert edges[len(setup):] == pytest.approx([setup[-1] + 20.3e-9, setup[-1] + 40.3e-9, setup[-1] + 60.3e-9])
+    with pytest.raises(deck.BenchError):
+        bench.reference_edges(writes, setup[-1] + 2e-9, 3)
+
+
+def test_bench_nodes_fit_the_built_logic_library():
+    folder = bench.COSIM / "cosim_top_obj_dir"
+    for header in ("inputs.h", "outputs.h"):
+        ports = bench.cosim_ports(folder / header)
+        nodes = bench.cosim_nodes(ports, bench.COSIM_NODES)
+        assert len(nodes) == sum(msb - lsb + 1 for _, msb, lsb in ports)
+    assert len(bench.COSIM_NODES["control"]) == 28 and bench.COSIM_NODES["control"][0] == "ref"
+    assert bench.COSIM_NODES["path"][:2] == ["en", "div_rst"] and len(bench.COSIM_NODES["path"]) == 17
+
+
+# ======================================================================= judge
+def record(errors, counts=None):
+    errors = np.asarray(errors, float)
+    counts = np.full(len(errors), 16) if counts is None else np.asarray(counts)
+    zeros = np.zeros(len(errors), int)
+    return bench.Record(np.arange(len(errors)) * 20e-9, errors, zeros, zeros, zeros, zeros, counts,
+                        np.full(len(errors), 1.25e-9), 0.0)
+
+
+CYCLES = bench.LOOP_CYCLES
+DAMPED = 200e-12 * 0.6 ** np.arange(CYCLES)
+
+
+def test_loop_passes_a_damped_start_with_n_counted():
+    assert bench.loop_failures(record(DAMPED), 27e-12, 0.3) == []
+
+
+def test_loop_fails_a_diverging_or_ringing_error():
+    diverging = 40e-12 * 1.3 ** np.arange(CYCLES)
+    assert bench.loop_failures(record(diverging), 27e-12, 0.0)
+    ringing = 200e-12 * (-1.0) ** np.arange(CYCLES)
+    assert bench.loop_failures(record(ringing), 27e-12, 0.0)
+
+
+def test_loop_fails_a_slip_a_short_record_or_a_start_off_plan():
+    counts = np.full(CYCLES, 16)
+    counts[6] = 17
+    assert bench.loop_failures(record(DAMPED, counts), 27e-12, 0.0) == ["fb count 17 where 16 is due"]
+    short = f"{CYCLES - 1} fb intervals, {CYCLES} needed"
+    assert short in bench.loop_failures(record(DAMPED, counts[:CYCLES - 1]), 27e-12, 0.0)
+    for miss in (3.5, -3.5, float("nan")):
+        assert bench.loop_failures(record(DAMPED), 27e-12, miss) == [
             f"started {miss:+.1f} TDC steps from the planned error"]
-    assert bench.transistor_failures([16] * 10, 10, 0, 2, -2.9) == []
-    assert bench.transistor_failures([16] * 10, 10, 0, 2, float("nan")) == [
-        "started +nan TDC steps from the planned error"]
 
 
 # ======================================================================= fit
