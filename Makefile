@@ -60,9 +60,8 @@ test: all
 signoff: all
 	signoff run signoff/vertile.toml
 
-# ----------------------------------------------------------------- long benches
-# Calibration and the transistor loop take too long for CI; they run from
-# benches/long.toml, one corner at a time, and print their figures.
+# ----------------------------------------------------------------- single benches
+# Calibration and the transistor loop at one corner, as sign-off runs them.
 CORNER  ?= tt
 SAMPLES ?= 0
 

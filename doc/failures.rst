@@ -10,7 +10,7 @@ vertile closed-loop bring-up record
 ===========================
 
 The loop was first closed with every analog block as a behavioural stand-in
-(``tests/standins``) around the co-simulated logic. Blocks were then swapped
+(bench-only files since removed) around the co-simulated logic. Blocks were then swapped
 for their transistors one at a time, in the order in which their schematics
 appeared. The table below lists the steps and what each run gave at tt. All
 figures come from the schematic.
@@ -262,3 +262,6 @@ DCO code path and bench, second pass
 58. **The loop's fit at ff_cold took a start-up edge for its first fb.** fb starts just under half the supply and settles high within 0.2 ns. Fix: fb edges before the enable are ignored.
 59. **The settling run at ff_cold never pulls in.** From a start 99 codes off the phase slips whole reference periods with the TDC saturated, so the PI path gains almost nothing, and after 600 cycles the code was still slipping at F = 322 (runs loop2ff and ff_rest, outside CI). Not fixed: the co-simulated loop logic has no frequency-locked step for a saturated pull-in, and the start rule of review row R21 puts the start that far off.
 60. **Calibration periods read long.** calibrate.py times its period runs at a fiftieth of the period, at most 25 ps, where the loop bench found a 15 ps long period at 25 ps against 10 ps at tt. Both codes of a boundary pair are timed at the same step, so the boundary changes move much less than the periods, but the shift of X has not been measured. Not fixed.
+61. **The register port of the loop deck stayed in reset.** The first loop deck with ``vertile_logic`` put the release of ``rst`` and the first register word at the same time in the ``d_source`` file, and ngspice refused the whole file ("Time values in first column have to increase monotonically") and held every port bit at its first value. Fix: ``rst`` falls a quarter of a setup period after the last reset edge, and a unit test checks that the file's times rise.
+62. **XSPICE sets trtol to 1 in the loop deck alone.** A deck with 'A' devices runs with trtol = 1, so the loop deck took about a sixth more steps than its fits and ran its ring about 3 ps a period faster (first fb 47 ps earlier over 16 periods in short decks at tt), which put the start 80 ps (2.9 TDC steps) later than planned in run loop_tt2. Fix: ``set xtrtol=7`` in every deck of the bench, so the loop deck and its fits share one step control.
+63. **The start from the band above ran 17 ps a period fast where 5 ps was planned.** The bench placed the start on its position scale, 10 codes from the lock, from a law straight between the fine ends of band 28, but the fine law of band 28 is far from straight and the boundary drops by about 9 ps, so (28, 214) ran 17 ps a period faster than the lock (run loop_tt2, tt). The first frequency-locked step then crossed the boundary and overshot by the drop, the TDC saturated for two cycles, and the frequency-locked step pulled and stepped for 17 cycles before it settled, so 18 cycles were too few. Not fixed in the start rule: the run is 24 cycles long. At 800 MHz at tt no code of band 28 above the borrow threshold lies nearer the lock.

@@ -358,6 +358,22 @@ def predicted_first_fb(fit, law, lock):
     return fit.first_fb + fit.edges_to_fb * (law.period(*lock) - law.period(*fit.start_code))
 
 
+def fb_rises(time, fb, level, shortest=0.5e-9):
+    """Rising fb crossings of pulses at least shortest wide.
+
+    When the ring starts, the retime flop's output can spike for a
+    picosecond at ss_hot, which is no fb edge.
+    """
+    rises = wave.crossings(time, fb, level, "rise")
+    falls = wave.crossings(time, fb, level, "fall")
+    kept = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0 or later[0] - rise >= shortest:
+            kept.append(rise)
+    return np.array(kept)
+
+
 # ======================================================================= deck pieces
 def new_deck(title, corner):
     lines = deck.Deck(title, corner.vdd)
@@ -474,7 +490,7 @@ def fit_run(corner, start, codes):
     taps = wave.crossings(t, data["v(tap)"], half, "rise")
     # At ff_cold fb leaves the operating point just under half the supply
     # and settles high within 0.2 ns, so edges before the enable are not fb.
-    fb = wave.crossings(t, data["v(fb)"], half, "rise")
+    fb = fb_rises(t, data["v(fb)"], half)
     fb = fb[fb > enable]
     counts = wave.crossings(t, data["v(fb_count)"], half, "rise")
     counts = counts[counts > enable]
@@ -663,7 +679,7 @@ def read_record(corner, name, first):
     enables = wave.crossings(t, data["v(en)"], half, "rise")
     if len(enables) != 1:
         raise BenchError(f"{name}: the DCO enable rose {len(enables)} times, once is due")
-    fb = wave.crossings(t, data["v(fb)"], half, "rise")
+    fb = fb_rises(t, data["v(fb)"], half)
     fb = fb[(fb > enables[0]) & (fb < t[-1] - 0.5e-9)]
     taps = wave.crossings(t, data["v(tap)"], half, "rise")
     counts = measure.edge_counts(taps, fb)

@@ -297,3 +297,13 @@ def test_first_fb_follows_the_change_of_period_from_the_fit_start():
     assert bench.predicted_first_fb(fit, law, (26, 190)) == pytest.approx(28.095e-9)
     assert bench.predicted_first_fb(fit, law, (26, 210)) == pytest.approx(27.905e-9)
     assert bench.predicted_first_fb(fit, law, (26, 200)) == pytest.approx(28e-9)
+
+
+def test_fb_edges_skip_a_start_up_spike():
+    time = np.arange(0, 40e-9, 1e-12)
+    fb = np.zeros_like(time)
+    fb[(time >= 2.727e-9) & (time < 2.728e-9)] = 1.71
+    fb[(time >= 22.771e-9) & (time < 32.836e-9)] = 1.71
+    assert bench.fb_rises(time, fb, 0.855) == pytest.approx([22.771e-9], abs=2e-12)
+    fb[(time >= 35e-9)] = 1.71
+    assert bench.fb_rises(time, fb, 0.855) == pytest.approx([22.771e-9, 35e-9], abs=2e-12)

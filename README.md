@@ -69,7 +69,7 @@ signoff run signoff/vertile.toml
 
 `.ci/run` does both from a clean clone and prints `signoff/pending`. While designing, one bench runs at one corner with `signoff sim signoff/vertile.toml BENCH --corner tt`.
 
-The closed loop takes too long for CI and runs one corner at a time from `benches/long.toml`, which also reaches the calibration bench (`SAMPLES=6` adds its mismatch samples):
+Calibration and the transistor loop also run alone at one corner (`SAMPLES=6` adds the calibration's mismatch samples):
 
 ```
 make dco_cal CORNER=tt
@@ -85,11 +85,11 @@ The folders of the repository are listed below.
 | cells/ | leaf cells as xschem schematics, each size's reason as text beside its device |
 | spice/ | hand-written SPICE levels: dco, replica, tdc |
 | rtl/ | loop logic in SystemVerilog and the co-simulation wrapper |
-| benches/ | ngspice decks, and `long.toml`, the configuration of the benches kept out of CI |
+| benches/ | ngspice decks of the one-cell benches and of the divider and TDC |
 | scripts/ | command benches, measurements, calibration, and `deck.py`, which holds the DCO code pins, the deck writer and the ngspice failure rule |
 | flow/ | synthesis and power scripts of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, the RTL testbench and the behavioural stand-ins of the loop bench |
+| tests/ | unit tests, the RTL and model testbenches, and the planted faults |
 | doc/ | DCO, TDC, calibration, loop and logic datasheets, the design review table and the failure notes |
 
 ## 5. Bench run times
