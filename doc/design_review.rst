@@ -239,9 +239,9 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - The lock rows read a settling run on fitted stand-ins with ``loop_logic`` alone, whose straight band law put (28, 247) 19.7 ps under (27, 511) where dco_cal measured 8.63 ps. The ten transistor cycles were judged only by their start, counts and correction signs, so a loop with g = 2.2 diverging to -1163 ps passed with 7 corrections of the right sign. With no frequency-locked step the ff_cold settling run never pulled in.
      - High
      - The loop rows read one transistor run with every analog block in transistors and the whole ``vertile_logic`` co-simulated, set up through its register port and started by its warm start (restored X, own codes, calibrated band and code). The start lies past the calibrated boundary nearer the lock, with the first fb 200 ps from lock against the drift. The run lasts 24 cycles; the rows read its last 5, and the bench fails on a wrong fb count, a start off plan or an error that does not decay. The stand-in settling run and its stand-ins are removed.
-     - Bench ``loop`` in ``signoff/vertile.toml`` at every corner (RESULT_R29). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` must fail lock_typical; it runs with ``--release`` only and has not been run yet.
+     - Bench ``loop`` in ``signoff/vertile.toml`` at every corner (not met: at tt in scratch run loop_tt3 the loop crossed once the right way and counted 16 every cycle, but ended 342 ps from lock after 24 cycles, see ``doc/loop.rst``; the rows stand in ``signoff/pending``). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` must fail lock_typical; it runs with ``--release`` only and has not been run yet.
    * - R31
      - The reset gains were sized for dTDC / dT = 66.7, where the transistor fits give 45.3, 50.5 and 44.5 at tt, ss_hot and ff_cold, so g was 0.317, 0.285 and 0.323 and a z-domain model of the filter puts the bandwidth at 5.9, 5.1 and 6.1 MHz, over the 5 MHz row; the FLL step overshot by about 47 %.
      - High
      - Reset gains for dTDC / dT = 45: alpha = 2419 / N, beta = 84 / N, FLL gain 11520 / N (1/256 code), g = 0.21 at tt, 3.21 MHz and 1.15 dB in the model.
-     - Bench ``loop`` prints ``loop_gain``, ``loop_bandwidth_mhz`` and ``loop_peaking_db`` from its measured steps (RESULT_R31). ``registers_tb`` checks the reset table. The model rows bandwidth and peaking over every ratio are not built yet (``signoff/pending``).
+     - Bench ``loop`` prints ``loop_gain``, ``loop_bandwidth_mhz`` and ``loop_peaking_db`` from its measured steps (0.181, 2.58 MHz and 1.21 dB at tt in scratch run loop_tt3, from steps measured at 25 ps time steps, where 10 ps steps gave dTDC / dT = 45.3). ``registers_tb`` checks the reset table. The model rows bandwidth and peaking over every ratio are not built yet (``signoff/pending``).

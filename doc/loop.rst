@@ -94,7 +94,7 @@ g = 0.317, 0.285 and 0.323 at tt, ss_hot and ff_cold, or 5.9, 5.1 and
 4. Judging the run
 ==================
 
-The run lasts 24 sampled reference cycles. ``final_error_ps`` is the largest
+The run lasts 16 sampled reference cycles. ``final_error_ps`` is the largest
 phase error over the last 5 of them, and ``band_crossings`` counts the coarse
 changes before those 5, or none where the last 5 change band. ``power_mw`` is
 the IP supply's power over the last 5 cycles plus the logic power, each
@@ -118,4 +118,63 @@ with ``signoff run --release``.
 5. Results
 ==========
 
-RESULTS_PLACEHOLDER
+The runs below were made with ``signoff sim`` at tt outside CI, on the
+schematic with estimated wire loads (scratch runs loop_tt2 and loop_tt3). The
+bench fails both, and no loop row is met yet. Run loop_tt2 ran its loop deck
+with trtol = 1 and 18 cycles, run loop_tt3 with trtol = 7 and 24 cycles; both
+used the gains of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - loop_tt2
+     - loop_tt3
+   * - calibration, CPU minutes
+     - 6.5
+     - 6.5
+   * - X, own code above, own code below
+     - 267, 247, 248
+     - 267, 247, 248
+   * - lock code, fine step, TDC step
+     - (27, 468.7), 0.526 ps, 27.41 ps
+     - same fits
+   * - g, bandwidth, peaking (model at the measured g)
+     - 0.181, 2.58 MHz, 1.21 dB
+     - same
+   * - start code, planned and measured first error
+     - (28, 214), 193.3 ps, 273.6 ps
+     - (28, 214), 193.3 ps, 319.2 ps
+   * - cycle of the handover to TRACK
+     - none in 18 cycles
+     - 7
+   * - crossings while pulling in, in the last 5 cycles
+     - 1, 0
+     - 1, 0
+   * - largest error over the last 5 cycles
+     - 291.3 ps
+     - 342.0 ps
+   * - analog power, logic power, total
+     - 3.81, 3.75, 7.56 mW
+     - 3.80, 3.75, 7.55 mW
+   * - loop deck, whole bench, CPU minutes
+     - 22.8, 33.3
+     - 25.6, 37.0
+
+In both runs the first frequency-locked step crossed from band 28 to band 27,
+the right way, and every fb interval counted 16. The start code ran about
+17 ps a period fast, where the bench's straight law of band 28 put it 5 ps
+fast (``doc/failures.rst``, entry 63). In loop_tt2 the frequency-locked step
+overshot by the boundary's drop, the TDC saturated, and the step pulled and
+stepped until cycle 17. In loop_tt3 it handed over at cycle 7 with the ring
+about 6.8 ps a period slow. The proportional path then holds the phase at
+about 12 TDC steps, and only the integral path (5/256 of a code a step a
+cycle) brings the code the last 13 codes, so the error stood at 340 ps from
+cycle 13 to 24 with the frequency within 0.4 ps. A tighter handover from the
+frequency-locked step and a start whose frequency offset is a few codes are
+the open repairs. At 25 ps steps the fits give dTDC / dT = 52 at tt, where
+10 ps steps gave 45.3, so the bench's g is 0.18 rather than 0.21.
+
+The loop starts at ss_hot and ff_cold of the same bench lay 106 and 55 codes
+from the lock (runs loop_ss and loop_ff, not finished in this change).

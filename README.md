@@ -24,7 +24,7 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs and `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone at commit 3b21162, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN: every row that failed or was not measured stands in `signoff/pending` with its reason and best figure. The loop rows below come from scratch runs, because bench loop is not in CI.
+The figures below were read from the bench logs and `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone at commit 3b21162, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN: every row that failed or was not measured stands in `signoff/pending` with its reason and best figure. Bench loop entered the sign-off configuration after that run, and its rows below come from scratch runs at tt.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -44,9 +44,9 @@ The figures below were read from the bench logs and `spec/table.md` of the sign-
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
 | Cases run by the self-checking logic bench | at least 8 | 13 | | | met |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 10 cycles, typical corner (ps) | at most 100 | not in CI | | | 24.0 in the settling run on fitted stand-ins of scratch run loop3tt (schematic blocks); its ten transistor cycles started 0.08 TDC steps from plan, counted 16 every cycle and corrected the right way |
-| Coarse-band crossings while locking | at least 1 | not in CI | | | 1 in the settling run of scratch run loop3tt while pulling in, none in the last 10 cycles |
-| Power at 800 MHz in lock (mW) | at most 22 | not in CI | | | 4.27 in the transistor cycles (schematic, 3.81 analog and 0.46 logic) of scratch run loop3tt |
+| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | not yet from CI | | | missed: 342.0 in scratch run loop_tt3 (transistors with the co-simulated vertile_logic, schematic), which locked in frequency but held 12 TDC steps of phase after 24 cycles |
+| Coarse-band crossings while locking | at least 1 | not yet from CI | | | 1 while pulling in and none in the last 5 cycles in scratch run loop_tt3, but the bench fails that run, so the row has no value |
+| Power at 800 MHz in lock (mW) | at most 22 | not yet from CI | | | 7.55 in scratch run loop_tt3 (3.80 analog over its last 5 cycles, 3.75 for the whole synthesised vertile_logic), but the bench fails that run, so the row has no value |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
@@ -105,6 +105,6 @@ The minutes below are the CPU minutes of each bench run in the CI run at commit 
 | dco_cal | 12.5 | 13.1 | 32.4 | yes |
 | dco_cal, mismatch samples 1 to 6 | 27.2, 12.7, 17.9, 14.6, 18.4, 18.7 | | | yes |
 | logic | 0.3 (no corner) | | | yes |
-| loop | 51.6 (scratch run loop3tt: calibration 10.1, probe 1.5, fit 9.6, TDC fit 1.9, settling 0.2, ten transistor cycles 28.2) | 40.9 (scratch run loop2ss) | 30.9 up to its settling run, which does not pull in (scratch runs loop2ff and ff_rest) | no |
+| loop | 37.0 (scratch run loop_tt3, 24 cycles: calibration 6.5, probe 0.4, fit 2.8, TDC fit 0.6, loop deck 25.6); the configuration runs 16 cycles | about 40 up to its loop deck at ss_hot and ff_cold (calibration 8.3 and 18.1) | | from this change |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
