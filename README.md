@@ -94,7 +94,7 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 3b21162, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, and for its last 20 minutes a scratch loop run shared the machine. `time` gave 379.7 user CPU minutes for the whole CI run and 67.6 minutes of wall time. The benches took about 380 core-minutes against the 240 that CI aims at. Device bypass cut dco_cal's nine runs from 181 to 168 minutes and the shorter glitch runs cut dco_glitch from 54 to 43, but the unchanged benches dco, tdc and divider read 43 minutes more than in the CI run at commit 906fa7c (30.8 against 39.3 minutes for dco at tt), so a bench's CPU minutes move by a quarter with the load on the machine. The loop, at 51.6 CPU minutes at tt in a scratch run, stays out of CI.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 3b21162, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, and for its last 20 minutes a scratch loop run shared the machine. `time` gave 379.7 user CPU minutes for the whole CI run and 67.6 minutes of wall time. The benches took about 380 core-minutes against the 240 that CI aims at. Device bypass cut dco_cal's nine runs from 181 to 168 minutes and the shorter glitch runs cut dco_glitch from 54 to 43, but the unchanged benches dco, tdc and divider read 43 minutes more than in the CI run at commit 906fa7c (30.8 against 39.3 minutes for dco at tt), so a bench's CPU minutes move by a quarter with the load on the machine. The loop enters CI with this change; its minutes below come from scratch runs, and at ff_cold its calibration alone takes 18 CPU minutes, so the whole CI will run over the budget until the benches are cut.
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
@@ -105,6 +105,6 @@ The minutes below are the CPU minutes of each bench run in the CI run at commit 
 | dco_cal | 12.5 | 13.1 | 32.4 | yes |
 | dco_cal, mismatch samples 1 to 6 | 27.2, 12.7, 17.9, 14.6, 18.4, 18.7 | | | yes |
 | logic | 0.3 (no corner) | | | yes |
-| loop | 37.0 (scratch run loop_tt3, 24 cycles: calibration 6.5, probe 0.4, fit 2.8, TDC fit 0.6, loop deck 25.6); the configuration runs 16 cycles | about 40 up to its loop deck at ss_hot and ff_cold (calibration 8.3 and 18.1) | | from this change |
+| loop | 37.0 (scratch run loop_tt3, 24 cycles: calibration 6.5, probe 0.4, fit 2.8, TDC fit 0.6, loop deck 25.6); the configuration runs 16 cycles | 12.7 up to the loop deck (calibration 8.3) | 24.3 up to the loop deck (calibration 18.1) | from this change, not yet timed in CI |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
