@@ -176,5 +176,9 @@ frequency-locked step and a start whose frequency offset is a few codes are
 the open repairs. At 25 ps steps the fits give dTDC / dT = 52 at tt, where
 10 ps steps gave 45.3, so the bench's g is 0.18 rather than 0.21.
 
-The loop starts at ss_hot and ff_cold of the same bench lay 106 and 55 codes
-from the lock (runs loop_ss and loop_ff, not finished in this change).
+At ss_hot and ff_cold the same bench (runs loop_ss and loop_ff, whose loop
+decks had not finished when this was written) measured g = 0.184 and 0.212,
+or 2.63 and 3.25 MHz with 1.19 and 1.10 dB in the model, with the lock at
+(29, 372.9) and (25, 423.9). Their starts lay 106 and 55 codes from the lock,
+at (30, 242) and (26, 230), because 800 MHz locks far from a calibrated
+boundary at those corners.
