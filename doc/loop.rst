@@ -181,4 +181,7 @@ decks had not finished when this was written) measured g = 0.184 and 0.212,
 or 2.63 and 3.25 MHz with 1.19 and 1.10 dB in the model, with the lock at
 (29, 372.9) and (25, 423.9). Their starts lay 106 and 55 codes from the lock,
 at (30, 242) and (26, 230), because 800 MHz locks far from a calibrated
-boundary at those corners.
+boundary at those corners. At ss_hot the first error was 431.2 ps against
+204.4 ps planned, the loop never handed over to TRACK in 24 cycles, crossed
+two bands, and its phase ran out to 7.5 ns (cycle slips), so the bench
+failed it (39.1 CPU minutes, loop deck 26.2).
