@@ -601,9 +601,8 @@ def loop_deck(corner, name, writes, edges, stop):
     lines.section("replica and arbiter, stopped as in tracking")
     # These pins never move while tracking, so ideal sources hold them
     # in place of kit inverters that would be solved at every step.
-    coarse = (writes[[address for address, _ in writes].index(CAL_BAND)][1])
-    x_code = writes[[address for address, _ in writes].index(X_CODE)][1]
-    replica = deck.code_bits(min(coarse + 1, deck.COARSE_MAX), x_code)
+    restored = dict(writes)
+    replica = deck.code_bits(min(restored[CAL_BAND] + 1, deck.COARSE_MAX), restored[X_CODE])
     levels = {f"replica_{pin}": replica[pin] for pin in deck.CODE_PINS}
     levels.update(replica_en=0, replica_load=0, replica_rst=1, clear=1)
     for node, bit in levels.items():
