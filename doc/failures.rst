@@ -265,3 +265,6 @@ DCO code path and bench, second pass
 61. **The register port of the loop deck stayed in reset.** The first loop deck with ``vertile_logic`` put the release of ``rst`` and the first register word at the same time in the ``d_source`` file, and ngspice refused the whole file ("Time values in first column have to increase monotonically") and held every port bit at its first value. Fix: ``rst`` falls a quarter of a setup period after the last reset edge, and a unit test checks that the file's times rise.
 62. **XSPICE sets trtol to 1 in the loop deck alone.** A deck with 'A' devices runs with trtol = 1, so the loop deck took about a sixth more steps than its fits and ran its ring about 3 ps a period faster (first fb 47 ps earlier over 16 periods in short decks at tt), which put the start 80 ps (2.9 TDC steps) later than planned in run loop_tt2. Fix: ``set xtrtol=7`` in every deck of the bench, so the loop deck and its fits share one step control.
 63. **The start from the band above ran 17 ps a period fast where 5 ps was planned.** The bench placed the start on its position scale, 10 codes from the lock, from a law straight between the fine ends of band 28, but the fine law of band 28 is far from straight and the boundary drops by about 9 ps, so (28, 214) ran 17 ps a period faster than the lock (run loop_tt2, tt). The first frequency-locked step then crossed the boundary and overshot by the drop, the TDC saturated for two cycles, and the frequency-locked step pulled and stepped for 17 cycles before it settled, so 18 cycles were too few. Not fixed in the start rule: the run is 24 cycles long. At 800 MHz at tt no code of band 28 above the borrow threshold lies nearer the lock.
+64. **The frequency-locked step handed over 12.7 codes slow.** In runs loop_tt4 (16 cycles) and loop_tt5 (20 cycles) at tt, the first step crossed from (28, 214) to (27, 456), 12.7 codes under the lock at (27, 468.7), and the next pair drifted by only 25 ps, so the step settled and the loop tracked from there. The PI then held the phase at 342 ps from cycle 14 on, because its integral path moves about 0.2 codes a cycle. Cause: the ring takes a new code about 4.3 ns after the edge that loads the code register, so the pair of the first and second edges after a change still ran about four of its sixteen periods at the old code, which ran the other way (25 ps against 103 ps for the new code alone). The model took a word at once and could not show it. Fix: ``freq_lock`` steps on the pair of the second and third edges after a change, a load keeps its first pair at the third edge, and ``dco_model`` takes a word 4300 ps after it changes (``code_take_ps``, read off run loop_tt4). ``freq_lock_tb`` checks that no step falls on the third edge after a step.
+65. **A pull acted on the phase's way back.** In scratch runs of the warm start on the model, the first step left the phase saturated for one or two samples while the new code brought it back, and the pull on the first saturated sample moved the code 11 codes away from the frequency just measured, so the phase ran out again and acquisition took about 25 cycles. Fix: a pull waits for three samples in a row saturated on one side, the last of them taken under the code in force. ``freq_lock_tb`` holds a phase coming back through two saturated samples that must not be pulled.
+66. **The warm start in bench logic still tracks 8 TDC steps off after 20 cycles.** Case ``warm_start_crossing`` starts the model as the transistor loop bench does, 3 codes above the borrow threshold of band 28 at N = 16, 16 ps a period fast. The first step crosses into band 27 and lands 7 codes slow, the phase stays saturated for five samples, and after the pull and one more step the loop tracks with the phase at 8 to 6 steps over cycles 20 to 24. Not fixed: the case is a listed miss of the bench.

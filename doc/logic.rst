@@ -656,21 +656,29 @@ set. A failed calibration leaves X above and X below at 511 as well.
 7.5 Frequency-locked step
 -------------------------
 
-A code set by ``freq_lock`` reaches the DCO one REF edge later, so two
-consecutive samples measure it alone from the third edge after a change.
-Each such pair in range steps the code in force by the drift times the FLL
-gain (1/256 code per TDC step of drift a cycle). The step is settled when
-the drift is under 2 steps, and the loop then tracks from that code.
+A code set by ``freq_lock`` reaches the code register one REF edge later,
+and the ring runs at it about 4.3 ns after that edge (transistor loop run
+at tt), a fifth of the fb interval that follows. The samples of the second
+and third edges after a change are therefore the first pair to measure the
+new code alone, and the step falls on the fourth edge. Each such pair in
+range steps the code in force by the drift times the FLL gain (1/256 code
+per TDC step of drift a cycle). The step is settled when the drift is under
+2 steps, and the loop then tracks from that code.
 
-A saturated sample has no drift to give, so it steers by its sign. The
-code is pulled by four steps of drift a cycle (4 times the FLL gain)
-towards the phase, without changing the estimate, and the pull is kept
-until a pair in range has measured the pulled code. A phase that crosses
-the TDC range therefore still gives one frequency step. A pull that leaves
-the phase saturated on the same side for six cycles was too small, so the
-estimate is moved to the pulled code and the pull is repeated from there.
-The first sample after a load is not used, because a restarted ring has
-given no fb edge at that strobe.
+A saturated sample has no drift to give, so it steers by its sign. Once
+three samples in a row are saturated on one side, the last of them taken
+under the code in force, the code is pulled by four steps of drift a cycle
+(4 times the FLL gain) towards the phase, without changing the estimate,
+and the pull is kept until a pair in range has measured the pulled code. A
+phase that crosses the TDC range therefore still gives one frequency step.
+The wait of three samples keeps a phase that is still coming back from the
+drift of the old code from being pulled away from the frequency just
+measured. A pull that leaves the phase saturated on the same side for six
+cycles was too small, so the estimate is moved to the pulled code and the
+pull is repeated from there. A load starts the ring at its own code, so
+only its first sample is dropped, because a restarted ring has given no fb
+edge at that strobe, and the first pair is that of the second and third
+samples.
 
 7.6 Lock detection
 ------------------
@@ -1024,20 +1032,20 @@ and not 0.21. Times are REF cycles of 20 ns.
      - Cycles
      - Time (us)
    * - Cold start at N = 16
-     - 1045
+     - 1047
      - 20.9
    * - Ratio change 16 to 15
      - 79
      - 1.58
    * - Ratio change 15 to 9
-     - 78
-     - 1.56
+     - 110
+     - 2.20
    * - Relock, ring 1 % slow
-     - 81
-     - 1.62
+     - 67
+     - 1.34
    * - Relock, ring 1 % fast
-     - 96
-     - 1.92
+     - 88
+     - 1.76
    * - Relock, restart latency 1 ns longer, delay select 1
      - 42
      - 0.84
@@ -1045,7 +1053,7 @@ and not 0.21. Times are REF cycles of 20 ns.
      - 42
      - 0.84
    * - Cold start where no X exists
-     - 3340
+     - 3342
      - 66.8
 
 Lock here is the lock flag, 32 cycles within 2 TDC steps (60 ps). The
@@ -1090,8 +1098,9 @@ in ps.
      - P(K, F) = P0(K) - (P0(K) - P511(K)) w(F) / w(511), with w(F) = F + e
        floor(F / 32), from a table of P0 and P511 for each band. The
        first rising edge comes the enable gate plus P / 2 after the
-       enable, and the ring stops low. A code word that is unknown or not
-       a thermometer code is counted and runs the ring at (0, 0).
+       enable, and the ring stops low. A new code word is taken the code
+       take after it is presented. A word that is unknown or not a
+       thermometer code is counted and runs the ring at (0, 0).
    * - ``divider_model``
      - Output high at the terminal count and low at count N / 2. N is
        taken at the release of reset and at every terminal count.
@@ -1145,6 +1154,10 @@ figures were typed from the schematic runs listed below, all at tt.
    * - Divider latency
      - 249 ps
      - fit run of bench ``loop``
+   * - Code take
+     - 4300 ps
+     - first cycles of the transistor loop run of bench ``loop`` (run
+       loop_tt4)
    * - Enable gate, delay step, replica offset
      - 30 ps, 80 ps, 0 ps
      - not measured, plan values
@@ -1190,7 +1203,12 @@ part ``cases`` runs ``tests/model/logic_bench_tb.sv`` with the model at tt.
 Every case starts with a reset and register writes of the gains and the
 relock word, and counts as a miss if a check or an assertion fails. The
 bench prints ``cases`` and ``failures``, and the name of every missed
-case. A case that misses stays in the bench. The cases are listed below.
+case. A case that misses stays in the bench. A case that misses with the
+present logic and is not yet repaired is listed, with its reason, in
+``LISTED_MISSES`` of the bench script: it is still run and printed as a
+listed miss (figure ``listed_misses``) and does not count in
+``failures``, and it counts as a failure again once it passes or does not
+run, so that it must leave the list. The cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1209,6 +1227,13 @@ case. A case that misses stays in the bench. The cases are listed below.
        made 1 % slow and then 1 % fast in standby: first sample inside the
        TDC range, error within 200 ps 2 us after the restart, lock flag
        within 2 us, no band search
+   * - ``warm_start_crossing``
+     - The calibration of a cold start at N = 16 restored by a warm start,
+       with the code 3 codes above the borrow threshold of the band above
+       the lock band and the enable delay lengthened to put the first fb
+       about 200 ps late, as the transistor loop bench starts: tracking,
+       one crossing into the lock band, error within 3 TDC steps over
+       cycles 20 to 24 after the run write, no band search
    * - ``loss_and_recovery``
      - Ring 5 % fast at once while locked at N = 16: loss reported, lock
        again within 0.2 %
@@ -1223,10 +1248,11 @@ case. A case that misses stays in the bench. The cases are listed below.
        the code at (30, 511) or (0, 0) with no wrap
 
 The figures below come from a run of ``signoff sim signoff/vertile.toml
-logic --corner tt`` at commit 503c17d, made on the model and not on the
-schematic. The relock cases ran at N = 9, with a delay
-select of 10, a trim of one period and a residue of 32.1 ps. Times are REF
-cycles of 20 ns, counted from the register write.
+logic --corner tt`` on the change that brought the code take and the
+fourth-edge pair into the model and ``freq_lock``, made on the model and not
+on the schematic. The relock cases ran at N = 9, with a delay select of
+10, a trim of one period and a residue of 32.1 ps. Times are REF cycles of
+20 ns, counted from the register write.
 
 .. list-table::
    :header-rows: 1
@@ -1237,43 +1263,47 @@ cycles of 20 ns, counted from the register write.
      - Figures
    * - ``cold_start_n8``
      - pass
-     - Lock after 1192 cycles at (19, 454), X = 277
+     - Lock after 1193 cycles at (19, 452), X = 301
    * - ``cold_start_n12``
      - pass
-     - Lock after 1553 cycles at (25, 283), X = 266
+     - Lock after 1577 cycles at (25, 283), X = 290
    * - ``cold_start_n16``
      - pass
-     - Lock after 1119 cycles at (27, 457), X = 259
+     - Lock after 1119 cycles at (27, 456), X = 283
    * - ``ratio_8_to_9``
      - pass
-     - 0.012 % fast at 1.5 us, lock flag after 89 cycles
+     - 0.012 % slow at 1.5 us, lock flag after 69 cycles
    * - ``ratio_9_to_8``
      - pass
-     - 0.003 % fast at 1.5 us, lock flag after 47 cycles
+     - 0.003 % slow at 1.5 us, lock flag after 50 cycles
    * - ``ratio_16_to_15``
      - pass
-     - 0.023 % slow at 1.5 us, lock flag after 59 cycles
+     - 0.016 % slow at 1.5 us, lock flag after 72 cycles
    * - ``ratio_15_to_16``
      - pass
-     - 0.008 % slow at 1.5 us, lock flag after 54 cycles
+     - 0.035 % slow at 1.5 us, lock flag after 56 cycles
    * - ``relock_n9_slow``
      - pass
-     - First sample +6 steps, 1 step (27 ps) at 2 us, lock flag after 52 cycles
+     - First sample +6 steps, 1 step (27 ps) at 2 us, lock flag after 63 cycles
    * - ``relock_n9_fast``
      - pass
-     - First sample -8 steps, 1 step (27 ps) at 2 us, lock flag after 52 cycles
+     - First sample -8 steps, 1 step (27 ps) at 2 us, lock flag after 82 cycles
+   * - ``warm_start_crossing``
+     - listed miss
+     - Start (28, 188), one crossing into band 27, tracking, but 8 TDC
+       steps over cycles 20 to 24 (``doc/failures.rst``, entry 66)
    * - ``loss_and_recovery``
      - pass
-     - Lock again 651 cycles after the step, through one band search
+     - Lock again 609 cycles after the step, through one band search
    * - ``no_x``
      - pass
-     - Lock after 3366 cycles at (27, 456)
+     - Lock after 3401 cycles at (27, 456)
    * - ``crossings_k30``
      - pass
-     - Lock at (30, 271), one borrow and one carry, largest error 4 steps
+     - Lock at (30, 275), one borrow and one carry, largest error 5 steps
    * - ``crossings_k0``
      - pass
-     - Lock at (1, 364), one borrow and one carry, largest error 5 steps
+     - Lock at (1, 367), one borrow and one carry, largest error 7 steps
 
 Before the repeated pull of section 7.5, ``ratio_8_to_9`` missed. The code
 interpolated for N = 9 was 0.77 % slow, one pull of four steps of drift

@@ -21,10 +21,12 @@ steps in one command at its corner.
    (K, F).
 2. The probe run holds the transistor DCO path at that estimate for ten
    periods, and the estimate is moved by the probe's period error.
-3. The fit run times the DCO path at two fine codes 16 codes either side of
-   the moved estimate and at both ends of the lock band and of the start
-   band. It gives the lock code, the local fine step, the divider latency,
-   and the time from the enable to the first fb.
+3. The fit run starts the DCO path at the loop's start code and times it
+   at two fine codes 16 codes either side of the moved estimate, at both
+   ends of the lock band and of the start band, and at the start code
+   itself. It gives the lock code, the local fine step, the divider
+   latency, and the time from the enable to the first fb of the start
+   code.
 4. The TDC fit run reads the transistor TDC at 16 known fb delays and fits
    its step and offset.
 5. The loop run. The start code lies past the calibrated boundary nearer the
@@ -94,7 +96,7 @@ g = 0.317, 0.285 and 0.323 at tt, ss_hot and ff_cold, or 5.9, 5.1 and
 4. Judging the run
 ==================
 
-The run lasts 16 sampled reference cycles. ``final_error_ps`` is the largest
+The run lasts 20 sampled reference cycles. ``final_error_ps`` is the largest
 phase error over the last 5 of them, and ``band_crossings`` counts the coarse
 changes before those 5, or none where the last 5 change band. ``power_mw`` is
 the IP supply's power over the last 5 cycles plus the logic power, each

@@ -22,6 +22,7 @@ module dco_model #(
     real period_f511 [0:30];
     real segment_excess = 0.0;
     real enable_gate    = 30.0;
+    real code_take      = 0.0;
     real offset         = 0.0;
     real speed          = 1.0;
 
@@ -55,18 +56,38 @@ module dco_model #(
         return 32 * $countones(seg) + fine_code;
     endfunction
 
+    // The ring takes a word code_take after it is presented, through the
+    // code's shadow register, so the law reads delayed copies.
+    logic [29:0] pass_taken;
+    logic [14:0] seg_taken;
+    logic [4:0]  fine_taken;
+
+    initial begin
+        #0;
+        pass_taken = pass;
+        seg_taken  = seg;
+        fine_taken = fine_code;
+    end
+
+    always @(pass)      pass_taken <= #(code_take) pass;
+    always @(seg)       seg_taken  <= #(code_take) seg;
+    always @(fine_code) fine_taken <= #(code_take) fine_code;
+
     // A word that is unknown or not a thermometer code is counted and runs
     // the ring at band 0, F = 0, so that the loop still sees a clock.
     function automatic real period_now();
-        if ($isunknown(pass) || $isunknown(seg) || $isunknown(fine_code)) begin
+        int segments;
+        if ($isunknown(pass_taken) || $isunknown(seg_taken) || $isunknown(fine_taken)) begin
             unknown_words++;
             return period_of(0, 0);
         end
-        if (!word_valid()) begin
+        segments = $countones(seg_taken);
+        if (pass_taken != 30'((64'd1 << $countones(pass_taken)) - 1)
+            || seg_taken != 15'((32'd1 << segments) - 1)) begin
             bad_words++;
             return period_of(0, 0);
         end
-        return period_of(coarse_now(), fine_now());
+        return period_of(30 - $countones(pass_taken), 32 * segments + fine_taken);
     endfunction
 
     // ======================================================================= parameters
@@ -101,6 +122,7 @@ module dco_model #(
                 if (got != 1) $fatal(1, "dco_model: no value for %s", key);
                 if (key == "segment_excess") segment_excess = value;
                 if (key == "enable_gate_ps") enable_gate    = value;
+                if (key == "code_take_ps")   code_take      = value;
                 if (key == "replica_offset_ps" && REPLICA) offset = value;
             end
         end

@@ -1,15 +1,25 @@
 // ---------------------------------------------------------------------------
 // freq_lock.sv: frequency-locked step from TDC phase drift
 // ---------------------------------------------------------------------------
-// A code set here reaches the DCO one REF edge later, so two consecutive
-// samples measure it from the third edge after a change on. Each such pair
-// in range steps the code by its drift. A saturated sample has no drift to
+// A code set here reaches the code register one REF edge later, and the
+// ring runs at it about 4 ns after that, a fifth of the fb interval that
+// follows. The samples of the second and third edges after a change are
+// therefore the first pair to measure it alone. Each such pair in range
+// steps the code by its drift. A saturated sample has no drift to
 // give. It steers by its sign instead: the code is pulled by four steps of
 // drift a cycle towards the phase, and the pull is kept until a pair in
 // range has measured the pulled code, so that a phase crossing the TDC
 // range still yields a frequency step. A pull that leaves the phase
 // saturated on the same side for six cycles was too small, so the
 // estimate moves to the pulled code and the pull is repeated from there.
+//
+// After a step the phase goes on drifting at the old frequency until the
+// new code takes over, and can stay out of range for two samples while it
+// comes back. A pull on such a sample moves the code away from the
+// frequency just measured, so a pull waits for three samples in a row
+// saturated on one side, the last of them taken under the code in force.
+// A load starts the ring at its code, so only its first sample, which has
+// no fb edge yet, is dropped.
 
 module freq_lock (
     input  logic              clk,
@@ -41,6 +51,8 @@ module freq_lock (
     logic signed [1:0]  pull_sign;
     logic               same_side;
     logic [2:0]         pull_wait;
+    logic [1:0]         held;
+    logic [1:0]         held_now;
     logic [7:0]         fraction;
     logic [4:0]         state_coarse;
     logic [8:0]         state_fine;
@@ -56,15 +68,18 @@ module freq_lock (
 
     localparam logic [2:0] REPULL_CYCLES = 3'd6;
 
-    // age counts edges since the code last changed: at 1 the sample shows
-    // the ring after the change, at 2 the pair shows the new code alone
+    // age counts edges since the code last changed: at 3 the pair shows
+    // the new code alone
     always_comb begin
         drift          = 7'(error) - 7'(error_last);
         saturated      = (error == 6'sd16) || (error == -6'sd16);
         last_saturated = (error_last == 6'sd16) || (error_last == -6'sd16);
-        pair           = age == 2'd2 && !saturated && !last_saturated;
+        pair           = age == 2'd3 && !saturated && !last_saturated;
         pull_sign      = (error < 0) ? -2'sd1 : 2'sd1;
         same_side      = saturated && pull == pull_sign;
+        held_now       = !saturated ? 2'd0
+                       : !(last_saturated && error == error_last) ? 2'd1
+                       : (held == 2'd3) ? 2'd3 : held + 2'd1;
         step           = 20'(drift) * $signed({8'd0, gain});
         pull_step      = 20'(pull_sign) * $signed({6'd0, gain, 2'b00});
     end
@@ -117,6 +132,7 @@ module freq_lock (
             pull_wait      <= '0;
             age            <= '0;
             error_last     <= '0;
+            held           <= '0;
             settled        <= 1'b0;
         end else if (load) begin
             state_coarse   <= coarse_start;
@@ -127,19 +143,20 @@ module freq_lock (
             fraction       <= '0;
             pull           <= '0;
             pull_wait      <= '0;
-            age            <= '0;
+            age            <= 2'd1;
             settled        <= 1'b0;
         end else if (enable) begin
             error_last <= error;
-            if (age != 2'd2)
+            held       <= held_now;
+            if (age != 2'd3)
                 age <= age + 2'd1;
             if (!same_side)
                 pull_wait <= '0;
             else if (pull_wait != REPULL_CYCLES)
                 pull_wait <= pull_wait + 3'd1;
 
-            // saturated: pull towards the phase, once a side
-            if (age != 2'd0 && saturated && pull != pull_sign) begin
+            // saturated three times: pull towards the phase, once a side
+            if (age == 2'd3 && held_now == 2'd3 && pull != pull_sign) begin
                 pull     <= pull_sign;
                 coarse   <= pulled_coarse;
                 fine     <= pulled_fine;

@@ -40,7 +40,7 @@ HYSTERESIS   = 36
 START_ERROR  = 200e-12
 START_STEPS  = 4
 START_MISS   = 3
-LOOP_CYCLES  = 16
+LOOP_CYCLES  = 20
 JUDGED       = 5
 FINE_SPAN    = 16
 SPINE_LOAD   = 150e-15
@@ -345,11 +345,17 @@ def refined_fine(fine, period, target, slope):
     return fine + (period - target) / slope
 
 
-def fit_codes(coarse, centre, start_coarse):
-    """Codes of the fit run: two beside the lock and both ends of the lock and start bands."""
+def fit_codes(coarse, centre, start):
+    """Codes of the fit run: two beside the lock, both ends of the lock and start bands, and the start.
+
+    The fine law of a band is far from straight, so the start code is
+    timed itself rather than read off the line between its band's ends.
+    """
     codes = [(coarse, centre - FINE_SPAN), (coarse, centre + FINE_SPAN)]
-    for band in sorted({coarse, start_coarse}):
+    for band in sorted({coarse, start[0]}):
         codes += [(band, 0), (band, deck.FINE_MAX)]
+    if tuple(start) not in codes:
+        codes.append(tuple(start))
     return codes
 
 
@@ -773,9 +779,12 @@ def main():
     # local fine gain, divider latency and the ends of the bands the loop uses
     centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
     band_range = [band for band in (coarse - 1, coarse, coarse + 1) if 0 <= band <= deck.COARSE_MAX]
-    start_coarse = choose_start(band_range, (coarse, centre), landing).coarse
+    # The fit starts the ring at the loop's start code, so that the first fb
+    # of the loop run is timed from the same code.
+    planned = choose_start(band_range, (coarse, centre), landing)
+    planned = (planned.coarse, planned.fine)
     cpu = deck.child_cpu()
-    fit = fit_run(corner, (coarse, centre), fit_codes(coarse, centre, start_coarse))
+    fit = fit_run(corner, planned, fit_codes(coarse, centre, planned))
     figure("fit_cpu_minutes", deck.child_cpu() - cpu)
     law = BandLaw(fit.periods)
     coarse, fine = law.lock(TARGET)

@@ -28,7 +28,7 @@ NUMBERS = {
     "f_min_mhz", "f_max_mhz", "fine_step_ps", "fine_step_band", "fine_step_code",
     "tdc_lsb_ps", "tdc_offset_ps", "tdc_code_min_ps", "tdc_code_max_ps",
     "divider_latency_ps", "divider_n_min", "divider_n_max",
-    "enable_gate_ps", "delay_step_ps", "replica_offset_ps", "x_schematic",
+    "enable_gate_ps", "delay_step_ps", "replica_offset_ps", "x_schematic", "code_take_ps",
 }
 WORDS = {"corner"}
 
@@ -289,6 +289,7 @@ def write_model_file(parameters, path):
         f"tdc_lsb_ps {parameters.tdc_lsb_ps:.4f}",
         f"divider_latency_ps {parameters.divider_latency_ps:.4f}",
         f"enable_gate_ps {parameters.enable_gate_ps:.4f}",
+        f"code_take_ps {parameters.code_take_ps:.4f}",
         f"delay_step_ps {parameters.delay_step_ps:.4f}",
         f"replica_offset_ps {parameters.replica_offset_ps:.4f}",
         "end",

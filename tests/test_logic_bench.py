@@ -86,6 +86,7 @@ def fake_runs(monkeypatch, logs):
 
 
 def test_figures_printed(work, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "LISTED_MISSES", {})
     fake_runs(monkeypatch, {"logic_bench_tb": (0, "CASE a PASS\nCASE b FAIL\ndone\n"),
                             "logic_reset_tb": (0, seeds_log("UNKNOWN seed 2 locked\n"))})
     assert bench.main(["logic_bench.py", "cases", "reset"]) == 0
@@ -93,6 +94,27 @@ def test_figures_printed(work, monkeypatch, capsys):
     assert re.search(r"^cases = 2$", out, re.M) and re.search(r"^failures = 1$", out, re.M)
     assert re.search(r"^reset_unknowns = 1$", out, re.M)
     assert "missed case: b" in out
+
+
+def test_listed_miss_is_counted_apart():
+    log = "CASE a PASS\nCASE b FAIL\nCASE c FAIL\ndone\n"
+    assert bench.judge_misses(log, ["b", "c"], {"b": "why"}) == (["c"], ["b"])
+    assert bench.judge_misses(log, ["c", "b"], {"c": "why"}) == (["b"], ["c"])
+
+
+def test_listed_case_that_passes_or_is_missing_fails():
+    log = "CASE a PASS\nCASE b FAIL\ndone\n"
+    assert bench.judge_misses(log, ["b"], {"a": "why"}) == (["b", "a (listed, passed)"], [])
+    assert bench.judge_misses(log, [], {"z": "why"}) == (["z (listed, not run)"], [])
+
+
+def test_listed_miss_printed(work, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "LISTED_MISSES", {"b": "known"})
+    fake_runs(monkeypatch, {"logic_bench_tb": (0, "CASE a PASS\nCASE b FAIL\ndone\n")})
+    assert bench.main(["logic_bench.py", "cases"]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^failures = 0$", out, re.M) and re.search(r"^listed_misses = 1$", out, re.M)
+    assert "listed miss: b: known" in out
 
 
 @pytest.mark.parametrize("cases_log, reset_log", [

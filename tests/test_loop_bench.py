@@ -284,10 +284,13 @@ def test_refined_fine_refuses_an_unusable_slope_or_period():
             bench.refined_fine(400, period, 1250e-12, slope)
 
 
-def test_fit_codes_hold_the_lock_and_start_bands_once():
-    assert bench.fit_codes(27, 450, 28) == [(27, 434), (27, 466), (27, 0), (27, 511), (28, 0), (28, 511)]
-    assert bench.fit_codes(27, 450, 26) == [(27, 434), (27, 466), (26, 0), (26, 511), (27, 0), (27, 511)]
-    assert bench.fit_codes(27, 450, 27) == [(27, 434), (27, 466), (27, 0), (27, 511)]
+def test_fit_codes_hold_the_lock_and_start_bands_and_the_start_once():
+    assert bench.fit_codes(27, 450, (28, 214)) == [(27, 434), (27, 466), (27, 0), (27, 511), (28, 0), (28, 511),
+                                                   (28, 214)]
+    assert bench.fit_codes(27, 450, (26, 508)) == [(27, 434), (27, 466), (26, 0), (26, 511), (27, 0), (27, 511),
+                                                   (26, 508)]
+    assert bench.fit_codes(27, 450, (27, 466)) == [(27, 434), (27, 466), (27, 0), (27, 511)]
+    assert bench.fit_codes(27, 450, (28, 511)) == [(27, 434), (27, 466), (27, 0), (27, 511), (28, 0), (28, 511)]
 
 
 def test_first_fb_follows_the_change_of_period_from_the_fit_start():

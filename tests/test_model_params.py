@@ -28,6 +28,7 @@ divider_latency_ps = 250
 divider_n_min      = 4
 divider_n_max      = 16
 enable_gate_ps     = 30
+code_take_ps       = 4300
 delay_step_ps      = 80
 replica_offset_ps  = 0
 x_schematic        = 171

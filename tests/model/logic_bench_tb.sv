@@ -305,6 +305,9 @@ module logic_bench_tb;
         // ------------------------------------------------------------- relock
         relock_case();
 
+        // ------------------------------------------------------------- warm start
+        warm_start_case();
+
         // ------------------------------------------------------------- loss of lock
         // at N = 16: the ring turns 5 % fast at once
         begin_case("loss_and_recovery");
@@ -403,6 +406,86 @@ module logic_bench_tb;
             end_case();
         end
     endtask
+
+    // ----------------------------------------------------------------- warm start
+    // The calibration of a cold start at N = 16 is restored by the register
+    // port, with the code a few codes above the borrow threshold of the
+    // band over the lock band, as the transistor loop bench starts. That
+    // code runs fast, so the enable delay is lengthened to put the first fb
+    // about 200 ps late, against the drift, as the bench plans it. The
+    // frequency-locked step must cross the boundary once and hand over to
+    // tracking, and the phase must be within 3 TDC steps (under 100 ps)
+    // over cycles 20 to 24 after the run write.
+    localparam int HYSTERESIS = 36;
+
+    task automatic warm_start_case();
+        int cycles;
+        int mark;
+        int band;
+        int lock_band;
+        int start_fine;
+        int trim;
+        int select;
+        real early;
+        logic [8:0] x_code;
+        logic [8:0] x_above;
+        logic [8:0] x_below;
+        begin_case("warm_start_crossing");
+        set_speed(1.0);
+        cold_start(16, 3000, cycles);
+        wait_cycles(40);
+        band      = model.calibrated_band;
+        lock_band = model.word_coarse();
+        x_code    = model.logic_core.x_code;
+        x_above   = model.logic_core.x_above;
+        x_below   = model.logic_core.x_below;
+        start_fine = (lock_band == band ? x_above : x_code) - HYSTERESIS + 3;
+        check($sformatf("cold start locked in band %0d", lock_band), locked && mode == TRACK && lock_band < 30);
+
+        @(negedge clk) rst = 1;
+        repeat (3) @(posedge clk);
+        @(negedge clk) rst = 0;
+        for (int i = 0; i < 27; i++)
+            write_register(settings[i][21:16], settings[i][15:0]);
+        trim   = relock_words[16][9:8];
+        early  = (16 - trim + 0.5) * (1250.0 - model.main_dco.period_of(lock_band + 1, start_fine));
+        select = relock_words[16][4:0] + $rtoi((early + 200.0) / model.delay_step + 0.5);
+        check($sformatf("delay select %0d in range", select), select < 31);
+        write_register(6'h05, 16'(trim << 8 | select));
+        write_register(6'h01, 16'd16);
+        write_register(6'h07, 16'(x_code));
+        write_register(6'h09, 16'(x_above));
+        write_register(6'h0A, 16'(x_below));
+        write_register(6'h0B, 16'(band));
+        write_register(6'h08, 16'((lock_band + 1) << 9 | start_fine));
+        write_register(6'h00, 16'h0005);
+        mark = cycle;
+        wait_cycles(24);
+        check("tracking", mode == TRACK);
+        check("crossed into the lock band", model.word_coarse() == lock_band
+                                            && band_changes(mark, cycle - 1, -1) == 0);
+        check($sformatf("within 3 TDC steps over cycles 20 to 24 (largest %0d)", largest_error(cycle - 5, cycle - 1)),
+              largest_error(cycle - 5, cycle - 1) <= 3);
+        check("no band search", visits(SEARCH, mark, cycle - 1) == 0);
+        $display("     %s: start (%0d, %0d), errors %s", case_name, lock_band + 1, start_fine,
+                 error_list(mark, cycle - 1));
+        $display("     %s: codes %s", case_name, code_list(mark, cycle - 1));
+        end_case();
+    endtask
+
+    function automatic string code_list(input int first, input int last);
+        string text = "";
+        for (int n = first; n <= last; n++)
+            text = {text, $sformatf("%0d/%0d%s", coarse_log[n], fine_log[n], n < last ? " " : "")};
+        return text;
+    endfunction
+
+    function automatic string error_list(input int first, input int last);
+        string text = "";
+        for (int n = first; n <= last; n++)
+            text = {text, $sformatf("%0d%s", error_log[n], n < last ? " " : "")};
+        return text;
+    endfunction
 
     // ----------------------------------------------------------------- no X
     // Bands above the operating band of N = 16 are slower than it at F =

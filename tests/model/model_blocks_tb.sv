@@ -50,6 +50,7 @@ module model_blocks_tb;
         pass      = 30'((64'd1 << (30 - coarse)) - 1);
         seg       = 15'((32'd1 << (fine / 32)) - 1);
         fine_code = 5'(fine % 32);
+        #(dco.code_take + 1.0);
     endtask
 
     task automatic measure_period(output real period, output real first);
@@ -77,7 +78,7 @@ module model_blocks_tb;
     // ======================================================================= cases
     initial begin
         string path;
-        real   period, first;
+        real   period, first, rise;
         int    ones, edges, fall_edge;
 
         if (!$value$plusargs("params=%s", path)) $fatal(1, "needs +params=FILE");
@@ -99,8 +100,27 @@ module model_blocks_tb;
         measure_period(period, first);
         check("period falls with F", period < dco.period_f0[27] && period > dco.period_f511[27]);
         pass = 30'h0000_0005;
+        #(dco.code_take + 1.0);
         measure_period(period, first);
         check("word not a thermometer code counted", dco.bad_words > 0);
+
+        // a word is taken code_take after it changes
+        check($sformatf("code take %.0f ps", dco.code_take), dco.code_take > 1000.0);
+        set_code(27, 0);
+        enable = 1;
+        @(posedge dco_clk);
+        pass      = 30'((64'd1 << 3) - 1);
+        seg       = '1;
+        fine_code = 5'd31;
+        @(posedge dco_clk) rise = $realtime;
+        @(posedge dco_clk) period = $realtime - rise;
+        check($sformatf("old word before the take (%.1f ps)", period), near(period, dco.period_f0[27], 0.01));
+        #(dco.code_take);
+        @(posedge dco_clk) rise = $realtime;
+        @(posedge dco_clk) period = $realtime - rise;
+        check($sformatf("new word after the take (%.1f ps)", period), near(period, dco.period_f511[27], 0.01));
+        enable = 0;
+        #5000;
 
         // TDC: fb early reads more ones, fb late fewer
         tdc_word(0.0, ones);

@@ -119,57 +119,82 @@ module freq_lock_tb;
         step_case("no carry with crossings off",    10, 510,   0,    3,     7,   10, 511, 255, 0);
         cross_enable = 1;
 
-        // a saturated sample pulls the code by 4 x 1067/256 codes towards
-        // the phase and leaves the estimate; the pull holds until a pair in
-        // range has measured the pulled code (316.67), which then steps
+        // three samples saturated on one side pull the code by
+        // 4 x 1067/256 codes towards the phase and leave the estimate; the
+        // pull holds until a pair in range has measured the pulled code
+        // (316.67), which then steps
         load_code(10, 300);
         edge_case("dropped after load",               16, 10, 300, 0);
-        edge_case("late at full scale pulls up",      16, 10, 316, 0);
+        edge_case("late twice: no pull yet",          16, 10, 300, 0);
+        edge_case("late three times pulls up",        16, 10, 316, 0);
         edge_case("dropped after the pull",           16, 10, 316, 0);
         edge_case("same side: pull held",             16, 10, 316, 0);
         edge_case("back in range: pull held",          9, 10, 316, 0);
         edge_case("pair under the pull steps from it", 9, 10, 316, 1);
         edge_case("dropped after the step",            8, 10, 316, 1);
-        edge_case("kept after the step",               7, 10, 316, 1);
-        edge_case("drift -1 from the pulled code",     6, 10, 312, 1);
+        edge_case("second dropped after the step",     7, 10, 316, 1);
+        edge_case("kept after the step",               6, 10, 316, 1);
+        edge_case("drift -1 from the pulled code",     5, 10, 312, 1);
 
         load_code(10, 300);
         edge_case("dropped after load",                0, 10, 300, 0);
-        edge_case("early at full scale pulls down",  -16, 10, 283, 0);
+        edge_case("early once",                      -16, 10, 300, 0);
+        edge_case("early twice",                     -16, 10, 300, 0);
+        edge_case("early three times pulls down",    -16, 10, 283, 0);
         edge_case("dropped after the pull",           16, 10, 283, 0);
-        edge_case("other side: pull reverses",        16, 10, 316, 0);
+        edge_case("other side twice: pull held",      16, 10, 283, 0);
+        edge_case("pulled code not yet measured",     16, 10, 283, 0);
+        edge_case("other side again: reverses",       16, 10, 316, 0);
         edge_case("dropped after the reversal",       -5, 10, 316, 0);
-        edge_case("kept",                             -7, 10, 316, 0);
-        edge_case("drift -2 steps and is not settled", -9, 10, 308, 0);
+        edge_case("second dropped",                   -7, 10, 316, 0);
+        edge_case("kept",                             -9, 10, 316, 0);
+        edge_case("drift -2 steps and is not settled", -11, 10, 308, 0);
 
-        // saturation in the stepping slot pulls instead of stepping
+        // a phase still coming back through saturation after a step is
+        // not pulled: two saturated samples, then a pair in range
         load_code(10, 300);
         edge_case("dropped",                         0, 10, 300, 0);
         edge_case("kept",                           10, 10, 300, 0);
-        edge_case("saturated in the step slot",     16, 10, 316, 0);
-        check("estimate unchanged by a pull", dut.state_fine == 300 && fraction == 0);
+        edge_case("saturated in the step slot",     16, 10, 300, 0);
+        edge_case("saturated again: no pull",       16, 10, 300, 0);
+        edge_case("back in range",                  12, 10, 300, 0);
+        edge_case("pair steps, drift -2",           10, 10, 291, 0);
+        check("estimate follows the step", dut.state_fine == 291);
+
+        // saturation on alternate sides never pulls
+        load_code(10, 300);
+        edge_case("dropped",                        16, 10, 300, 0);
+        edge_case("late",                           16, 10, 300, 0);
+        edge_case("early",                         -16, 10, 300, 0);
+        edge_case("late again",                     16, 10, 300, 0);
 
         // a pull too small to bring the phase back is repeated after six
         // cycles on the same side, from an estimate moved to the pulled code
         load_code(10, 300);
         edge_case("dropped after load",                16, 10, 300, 0);
-        edge_case("late at full scale pulls up",       16, 10, 316, 0);
+        edge_case("late twice: no pull yet",           16, 10, 300, 0);
+        edge_case("late three times pulls up",         16, 10, 316, 0);
         repeat (6)
             edge_case("same side: pull held",          16, 10, 316, 0);
         edge_case("late for six cycles: pull repeated", 16, 10, 333, 0);
         check("estimate moved to the first pull", dut.state_fine == 316 && fraction == 172);
         edge_case("dropped after the repeat",          16, 10, 333, 0);
-        edge_case("other side: pull from the estimate", -16, 10, 300, 0);
+        edge_case("other side once",                  -16, 10, 333, 0);
+        edge_case("other side twice",                 -16, 10, 333, 0);
+        edge_case("other side three times: pull from the estimate", -16, 10, 300, 0);
 
-        // one step every third edge
+        // one step every fourth edge
         step_case("first step",                     10, 300,   0,    3,     7,   10, 316, 172, 0);
+        error = 10;
+        @(negedge clk);
+        check("no step on the first dropped sample", fine == 316 && fraction == 172);
         error = 12;
         @(negedge clk);
-        check("no step on the dropped sample", fine == 316 && fraction == 172);
-        error = 14;
+        check("no step on the second dropped sample", fine == 316 && fraction == 172);
+        error = 13;
         @(negedge clk);
         check("no step on the kept sample", fine == 316 && fraction == 172);
-        error = 15;
+        error = 14;
         @(negedge clk);
         check("second step, drift +1", fine == 320 && fraction == 215 && settled);
 
