@@ -238,8 +238,8 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
    * - R29
      - The lock rows read a settling run on fitted stand-ins with ``loop_logic`` alone, whose straight band law put (28, 247) 19.7 ps under (27, 511) where dco_cal measured 8.63 ps. The ten transistor cycles were judged only by their start, counts and correction signs, so a loop with g = 2.2 diverging to -1163 ps passed with 7 corrections of the right sign. With no frequency-locked step the ff_cold settling run never pulled in.
      - High
-     - The loop rows read one transistor run with every analog block in transistors and the whole ``vertile_logic`` co-simulated, set up through its register port and started by its warm start (restored X, own codes, calibrated band and code). The start lies past the calibrated boundary nearer the lock, with the first fb 200 ps from lock against the drift. The run lasts 24 cycles; the rows read its last 5, and the bench fails on a wrong fb count, a start off plan or an error that does not decay. The stand-in settling run and its stand-ins are removed.
-     - Bench ``loop`` in ``signoff/vertile.toml`` at every corner (not met: at tt in scratch run loop_tt3 the loop crossed once the right way and counted 16 every cycle, but ended 342 ps from lock after 24 cycles, see ``doc/loop.rst``; the rows stand in ``signoff/pending``). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` must fail lock_typical; it runs with ``--release`` only and has not been run yet.
+     - The loop rows read one transistor run with every analog block in transistors and the whole ``vertile_logic`` co-simulated, set up through its register port and started by its warm start (restored X, own codes, calibrated band and code). The start lies past the calibrated boundary nearer the lock, with the first fb 200 ps from lock against the drift. The run lasts 20 cycles; the rows read its last 5, and the bench fails on a wrong fb count, a start off plan or an error that does not decay. The stand-in settling run and its stand-ins are removed.
+     - Bench ``loop`` in ``signoff/vertile.toml`` at every corner (at tt in scratch run loop_tt6 the loop crossed once the right way, counted 16 every cycle and met band_crossing and power, but ended 111.3 ps from lock after 20 cycles against 100 ps, so lock_typical is not met; at ss_hot the start lies 106 codes from the lock and the phase slips; see ``doc/loop.rst``, and the missed rows stand in ``signoff/pending``). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` must fail lock_typical; it runs with ``--release`` only and has not been run yet.
    * - R31
      - The reset gains were sized for dTDC / dT = 66.7, where the transistor fits give 45.3, 50.5 and 44.5 at tt, ss_hot and ff_cold, so g was 0.317, 0.285 and 0.323 and a z-domain model of the filter puts the bandwidth at 5.9, 5.1 and 6.1 MHz, over the 5 MHz row; the FLL step overshot by about 47 %.
      - High

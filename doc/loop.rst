@@ -110,7 +110,10 @@ worst of the 5 cycles before by more than one step).
 Every deck of the bench runs at a largest step of a fiftieth of the 800 MHz
 period (25 ps), with trtol = 7 in every deck (``xtrtol`` for the loop deck's
 XSPICE devices), so that the fits time the DCO as the loop deck runs it. The
-final error at 50 and at 200 steps a period has not been compared yet.
+final error at 50 and at 200 steps a period has not been compared yet. The
+whole bench at 200 steps ran past the 60-minute limit of its configuration
+at tt (scratch run loop_tt200), and a run with a longer limit had not ended
+when this was written.
 
 A planted fault, ``tests/faults/error_sign.patch``, flips the sign of the
 decoded TDC error. It is a [[fault]] of the sign-off configuration that must
@@ -120,22 +123,23 @@ with ``signoff run --release``.
 5. Results
 ==========
 
-The runs below were made with ``signoff sim`` at tt outside CI, on the
-schematic with estimated wire loads (scratch runs loop_tt2 and loop_tt3). The
-bench fails both, and no loop row is met yet. Run loop_tt2 ran its loop deck
-with trtol = 1 and 18 cycles, run loop_tt3 with trtol = 7 and 24 cycles; both
-used the gains of section 3.
+The runs below were made with ``signoff sim`` outside CI, on the schematic
+with estimated wire loads, with the gains of section 3. Run loop_tt3 (24
+cycles) had the logic of the previous change, run loop_tt6 (20 cycles) the
+logic and fit run described above. The bench judged loop_tt6 on its own
+figures, so its rows read it: lock_typical misses, band_crossing and power
+are met at tt.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20
 
    * - Figure
-     - loop_tt2
      - loop_tt3
+     - loop_tt6
    * - calibration, CPU minutes
      - 6.5
-     - 6.5
+     - 7.8
    * - X, own code above, own code below
      - 267, 247, 248
      - 267, 247, 248
@@ -146,44 +150,48 @@ used the gains of section 3.
      - 0.181, 2.58 MHz, 1.21 dB
      - same
    * - start code, planned and measured first error
-     - (28, 214), 193.3 ps, 273.6 ps
      - (28, 214), 193.3 ps, 319.2 ps
+     - (28, 214), 193.3 ps, 223.6 ps
    * - cycle of the handover to TRACK
-     - none in 18 cycles
      - 7
+     - 13
    * - crossings while pulling in, in the last 5 cycles
      - 1, 0
      - 1, 0
    * - largest error over the last 5 cycles
-     - 291.3 ps
      - 342.0 ps
+     - 111.3 ps
    * - analog power, logic power, total
-     - 3.81, 3.75, 7.56 mW
      - 3.80, 3.75, 7.55 mW
+     - 3.79, 3.76, 7.55 mW
    * - loop deck, whole bench, CPU minutes
-     - 22.8, 33.3
      - 25.6, 37.0
+     - 25.1, 38.7
 
-In both runs the first frequency-locked step crossed from band 28 to band 27,
-the right way, and every fb interval counted 16. The start code ran about
-17 ps a period fast, where the bench's straight law of band 28 put it 5 ps
-fast (``doc/failures.rst``, entry 63). In loop_tt2 the frequency-locked step
-overshot by the boundary's drop, the TDC saturated, and the step pulled and
-stepped until cycle 17. In loop_tt3 it handed over at cycle 7 with the ring
-about 6.8 ps a period slow. The proportional path then holds the phase at
-about 12 TDC steps, and only the integral path (5/256 of a code a step a
-cycle) brings the code the last 13 codes, so the error stood at 340 ps from
-cycle 13 to 24 with the frequency within 0.4 ps. A tighter handover from the
-frequency-locked step and a start whose frequency offset is a few codes are
-the open repairs. At 25 ps steps the fits give dTDC / dT = 52 at tt, where
-10 ps steps gave 45.3, so the bench's g is 0.18 rather than 0.21.
+In both runs the first frequency-locked step crossed from band 28 to band
+27, the right way, and every fb interval counted 16. The start code ran
+14 ps a period faster than the lock. In loop_tt3 the step settled on the
+pair of the first and second edges after it, which still ran about four of
+its sixteen periods at the old, fast code, so it handed over 12.7 codes
+slow, and the PI then held the phase at about 340 ps. Runs loop_tt4 (16
+cycles) and loop_tt5 (20 cycles, pulls held for three saturated samples)
+did the same, to 346.5 and 342.0 ps (``doc/failures.rst``, entry 64). In
+loop_tt6 the second step came on the pair of the second and third edges
+after the first, brought the code to (27, 467) at cycle 9, and the period
+stayed within 0.7 ps of the target from there. The phase was left at about
+110 ps by the drift before that step took effect, and from cycle 13 the PI
+stepped the code to (27, 469), which moved the period by less than 0.3 ps,
+so the error fell only from 115 to 111 ps by cycle 20. The start's first
+error came within 1.1 TDC steps of its plan, where loop_tt3 missed by 4.6,
+because the fit run now starts the ring at the start code and times it.
+At 25 ps steps the fits give dTDC / dT = 52 at tt, where 10 ps steps gave
+45.3, so the bench's g is 0.18 rather than 0.21.
 
-At ss_hot and ff_cold the same bench (runs loop_ss and loop_ff, whose loop
-decks had not finished when this was written) measured g = 0.184 and 0.212,
-or 2.63 and 3.25 MHz with 1.19 and 1.10 dB in the model, with the lock at
-(29, 372.9) and (25, 423.9). Their starts lay 106 and 55 codes from the lock,
-at (30, 242) and (26, 230), because 800 MHz locks far from a calibrated
-boundary at those corners. At ss_hot the first error was 431.2 ps against
-204.4 ps planned, the loop never handed over to TRACK in 24 cycles, crossed
-two bands, and its phase ran out to 7.5 ns (cycle slips), so the bench
-failed it (39.1 CPU minutes, loop deck 26.2).
+At ss_hot (run loop_ss2, same logic as loop_tt6) the bench measured g =
+0.182 and the lock at (29, 372.6), 106 codes from the nearest calibrated
+boundary, so the start (30, 242) ran 87 ps a period fast. The phase slipped
+by more than a reference period within 8 cycles, a pull on the wrapped
+phase took the code back to band 30, and the bench failed the run with
+5.1 ns over the last 5 cycles (37.8 CPU minutes, loop deck 23.3). The
+start rule needs a lock near a boundary, which is the open ratio choice of
+``signoff/pending`` (loop_start_ratio).
