@@ -112,8 +112,12 @@ period (25 ps), with trtol = 7 in every deck (``xtrtol`` for the loop deck's
 XSPICE devices), so that the fits time the DCO as the loop deck runs it. The
 final error at 50 and at 200 steps a period has not been compared yet. The
 whole bench at 200 steps ran past the 60-minute limit of its configuration
-at tt (scratch run loop_tt200), and a run with a longer limit had not ended
-when this was written.
+at tt (scratch run loop_tt200). A second run with a longer limit (loop_tt200b)
+was stopped in its loop deck to free the machine for CI, after its fits had
+taken 27 CPU minutes. Those fits already differ from the ones at 50 steps:
+the lock at (27, 442.4) against (27, 469.0), a fine step of 0.573 ps against
+0.539 ps, a TDC step of 25.91 ps against 27.41 ps, and so g = 0.209 against
+0.185, so the step of the transistor decks moves the periods by about 1 %.
 
 A planted fault, ``tests/faults/error_sign.patch``, flips the sign of the
 decoded TDC error. It is a [[fault]] of the sign-off configuration that must
@@ -139,16 +143,16 @@ are met at tt.
      - loop_tt6
    * - calibration, CPU minutes
      - 6.5
-     - 7.8
+     - 7.9
    * - X, own code above, own code below
      - 267, 247, 248
      - 267, 247, 248
    * - lock code, fine step, TDC step
      - (27, 468.7), 0.526 ps, 27.41 ps
-     - same fits
+     - (27, 469.0), 0.539 ps, 27.41 ps
    * - g, bandwidth, peaking (model at the measured g)
      - 0.181, 2.58 MHz, 1.21 dB
-     - same
+     - 0.185, 2.67 MHz, 1.19 dB
    * - start code, planned and measured first error
      - (28, 214), 193.3 ps, 319.2 ps
      - (28, 214), 193.3 ps, 223.6 ps
