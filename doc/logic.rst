@@ -26,6 +26,33 @@ The gains alpha and beta are 12-bit words in units of 1/256 code per TDC
 step (alpha = 224 is 0.875 codes per step). The proportional and integral
 paths act on one state, so a carry moves both together.
 
+The first cycles after the handover from the frequency-locked step are
+handled apart, because the step leaves the frequency within half a TDC
+step a cycle but the phase anywhere in the TDC range, and the filter at its
+tracking gains has a slow integral pole (about 20 cycles at g = 0.19 and
+beta / alpha = 0.035, with peaking at 1.2 dB).
+
+1. The first error after the handover steps the code by that error times
+   the FLL gain of the ratio for exactly one cycle. The FLL gain is the
+   code change that moves the phase by one TDC step a cycle, so the pulse
+   moves the phase by about the error and leaves the frequency where it
+   was.
+2. The filter sees a zero error on the first two cycles, while the pulse
+   acts, and starts from the third.
+3. For the first 16 cycles the filter runs in gear, alpha twice and beta
+   four times the register values. That keeps the damping, doubles the
+   natural frequency and takes the FLL's frequency residue out in a few
+   cycles. The filter keeps the alpha of its last cycle, so the gear
+   change at cycle 16 takes out exactly the proportional part it added and
+   moves no integral.
+
+A z-domain model of the loop with its one-cycle delay and a fine law with a
+flat span of up to 3 codes (scratch study, model only) put the largest
+phase over cycles 4 to 8 after the handover at 89 ps with the pulse and
+the gear, against 191 ps at the tracking gains alone, for handover phases
+up to 220 ps and residues up to 1.6 codes. In gear at tt the peaking is
+2.5 dB, which lasts 16 cycles and is not the tracking loop's.
+
 2. Codes
 ========
 
@@ -191,7 +218,11 @@ Every block port is listed below, one table a block. Widths are in bits.
    * - ``clk``, ``rst``
      - in
      - 1
-     - REF, and synchronous reset of the stored error
+     - REF, and synchronous reset of the stored error and alpha
+   * - ``gear``
+     - in
+     - 1
+     - alpha twice and beta four times the inputs
    * - ``error``
      - in
      - 6 signed
@@ -203,7 +234,7 @@ Every block port is listed below, one table a block. Widths are in bits.
    * - ``correction``
      - out
      - 20 signed
-     - (alpha + beta) e[n] - alpha e[n-1], 1/256 code
+     - (alpha + beta) e[n] - alpha[n-1] e[n-1], 1/256 code, limited to the 20-bit range
 
 ``code_map``:
 
@@ -446,8 +477,10 @@ The checks of the logic are listed below.
      - Known-answer cases: outputs known after reset, decode with
        bubbles, the code map with and without crossings (X = 511 from both band edges, K = 0 and K = 30
        under the largest correction, the calibrated band's own codes against the common X),
-       the crossing aid against the same carry without it, the DCO word at every F and every K,
-       the filter's first steps and sign, and closed loops around a
+       the crossing aid against the same carry without it (a step of the target
+       after the gear), the DCO word at every F and every K,
+       the handover pulse of both signs, the filter's held cycles, geared steps, the gear
+       change and its sign, and closed loops around a
        behavioural DCO (static error removed, locking across a band both
        ways, hysteresis in a guard gap, the runaway and the cycling over
        bands at X = 511 with crossings on and neither with them off, no wrap
@@ -457,11 +490,13 @@ The checks of the logic are listed below.
        only. Register writes and a warm start at N = 16 from (12, 500),
        checked edge by edge (mode, ``dco_enable``, ``div_rst``,
        ``tdc_hold``, the code word and the restored results read back),
-       then six REF cycles of tracking (late, early, zero, a carry, a hold
-       inside the hysteresis, a borrow) with X = 200 and H = 8, checked
+       then eight REF cycles of tracking (two held, then late, early, zero,
+       a carry, a hold inside the hysteresis, a borrow) with X = 200 and
+       H = 8, checked
        against codes worked by hand after every cycle, with the common X,
        with the calibrated band's own codes, and with the crossing aid (an
-       FLL gain of 256 turns a hold into a borrow). Swapped gains, a flipped
+       FLL gain of 256 turns a hold into a borrow and makes the handover
+       pulse). Swapped gains, a flipped
        error sign, a carry that leaves out X or a borrow that ignores H each
        fail it.
    * - Synthesis (``scripts/logic_power.py`` with ``flow/synth_logic.ys``)
@@ -688,7 +723,10 @@ steps. Loss is reported after 8 consecutive cycles at full scale (error
 16 or -16). A restart and a ratio change blank the loss count for the 32
 cycles that follow. While tracking, the fb count of every 32 cycles must
 be 31 to 33, because a ring at a multiple of the target frequency puts an
-fb edge near every REF edge and can hold the TDC in range.
+fb edge near every REF edge and can hold the TDC in range. The lock flag
+rises only after the first such window has passed, since the handover
+pulse can hold the phase in range from the first cycle and the lock count
+would otherwise be met on the same edge as the first window.
 
 7.7 Standby and relock
 ----------------------
@@ -1032,8 +1070,8 @@ and not 0.21. Times are REF cycles of 20 ns.
      - Cycles
      - Time (us)
    * - Cold start at N = 16
-     - 1047
-     - 20.9
+     - 1037
+     - 20.7
    * - Ratio change 16 to 15
      - 79
      - 1.58
@@ -1044,8 +1082,8 @@ and not 0.21. Times are REF cycles of 20 ns.
      - 67
      - 1.34
    * - Relock, ring 1 % fast
-     - 88
-     - 1.76
+     - 64
+     - 1.28
    * - Relock, restart latency 1 ns longer, delay select 1
      - 42
      - 0.84
@@ -1053,8 +1091,8 @@ and not 0.21. Times are REF cycles of 20 ns.
      - 42
      - 0.84
    * - Cold start where no X exists
-     - 3342
-     - 66.8
+     - 3334
+     - 66.7
 
 Lock here is the lock flag, 32 cycles within 2 TDC steps (60 ps). The
 first sample after a relock was 6 steps off with the ring 1 % off, 2
@@ -1071,10 +1109,11 @@ onto sky130_fd_sc_hd at tt with ``flow/synth_logic.ys`` and reports its
 OpenSTA power from ``flow/logic_power.tcl``. REF is a 50 MHz clock, and fb
 and the replica fb, which clock the fb counter and the two arrival flags,
 are given 50 MHz as well (800 MHz / 16 in lock). The run stops when a flop
-is left outside every clock. Every net toggles once in ten cycles. The run
-gave 10440 cells, of which 1226 are flops (324 of them the gain table and
-21 in the fb clock domains), 88589 um2 and 3.75 mW, 77 % of it in the
-flops. The synthesis takes about 10 s. These figures come from the
+is left outside every clock. Every net toggles once in ten cycles. With the handover pulse,
+the gear and the lock qualifier the run gave 11371 cells, of which 1270 are
+flops (21 of them in the fb clock domains), 93749 um2 and 3.92 mW. Before
+them it gave 10440 cells, 1226 flops, 88589 um2 and 3.75 mW, 77 % of it in
+the flops. The synthesis takes about 10 s. These figures come from the
 synthesised netlist, without placement or wiring.
 
 8. Loop model and logic bench
@@ -1247,12 +1286,13 @@ run, so that it must leave the list. The cases are listed below.
        while lock holds, and a drift past the end of the range must hold
        the code at (30, 511) or (0, 0) with no wrap
 
-The figures below come from a run of ``signoff sim signoff/vertile.toml
-logic --corner tt`` on the change that brought the code take and the
-fourth-edge pair into the model and ``freq_lock``, made on the model and not
-on the schematic. The relock cases ran at N = 9, with a delay select of
-10, a trim of one period and a residue of 32.1 ps. Times are REF cycles of
-20 ns, counted from the register write.
+The figures below come from a run of ``python3 scripts/logic_bench.py
+cases`` on the change that brought the handover pulse and the gear into
+``loop_logic``, made on the model and not on the schematic. The relock
+cases ran at N = 9, with a delay select of 10, a trim of one period and a
+residue of 32.1 ps. Times are REF cycles of 20 ns, counted from the
+register write. The frequency error at 1.5 us is the period of that
+instant against the target, so it holds the loop's own wander.
 
 .. list-table::
    :header-rows: 1
@@ -1263,41 +1303,43 @@ on the schematic. The relock cases ran at N = 9, with a delay select of
      - Figures
    * - ``cold_start_n8``
      - pass
-     - Lock after 1193 cycles at (19, 452), X = 301
+     - Lock after 1193 cycles at (19, 454), X = 301
    * - ``cold_start_n12``
      - pass
-     - Lock after 1577 cycles at (25, 283), X = 290
+     - Lock after 1561 cycles at (25, 283), X = 290
    * - ``cold_start_n16``
      - pass
-     - Lock after 1119 cycles at (27, 456), X = 283
+     - Lock after 1116 cycles at (27, 456), X = 283
    * - ``ratio_8_to_9``
      - pass
-     - 0.012 % slow at 1.5 us, lock flag after 69 cycles
+     - 0.039 % slow at 1.5 us, lock flag after 65 cycles
    * - ``ratio_9_to_8``
      - pass
-     - 0.003 % slow at 1.5 us, lock flag after 50 cycles
+     - 0.020 % slow at 1.5 us, lock flag after 46 cycles
    * - ``ratio_16_to_15``
      - pass
-     - 0.016 % slow at 1.5 us, lock flag after 72 cycles
+     - 0.016 % fast at 1.5 us, lock flag after 71 cycles
    * - ``ratio_15_to_16``
      - pass
-     - 0.035 % slow at 1.5 us, lock flag after 56 cycles
+     - 0.008 % slow at 1.5 us, lock flag after 56 cycles
    * - ``relock_n9_slow``
      - pass
-     - First sample +6 steps, 1 step (27 ps) at 2 us, lock flag after 63 cycles
+     - First sample +6 steps, 1 step (27 ps) at 2 us, lock flag after 57 cycles
    * - ``relock_n9_fast``
      - pass
-     - First sample -8 steps, 1 step (27 ps) at 2 us, lock flag after 82 cycles
+     - First sample -8 steps, 0 ps at 2 us, lock flag after 82 cycles
    * - ``warm_start_crossing``
      - listed miss
      - Start (28, 188), one crossing into band 27, tracking, but 8 TDC
-       steps over cycles 20 to 24 (``doc/failures.rst``, entry 66)
+       steps over cycles 20 to 24 (``doc/failures.rst``, entry 66). The
+       handover came at cycle 19 with the phase 8 steps late, and the
+       pulse brought it to 2 steps by cycle 24.
    * - ``loss_and_recovery``
      - pass
-     - Lock again 609 cycles after the step, through one band search
+     - Lock again 607 cycles after the step, through one band search
    * - ``no_x``
      - pass
-     - Lock after 3401 cycles at (27, 456)
+     - Lock after 3398 cycles at (27, 456)
    * - ``crossings_k30``
      - pass
      - Lock at (30, 275), one borrow and one carry, largest error 5 steps

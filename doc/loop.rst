@@ -9,33 +9,43 @@ vertile closed-loop bench
 1. Method
 =========
 
-The closed loop at N = 16 and 800 MHz is judged on one transistor run at each
-corner. Every analog block is in transistors, with the replica and the arbiter
-stopped as they are while tracking, and the product logic ``vertile_logic`` is
+The closed loop is judged on one transistor run at each corner, at N = 16
+and 800 MHz where that lock lies near a calibrated boundary. Every analog
+block is in transistors, with the replica and the arbiter stopped as they
+are while tracking, and the product logic ``vertile_logic`` is
 co-simulated through d_cosim and Verilator. The logic is set up only through
 its register port. The bench ``scripts/loop_bench.py`` runs the following
 steps in one command at its corner.
 
-1. The compensation calibration (replica and arbiter on transistors) gives
-   X, the calibrated band's own codes and a first estimate of the lock code
-   (K, F).
-2. The probe run holds the transistor DCO path at that estimate for ten
+1. The ratio. The ends of the band that holds 800 MHz and of the bands
+   beside it are timed, the lock code of N = 16 is read off them, and its
+   start distance (the codes from the start of step 6 to the lock) is
+   found with each boundary's landing taken as the code where the band
+   above meets the top of the band below, plus the near guard. Where that
+   distance is over 30 codes, the ends of every band down to the one that
+   holds 400 MHz are timed as well, and the ratio from 8 to 16 with the
+   shortest start distance is taken. The run then stays at that ratio, and
+   ``power_mw`` is printed only at N = 16.
+2. The compensation calibration (replica and arbiter on transistors) at
+   the chosen ratio's band gives X, that band's own codes and a first
+   estimate of the lock code (K, F).
+3. The probe run holds the transistor DCO path at that estimate for ten
    periods, and the estimate is moved by the probe's period error.
-3. The fit run starts the DCO path at the loop's start code and times it
+4. The fit run starts the DCO path at the loop's start code and times it
    at two fine codes 16 codes either side of the moved estimate, at both
    ends of the lock band and of the start band, and at the start code
    itself. It gives the lock code, the local fine step, the divider
    latency, and the time from the enable to the first fb of the start
    code.
-4. The TDC fit run reads the transistor TDC at 16 known fb delays and fits
+5. The TDC fit run reads the transistor TDC at 16 known fb delays and fits
    its step and offset.
-5. The loop run. The start code lies past the calibrated boundary nearer the
+6. The loop run. The start code lies past the calibrated boundary nearer the
    lock, a few codes inside the band beside it, so that the loop crosses the
    boundary only if it corrects the right way. From the band above the start
    runs fast, and the first reference edge is placed so that fb arrives
    200 ps late (plus the TDC offset), against the drift. From the band below
    it is the other way round.
-6. The whole ``vertile_logic`` is synthesised onto sky130_fd_sc_hd and its
+7. The whole ``vertile_logic`` is synthesised onto sky130_fd_sc_hd and its
    power is taken from OpenSTA at 50 MHz.
 
 2. Warm start of the loop run
@@ -54,6 +64,9 @@ listed below, one a reference edge after two edges of reset.
    * - Address
      - Register
      - Value
+   * - 0x01
+     - RATIO
+     - the chosen ratio, 16 at 800 MHz
    * - 0x07
      - X_CODE
      - common X of the calibration
@@ -76,8 +89,10 @@ listed below, one a reference edge after two edges of reset.
 Four edges after the run write the logic raises the DCO enable and releases
 the counter, and the frequency-locked step (mode ACQUIRE) starts from the
 restored code. It hands over to the PI filter (mode TRACK) once a pair of
-samples in range drifts by less than two TDC steps. Ratio, hysteresis
-(H = 36) and the gain table keep their reset values, as on the chip.
+samples in range drifts by less than two TDC steps. The first write sets
+the ratio (0x01). Hysteresis (H = 36) and the gain table keep their reset
+values, as on the chip. After the handover the PI filter starts with the
+pulse and the gear of the logic datasheet (section 1).
 
 3. Loop gain
 ============
@@ -128,74 +143,83 @@ with ``signoff run --release``.
 ==========
 
 The runs below were made with ``signoff sim`` outside CI, on the schematic
-with estimated wire loads, with the gains of section 3. Run loop_tt3 (24
-cycles) had the logic of the previous change, run loop_tt6 (20 cycles) the
-logic and fit run described above. The bench judged loop_tt6 on its own
-figures, so its rows read it: lock_typical misses, band_crossing and power
-are met at tt.
+with estimated wire loads, with the gains of section 3 and the handover
+pulse and gear of the logic. Run loop_tt7 had the bench before the ratio
+choice of section 1 (no ratio write), runs loop_tt8 and loop_ss8 the bench
+as described; loop_ss8 timed its calibration's band ends again where the
+bench now reuses them. The bench judged each run on its own figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
    * - Figure
-     - loop_tt3
-     - loop_tt6
-   * - calibration, CPU minutes
-     - 6.5
-     - 7.9
+     - loop_tt7
+     - loop_tt8
+     - loop_ss8 (ss_hot)
+   * - ratio, start distances
+     - 16, not chosen
+     - 16, 9.1 codes
+     - 10, 6.1 codes (N = 16: 110.9)
+   * - ratio choice, calibration, CPU minutes
+     - none, 7.7
+     - 1.5, 7.1
+     - 5.5, 11.8
    * - X, own code above, own code below
      - 267, 247, 248
      - 267, 247, 248
+     - 251, 232, 216
    * - lock code, fine step, TDC step
-     - (27, 468.7), 0.526 ps, 27.41 ps
      - (27, 469.0), 0.539 ps, 27.41 ps
+     - (27, 469.0), 0.539 ps, 27.41 ps
+     - (25, 471.9), 0.678 ps, 34.04 ps
    * - g, bandwidth, peaking (model at the measured g)
-     - 0.181, 2.58 MHz, 1.21 dB
      - 0.185, 2.67 MHz, 1.19 dB
+     - 0.185, 2.67 MHz, 1.19 dB
+     - 0.188, 2.79 MHz, 1.20 dB
    * - start code, planned and measured first error
-     - (28, 214), 193.3 ps, 319.2 ps
      - (28, 214), 193.3 ps, 223.6 ps
+     - (28, 214), 193.3 ps, 223.6 ps
+     - (26, 200), 204.4 ps, 255.9 ps
    * - cycle of the handover to TRACK
-     - 7
      - 13
+     - 13
+     - 4
    * - crossings while pulling in, in the last 5 cycles
      - 1, 0
      - 1, 0
+     - 1, 0
    * - largest error over the last 5 cycles
-     - 342.0 ps
-     - 111.3 ps
+     - 61.7 ps
+     - 39.3 ps
+     - 0.4 ps
    * - analog power, logic power, total
-     - 3.80, 3.75, 7.55 mW
-     - 3.79, 3.76, 7.55 mW
+     - 3.80, 3.92, 7.72 mW
+     - 3.80, 3.92, 7.72 mW
+     - 2.58, 3.92, 6.50 mW at N = 10
    * - loop deck, whole bench, CPU minutes
-     - 25.6, 37.0
-     - 25.1, 38.7
+     - 23.8, 36.4
+     - 23.8, 37.8
+     - 23.3, 48.2
 
-In both runs the first frequency-locked step crossed from band 28 to band
-27, the right way, and every fb interval counted 16. The start code ran
-14 ps a period faster than the lock. In loop_tt3 the step settled on the
-pair of the first and second edges after it, which still ran about four of
-its sixteen periods at the old, fast code, so it handed over 12.7 codes
-slow, and the PI then held the phase at about 340 ps. Runs loop_tt4 (16
-cycles) and loop_tt5 (20 cycles, pulls held for three saturated samples)
-did the same, to 346.5 and 342.0 ps (``doc/failures.rst``, entry 64). In
-loop_tt6 the second step came on the pair of the second and third edges
-after the first, brought the code to (27, 467) at cycle 9, and the period
-stayed within 0.7 ps of the target from there. The phase was left at about
-110 ps by the drift before that step took effect, and from cycle 13 the PI
-stepped the code to (27, 469), which moved the period by less than 0.3 ps,
-so the error fell only from 115 to 111 ps by cycle 20. The start's first
-error came within 1.1 TDC steps of its plan, where loop_tt3 missed by 4.6,
-because the fit run now starts the ring at the start code and times it.
-At 25 ps steps the fits give dTDC / dT = 52 at tt, where 10 ps steps gave
-45.3, so the bench's g is 0.18 rather than 0.21.
+At tt the first frequency-locked step crossed from band 28 to band 27, the
+right way, and the second brought the code to (27, 467) at cycle 9, within
+0.3 ps a period of the target. The phase was then about 135 ps late. At the
+handover (cycle 13) the pulse held the code 14 codes up for one cycle
+(11 in loop_tt7), which moved the period by 6.2 ps rather than the 7.5 ps of
+the mean fine step, and took the phase to 56 ps. The geared filter brought
+it to 36 ps by cycle 16, where it stayed at one TDC step of error with the
+code at (27, 468), and every fb interval counted 16. Before the pulse and
+the gear (run loop_tt6) the same start left the phase at 111.3 ps, because
+the PI's steps of about 2 codes fell on a flat span of the fine law
+(``doc/failures.rst``, entry 67). Runs loop_tt7 and loop_tt8 differ only in
+the bench's ratio write, which moves the reference grid by one setup edge,
+and their phase at the handover differed by 22 ps.
 
-At ss_hot (run loop_ss2, same logic as loop_tt6) the bench measured g =
-0.182 and the lock at (29, 372.6), 106 codes from the nearest calibrated
-boundary, so the start (30, 242) ran 87 ps a period fast. The phase slipped
-by more than a reference period within 8 cycles, a pull on the wrapped
-phase took the code back to band 30, and the bench failed the run with
-5.1 ns over the last 5 cycles (37.8 CPU minutes, loop deck 23.3). The
-start rule needs a lock near a boundary, which is the open ratio choice of
-``signoff/pending`` (loop_start_ratio).
+At ss_hot the lock of N = 16 lay 110.9 codes from a calibrated boundary, so
+the bench took N = 10, whose lock lay 6.1 codes from one. The start in band
+26 crossed into band 25 on the first step and handed over at cycle 4, and the
+phase was within 1 ps from cycle 15. At N = 16 (run loop_ss2, before the
+ratio choice) the start ran 87 ps a period fast and the phase slipped by
+whole periods.
+

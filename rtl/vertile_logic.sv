@@ -92,6 +92,8 @@ module vertile_logic (
     logic [9:0]  watch_start;
     logic [9:0]  watch_count;
     logic        frequency_lost;
+    logic        watch_passed;
+    logic        phase_locked;
 
     logic signed [5:0] error_now;
     logic signed [5:0] error;
@@ -344,7 +346,7 @@ module vertile_logic (
         .enable   (mode == TRACK),
         .blank    (blank),
         .error    (error),
-        .locked   (locked),
+        .locked   (phase_locked),
         .lost     (lost),
         .blanking ()
     );
@@ -463,21 +465,28 @@ module vertile_logic (
     // ======================================================================= frequency watch
     // A ring running at a multiple of the target puts an fb edge near
     // every REF edge and can hold the TDC in range, so the fb count of
-    // every 32 cycles of tracking must also be 32, give or take one.
+    // every 32 cycles of tracking must also be 32, give or take one. Lock
+    // is reported only after one such window has passed, because a phase
+    // held in range from the handover meets the lock count on the same
+    // edge as the first window.
     always_comb begin
         watch_count    = fb_count - watch_start;
         frequency_lost = mode == TRACK && watch_timer == 5'd31
                          && (watch_count < 10'd31 || watch_count > 10'd33);
+        locked         = phase_locked && watch_passed;
     end
 
     always_ff @(posedge ref_clk)
         if (rst || mode != TRACK) begin
-            watch_timer <= '0;
-            watch_start <= fb_count;
+            watch_timer  <= '0;
+            watch_start  <= fb_count;
+            watch_passed <= 1'b0;
         end else begin
             watch_timer <= watch_timer + 5'd1;
-            if (watch_timer == 5'd31)
-                watch_start <= fb_count;
+            if (watch_timer == 5'd31) begin
+                watch_start  <= fb_count;
+                watch_passed <= !frequency_lost;
+            end
         end
 
     // ======================================================================= sequence

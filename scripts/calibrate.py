@@ -165,6 +165,12 @@ def corner_scale(process, vdd, temp):
     return scale * (1.8 / vdd) ** 1.5 * (1 + 0.0012 * (temp - 25))
 
 
+def start_scale(vdd):
+    """corner_scale() of the corner that signoff runs."""
+    return corner_scale(os.environ.get("SIGNOFF_PROCESS", "tt"), vdd,
+                        float(os.environ.get("SIGNOFF_TEMP", "25") or 25))
+
+
 def fitted_scale(periods):
     """Scale of estimate_period() that best fits measured periods."""
     if not periods:
@@ -683,16 +689,19 @@ def band_periods(header, netlist_path, vdd, workdir, target, scale):
     raise CalibrationError("the band search did not end")
 
 
-def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, target=TARGET_PERIOD):
-    """Calibrate the boundaries above and below the band holding the target period."""
+def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, target=TARGET_PERIOD, bands=None):
+    """Calibrate the boundaries above and below the band holding the target period.
+
+    bands, where given, is what band_periods() returned for the same target.
+    """
     header, netlist, workdir = Path(header), Path(netlist), Path(workdir)
     begin = clock.time()
     cpu_begin = deck.child_cpu()
 
     # Operating band, its neighbours and their race times
-    scale = corner_scale(os.environ.get("SIGNOFF_PROCESS", "tt"), vdd,
-                         float(os.environ.get("SIGNOFF_TEMP", "25") or 25))
-    measured, band = band_periods(header, netlist, vdd, workdir, target, scale)
+    if bands is None:
+        bands = band_periods(header, netlist, vdd, workdir, target, start_scale(vdd))
+    measured, band = bands
     result = Result(band=band, x_code=None, periods=measured.periods, errors=measured.errors,
                     races=measured.races)
     boundaries = boundary_codes(band)

@@ -36,6 +36,8 @@ LOAD = "sky130_fd_sc_hd__inv_1"
 REF_PERIOD   = 20e-9
 RATIO        = 16
 TARGET       = REF_PERIOD / RATIO
+RATIOS       = range(16, 7, -1)
+NEAR_CODES   = 30
 HYSTERESIS   = 36
 START_ERROR  = 200e-12
 START_STEPS  = 4
@@ -44,15 +46,16 @@ LOOP_CYCLES  = 20
 JUDGED       = 5
 FINE_SPAN    = 16
 SPINE_LOAD   = 150e-15
-TAKE_DELAY   = 2.5 * TARGET
+TAKE_PERIODS = 2.5
 ENABLE_AT    = 2e-9
 COSIM_DELAY  = 300e-12
 BRIDGE_DELAY = 10e-12
 BRIDGE_EDGE  = 60e-12
 
-# Time steps a DCO period. The loop only needs its period held well inside
-# its correction range, and the fits run at the same step, so that they
-# time the DCO as the loop deck runs it.
+# Time steps a DCO period at 800 MHz. The loop only needs its period held
+# well inside its correction range, and the fits run at the same step, so
+# that they time the DCO as the loop deck runs it. The ring's edges take the
+# same time at every ratio, so the step does not follow the ratio.
 STEPS = int(os.environ.get("VERTILE_LOOP_STEPS", "50"))
 if not 20 <= STEPS <= 400:
     raise SystemExit(f"loop_bench: VERTILE_LOOP_STEPS = {STEPS} lies outside 20 to 400")
@@ -68,6 +71,7 @@ RESET_EDGES   = 2
 ENABLE_EDGES  = 4
 
 CONTROL  = 0x00
+RATIO_REGISTER = 0x01
 X_CODE   = 0x07
 CODE     = 0x08
 X_ABOVE  = 0x09
@@ -100,11 +104,12 @@ BETA_WORD  = ratio_word(GAINS["BETA_N"])
 FLL_WORD   = ratio_word(GAINS["FLL_N"])
 
 
-def warm_writes(calibration, start):
-    """Register writes that restore the calibration and start code, then run."""
+def warm_writes(calibration, start, ratio=RATIO):
+    """Register writes that set the ratio, restore the calibration and start code, then run."""
     above, below = (calibration.near.get(name) for name in ("above", "below"))
     coarse, fine = start
-    return [(X_CODE, calibration.x_code),
+    return [(RATIO_REGISTER, ratio),
+            (X_CODE, calibration.x_code),
             (X_ABOVE, deck.FINE_MAX if above is None else above),
             (X_BELOW, deck.FINE_MAX if below is None else below),
             (CAL_BAND, calibration.band),
@@ -345,6 +350,100 @@ def refined_fine(fine, period, target, slope):
     return fine + (period - target) / slope
 
 
+# ======================================================================= ratio
+def start_margin(ratio):
+    """Codes of a start inside its band: a few proportional steps of the ratio."""
+    return math.ceil(START_STEPS * ratio_word(GAINS["ALPHA_N"], ratio) / 256)
+
+
+def estimated_landing(periods, lower, guard=calibrate.NEAR_GUARD):
+    """Landing code of the boundary from lower to lower + 1, from band periods alone.
+
+    The code of band lower + 1 whose period meets (lower, 511), straight
+    between that band's fine ends, plus the near guard of a calibrated
+    boundary.
+    """
+    try:
+        ends = {fine: periods[(lower + 1, fine)] for fine in (0, deck.FINE_MAX)}
+        top = periods[(lower, deck.FINE_MAX)]
+    except KeyError:
+        raise BenchError(f"boundary {lower} lacks a measured band end") from None
+    try:
+        middle = calibrate.crossing_code(ends, top)
+    except calibrate.CalibrationError as error:
+        raise BenchError(f"boundary {lower}: {error}") from None
+    return min(deck.FINE_MAX, int(round(middle)) + guard)
+
+
+def ratio_distances(periods, ratios=RATIOS):
+    """Start distance in codes of every ratio whose lock lies between measured band ends.
+
+    A ratio is left out where its lock or the boundary beside it was not
+    measured.
+    """
+    law = BandLaw(complete_bands(periods))
+    tops = sorted({coarse for coarse, fine in periods if fine == deck.FINE_MAX})
+
+    # Boundaries under the measured bands cancel out of every distance.
+    def landing(lower):
+        return deck.FINE_MAX if lower < tops[0] else estimated_landing(periods, lower)
+
+    distances = {}
+    for ratio in ratios:
+        try:
+            lock = law.lock(REF_PERIOD / ratio)
+            start = choose_start(tops, lock, landing, margin=start_margin(ratio))
+        except BenchError:
+            continue
+        distances[ratio] = start.distance
+    return distances
+
+
+def choose_ratio(distances, near=NEAR_CODES):
+    """800 MHz where its lock lies near a boundary, else the ratio nearest one.
+
+    Of two ratios at the same distance the higher is taken.
+    """
+    if not distances:
+        raise BenchError("no ratio has its lock between measured band ends")
+    if RATIO in distances and distances[RATIO] <= near:
+        return RATIO
+    return min(distances, key=lambda ratio: (distances[ratio], -ratio))
+
+
+def known_bands(measured, target):
+    """What calibrate.band_periods() would return for target, from runs already made, or None.
+
+    The operating band is the slowest whose F = 511 reaches the target. It
+    and the band above need both fine ends, and the band below F = 511.
+    """
+    tops = {coarse: period for (coarse, fine), period in measured.periods.items() if fine == deck.FINE_MAX}
+    reached = [coarse for coarse, period in tops.items() if period <= target]
+    if not reached:
+        return None
+    band = min(reached)
+    needed = [(band, 0), (band, deck.FINE_MAX)]
+    if band > 0:
+        needed.append((band - 1, deck.FINE_MAX))
+    if band < deck.COARSE_MAX:
+        needed += [(band + 1, 0), (band + 1, deck.FINE_MAX)]
+    if any(code not in measured.periods or code not in measured.races for code in needed):
+        return None
+    return measured, band
+
+
+def lower_band_codes(periods, scale, slowest=REF_PERIOD / min(RATIOS)):
+    """Band ends still to be timed so that every ratio's lock band and the one below are measured."""
+    bands = sorted({coarse for coarse, _ in periods})
+    below = [coarse for coarse in range(bands[0])
+             if calibrate.estimate_period(coarse, deck.FINE_MAX, scale) <= slowest]
+    # one band of margin under the estimate
+    lowest = max(0, (below[0] if below else bands[0]) - 2)
+    codes = [(coarse, fine) for coarse in range(lowest + 1, bands[-1] + 1) for fine in (0, deck.FINE_MAX)]
+    codes.append((lowest, deck.FINE_MAX))
+    return sorted(code for code in codes if code not in periods)
+
+
 def fit_codes(coarse, centre, start):
     """Codes of the fit run: two beside the lock, both ends of the lock and start bands, and the start.
 
@@ -435,7 +534,7 @@ FIT_DWELL = 13
 PROBE_PERIODS = 10
 
 
-def dco_path_deck(corner, title, start, times, codes):
+def dco_path_deck(corner, title, start, times, codes, ratio):
     """DCO path on transistors from start, taking each code at its time with a load pulse."""
     lines = new_deck(title, corner)
     lines.include(DCO_SPICE, TDC_SPICE)
@@ -444,7 +543,7 @@ def dco_path_deck(corner, title, start, times, codes):
     lines.add("Xtdc fb ref_low " + " ".join(Q_PINS) + " VDD 0 tdc")
     lines.section("inputs")
     lines.tie("ref_low", 0, supply="VDDB")
-    for pin, bit in zip(RATIO_PINS, [(RATIO >> b) & 1 for b in range(4, -1, -1)]):
+    for pin, bit in zip(RATIO_PINS, [(ratio >> b) & 1 for b in range(4, -1, -1)]):
         lines.tie(pin, bit, supply="VDDB")
     for pin in Q_PINS:
         lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
@@ -462,31 +561,32 @@ def dco_path_deck(corner, title, start, times, codes):
     return lines
 
 
-def probe_period(corner, code):
+def probe_period(corner, code, ratio):
     """Period of the transistor DCO path held at one code from its start."""
-    lines = dco_path_deck(corner, "vertile loop: DCO probe", code, [], [])
-    control(lines, ENABLE_AT + PROBE_PERIODS * TARGET, ["v(tap)"], "probe")
+    target = REF_PERIOD / ratio
+    lines = dco_path_deck(corner, "vertile loop: DCO probe", code, [], [], ratio)
+    control(lines, ENABLE_AT + PROBE_PERIODS * target, ["v(tap)"], "probe")
     minutes = deck.run(lines, "probe", corner.workdir)
     data = wave.load(corner.workdir / "probe.txt")
     taps = wave.crossings(data["time"], data["v(tap)"], corner.vdd / 2, "rise")
-    inside = taps[taps > ENABLE_AT + 3 * TARGET]
+    inside = taps[taps > ENABLE_AT + 3 * target]
     if len(inside) < 4:
         raise BenchError(f"probe run: {len(inside)} DCO edges at {code}")
     return float(np.mean(np.diff(inside))), minutes
 
 
-def fit_run(corner, start, codes):
+def fit_run(corner, start, codes, ratio):
     """DCO path on transistors: first fb from a start code, then a period at each code.
 
     The start lies near that of the transistor loop, so the first fb there
     comes at first_fb plus edges_to_fb times the change of period.
     """
     enable = ENABLE_AT
-    period = TARGET
-    first = enable + (RATIO + 3) * period
+    period = REF_PERIOD / ratio
+    first = enable + (ratio + 3) * period
     dwell = FIT_DWELL * period
     times = [first + index * dwell for index in range(len(codes))]
-    lines = dco_path_deck(corner, "vertile loop: DCO and divider fit", start, times, codes)
+    lines = dco_path_deck(corner, "vertile loop: DCO and divider fit", start, times, codes, ratio)
     stop = times[-1] + dwell
     control(lines, stop, ["v(tap)", "v(fb_count)", "v(fb)", "v(en)"], "fit")
     minutes = deck.run(lines, "fit", corner.workdir)
@@ -695,7 +795,7 @@ def read_record(corner, name, first):
     return record
 
 
-def write_record(corner, name, record, landing):
+def write_record(corner, name, record, landing, target):
     rows = ["cycle  ref_ns  error_ps  ones  mode  coarse  fine  position  fb_count  period_error_ps"]
     for index in range(len(record.ref)):
         count = record.counts[index] if index < len(record.counts) else -1
@@ -703,7 +803,7 @@ def write_record(corner, name, record, landing):
                     f"{record.ones[index]:4d}  {record.modes[index]:4d}  {record.coarse[index]:6d}  "
                     f"{record.fine[index]:4d}  "
                     f"{position(record.coarse[index], record.fine[index], landing):8d}  {count:8d}  "
-                    f"{(record.periods[index] - TARGET) * 1e12:15.3f}")
+                    f"{(record.periods[index] - target) * 1e12:15.3f}")
     text = "\n".join(rows) + "\n"
     (corner.workdir / f"{name}_record.txt").write_text(text)
     print(f"{name} record")
@@ -743,12 +843,40 @@ def main():
     (corner.workdir / ".spiceinit").write_text(spiceinit)
     figure("steps_per_period", STEPS)
 
-    # transistor calibration and band ends
+    # ratio: 800 MHz where its lock lies near a boundary
     calibration_dir = corner.workdir / "calibration"
     calibration_dir.mkdir(exist_ok=True)
     (calibration_dir / ".spiceinit").write_text(spiceinit)
+    cpu = deck.child_cpu()
     try:
-        calibration = calibrate.run(corner.header, corner.netlist, corner.vdd, calibration_dir)
+        bands = calibrate.band_periods(corner.header, corner.netlist, corner.vdd, calibration_dir, TARGET,
+                                       calibrate.start_scale(corner.vdd))
+        measured = bands[0]
+        distances = ratio_distances(measured.periods, [RATIO])
+        if not (RATIO in distances and distances[RATIO] <= NEAR_CODES):
+            scale = calibrate.fitted_scale(measured.periods)
+            codes = lower_band_codes(measured.periods, scale)
+            found = calibrate.period_run(corner.header, corner.netlist, corner.vdd, calibration_dir, codes,
+                                         "lower", lambda k, f: calibrate.estimate_period(k, f, scale))
+            for part in ("periods", "errors", "races"):
+                getattr(measured, part).update(getattr(found, part))
+            distances = ratio_distances(measured.periods)
+    except calibrate.CalibrationError as error:
+        raise BenchError(f"ratio choice: {error}") from None
+    ratio = choose_ratio(distances)
+    target = REF_PERIOD / ratio
+    # The calibration reuses the band ends already timed where they hold
+    # its band, and times them itself where they do not.
+    bands = known_bands(measured, target)
+    figure("ratio_cpu_minutes", deck.child_cpu() - cpu)
+    for each, distance in sorted(distances.items()):
+        figure(f"start_distance_n{each}", distance)
+    figure("ratio", ratio)
+
+    # transistor calibration at the ratio's band
+    try:
+        calibration = calibrate.run(corner.header, corner.netlist, corner.vdd, calibration_dir, target=target,
+                                    bands=bands)
     except calibrate.CalibrationError as error:
         raise BenchError(f"calibration: {error}") from None
     figure("calibration_minutes", calibration.minutes)
@@ -757,7 +885,7 @@ def main():
         raise BenchError("calibration found no X, so the loop may not cross a band")
     landing = calibration.boundary_x
     law = BandLaw(complete_bands(calibration.periods))
-    coarse, fine = law.lock(TARGET)
+    coarse, fine = law.lock(target)
     figure("x_code", calibration.x_code)
     for name, code in calibration.near.items():
         figure(f"x_near_{name}", code)
@@ -768,9 +896,9 @@ def main():
     # bench's decks.
     guess = int(round(min(max(fine, 0), deck.FINE_MAX)))
     cpu = deck.child_cpu()
-    probe, probe_minutes = probe_period(corner, (coarse, guess))
+    probe, probe_minutes = probe_period(corner, (coarse, guess), ratio)
     slope = (law.period(coarse, 0) - law.period(coarse, deck.FINE_MAX)) / deck.FINE_MAX
-    fine = refined_fine(guess, probe, TARGET, slope)
+    fine = refined_fine(guess, probe, target, slope)
     figure("probe_minutes", probe_minutes)
     figure("probe_cpu_minutes", deck.child_cpu() - cpu)
     figure("probe_period_ps", probe * 1e12)
@@ -781,13 +909,14 @@ def main():
     band_range = [band for band in (coarse - 1, coarse, coarse + 1) if 0 <= band <= deck.COARSE_MAX]
     # The fit starts the ring at the loop's start code, so that the first fb
     # of the loop run is timed from the same code.
-    planned = choose_start(band_range, (coarse, centre), landing)
+    margin = start_margin(ratio)
+    planned = choose_start(band_range, (coarse, centre), landing, margin=margin)
     planned = (planned.coarse, planned.fine)
     cpu = deck.child_cpu()
-    fit = fit_run(corner, planned, fit_codes(coarse, centre, planned))
+    fit = fit_run(corner, planned, fit_codes(coarse, centre, planned), ratio)
     figure("fit_cpu_minutes", deck.child_cpu() - cpu)
     law = BandLaw(fit.periods)
-    coarse, fine = law.lock(TARGET)
+    coarse, fine = law.lock(target)
     fine_step = law.local_step(coarse, centre)
     figure("fit_minutes", fit.minutes)
     figure("lock_k", coarse)
@@ -805,26 +934,27 @@ def main():
     figure("ref_delay_ps", ref_delay * 1e12)
 
     # loop gain of the reset register table at the measured steps
-    gain = measure.loop_gain(ALPHA_WORD / 256, RATIO, fine_step, tdc_step)
-    bandwidth, peaking = measure.closed_loop_response(gain, BETA_WORD / ALPHA_WORD, TAKE_DELAY / REF_PERIOD)
-    figure("alpha_code", ALPHA_WORD)
-    figure("beta_code", BETA_WORD)
-    figure("fll_code", FLL_WORD)
+    alpha, beta, fll = (ratio_word(GAINS[name], ratio) for name in ("ALPHA_N", "BETA_N", "FLL_N"))
+    gain = measure.loop_gain(alpha / 256, ratio, fine_step, tdc_step)
+    bandwidth, peaking = measure.closed_loop_response(gain, beta / alpha, TAKE_PERIODS * target / REF_PERIOD)
+    figure("alpha_code", alpha)
+    figure("beta_code", beta)
+    figure("fll_code", fll)
     figure("loop_gain", gain)
     figure("loop_bandwidth_mhz", bandwidth / 1e6)
     figure("loop_peaking_db", peaking)
 
     # start beside a calibrated boundary, with the phase error against the drift
-    start = choose_start(law.bands, (coarse, fine), landing)
+    start = choose_start(law.bands, (coarse, fine), landing, margin=margin)
     planned = tdc_offset - start.sign * START_ERROR
-    writes = warm_writes(calibration, (start.coarse, start.fine))
+    writes = warm_writes(calibration, (start.coarse, start.fine), ratio)
     setup = setup_edges(writes)
     enable = setup[-1] + ref_delay + BRIDGE_DELAY + COSIM_DELAY
     first_fb = predicted_first_fb(fit, law, (start.coarse, start.fine)) - ENABLE_AT + enable
     edges = reference_edges(writes, first_fb - planned - ref_delay, LOOP_CYCLES)
     # The run goes on two DCO periods past the fb after the last REF edge,
     # because the fb count of the last interval needs a DCO edge after it.
-    stop = edges[-1] + REF_PERIOD + 1e-9 + 2 * TARGET
+    stop = edges[-1] + REF_PERIOD + 1e-9 + 2 * target
     figure("start_k", start.coarse)
     figure("start_f", start.fine)
     figure("start_distance", start.distance)
@@ -834,7 +964,7 @@ def main():
     lines = loop_deck(corner, "loop", writes, edges, stop)
     minutes = deck.run(lines, "loop", corner.workdir)
     record = read_record(corner, "loop", edges[len(setup)])
-    write_record(corner, "loop", record, landing)
+    write_record(corner, "loop", record, landing, target)
     start_miss = (record.errors[0] - planned) / tdc_step
     figure("loop_minutes", minutes)
     figure("loop_cpu_minutes", deck.child_cpu() - cpu)
@@ -844,14 +974,14 @@ def main():
     figure("start_miss_steps", start_miss)
     tracking = np.nonzero(record.modes == 7)[0]
     figure("track_cycle", int(tracking[0]) + 1 if len(tracking) else -1)
-    figure("count_errors", int(np.count_nonzero(record.counts != RATIO)))
+    figure("count_errors", int(np.count_nonzero(record.counts != ratio)))
     pulling, settled = measure.crossings_split(record.coarse, cycles=JUDGED)
     figure("pull_in_crossings", pulling)
     figure("settled_crossings", settled)
     figure("band_crossings", measure.band_crossings(record.coarse, cycles=JUDGED))
     figure("final_error_ps", measure.final_error(record.errors, cycles=JUDGED) * 1e12)
     figure("final_offset_ps", float(np.mean(record.errors[-JUDGED:])) * 1e12)
-    figure("period_error_ps", float(np.max(np.abs(record.periods[-JUDGED:] - TARGET))) * 1e12)
+    figure("period_error_ps", float(np.max(np.abs(record.periods[-JUDGED:] - target))) * 1e12)
 
     # power, analog over the judged cycles and the whole logic from its netlist
     logic_begin = clock.time()
@@ -860,13 +990,16 @@ def main():
     except logic_power.PowerError as error:
         raise BenchError(f"logic power: {error}") from None
     figure("logic_minutes", (clock.time() - logic_begin) / 60)
-    figure("power_mw_analog", record.power * 1e3)
-    figure("power_mw_logic", logic)
-    figure("power_mw", record.power * 1e3 + logic)
+    # The power row is the power at 800 MHz, so a run at another ratio
+    # prints its power under other names.
+    prefix = "power_mw" if ratio == RATIO else f"run_power_n{ratio}_mw"
+    figure(f"{prefix}_analog", record.power * 1e3)
+    figure(f"{prefix}_logic", logic)
+    figure(prefix, record.power * 1e3 + logic)
     figure("minutes", (clock.time() - begin) / 60)
     figure("cpu_minutes", deck.child_cpu())
 
-    failures = loop_failures(record, tdc_step, start_miss)
+    failures = loop_failures(record, tdc_step, start_miss, ratio)
     if abs(record.enable - enable - fit.enable_delay) > 0.5e-9:
         failures.append(f"DCO enable rose {(record.enable - enable - fit.enable_delay) * 1e9:+.2f} ns "
                         "from its planned time")

@@ -50,30 +50,34 @@ TRACK_EDGE   = 8
 # ======================================================================= REF cycles
 # Ones in the TDC word for each cycle from the edge that enters tracking
 # (error = 16 - ones) and the code (K, F) after that cycle's REF edge,
-# worked by hand from delta = (alpha + beta) e[n] - alpha e[n-1] in 1/256
-# codes, starting at (12, 500.00):
-#   late 4      +928   (12, 503.63)
-#   early 3    -1592   (12, 497.41)   swapped gains give 500, a flipped sign 496
-#   zero        +672   (12, 500.03)
-#   late 16    +3712   514.53 carries to (13, 514 - 512 + X = 202.53)
-#   late 8     -1728   (13, 195.78), inside X - H = 192, so it holds
-#   early 16   -5504   174.28 borrows to (12, 174 + 512 - X = 486.28)
-WORDS = [12, 19, 16, 0, 8, 32]
-CROSSING = [(12, 503), (12, 497), (12, 500), (13, 202), (13, 195), (12, 486)]
+# worked by hand in 1/256 codes from (12, 500.00). The filter sees no error
+# on the first two cycles, then runs in gear, alpha 448 and beta 32:
+# delta = 480 e[n] - 448 e[n-1].
+#   late 4, late 4     held      (12, 500.00) twice
+#   late 4      +1920   (12, 507.50)
+#   early 3     -3232   (12, 494.88)   swapped gains carry at once, a flipped sign gives 505
+#   zero        +1344   (12, 500.13)
+#   late 16     +7680   530.13 carries to (13, 530 - 512 + X = 218.13)
+#   late 8      -3328   (13, 205.13), inside X - H = 192, so it holds
+#   early 16   -11264   161.13 borrows to (12, 161 + 512 - X = 473.13)
+WORDS = [12, 12, 12, 19, 16, 0, 8, 32]
+CROSSING = [(12, 500), (12, 500), (12, 507), (12, 494), (12, 500), (13, 218), (13, 205), (12, 473)]
 
 # With band 12 calibrated, X above 180 and X below 190, the carry lands at
-# 514 - 512 + 180 = 182.53, the hold is judged against 180 - 8 = 172 and the
-# borrow lands at 154 + 512 - 180 = 486.28.
+# 530 - 512 + 180 = 198.13, the hold is judged against 180 - 8 = 172 and the
+# borrow lands at 141 + 512 - 180 = 473.13.
 NEAR = (180, 190, 12)
-NEAR_CROSSING = [(12, 503), (12, 497), (12, 500), (13, 182), (13, 175), (12, 486)]
+NEAR_CROSSING = [(12, 500), (12, 500), (12, 507), (12, 494), (12, 500), (13, 198), (13, 185), (12, 473)]
 
-# A sixth cycle late 4 instead of early 16 moves 175.78 by -864 / 256 to
-# 172.41, which holds. With an FLL gain of 256 (one code a step of drift)
-# the first pair after the carry, 8 then 4, adds -4 codes: 168.41 borrows to
-# (12, 168 + 512 - 180 = 500.41). A flipped sign would give (13, 176).
-AIDED_WORDS = [12, 19, 16, 0, 8, 12]
-UNAIDED = [(12, 503), (12, 497), (12, 500), (13, 182), (13, 175), (13, 172)]
-AIDED = [(12, 503), (12, 497), (12, 500), (13, 182), (13, 175), (12, 500)]
+# A last cycle late 3 instead of early 16 moves 185.13 by -2144 / 256 to
+# 176.75, which holds. With an FLL gain of 256 (one code a step of drift)
+# the first pair after the carry, 8 then 3, adds -5 codes: 171.75 borrows to
+# (12, 171 + 512 - 180 = 503.75), where a flipped sign would give (13, 181).
+# The same gain makes the handover pulse: the first error, late 4, holds the
+# code 4 codes up for one cycle.
+AIDED_WORDS = [12, 12, 12, 19, 16, 0, 8, 13]
+UNAIDED = [(12, 500), (12, 500), (12, 507), (12, 494), (12, 500), (13, 198), (13, 185), (13, 176)]
+AIDED = [(12, 504), (12, 500), (12, 507), (12, 494), (12, 500), (13, 198), (13, 185), (12, 503)]
 
 
 def library():

@@ -193,7 +193,9 @@ def test_flop_without_reset_is_unknown(work, tmp_path, capsys):
 
 def test_floating_output_is_unknown(work, tmp_path, capsys):
     rtl = faulty_rtl(tmp_path, "vertile_logic.sv", "    output logic        locked,", "    output wire         locked,")
-    text = (rtl / "vertile_logic.sv").read_text().replace(".locked   (locked),", ".locked   (),", 1)
+    text = (rtl / "vertile_logic.sv").read_text()
+    assert "        locked         = phase_locked && watch_passed;\n" in text
+    text = text.replace("        locked         = phase_locked && watch_passed;\n", "", 1)
     (rtl / "vertile_logic.sv").write_text(text)
     figures = dict(bench.run_reset(rtl))
     out = capsys.readouterr().out

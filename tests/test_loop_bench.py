@@ -172,9 +172,70 @@ def test_reset_gains_are_read_from_the_register_block(tmp_path):
 def test_warm_writes_restore_the_calibration_then_run():
     calibration = bench.calibrate.Result(band=27, x_code=275, near={"above": 255, "below": 240})
     assert bench.warm_writes(calibration, (28, 223)) == [
-        (0x07, 275), (0x09, 255), (0x0A, 240), (0x0B, 27), (0x08, (28 << 9) | 223), (0x00, 0x5)]
+        (0x01, 16), (0x07, 275), (0x09, 255), (0x0A, 240), (0x0B, 27), (0x08, (28 << 9) | 223), (0x00, 0x5)]
     top = bench.calibrate.Result(band=30, x_code=275, near={"below": 240})
-    assert bench.warm_writes(top, (29, 500))[1:3] == [(0x09, 511), (0x0A, 240)]
+    assert bench.warm_writes(top, (29, 500))[2:4] == [(0x09, 511), (0x0A, 240)]
+    assert bench.warm_writes(top, (29, 500), 11)[0] == (0x01, 11)
+
+
+# ======================================================================= ratio choice
+def test_landing_is_the_meeting_code_plus_the_near_guard():
+    periods = {(5, 511): 1000e-12, (6, 0): 1100e-12, (6, 511): 844.5e-12}
+    assert bench.estimated_landing(periods, 5) == 200 + bench.calibrate.NEAR_GUARD
+    assert bench.estimated_landing(periods, 5, guard=0) == 200
+    with pytest.raises(bench.BenchError):
+        bench.estimated_landing(periods, 4)
+    with pytest.raises(bench.BenchError):
+        bench.estimated_landing({(5, 511): 1000e-12, (6, 0): 900e-12, (6, 511): 1100e-12}, 5)
+
+
+def test_ratio_is_800_mhz_when_near_and_else_the_nearest():
+    assert bench.choose_ratio({16: 10, 12: 2}) == 16
+    assert bench.choose_ratio({16: 106, 12: 9, 9: 40}) == 12
+    assert bench.choose_ratio({9: 40, 12: 9, 16: 106}) == 12
+    assert bench.choose_ratio({12: 9, 13: 9}) == 13
+    assert bench.choose_ratio({13: 9, 12: 9}) == 13
+    assert bench.choose_ratio({16: 31, 10: 30}, near=30) == 10
+    with pytest.raises(bench.BenchError):
+        bench.choose_ratio({})
+
+
+def linear_bands(low, high, top_only):
+    """Bands low to high, 60 ps a band and 0.5 ps a code, and band top_only at F = 511 alone."""
+    periods = {}
+    for coarse in range(low, high + 1):
+        for fine in (0, 511):
+            periods[(coarse, fine)] = (2600 - 60 * coarse - 0.5 * fine) * 1e-12
+    periods[(top_only, 511)] = (2600 - 60 * top_only - 0.5 * 511) * 1e-12
+    return periods
+
+
+def test_ratio_distances_follow_the_lock_code():
+    # (K, 511) meets band K + 1 at F = 391, so every landing is 399; from
+    # below a lock at F lies F + 1 + margin - 399 codes away, from above
+    # 512 - 36 + margin - F
+    periods = linear_bands(10, 20, 9)
+    assert bench.estimated_landing(periods, 14) == 399
+    distances = bench.ratio_distances(periods, [16, 12])
+    for ratio in (16, 12):
+        coarse, fine = bench.BandLaw(bench.complete_bands(periods)).lock(20e-9 / ratio)
+        margin = bench.start_margin(ratio)
+        below = fine + 1 + margin - 399 if coarse > 10 else None
+        above = 512 - 36 + margin - fine if coarse < 20 else None
+        expected = min(value for value in (below, above) if value is not None and value > 0)
+        assert distances[ratio] == pytest.approx(expected)
+    # a lock outside the measured bands is left out
+    assert bench.ratio_distances(periods, [8]) == {}
+
+
+def test_lower_band_codes_reach_under_the_slowest_ratio():
+    periods = {(24, 511): 1.6e-9, (25, 0): 1.6e-9, (25, 511): 1.3e-9, (26, 0): 1.5e-9, (26, 511): 1.2e-9}
+    codes = bench.lower_band_codes(periods, 1.0)
+    # estimate_period(k, 511) <= 2.5 ns from band 19, and two bands of margin under it
+    assert (17, 511) in codes and (17, 0) not in codes
+    assert all((coarse, fine) in codes for coarse in range(18, 24) for fine in (0, 511))
+    assert (24, 0) in codes and (24, 511) not in codes
+    assert not any(code in codes for code in periods)
 
 
 def port_rows(text):
@@ -310,3 +371,15 @@ def test_fb_edges_skip_a_start_up_spike():
     assert bench.fb_rises(time, fb, 0.855) == pytest.approx([22.771e-9], abs=2e-12)
     fb[(time >= 35e-9)] = 1.71
     assert bench.fb_rises(time, fb, 0.855) == pytest.approx([22.771e-9, 35e-9], abs=2e-12)
+
+
+def test_known_bands_hold_the_band_of_the_target_and_its_neighbours():
+    periods = linear_bands(10, 20, 9)
+    measured = bench.calibrate.Periods(dict(periods), {}, {code: 1e-9 for code in periods}, 0.0)
+    # (K, 511) runs at 2344.5 - 60 K ps: 1538.5 ps (N = 13) is first reached
+    # in band 14, and 1818.2 ps (N = 11) in band 9, which lacks F = 0
+    assert bench.known_bands(measured, 20e-9 / 13) == (measured, 14)
+    assert bench.known_bands(measured, 20e-9 / 11) is None
+    assert bench.known_bands(measured, 0.5e-9) is None
+    del measured.races[(15, 0)]
+    assert bench.known_bands(measured, 20e-9 / 13) is None

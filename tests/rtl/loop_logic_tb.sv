@@ -176,7 +176,8 @@ module loop_logic_tb;
     endfunction
 
     task automatic run_loop(input int cycles, input int x, input int plant_x, input int k0,
-                            input int f0, input real phase0, input real target_code);
+                            input int f0, input real phase0, input real target_code,
+                            input int step_at = 0, input real target_before = 0.0);
         int ones;
         x_code       = x;
         coarse_start = k0;
@@ -188,6 +189,7 @@ module loop_logic_tb;
         repeat (2) @(posedge ref_clk);
         #1 rst = 0;
         for (int n = 0; n < cycles; n++) begin
+            target = (n < step_at) ? target_before : target_code;
             ones = 16 - $rtoi(phase >= 0 ? phase + 0.5 : phase - 0.5);
             if (ones < 0) ones = 0;
             if (ones > 32) ones = 32;
@@ -198,6 +200,18 @@ module loop_logic_tb;
             #1;
             phase = phase + gain * (target - code_value(coarse, fine, fraction, plant_x));
         end
+    endtask
+
+    // reset at (12, 300), then two cycles of one TDC word
+    task automatic pulse_case(input string name, input int ones, input int pulsed);
+        rst   = 1;
+        tdc_q = thermometer(ones);
+        repeat (2) @(posedge ref_clk);
+        #1 rst = 0;
+        @(posedge ref_clk); #1;
+        check({"pulse on the first cycle, ", name}, coarse == 12 && fine == pulsed && fraction == 8'h00);
+        @(posedge ref_clk); #1;
+        check({"pulse taken out on the second, ", name}, coarse == 12 && fine == 300 && fraction == 8'h00);
     endtask
 
     function automatic int changes(input int first, input int last);
@@ -312,14 +326,33 @@ module loop_logic_tb;
                                      && div_n == 16);
         #1 rst = 0;
         tdc_q = thermometer(12);
+        repeat (2) @(posedge ref_clk);
+        #1;
+        check("no filter step for two cycles after reset", coarse == 12 && fine == 300 && fraction == 8'h00);
         @(posedge ref_clk); #1;
-        check("first step 232/256 x 4", coarse == 12 && fine == 303 && fraction == 8'hA0
-                                        && seg == 15'h01FF && fine_code == 15);
+        check("first step, geared, (2 alpha + 4 beta) x 4", coarse == 12 && fine == 307 && fraction == 8'h80
+                                                           && seg == 15'h01FF && fine_code == 19);
         @(posedge ref_clk); #1;
-        check("second step 8/256 x 4", coarse == 12 && fine == 303 && fraction == 8'hC0);
+        check("second step, geared, 4 beta x 4", coarse == 12 && fine == 308 && fraction == 8'h00);
+        repeat (12) @(posedge ref_clk);
+        #1;
+        check("last geared step, 16 cycles after reset", coarse == 12 && fine == 314 && fraction == 8'h00);
+        @(posedge ref_clk); #1;
+        check("gear change takes out 2 alpha e and adds alpha e", coarse == 12 && fine == 310
+                                                                 && fraction == 8'hA0);
+        @(posedge ref_clk); #1;
+        check("code is alpha e plus the sum of beta e", coarse == 12 && fine == 310 && fraction == 8'hC0);
         tdc_q = thermometer(20);
         @(posedge ref_clk); #1;
-        check("sign of a fast DCO", coarse == 12 && fine < 303 && dco_word_matches(fine));
+        check("sign of a fast DCO", coarse == 12 && fine < 310 && dco_word_matches(fine));
+
+        // handover pulse of fll_gain codes a TDC step, for one cycle
+        fll_gain = 12'd512;
+        pulse_case("late 3", 13, 306);
+        @(posedge ref_clk); #1;
+        check("filter from the third, (2 alpha + 4 beta) x 3", coarse == 12 && fine == 305 && fraction == 8'hA0);
+        pulse_case("early 3", 19, 294);
+        fll_gain = 0;
 
         // pass word ends
         coarse_start = 0; fine_start = 0; rst = 1;
@@ -378,18 +411,21 @@ module loop_logic_tb;
         run_loop(400, 200, 190, 6, 205, 0.0, code_value(6, 195, 0, 190));
         check("boundary holds at H = 16", changes(200, 399) == 0 && largest_error(300, 399) <= 1);
 
-        // A carry that lands 30 codes fast, as a guard does. The aid takes
-        // the drift of the first pair after the crossing out as a frequency
-        // step of fll_gain codes a step of drift, 1 / gain here.
+        // A carry that lands 30 codes fast, as a guard does. The loop tracks
+        // (5, 505) until the target steps 9 codes up at cycle 30, after the
+        // gear. The aid takes the drift of the first pair after the crossing
+        // out as a frequency step of fll_gain codes a step of drift, 1 / gain
+        // here.
         hysteresis = 40;
         fll_gain   = 0;
-        run_loop(60, 200, 170, 5, 505, 0.0, code_value(5, 511, 0, 170) + 3.0);
-        unaided = largest_error(0, 59);
+        run_loop(90, 200, 170, 5, 505, 0.0, code_value(5, 511, 0, 170) + 3.0, 30, code_value(5, 505, 0, 170));
+        unaided = largest_error(30, 89);
+        check($sformatf("tracks before the step (largest %0d)", largest_error(20, 29)), largest_error(20, 29) == 0);
         check("unaided carry runs the TDC to full scale", unaided == 16);
         fll_gain   = 12'd1024;
-        run_loop(60, 200, 170, 5, 505, 0.0, code_value(5, 511, 0, 170) + 3.0);
-        aided = largest_error(0, 59);
-        check("aided carry while tracking", coarse == 6 && changes(0, 59) == 1 && largest_error(40, 59) <= 1);
+        run_loop(90, 200, 170, 5, 505, 0.0, code_value(5, 511, 0, 170) + 3.0, 30, code_value(5, 505, 0, 170));
+        aided = largest_error(30, 89);
+        check("aided carry while tracking", coarse == 6 && changes(0, 89) == 1 && largest_error(70, 89) <= 1);
         check($sformatf("aid cuts the phase step of a carry, %0d steps against %0d", aided, unaided),
               aided < unaided);
         fll_gain   = 0;
