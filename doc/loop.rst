@@ -11,9 +11,14 @@ vertile closed-loop bench
 
 The closed loop is judged on one transistor run at each corner, at N = 16
 and 800 MHz where that lock lies near a calibrated boundary. Every analog
-block is in transistors, with the replica and the arbiter stopped as they
-are while tracking, and the product logic ``vertile_logic`` is
-co-simulated through d_cosim and Verilator. The logic is set up only through
+block that acts while tracking is in transistors, with the arbiter stopped
+as it is then, and the product logic ``vertile_logic`` is co-simulated
+through d_cosim and Verilator. The replica, parked while tracking, runs in
+a deck of its own for its supply power, because in the loop deck it took
+45 % of the time. The first 180 ns of the loop deck of run loop_tt8 (tt)
+took 529 s of CPU with the parked replica and 293 s with its fb held low by
+a source in its place, and every fb edge of the two came within 0.21 ps and
+every DCO edge within 0.58 ps. The logic is set up only through
 its register port. The bench ``scripts/loop_bench.py`` runs the following
 steps in one command at its corner.
 
@@ -45,7 +50,10 @@ steps in one command at its corner.
    runs fast, and the first reference edge is placed so that fb arrives
    200 ps late (plus the TDC offset), against the drift. From the band below
    it is the other way round.
-7. The whole ``vertile_logic`` is synthesised onto sky130_fd_sc_hd and its
+7. The parked replica, with the code word and counter reset it holds while
+   tracking, runs for 2 ns on its own, and its supply power over the second
+   half is added to the loop's analog power.
+8. The whole ``vertile_logic`` is synthesised onto sky130_fd_sc_hd and its
    power is taken from OpenSTA at 50 MHz.
 
 2. Warm start of the loop run
@@ -114,8 +122,8 @@ g = 0.317, 0.285 and 0.323 at tt, ss_hot and ff_cold, or 5.9, 5.1 and
 The run lasts 20 sampled reference cycles. ``final_error_ps`` is the largest
 phase error over the last 5 of them, and ``band_crossings`` counts the coarse
 changes before those 5, or none where the last 5 change band. ``power_mw`` is
-the IP supply's power over the last 5 cycles plus the logic power, each
-printed. The bench fails where an fb interval does not count N, where the
+the IP supply's power over the last 5 cycles, the parked replica's power and
+the logic power, each printed. The bench fails where an fb interval does not count N, where the
 start misses its plan by more than three TDC steps, where the DCO enable
 rises away from its planned time, or where the phase error does not decay
 (``loop_measure.decay_failures``: the worst of the last 5 cycles must be
@@ -222,4 +230,15 @@ the bench took N = 10, whose lock lay 6.1 codes from one. The start in band
 phase was within 1 ps from cycle 15. At N = 16 (run loop_ss2, before the
 ratio choice) the start ran 87 ps a period fast and the phase slipped by
 whole periods.
+
+At ff_cold (run loop_ff9, with the parked replica still in the loop deck)
+the lock of N = 16 lay 63.7 codes from a boundary, and the bench took
+N = 11 (18.4 codes by its band ends). With the calibration's own codes the
+start (20, 507) lay 29.6 codes from the lock and ran 19.8 ps a period slow.
+The first step crossed into band 21, but the phase was saturated by then
+and a pull on its way back stepped the wrong way, so the loop never left
+acquisition and the bench failed the run (404.8 ps over the last 5 cycles,
+``doc/failures.rst``, entry 69). The run took 76.7 CPU minutes: ratio choice
+13.0, calibration 22.8, fit 8.5 and loop deck 30.2. In CI the bench's
+45-minute limit stops it.
 

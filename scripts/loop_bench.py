@@ -704,17 +704,14 @@ def loop_deck(corner, name, writes, edges, stop):
     for pin in Q_PINS:
         lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
 
-    lines.section("replica and arbiter, stopped as in tracking")
-    # These pins never move while tracking, so ideal sources hold them
-    # in place of kit inverters that would be solved at every step.
-    restored = dict(writes)
-    replica = deck.code_bits(min(restored[CAL_BAND] + 1, deck.COARSE_MAX), restored[X_CODE])
-    levels = {f"replica_{pin}": replica[pin] for pin in deck.CODE_PINS}
-    levels.update(replica_en=0, replica_load=0, replica_rst=1, clear=1)
-    for node, bit in levels.items():
+    lines.section("arbiter, stopped as in tracking")
+    # The parked replica holds its fb low and took 45 % of this deck's time
+    # at tt, so it runs in a deck of its own (replica_power) and its fb is
+    # held here. These pins never move while tracking, so ideal sources hold
+    # them in place of kit inverters that would be solved at every step.
+    for node, bit in {"replica_fb": 0, "clear": 1}.items():
         lines.add(f"V{node} {node} 0 {vdd if bit else 0:g}")
-    lines.add(instance("Xreplica", "replica", REPLICA_SPICE, replica_nets()),
-              "Xarbiter fb replica_fb clear comp_leads VDD 0 cal_arbiter",
+    lines.add("Xarbiter fb replica_fb clear comp_leads VDD 0 cal_arbiter",
               f"Xleads_load comp_leads 0 0 VDDB VDDB comp_leads_logic {LOAD}")
 
     lines.section("reference")
@@ -764,6 +761,34 @@ def loop_deck(corner, name, writes, edges, stop):
                "v(tap)", "i(Vip)"]
     control(lines, stop, vectors, name)
     return lines
+
+
+REPLICA_WINDOW = 2e-9
+
+
+def replica_power(corner, writes, ratio):
+    """Supply power of the replica parked as in tracking, with the X word it holds, and minutes."""
+    vdd = corner.vdd
+    lines = new_deck("vertile loop: parked replica", corner)
+    lines.include(DCO_SPICE, REPLICA_SPICE)
+    supplies(lines)
+    restored = dict(writes)
+    replica = deck.code_bits(min(restored[CAL_BAND] + 1, deck.COARSE_MAX), restored[X_CODE])
+    levels = {f"replica_{pin}": replica[pin] for pin in deck.CODE_PINS}
+    levels.update(replica_en=0, replica_load=0, replica_rst=1)
+    levels.update({pin: (ratio >> (4 - index)) & 1 for index, pin in enumerate(RATIO_PINS)})
+    for node, bit in levels.items():
+        lines.add(f"V{node} {node} 0 {vdd if bit else 0:g}")
+    lines.add(instance("Xreplica", "replica", REPLICA_SPICE, replica_nets()),
+              f"Xfb_load replica_fb 0 0 VDDB VDDB replica_fb_logic {LOAD}")
+    control(lines, REPLICA_WINDOW, ["i(Vip)"], "replica_power")
+    minutes = deck.run(lines, "replica_power", corner.workdir)
+    data = wave.load(corner.workdir / "replica_power.txt")
+    try:
+        power = measure.supply_power(data["time"], data["i(vip)"], vdd, REPLICA_WINDOW / 2, REPLICA_WINDOW)
+    except wave.WaveError as error:
+        raise BenchError(f"parked replica: {error}") from None
+    return power, minutes
 
 
 def read_record(corner, name, first):
@@ -983,7 +1008,11 @@ def main():
     figure("final_offset_ps", float(np.mean(record.errors[-JUDGED:])) * 1e12)
     figure("period_error_ps", float(np.max(np.abs(record.periods[-JUDGED:] - target))) * 1e12)
 
-    # power, analog over the judged cycles and the whole logic from its netlist
+    # power, analog over the judged cycles with the parked replica, and the
+    # whole logic from its netlist
+    cpu = deck.child_cpu()
+    parked, _ = replica_power(corner, writes, ratio)
+    figure("replica_cpu_minutes", deck.child_cpu() - cpu)
     logic_begin = clock.time()
     try:
         logic = logic_power.logic_power_mw(corner.workdir)
@@ -993,9 +1022,11 @@ def main():
     # The power row is the power at 800 MHz, so a run at another ratio
     # prints its power under other names.
     prefix = "power_mw" if ratio == RATIO else f"run_power_n{ratio}_mw"
-    figure(f"{prefix}_analog", record.power * 1e3)
+    figure(f"{prefix}_loop", record.power * 1e3)
+    figure(f"{prefix}_replica", parked * 1e3)
+    figure(f"{prefix}_analog", (record.power + parked) * 1e3)
     figure(f"{prefix}_logic", logic)
-    figure(prefix, record.power * 1e3 + logic)
+    figure(prefix, (record.power + parked) * 1e3 + logic)
     figure("minutes", (clock.time() - begin) / 60)
     figure("cpu_minutes", deck.child_cpu())
 
