@@ -239,9 +239,9 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - The lock rows read a settling run on fitted stand-ins with ``loop_logic`` alone, whose straight band law put (28, 247) 19.7 ps under (27, 511) where dco_cal measured 8.63 ps. The ten transistor cycles were judged only by their start, counts and correction signs, so a loop with g = 2.2 diverging to -1163 ps passed with 7 corrections of the right sign. With no frequency-locked step the ff_cold settling run never pulled in.
      - High
      - The loop rows read one transistor run with every analog block that acts while tracking in transistors and the whole ``vertile_logic`` co-simulated, set up through its register port and started by its warm start (restored X, own codes, calibrated band and code). The start lies past the calibrated boundary nearer the lock, with the first fb 200 ps from lock against the drift. Where the lock of N = 16 lies more than 30 codes from a boundary, the bench takes the ratio from 8 to 16 whose lock lies nearest one. The run lasts 20 cycles; the rows read its last 5, and the bench fails on a wrong fb count, a start off plan or an error that does not decay. After the frequency-locked step the logic pulses the code by the first error times the FLL gain for one cycle and runs the PI filter in gear for 16 cycles. The stand-in settling run and its stand-ins are removed.
-     - Bench ``loop`` in ``signoff/vertile.toml`` at every corner. In scratch runs with ``signoff sim`` the loop crossed once the right way and counted N in every cycle: 39.3 ps over the last 5 cycles at tt (loop_tt8, N = 16, power 7.72 mW) and 0.4 ps at ss_hot (loop_ss8, N = 10); see ``doc/loop.rst``. Before the pulse and gear the same tt start ended at 111.3 ps (loop_tt6). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` runs with ``--release`` only; in one scratch run at tt (fault_tt) the bench failed it, with the phase error growing to 9211.9 ps over the last 5 cycles.
+     - Bench ``loop`` in ``signoff/vertile.toml`` at every corner. In scratch runs with ``signoff sim`` the loop crossed once the right way and counted N in every cycle: 39.3 ps over the last 5 cycles at tt (loop_tt10, N = 16, power 7.72 mW) and 2.5 ps at ss_hot (loop_ss10, N = 10). At ff_cold (loop_ff9, N = 11) the start ran 19.8 ps a period slow and the loop never left acquisition, and in CI the bench's time limit stops that corner; see ``doc/loop.rst`` and ``signoff/pending``. Before the pulse and gear the same tt start ended at 111.3 ps (loop_tt6). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` runs with ``--release`` only; in one scratch run at tt (fault_tt) the bench failed it, with the phase error growing to 9211.9 ps over the last 5 cycles.
    * - R31
      - The reset gains were sized for dTDC / dT = 66.7, where the transistor fits give 45.3, 50.5 and 44.5 at tt, ss_hot and ff_cold, so g was 0.317, 0.285 and 0.323 and a z-domain model of the filter puts the bandwidth at 5.9, 5.1 and 6.1 MHz, over the 5 MHz row; the FLL step overshot by about 47 %.
      - High
      - Reset gains for dTDC / dT = 45: alpha = 2419 / N, beta = 84 / N, FLL gain 11520 / N (1/256 code), g = 0.21 at tt, 3.21 MHz and 1.15 dB in the model.
-     - Bench ``loop`` prints ``loop_gain``, ``loop_bandwidth_mhz`` and ``loop_peaking_db`` from its measured steps at the ratio it runs: 0.185, 2.67 MHz and 1.19 dB at tt and N = 16 (scratch run loop_tt8), 0.188, 2.79 MHz and 1.20 dB at ss_hot and N = 10 (loop_ss8), from steps measured at 25 ps time steps, where 10 ps steps gave dTDC / dT = 45.3 at tt. ``registers_tb`` checks the reset table. The model rows bandwidth and peaking over every ratio are not built yet (``signoff/pending``).
+     - Bench ``loop`` prints ``loop_gain``, ``loop_bandwidth_mhz`` and ``loop_peaking_db`` from its measured steps at the ratio it runs: 0.185, 2.67 MHz and 1.19 dB at tt and N = 16 (scratch run loop_tt10), 0.188, 2.79 MHz and 1.20 dB at ss_hot and N = 10 (loop_ss10), 0.158, 2.22 MHz and 1.45 dB at ff_cold and N = 11 (loop_ff9), from steps measured at 25 ps time steps, where 10 ps steps gave dTDC / dT = 45.3 at tt. ``registers_tb`` checks the reset table. The model rows bandwidth and peaking over every ratio are not built yet (``signoff/pending``).

@@ -268,6 +268,6 @@ DCO code path and bench, second pass
 64. **The frequency-locked step handed over 12.7 codes slow.** In runs loop_tt4 (16 cycles) and loop_tt5 (20 cycles) at tt, the first step crossed from (28, 214) to (27, 456), 12.7 codes under the lock at (27, 468.7), and the next pair drifted by only 25 ps, so the step settled and the loop tracked from there. The PI then held the phase at 342 ps from cycle 14 on, because its integral path moves about 0.2 codes a cycle. Cause: the ring takes a new code about 4.3 ns after the edge that loads the code register, so the pair of the first and second edges after a change still ran about four of its sixteen periods at the old code, which ran the other way (25 ps against 103 ps for the new code alone). The model took a word at once and could not show it. Fix: ``freq_lock`` steps on the pair of the second and third edges after a change, a load keeps its first pair at the third edge, and ``dco_model`` takes a word 4300 ps after it changes (``code_take_ps``, read off run loop_tt4). ``freq_lock_tb`` checks that no step falls on the third edge after a step.
 65. **A pull acted on the phase's way back.** In scratch runs of the warm start on the model, the first step left the phase saturated for one or two samples while the new code brought it back, and the pull on the first saturated sample moved the code 11 codes away from the frequency just measured, so the phase ran out again and acquisition took about 25 cycles. Fix: a pull waits for three samples in a row saturated on one side, the last of them taken under the code in force. ``freq_lock_tb`` holds a phase coming back through two saturated samples that must not be pulled.
 66. **The warm start in bench logic still tracks 8 TDC steps off after 20 cycles.** Case ``warm_start_crossing`` starts the model as the transistor loop bench does, 3 codes above the borrow threshold of band 28 at N = 16, 16 ps a period fast. The first step crosses into band 27 and lands 7 codes slow, the phase stays saturated for five samples, and after the pull and one more step the loop tracks with the phase at 8 to 6 steps over cycles 20 to 24. Not fixed: the case is a listed miss of the bench.
-67. **The phase stayed at 110 ps after the handover.** In run loop_tt6 at tt the frequency-locked step left (27, 467) within 0.7 ps a period of the target at cycle 9 and the phase at about 115 ps, and from the handover at cycle 13 the PI moved the code to (27, 469), which changed the period by less than 0.3 ps, so the error was still 111.3 ps at cycle 20. Cause: at the tracking gains the integral pole lies about 20 cycles out, and the proportional step of about 2.4 codes fell on a flat span of the fine law (at 50 time steps a period one code's period scatters by about 0.5 ps, entry 32). Fix: ``loop_logic`` steps the code by the first error after the handover times the FLL gain for exactly one cycle, holds the filter's error at zero while that pulse acts, and runs the filter in gear (alpha twice, beta four times) for 16 cycles. From the same start, scratch run loop_tt8 then ended at 39.3 ps.
+67. **The phase stayed at 110 ps after the handover.** In run loop_tt6 at tt the frequency-locked step left (27, 467) within 0.7 ps a period of the target at cycle 9 and the phase at about 115 ps, and from the handover at cycle 13 the PI moved the code to (27, 469), which changed the period by less than 0.3 ps, so the error was still 111.3 ps at cycle 20. Cause: at the tracking gains the integral pole lies about 20 cycles out, and the proportional step of about 2.4 codes fell on a flat span of the fine law (at 50 time steps a period one code's period scatters by about 0.5 ps, entry 32). Fix: ``loop_logic`` steps the code by the first error after the handover times the FLL gain for exactly one cycle, holds the filter's error at zero while that pulse acts, and runs the filter in gear (alpha twice, beta four times) for 16 cycles. From the same start, scratch runs loop_tt8 and loop_tt10 then ended at 39.3 ps.
 68. **Lock on a ring twice too fast.** With the handover pulse, ``vertile_logic_tb`` missed its twice-fast ring case: the frequency-locked step settled on the harmonic, the pulse held the phase in range from the handover, and the lock count of 32 cycles was met on the same edge on which the fb count window found 64 edges, so the flag rose as the logic went to band search. Fix: the lock flag rises only after one fb count window has passed, and the case passes through band search again.
 69. **The loop at ff_cold never left acquisition.** In scratch run loop_ff9 the bench took N = 11, whose lock (21, 290.6) its band ends put 18 codes from a boundary, but with the calibration's own codes the start (20, 507) lay 29.6 codes away and ran 19.8 ps a period slow, 218 ps a reference cycle. The first frequency-locked step came on the fourth edge, when the phase was already 482 ps late and past the TDC's 365 ps, and landed 2.4 ps a period fast, so the phase came back by only 27 ps a cycle and stayed saturated for five samples. The held pull then stepped the code 17 codes faster, the wrong way, and the acquisition was still stepping at cycle 20 (404.8 ps over the last 5 cycles). Not fixed. The ratio choice measures distance in codes on the position scale, which leaves out the boundary's drop, and a start must also keep N times its period offset well inside the TDC range until the first step acts.

@@ -152,93 +152,89 @@ with ``signoff run --release``.
 
 The runs below were made with ``signoff sim`` outside CI, on the schematic
 with estimated wire loads, with the gains of section 3 and the handover
-pulse and gear of the logic. Run loop_tt7 had the bench before the ratio
-choice of section 1 (no ratio write), runs loop_tt8 and loop_ss8 the bench
-as described; loop_ss8 timed its calibration's band ends again where the
-bench now reuses them. The bench judged each run on its own figures.
+pulse and gear of the logic. Runs loop_tt10 and loop_ss10 had the bench as
+described. Run loop_ff9 still had the parked replica in its loop deck, as
+had runs loop_tt8 and loop_ss8, which gave the same phase record at tt
+(39.3 ps) and 0.4 ps at ss_hot, where loop_ss8 also timed its
+calibration's band ends again. The bench judged each run on its own
+figures.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Figure
-     - loop_tt7
-     - loop_tt8
-     - loop_ss8 (ss_hot)
-   * - ratio, start distances
-     - 16, not chosen
-     - 16, 9.1 codes
+     - loop_tt10 (tt)
+     - loop_ss10 (ss_hot)
+     - loop_ff9 (ff_cold)
+   * - ratio, start distance by band ends
+     - 16, 10.0 codes
      - 10, 6.1 codes (N = 16: 110.9)
-   * - ratio choice, calibration, CPU minutes
-     - none, 7.7
-     - 1.5, 7.1
-     - 5.5, 11.8
+     - 11, 18.4 codes (N = 16: 63.7)
    * - X, own code above, own code below
      - 267, 247, 248
-     - 267, 247, 248
      - 251, 232, 216
+     - 290, 279, 266
    * - lock code, fine step, TDC step
      - (27, 469.0), 0.539 ps, 27.41 ps
-     - (27, 469.0), 0.539 ps, 27.41 ps
      - (25, 471.9), 0.678 ps, 34.04 ps
+     - (21, 290.6), 0.382 ps, 22.85 ps
    * - g, bandwidth, peaking (model at the measured g)
      - 0.185, 2.67 MHz, 1.19 dB
-     - 0.185, 2.67 MHz, 1.19 dB
      - 0.188, 2.79 MHz, 1.20 dB
+     - 0.158, 2.22 MHz, 1.45 dB
    * - start code, planned and measured first error
-     - (28, 214), 193.3 ps, 223.6 ps
-     - (28, 214), 193.3 ps, 223.6 ps
-     - (26, 200), 204.4 ps, 255.9 ps
+     - (28, 214), 193.3 ps, 223.4 ps
+     - (26, 200), 204.4 ps, 255.5 ps
+     - (20, 507), -222.9 ps, -163.7 ps
    * - cycle of the handover to TRACK
      - 13
-     - 13
      - 4
+     - none
    * - crossings while pulling in, in the last 5 cycles
      - 1, 0
      - 1, 0
      - 1, 0
    * - largest error over the last 5 cycles
-     - 61.7 ps
      - 39.3 ps
-     - 0.4 ps
-   * - analog power, logic power, total
-     - 3.80, 3.92, 7.72 mW
+     - 2.5 ps
+     - 404.8 ps (bench failed)
+   * - analog power (loop deck and parked replica), logic power, total
      - 3.80, 3.92, 7.72 mW
      - 2.58, 3.92, 6.50 mW at N = 10
-   * - loop deck, whole bench, CPU minutes
-     - 23.8, 36.4
-     - 23.8, 37.8
-     - 23.3, 48.2
+     - 3.79, 3.92, 7.71 mW at N = 11
+   * - CPU minutes: ratio choice, calibration, probe, fit, TDC fit
+     - 1.2, 6.6, 0.5, 3.5, 1.0
+     - 5.5, 7.9, 0.7, 5.6, 0.7
+     - 13.0, 22.8, 1.0, 8.5, 0.9
+   * - CPU minutes: loop deck, whole bench
+     - 13.5, 26.6
+     - 11.8, 32.4
+     - 30.2 (replica in the deck), 76.7
 
 At tt the first frequency-locked step crossed from band 28 to band 27, the
 right way, and the second brought the code to (27, 467) at cycle 9, within
 0.3 ps a period of the target. The phase was then about 135 ps late. At the
-handover (cycle 13) the pulse held the code 14 codes up for one cycle
-(11 in loop_tt7), which moved the period by 6.2 ps rather than the 7.5 ps of
-the mean fine step, and took the phase to 56 ps. The geared filter brought
-it to 36 ps by cycle 16, where it stayed at one TDC step of error with the
-code at (27, 468), and every fb interval counted 16. Before the pulse and
-the gear (run loop_tt6) the same start left the phase at 111.3 ps, because
-the PI's steps of about 2 codes fell on a flat span of the fine law
-(``doc/failures.rst``, entry 67). Runs loop_tt7 and loop_tt8 differ only in
-the bench's ratio write, which moves the reference grid by one setup edge,
-and their phase at the handover differed by 22 ps.
+handover (cycle 13) the pulse held the code 14 codes up for one cycle, which
+moved the period by 6.2 ps rather than the 7.5 ps of the mean fine step, and
+took the phase to 56 ps. The geared filter brought it to 36 ps by cycle 16,
+where it stayed at one TDC step of error with the code at (27, 468), and
+every fb interval counted 16. Before the pulse and the gear (run loop_tt6)
+the same start left the phase at 111.3 ps, because the PI's steps of about
+2 codes fell on a flat span of the fine law (``doc/failures.rst``, entry
+67). Run loop_tt7, made before the bench wrote the ratio register, which
+moves the reference grid by one setup edge, handed over 22 ps earlier in
+phase and ended at 61.7 ps.
 
 At ss_hot the lock of N = 16 lay 110.9 codes from a calibrated boundary, so
-the bench took N = 10, whose lock lay 6.1 codes from one. The start in band
-26 crossed into band 25 on the first step and handed over at cycle 4, and the
-phase was within 1 ps from cycle 15. At N = 16 (run loop_ss2, before the
-ratio choice) the start ran 87 ps a period fast and the phase slipped by
-whole periods.
+the bench took N = 10. The start in band 26 crossed into band 25 on the
+first step and handed over at cycle 4, and the phase was within 3.4 ps from
+cycle 13. At N = 16 (run loop_ss2, before the ratio choice) the start ran
+87 ps a period fast and the phase slipped by whole periods.
 
-At ff_cold (run loop_ff9, with the parked replica still in the loop deck)
-the lock of N = 16 lay 63.7 codes from a boundary, and the bench took
-N = 11 (18.4 codes by its band ends). With the calibration's own codes the
-start (20, 507) lay 29.6 codes from the lock and ran 19.8 ps a period slow.
-The first step crossed into band 21, but the phase was saturated by then
-and a pull on its way back stepped the wrong way, so the loop never left
-acquisition and the bench failed the run (404.8 ps over the last 5 cycles,
-``doc/failures.rst``, entry 69). The run took 76.7 CPU minutes: ratio choice
-13.0, calibration 22.8, fit 8.5 and loop deck 30.2. In CI the bench's
-45-minute limit stops it.
-
+At ff_cold the bench took N = 11, but with the calibration's own codes the
+start lay 29.6 codes from the lock and ran 19.8 ps a period slow. The first
+step crossed into band 21, but the phase was saturated by then and a pull
+on its way back stepped the wrong way, so the loop never left acquisition
+and the bench failed the run (``doc/failures.rst``, entry 69). In CI the
+bench's 45-minute limit stops the run at ff_cold.

@@ -24,7 +24,7 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs and `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone at commit 3b21162, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN: every row that failed or was not measured stands in `signoff/pending` with its reason and best figure. Bench loop entered the sign-off configuration after that run, and its rows below come from scratch runs at tt.
+The figures below were read from the bench logs and `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone at commit 4105410, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN (exit 0, 489 tests passed, 17 of 31 rows met): every row that failed or was not measured stands in `signoff/pending` with its reason and best figure.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -42,11 +42,12 @@ The figures below were read from the bench logs and `spec/table.md` of the sign-
 | Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.37 | met on the schematic |
 | Wrong divider periods, N = 8 to 16, DCO at its top code | at most 0 | 0 | 0 | 0 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
-| Cases run by the self-checking logic bench | at least 8 | 13 | | | met; 14 cases since this change (bench logic, scratch run), one of them (warm_start_crossing) a listed miss |
+| Cases run by the self-checking logic bench | at least 8 | 14 | | | met; one case (warm_start_crossing) is a listed miss of the bench |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | not yet from CI | | | missed: 111.3 in scratch run loop_tt6 (transistors with the co-simulated vertile_logic, schematic), which locked in frequency by cycle 9 but held about 110 ps of phase to cycle 20 |
-| Coarse-band crossings while locking | at least 1 | not yet from CI | | | met at tt in scratch run loop_tt6 (1 while pulling in, none in the last 5 cycles); at ss_hot the bench fails its run (loop_ss2), so the row has no value there |
-| Power at 800 MHz in lock (mW) | at most 22 | not yet from CI | | | met: 7.55 in scratch run loop_tt6 (3.79 analog over its last 5 cycles, 3.76 for the whole synthesised vertile_logic) |
+| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | 39.3 | | | met (transistors with the co-simulated vertile_logic, N = 16, schematic) |
+| Phase error over the last 5 cycles, every corner (ps) | at most 100 | 39.3 | 2.5 (N = 10) | no value | missed: at ff_cold the bench's 45-minute limit stopped the run in its calibration; outside CI the loop there never left acquisition (scratch run loop_ff9, 404.8 ps) |
+| Coarse-band crossings while locking | at least 1 | 1 | 1 (N = 10) | no value | open: met at tt and ss_hot, with none in the last 5 cycles; no value at ff_cold, where the run was stopped |
+| Power at 800 MHz in lock (mW) | at most 22 | 7.72 | | | met: 3.80 analog over the last 5 cycles (with 0.00003 for the parked replica) and 3.92 for the whole synthesised vertile_logic |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
@@ -94,17 +95,17 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 3b21162, as the bench printed them (dco, dco_glitch, dco_cal, tdc) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, and for its last 20 minutes a scratch loop run shared the machine. `time` gave 379.7 user CPU minutes for the whole CI run and 67.6 minutes of wall time. The benches took about 380 core-minutes against the 240 that CI aims at. Device bypass cut dco_cal's nine runs from 181 to 168 minutes and the shorter glitch runs cut dco_glitch from 54 to 43, but the unchanged benches dco, tdc and divider read 43 minutes more than in the CI run at commit 906fa7c (30.8 against 39.3 minutes for dco at tt), so a bench's CPU minutes move by a quarter with the load on the machine. The loop enters CI with this change; its minutes below come from scratch runs, and at ff_cold its calibration alone takes 18 CPU minutes, so the whole CI will run over the budget until the benches are cut.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 4105410, as the bench printed them (dco, dco_glitch, dco_cal, tdc, loop) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, with nothing else on the machine. `time` gave 440.8 user CPU minutes for the whole CI run and 101.7 minutes of wall time, against the 400 core-minutes and 80 minutes that CI aims at; cutting the benches to their budgets is open. Sign-off starts a bench's runs in the order of the rows that need them, so the loop runs, whose rows come after every block row, started 56 minutes into the CI run. The loop bench has a 45-minute limit so that the whole run ends inside CI's time, and at ff_cold it stopped the run in its calibration.
 
 | Bench | tt | ss_hot | ff_cold | In CI |
 |---|---|---|---|---|
-| dco | 39.3 | 30.7 | 48.2 | yes |
-| dco_glitch | 12.9 | 10.6 | 19.1 | yes |
-| tdc | 11.1 | 10.1 | 11.6 | yes |
-| divider | 6.1 | 6.2 | 6.7 | yes |
-| dco_cal | 12.5 | 13.1 | 32.4 | yes |
-| dco_cal, mismatch samples 1 to 6 | 27.2, 12.7, 17.9, 14.6, 18.4, 18.7 | | | yes |
+| dco | 38.4 | 31.4 | 47.0 | yes |
+| dco_glitch | 13.5 | 11.7 | 19.0 | yes |
+| tdc | 7.1 | 7.2 | 7.5 | yes |
+| divider | 4.9 | 4.2 | 4.3 | yes |
+| dco_cal | 12.1 | 12.7 | 29.1 | yes |
+| dco_cal, mismatch samples 1 to 6 | 23.9, 11.8, 15.8, 12.3, 15.0, 14.3 | | | yes |
 | logic | 0.3 (no corner) | | | yes |
-| loop | 38.7 (scratch run loop_tt6, 20 cycles: calibration 7.8, probe 0.6, fit 4.4, TDC fit 1.0, loop deck 25.1) | 37.8 (scratch run loop_ss2, loop deck 23.3) | 24.3 up to the loop deck in an earlier run (calibration 18.1) | from this change, not yet timed in CI |
+| loop | 26.8 (ratio choice 1.1, calibration 6.5, fit 4.2, loop deck 13.5) | 32.1 at N = 10 (ratio choice 5.0, calibration 8.5, fit 5.2, loop deck 11.7) | stopped at its 45-minute limit; 76.7 in scratch run loop_ff9 with the parked replica in its loop deck | yes |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
