@@ -100,8 +100,6 @@ def ratio_word(total, ratio=RATIO):
 
 GAINS      = reset_gains()
 ALPHA_WORD = ratio_word(GAINS["ALPHA_N"])
-BETA_WORD  = ratio_word(GAINS["BETA_N"])
-FLL_WORD   = ratio_word(GAINS["FLL_N"])
 
 
 def warm_writes(calibration, start, ratio=RATIO):
@@ -156,6 +154,11 @@ PORT_NODES = (["rst", "reg_write"] + [f"reg_address{bit}" for bit in range(5, -1
 PATH_NODES = (["en", "div_rst", "tdc_hold", "replica_enable", "replica_div_rst", "arbiter_clear",
                "locked", "cal_fail"] + [f"mode{bit}" for bit in range(3, -1, -1)]
               + [f"delay{bit}" for bit in range(4, -1, -1)])
+
+
+def ratio_bits(ratio):
+    """Level of each ratio pin for N, most significant first."""
+    return {pin: (ratio >> (len(RATIO_PINS) - 1 - index)) & 1 for index, pin in enumerate(RATIO_PINS)}
 
 
 def instance(label, name, path, nets):
@@ -327,7 +330,7 @@ def choose_start(bands, lock, landing, hysteresis=HYSTERESIS, margin=None):
     frequency error in codes.
     """
     if margin is None:
-        margin = math.ceil(START_STEPS * ALPHA_WORD / 256)
+        margin = start_margin(RATIO)
     coarse, fine = lock
     here = position(coarse, fine, landing)
     candidates = []
@@ -418,10 +421,10 @@ def known_bands(measured, target):
     and the band above need both fine ends, and the band below F = 511.
     """
     tops = {coarse: period for (coarse, fine), period in measured.periods.items() if fine == deck.FINE_MAX}
-    reached = [coarse for coarse, period in tops.items() if period <= target]
-    if not reached:
+    try:
+        band = calibrate.operating_band(tops, target)
+    except calibrate.CalibrationError:
         return None
-    band = min(reached)
     needed = [(band, 0), (band, deck.FINE_MAX)]
     if band > 0:
         needed.append((band - 1, deck.FINE_MAX))
@@ -543,7 +546,7 @@ def dco_path_deck(corner, title, start, times, codes, ratio):
     lines.add("Xtdc fb ref_low " + " ".join(Q_PINS) + " VDD 0 tdc")
     lines.section("inputs")
     lines.tie("ref_low", 0, supply="VDDB")
-    for pin, bit in zip(RATIO_PINS, [(ratio >> b) & 1 for b in range(4, -1, -1)]):
+    for pin, bit in ratio_bits(ratio).items():
         lines.tie(pin, bit, supply="VDDB")
     for pin in Q_PINS:
         lines.add(f"X{pin}_load {pin} 0 0 VDDB VDDB {pin}_logic {LOAD}")
@@ -776,7 +779,7 @@ def replica_power(corner, writes, ratio):
     replica = deck.code_bits(min(restored[CAL_BAND] + 1, deck.COARSE_MAX), restored[X_CODE])
     levels = {f"replica_{pin}": replica[pin] for pin in deck.CODE_PINS}
     levels.update(replica_en=0, replica_load=0, replica_rst=1)
-    levels.update({pin: (ratio >> (4 - index)) & 1 for index, pin in enumerate(RATIO_PINS)})
+    levels.update(ratio_bits(ratio))
     for node, bit in levels.items():
         lines.add(f"V{node} {node} 0 {vdd if bit else 0:g}")
     lines.add(instance("Xreplica", "replica", REPLICA_SPICE, replica_nets()),
