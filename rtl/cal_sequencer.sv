@@ -262,8 +262,13 @@ module cal_sequencer #(
 
                     end else if (pass_found) begin
                         second_pass <= 1'b0;
-                        found_any   <= 1'b1;
-                        largest     <= best;
+                        // The boundary into band 30 sits tens of codes above
+                        // the others at ss_hot, so where it has its own code
+                        // it is kept out of the code of every other boundary.
+                        if (!(upper && has_below && base == 5'd29)) begin
+                            found_any <= 1'b1;
+                            largest   <= best;
+                        end
                         if (upper) x_above <= (near > 10'd511) ? 9'd511 : 9'(near);
                         else       x_below <= (near > 10'd511) ? 9'd511 : 9'(near);
                         trial       <= x_start;

@@ -100,7 +100,7 @@ module registers (
             x_start       <= 9'd192;
             guard         <= 6'd28;
             near_guard    <= 6'd8;
-            hysteresis    <= 9'd36;
+            hysteresis    <= 9'd80;
             enable_delay  <= '0;
             first_trim    <= '0;
 

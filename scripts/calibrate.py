@@ -33,6 +33,7 @@ TARGET_PERIOD    = 1.25e-9     # 800 MHz picks the operating band
 RATIO            = 4           # both counters during a comparison
 COMPARE_EDGE     = 1           # retimed fb edge judged by the arbiter
 GUARD            = 28          # G, codes added to the larger boundary result
+HYSTERESIS       = 80          # H of the code map, the reset value of its register
 NEAR_GUARD       = 8           # codes added to the larger pass of each calibrated boundary
 SEARCH_LIMIT     = 10          # comparisons a pass before the search gives up
 BISECT_WIDTH     = 4           # codes of a bracket halved, not cut by its leads
@@ -136,18 +137,21 @@ def boundary_x(lower, band, x_code, near):
     return x_code
 
 
-def final_code(above, below, guard=GUARD):
+def final_code(above, below, guard=GUARD, band=None):
     """Larger boundary result plus the guard; None where a calibrated boundary failed.
 
     above and below are (present, code) pairs; a boundary that does not exist
-    (below band 0, above band 30) is passed as (False, None).
+    (below band 0, above band 30) is passed as (False, None). The boundary
+    into band 30 of band 29 keeps its own code and is left out of the larger
+    result, because at ss_hot it lies about 40 codes above every other.
     """
     codes = []
-    for present, code in (above, below):
+    for name, (present, code) in (("above", above), ("below", below)):
         if present:
             if code is None:
                 return None
-            codes.append(code)
+            if not (name == "above" and band == COARSE_MAX - 1 and below[0]):
+                codes.append(code)
     if not codes:
         return None
     return min(FINE_MAX, max(codes) + guard)
@@ -760,7 +764,7 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
 
     above = ("above" in result.passes, boundary_code(*result.passes.get("above", (None, None))))
     below = ("below" in result.passes, boundary_code(*result.passes.get("below", (None, None))))
-    result.x_code = final_code(above, below, guard)
+    result.x_code = final_code(above, below, guard, band)
     if result.x_code is not None:
         result.near = {name: near_code(*result.passes[name], near_guard) for name in result.passes}
     result.minutes = (clock.time() - begin) / 60

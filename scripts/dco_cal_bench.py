@@ -46,29 +46,62 @@ def highest_band(band):
     return min(band + 1, COARSE_MAX)
 
 
+def threshold(x, hysteresis=calibrate.HYSTERESIS):
+    """Lowest fine code the code map holds above a boundary of code x before it borrows."""
+    return max(x - hysteresis, 0)
+
+
+def boundary_code_set(coarse, landing):
+    """(K, 511), (K + 1, X) and (K + 1, X - H) of the boundary from K to K + 1."""
+    return [(coarse, FINE_MAX), (coarse + 1, landing(coarse)), (coarse + 1, threshold(landing(coarse)))]
+
+
 def staircase_codes(band, landing, lowest, measured=()):
-    """(K, 511) and (K + 1, X) of every boundary in use, not already in measured.
+    """Codes of every boundary in use, not already in measured.
 
     landing(K) is the X that the code map takes at the boundary from K to K + 1.
     """
     codes = []
     for coarse in range(lowest, highest_band(band)):
-        codes += [(coarse, FINE_MAX), (coarse + 1, landing(coarse))]
-    return [code for code in codes if code not in measured]
+        codes += boundary_code_set(coarse, landing)
+    return [code for code in dict.fromkeys(codes) if code not in measured]
 
 
 def boundary_periods(periods, landing, lowest, highest):
-    """period(K, 511) and period(K + 1, X) of every boundary from lowest to highest."""
-    top, compensated = {}, {}
+    """period(K, 511), period(K + 1, X) and period(K + 1, X - H) of every boundary."""
+    top, compensated, held = {}, {}, {}
     for coarse in range(lowest, highest):
-        for code in ((coarse, FINE_MAX), (coarse + 1, landing(coarse))):
+        for code in boundary_code_set(coarse, landing):
             if code not in periods:
                 raise BenchFailure(f"code {code} of boundary {coarse} was not timed")
         top[coarse] = periods[(coarse, FINE_MAX)]
         compensated[coarse + 1] = periods[(coarse + 1, landing(coarse))]
+        held[coarse + 1] = periods[(coarse + 1, threshold(landing(coarse)))]
     if not top:
         raise BenchFailure(f"no boundary between bands {lowest} and {highest}")
-    return top, compensated
+    return top, compensated, held
+
+
+def largest_hole(top, held):
+    """Largest period(K, 511) - period(K + 1, X - H), and its K.
+
+    A positive value is a hole: even the slowest code held above the
+    boundary runs faster than the fastest code below it, so target periods
+    in between have no code.
+    """
+    holes = [(top[coarse] - held[coarse + 1], coarse) for coarse in sorted(top) if coarse + 1 in held]
+    if not holes:
+        raise BenchFailure("no boundary with both periods of a hole")
+    return max(holes)
+
+
+def largest_landing_step(top, compensated):
+    """Largest |period(K + 1, X) - period(K, 511)| of a carry, and its K."""
+    steps = [(abs(compensated[coarse + 1] - top[coarse]), coarse) for coarse in sorted(top)
+             if coarse + 1 in compensated]
+    if not steps:
+        raise BenchFailure("no boundary with both periods of a carry")
+    return max(steps)
 
 
 # ======================================================================= tables
@@ -82,14 +115,16 @@ def write_comparisons(path, comparisons, leads):
                             f"{item.start * 1e9:.3f}", item.comp_leads, f"{lead * 1e12:.2f}"])
 
 
-def write_staircase(path, top, compensated, landing):
+def write_staircase(path, top, compensated, held, landing):
     with open(path, "w", newline="") as output:
         table = csv.writer(output)
-        table.writerow(["k", "x", "period_k_511_ps", "period_k1_x_ps", "change_ps"])
+        table.writerow(["k", "x", "period_k_511_ps", "period_k1_x_ps", "change_ps", "period_k1_threshold_ps",
+                        "hole_ps"])
         for coarse in sorted(top):
-            held, moved = top[coarse], compensated[coarse + 1]
-            table.writerow([coarse, landing(coarse), f"{held * 1e12:.3f}", f"{moved * 1e12:.3f}",
-                            f"{(moved - held) * 1e12:.3f}"])
+            moved = compensated[coarse + 1]
+            table.writerow([coarse, landing(coarse), f"{top[coarse] * 1e12:.3f}", f"{moved * 1e12:.3f}",
+                            f"{(moved - top[coarse]) * 1e12:.3f}", f"{held[coarse + 1] * 1e12:.3f}",
+                            f"{(top[coarse] - held[coarse + 1]) * 1e12:.3f}"])
 
 
 def cpu_minutes():
@@ -149,9 +184,11 @@ def bench(corner):
                                  "stair", law.period, STAIR_WINDOW, STAIR_PERIODS, raced)
     periods = {**result.periods, **stair.periods}
     period_errors = {**result.errors, **stair.errors}
-    top, compensated = boundary_periods(periods, landing, lowest, highest)
-    write_staircase(corner.workdir / "staircase.csv", top, compensated, landing)
+    top, compensated, held = boundary_periods(periods, landing, lowest, highest)
+    write_staircase(corner.workdir / "staircase.csv", top, compensated, held, landing)
     rise, rise_band, drop, drop_band = calibrate.boundary_steps(top, compensated)
+    hole, hole_band = largest_hole(top, held)
+    landing_step, landing_band = largest_landing_step(top, compensated)
     rise_error = math.sqrt(period_errors[(rise_band, FINE_MAX)] ** 2
                            + period_errors[(rise_band + 1, landing(rise_band))] ** 2)
 
@@ -172,6 +209,11 @@ def bench(corner):
     wave.figure("period_rise_error_ps", rise_error * 1e12)
     wave.figure("drop_max_ps", drop * 1e12)
     wave.figure("drop_max_k", drop_band)
+    wave.figure("hysteresis", calibrate.HYSTERESIS)
+    wave.figure("hole_max_ps", hole * 1e12)
+    wave.figure("hole_max_k", hole_band)
+    wave.figure("landing_step_max_ps", landing_step * 1e12)
+    wave.figure("landing_step_max_k", landing_band)
     wave.figure("staircase_lowest_k", lowest)
     wave.figure("staircase_highest_k", highest)
     wave.figure("period_error_max_ps", max(period_errors[code] for code in periods) * 1e12)

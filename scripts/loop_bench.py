@@ -38,7 +38,7 @@ RATIO        = 16
 TARGET       = REF_PERIOD / RATIO
 RATIOS       = range(16, 7, -1)
 NEAR_CODES   = 30
-HYSTERESIS   = 36
+HYSTERESIS   = calibrate.HYSTERESIS
 START_ERROR  = 200e-12
 START_STEPS  = 4
 START_MISS   = 3
@@ -794,16 +794,16 @@ def replica_power(corner, writes, ratio):
     return power, minutes
 
 
-def read_record(corner, name, first):
-    """Per-cycle record from the first sampled REF edge on."""
+def read_record(corner, name, first, judged=JUDGED):
+    """Per-cycle record from the first sampled REF edge on, with the power of the last judged cycles."""
     data = wave.load(corner.workdir / f"{name}.txt")
     t, half = data["time"], corner.vdd / 2
     every_ref, every_error = measure.phase_errors(t, data["v(ref)"], data["v(fb)"], half, REF_PERIOD)
     sampled = every_ref > first - 1e-9
     ref, errors = every_ref[sampled], every_error[sampled]
     cycles = int(np.count_nonzero(ref + REF_PERIOD < t[-1]))
-    if cycles < 2:
-        raise BenchError(f"{name}: fewer than two sampled reference cycles")
+    if cycles < max(2, judged):
+        raise BenchError(f"{name}: {cycles} sampled reference cycles, {max(2, judged)} needed")
     ref, errors = ref[:cycles], errors[:cycles]
     ones = measure.sampled_codes(t, data["v(ones_mon)"], ref + 0.45 * REF_PERIOD, tolerance=0.3)
     coarse = measure.sampled_codes(t, data["v(coarse_mon)"], ref + 0.75 * REF_PERIOD)
@@ -818,7 +818,7 @@ def read_record(corner, name, first):
     counts = measure.edge_counts(taps, fb)
     periods = measure.cycle_periods(taps, ref + 0.15 * REF_PERIOD, ref + REF_PERIOD)
     record = Record(ref, errors, ones, coarse, fine, modes, counts, periods, float(enables[0]))
-    window = ref[-JUDGED]
+    window = ref[-judged]
     record.power = measure.supply_power(t, data["i(vip)"], corner.vdd, window, ref[-1] + REF_PERIOD)
     return record
 
@@ -854,6 +854,35 @@ def loop_failures(record, tdc_step, start_miss, ratio=RATIO, cycles=LOOP_CYCLES)
         failures.append(f"fb count {wrong[0]} where {ratio} is due")
     failures += measure.decay_failures(record.errors, tdc_step, cycles=JUDGED)
     return failures
+
+
+# ======================================================================= power at 800 MHz
+POWER_CYCLES = 3
+POWER_JUDGED = 2
+
+
+def power_first_fb(fit, enable, ratio):
+    """First fb of a run at 800 MHz, from the fit run's start at another ratio."""
+    lead = fit.first_fb - ENABLE_AT - fit.edges_to_fb * fit.start_period
+    return enable + lead + (fit.edges_to_fb + RATIO - ratio) * TARGET
+
+
+def power_run(corner, calibration, fit, code, ref_delay, ratio):
+    """Analog supply power of a short loop run at 800 MHz from its lock estimate, and minutes.
+
+    A loop run at another ratio has no lock at 800 MHz, which the power
+    row reads, so this run starts the loop at the lock code that the band
+    ends give and averages the supply over its last POWER_JUDGED cycles.
+    """
+    writes = warm_writes(calibration, code, RATIO)
+    setup = setup_edges(writes)
+    enable = setup[-1] + ref_delay + BRIDGE_DELAY + COSIM_DELAY
+    edges = reference_edges(writes, power_first_fb(fit, enable, ratio) - ref_delay, POWER_CYCLES)
+    stop = edges[-1] + REF_PERIOD + 1e-9 + 2 * TARGET
+    lines = loop_deck(corner, "power", writes, edges, stop)
+    minutes = deck.run(lines, "power", corner.workdir)
+    record = read_record(corner, "power", edges[len(setup)], POWER_JUDGED)
+    return record, minutes
 
 
 # ======================================================================= main
@@ -1012,24 +1041,35 @@ def main():
     figure("period_error_ps", float(np.max(np.abs(record.periods[-JUDGED:] - target))) * 1e12)
 
     # power, analog over the judged cycles with the parked replica, and the
-    # whole logic from its netlist
+    # whole logic from its netlist; a run at another ratio adds a short run
+    # at 800 MHz for the power row
     cpu = deck.child_cpu()
     parked, _ = replica_power(corner, writes, ratio)
     figure("replica_cpu_minutes", deck.child_cpu() - cpu)
+    analog = record.power
+    if ratio != RATIO:
+        cpu = deck.child_cpu()
+        power_code = BandLaw(complete_bands(measured.periods)).lock(TARGET)
+        power_code = (power_code[0], int(round(min(max(power_code[1], 0), deck.FINE_MAX))))
+        power_record, _ = power_run(corner, calibration, fit, power_code, ref_delay, ratio)
+        figure("power_run_cpu_minutes", deck.child_cpu() - cpu)
+        figure("power_run_k", power_code[0])
+        figure("power_run_f", power_code[1])
+        figure("power_run_fine_min", int(np.min(power_record.fine[-POWER_JUDGED:])))
+        figure("power_run_fine_max", int(np.max(power_record.fine[-POWER_JUDGED:])))
+        figure(f"run_power_n{ratio}_mw_loop", record.power * 1e3)
+        analog = power_record.power
     logic_begin = clock.time()
     try:
         logic = logic_power.logic_power_mw(corner.workdir)
     except logic_power.PowerError as error:
         raise BenchError(f"logic power: {error}") from None
     figure("logic_minutes", (clock.time() - logic_begin) / 60)
-    # The power row is the power at 800 MHz, so a run at another ratio
-    # prints its power under other names.
-    prefix = "power_mw" if ratio == RATIO else f"run_power_n{ratio}_mw"
-    figure(f"{prefix}_loop", record.power * 1e3)
-    figure(f"{prefix}_replica", parked * 1e3)
-    figure(f"{prefix}_analog", (record.power + parked) * 1e3)
-    figure(f"{prefix}_logic", logic)
-    figure(prefix, (record.power + parked) * 1e3 + logic)
+    figure("power_mw_loop", analog * 1e3)
+    figure("power_mw_replica", parked * 1e3)
+    figure("power_mw_analog", (analog + parked) * 1e3)
+    figure("power_mw_logic", logic)
+    figure("power_mw", (analog + parked) * 1e3 + logic)
     figure("minutes", (clock.time() - begin) / 60)
     figure("cpu_minutes", deck.child_cpu())
 

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_calibrate.py: known answers for the calibration search and figures
 # ---------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -144,6 +145,21 @@ def test_final_code_takes_the_larger_boundary_in_either_order():
     assert cal.final_code((True, 90), (True, 60), guard=4) == 94
     assert cal.final_code((False, None), (True, 60), guard=0) == 60
     assert cal.final_code((True, 510), (True, 20), guard=15) == cal.FINE_MAX
+
+
+def test_final_code_leaves_out_the_boundary_into_band_30_where_band_29_has_one_below():
+    assert cal.final_code((True, 266), (True, 209), guard=28, band=29) == 237
+    assert cal.final_code((True, 209), (True, 266), guard=28, band=29) == 294
+    assert cal.final_code((True, 266), (True, 209), guard=28, band=28) == 294
+    assert cal.final_code((False, None), (True, 266), guard=28, band=30) == 294
+    assert cal.final_code((True, None), (True, 209), guard=28, band=29) is None
+
+
+def test_hysteresis_matches_the_reset_value_of_its_register():
+    text = (cal.deck.ROOT / "rtl" / "registers.sv").read_text()
+    reset = re.search(r"hysteresis\s*<=\s*9'd(\d+);", text)
+    assert reset is not None
+    assert int(reset.group(1)) == cal.HYSTERESIS
 
 
 def test_final_code_fails_where_a_present_boundary_failed():
@@ -293,23 +309,31 @@ def test_boundary_steps_refuse_missing_or_garbled_periods():
         cal.boundary_steps({0: 1e-9}, {1: float("nan")})
 
 
-def test_boundary_periods_pair_each_band_top_with_the_next_band_at_x():
-    x_code = 200
+def staircase(x_code, hysteresis=cal.HYSTERESIS):
     periods = {(k, cal.FINE_MAX): 2000e-12 - 30e-12 * k for k in range(18, 30)}
     periods.update({(k, x_code): 2035e-12 - 30e-12 * k for k in range(19, 30)})
-    top, compensated = bench.boundary_periods(periods, lambda lower: x_code, 18, 28)
+    periods.update({(k, x_code - hysteresis): 2045e-12 - 30e-12 * k for k in range(19, 30)})
+    return periods
+
+
+def test_boundary_periods_pair_each_band_top_with_the_next_band_at_x_and_its_threshold():
+    x_code = 200
+    periods = staircase(x_code)
+    top, compensated, held = bench.boundary_periods(periods, lambda lower: x_code, 18, 28)
     assert sorted(top) == list(range(18, 28))
     assert sorted(compensated) == list(range(19, 29))
+    assert sorted(held) == list(range(19, 29))
     assert compensated[19] - top[18] == pytest.approx(5e-12)
+    assert held[19] - top[18] == pytest.approx(15e-12)
     assert top[27] == periods[(27, cal.FINE_MAX)]
     assert compensated[28] == periods[(28, x_code)]
+    assert held[28] == periods[(28, x_code - cal.HYSTERESIS)]
 
 
-def test_boundary_periods_refuse_a_boundary_not_timed_at_either_code():
+def test_boundary_periods_refuse_a_boundary_not_timed_at_any_code():
     x_code = 200
-    periods = {(k, cal.FINE_MAX): 1e-9 for k in range(18, 30)}
-    periods.update({(k, x_code): 1e-9 for k in range(19, 30)})
-    for missing in ((23, x_code), (23, cal.FINE_MAX)):
+    periods = staircase(x_code)
+    for missing in ((23, x_code), (23, cal.FINE_MAX), (24, x_code - cal.HYSTERESIS)):
         partial = {code: value for code, value in periods.items() if code != missing}
         with pytest.raises(bench.BenchFailure, match="23"):
             bench.boundary_periods(partial, lambda lower: x_code, 18, 28)
@@ -317,10 +341,45 @@ def test_boundary_periods_refuse_a_boundary_not_timed_at_either_code():
         bench.boundary_periods(periods, lambda lower: x_code, 20, 20)
 
 
-def test_staircase_codes_time_both_codes_of_every_boundary_and_skip_measured_ones():
+def test_threshold_is_x_less_the_hysteresis_and_never_negative():
+    assert bench.threshold(200, 80) == 120
+    assert bench.threshold(50, 80) == 0
+    assert bench.threshold(200) == 200 - cal.HYSTERESIS
+
+
+def test_largest_hole_is_the_top_period_less_the_threshold_period_in_either_order():
+    top = {20: 1000e-12, 21: 900e-12}
+    held = {21: 1003e-12, 22: 896e-12}
+    assert bench.largest_hole(top, held) == (pytest.approx(4e-12), 21)
+    top = {20: 1000e-12, 21: 900e-12}
+    held = {21: 996e-12, 22: 903e-12}
+    assert bench.largest_hole(top, held) == (pytest.approx(4e-12), 20)
+
+
+def test_largest_hole_keeps_the_sign_where_every_boundary_is_covered():
+    hole, _ = bench.largest_hole({20: 1000e-12, 21: 900e-12}, {21: 1010e-12, 22: 905e-12})
+    assert hole == pytest.approx(-5e-12)
+
+
+def test_largest_hole_and_landing_step_refuse_an_empty_staircase():
+    with pytest.raises(bench.BenchFailure):
+        bench.largest_hole({20: 1e-9}, {23: 1e-9})
+    with pytest.raises(bench.BenchFailure):
+        bench.largest_landing_step({20: 1e-9}, {23: 1e-9})
+
+
+def test_largest_landing_step_takes_either_sign_in_either_order():
+    top = {20: 1000e-12, 21: 900e-12}
+    assert bench.largest_landing_step(top, {21: 1003e-12, 22: 894e-12}) == (pytest.approx(6e-12), 21)
+    assert bench.largest_landing_step(top, {21: 993e-12, 22: 904e-12}) == (pytest.approx(7e-12), 20)
+
+
+def test_staircase_codes_time_every_code_of_every_boundary_and_skip_measured_ones():
     codes = bench.staircase_codes(27, lambda lower: 250, 18)
     assert [code for code in codes if code[1] == cal.FINE_MAX] == [(k, cal.FINE_MAX) for k in range(18, 28)]
     assert [code for code in codes if code[1] == 250] == [(k, 250) for k in range(19, 29)]
+    assert [code for code in codes if code[1] == 250 - cal.HYSTERESIS] == [(k, 250 - cal.HYSTERESIS)
+                                                                          for k in range(19, 29)]
     measured = {(26, cal.FINE_MAX): 1e-9, (27, cal.FINE_MAX): 1e-9, (28, cal.FINE_MAX): 1e-9}
     assert not set(bench.staircase_codes(27, lambda lower: 250, 18, measured)) & set(measured)
     assert len(bench.staircase_codes(27, lambda lower: 250, 18, measured)) == len(codes) - 2
@@ -463,5 +522,5 @@ def test_staircase_times_each_calibrated_boundary_at_its_own_code():
     assert (25, 268) in codes and (26, 268) in codes
     assert (28, 268) not in codes and (27, 268) not in codes
     periods = {code: 1e-9 for code in codes}
-    top, compensated = bench.boundary_periods(periods, lambda lower: cal.boundary_x(lower, 27, 268, near), 24, 28)
+    top, compensated, _ = bench.boundary_periods(periods, lambda lower: cal.boundary_x(lower, 27, 268, near), 24, 28)
     assert sorted(compensated) == [25, 26, 27, 28]

@@ -213,7 +213,7 @@ def linear_bands(low, high, top_only):
 def test_ratio_distances_follow_the_lock_code():
     # (K, 511) meets band K + 1 at F = 391, so every landing is 399; from
     # below a lock at F lies F + 1 + margin - 399 codes away, from above
-    # 512 - 36 + margin - F
+    # 512 - H + margin - F
     periods = linear_bands(10, 20, 9)
     assert bench.estimated_landing(periods, 14) == 399
     distances = bench.ratio_distances(periods, [16, 12])
@@ -221,7 +221,7 @@ def test_ratio_distances_follow_the_lock_code():
         coarse, fine = bench.BandLaw(bench.complete_bands(periods)).lock(20e-9 / ratio)
         margin = bench.start_margin(ratio)
         below = fine + 1 + margin - 399 if coarse > 10 else None
-        above = 512 - 36 + margin - fine if coarse < 20 else None
+        above = 512 - bench.HYSTERESIS + margin - fine if coarse < 20 else None
         expected = min(value for value in (below, above) if value is not None and value > 0)
         assert distances[ratio] == pytest.approx(expected)
     # a lock outside the measured bands is left out
@@ -383,3 +383,15 @@ def test_known_bands_hold_the_band_of_the_target_and_its_neighbours():
     assert bench.known_bands(measured, 0.5e-9) is None
     del measured.races[(15, 0)]
     assert bench.known_bands(measured, 20e-9 / 13) is None
+
+
+def test_power_run_first_fb_adds_the_edges_of_the_higher_ratio():
+    # fit at N = 10 with 1.6 ns periods: first ring edge 0.5 ns after the
+    # enable, first fb 12 periods later
+    fit = bench.Fit({}, (25, 300), 1.6e-9, bench.ENABLE_AT + 0.5e-9 + 12 * 1.6e-9, 12.0, 0.2e-9, 0.0)
+    enable = 100e-9
+    expected = enable + 0.5e-9 + (12 + bench.RATIO - 10) * bench.TARGET
+    assert bench.power_first_fb(fit, enable, 10) == pytest.approx(expected)
+    # at the row's own ratio and period the fit's delay is kept
+    fit = bench.Fit({}, (27, 460), bench.TARGET, bench.ENABLE_AT + 20e-9, 15.0, 0.2e-9, 0.0)
+    assert bench.power_first_fb(fit, enable, bench.RATIO) == pytest.approx(enable + 20e-9)

@@ -522,7 +522,7 @@ module logic_bench_tb;
     // ----------------------------------------------------------------- band ends
     // The ring is scaled so that the ratio's target lies 40 codes above the
     // X of the boundary below band 30 (or 100 above that below band 1), then
-    // drifts by 5 %, which takes the code below X - H, so that the loop
+    // drifts by 8 % (or 5 %), which takes the code below X - H, so that the loop
     // borrows and carries across the boundary, and at last past the end of
     // the range, where the code must saturate and never wrap.
     task automatic band_end_case(input int end_band, input int ratio);
@@ -537,7 +537,7 @@ module logic_bench_tb;
         real speed;
         inner  = (end_band == 30) ? 30 : 1;
         depth = (end_band == 30) ? 40 : 100;
-        drift  = 1.05;
+        drift  = (end_band == 30) ? 1.08 : 1.05;
         begin_case($sformatf("crossings_k%0d", end_band));
         model.load(parameter_file);
         set_speed(1.0);

@@ -228,6 +228,25 @@ module cal_sequencer_tb;
         calibrate("K = 0 has only the boundary above",   0, 0,    182,    16, 0);
         check("K = 0: no X below", x_above == 191 && x_below == 511 && cal_band == 0);
 
+        // band 29: step 132 into band 30 gives passes 207 and 229, which
+        // keep their own code and stay out of X = 178 + G from below
+        set_bands(150.0, 150.0);
+        main_ring.slow[30]    = main_ring.slow[29] - 132.0;
+        replica_ring.slow[30] = main_ring.slow[30];
+        calibrate("K = 29: boundary into band 30 left out of X", 29, 0, 182, 36, 0);
+        check("K = 29: own codes 229 + 2 above and 189 + 2 below",
+              x_above == 231 && x_below == 191 && cal_band == 29);
+
+        // band 28 takes the larger boundary, as every band below 29
+        main_ring.slow[29]    = main_ring.slow[28] - 132.0;
+        replica_ring.slow[29] = main_ring.slow[29];
+        for (int k = 30; k <= 30; k++) begin
+            main_ring.slow[k]    = main_ring.slow[29] - 150.0;
+            replica_ring.slow[k] = main_ring.slow[k];
+        end
+        calibrate("K = 28: boundary above larger, in X", 28, 0, 222, 36, 0);
+        set_bands(150.0, 150.0);
+
         // judged edges 15 ns after the start, later than one REF period
         set_delays(15020.0, 15000.0);
         set_bands(150.0, 141.0);

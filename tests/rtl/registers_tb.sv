@@ -104,7 +104,7 @@ module registers_tb;
         read_all();
         check("guards after reset", words[6'h03] == 16'h081C && guard == 28 && near_guard == 8);
         read_all();
-        check("hysteresis after reset", words[6'h04] == 36 && hysteresis == 36);
+        check("hysteresis after reset", words[6'h04] == 80 && hysteresis == 80);
         read_all();
         check("relock after reset", words[6'h05] == 0 && enable_delay == 0 && first_trim == 0);
         read_all();
