@@ -1207,6 +1207,16 @@ band 17. The register gains are set for each N from the fine gain of the
 band that holds 20 ns / N at the loop gain of 0.21, and the relock word
 from the delay select and trim that put the first fb nearest zero lead.
 
+One case runs the model at ss_hot from ``tests/cases/model_ss_hot.txt``.
+Its bands 22 to 29 reproduce the staircase that bench ``dco_cal`` timed at
+ss_hot in the CI run at commit 4105410: P511 is the staircase's P(K, 511),
+and P0 is solved so that the law gives the staircase's P(K + 1, X) at the
+X used on each boundary. Band 30 and the lowest and highest frequency come
+from bench ``dco`` in the same run, and the TDC step is 34.81 ps from bench
+``tdc``. The segment excess, the TDC offset and the timing figures are
+those of tt, and the TDC code widths are those of tt scaled to the step.
+The file's comments give the source of every figure.
+
 8.3 Assertions
 --------------
 
@@ -1238,12 +1248,13 @@ is printed and counted, and the bench fails every case in which one fired.
 ---------------
 
 Bench ``logic`` runs ``python3 scripts/logic_bench.py cases reset``. Its
-part ``cases`` runs ``tests/model/logic_bench_tb.sv`` with the model at tt.
-Every case starts with a reset and register writes of the gains and the
-relock word, and counts as a miss if a check or an assertion fails. The
-bench prints ``cases`` and ``failures``, and the name of every missed
-case. A case that misses stays in the bench. A case that misses with the
-present logic and is not yet repaired is listed, with its reason, in
+part ``cases`` runs ``tests/model/logic_bench_tb.sv`` with the model at tt,
+and at ss_hot for one case. Every case starts with a reset and register
+writes of the gains and the relock word of its corner, and counts as a miss
+if a check or an assertion fails. The bench prints ``cases`` and
+``failures``, and the name of every missed case. A case that misses stays
+in the bench. A case that misses with the present logic and is not yet
+repaired is listed, with its reason, in
 ``LISTED_MISSES`` of the bench script: it is still run and printed as a
 listed miss (figure ``listed_misses``) and does not count in
 ``failures``, and it counts as a failure again once it passes or does not
@@ -1285,6 +1296,11 @@ run, so that it must leave the list. The cases are listed below.
        (N = 8) near X. A drift of 3 % (5 %) and back must borrow and carry
        while lock holds, and a drift past the end of the range must hold
        the code at (30, 511) or (0, 0) with no wrap
+   * - ``ss_hot_hole_k26``
+     - Model at ss_hot, ring scaled so that the target of the nearest ratio
+       lies mid-way between P(27, 258) and P(26, 511), the gap that X = 294
+       and H = 36 left at boundary 26. Cold start, lock, then 400 cycles of
+       tracking with lock held and no band change over the last 64
 
 The figures below come from a run of ``python3 scripts/logic_bench.py
 cases`` on the change that brought the handover pulse and the gear into
@@ -1346,6 +1362,17 @@ instant against the target, so it holds the loop's own wander.
    * - ``crossings_k0``
      - pass
      - Lock at (1, 367), one borrow and one carry, largest error 7 steps
+
+Case ``ss_hot_hole_k26`` was added after that run and passed in its first
+run. It ran at N = 11 with the ring at 0.9663 of its speed, so that the
+target lay at 1756.9 ps of the model, inside the 31.6 ps gap between
+1741.1 and 1772.7 ps. Calibration took band 27 and found x_code = 252,
+x_above = 232 and x_below = 224. The loop locked after 1497 cycles at (27,
+236) and stayed there for 400 cycles with no borrow or carry. Boundary 26
+lies below the calibrated band, so it took x_below. With X = 224 and H = 80,
+P(26, 511) - P(27, X - H) is -50.2 ps, and no gap remains. With the far code
+(X = 252) it would be -30.1 ps, and with X = 294 and H = 80 it would be
+-0.7 ps.
 
 Before the repeated pull of section 7.5, ``ratio_8_to_9`` missed. The code
 interpolated for N = 9 was 0.77 % slow, one pull of four steps of drift

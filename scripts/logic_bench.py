@@ -4,11 +4,12 @@
 # ---------------------------------------------------------------------------
 """Bench logic, run by signoff from the project root.
 
-Part ``cases`` closes the logic around the real-number model at tt and
-prints cases and failures. Part ``reset`` starts the whole logic from
-unknown and from random flop contents and prints reset_unknowns. The run
-works in $SIGNOFF_DIR, or in build/work/logic when run by hand, and exits
-non-zero when a simulation fails.
+Part ``cases`` closes the logic around the real-number model at tt, and
+at ss_hot for one case, and prints cases and failures. Part ``reset``
+starts the whole logic from unknown and from random flop contents and
+prints reset_unknowns. The run works in $SIGNOFF_DIR, or in
+build/work/logic when run by hand, and exits non-zero when a simulation
+fails.
 """
 import os
 import random
@@ -23,6 +24,7 @@ import waveform as wave  # noqa: E402
 
 ROOT       = Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "tests/cases/model_tt.txt"
+SS_HOT     = ROOT / "tests/cases/model_ss_hot.txt"
 LOGIC      = ["tdc_decode", "loop_filter", "code_map", "code_register", "loop_logic", "freq_count",
               "band_search", "cal_sequencer", "freq_lock", "lock_detect", "standby", "ratio_change",
               "registers", "vertile_logic"]
@@ -188,13 +190,19 @@ def rtl_sources(rtl=ROOT / "rtl"):
     return [Path(rtl) / f"{name}.sv" for name in LOGIC]
 
 
+def write_corner(parameters, folder, suffix=""):
+    """Model file, gain settings and relock words of one parameter file."""
+    model_params.write_model_file(parameters, folder / f"params{suffix}.txt")
+    model_params.write_register_file(model_params.register_writes(parameters), folder / f"settings{suffix}.hex")
+    model_params.write_relock_file(model_params.relock_words(parameters), folder / f"relock{suffix}.hex")
+
+
 def run_cases():
     """Figures of the case run, as (name, value) pairs."""
     folder = work_folder()
     parameters = model_params.read(PARAMETERS)
-    model_params.write_model_file(parameters, folder / "params.txt")
-    model_params.write_register_file(model_params.register_writes(parameters), folder / "settings.hex")
-    model_params.write_relock_file(model_params.relock_words(parameters), folder / "relock.hex")
+    write_corner(parameters, folder)
+    write_corner(model_params.read(SS_HOT), folder, "_ss_hot")
     ratio = model_params.worst_relock_ratio(parameters)
     select, trim, residue = model_params.relock_setting(parameters, ratio)
     print(f"relock case at N {ratio}: delay select {select}, trim {trim}, residue {residue:.1f} ps")
@@ -202,7 +210,10 @@ def run_cases():
     sources = [ROOT / "model" / f"{name}.sv" for name in MODEL] + rtl_sources()
     returncode, log = compile_and_run(folder, "logic_bench_tb", sources,
                                       ["+params=params.txt", "+settings=settings.hex",
-                                       "+relock=relock.hex", f"+relock_ratio={ratio}"])
+                                       "+relock=relock.hex", f"+relock_ratio={ratio}",
+                                       "+params_ss_hot=params_ss_hot.txt",
+                                       "+settings_ss_hot=settings_ss_hot.hex",
+                                       "+relock_ss_hot=relock_ss_hot.hex"])
     print(log, end="")
     cases, failed = parse_cases(returncode, log)
     failures, listed = judge_misses(log, failed)

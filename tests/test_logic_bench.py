@@ -219,6 +219,6 @@ def test_logic_bench_passes(work, capsys):
     assert bench.main(["logic_bench.py", "cases", "reset"]) == 0
     out = capsys.readouterr().out
     cases = int(re.search(r"^cases = (\d+)$", out, re.M).group(1))
-    assert cases >= 8
+    assert cases >= 15
     assert re.search(r"^failures = 0$", out, re.M), out
     assert re.search(r"^reset_unknowns = 0$", out, re.M), out

@@ -118,6 +118,13 @@ module logic_bench_tb;
         return count;
     endfunction
 
+    function automatic int coarse_changes(input int first, input int last);
+        int count = 0;
+        for (int n = first + 1; n <= last; n++)
+            if (coarse_log[n] != coarse_log[n - 1]) count++;
+        return count;
+    endfunction
+
     function automatic int band_changes(input int first, input int last, input int step);
         int count = 0;
         for (int n = first + 1; n <= last; n++)
@@ -133,6 +140,9 @@ module logic_bench_tb;
     string       parameter_file;
     string       settings_file;
     string       relock_file;
+    string       ss_hot_parameter_file;
+    string       ss_hot_settings_file;
+    string       ss_hot_relock_file;
     logic [21:0] settings [0:26];
     logic [15:0] relock_words [8:16];
     int          relock_ratio = 16;
@@ -144,8 +154,11 @@ module logic_bench_tb;
         if (!$value$plusargs("params=%s", parameter_file)
             || !$value$plusargs("settings=%s", settings_file)
             || !$value$plusargs("relock=%s", relock_file)
-            || !$value$plusargs("relock_ratio=%d", relock_ratio))
-            $fatal(1, "needs +params=FILE, +settings=FILE, +relock=FILE and +relock_ratio=N");
+            || !$value$plusargs("relock_ratio=%d", relock_ratio)
+            || !$value$plusargs("params_ss_hot=%s", ss_hot_parameter_file)
+            || !$value$plusargs("settings_ss_hot=%s", ss_hot_settings_file)
+            || !$value$plusargs("relock_ss_hot=%s", ss_hot_relock_file))
+            $fatal(1, "needs +params=FILE, +settings=FILE, +relock=FILE, +relock_ratio=N and the same files at ss_hot");
         $readmemh(settings_file, settings);
         $readmemh(relock_file, relock_words);
         foreach (settings[i])
@@ -179,6 +192,17 @@ module logic_bench_tb;
             @(posedge clk);
             #4 cycles++;
         end
+    endtask
+
+    // model, gain words and relock words of one corner
+    task automatic use_corner(input string parameters, input string gains, input string relock);
+        model.load(parameters);
+        $readmemh(gains, settings);
+        $readmemh(relock, relock_words);
+        foreach (settings[i])
+            if ($isunknown(settings[i])) $fatal(1, "register settings missing in %s", gains);
+        foreach (relock_words[i])
+            if ($isunknown(relock_words[i])) $fatal(1, "relock words missing in %s", relock);
     endtask
 
     task automatic set_speed(input real speed);
@@ -333,6 +357,9 @@ module logic_bench_tb;
         // ------------------------------------------------------------- band ends
         band_end_case(30, 16);
         band_end_case(0, 8);
+
+        // ------------------------------------------------------------- former hole at ss_hot
+        ss_hot_hole_case();
 
         // an assertion between cases would belong to no case
         if (model.assertion_failures != attributed)
@@ -580,6 +607,77 @@ module logic_bench_tb;
         check($sformatf("%0d cycles away from the end band", wrapped), wrapped == 0);
         end_case();
         model.load(parameter_file);
+        set_speed(1.0);
+    endtask
+
+    // ----------------------------------------------------------------- former hole at ss_hot
+    // With X = 294 on every boundary and H = 36, the ss_hot staircase left
+    // no code between P(27, 258) and P(26, 511). The ring is scaled so that
+    // the target of one ratio lies mid-way in that gap. The loop must lock
+    // from a cold start and hold its band over the last cycles of the run.
+    localparam int FORMER_X          = 294;
+    localparam int FORMER_HYSTERESIS = 36;
+    localparam int LAST_CYCLES       = 64;
+
+    task automatic ss_hot_hole_case();
+        int  cycles;
+        int  mark;
+        int  ratio;
+        int  lock_coarse;
+        int  lock_fine;
+        int  x_26;
+        int  hysteresis;
+        int  held_code;
+        real slow_end;
+        real fast_end;
+        real middle;
+        real target;
+        real speed;
+        real gap;
+        real former_gap;
+        begin_case("ss_hot_hole_k26");
+        use_corner(ss_hot_parameter_file, ss_hot_settings_file, ss_hot_relock_file);
+        set_speed(1.0);
+        slow_end   = model.main_dco.period_of(26, 511);
+        fast_end   = model.main_dco.period_of(27, FORMER_X - FORMER_HYSTERESIS);
+        former_gap = slow_end - fast_end;
+        middle     = (slow_end + fast_end) / 2.0;
+        ratio      = $rtoi(20000.0 / middle + 0.5);
+        target     = 20000.0 / ratio;
+        speed      = middle / target;
+        $display("     %s: N %0d, ring speed %.4f, target at %.1f ps of the model, between %.1f and %.1f ps",
+                 case_name, ratio, speed, middle, fast_end, slow_end);
+
+        set_speed(speed);
+        cold_start(ratio, 8000, cycles, fine_gain(target, 1.0) / fine_gain(target, speed));
+        lock_coarse = model.word_coarse();
+        lock_fine   = model.word_fine();
+        check("locked", locked && mode == TRACK);
+        mark = cycle;
+        wait_cycles(400);
+        check($sformatf("lock held over the last %0d cycles", LAST_CYCLES),
+              lock_held(cycle - LAST_CYCLES, cycle - 1) && mode == TRACK);
+        check($sformatf("no band crossing in the last %0d cycles", LAST_CYCLES),
+              coarse_changes(cycle - LAST_CYCLES, cycle - 1) == 0);
+
+        // gap at boundary 26 with the codes the logic holds, at ring speed 1
+        x_26       = model.boundary_x(26);
+        hysteresis = model.logic_core.hysteresis;
+        held_code  = x_26 > hysteresis ? x_26 - hysteresis : 0;
+        gap        = speed * (model.main_dco.period_of(26, 511) - model.main_dco.period_of(27, held_code));
+        $display("     %s: lock after %0d cycles at (%0d, %0d), at (%0d, %0d) %0d cycles later", case_name,
+                 cycles, lock_coarse, lock_fine, model.word_coarse(), model.word_fine(), cycle - mark);
+        $display("     %s: calibrated band %0d, x_code %0d, x_above %0d, x_below %0d, cal_fail %0d",
+                 case_name, model.calibrated_band, model.logic_core.x_code, model.logic_core.x_above,
+                 model.logic_core.x_below, cal_fail);
+        $display("     %s: %0d borrows and %0d carries after lock, %0d band changes in the last %0d cycles",
+                 case_name, band_changes(mark, cycle - 1, -1), band_changes(mark, cycle - 1, 1),
+                 coarse_changes(cycle - LAST_CYCLES, cycle - 1), LAST_CYCLES);
+        $display("     %s: P(26, 511) - P(27, X - H) = %.1f ps with X %0d and H %0d, %.1f ps with X %0d and H %0d",
+                 case_name, gap, x_26, hysteresis, former_gap, FORMER_X, FORMER_HYSTERESIS);
+        end_case();
+
+        use_corner(parameter_file, settings_file, relock_file);
         set_speed(1.0);
     endtask
 
