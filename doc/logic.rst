@@ -1297,10 +1297,12 @@ run, so that it must leave the list. The cases are listed below.
        while lock holds, and a drift past the end of the range must hold
        the code at (30, 511) or (0, 0) with no wrap
    * - ``ss_hot_hole_k26``
-     - Model at ss_hot, ring scaled so that the target of the nearest ratio
-       lies mid-way between P(27, 258) and P(26, 511), the gap that X = 294
-       and H = 36 left at boundary 26. Cold start, lock, then 400 cycles of
-       tracking with lock held and no band change over the last 64
+     - Model at ss_hot, ring scaled so that the target of N = 11 lies
+       mid-way between P(27, 258) and P(26, 511), the gap that X = 294 and
+       H = 36 left at boundary 26. The target of N = 16 must then lie in
+       band 29. Cold start at N = 16 calibrated at band 29, ratio change to
+       N = 11 with no band search, lock, then 400 cycles of tracking with
+       lock held and no band change over the last 64
 
 The figures below come from a run of ``python3 scripts/logic_bench.py
 cases`` on the change that brought the handover pulse and the gear into
@@ -1363,16 +1365,20 @@ instant against the target, so it holds the loop's own wander.
      - pass
      - Lock at (1, 367), one borrow and one carry, largest error 7 steps
 
-Case ``ss_hot_hole_k26`` was added after that run and passed in its first
-run. It ran at N = 11 with the ring at 0.9663 of its speed, so that the
-target lay at 1756.9 ps of the model, inside the 31.6 ps gap between
-1741.1 and 1772.7 ps. Calibration took band 27 and found x_code = 252,
-x_above = 232 and x_below = 224. The loop locked after 1497 cycles at (27,
-236) and stayed there for 400 cycles with no borrow or carry. Boundary 26
-lies below the calibrated band, so it took x_below. With X = 224 and H = 80,
-P(26, 511) - P(27, X - H) is -50.2 ps, and no gap remains. With the far code
-(X = 252) it would be -30.1 ps, and with X = 294 and H = 80 it would be
--0.7 ps.
+Case ``ss_hot_hole_k26`` was added after that run. It passed in a run of
+``python3 scripts/logic_bench.py cases`` on the change that moved its
+calibration to band 29. The ring ran at 0.9663 of its speed, which put the
+target of N = 11 at 1756.9 ps of the model, inside the 31.6 ps gap between
+1741.1 and 1772.7 ps, and the target of N = 16 in band 29 (1550.8 to
+1197.8 ps of the scaled model). The cold start at N = 16 locked after 1097
+cycles at (29, 435). Calibration took band 29 and found x_code = 234,
+x_above = 241 and x_below = 214. Boundary 26 lies three bands below the
+calibrated band and takes x_code. The table code interpolated for N = 11
+was (26, 509). After the ratio write, the frequency-locked step carried
+once across boundary 26, and the lock flag rose 54 cycles after the write
+with the code at (27, 237). The code stayed there for 400 cycles with no
+borrow or carry. With X = 234 and H = 80, P(26, 511) - P(27, X - H) is
+-43.6 ps and no gap remains. With X = 294 and H = 36 it is 31.6 ps.
 
 Before the repeated pull of section 7.5, ``ratio_8_to_9`` missed. The code
 interpolated for N = 9 was 0.77 % slow, one pull of four steps of drift

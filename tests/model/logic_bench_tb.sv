@@ -133,6 +133,16 @@ module logic_bench_tb;
         return count;
     endfunction
 
+    // band steps while acquiring or tracking, as the model counts crossings
+    function automatic int crossings(input int first, input int last, input int step);
+        int count = 0;
+        for (int n = first + 1; n <= last; n++)
+            if (coarse_log[n] - coarse_log[n - 1] == step
+                && (mode_log[n] == TRACK || mode_log[n] == ACQUIRE)
+                && (mode_log[n - 1] == TRACK || mode_log[n - 1] == ACQUIRE)) count++;
+        return count;
+    endfunction
+
     // ======================================================================= settings
     int          cold_ratios [0:2] = '{8, 12, 16};
     int          ratio_from  [0:3] = '{8, 9, 16, 15};
@@ -613,18 +623,33 @@ module logic_bench_tb;
     // ----------------------------------------------------------------- former hole at ss_hot
     // With X = 294 on every boundary and H = 36, the ss_hot staircase left
     // no code between P(27, 258) and P(26, 511). The ring is scaled so that
-    // the target of one ratio lies mid-way in that gap. The loop must lock
-    // from a cold start and hold its band over the last cycles of the run.
+    // the target of N = 11 lies mid-way in that gap. The cold start runs at
+    // N = 16, whose target then lies in band 29, so that boundary 26 is not
+    // calibrated and takes x_code. The ratio is then changed to N = 11, and
+    // the loop must lock there and hold its band over the last cycles.
     localparam int FORMER_X          = 294;
     localparam int FORMER_HYSTERESIS = 36;
+    localparam int HOLE_RATIO        = 11;
+    localparam int START_RATIO       = 16;
+    localparam int START_BAND        = 29;
+    localparam int HOLD_CYCLES       = 400;
     localparam int LAST_CYCLES       = 64;
+
+    // slowest band that reaches a period at F = 511, as band search takes it
+    function automatic int band_of(input real period);
+        for (int k = 0; k <= 30; k++)
+            if (model.main_dco.period_of(k, 511) <= period) return k;
+        return 30;
+    endfunction
 
     task automatic ss_hot_hole_case();
         int  cycles;
         int  mark;
-        int  ratio;
+        int  start_band;
         int  lock_coarse;
         int  lock_fine;
+        int  table_coarse;
+        int  table_fine;
         int  x_26;
         int  hysteresis;
         int  held_code;
@@ -632,47 +657,78 @@ module logic_bench_tb;
         real fast_end;
         real middle;
         real target;
+        real start_target;
         real speed;
         real gap;
         real former_gap;
         begin_case("ss_hot_hole_k26");
         use_corner(ss_hot_parameter_file, ss_hot_settings_file, ss_hot_relock_file);
         set_speed(1.0);
-        slow_end   = model.main_dco.period_of(26, 511);
-        fast_end   = model.main_dco.period_of(27, FORMER_X - FORMER_HYSTERESIS);
-        former_gap = slow_end - fast_end;
-        middle     = (slow_end + fast_end) / 2.0;
-        ratio      = $rtoi(20000.0 / middle + 0.5);
-        target     = 20000.0 / ratio;
-        speed      = middle / target;
+
+        // ring speed for the target of N = 11 in the former gap
+        slow_end     = model.main_dco.period_of(26, 511);
+        fast_end     = model.main_dco.period_of(27, FORMER_X - FORMER_HYSTERESIS);
+        former_gap   = slow_end - fast_end;
+        middle       = (slow_end + fast_end) / 2.0;
+        target       = 20000.0 / HOLE_RATIO;
+        start_target = 20000.0 / START_RATIO;
+        speed        = middle / target;
         $display("     %s: N %0d, ring speed %.4f, target at %.1f ps of the model, between %.1f and %.1f ps",
-                 case_name, ratio, speed, middle, fast_end, slow_end);
+                 case_name, HOLE_RATIO, speed, middle, fast_end, slow_end);
 
         set_speed(speed);
-        cold_start(ratio, 8000, cycles, fine_gain(target, 1.0) / fine_gain(target, speed));
+        start_band = band_of(start_target);
+        $display("     %s: N %0d, target %.1f ps in band %0d of the scaled model (%.1f to %.1f ps)",
+                 case_name, START_RATIO, start_target, start_band,
+                 model.main_dco.period_of(start_band, 0), model.main_dco.period_of(start_band, 511));
+        check($sformatf("target of N %0d in band %0d", START_RATIO, START_BAND), start_band == START_BAND);
+
+        // cold start and calibration at N = 16
+        cold_start(START_RATIO, 8000, cycles, fine_gain(target, 1.0) / fine_gain(target, speed));
+        wait_cycles(40);
+        table_coarse = model.logic_core.ratio_table.coarse_table[HOLE_RATIO - 8];
+        table_fine   = model.logic_core.ratio_table.fine_table[HOLE_RATIO - 8];
+        $display("     %s: N %0d lock after %0d cycles at (%0d, %0d), table code of N %0d (%0d, %0d)",
+                 case_name, START_RATIO, cycles, model.word_coarse(), model.word_fine(), HOLE_RATIO,
+                 table_coarse, table_fine);
+        $display("     %s: calibrated band %0d, x_code %0d, x_above %0d, x_below %0d, cal_fail %0d",
+                 case_name, model.logic_core.cal_band, model.logic_core.x_code, model.logic_core.x_above,
+                 model.logic_core.x_below, cal_fail);
+        check($sformatf("locked at N %0d first", START_RATIO), locked && mode == TRACK);
+        check($sformatf("calibrated at band %0d", START_BAND),
+              model.logic_core.cal_band == START_BAND && model.calibrated_band == START_BAND
+              && model.logic_core.cross_enable && !cal_fail);
+
+        // ratio change to N = 11
+        mark = cycle;
+        write_register(6'h01, 16'(HOLE_RATIO));
+        wait_loss(20, cycles);
+        wait_lock(4000, cycles);
         lock_coarse = model.word_coarse();
         lock_fine   = model.word_fine();
-        check("locked", locked && mode == TRACK);
-        mark = cycle;
-        wait_cycles(400);
+        check($sformatf("lock again at N %0d", HOLE_RATIO),
+              locked && mode == TRACK && model.div_n == HOLE_RATIO && lock_rise(mark) >= 0);
+        check("no band search", visits(SEARCH, mark, cycle - 1) == 0);
+        $display("     %s: N %0d lock flag after %0d cycles at (%0d, %0d), %0d carries, %0d borrows, %0d searches",
+                 case_name, HOLE_RATIO, lock_rise(mark), lock_coarse, lock_fine, crossings(mark, cycle - 1, 1),
+                 crossings(mark, cycle - 1, -1), visits(SEARCH, mark, cycle - 1));
+
+        // hold
+        wait_cycles(HOLD_CYCLES);
         check($sformatf("lock held over the last %0d cycles", LAST_CYCLES),
               lock_held(cycle - LAST_CYCLES, cycle - 1) && mode == TRACK);
         check($sformatf("no band crossing in the last %0d cycles", LAST_CYCLES),
               coarse_changes(cycle - LAST_CYCLES, cycle - 1) == 0);
+        $display("     %s: at (%0d, %0d) %0d cycles later, %0d carries and %0d borrows in tracking, %0d band changes in the last %0d",
+                 case_name, model.word_coarse(), model.word_fine(), HOLD_CYCLES,
+                 band_changes(mark, cycle - 1, 1), band_changes(mark, cycle - 1, -1),
+                 coarse_changes(cycle - LAST_CYCLES, cycle - 1), LAST_CYCLES);
 
         // gap at boundary 26 with the codes the logic holds, at ring speed 1
         x_26       = model.boundary_x(26);
         hysteresis = model.logic_core.hysteresis;
         held_code  = x_26 > hysteresis ? x_26 - hysteresis : 0;
         gap        = speed * (model.main_dco.period_of(26, 511) - model.main_dco.period_of(27, held_code));
-        $display("     %s: lock after %0d cycles at (%0d, %0d), at (%0d, %0d) %0d cycles later", case_name,
-                 cycles, lock_coarse, lock_fine, model.word_coarse(), model.word_fine(), cycle - mark);
-        $display("     %s: calibrated band %0d, x_code %0d, x_above %0d, x_below %0d, cal_fail %0d",
-                 case_name, model.calibrated_band, model.logic_core.x_code, model.logic_core.x_above,
-                 model.logic_core.x_below, cal_fail);
-        $display("     %s: %0d borrows and %0d carries after lock, %0d band changes in the last %0d cycles",
-                 case_name, band_changes(mark, cycle - 1, -1), band_changes(mark, cycle - 1, 1),
-                 coarse_changes(cycle - LAST_CYCLES, cycle - 1), LAST_CYCLES);
         $display("     %s: P(26, 511) - P(27, X - H) = %.1f ps with X %0d and H %0d, %.1f ps with X %0d and H %0d",
                  case_name, gap, x_26, hysteresis, former_gap, FORMER_X, FORMER_HYSTERESIS);
         end_case();
