@@ -98,7 +98,7 @@ module registers (
             ratio         <= 5'd16;
             ratio_written <= 1'b0;
             x_start       <= 9'd192;
-            guard         <= 6'd28;
+            guard         <= 6'd40;
             near_guard    <= 6'd8;
             hysteresis    <= 9'd80;
             enable_delay  <= '0;

@@ -28,6 +28,10 @@ SLOWEST_PERIOD = 2.5e-9
 STAIR_WINDOW  = 4.0
 STAIR_PERIODS = 2
 
+# Standard errors added to each boundary's rise, so that the monotonic
+# figure carries its own error
+RISE_SIGMAS = 3
+
 
 class BenchFailure(Exception):
     pass
@@ -93,6 +97,25 @@ def largest_hole(top, held):
     if not holes:
         raise BenchFailure("no boundary with both periods of a hole")
     return max(holes)
+
+
+def largest_rise_bound(top, compensated, errors, sigmas=RISE_SIGMAS):
+    """Largest period(K + 1, X) - period(K, 511) plus sigmas standard errors.
+
+    errors maps K to the standard error of that boundary's change. Returns
+    (bound, K, rise, error) of the boundary with the largest bound.
+    """
+    bounds = []
+    for coarse in sorted(top):
+        if coarse + 1 not in compensated:
+            continue
+        if coarse not in errors or not math.isfinite(errors[coarse]) or errors[coarse] < 0:
+            raise BenchFailure(f"boundary {coarse} has no standard error")
+        rise = compensated[coarse + 1] - top[coarse]
+        bounds.append((rise + sigmas * errors[coarse], coarse, rise, errors[coarse]))
+    if not bounds:
+        raise BenchFailure("no boundary with both periods of a rise")
+    return max(bounds)
 
 
 def largest_landing_step(top, compensated):
@@ -189,8 +212,9 @@ def bench(corner):
     rise, rise_band, drop, drop_band = calibrate.boundary_steps(top, compensated)
     hole, hole_band = largest_hole(top, held)
     landing_step, landing_band = largest_landing_step(top, compensated)
-    rise_error = math.sqrt(period_errors[(rise_band, FINE_MAX)] ** 2
-                           + period_errors[(rise_band + 1, landing(rise_band))] ** 2)
+    change_errors = {coarse: math.hypot(period_errors[(coarse, FINE_MAX)], period_errors[(coarse + 1, landing(coarse))])
+                     for coarse in top}
+    bound, bound_band, bound_rise, bound_error = largest_rise_bound(top, compensated, change_errors)
 
     # Calibrated boundaries alone, on their own codes
     for name, lower in calibrate.boundary_codes(result.band):
@@ -204,9 +228,13 @@ def bench(corner):
         wave.figure(f"start_difference_{name}_ps",
                     start_difference({**result.races, **stair.races}, periods, held, moved) * 1e12)
 
-    wave.figure("period_rise_ps", rise * 1e12)
-    wave.figure("period_rise_k", rise_band)
-    wave.figure("period_rise_error_ps", rise_error * 1e12)
+    wave.figure("period_rise_ps", bound * 1e12)
+    wave.figure("period_rise_k", bound_band)
+    wave.figure("period_rise_measured_ps", bound_rise * 1e12)
+    wave.figure("period_rise_error_ps", bound_error * 1e12)
+    wave.figure("period_rise_sigmas", RISE_SIGMAS)
+    wave.figure("rise_max_ps", rise * 1e12)
+    wave.figure("rise_max_k", rise_band)
     wave.figure("drop_max_ps", drop * 1e12)
     wave.figure("drop_max_k", drop_band)
     wave.figure("hysteresis", calibrate.HYSTERESIS)

@@ -162,6 +162,15 @@ def test_hysteresis_matches_the_reset_value_of_its_register():
     assert int(reset.group(1)) == cal.HYSTERESIS
 
 
+def test_guard_matches_the_reset_value_of_its_register_and_the_logic_bench():
+    text = (cal.deck.ROOT / "rtl" / "registers.sv").read_text()
+    reset = re.search(r"\bguard\s*<=\s*6'd(\d+);", text)
+    assert reset is not None
+    assert int(reset.group(1)) == cal.GUARD
+    bench_text = (cal.deck.ROOT / "tests" / "model" / "logic_bench_tb.sv").read_text()
+    assert re.search(r"localparam int GUARD\s*=\s*(\d+);", bench_text).group(1) == str(cal.GUARD)
+
+
 def test_final_code_fails_where_a_present_boundary_failed():
     assert cal.final_code((True, None), (True, 60)) is None
     assert cal.final_code((True, 60), (True, None)) is None
@@ -524,3 +533,25 @@ def test_staircase_times_each_calibrated_boundary_at_its_own_code():
     periods = {code: 1e-9 for code in codes}
     top, compensated, _ = bench.boundary_periods(periods, lambda lower: cal.boundary_x(lower, 27, 268, near), 24, 28)
     assert sorted(compensated) == [25, 26, 27, 28]
+
+
+def test_rise_bound_carries_three_standard_errors():
+    bound, coarse, rise, error = bench.largest_rise_bound({20: 1000e-12}, {21: 999e-12}, {20: 1e-12})
+    assert bound == pytest.approx(2e-12)
+    assert (coarse, rise, error) == (20, pytest.approx(-1e-12), 1e-12)
+
+
+def test_rise_bound_picks_the_largest_bound_in_either_order():
+    top = {20: 1000e-12, 21: 900e-12}
+    compensated = {21: 998e-12, 22: 896e-12}
+    assert bench.largest_rise_bound(top, compensated, {20: 0.5e-12, 21: 2e-12})[:2] == (pytest.approx(2e-12), 21)
+    assert bench.largest_rise_bound(top, compensated, {20: 2e-12, 21: 0.5e-12})[:2] == (pytest.approx(4e-12), 20)
+
+
+def test_rise_bound_refuses_a_missing_or_garbled_error():
+    with pytest.raises(bench.BenchFailure):
+        bench.largest_rise_bound({20: 1000e-12}, {21: 999e-12}, {})
+    with pytest.raises(bench.BenchFailure):
+        bench.largest_rise_bound({20: 1000e-12}, {21: 999e-12}, {20: float("nan")})
+    with pytest.raises(bench.BenchFailure):
+        bench.largest_rise_bound({20: 1000e-12}, {23: 999e-12}, {20: 1e-12})
