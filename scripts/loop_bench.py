@@ -37,7 +37,6 @@ REF_PERIOD   = 20e-9
 RATIO        = 16
 TARGET       = REF_PERIOD / RATIO
 RATIOS       = range(16, 7, -1)
-NEAR_CODES   = 30
 HYSTERESIS   = calibrate.HYSTERESIS
 START_ERROR  = 200e-12
 START_STEPS  = 4
@@ -51,6 +50,12 @@ ENABLE_AT    = 2e-9
 COSIM_DELAY  = 300e-12
 BRIDGE_DELAY = 10e-12
 BRIDGE_EDGE  = 60e-12
+
+# Phase drift a reference cycle allowed to a start. The first frequency-locked
+# step acts on about the fourth fb edge, and the phase starts START_ERROR
+# against the drift, so four cycles of this drift stay inside the smallest
+# TDC range of the corners (about 340 ps at ff_cold).
+DRIFT_NEAR   = 120e-12
 
 # Time steps a DCO period at 800 MHz. The loop only needs its period held
 # well inside its correction range, and the fits run at the same step, so
@@ -378,11 +383,13 @@ def estimated_landing(periods, lower, guard=calibrate.NEAR_GUARD):
     return min(deck.FINE_MAX, int(round(middle)) + guard)
 
 
-def ratio_distances(periods, ratios=RATIOS):
-    """Start distance in codes of every ratio whose lock lies between measured band ends.
+def ratio_drifts(periods, ratios=RATIOS):
+    """Phase drift a reference cycle of every ratio's start, from band periods alone.
 
-    A ratio is left out where its lock or the boundary beside it was not
-    measured.
+    The drift is N times the start's period offset from the ratio's target,
+    so it holds the boundary's step that a distance in codes leaves out. A
+    ratio is left out where its lock, its start or the boundary beside it
+    was not measured.
     """
     law = BandLaw(complete_bands(periods))
     tops = sorted({coarse for coarse, fine in periods if fine == deck.FINE_MAX})
@@ -391,27 +398,28 @@ def ratio_distances(periods, ratios=RATIOS):
     def landing(lower):
         return deck.FINE_MAX if lower < tops[0] else estimated_landing(periods, lower)
 
-    distances = {}
+    drifts = {}
     for ratio in ratios:
+        target = REF_PERIOD / ratio
         try:
-            lock = law.lock(REF_PERIOD / ratio)
+            lock = law.lock(target)
             start = choose_start(tops, lock, landing, margin=start_margin(ratio))
+            drifts[ratio] = ratio * abs(law.period(start.coarse, start.fine) - target)
         except BenchError:
             continue
-        distances[ratio] = start.distance
-    return distances
+    return drifts
 
 
-def choose_ratio(distances, near=NEAR_CODES):
-    """800 MHz where its lock lies near a boundary, else the ratio nearest one.
+def choose_ratio(drifts, near=DRIFT_NEAR):
+    """800 MHz where its start drifts little, else the ratio whose start drifts least.
 
-    Of two ratios at the same distance the higher is taken.
+    Of two ratios with the same drift the higher is taken.
     """
-    if not distances:
-        raise BenchError("no ratio has its lock between measured band ends")
-    if RATIO in distances and distances[RATIO] <= near:
+    if not drifts:
+        raise BenchError("no ratio has its lock and start between measured band ends")
+    if RATIO in drifts and drifts[RATIO] <= near:
         return RATIO
-    return min(distances, key=lambda ratio: (distances[ratio], -ratio))
+    return min(drifts, key=lambda ratio: (drifts[ratio], -ratio))
 
 
 def known_bands(measured, target):
@@ -909,25 +917,25 @@ def main():
         bands = calibrate.band_periods(corner.header, corner.netlist, corner.vdd, calibration_dir, TARGET,
                                        calibrate.start_scale(corner.vdd))
         measured = bands[0]
-        distances = ratio_distances(measured.periods, [RATIO])
-        if not (RATIO in distances and distances[RATIO] <= NEAR_CODES):
+        drifts = ratio_drifts(measured.periods, [RATIO])
+        if not (RATIO in drifts and drifts[RATIO] <= DRIFT_NEAR):
             scale = calibrate.fitted_scale(measured.periods)
             codes = lower_band_codes(measured.periods, scale)
             found = calibrate.period_run(corner.header, corner.netlist, corner.vdd, calibration_dir, codes,
                                          "lower", lambda k, f: calibrate.estimate_period(k, f, scale))
             for part in ("periods", "errors", "races"):
                 getattr(measured, part).update(getattr(found, part))
-            distances = ratio_distances(measured.periods)
+            drifts = ratio_drifts(measured.periods)
     except calibrate.CalibrationError as error:
         raise BenchError(f"ratio choice: {error}") from None
-    ratio = choose_ratio(distances)
+    ratio = choose_ratio(drifts)
     target = REF_PERIOD / ratio
     # The calibration reuses the band ends already timed where they hold
     # its band, and times them itself where they do not.
     bands = known_bands(measured, target)
     figure("ratio_cpu_minutes", deck.child_cpu() - cpu)
-    for each, distance in sorted(distances.items()):
-        figure(f"start_distance_n{each}", distance)
+    for each, drift in sorted(drifts.items()):
+        figure(f"start_drift_n{each}_ps", drift * 1e12)
     figure("ratio", ratio)
 
     # transistor calibration at the ratio's band
@@ -1015,6 +1023,7 @@ def main():
     figure("start_k", start.coarse)
     figure("start_f", start.fine)
     figure("start_distance", start.distance)
+    figure("start_drift_ps", ratio * (law.period(start.coarse, start.fine) - target) * 1e12)
     figure("planned_error_ps", planned * 1e12)
 
     cpu = deck.child_cpu()

@@ -189,13 +189,13 @@ def test_landing_is_the_meeting_code_plus_the_near_guard():
         bench.estimated_landing({(5, 511): 1000e-12, (6, 0): 900e-12, (6, 511): 1100e-12}, 5)
 
 
-def test_ratio_is_800_mhz_when_near_and_else_the_nearest():
-    assert bench.choose_ratio({16: 10, 12: 2}) == 16
-    assert bench.choose_ratio({16: 106, 12: 9, 9: 40}) == 12
-    assert bench.choose_ratio({9: 40, 12: 9, 16: 106}) == 12
-    assert bench.choose_ratio({12: 9, 13: 9}) == 13
-    assert bench.choose_ratio({13: 9, 12: 9}) == 13
-    assert bench.choose_ratio({16: 31, 10: 30}, near=30) == 10
+def test_ratio_is_800_mhz_when_its_start_drifts_little_and_else_the_least_drifting():
+    assert bench.choose_ratio({16: 100e-12, 12: 20e-12}) == 16
+    assert bench.choose_ratio({16: 300e-12, 12: 90e-12, 9: 200e-12}) == 12
+    assert bench.choose_ratio({9: 200e-12, 12: 90e-12, 16: 300e-12}) == 12
+    assert bench.choose_ratio({12: 90e-12, 13: 90e-12}) == 13
+    assert bench.choose_ratio({13: 90e-12, 12: 90e-12}) == 13
+    assert bench.choose_ratio({16: 121e-12, 10: 119e-12}, near=120e-12) == 10
     with pytest.raises(bench.BenchError):
         bench.choose_ratio({})
 
@@ -210,22 +210,34 @@ def linear_bands(low, high, top_only):
     return periods
 
 
-def test_ratio_distances_follow_the_lock_code():
-    # (K, 511) meets band K + 1 at F = 391, so every landing is 399; from
-    # below a lock at F lies F + 1 + margin - 399 codes away, from above
-    # 512 - H + margin - F
+def test_ratio_drifts_are_n_times_the_start_period_offset():
+    # (K, 511) meets band K + 1 at F = 391, so every landing is 399; the
+    # start lies beside the nearer band edge and 0.5 ps a code gives its
+    # period
     periods = linear_bands(10, 20, 9)
     assert bench.estimated_landing(periods, 14) == 399
-    distances = bench.ratio_distances(periods, [16, 12])
+    drifts = bench.ratio_drifts(periods, [16, 12])
+    law = bench.BandLaw(bench.complete_bands(periods))
     for ratio in (16, 12):
-        coarse, fine = bench.BandLaw(bench.complete_bands(periods)).lock(20e-9 / ratio)
+        coarse, fine = law.lock(20e-9 / ratio)
         margin = bench.start_margin(ratio)
-        below = fine + 1 + margin - 399 if coarse > 10 else None
-        above = 512 - bench.HYSTERESIS + margin - fine if coarse < 20 else None
-        expected = min(value for value in (below, above) if value is not None and value > 0)
-        assert distances[ratio] == pytest.approx(expected)
+        below = (coarse - 1, 511 - margin) if coarse > 10 else None
+        above = (coarse + 1, 399 - bench.HYSTERESIS + margin) if coarse < 20 else None
+        below_codes = fine + 1 + margin - 399 if below else None
+        above_codes = 512 - bench.HYSTERESIS + margin - fine if above else None
+        options = [(codes, start) for codes, start in ((below_codes, below), (above_codes, above))
+                   if codes is not None and codes > 0]
+        start = min(options)[1]
+        expected = ratio * abs(law.period(*start) - 20e-9 / ratio)
+        assert drifts[ratio] == pytest.approx(expected)
+    # at N = 16 the lock (19, 420) lies 12 + margin codes under the start
+    # (20, 319 + margin), which runs 9.5 + 0.5 margin ps a period fast
+    coarse, fine = law.lock(20e-9 / 16)
+    assert (coarse, round(fine)) == (19, 420)
+    margin = bench.start_margin(16)
+    assert drifts[16] == pytest.approx(16 * (9.5 + 0.5 * margin) * 1e-12)
     # a lock outside the measured bands is left out
-    assert bench.ratio_distances(periods, [8]) == {}
+    assert bench.ratio_drifts(periods, [8]) == {}
 
 
 def test_lower_band_codes_reach_under_the_slowest_ratio():
