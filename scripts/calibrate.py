@@ -39,6 +39,7 @@ SEARCH_LIMIT     = 10          # comparisons a pass before the search gives up
 BISECT_WIDTH     = 4           # codes of a bracket halved, not cut by its leads
 SPINE_LOAD       = 150e-15
 STEPS            = 50          # time steps in the shortest period of a transient
+LONGEST_STEP     = 10e-12      # largest time step of any transient
 EDGE             = 40e-12      # driver input ramp
 START            = 0.3e-9      # enable rise of every transient
 RELEASE          = 0.1e-9      # counter reset and arbiter clear release
@@ -369,7 +370,7 @@ class Periods:
 
 
 def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, window=WINDOW,
-               count=MEAN_PERIODS, raced=None):
+               count=MEAN_PERIODS, raced=None, longest=LONGEST_STEP):
     """Period of each code at the main DCO output, and the time to its judged fb edge.
 
     Every code runs in its own transient from the operating point, so the
@@ -389,7 +390,7 @@ def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, windo
         period = period_of(*code)
         raced_code = raced is None or code in raced
         stop = START + (max(window, WINDOW) if raced_code else window) * period
-        step = time_step(period)
+        step = time_step(period, longest=longest)
         stops.append(stop)
         commands += [netlist.alter(node, [item], EDGE) for node, item in code_events("main", 0.0, code).items()]
         commands += [netlist.alter("main_en", [(0.0, 0), (START, 1)], EDGE),
@@ -410,14 +411,16 @@ def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, windo
     return result
 
 
-def time_step(period, steps=STEPS, longest=TARGET_PERIOD):
-    """Time step of a period run: a fiftieth of the period, and no longer than at 800 MHz.
+def time_step(period, steps=STEPS, longest=LONGEST_STEP):
+    """Time step of a transient: a fiftieth of its shortest period, and at most 10 ps.
 
     The ring's edges take the same time in every band, so a step that
-    follows a slow band's period resolves them worse. A fiftieth of 2.4 ns
-    moved periods by up to 25 ps from one cycle to the next at tt.
+    follows a slow band's period resolves them worse. At a 25 ps cap the
+    periods of one code alternated by up to 11 ps, their standard error
+    reached 5.5 ps, and X came out 5 to 8 codes lower than at 10 ps, where
+    the standard error is at most 0.3 ps (scratch runs calA_tt and calC_tt).
     """
-    return min(period, longest) / steps
+    return min(period / steps, longest)
 
 
 def race_time(fb_rises, begin, end, edge=COMPARE_EDGE):
@@ -569,9 +572,10 @@ class Bench:
     nodes unlike those after a REF cycle at rest.
     """
 
-    def __init__(self, header, netlist_path, vdd, workdir, law):
+    def __init__(self, header, netlist_path, vdd, workdir, law, longest=LONGEST_STEP):
         self.vdd = vdd
         self.law = law
+        self.longest = longest
         self.workdir = Path(workdir)
         self.levels = {}
         self.netlist = circuit(header, netlist_path, vdd, "vertile dco_cal: comparisons", True)
@@ -611,7 +615,7 @@ class Bench:
         fastest = min(self.law.period(*main_code), self.law.period(*replica_code))
         expected = max(self.law.race(*main_code), self.law.race(*replica_code))
         stop = START + expected + STOP_MARGIN * slowest + 0.1e-9
-        step = fastest / STEPS
+        step = time_step(fastest, longest=self.longest)
         self.session.command(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
         level = self.session.value("v(comp_leads)[length(time)-1]")
 
@@ -661,7 +665,7 @@ def boundary_codes(band):
     return boundaries
 
 
-def band_periods(header, netlist_path, vdd, workdir, target, scale):
+def band_periods(header, netlist_path, vdd, workdir, target, scale, longest=LONGEST_STEP):
     """Fine ends of the operating band and its upper neighbour, and F = 511 below.
 
     The bands come from the estimate and the run is widened by one band a
@@ -676,7 +680,7 @@ def band_periods(header, netlist_path, vdd, workdir, target, scale):
         codes = [(low, FINE_MAX)] + [(k, f) for k in range(low + 1, high + 1) for f in (0, FINE_MAX)]
         codes = [code for code in codes if code not in measured.periods]
         found = period_run(header, netlist_path, vdd, workdir, codes, f"bands{run}",
-                           lambda k, f: estimate_period(k, f, scale))
+                           lambda k, f: estimate_period(k, f, scale), longest=longest)
         for part in ("periods", "errors", "races"):
             getattr(measured, part).update(getattr(found, part))
         measured.minutes += found.minutes
@@ -693,10 +697,13 @@ def band_periods(header, netlist_path, vdd, workdir, target, scale):
     raise CalibrationError("the band search did not end")
 
 
-def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, target=TARGET_PERIOD, bands=None):
+def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, target=TARGET_PERIOD, bands=None,
+        longest=LONGEST_STEP):
     """Calibrate the boundaries above and below the band holding the target period.
 
-    bands, where given, is what band_periods() returned for the same target.
+    bands, where given, is what band_periods() returned for the same target
+    and longest time step. longest is the largest time step of every
+    transient.
     """
     header, netlist, workdir = Path(header), Path(netlist), Path(workdir)
     begin = clock.time()
@@ -704,7 +711,7 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
 
     # Operating band, its neighbours and their race times
     if bands is None:
-        bands = band_periods(header, netlist, vdd, workdir, target, start_scale(vdd))
+        bands = band_periods(header, netlist, vdd, workdir, target, start_scale(vdd), longest)
     measured, band = bands
     result = Result(band=band, x_code=None, periods=measured.periods, errors=measured.errors,
                     races=measured.races)
@@ -720,7 +727,7 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
         middles[name] = min(max(int(round(middle)), 1), FINE_MAX - 1)
     law = BandLaw(measured.periods, fitted_scale(measured.periods))
     found = period_run(header, netlist, vdd, workdir, [(lower + 1, middles[name]) for name, lower in boundaries],
-                       "middle", law.period)
+                       "middle", law.period, longest=longest)
     for part in ("periods", "errors", "races"):
         getattr(measured, part).update(getattr(found, part))
     gains = {}
@@ -729,7 +736,7 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
         result.expected[name], gains[name] = race_start(measured.races[(lower, FINE_MAX)], raced)
 
     law = BandLaw(measured.periods, fitted_scale(measured.periods), measured.races)
-    bench = Bench(header, netlist, vdd, workdir, law)
+    bench = Bench(header, netlist, vdd, workdir, law, longest)
 
     # Searches. A mismatch between the rings moves the two passes apart by
     # equal codes, so the second pass starts as far below X_start as the

@@ -915,14 +915,15 @@ def main():
     cpu = deck.child_cpu()
     try:
         bands = calibrate.band_periods(corner.header, corner.netlist, corner.vdd, calibration_dir, TARGET,
-                                       calibrate.start_scale(corner.vdd))
+                                       calibrate.start_scale(corner.vdd), TRAN_STEP)
         measured = bands[0]
         drifts = ratio_drifts(measured.periods, [RATIO])
         if not (RATIO in drifts and drifts[RATIO] <= DRIFT_NEAR):
             scale = calibrate.fitted_scale(measured.periods)
             codes = lower_band_codes(measured.periods, scale)
             found = calibrate.period_run(corner.header, corner.netlist, corner.vdd, calibration_dir, codes,
-                                         "lower", lambda k, f: calibrate.estimate_period(k, f, scale))
+                                         "lower", lambda k, f: calibrate.estimate_period(k, f, scale),
+                                         longest=TRAN_STEP)
             for part in ("periods", "errors", "races"):
                 getattr(measured, part).update(getattr(found, part))
             drifts = ratio_drifts(measured.periods)
@@ -938,10 +939,11 @@ def main():
         figure(f"start_drift_n{each}_ps", drift * 1e12)
     figure("ratio", ratio)
 
-    # transistor calibration at the ratio's band
+    # transistor calibration at the ratio's band, at the loop deck's step so
+    # that X and the own codes fit the ring as the loop deck runs it
     try:
         calibration = calibrate.run(corner.header, corner.netlist, corner.vdd, calibration_dir, target=target,
-                                    bands=bands)
+                                    bands=bands, longest=TRAN_STEP)
     except calibrate.CalibrationError as error:
         raise BenchError(f"calibration: {error}") from None
     figure("calibration_minutes", calibration.minutes)

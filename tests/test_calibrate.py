@@ -500,10 +500,11 @@ def test_start_difference_removes_the_judged_periods_of_the_period_difference():
         bench.start_difference({held: 6e-9}, periods, held, moved)
 
 
-def test_time_step_follows_the_period_up_to_800_mhz():
-    assert cal.time_step(1.0e-9) == pytest.approx(20e-12)
-    assert cal.time_step(1.25e-9) == pytest.approx(25e-12)
-    assert cal.time_step(2.4e-9) == pytest.approx(25e-12)
+def test_time_step_is_a_fiftieth_of_the_period_up_to_10_ps():
+    assert cal.time_step(0.4e-9) == pytest.approx(8e-12)
+    assert cal.time_step(0.5e-9) == pytest.approx(10e-12)
+    assert cal.time_step(1.25e-9) == pytest.approx(10e-12)
+    assert cal.time_step(2.4e-9) == pytest.approx(10e-12)
 
 
 def test_calibrated_boundaries_take_their_own_codes_and_the_rest_x():
@@ -555,3 +556,8 @@ def test_rise_bound_refuses_a_missing_or_garbled_error():
         bench.largest_rise_bound({20: 1000e-12}, {21: 999e-12}, {20: float("nan")})
     with pytest.raises(bench.BenchFailure):
         bench.largest_rise_bound({20: 1000e-12}, {23: 999e-12}, {20: 1e-12})
+
+
+def test_time_step_takes_a_caller_s_largest_step():
+    assert cal.time_step(1.25e-9, longest=25e-12) == pytest.approx(25e-12)
+    assert cal.time_step(0.5e-9, longest=25e-12) == pytest.approx(10e-12)
