@@ -31,6 +31,21 @@ passes plus a near guard, and every other boundary takes the common X, the
 larger boundary code plus a guard G. Where the moving path never leads in a pass,
 no X exists.
 
+The boundary from band 29 into band 30 is left out of the common X where
+band 29 is the operating band and its boundary below was calibrated. At
+ss_hot that boundary needs about 40 codes more than any other, and in the
+CI run at commit 4105410 it set a common X of 294 where the boundary below
+gave 209, so the boundaries it served dropped the period by up to 57 ps
+and left holes (``doc/failures.rst``, failure 70). It still keeps its own
+code.
+
+The code map holds a band down to X - H before it borrows, with H = 80
+codes. A boundary leaves a hole, a span of periods with no code, where
+(K+1, X - H) runs faster than (K, 511), that is where X exceeds the
+boundary's own ideal code by more than H. Over the corners and mismatch
+samples of the CI run at commit 4105410 that excess reached about 50 codes
+with G = 28.
+
 The two guards differ because they cover different errors. The near guard
 covers the calibration's own error at a boundary that was judged, mostly
 the difference of the start delays over the four judged periods. G also
@@ -258,7 +273,7 @@ no X exists. The settings are listed below.
      - 1
      - Retimed fb edge that the arbiter judges
    * - G
-     - 28
+     - 40
      - Guard added to the larger boundary code for the common X
    * - Near guard
      - 8
@@ -269,8 +284,11 @@ were calibrated. In a tt run with G = 4 (``cal_tt2``) the boundaries with K
 even needed more X the lower they lay (boundary changes of -4.6, -2.7, -0.5
 and +3.1 ps at K = 26, 24, 22 and 20). G = 20 then left mismatch samples 1
 and 5 rising by 3.85 and 0.96 ps at K = 23 and 20 in the CI run at commit
-906fa7c, and G = 28 met the row in every sample. G is not sized
-statistically. The near guard of 8 codes over the larger pass was chosen
+906fa7c, and G = 28 met the row in every sample. With the boundary into
+band 30 left out, the common X at ss_hot comes from the even boundary below
+band 29 alone, while the odd boundaries there need 10 to 20 codes more, and
+with G = 28 boundary 23 rose to within 1.09 ps of zero (failure 72). G = 40
+covers that difference. G is not sized statistically. The near guard of 8 codes over the larger pass was chosen
 on the runs of section 6 themselves, so those runs do not test it
 independently.
 
@@ -372,14 +390,20 @@ period is the mean of the next four periods, an even count because the
 solver's grid makes consecutive periods alternate by 2 to 3 ps. In the
 staircase each code runs for four estimated periods, and the period is the
 mean of two periods after the dropped edge. The periods averaged must lie
-within 1.5 % of their mean, or the run fails. The time step is a fiftieth
-of the estimated period, and no more than 25 ps (a fiftieth of 1.25 ns).
-With a fiftieth of the period in the slow bands, the first tt run gave
-periods of 2374 to 2422 ps in one window of a slow band and failed (run
-``cal.sim.dco_cal``).
+within 1.5 % of their mean, or the run fails. The time step of every
+transient, comparisons included, is a fiftieth of its shortest estimated
+period and no more than 10 ps. With a fiftieth of the period in the slow
+bands, the first tt run gave periods of 2374 to 2422 ps in one window of a
+slow band and failed (run ``cal.sim.dco_cal``). A cap of 25 ps then held
+every figure but left the periods of one code alternating by up to 11 ps,
+so their standard error reached 5.5 ps, against 0.3 ps at 10 ps (section
+6.2). The loop bench runs the same calibration at the step of its own
+loop deck, so that X fits the ring as that deck runs it.
 
 The boundary change is period(K+1, X) - period(K, 511), both timed, at
-every boundary of the staircase.
+every boundary of the staircase. Row ``monotonic`` reads
+``period_rise_ps``, the largest change plus three times its standard
+error, so a boundary whose change lies within its own error of zero fails.
 
 Every comparison is checked against its waveform. The judged fb edge of
 each path must come between the start and the stop, and the next fb edge
@@ -404,10 +428,21 @@ nothing.
    * - Figure
      - Meaning
    * - ``period_rise_ps``
-     - Largest period(K+1, X) - period(K, 511) over the timed boundaries
-   * - ``period_rise_error_ps``
-     - Standard error of that figure from the scatter of the periods
-       averaged
+     - Largest period(K+1, X) - period(K, 511) plus three times its
+       standard error, over the timed boundaries
+   * - ``period_rise_measured_ps``, ``period_rise_error_ps``
+     - Change and standard error of that boundary, the error from the
+       scatter of the periods averaged
+   * - ``rise_max_ps``, ``rise_max_k``
+     - Largest change without its error, and its K
+   * - ``hole_max_ps``, ``hole_max_k``
+     - Largest period(K, 511) - period(K+1, X - H), positive where a
+       boundary leaves a hole, and its K
+   * - ``landing_step_max_ps``, ``landing_step_max_k``
+     - Largest period change of a carry, \|period(K+1, X) - period(K, 511)\|,
+       and its K
+   * - ``hysteresis``, ``guard``
+     - H and G of the run
    * - ``drop_max_ps``
      - Largest period(K, 511) - period(K+1, X) over the timed boundaries
    * - ``period_rise_k``, ``drop_max_k``
@@ -533,7 +568,53 @@ ss_hot the two calibrated boundaries differ by 57 codes, so the common X
 of 294 drops the period by 44 to 57 ps at every boundary it serves, and the
 loop's crossings next to its band step by 15 and 7 ps.
 
-6.2 Mismatch
+6.2 Time step
+-------------
+
+The table below compares two scratch runs of the bench at tt with G = 40
+and no mismatch, one with every transient capped at 25 ps (calA_tt) and
+one at 10 ps (calC_tt), both from ``signoff sim`` on the schematic. At
+10 ps every period is shorter, by 1.1 % at (27, 511) and by 1.7 % at
+(19, 511), and the calibrated codes move up by 5 to 8 codes, because at
+25 ps the trapezoidal rule lengthens the slow band of each race more than
+the fast one. The boundary changes move by less than 3.8 ps, since both
+codes of a boundary are timed at the same step, but at 25 ps their
+standard errors reach 2.6 ps and the rise with three errors added came
+within 0.76 ps of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 25 ps (calA_tt)
+     - 10 ps (calC_tt)
+   * - Passes above, below
+     - 232, 239 and 237, 240
+     - 239, 243 and 247, 247
+   * - ``x_code``, own codes above and below
+     - 279, 247, 248
+     - 287, 251, 255
+   * - ``comparisons``
+     - 15
+     - 11
+   * - period(27, 511), period(19, 511) (ps)
+     - 1226.5, 2507.2
+     - 1212.6, 2464.6
+   * - ``period_rise_ps`` (measured, standard error)
+     - -0.76 at K = 27 (-8.63, 2.62)
+     - -5.13 at K = 26 (-5.58, 0.15)
+   * - ``period_error_max_ps``
+     - 5.47
+     - 0.30
+   * - ``hole_max_ps``, ``drop_max_ps``
+     - -23.12, 25.23
+     - -24.41, 23.27
+   * - ``staircase_minutes``, ``dco_cal_cpu_minutes``
+     - 5.9, 14.1
+     - 9.8, 21.5
+
+6.3 Mismatch
 ------------
 
 The table below gives the six mismatch samples at tt from the same set

@@ -224,7 +224,7 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
 4. Findings on the landings up to commit b100e77
 ================================================
 
-The landings up to commit b100e77 were read as netlists, benches, logic and recorded runs, with CI run on a clean clone. The loop findings are entered here. R30 and R32 to R34 (boundary holes, monotonic margins, the split code word and the CI budget) are still to be entered with their repairs.
+The landings up to commit b100e77 were read as netlists, benches, logic and recorded runs, with CI run on a clean clone. R29 and R31 concern the loop, and R30 and R32 to R34 the DCO's boundaries and code word and the CI budget.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +240,18 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - High
      - The loop rows read one transistor run with every analog block that acts while tracking in transistors and the whole ``vertile_logic`` co-simulated, set up through its register port and started by its warm start (restored X, own codes, calibrated band and code). The start lies past the calibrated boundary nearer the lock, with the first fb 200 ps from lock against the drift. Where the lock of N = 16 lies more than 30 codes from a boundary, the bench takes the ratio from 8 to 16 whose lock lies nearest one. The run lasts 20 cycles; the rows read its last 5, and the bench fails on a wrong fb count, a start off plan or an error that does not decay. After the frequency-locked step the logic pulses the code by the first error times the FLL gain for one cycle and runs the PI filter in gear for 16 cycles. The stand-in settling run and its stand-ins are removed.
      - Bench ``loop`` in ``signoff/vertile.toml`` at every corner. In scratch runs with ``signoff sim`` the loop crossed once the right way and counted N in every cycle: 39.3 ps over the last 5 cycles at tt (loop_tt10, N = 16, power 7.72 mW) and 2.5 ps at ss_hot (loop_ss10, N = 10). At ff_cold (loop_ff9, N = 11) the start ran 19.8 ps a period slow and the loop never left acquisition, and in CI the bench's time limit stops that corner; see ``doc/loop.rst`` and ``signoff/pending``. Before the pulse and gear the same tt start ended at 111.3 ps (loop_tt6). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` runs with ``--release`` only; in one scratch run at tt (fault_tt) the bench failed it, with the phase error growing to 9211.9 ps over the last 5 cycles.
+   * - R30
+     - At ss_hot the two calibrated boundaries of band 29 came out 57 codes apart (passes 267 and 265 above, 210 and 208 below), so the common X of 294 dropped the period by 57 ps at K = 26, and with H = 36 the slowest code held above that boundary, (27, 258), still ran 33 ps faster than (26, 511). A target period in between has no code, and a z-domain run of the carry and borrow rules at N = 11 made 22 crossings in 100 cycles and reached 918 ps. Every crossing also kicks the phase by about N times the drop.
+     - High
+     - The boundary into band 30, which at ss_hot needs about 40 codes more than any other, keeps its own code and stays out of the common X where band 29 has a calibrated boundary below it. H is 80 codes, sized from the largest excess of X over a boundary's own ideal code in the CI run at commit 4105410 (about 50 codes over the corners and samples), and G is 40 (R32, failure 72). Codes per parity were not chosen: the tt and mismatch staircases show no parity pattern, and at ss_hot the odd parity would again be set by the boundary into band 30. Equal odd and even cells and a table per boundary were not tried. Open: where the calibrated band is low, the boundary into band 30 takes the common X, which at ss_hot lies about 40 codes under its need; no bench runs that case.
+     - Bench ``dco_cal`` prints ``hole_max_ps`` (the period of (K, 511) less that of (K+1, X_K - H), over every boundary from 400 MHz to the band above the operating one, with the codes the logic holds there) and ``landing_step_max_ps`` at every corner and sample. Scratch runs with ``signoff sim`` (schematic): ``hole_max_ps`` of -31.1 ps at tt (cal_tt, G = 28), -30.5 ps at ss_hot (calA_ss, G = 40, X = 249) and -24.4 ps at ff_cold (cal_ff_cold, G = 28). Logic case ``ss_hot_hole_k26`` runs the model on the ss_hot staircase of that CI run with a target inside the former hole; it locks there with no band change over its last 64 cycles, and the model puts the hole at -34.0 ps with X = 246 and H = 80 against +31.6 ps with X = 294 and H = 36.
    * - R31
      - The reset gains were sized for dTDC / dT = 66.7, where the transistor fits give 45.3, 50.5 and 44.5 at tt, ss_hot and ff_cold, so g was 0.317, 0.285 and 0.323 and a z-domain model of the filter puts the bandwidth at 5.9, 5.1 and 6.1 MHz, over the 5 MHz row; the FLL step overshot by about 47 %.
      - High
      - Reset gains for dTDC / dT = 45: alpha = 2419 / N, beta = 84 / N, FLL gain 11520 / N (1/256 code), g = 0.21 at tt, 3.21 MHz and 1.15 dB in the model.
      - Bench ``loop`` prints ``loop_gain``, ``loop_bandwidth_mhz`` and ``loop_peaking_db`` from its measured steps at the ratio it runs: 0.185, 2.67 MHz and 1.19 dB at tt and N = 16 (scratch run loop_tt10), 0.188, 2.79 MHz and 1.20 dB at ss_hot and N = 10 (loop_ss10), 0.158, 2.22 MHz and 1.45 dB at ff_cold and N = 11 (loop_ff9), from steps measured at 25 ps time steps, where 10 ps steps gave dTDC / dT = 45.3 at tt. ``registers_tb`` checks the reset table. The model rows bandwidth and peaking over every ratio are not built yet (``signoff/pending``).
+   * - R32
+     - Row monotonic was met inside its own error: by 3.15 ps at ff_cold with ``period_rise_error_ps`` = 1.52 ps, and by 2.83 ps in mismatch sample 1 where standard errors reach 2.8 ps. The calibration decks ran at 50 steps a period with a 25 ps cap, which reads a period about 15 ps long at tt, and how much that moved X or the rise had not been measured.
+     - Medium
+     - ``period_rise_ps`` is the largest boundary change plus three times its standard error. Every calibration transient, comparisons included, runs at a largest step of 10 ps, where the standard error of a period falls from up to 5.5 ps to 0.3 ps and X rises by 5 to 8 codes at tt (calibration section 6.2). G is raised from 28 to 40 (failure 72). The loop bench calibrates at its own deck's step.
+     - ``tests/test_calibrate.py`` gives the figure a rise of -1 ps with a 1 ps error (it reads +2 ps), picks the worst bound in either order and fails on a missing or garbled error. Scratch runs with ``signoff sim`` (schematic, G = 40): at tt with a 25 ps cap (calA_tt) -0.76 ps (-8.63 ps measured, error 2.62 ps), and with the 10 ps cap (calC_tt) -5.13 ps (-5.58 ps, error 0.15 ps); XXX ss_hot and ff_cold. The mismatch samples run in CI only.

@@ -271,3 +271,6 @@ DCO code path and bench, second pass
 67. **The phase stayed at 110 ps after the handover.** In run loop_tt6 at tt the frequency-locked step left (27, 467) within 0.7 ps a period of the target at cycle 9 and the phase at about 115 ps, and from the handover at cycle 13 the PI moved the code to (27, 469), which changed the period by less than 0.3 ps, so the error was still 111.3 ps at cycle 20. Cause: at the tracking gains the integral pole lies about 20 cycles out, and the proportional step of about 2.4 codes fell on a flat span of the fine law (at 50 time steps a period one code's period scatters by about 0.5 ps, entry 32). Fix: ``loop_logic`` steps the code by the first error after the handover times the FLL gain for exactly one cycle, holds the filter's error at zero while that pulse acts, and runs the filter in gear (alpha twice, beta four times) for 16 cycles. From the same start, scratch runs loop_tt8 and loop_tt10 then ended at 39.3 ps.
 68. **Lock on a ring twice too fast.** With the handover pulse, ``vertile_logic_tb`` missed its twice-fast ring case: the frequency-locked step settled on the harmonic, the pulse held the phase in range from the handover, and the lock count of 32 cycles was met on the same edge on which the fb count window found 64 edges, so the flag rose as the logic went to band search. Fix: the lock flag rises only after one fb count window has passed, and the case passes through band search again.
 69. **The loop at ff_cold never left acquisition.** In scratch run loop_ff9 the bench took N = 11, whose lock (21, 290.6) its band ends put 18 codes from a boundary, but with the calibration's own codes the start (20, 507) lay 29.6 codes away and ran 19.8 ps a period slow, 218 ps a reference cycle. The first frequency-locked step came on the fourth edge, when the phase was already 482 ps late and past the TDC's 365 ps, and landed 2.4 ps a period fast, so the phase came back by only 27 ps a cycle and stayed saturated for five samples. The held pull then stepped the code 17 codes faster, the wrong way, and the acquisition was still stepping at cycle 20 (404.8 ps over the last 5 cycles). Not fixed. The ratio choice measures distance in codes on the position scale, which leaves out the boundary's drop, and a start must also keep N times its period offset well inside the TDC range until the first step acts.
+70. **Holes at boundaries served by the common X.** In the CI run at commit 4105410 the two calibrated boundaries of band 29 at ss_hot came out 57 codes apart (passes 267 and 265 above, 210 and 208 below), so the common X of 294 dropped the period by 57 ps at K = 26, and with H = 36 the slowest code held above that boundary, (27, 258), still ran 33 ps faster than (26, 511). A target period in that span has no code, and a z-domain run of the carry and borrow rules at N = 11 crossed 22 times in 100 cycles. Cause: the boundary into band 30 needs about 40 codes more than any other boundary at ss_hot, and it set X for all of them. Fix: where band 29 has a calibrated boundary below it, the boundary into band 30 keeps its own code and stays out of the common X, and H is 80 codes, sized from the largest X - ideal code of any boundary in that run's corners and samples (about 50). Scratch runs cal_tt and cal_ss_hot (schematic, G = 28) then gave X = 267 and 237 and ``hole_max_ps`` of -31.1 and -36.0 ps, and logic case ``ss_hot_hole_k26`` locks inside the former hole with no band change over its last 64 cycles.
+71. **The band-end case needed more drift with H = 80.** Case ``crossings_k30`` of bench logic drifted its model ring by 5 % to push the code below X - H and back. With H = 80 that drift no longer crossed, and the case is driven by 8 %. The case still checks one borrow and one carry with the largest error in range.
+72. **The odd boundaries at ss_hot rose within their own error.** After failure 70 the common X at ss_hot comes from the even boundary below band 29 alone, while the odd boundaries need about 10 to 20 codes more (scratch run cal_ss_hot, X = 237, G = 28): the worst, K = 23, changed the period by -1.09 ps with a standard error of 0.78 ps, which is +1.25 ps once three standard errors are added as row monotonic now reads. Fix: G = 40, which covers that parity difference with about 20 codes to spare and, with the spread of the mismatch samples, still stays under H.

@@ -23,14 +23,19 @@ its register port. The bench ``scripts/loop_bench.py`` runs the following
 steps in one command at its corner.
 
 1. The ratio. The ends of the band that holds 800 MHz and of the bands
-   beside it are timed, the lock code of N = 16 is read off them, and its
-   start distance (the codes from the start of step 6 to the lock) is
-   found with each boundary's landing taken as the code where the band
-   above meets the top of the band below, plus the near guard. Where that
-   distance is over 30 codes, the ends of every band down to the one that
-   holds 400 MHz are timed as well, and the ratio from 8 to 16 with the
-   shortest start distance is taken. The run then stays at that ratio, and
-   ``power_mw`` is printed only at N = 16.
+   beside it are timed, and the lock code of N = 16 and its start code
+   (step 6) are read off them, with each boundary's landing taken as the
+   code where the band above meets the top of the band below, plus the
+   near guard. The start's drift is N times the start's period offset
+   from the target, the phase that fb gains or loses each reference cycle.
+   Where the drift of N = 16 is over 120 ps, the ends of every band down
+   to the one that holds 400 MHz are timed as well, and the ratio from 8
+   to 16 whose start drifts least is taken. The first frequency-locked
+   step acts on about the fourth fb edge, and the phase starts 200 ps
+   against the drift, so four cycles of 120 ps stay inside the smallest
+   TDC range of the three corners (about 340 ps at ff_cold). The drift
+   replaces a start distance in codes, which left out the boundary's own
+   step (``doc/failures.rst``, failure 69).
 2. The compensation calibration (replica and arbiter on transistors) at
    the chosen ratio's band gives X, that band's own codes and a first
    estimate of the lock code (K, F).
@@ -55,6 +60,13 @@ steps in one command at its corner.
    half is added to the loop's analog power.
 8. The whole ``vertile_logic`` is synthesised onto sky130_fd_sc_hd and its
    power is taken from OpenSTA at 50 MHz.
+9. Where the run took another ratio than 16, a loop deck of three
+   reference cycles at N = 16 starts from the 800 MHz lock estimate of the
+   band ends of step 1, with the logic in the same warm start, and its
+   analog supply power over the last two cycles gives ``power_mw``. The
+   run's own analog power is printed beside it as
+   ``run_power_n<N>_mw_loop``. The power deck judges no lock, and its code,
+   fine range and CPU minutes are printed (``power_run_*``).
 
 2. Warm start of the loop run
 =============================
