@@ -308,10 +308,22 @@ The main path drives ``clk_buffer`` into 150 fF, its ``div_tspc``, its
 Every code and every comparison runs in its own transient, which starts
 from the operating point with the codes in place. The rings then start
 fully at rest with every code bit taken, as after a REF cycle at rest in
-silicon. A restart in one transient would run its first traversal at the
-previous code (section 4.1), and in the first tt run of the present DCO
-the race time of code (28, 0) came out 141 ps early that way after
-(26, 511). In a bands deck of run ``cal.sim.dco_cal`` (tt), rerun outside signoff
+silicon, where the sequencer sets each trial code at least a REF cycle
+before the start and both latches of every code flop are open while
+``en`` is low. Two scratch runs at tt (schematic, 25 ps cap) checked this
+against the chip's order, each comparison starting from the operating
+point of the comparison before it. With the new code set 2.9 ns before
+the enable (calQ_tt) the passes ended at 233 and 238 above and 236 and
+239 below the band, against 232 and 239, 237 and 240 from clean starts
+(calA_tt), and every lead came within 3 ps of the clean one. With the
+code set only 0.2 ns before the enable (calP_tt) it was not yet in force
+at the start: the first comparison of each pass, which follows a large
+code change, gave leads of +52.9, -91.8, +108.4 and -99.9 ps against
+-4.9, +7.9, -3.4 and -17.5 ps, and every pass ended on its start code. A
+code must therefore be stable for one longest half period before ``en``
+rises, as the DCO datasheet requires. In the first tt run of the present
+DCO a restart in one transient put the race time of code (28, 0) 141 ps
+early after (26, 511) for the same reason. In a bands deck of run ``cal.sim.dco_cal`` (tt), rerun outside signoff
 with one code, the operating point of the main path took 0.4 s and seven
 periods at 800 MHz took 14 s, so the transients cost their time steps and
 little else.

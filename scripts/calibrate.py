@@ -566,10 +566,11 @@ class Bench:
     """Main path, replica and arbiter, one transient a comparison, driven over a pipe.
 
     Each comparison starts from the operating point with its codes in
-    place. A code set while a ring is stopped reaches the fine stage only
-    at the first ring edge after the start, so a restart would run its
-    first traversal at the previous code, and a short rest leaves the ring
-    nodes unlike those after a REF cycle at rest.
+    place. On the chip the sequencer sets each trial code at least a REF
+    cycle before the start, while the code flops are open because en is
+    low, so the first traversal already runs at the new code. A code set
+    only 0.2 ns before the start is not yet in force, and the ring then
+    starts partly at the previous code.
     """
 
     def __init__(self, header, netlist_path, vdd, workdir, law, longest=LONGEST_STEP):
