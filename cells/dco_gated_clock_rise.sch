@@ -84,12 +84,12 @@ C {devices/lab_pin.sym} 860 60 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {series stack with load} 900 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 60 0 0 {name=mpsa
 L=0.15
-W=1.5
+W=4
 nf=1
 mult=1
-ad=0.435 pd=3.58
-as=0.435 ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=1.16 pd=8.58
+as=1.16 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1120 90 0 1 {name=l16 sig_type=std_logic lab=s_x}
 C {devices/lab_pin.sym} 1080 60 0 0 {name=l17 sig_type=std_logic lab=ring_b}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 60 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {drives two clock gates} 1160 20 0 0 0.2 0.2 {}
+T {opening edge, wide so that the select of cell 7 settles before the edge reaches it} 1160 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 60 0 0 {name=mpsb
 L=0.15
 W=0.42

@@ -58,9 +58,10 @@ shortest. The fine code F = 0 to 511 arrives as 15 thermometer segments
 ``seg[14:0]`` of 32 units each, ``seg[j]`` = 1 for j < F / 32, over the
 binary bits ``fine[4:0]``. Raising K or F shortens the period.
 
-Every code bit passes through a code flop (``dco_code_flop``) inside the DCO,
-and the flops take the code bus only after an edge on ``load``. The code
-register of the logic changes on the rising edge of REF, which also drives
+Every code bit passes through a code flop inside the DCO (``dco_code_flop``,
+``dco_select_flop`` for the selects of cells 2 to 29 and ``dco_hold_flop``
+for the fine bits), and the flops take the code bus only after an edge on
+``load``. The code register of the logic changes on the rising edge of REF, which also drives
 ``load``. Four flops on the fall of ``ring_in`` (``sync1`` to ``sync4``)
 bring the edge into the ring, and ``dco_load_pulse`` holds ``take`` high for
 the one cycle after ``sync3`` rises. ``take`` lets every code flop take the
@@ -180,6 +181,22 @@ margin of a settling bit in its own runs as ``select_margin_ps``.
      - -259 to 470
      - 411 to 413
 
+The table predates ``dco_select_flop`` and the wider opening pull-up of
+``dco_gated_clock_rise``, and its bands leave out the band edges of most
+cells. The select of cell i moves only between bands 29 - i and 30 - i, and
+there the window of cell 7 closes when the traversal reaches ``fwd7``, 401 ps
+after the rise of ``ring_in`` at ff_cold in a borrow from (23, 261) to
+(22, 511). The code flop crossed half the supply 15 ps before that, and a
+select edge of the code flop takes about 220 ps from 10 to 90 % (``pass9``
+at tt), so the edge met a half-switched cell and that traversal ran 98 ps
+long (run r33_base_ff and scratch probe base_b7, schematic). With the select
+flop and a 4 um opening pull-up (``mpsa``) in the far clock, the select of
+cell 7 crosses 85 ps before the edge and the traversal runs 15 ps long
+(scratch probe selclk_b7). The selects of cells 0 and 1 keep the code flop,
+because a faster select in cell 0 shortened the first traversal of the carry
+into band 30 and lowered ``min_pulse_pct`` at tt from 46.685 to 46.527 %
+(run r33_flop_tt).
+
 ``take`` rises 470 to 750 ps after the fall of ``ring_in`` (ff_cold to
 ss_hot), inside the low phase of the clock nodes of cells 0 to 6, so
 ``dco_gated_clock`` gates the clock with a third series input. The clock node
@@ -188,9 +205,10 @@ of cells 7 to 29 is high while ``ring_in`` is low, where ``take`` changes, so
 30 ``take`` rises after ``ring_in``, too late to open a clock on the fall of
 ``ring_in`` in time, so the fine flops run on an ungated clock and
 ``take`` gates their data instead (``dco_hold_flop``). The fine bits must
-settle well before ``ring_out`` rises, because the varactors follow their
-control inputs more slowly than the flops switch, and a varactor that moves
-while the edge is in the fine stage shifts that half period by up to 60 ps.
+settle well before ``ring_out`` rises, because a varactor that moves while
+the edge is in the fine stage shifts that half period by up to 60 ps, and a
+segment that turns on with ``tune`` high draws its channel charge from
+``tune`` (section 6).
 
 Both latches of every code flop are open while ``en`` is low, ``take`` is
 held high, and ``en`` low holds ``ring_out`` and ``line_in`` low, so the line
@@ -258,9 +276,12 @@ The leaf cells of the DCO are listed below.
      - 15
      - Odd cells 1 to 29, NOR forward gate and return multiplexer.
    * - ``dco_code_flop``
-     - 34
-     - Code flop, static master and dynamic slave: the 30 coarse bits and the
-       four load synchronisers.
+     - 6
+     - Code flop, static master and dynamic slave: the selects of cells 0 and
+       1 and the four load synchronisers.
+   * - ``dco_select_flop``
+     - 28
+     - Code flop with twice the output drive, for the selects of cells 2 to 29.
    * - ``dco_hold_flop``
      - 20
      - Code flop whose master takes ``d`` only while ``take`` is high, for the
@@ -480,77 +501,104 @@ tt, and that of band 29 rises from 1.80 to 1.94. At ss_hot the ratios of
 bands 28 and 29 read 1.65 and 1.89, and (30, 511) runs at 979.6 ps
 (1020.8 MHz). Bench ``dco`` was not rerun on the present cells.
 
-The code-change figures from bench ``dco_glitch`` on the present cells are
-listed below. They come from the schematic, from ``signoff sim`` runs under a
-scratch configuration (run folders ``gfix_ss3``, ``gfix_tt3`` and
-``gfix_ff3``). The CI run at commit 1a6be3b, with the earlier odd cell, read
-``min_pulse_pct`` as 46.54, 46.12 and 44.82 at ss_hot, tt and ff_cold, the
-shortest pulse being the low phase of band 29 at the spine.
+The code-change figures from bench ``dco_glitch`` are listed below, before
+and after ``dco_select_flop`` and the wider opening pull-up of
+``dco_gated_clock_rise``. They come from the schematic, from ``signoff sim``
+runs of the bench, r33_base_ss, r33_base_tt and r33_base_ff on commit
+797c460 and r33_sel_ss, r33_sel_tt and r33_sel_ff on the present cells. The
+targets of review finding R33 are a ``select_margin_ps`` of at least 20 ps,
+a ``split_traversals_max`` of 0, and period errors of at most 20 ps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 28 12 12 12 12 12 12
 
    * - Figure
+     - ss_hot, before
      - ss_hot
+     - tt, before
      - tt
+     - ff_cold, before
      - ff_cold
-     - Limit
-   * - ``min_pulse_pct``
+   * - ``min_pulse_pct``, at least 45
+     - 47.29
      - 47.27
-     - 46.68
+     - 46.69
+     - 46.72
+     - 46.41
      - 46.44
-     - at least 45
    * - ``min_pulse_spine_pct``
+     - 47.29
      - 47.27
+     - 47.07
      - 47.06
      - 47.44
-     -
+     - 47.43
    * - ``min_pulse_tap_pct``
+     - 47.40
      - 47.38
-     - 46.68
+     - 46.69
+     - 46.72
+     - 46.41
      - 46.44
-     -
    * - ``min_pulse_old_definition_pct``
      - 42.02
-     - 41.55
-     - 42.18
-     -
+     - 42.04
+     - 41.53
+     - 41.52
+     - 42.19
+     - 42.20
    * - ``period_error_carry_ps``
      - 32.2
-     - 21.7
-     - 18.5
-     -
+     - 32.2
+     - 21.6
+     - 21.8
+     - 18.4
+     - 17.6
    * - ``period_error_borrow_ps``
-     - 23.6
-     - 31.5
-     - 102.4
-     -
+     - 23.5
+     - 23.4
+     - 32.0
+     - 10.5
+     - 101.3
+     - 12.2
    * - ``split_traversals_max``
      - 1
      - 1
      - 1
-     -
+     - 1
+     - 1
+     - 1
    * - ``select_margin_ps``
      - -19.4
+     - -19.2
      - -16.3
+     - -15.9
      - -11.1
-     -
+     - -10.5
    * - ``glitch_minutes``
-     - 13.0
-     - 13.4
-     - 21.1
-     -
+     - 11.2
+     - 12.2
+     - 13.2
+     - 14.4
+     - 19.3
+     - 19.9
 
-At tt and ff_cold the shortest pulse is the high phase at ``tap`` of the
-traversal that a carry from (29, 511) into band 30 runs at the new coarse code
-and, in effect, the old fine code. At ss_hot it is a pulse of the same carry
-at the spine.
-The negative ``select_margin_ps`` and the split of one traversal come from the
-borrows, whose fine bits settle 5 to 19 ps outside their window at every
-corner. The bench was not run on the earlier cells with the present
-definition of these two figures, so whether they predate the change of the
-odd cell is not known.
+The borrow errors of 101.3 and 32.0 ps came from cell 7 at ff_cold (band 22)
+and cell 9 at tt (band 20), and the step down across the same band edges
+fell from 97.5 to 8.4 ps and from 22.7 to 1.3 ps. At ss_hot the bench
+moves the selects of cells 0, 3 and 6, and the figures moved by less than the 0.07 % and 1.1 ps by which repeated runs
+of the bench have differed. The carry errors of 30 to 32 ps at ss_hot in
+bands 23 and 26 have not been traced. The other misses are those of
+section 6. The shortest pulse is the high phase at ``tap`` of the first
+traversal of the carry into band 30 at tt, the same pulse of the step down
+from band 30 at ff_cold, and a pulse of the carry into band 30 at the spine at
+ss_hot. The CPU minutes were taken on a shared machine and vary by about a
+tenth between runs of the same deck.
+
+Bench ``dco`` was not rerun, because no node of the ring gained load: the
+select flop drives only select gates, and the wider pull-up sits behind the
+inverter that buffers ``ring_in`` in the far clock.
 
 5. Definitions and limits of the benches
 ========================================
@@ -711,13 +759,116 @@ step 255 to 256 raised the period) is gone with the segmented bank: bench
 ``fine_stage`` puts the largest step at 1.15 to 1.19 ps at the three corners,
 with no step of the wrong sign.
 
-``min_pulse_pct`` is met at every corner, with its least margin at the
-carry into band 30. That carry still runs one traversal at the new coarse
-code with the old fine code, because the fine flops settle only about 200 ps
-before ``ring_out`` rises in band 30 and the varactors follow more slowly. An
-earlier fine clock is not available in every band, since every node ahead of
-the fall of ``ring_in`` moves with the band. ``dco_out_tap`` lengthens the
-high phase at ``out`` and ``tap`` to cover that traversal.
+Review finding R33 is open. Every bit of a code change must move inside its
+window with at least 20 ps to spare, no change may split, and no period
+across a carry or a borrow may leave the range of the old and the new period
+by more than 20 ps. Three causes were found, and only the third is fixed.
+
+The first is the varactor kick, which sets ``period_error_carry_ps`` in the
+top band. A segment turns on when its source switch pulls ``vs_seg`` low.
+If ``tune`` is high at that moment, the channel of the varactor forms at once
+and draws its charge from ``tune``, so the carry from (29, 511) into band 30,
+which turns on eight segments, pulls ``tune`` from 1.76 to 1.32 V. The first
+inverter of the fine stage restores ``tune`` with the time constant that also
+sets the fine range, and in steady state ``tune`` itself only reaches 1.71 V
+before ``ring_out`` rises. At the rise it stood at 1.48 V, and the first
+traversal at the new code ran 23 ps short at tt (scratch probe carry_top,
+schematic). This is the traversal that looks like the new coarse code with
+the old fine code. Switching with ``tune`` low avoids the kick, but the
+segment then acts on the falling traversal, one traversal ahead of the
+coarse select.
+
+The second cause is the timing of the fine flops. They cross half the supply
+339 ps after the fall of ``ring_in`` at tt, and ``line_in`` falls 289 to
+345 ps after it, later the lower the old fine code. In every borrow the fine
+bits therefore settle before the falling traversal has left the fine stage,
+6 to 16 ps at tt, which gives the negative ``select_margin_ps`` and the split
+of one traversal. At tt the traversal so touched moves by under 3 ps. A later
+fine clock cures the margin but delays the kick of the carry, and every
+30 ps of delay costs the first traversal about 7.5 ps more, so the carry
+error and the shortest pulse of the top band would get worse.
+
+The shortfall of the first traversal was measured against the instant of the
+segment switch on the fine stage alone, driven by ``dco_enable`` and loaded
+by one coarse cell (scratch runs fs, tt, schematic). The switch is timed
+from the fall of ``line_in``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Segment switch (ps after ``line_in`` falls)
+     - -39
+     - 1
+     - 31
+     - 61
+     - 121
+   * - Shortfall of the first traversal (ps)
+     - 11
+     - 18
+     - 25
+     - 34
+     - 54
+
+The attempts at the kick are listed below, each on the same deck with the
+switch 8 to 35 ps after ``line_in`` falls. The fine range is the sum over
+both traversals of the delay that eight segments add, 112.5 ps on the
+present stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Fine stage
+     - Shortfall (ps)
+     - Fine range (%)
+     - Delay with all segments off, rise / fall (ps)
+   * - Present (``mpd1`` 5.2 um, ``mnd1`` 2.6 um)
+     - 18 to 25
+     - 100
+     - 156 / 173
+   * - First inverter 10.4 / 5.2 um
+     - 6
+     - 61
+     - 123 / 128
+   * - First inverter 7.8 / 3.9 um, varactors 1.3 times wider
+     - 20
+     - 89
+     - 146 / 159
+   * - First inverter 10.4 / 5.2 um, varactors 1.6 times wider
+     - 20
+     - 82
+     - 143 / 156
+   * - Pull-up pair on ``tune`` of 20.8 um, open while ``ring_in`` and a
+       delayed ``line_in`` are low
+     - 5
+     - 93
+     - 213 / 189
+
+A stronger first inverter cuts the kick and the fine range together, and the
+overlap ratio of 1.65 at ss_hot leaves room for a loss of about a fifth of
+the range, so sizing alone does not reach 20 ps. The pull-up pair keeps most
+of the range but adds 73 ps to every period, about a tenth of the period of
+band 30 at tt. A segment whose varactor gate is switched onto ``tune`` while
+both stand high, and parked at the supply while off, would not kick; that
+needs a new fine stage and bench ``fine_stage`` and ``dco`` again, and was not
+tried.
+
+The third cause was the select edge of the coarse cells, and it set
+``period_error_borrow_ps``. The code flop drives 18 to 25 um of select gates
+and took about 220 ps from 10 to 90 % (``pass9`` at tt). The far clock
+crossed half the supply 130 ps before the traversal reached cell 9 at tt and
+15 ps before it reached cell 7 at ff_cold, so the traversal met a
+half-switched cell and ran 24 and 98 ps long. ``dco_select_flop`` and the
+wider opening pull-up of ``dco_gated_clock_rise`` (section 2) bring the
+largest borrow error to the figures of section 4.
+
+A period across a change that takes the falling traversal of the old code
+and the rising traversal of the new one lies outside the range of the two
+periods by the difference of their high phases. At tt in band 20 the halves
+of (21, 253) are 1168 and 1141 ps and those of (20, 511) 1175 and 1135 ps,
+so such a period runs 6 ps over both, and no circuit of the code path can
+bring the borrow error of that band under this floor.
 
 Widening the turning pull-up in both cells also evened out the duty, but it
 shortened the low phase of ``ring_in`` in band 30 by about 40 ps at ff_cold.
@@ -727,11 +878,7 @@ the select of cell 0 was not taken at all in a step down from band 30 (scratch
 runs of bench ``dco_glitch``, schematic). The timing of
 band 30 is therefore left as it was, and only the odd cell was changed.
 
-``split_traversals_max`` counts the code flop outputs, so it reads 0 where
-the varactors lag by one traversal. The period errors of the top band (up to
-152 ps across a borrow at tt) show that lag.
-
-Bench ``dco_glitch`` takes 8 to 18 CPU minutes a corner, against the 5
+Bench ``dco_glitch`` takes 8 to 20 CPU minutes a corner, against the 5
 minutes planned. Every change needs three to four cycles of load latency and
 two periods after it, and each run starts from standby so that the change can
 be placed against the sampling edge. The twelve runs that find the sampling
@@ -780,3 +927,17 @@ ff_cold, and X of the middle band at ff_cold from 262 to 261.
      - 22549
      - 27226
      - 33077
+   * - r33_base_ss, r33_base_tt, r33_base_ff, CPU minutes
+     - 11.2
+     - 13.2
+     - 19.3
+   * - r33_sel_ss, r33_sel_tt, r33_sel_ff, CPU minutes
+     - 12.2
+     - 14.4
+     - 19.9
+
+The runs r33_base and r33_sel shared the machine with other ngspice runs, and
+the same deck has read 13.2 and 15.5 CPU minutes at tt on a loaded machine
+(runs r33_base_tt and r33_flop_tt), so their difference is not a change of
+the bench's cost. The bench was not shortened. Its three corners take 44 to
+47 CPU minutes in these runs, over the budget of 30 minutes.

@@ -271,3 +271,7 @@ DCO code path and bench, second pass
 67. **The phase stayed at 110 ps after the handover.** In run loop_tt6 at tt the frequency-locked step left (27, 467) within 0.7 ps a period of the target at cycle 9 and the phase at about 115 ps, and from the handover at cycle 13 the PI moved the code to (27, 469), which changed the period by less than 0.3 ps, so the error was still 111.3 ps at cycle 20. Cause: at the tracking gains the integral pole lies about 20 cycles out, and the proportional step of about 2.4 codes fell on a flat span of the fine law (at 50 time steps a period one code's period scatters by about 0.5 ps, entry 32). Fix: ``loop_logic`` steps the code by the first error after the handover times the FLL gain for exactly one cycle, holds the filter's error at zero while that pulse acts, and runs the filter in gear (alpha twice, beta four times) for 16 cycles. From the same start, scratch runs loop_tt8 and loop_tt10 then ended at 39.3 ps.
 68. **Lock on a ring twice too fast.** With the handover pulse, ``vertile_logic_tb`` missed its twice-fast ring case: the frequency-locked step settled on the harmonic, the pulse held the phase in range from the handover, and the lock count of 32 cycles was met on the same edge on which the fb count window found 64 edges, so the flag rose as the logic went to band search. Fix: the lock flag rises only after one fb count window has passed, and the case passes through band search again.
 69. **The loop at ff_cold never left acquisition.** In scratch run loop_ff9 the bench took N = 11, whose lock (21, 290.6) its band ends put 18 codes from a boundary, but with the calibration's own codes the start (20, 507) lay 29.6 codes away and ran 19.8 ps a period slow, 218 ps a reference cycle. The first frequency-locked step came on the fourth edge, when the phase was already 482 ps late and past the TDC's 365 ps, and landed 2.4 ps a period fast, so the phase came back by only 27 ps a cycle and stayed saturated for five samples. The held pull then stepped the code 17 codes faster, the wrong way, and the acquisition was still stepping at cycle 20 (404.8 ps over the last 5 cycles). Not fixed. The ratio choice measures distance in codes on the position scale, which leaves out the boundary's drop, and a start must also keep N times its period offset well inside the TDC range until the first step acts.
+70. **A borrow across cell 7 ran 101 ps long at ff_cold.** Bench ``dco_glitch`` (run r33_base_ff, commit 797c460) read ``period_error_borrow_ps`` 101.3 in the borrow from (23, 261) to (22, 511), and 97.5 ps in the step down of the same band, and 32.0 ps at tt in band 20. Cause: the far clock let the select of cell 7 cross half the supply 15 ps before the traversal reached ``fwd7``, and a code flop needs about 220 ps to swing 18 to 25 um of select gates, so the traversal met a half-switched cell. Fix: ``dco_select_flop`` with twice the output drive for the selects of cells 2 to 29, and a 4 um opening pull-up in ``dco_gated_clock_rise``, which crosses 48 ps earlier. In a scratch probe at ff_cold the traversal then ran 15 ps long instead of 98, and at tt the borrow error fell to 10.5 ps (run r33_sel_tt).
+71. **A faster select in cell 0 lowered the shortest pulse.** The first try gave every code flop twice the output drive (run r33_flop_tt). The borrow error at tt fell from 32.0 to 15.6 ps, but ``min_pulse_pct`` fell from 46.685 to 46.527 %, because the faster select of cell 0 shortened the first traversal of the carry into band 30. Fix: cells 0 and 1 and the load synchronisers keep ``dco_code_flop``.
+72. **The carry into band 30 runs its first traversal 23 ps short.** Not fixed. Eight segments that turn on while ``tune`` is high draw their channel charge from ``tune`` and pull it from 1.76 to 1.32 V, and the first inverter of the fine stage cannot restore it before ``ring_out`` rises (1.48 against 1.71 V in steady state, scratch probe carry_top at tt). A stronger inverter cuts the fine range as much as the kick, and a pull-up pair on ``tune`` adds 73 ps to the period (section 6 of the DCO datasheet). ``period_error_carry_ps`` stays at 21.8 ps at tt.
+73. **The fine bits of a borrow settle before the falling traversal has left the fine stage.** Not fixed. The fine flops cross half the supply 339 ps after the fall of ``ring_in`` at tt, while ``line_in`` falls up to 345 ps after it when the old fine code is low, so ``select_margin_ps`` reads -15.9 ps and ``split_traversals_max`` 1. A later fine clock would delay the kick of entry 72 by as much and shorten the first traversal of the carry by about 7.5 ps for every 30 ps.

@@ -80,36 +80,40 @@ Xclock_line en line_in take ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_
 Xclock_far  en ring_in take ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_gated_clock_rise
 
 * ------------------------------------------------------------------ code flops
+* Cells 2 to 29 take their selects from the stronger select flop, so that a
+* select has finished its edge when the traversal reaches the cell. Cells 0
+* and 1 keep the code flop: a faster select in cell 0 shortened the first
+* traversal of the carry into band 30 by about 1.5 ps at tt.
 Xflop_pass0  pass0  code_pass0  ckm_near ckm_b_near cks_near cks_b_near VDD VSS dco_code_flop
 Xflop_pass1  pass1  code_pass1  ckm_near ckm_b_near cks_near cks_b_near VDD VSS dco_code_flop
-Xflop_pass2  pass2  code_pass2  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_code_flop
-Xflop_pass3  pass3  code_pass3  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_code_flop
-Xflop_pass4  pass4  code_pass4  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_code_flop
-Xflop_pass5  pass5  code_pass5  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_code_flop
-Xflop_pass6  pass6  code_pass6  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_code_flop
-Xflop_pass7  pass7  code_pass7  ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass8  pass8  code_pass8  ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass9  pass9  code_pass9  ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass10 pass10 code_pass10 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass11 pass11 code_pass11 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass12 pass12 code_pass12 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass13 pass13 code_pass13 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass14 pass14 code_pass14 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass15 pass15 code_pass15 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass16 pass16 code_pass16 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass17 pass17 code_pass17 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass18 pass18 code_pass18 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass19 pass19 code_pass19 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass20 pass20 code_pass20 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass21 pass21 code_pass21 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass22 pass22 code_pass22 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass23 pass23 code_pass23 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass24 pass24 code_pass24 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass25 pass25 code_pass25 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass26 pass26 code_pass26 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass27 pass27 code_pass27 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass28 pass28 code_pass28 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
-Xflop_pass29 pass29 code_pass29 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_code_flop
+Xflop_pass2  pass2  code_pass2  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_select_flop
+Xflop_pass3  pass3  code_pass3  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_select_flop
+Xflop_pass4  pass4  code_pass4  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_select_flop
+Xflop_pass5  pass5  code_pass5  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_select_flop
+Xflop_pass6  pass6  code_pass6  ckm_line ckm_b_line cks_line cks_b_line VDD VSS dco_select_flop
+Xflop_pass7  pass7  code_pass7  ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass8  pass8  code_pass8  ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass9  pass9  code_pass9  ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass10 pass10 code_pass10 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass11 pass11 code_pass11 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass12 pass12 code_pass12 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass13 pass13 code_pass13 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass14 pass14 code_pass14 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass15 pass15 code_pass15 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass16 pass16 code_pass16 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass17 pass17 code_pass17 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass18 pass18 code_pass18 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass19 pass19 code_pass19 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass20 pass20 code_pass20 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass21 pass21 code_pass21 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass22 pass22 code_pass22 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass23 pass23 code_pass23 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass24 pass24 code_pass24 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass25 pass25 code_pass25 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass26 pass26 code_pass26 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass27 pass27 code_pass27 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass28 pass28 code_pass28 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
+Xflop_pass29 pass29 code_pass29 ckm_far  ckm_b_far  cks_far  cks_b_far  VDD VSS dco_select_flop
 Xflop_seg0  seg0  code_seg0  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
 Xflop_seg1  seg1  code_seg1  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
 Xflop_seg2  seg2  code_seg2  take take_b ckm_fine ckm_b_fine cks_fine cks_b_fine VDD VSS dco_hold_flop
