@@ -274,3 +274,7 @@ DCO code path and bench, second pass
 70. **Holes at boundaries served by the common X.** In the CI run at commit 4105410 the two calibrated boundaries of band 29 at ss_hot came out 57 codes apart (passes 267 and 265 above, 210 and 208 below), so the common X of 294 dropped the period by 57 ps at K = 26, and with H = 36 the slowest code held above that boundary, (27, 258), still ran 33 ps faster than (26, 511). A target period in that span has no code, and a z-domain run of the carry and borrow rules at N = 11 crossed 22 times in 100 cycles. Cause: the boundary into band 30 needs about 40 codes more than any other boundary at ss_hot, and it set X for all of them. Fix: where band 29 has a calibrated boundary below it, the boundary into band 30 keeps its own code and stays out of the common X, and H is 80 codes, sized from the largest X - ideal code of any boundary in that run's corners and samples (about 50). Scratch runs cal_tt and cal_ss_hot (schematic, G = 28) then gave X = 267 and 237 and ``hole_max_ps`` of -31.1 and -36.0 ps, and logic case ``ss_hot_hole_k26`` locks inside the former hole with no band change over its last 64 cycles.
 71. **The band-end case needed more drift with H = 80.** Case ``crossings_k30`` of bench logic drifted its model ring by 5 % to push the code below X - H and back. With H = 80 that drift no longer crossed, and the case is driven by 8 %. The case still checks one borrow and one carry with the largest error in range.
 72. **The odd boundaries at ss_hot rose within their own error.** After failure 70 the common X at ss_hot comes from the even boundary below band 29 alone, while the odd boundaries need about 10 to 20 codes more (scratch run cal_ss_hot, X = 237, G = 28): the worst, K = 23, changed the period by -1.09 ps with a standard error of 0.78 ps, which is +1.25 ps once three standard errors are added as row monotonic now reads. Fix: G = 40, which covers that parity difference with about 20 codes to spare and, with the spread of the mismatch samples, still stays under H.
+73. **A borrow across cell 7 ran 101 ps long at ff_cold.** Bench ``dco_glitch`` (run r33_base_ff, commit 797c460) read ``period_error_borrow_ps`` 101.3 in the borrow from (23, 261) to (22, 511), and 97.5 ps in the step down of the same band, and 32.0 ps at tt in band 20. Cause: the far clock let the select of cell 7 cross half the supply 15 ps before the traversal reached ``fwd7``, and a code flop needs about 220 ps to swing 18 to 25 um of select gates, so the traversal met a half-switched cell. Fix: ``dco_select_flop`` with twice the output drive for the selects of cells 2 to 29, and a 4 um opening pull-up in ``dco_gated_clock_rise``, which crosses 48 ps earlier. In a scratch probe at ff_cold the traversal then ran 15 ps long instead of 98, and at tt the borrow error fell to 10.5 ps (run r33_sel_tt).
+74. **A faster select in cell 0 lowered the shortest pulse.** The first try gave every code flop twice the output drive (run r33_flop_tt). The borrow error at tt fell from 32.0 to 15.6 ps, but ``min_pulse_pct`` fell from 46.685 to 46.527 %, because the faster select of cell 0 shortened the first traversal of the carry into band 30. Fix: cells 0 and 1 and the load synchronisers keep ``dco_code_flop``.
+75. **The carry into band 30 runs its first traversal 23 ps short.** Not fixed. Eight segments that turn on while ``tune`` is high draw their channel charge from ``tune`` and pull it from 1.76 to 1.32 V, and the first inverter of the fine stage cannot restore it before ``ring_out`` rises (1.48 against 1.71 V in steady state, scratch probe carry_top at tt). A stronger inverter cuts the fine range as much as the kick, and a pull-up pair on ``tune`` adds 73 ps to the period (section 6 of the DCO datasheet). ``period_error_carry_ps`` stays at 21.8 ps at tt.
+76. **The fine bits of a borrow settle before the falling traversal has left the fine stage.** Not fixed. The fine flops cross half the supply 339 ps after the fall of ``ring_in`` at tt, while ``line_in`` falls up to 345 ps after it when the old fine code is low, so ``select_margin_ps`` reads -15.9 ps and ``split_traversals_max`` 1. A later fine clock would delay the kick of entry 75 by as much and shorten the first traversal of the carry by about 7.5 ps for every 30 ps.
