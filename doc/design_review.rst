@@ -255,3 +255,8 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - Medium
      - ``period_rise_ps`` is the largest boundary change plus three times its standard error. Every calibration transient, comparisons included, runs at a largest step of 10 ps, where the standard error of a period falls from up to 5.5 ps to 0.3 ps and X rises by 5 to 8 codes at tt (calibration section 6.2). G is raised from 28 to 40 (failure 72). The loop bench calibrates at its own deck's step.
      - ``tests/test_calibrate.py`` gives the figure a rise of -1 ps with a 1 ps error (it reads +2 ps), picks the worst bound in either order and fails on a missing or garbled error. Scratch runs with ``signoff sim`` (schematic, G = 40): at tt with a 25 ps cap (calA_tt) -0.76 ps (-8.63 ps measured, error 2.62 ps), and with the 10 ps cap (calC_tt) -5.13 ps (-5.58 ps, error 0.15 ps); XXX ss_hot and ff_cold. The mismatch samples run in CI only.
+   * - R33
+     - At tt, ss_hot and ff_cold bench ``dco_glitch`` gave ``select_margin_ps`` of -19.4, -16.3 and -11.1 ps and ``split_traversals_max`` = 1. The period error across a borrow reached 102.4 ps at ff_cold, and a top-band carry still ran one traversal at the new coarse code with the old fine code, because the varactors lag. The glitch row passed only because of where the late bit landed.
+     - High
+     - Partly fixed. The 101 ps borrow at ff_cold came from the select of cell 7, which crossed half the supply 15 ps before the edge reached the cell (failure 73): the selects of cells 2 to 29 now come from ``dco_select_flop`` with twice the output drive, and ``dco_gated_clock_rise`` opens 48 ps earlier. Open: the varactor kick that shortens the first traversal of the carry into band 30 by 23 ps (failure 75) and the fine bits of a borrow, which settle before the falling traversal leaves the fine stage (failure 76). A fine shadow register loaded one traversal early was not built, because in band 30 ``take`` is not yet high one traversal early; a fine stage that switches its varactors only while ``tune`` is high is the fix in view.
+     - Bench ``dco_glitch`` at every corner prints the four figures. Scratch runs r33_sel_ss, r33_sel_tt and r33_sel_ff (schematic) gave ``select_margin_ps`` -19.2, -15.9 and -10.5 ps, ``split_traversals_max`` 1, ``period_error_carry_ps`` 32.2, 21.8 and 17.6 ps and ``period_error_borrow_ps`` 23.4, 10.5 and 12.2 ps, with ``min_pulse_pct`` at 47.27, 46.72 and 46.44 %. The misses stand in ``signoff/pending`` (glitch_code_word) with the three attempts.
