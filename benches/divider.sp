@@ -16,8 +16,12 @@ Vss     VSS     0 0
 * off leaves a ratio without a whole period, or gets under 50 time steps a
 * cycle, and the post script fails the run in both cases.
 .param cyc  = {vdd > 1.85 ? 0.61n : (vdd < 1.75 ? 0.98n : 0.76n)}
-.param tmax = {cyc / 58}
-.param tend = {cyc * 161.0}
+* At 52 steps a cycle the clock keeps the 50 that the post script asks for
+* at every corner. The count is exact at any step that resolves the edges,
+* and the trapezoidal rule lengthens the period by about 1 % at this step,
+* so the divider runs within about 1 % of the top-code clock.
+.param tmax = {cyc / 52}
+.param tend = {cyc * 121.8}
 
 * ------------------------------------------------------------------ DCO at the top code
 * K = 30 (every pass bit low) and F = 511 (every segment and fine bit high).
@@ -46,38 +50,37 @@ Xtdc_front fb   line0 VDD VSS tdc_delay
 Xtdc_next  line0 line1 VDD VSS tdc_delay
 
 * ------------------------------------------------------------------ controls
-* Three windows each stop the DCO, reset the divider, set n, release the
-* reset and restart the DCO, so the first count is checked at n = 4, 11 and
-* 16, which load every n bit both ways. Within a window n changes after the
-* fall of fb in each period, and the new ratio must start at the next
-* terminal count:
-*   window 1   4, one period
-*   window 2   11, then 8, 9 and 10
-*   window 3   16, then 15, 14, 13 and 12
+* One window runs from a reset at n = 4 to the stop of the DCO. The first
+* count is at 4, as in calibration. n then takes every ratio from 8 to 16
+* for one period, the small ratios first because the schedule drifts with
+* the cycles run, and ends at 4, as in the fine band search, until the DCO
+* stops. Each change lands three quarters into its period, after the fall
+* of fb and ahead of the terminal count that takes it up, and the change to
+* 8 lands halfway through the first count. The order moves every n bit both
+* ways through the latch:
+*   first count 4, then 8, 9, 10, 11, 12, 16, 13, 14, 15 and 4 to the end
+* The operating point already holds the divider in reset with the DCO
+* stopped, so the window opens half a cycle after the start.
 Ven_drive en_drive 0 PWL(
-+ 0 {vdd}  {cyc*3} {vdd}  {cyc*3.05} 0  {cyc*12.55} 0  {cyc*12.6} {vdd}
-+ {cyc*15.55} {vdd}  {cyc*15.6} 0  {cyc*67.55} 0  {cyc*67.6} {vdd}
-+ {cyc*70.55} {vdd}  {cyc*70.6} 0  {cyc*159.55} 0  {cyc*159.6} {vdd})
++ 0 {vdd}  {cyc*1} {vdd}  {cyc*1.05} 0  {cyc*120.95} 0  {cyc*121} {vdd})
 Vrst_drive rst_drive 0 PWL(
-+ 0 0  {cyc*2.5} 0  {cyc*2.55} {vdd}  {cyc*13.55} {vdd}  {cyc*13.6} 0
-+ {cyc*15.05} 0  {cyc*15.1} {vdd}  {cyc*68.55} {vdd}  {cyc*68.6} 0
-+ {cyc*70.05} 0  {cyc*70.1} {vdd}  {cyc*160.55} {vdd}  {cyc*160.6} 0)
++ 0 0  {cyc*0.5} 0  {cyc*0.55} {vdd}  {cyc*121.5} {vdd}  {cyc*121.55} 0)
 Vn4_drive n4_drive 0 PWL(
-+ 0 {vdd}  {cyc*69.05} {vdd}  {cyc*69.1} 0  {cyc*98.48} 0  {cyc*98.53} {vdd})
++ 0 {vdd}  {cyc*51.93} {vdd}  {cyc*51.98} 0  {cyc*66.93} 0  {cyc*66.98} {vdd})
 Vn3_drive n3_drive 0 PWL(
-+ 0 {vdd}  {cyc*14.05} {vdd}  {cyc*14.1} 0  {cyc*69.05} 0  {cyc*69.1} {vdd}
-+ {cyc*98.48} {vdd}  {cyc*98.53} 0)
++ 0 {vdd}  {cyc*2.93} {vdd}  {cyc*2.98} 0  {cyc*51.93} 0  {cyc*51.98} {vdd}
++ {cyc*66.93} {vdd}  {cyc*66.98} 0  {cyc*109.18} 0  {cyc*109.23} {vdd})
 Vn2_drive n2_drive 0 PWL(
-+ 0 0  {cyc*14.05} 0  {cyc*14.1} {vdd}  {cyc*98.48} {vdd}  {cyc*98.53} 0)
++ 0 0  {cyc*2.93} 0  {cyc*2.98} {vdd}  {cyc*40.18} {vdd}  {cyc*40.23} 0
++ {cyc*51.93} 0  {cyc*51.98} {vdd}  {cyc*66.93} {vdd}  {cyc*66.98} 0)
 Vn1_drive n1_drive 0 PWL(
-+ 0 {vdd}  {cyc*14.05} {vdd}  {cyc*14.1} 0  {cyc*34.48} 0  {cyc*34.53} {vdd}
-+ {cyc*51.48} {vdd}  {cyc*51.53} 0  {cyc*69.05} 0  {cyc*69.1} {vdd}
-+ {cyc*98.48} {vdd}  {cyc*98.53} 0  {cyc*127.48} 0  {cyc*127.53} {vdd})
++ 0 {vdd}  {cyc*19.68} {vdd}  {cyc*19.73} 0  {cyc*40.18} 0  {cyc*40.23} {vdd}
++ {cyc*80.68} {vdd}  {cyc*80.73} 0  {cyc*109.18} 0  {cyc*109.23} {vdd})
 Vn0_drive n0_drive 0 PWL(
-+ 0 {vdd}  {cyc*14.05} {vdd}  {cyc*14.1} 0  {cyc*34.48} 0  {cyc*34.53} {vdd}
-+ {cyc*43.48} {vdd}  {cyc*43.53} 0  {cyc*51.48} 0  {cyc*51.53} {vdd}
-+ {cyc*98.48} {vdd}  {cyc*98.53} 0  {cyc*113.48} 0  {cyc*113.53} {vdd}
-+ {cyc*127.48} {vdd}  {cyc*127.53} 0  {cyc*140.48} 0  {cyc*140.53} {vdd})
++ 0 {vdd}  {cyc*10.93} {vdd}  {cyc*10.98} 0  {cyc*19.68} 0  {cyc*19.73} {vdd}
++ {cyc*29.43} {vdd}  {cyc*29.48} 0  {cyc*40.18} 0  {cyc*40.23} {vdd}
++ {cyc*66.93} {vdd}  {cyc*66.98} 0  {cyc*80.68} 0  {cyc*80.73} {vdd}
++ {cyc*94.43} {vdd}  {cyc*94.48} 0  {cyc*109.18} 0  {cyc*109.23} {vdd})
 Xen_drive  en_drive  VSS VSS VDD VDD en  sky130_fd_sc_hd__inv_2
 Xrst_drive rst_drive VSS VSS VDD VDD rst sky130_fd_sc_hd__inv_2
 Xn4_drive  n4_drive  VSS VSS VDD VDD n4  sky130_fd_sc_hd__inv_2
@@ -88,7 +91,9 @@ Xn0_drive  n0_drive  VSS VSS VDD VDD n0  sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------ run
 * KLU solves this deck in under 60 % of the time of the default solver.
-.option method=trap klu
+* Device bypass skips the parked coarse cells and the idle code flops of the
+* DCO, which hold still at the top code.
+.option method=trap klu bypass=1
 .tran 2p {tend} 0 {tmax}
 
 .control

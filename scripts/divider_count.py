@@ -25,7 +25,7 @@ RATIO_PINS = ("v(n4)", "v(n3)", "v(n2)", "v(n1)", "v(n0)")
 DIVIDER_CURRENT = ("i(vdd_div)", "vdd_div#branch")
 POWER_FREQUENCY = 800e6
 STEPS_PER_CYCLE = 50
-RATIOS = range(8, 17)
+RATIOS = (4, *range(8, 17))
 
 # Clock edges after N at which the first rise lands, and the edges between the
 # terminal count and the rise it causes.

@@ -117,6 +117,21 @@ def test_ratio_change_applies_at_the_next_terminal_count():
     assert counter.count(bench([early]))["count_errors"] >= 2
 
 
+def test_bench_schedule_counts_every_ratio():
+    # the window of benches/divider.sp in whole clock edges, ending at n = 4
+    plan = window(4, rises=[4, 12, 21, 31, 42, 54, 70, 83, 97, 112, 116, 120],
+                  changes=[(2, 8), (10, 9), (19, 10), (29, 11), (39, 12), (51, 16), (66, 13), (80, 14),
+                           (94, 15), (108, 4)])
+    figures = counter.count(bench([plan]), counter.RATIOS)
+    assert figures["count_errors"] == 0
+    assert figures["ratios_run"] == 10
+    assert figures["periods_checked"] == 22
+
+
+def test_wrong_period_at_four_is_counted():
+    assert counter.count(bench([window(4, rises=[4, 9])]))["count_errors"] == 2
+
+
 def test_window_without_whole_period_fails():
     with pytest.raises(wave.WaveError):
         counter.count(bench([window(8, rises=[8])]))
@@ -143,17 +158,18 @@ def write(path, data):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    path = write(tmp_path / "divider.txt", bench([window(ratio, periods=1) for ratio in range(8, 17)]))
+    path = write(tmp_path / "divider.txt", bench([window(ratio, periods=1) for ratio in (4, *range(8, 17))]))
     assert counter.main(["divider_count.py", str(path)]) == 0
     printed = capsys.readouterr().out
     assert "count_errors = 0" in printed
-    assert "ratios_run = 9" in printed
+    assert "ratios_run = 10" in printed
 
 
-def test_main_fails_on_a_ratio_without_a_whole_period(tmp_path, capsys):
-    plan = [window(ratio, periods=1) for ratio in range(8, 17) if ratio != 13]
+@pytest.mark.parametrize("left_out", [4, 13])
+def test_main_fails_on_a_ratio_without_a_whole_period(tmp_path, capsys, left_out):
+    plan = [window(ratio, periods=1) for ratio in (4, *range(8, 17)) if ratio != left_out]
     assert counter.main(["divider_count.py", str(write(tmp_path / "divider.txt", bench(plan)))]) == 1
-    assert "13" in capsys.readouterr().err
+    assert f"ratio {left_out}" in capsys.readouterr().err
 
 
 def test_ratio_reached_by_a_change_counts_as_run():

@@ -91,7 +91,7 @@ The folders of the repository are listed below.
 | flow/ | synthesis and power scripts of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, the RTL and model testbenches, and the planted faults |
-| doc/ | DCO, TDC, calibration, loop and logic datasheets, the design review table and the failure notes |
+| doc/ | DCO, TDC, divider, calibration, loop and logic datasheets, the design review table and the failure notes |
 
 ## 5. Bench run times
 
