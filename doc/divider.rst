@@ -77,7 +77,7 @@ count is checked at N = 4, as in calibration. N then changes once a period
 in the order below, and every change must take effect at the next terminal
 count. The change to 8 lands halfway through the first count. The window
 ends at N = 4, as in the fine band search, which runs until the DCO stops
-120 cycles after the start.
+121 cycles after the start.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,9 @@ The largest time step is a fifty-second of the schedule cycle, which keeps
 at least 51 steps a clock cycle at every corner. The count is exact at any
 step that resolves the clock edges. The step acts through the DCO period,
 which the trapezoidal rule lengthens by about 1 %, so the divider is checked
-at a clock within about 1 % of the top code, still 1.28 times the 800 MHz
-of the highest output at ss_hot. The clock the divider sees is printed as
+at a clock within about 1 % of the top code. The top code is at least 1.28
+times the highest output of 800 MHz (1022 MHz at ss_hot in the CI run at
+commit 4105410). The clock the divider sees is printed as
 ``clock_mhz``. At tt a fifty-eighth of the cycle gave 1306.0 MHz and a
 fifty-second 1305.4 MHz. The deck runs with KLU and device bypass.
 

@@ -29,10 +29,10 @@ SPACING      = 16e-9
 FB_HOLD      = 4e-9
 REF_HIGH     = 3e-9
 LINE_STOP    = 6e-9
-STEP_LSB     = 0.1
+STEP_LSB     = 0.1      # dnl_lsb read to one step below and dnl_bound_lsb, at most 0.15 LSB, above
 COARSE       = 8
 MARGIN_LSB   = 2.5
-MAX_PASSES   = 7
+MAX_PASSES   = 10
 DRIVER       = "sky130_fd_sc_hd__inv_2"
 LOAD         = "sky130_fd_sc_hd__inv_1"
 ROUTE        = "3f"
@@ -89,8 +89,9 @@ def circuit(corner, title, fb_rises, fb_falls, ref_rises, ref_falls):
     netlist.section("run")
     # KLU runs a sample in about 2.2 s at tt. reltol=1e-4 doubles that and
     # moves no threshold near code 16 by more than 4.5 ps. trtol=10 saves 7 %
-    # and moves them by up to 6 ps.
-    netlist.add(".option method=trap klu")
+    # and moves them by up to 6 ps. Device bypass takes the same time steps,
+    # moves no lead by more than 0.4 ps and saves a fifth of the CPU time.
+    netlist.add(".option method=trap klu bypass=1")
     return netlist
 
 
@@ -101,7 +102,9 @@ def line_estimate(corner):
                       [FIRST - 1e-9], [FIRST + FB_HOLD], [FIRST], [FIRST + EDGE + REF_HIGH])
     netlist.add(".save " + " ".join(LINE_NODES))
     netlist.control(f"tran 10p {LINE_STOP:.4g} 0 250p", f"wrdata tdc_line.txt {' '.join(LINE_NODES)}")
-    minutes = deck.run(netlist, "tdc_line", corner.workdir)
+    before = deck.child_cpu()
+    deck.run(netlist, "tdc_line", corner.workdir)
+    minutes = deck.child_cpu() - before
     data = wave.load(corner.workdir / "tdc_line.txt")
     return timing(data, corner.vdd), minutes
 
@@ -179,8 +182,9 @@ def run_pass(corner, grid, index, points, full_scale):
                     f"wrdata {measure.OUTPUTS.format(index)} {' '.join(QS)}")
     plan = [-1] * len(full_scale) + points
     (corner.workdir / measure.PLAN.format(index)).write_text("\n".join(str(point) for point in plan) + "\n")
-    minutes = deck.run(netlist, f"tdc_pass{index}", corner.workdir)
-    return minutes
+    before = deck.child_cpu()
+    deck.run(netlist, f"tdc_pass{index}", corner.workdir)
+    return deck.child_cpu() - before
 
 
 def main():
@@ -192,7 +196,7 @@ def main():
         wave.figure("grid_step_ps", grid["step"] * 1e12)
         wave.figure("grid_points", grid["points"] + 1)
 
-        # every eighth grid point, then the middle of every bracket wider than one point
+        # every eighth grid point, then every edge to two points, then the edges that set the figures to one
         points = list(range(0, grid["points"] + 1, COARSE))
         if points[-1] != grid["points"]:
             raise measure.TdcError("the grid does not end on a coarse point")
@@ -201,7 +205,7 @@ def main():
         while True:
             sampled, leads, words = measure.read_passes(corner.workdir)
             sweep = sampled >= 0
-            extra = measure.refine(sampled[sweep], words[sweep].sum(axis=1))
+            extra = measure.refine(sampled[sweep], words[sweep].sum(axis=1), measure.FINE)
             if not extra:
                 break
             if index >= MAX_PASSES:

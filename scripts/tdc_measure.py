@@ -14,9 +14,13 @@ after the strobe.
 The grid is the uniform lead sweep of the bench, from the earliest fb at
 point 0 down by one step a point. The passes sample it sparsely: every
 eighth point, then the middle of every bracket around a code edge until
-each edge lies between two neighbouring points. A code-density count over
-the grid then reads exactly what the whole sweep would read wherever the
-code falls monotonically with the lead.
+each edge lies within FINE points, and then the middle of every wider
+bracket on the two end edges, on the edges of the code with the largest
+error and on those of every code whose error could exceed it by more than
+UPPER_LSB, until those lie between neighbouring points. A code-density count
+over the grid then reads the mean step and the width of the code with the
+largest error as the whole sweep would, wherever the code falls
+monotonically with the lead, and every other code width to FINE points.
 """
 import os
 import sys
@@ -35,6 +39,8 @@ FULL_SCALE_MATCH = 150e-12
 SWEEP_LIMIT = 0.85e-9
 STEP_SPREAD = 0.1
 MAX_STEP_LSB = 0.1
+FINE = 2
+UPPER_LSB = 0.15
 STRAY_LIMIT = 5e-12
 PLAN = "tdc_plan{}.txt"
 EDGES = "tdc_edges{}.txt"
@@ -92,17 +98,19 @@ def bubbles(words):
 
 
 # ---------------------------------------------------------------- transfer
-def transfer(leads, codes):
+def transfer(leads, codes, spreads=None):
     """Mean step, worst step error, centre of code 16 and span from a uniform lead sweep.
 
     Code density: each code from 1 to 31 is as wide as the number of samples
     that read it times the lead step, so a missing code has an error of 1.
-    Each measured width can be off by up to one step, which is the bound
-    printed beside the worst error.
+    Each measured width can be off by up to its spread in steps, one step
+    for a whole sweep. The bound printed beside the worst error is the most
+    by which the error of any code could exceed it.
     """
     order = np.argsort(leads)
     leads = np.asarray(leads, float)[order]
     codes = np.asarray(codes, int)[order]
+    spreads = np.ones(BITS - 1) if spreads is None else np.asarray(spreads, float)
     if len(leads) < 3:
         raise TdcError("too few sweep samples")
     steps = np.diff(leads)
@@ -115,11 +123,12 @@ def transfer(leads, codes):
 
     counts = np.array([np.count_nonzero(codes == code) for code in range(1, BITS)])
     lsb = counts.sum() * step / (BITS - 1)
-    if step > MAX_STEP_LSB * lsb * (1 + 1e-6):
-        raise TdcError(f"sweep step {step * 1e12:.3g} ps is coarser than "
-                       f"{MAX_STEP_LSB:g} of the {lsb * 1e12:.3g} ps step")
     errors = counts * step / lsb - 1.0
+    bounds = spreads * step / lsb
     worst = int(np.argmax(np.abs(errors)))
+    if spreads[worst] * step > MAX_STEP_LSB * lsb * (1 + 1e-6):
+        raise TdcError(f"the width of code {worst + 1} is known to {spreads[worst] * step * 1e12:.3g} ps, "
+                       f"coarser than {MAX_STEP_LSB:g} of the {lsb * 1e12:.3g} ps step")
     middle = leads[codes == MID_CODE]
     if len(middle):
         offset = float(middle.mean())
@@ -130,7 +139,7 @@ def transfer(leads, codes):
     return {
         "lsb_ps": lsb * 1e12,
         "dnl_lsb": float(abs(errors[worst])),
-        "dnl_bound_lsb": step / lsb,
+        "dnl_bound_lsb": max(bounds[worst], float(np.max(np.abs(errors) + bounds)) - abs(errors[worst])),
         "dnl_code": worst + 1,
         "missing_codes": int(np.count_nonzero(counts == 0)),
         "code_min_ps": float(counts.min() * step * 1e12),
@@ -197,21 +206,48 @@ def code_edges(points, codes):
     return brackets
 
 
-def refine(points, codes):
-    """Grid points to sample next, the middle of every bracket wider than one point."""
-    middles = {(low + high) // 2 for low, high in code_edges(points, codes) if high - low > 1}
-    return sorted(middles)
+def widths(brackets):
+    """Widths of codes 1 to 31 in grid points, as counted from the low end of
+    each bracket, and the spread of each width, the wider of its two brackets."""
+    lows = np.array([low for low, _ in brackets])
+    spans = np.array([high - low for low, high in brackets])
+    return lows[:-1] - lows[1:], np.maximum(spans[:-1], spans[1:])
 
 
-def expand(points, codes):
-    """Codes at every grid point, as a sweep over the whole grid would read them."""
+def refine(points, codes, resolved=1):
+    """Grid points to sample next.
+
+    First the middle of every bracket wider than resolved points. Once every
+    edge lies within resolved points, the middle of every bracket wider than
+    one point on the two end edges, which set the mean step, on the edges of
+    the code with the largest error, and on the edges of every code whose
+    error could exceed that by more than UPPER_LSB.
+    """
+    brackets = code_edges(points, codes)
+    middles = {(low + high) // 2 for low, high in brackets if high - low > resolved}
+    if middles:
+        return sorted(middles)
+    counts, spreads = widths(brackets)
+    mean = counts.sum() / (BITS - 1)
+    errors = np.abs(counts / mean - 1.0)
+    worst = int(np.argmax(errors))
+    chosen = {0, BITS - 1, worst, worst + 1}
+    for index in np.nonzero(errors + spreads / mean > errors[worst] + UPPER_LSB)[0]:
+        chosen.update((int(index), int(index) + 1))
+    return sorted({(low + high) // 2 for low, high in (brackets[edge] for edge in chosen) if high - low > 1})
+
+
+def expand(points, codes, resolved=1):
+    """Codes at every grid point, as a sweep over the whole grid would read them,
+    and the spread of every code width in grid points."""
     brackets = code_edges(points, codes)
     for edge, (low, high) in enumerate(brackets, start=1):
-        if high - low != 1:
-            raise TdcError(f"code edge {edge} lies between grid points {low} and {high}, not neighbours")
+        if high - low > resolved:
+            raise TdcError(f"code edge {edge} lies between grid points {low} and {high}, "
+                           f"more than {resolved} apart")
     grid = np.arange(int(np.max(points)) + 1)
     lasts = np.array([low for low, _ in brackets])
-    return grid, np.count_nonzero(lasts[None, :] >= grid[:, None], axis=1)
+    return grid, np.count_nonzero(lasts[None, :] >= grid[:, None], axis=1), widths(brackets)[1]
 
 
 # ---------------------------------------------------------------- passes
@@ -255,8 +291,8 @@ def grid_figures(points, leads, words):
     if np.any(leads[sweep] >= SWEEP_LIMIT):
         raise TdcError("a sweep sample has a full-scale lead")
     intercept, slope = straighten(points[sweep], leads[sweep])
-    grid, grid_codes = expand(points[sweep], codes[sweep])
-    figures = transfer(intercept + slope * grid, grid_codes)
+    grid, grid_codes, spreads = expand(points[sweep], codes[sweep], FINE)
+    figures = transfer(intercept + slope * grid, grid_codes, spreads)
     figures["full_scale_errors"] = full_scale(leads[~sweep], codes[~sweep])
     figures["bubbles"] = bubbles(words)
     figures["sweep_samples"] = int(np.count_nonzero(sweep))

@@ -83,7 +83,7 @@ def test_alternating_widths_give_their_dnl_and_bound():
 
 
 def test_coarse_sweep_fails():
-    leads = np.arange(-600, 600, 5) * PS
+    leads = np.arange(-600, 600, 6) * PS
     with pytest.raises(tdc.TdcError):
         tdc.transfer(leads, read(leads, thresholds(25 * PS, 0.0)))
 
@@ -159,7 +159,7 @@ def grid_leads(count=400, first=500 * PS):
     return first - GRID_STEP * np.arange(count)
 
 
-def bisect(edges, count=401, coarse=8, reader=None):
+def bisect(edges, count=401, coarse=8, reader=None, resolved=1):
     """Grid points and codes that the bench's passes sample, and the number of passes."""
     leads = grid_leads(count)
     reader = reader or (lambda points: read(leads[points], edges))
@@ -167,7 +167,7 @@ def bisect(edges, count=401, coarse=8, reader=None):
     codes = reader(points)
     passes = 1
     while True:
-        extra = tdc.refine(points, codes)
+        extra = tdc.refine(points, codes, resolved)
         if not extra:
             return points, codes, passes
         points = np.concatenate([points, extra])
@@ -184,10 +184,72 @@ def test_bisection_reads_what_the_whole_sweep_reads(offset):
     points, codes, passes = bisect(edges)
     assert passes == 4
     assert len(points) < 0.45 * 401
-    grid, grid_codes = tdc.expand(points, codes)
+    grid, grid_codes, _ = tdc.expand(points, codes)
     leads = grid_leads(401)
     assert np.array_equal(grid_codes, read(leads, edges))
     assert tdc.transfer(leads[grid], grid_codes) == tdc.transfer(leads, read(leads, edges))
+
+
+@pytest.mark.parametrize("offset", [-30 * PS, 1 * PS, 17 * PS])
+def test_passes_read_the_largest_error_of_the_whole_sweep(offset):
+    widths = np.full(31, 27.0)
+    widths[0] = 38.0
+    widths[1::2] -= 3.0
+    edges = thresholds(27 * PS, offset, widths * PS)
+    leads = grid_leads(401)
+    points, codes, passes = bisect(edges, resolved=tdc.FINE)
+    assert passes >= 4
+    assert len(points) < 0.3 * 401
+    grid, grid_codes, spreads = tdc.expand(points, codes, tdc.FINE)
+    assert spreads.max() > 1
+    figures = tdc.transfer(leads[grid], grid_codes, spreads)
+    whole = tdc.transfer(leads, read(leads, edges))
+    for name in ("lsb_ps", "span_ps"):
+        assert figures[name] == pytest.approx(whole[name], rel=1e-9)
+    assert whole["dnl_bound_lsb"] <= figures["dnl_bound_lsb"] <= tdc.UPPER_LSB
+    assert whole["dnl_lsb"] - figures["dnl_bound_lsb"] <= figures["dnl_lsb"] <= whole["dnl_lsb"] + 1e-9
+    assert figures["dnl_code"] == 1
+    assert figures["dnl_lsb"] == pytest.approx(38 / widths.mean() - 1, abs=figures["dnl_bound_lsb"])
+
+
+@pytest.mark.parametrize("wide", [33.0, 40.0])
+def test_close_rivals_are_both_read_to_one_point(wide):
+    widths = np.full(31, 25.0)
+    widths[6] = 14.0
+    widths[21] = wide
+    widths[2] += 36.0 - wide
+    edges = thresholds(25 * PS, 0.0, widths * PS)
+    leads = grid_leads(401)
+    points, codes, _ = bisect(edges, resolved=tdc.FINE)
+    grid, grid_codes, spreads = tdc.expand(points, codes, tdc.FINE)
+    figures = tdc.transfer(leads[grid], grid_codes, spreads)
+    whole = tdc.transfer(leads, read(leads, edges))
+    assert figures["dnl_code"] == whole["dnl_code"] == (22 if wide > 36 else 7)
+    assert figures["dnl_lsb"] == pytest.approx(whole["dnl_lsb"], rel=1e-9)
+    assert spreads[figures["dnl_code"] - 1] == 1
+    assert figures["dnl_bound_lsb"] <= tdc.UPPER_LSB
+
+
+def test_largest_error_read_only_to_the_bulk_fails():
+    widths = np.full(31, 25.0)
+    widths[0] = 36.0
+    edges = thresholds(25 * PS, 0.0, widths * PS)
+    leads = grid_leads(401)
+    points = np.arange(0, 401, tdc.FINE)
+    grid, grid_codes, spreads = tdc.expand(points, read(leads[points], edges), tdc.FINE)
+    with pytest.raises(tdc.TdcError):
+        tdc.transfer(leads[grid], grid_codes, spreads)
+    coarse = np.arange(0, 401, 2 * tdc.FINE)
+    with pytest.raises(tdc.TdcError):
+        tdc.expand(coarse, read(leads[coarse], edges), tdc.FINE)
+
+
+def test_bulk_brackets_are_split_before_any_edge_goes_finer():
+    edges = thresholds(25 * PS, 0.0)
+    leads = grid_leads(401)
+    points = np.arange(0, 401, 8)
+    extra = tdc.refine(points, read(leads[points], edges), tdc.FINE)
+    assert extra and all(point % 4 == 0 for point in extra)
 
 
 def test_narrow_codes_share_a_bracket_and_are_still_resolved():
@@ -196,7 +258,7 @@ def test_narrow_codes_share_a_bracket_and_are_still_resolved():
     widths[10] = 50.0
     edges = thresholds(27 * PS, 0.0, widths * PS)
     points, codes, _ = bisect(edges)
-    grid, grid_codes = tdc.expand(points, codes)
+    grid, grid_codes, _ = tdc.expand(points, codes)
     assert np.array_equal(grid_codes, read(grid_leads(401), edges))
 
 
@@ -210,7 +272,7 @@ def test_flicker_just_past_an_edge_moves_it_by_a_step_at_most():
         return np.where(below & (points % 2 == 0), codes + 1, codes)
 
     points, codes, _ = bisect(edges, reader=reader)
-    grid, grid_codes = tdc.expand(points, codes)
+    grid, grid_codes, _ = tdc.expand(points, codes)
     figures = tdc.transfer(leads[grid], grid_codes)
     assert figures["lsb_ps"] == pytest.approx(27, abs=0.3)
     assert figures["dnl_lsb"] <= 2 * GRID_STEP / (27 * PS) + 1e-9
