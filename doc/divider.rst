@@ -176,51 +176,58 @@ The figures are listed below.
 ==========
 
 The figures below come from the schematic, in the runs ``signoff sim
-signoff/vertile.toml divider --corner tt`` and ``--corner ff_cold`` of this
-deck. It was not run at ss_hot, where the CI run at commit 4105410 read no
-wrong period with the former deck of three windows. The CPU time is that of
-``signoff sim`` on a machine that carried eight to nine runs on its eight
-cores.
+signoff/vertile.toml divider --corner tt``, ``--corner ss_hot`` and
+``--corner ff_cold`` of this deck. The CPU time is that of ``signoff sim``
+on a machine that carried eight to twelve runs on its eight cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
      - Limit
    * - Wrong first counts and periods (``count_errors``)
      - 0
      - 0
      - 0
+     - 0
    * - Periods checked on both outputs, ratios among them
      - 20, 10
+     - 21, 10
      - 22, 10
      -
    * - Shortest high phase of ``fb`` (``fb_high_min_pct``)
      - 44.7 %
+     - 44.9 %
      - 44.6 %
      -
    * - Clock to ``fb`` (``retime_clk_to_q_ps``)
      - 129.6 ps
+     - 159.8 ps
      - 108.3 ps
      -
    * - Clock (``clock_mhz``)
      - 1305.4 MHz
+     - 1020.1 MHz
      - 1656.2 MHz
      -
    * - Power at the top code, scaled to 800 MHz
      - 1.05, 0.64 mW
+     - 0.76, 0.60 mW
      - 1.45, 0.70 mW
      -
    * - CPU time
      - 3.4 min
+     - 3.4 min
      - 3.6 min
      -
 
-At ff_cold the clock ran 1.0 % faster than the schedule cycle, so the window
-held two whole periods at N = 4 after the period of 15. The shortest high
-phase is that of N = 9, high for four of nine cycles. A first version of
-the deck, with a second window reset at N = 8 and 58 steps a cycle, took 4.0
-CPU minutes at tt and read no wrong period either.
+The window held a second whole period at N = 4 on both outputs at ff_cold,
+where the clock ran 1.0 % faster than the schedule cycle, and on one output
+at ss_hot. The shortest high phase is that of N = 9, high for four of nine
+cycles. A first version of the deck, with a second window reset at N = 8 and
+58 steps a cycle, took 4.0 CPU minutes at tt and read no wrong period
+either.
