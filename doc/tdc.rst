@@ -204,61 +204,73 @@ of the LSB. It prints the figures below.
 ==========
 
 The figures below come from the schematic, in the runs ``signoff sim
-signoff/vertile.toml tdc --corner tt`` and ``--corner ff_cold`` of the
-present bench. It was not run at ss_hot. The CPU time is that of the ngspice
-runs (``ngspice_minutes``) on a machine that carried eight to twelve runs on
-its eight cores.
+signoff/vertile.toml tdc --corner tt``, ``--corner ss_hot`` and ``--corner
+ff_cold`` of the present bench. The CPU time is that of the ngspice runs
+(``ngspice_minutes``) on a machine that carried eight to twelve runs on its
+eight cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 16 16 16 18
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
      - Limit
    * - Mean step (``lsb_ps``)
      - 27.27 ps
+     - 34.92 ps
      - 21.42 ps
      - 60 ps, 30 ps at tt
    * - Largest step error (``dnl_lsb``)
      - 0.34
+     - 0.42
      - 0.47
      - 0.9
    * - Code of the largest error
      - 1
+     - 23
      - 1
      -
    * - Most by which any code can exceed it (``dnl_bound_lsb``)
      - 0.10
+     - 0.11
      - 0.14
      -
    * - Narrowest and widest code
      - 18.2, 36.4 ps
+     - 23.1, 49.5 ps
      - 12.6, 31.5 ps
      -
    * - Missing codes
      - 0
      - 0
      - 0
+     - 0
    * - Centre of code 16 (``offset_ps``)
      - +1.0 ps
+     - -1.1 ps
      - +3.8 ps
      -
    * - Centre of code 16 (``offset_lsb``)
      - +0.04
+     - -0.03
      - +0.18
      - within 1
    * - Full-scale errors at 1, 2, 5 and 10 ns
      - 0
      - 0
      - 0
+     - 0
    * - Grid step, samples with full-scale reads, passes
      - 2.6 ps, 127, 6
+     - 3.3 ps, 130, 6
      - 2.1 ps, 122, 4
      -
    * - CPU time
      - 7.4 min
+     - 6.5 min
      - 7.5 min
      -
 
@@ -267,10 +279,10 @@ grid and read 27.09, 34.81 and 21.41 ps and 0.34, 0.42 and 0.37 at tt,
 ss_hot and ff_cold, in 7.1, 7.2 and 7.5 CPU minutes with six runs at once
 and about 150 samples a corner. The two readings of the largest error at
 ff_cold differ by one grid step, which is the resolution of each. A sample
-cost 3.5 to 3.7 s of CPU time in these runs, with bypass, and 2.8 to 3.0 s
+cost 3.0 to 3.7 s of CPU time in these runs, with bypass, and 2.8 to 3.0 s
 in the CI run, without it. At the CI run's rate, less the 19 % that bypass
-saves, the present bench would take about 4.8 minutes at tt and 5 minutes at
-ff_cold, against the 15 minutes budgeted for its three corners.
+saves, the present bench would take about 4.8, 5.1 and 4.9 minutes at tt,
+ss_hot and ff_cold, about 14.8 in all against the 15 budgeted.
 
 The error of the numerical integration was measured at tt on a sweep of 1.5 ps
 steps around code 16. Against ``reltol=1e-4`` the thresholds of the bench
