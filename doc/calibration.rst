@@ -507,14 +507,13 @@ samples at tt.
 -----------
 
 The table below gives the schematic figures of bench ``dco_cal`` with
-G = 28 and a near guard of 8, from ``signoff sim`` with no samples at
-ss_hot and ff_cold (run folders ``build/signoff/g5ss.sim.dco_cal`` and
-``build/signoff/g5ff.sim.dco_cal``) and the nominal run of the mismatch
-set at tt (``build/signoff/g5mm.sim.dco_cal``). The two passes of each
-calibrated boundary are given as first and second, and the boundary
-changes at the calibrated boundaries are those of their own codes. The
-CPU minutes are the bench's own figure, ngspice included, while three
-other runs of the bench and two loop decks shared the machine.
+G = 40, H = 80, a near guard of 8 and every transient at a largest step of
+10 ps, from ``signoff sim`` with no samples (scratch runs calC_tt,
+calB_ss and calB_ff, at the cells before ``dco_select_flop``, which moves
+no static period). The two passes of each calibrated boundary are given as
+first and second, and the boundary changes at the calibrated boundaries
+are those of their own codes. The CPU minutes are the bench's own figure,
+ngspice included, while eight to ten other runs shared the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -529,56 +528,60 @@ other runs of the bench and two loop decks shared the machine.
      - 29
      - 25
    * - Passes above
-     - 232, 239
-     - 267, 265
-     - 253, 255
+     - 239, 243
+     - 270, 270
+     - 263, 267
    * - Passes below
-     - 237, 240
-     - 210, 208
-     - 240, 249
+     - 247, 247
+     - 217, 217
+     - 262, 267
    * - ``x_code``
-     - 267
-     - 294
-     - 282
+     - 287
+     - 257
+     - 305
    * - ``x_near_above``, ``x_near_below``
-     - 247, 248
-     - 275, 218
-     - 263, 257
+     - 251, 255
+     - 278, 225
+     - 275, 275
    * - ``near_change_above_ps``, ``near_change_below_ps``
-     - -8.63, -9.80
-     - -14.92, -7.47
-     - -6.05, -3.15
+     - -7.93, -5.58
+     - -13.71, -9.79
+     - -6.80, -7.01
    * - ``comparisons``
-     - 15
-     - 15
-     - 21
+     - 11
+     - 13
+     - 13
    * - ``decision_errors``
      - 0
      - 0
      - 0
-   * - ``period_rise_ps``
-     - -8.63 (K = 27)
-     - -7.47 (K = 28)
-     - -3.15 (K = 24)
-   * - ``period_rise_error_ps``
-     - 2.62
-     - 0.44
-     - 1.52
-   * - ``drop_max_ps``
-     - 17.31 (K = 25)
-     - 56.99 (K = 26)
-     - 19.26 (K = 16)
+   * - ``period_rise_ps`` (measured, standard error)
+     - -5.13 at K = 26 (-5.58, 0.15)
+     - -9.40 at K = 28 (-9.79, 0.13)
+     - -6.18 at K = 25 (-6.80, 0.21)
+   * - ``hole_max_ps``
+     - -24.41 (K = 25)
+     - -29.19 (K = 26)
+     - -17.55 (K = 22)
+   * - ``drop_max_ps``, ``landing_step_max_ps``
+     - 23.27 (K = 25)
+     - 27.94 (K = 26)
+     - 21.54 (K = 18)
    * - ``dco_cal_cpu_minutes``
-     - 12.36
-     - 12.61
-     - 29.49
+     - 21.46
+     - 23.11
+     - 38.00
 
-Row ``monotonic`` (0 ps) is met at every corner, by 3.15 ps at ff_cold,
-where the worst boundary is the calibrated one below the operating band.
-The stretch row ``boundary_drop`` (3 ps) is missed at every corner. At
-ss_hot the two calibrated boundaries differ by 57 codes, so the common X
-of 294 drops the period by 44 to 57 ps at every boundary it serves, and the
-loop's crossings next to its band step by 15 and 7 ps.
+Row ``monotonic`` (0 ps) is met at every corner with its three standard
+errors added, by 5.13 ps at tt, where the worst boundary is the calibrated
+one below the operating band. No boundary leaves a hole, the closest being
+17.55 ps from one at ff_cold. The stretch row ``boundary_drop`` (3 ps) is
+missed at every corner, by up to 27.94 ps at ss_hot, where the common X
+of 257 comes from the boundary below band 29 alone and the even
+boundaries under it need about 40 codes less. In the CI run at commit
+4105410, with G = 28, H = 36 and a 25 ps cap, the rise was -8.63, -7.47
+and -3.15 ps with standard errors of 2.62, 0.44 and 1.52 ps, and the drop
+reached 56.99 ps at ss_hot, with the holes of failure 70.
 
 6.2 Time step
 -------------
@@ -709,9 +712,10 @@ The limits below stand against the rows of this bench.
    * - Limit
      - Effect
    * - Run time
-     - 12.4 and 12.6 CPU minutes at tt and ss_hot, 29.5 at ff_cold and 11.9
-       to 26.3 a mismatch sample (section 6), against about 10 planned, for
-       nine runs in all. The comparisons take about three quarters of it.
+     - 21.5 and 23.1 CPU minutes at tt and ss_hot and 38.0 at ff_cold at the
+       10 ps step (section 6.1), against about 10 planned, for nine runs in
+       all; the 10 ps step took about half as long again as 25 ps at tt
+       (section 6.2). The staircase takes about half of it.
    * - Memory
      - The comparisons deck peaks at 2.98 GB, over the 2 GB planned for
        runs that share the machine in CI (section 5.1).
@@ -719,18 +723,30 @@ The limits below stand against the rows of this bench.
      - Not timed. A step fine enough for their edges costs hours, and the
        loop never enters them.
    * - Period resolution
-     - Two periods a staircase code, with a standard error of up to
-       2.8 ps in the runs of section 6, against a boundary row of 0 ps and
-       a stretch row of 3 ps.
+     - Two periods a staircase code. At the 10 ps step the standard error
+       of a period is at most 0.31 ps in the runs of section 6.1, and row
+       ``monotonic`` reads the rise with three of them added.
    * - Common X
      - The calibration sees only the two boundaries next to the operating
        band, and G covers the others. It is not sized statistically, and it
-       drops the period by up to 57 ps a boundary at ss_hot, so a loop that
-       leaves its calibrated band crosses with that step.
+       drops the period by up to 28 ps a boundary at ss_hot, so a loop that
+       leaves its calibrated band crosses with that step. Where the
+       operating band is low, the boundary into band 30 takes the common X,
+       about 40 codes under its need at ss_hot; no run covers that case.
    * - Own codes
      - The larger pass plus 8 codes was chosen on the runs that test it.
        A replica whose offset differs more between two bands than in the
        six samples run could still leave an own code under its boundary.
+   * - Pass disagreement
+     - The two passes of one boundary disagree where the replica's offset
+       against the main ring differs between the two bands of the
+       boundary, because the mean cancels only an offset common to both
+       bands. In mismatch sample 1 of the CI run at commit 906fa7c the
+       replica's band 28 ran about 35 ps a period ahead of the main's while
+       its band 27 matched, and the passes ended at 139 and 236 (failure
+       53). The mean of such passes is no better than either, so each
+       calibrated boundary takes the larger pass and the common X the
+       larger boundary code.
    * - Start delay
      - X is the code at which the first fb edges meet. It differs from the
        code at which the periods meet by the difference of the start delays
