@@ -741,7 +741,7 @@ The limits below stand against the rows of this bench.
      - The two passes of one boundary disagree where the replica's offset
        against the main ring differs between the two bands of the
        boundary, because the mean cancels only an offset common to both
-       bands. In mismatch sample 1 of the CI run at commit 906fa7c the
+       bands. In mismatch sample 1 at tt (scratch runs g4 and g5mm) the
        replica's band 28 ran about 35 ps a period ahead of the main's while
        its band 27 matched, and the passes ended at 139 and 236 (failure
        53). The mean of such passes is no better than either, so each
