@@ -144,15 +144,28 @@ worst of the 5 cycles before by more than one step).
 
 Every deck of the bench runs at a largest step of a fiftieth of the 800 MHz
 period (25 ps), with trtol = 7 in every deck (``xtrtol`` for the loop deck's
-XSPICE devices), so that the fits time the DCO as the loop deck runs it. The
-final error at 50 and at 200 steps a period has not been compared yet. The
-whole bench at 200 steps ran past the 60-minute limit of its configuration
-at tt (scratch run loop_tt200). A second run with a longer limit (loop_tt200b)
-was stopped in its loop deck to free the machine for CI, after its fits had
-taken 27 CPU minutes. Those fits already differ from the ones at 50 steps:
-the lock at (27, 442.4) against (27, 469.0), a fine step of 0.573 ps against
-0.539 ps, a TDC step of 25.91 ps against 27.41 ps, and so g = 0.209 against
-0.185, so the step of the transistor decks moves the periods by about 1 %.
+XSPICE devices), so that the fits time the DCO as the loop deck runs it.
+Its own calibration runs at the same largest step.
+
+Scratch runs loop50 and loop200 ran the whole bench at tt at 50 and at 200
+steps a period (commit 54e801d, H = 80, G = 28, schematic), and both took
+N = 8. At 200 steps every period comes out about 1 % shorter. The lock moved
+from (20, 256.6) to (20, 186.9), the fine step from 0.615 to 0.637 ps, the
+TDC step from 27.41 to 25.91 ps and g from 0.212 to 0.232. The run at 50
+steps locked, with 22.1 ps over the last 5 cycles and one crossing. At 200
+steps the lock fell under the landing code of the boundary below band 20,
+in the span that band 20 holds only through its hysteresis, so no start
+from the band below lay on the lock's far side and the start rule took
+(21, 176) in the band above, 250 codes away and 148.6 ps a period fast. The
+TDC saturated in the first cycle, and the run slipped whole periods
+(3642.8 ps over the last 5 cycles). The two final errors therefore do not
+compare, and the study stays open in ``signoff/pending`` with the earlier
+attempts (loop_tt200 ran past its time limit, loop_tt200b was stopped in
+its loop deck). The bench runs at 50 steps, where its loop deck took 16.1
+CPU minutes against 49.4 at 200. A 1 % shift of every period lies well
+inside the loop's correction range, but it moves the lock by tens of codes,
+and with it the start and the ratio choice. The bench now fails a fitted
+start that drifts more than 240 ps a reference cycle, before its loop deck.
 
 A planted fault, ``tests/faults/error_sign.patch``, flips the sign of the
 decoded TDC error. It is a [[fault]] of the sign-off configuration that must

@@ -57,6 +57,10 @@ BRIDGE_EDGE  = 60e-12
 # TDC range of the corners (about 340 ps at ff_cold).
 DRIFT_NEAR   = 120e-12
 
+# Largest drift of the fitted start. Beyond it the TDC saturates before the
+# first frequency-locked step, and the run would only show a slip.
+START_DRIFT  = 2 * DRIFT_NEAR
+
 # Time steps a DCO period at 800 MHz. The loop only needs its period held
 # well inside its correction range, and the fits run at the same step, so
 # that they time the DCO as the loop deck runs it. The ring's edges take the
@@ -408,6 +412,13 @@ def ratio_drifts(periods, ratios=RATIOS):
         except BenchError:
             continue
     return drifts
+
+
+def check_start_drift(start, drift, limit=START_DRIFT):
+    """Fail a start whose drift a reference cycle is over the limit, either way."""
+    if not math.isfinite(drift) or abs(drift) > limit:
+        raise BenchError(f"start ({start[0]}, {start[1]}) drifts {drift * 1e12:.1f} ps a reference cycle, "
+                         f"over {limit * 1e12:.0f} ps: no start beside a boundary lies near this lock")
 
 
 def choose_ratio(drifts, near=DRIFT_NEAR):
@@ -1025,7 +1036,9 @@ def main():
     figure("start_k", start.coarse)
     figure("start_f", start.fine)
     figure("start_distance", start.distance)
-    figure("start_drift_ps", ratio * (law.period(start.coarse, start.fine) - target) * 1e12)
+    start_drift = ratio * (law.period(start.coarse, start.fine) - target)
+    figure("start_drift_ps", start_drift * 1e12)
+    check_start_drift((start.coarse, start.fine), start_drift)
     figure("planned_error_ps", planned * 1e12)
 
     cpu = deck.child_cpu()

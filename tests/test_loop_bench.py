@@ -407,3 +407,12 @@ def test_power_run_first_fb_adds_the_edges_of_the_higher_ratio():
     # at the row's own ratio and period the fit's delay is kept
     fit = bench.Fit({}, (27, 460), bench.TARGET, bench.ENABLE_AT + 20e-9, 15.0, 0.2e-9, 0.0)
     assert bench.power_first_fb(fit, enable, bench.RATIO) == pytest.approx(enable + 20e-9)
+
+
+def test_start_drift_fails_past_its_limit_either_way():
+    bench.check_start_drift((20, 256), 239e-12, limit=240e-12)
+    bench.check_start_drift((20, 256), -239e-12, limit=240e-12)
+    for drift in (241e-12, -241e-12, float("nan")):
+        with pytest.raises(bench.BenchError, match="drifts"):
+            bench.check_start_drift((21, 176), drift, limit=240e-12)
+    assert bench.START_DRIFT == pytest.approx(2 * bench.DRIFT_NEAR)
