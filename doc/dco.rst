@@ -573,35 +573,59 @@ next load edge, and fails unless it finds exactly one.
 
 The codes run in a few long transients, one at a time, because every bench
 runs at every corner at once in CI. The band codes are sorted by period and
-cut into four transients, each in code order, and the fine codes run in one
-transient for each band. Every transient has 150 time steps in its shortest
-period (method trap, trtol = 1, KLU and device bypass), and ngspice keeps
-only the DCO output, the spine and ``take``. The band transients take that
-period from the bench's estimate, which gave 134 to 142 steps in the
-measured period of (30, 511). Every transient first runs its
-own first code once more, untimed, because the period drifts by about 1 ps
-over the first periods after a start. No fine transient holds two bands,
-and in a band transient (K, 511) follows (K, 0) wherever both are in it,
-because a code timed right after a change of band can read long (see the
-end of this section). ``dco_minutes`` is the CPU time of the finished
-ngspice runs as the operating system counts it. In scratch runs dco3t,
-dco3s and dco3f (schematic) the bench took 31.5, 26.8 and 39.5 minutes at
-tt, ss_hot and ff_cold, of which the two fine transients took 19.0, 18.8
-and 20.0. Each timed code costs about 4.3 of its periods, most of them the
-latency of the synchroniser.
+cut into two transients, each in code order, with code (0, 0) last in the
+slower one, and the fine codes run in one transient for each band. In a
+single band transient (0, 0) followed (30, 511) and missed its coarse bits
+at ss_hot, where it ran at 1307 ps, though not at tt or ff_cold (schematic,
+scratch runs ss_v4, tt_v4 and ff_v4). ngspice runs
+them with method trap, trtol = 1, KLU and device bypass, and keeps only the
+DCO output, the spine and ``take``. Every transient first runs its own first
+code once more, untimed, because the period drifts by about 1 ps over the
+first periods after a start. No fine transient holds two bands, and in a
+band transient (K, 511) follows (K, 0) wherever both are in it, because a
+code timed right after a change of band can read long (see the end of this
+section). Each timed code
+costs about 4.3 of its periods, most of them the latency of the
+synchroniser. A window holds its three rising edges only if four falls of
+``ring_in`` lie between two load edges, so load edges at least four periods
+apart are the floor of the schedule, 7 % under its present spacing.
+``dco_minutes`` is the CPU time of the finished ngspice runs as the
+operating system counts it.
 
-In the CI run at commit 906fa7c the bench took 30.8, 25.6 and 36.8 minutes,
-of which the fine transients took 18.7, 18.5 and 18.6. The fine transients
-hold 1.02 to 1.07 times the time steps that their step limit allows, so the
-limit and not the truncation error sets their cost, at 14 to 18 ms of CPU a
-step. The limit cannot be raised. In scratch decks of seven codes of band 28
-at tt, written by the bench with the pair (28, 255), (28, 256) twice and
-(28, 127), (28, 128) once (schematic, run folders base_tt, s120_tt and
-s100_tt), 120 and 100 time steps a period moved the three steps by up to 0.22
-and 0.52 ps against 150. Nor can the codes come closer together. A window holds its
-three rising edges only if four falls of ``ring_in`` lie between two load
-edges, so load edges at least four periods apart are the floor of the
-schedule, 7 % under its present spacing.
+The time step limit of each transient and the error that it adds to the
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Transient
+     - Step limit
+     - Error
+   * - Band
+     - 60 steps in the shortest period of the table, from the bench's
+       estimate (13.5 ps at tt)
+     - Periods up to 1.2 ps (0.07 %) long against 150 steps a period,
+       so ``f_max_mhz`` and ``f_min_mhz`` read up to 0.1 % low
+   * - Fine
+     - 150 steps in the shortest period of the band
+     - Steps within 0.03 ps of a fixed 0.25 ps step, 0.3 ps in
+       ``fine_step_error_ps``
+
+The band transients are held by their truncation error more than by their
+limit.
+At tt, one band transient of seven codes from (22, 511) to (26, 0) took
+9084 time points with a 34.4 ps limit (50 steps of its own shortest period),
+2688 of them rejected, and 8212 with an 11.5 ps limit (150 steps), which
+read the periods up to 2.3 ps shorter. With trtol = 7 it took 3016 time
+points and read every period 1.6 to 2.7 % long (schematic, scratch runs
+band1, b1_150 and b1_t7). The limit therefore sits near the step that the
+truncation error chooses, and trtol stays at 1. The fine transients run at
+their limit (1.02 to 1.07 times its steps). At 120 steps a period the
+sixteen pairs of bands 27 and 28 at tt moved by up to 0.48 ps against 150,
+and the largest of them rose from 1.68 to 2.12 ps (schematic, the fine
+transients of scratch run tt_v2 rerun at 120 steps), so the fine limit
+stays at 150.
 
 The overlap ratio of band K is the fine range of band K+1,
 period(K+1, 0) - period(K+1, 511), over the coarse step below it,
@@ -611,28 +635,48 @@ F = 511 end can hold 400 MHz by its estimate taken 12 % fast, up to band 30,
 and (K, 511) of the band below them. It fails unless that band runs slower
 than 400 MHz at F = 511, so every band that can hold 400 to 800 MHz is in
 the table. The lower bands are not timed, to keep the run short, and
-``f_min_mhz`` comes from code (0, 0) alone, timed last in the slowest band
+``f_min_mhz`` comes from code (0, 0) alone, timed last in the slower band
 transient.
 
-The fine step is timed at every carry of the fine word: 0 to 1, the binary
-carries 1 to 2, 3 to 4, 7 to 8 and 15 to 16, every segment step
-(32 k - 1 to 32 k for k = 1 to 15) and 510 to 511, in every band whose fine
-range holds 800 MHz. Each pair is timed as a then b in one transient, one
-period each, and the step is the period of a less that of b. Code 1, which
-belongs to two pairs, is timed once. ``fine_step_ps`` is the largest step in
-size, ``fine_step_signed_ps`` the same step with its sign, and
+The fine step is timed at the pairs below in every band whose fine range
+holds 800 MHz: the carry 15 to 16 of bit 4 in the lowest segment, the
+segment steps 32 k - 1 to 32 k for k = 2, 5, 8, 11 and 14, and the carries
+487 to 488 and 495 to 496 of bits 3 and 4 in the highest segment. Each pair
+is timed as a then b in one transient, one period each, and the step is the
+period of a less that of b. ``fine_step_ps`` is the largest step in size,
+``fine_step_signed_ps`` the same step with its sign, and
 ``fine_step_rise_ps`` the largest rise of the period, with its band and
 code. The duty of the 800 and 400 MHz codes is taken over three whole
 periods of each. They run untimed ahead of the first code of the fastest
 and of the slowest fine transient.
+
+The pairs were chosen from a run that timed every carry of the word at
+ss_hot in bands 29 and 30 (schematic, scratch run ss_full, the bench's fine
+transients at 150 steps over the band table of a bench run): the carries of
+bits 0 to 4 in the lowest segment, all fifteen segment steps, the carries
+of bits 1 to 4 in the highest segment and 510 to 511. The largest step was
+1.534 ps in band 29 (255 to 256) and 1.336 ps in band 30 (31 to 32), and
+the pairs of the bench give 1.534 and 1.334 ps from the same run. Every
+segment step left out lies next to a timed one, and adjacent segment steps
+differed by at most 0.25 ps in that run. The carries of bits 0 to 3 in the
+lowest segment and 510 to 511 read 0.44 to 0.67 ps, under half of the
+largest step of their band. The carries of bit 4 read 1.14 and 1.28 ps in
+band 29 at the lowest and the highest segment, and in bench
+``fine_stage`` at ss_hot the carry 495 to 496 is the largest step of the
+word, so both ends are timed. The carries of bit 4 into segments 1 to 14 are
+not timed.
 
 The error of a fine step from the time step was found at tt on the present
 cells, with the codes (28, 255) and (28, 256) twice in one transient
 (schematic, scratch runs fixedwork and loose150work). A fixed 0.25 ps step
 gave steps of 1.641 and 1.564 ps, 150 time steps a period gave 1.671 and
 1.534 ps, within 0.03 ps of them, and 50 steps a period gave 2.356 and
-1.483 ps. The bench prints 0.3 ps as the error of the figure
-(``fine_step_error_ps``).
+1.483 ps. Two runs of the bench's pairs at tt, whose schedules differed
+only through their band tables, read the same steps up to 0.23 ps apart,
+and their largest steps at 1.68 and 1.87 ps (schematic, scratch runs tt_v2
+and tt_v4). The bench prints 0.55 ps as the error of the figure
+(``fine_step_error_ps``): 0.3 ps for the time step and 0.25 ps for the
+pairs left out.
 
 Band periods converge more slowly. At tt (schematic, scratch runs ref2_tt150
 and ref2_tt100 of the bench's own transients) the codes (28, 511), (27, 511)

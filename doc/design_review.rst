@@ -149,11 +149,11 @@ The first landed design was read as netlists, benches and waveforms of a clean-c
      - Bit 8 has 6.52 um of varactor width at L = 1 um against 6.73 um for bits 0 to 7 at lengths from 0.245 to 1 um, so the code step 255 to 256 raises the period, by 5.3 ps at ss_hot in band 30. The DCO is not monotonic in its fine code.
      - High
      - Fifteen equal thermometer segments of 32 units over five binary bits, decoded in the logic ahead of the code register; the small bits sized from their measured carry steps, bits 0 and 1 as the difference of a device pair.
-     - Bench ``fine_stage`` (one cell, in the ring's place at 800 MHz) prints the largest step with its sign over every carry and segment step and fails on a rise: 1.15 ps at ss_hot, 1.19 ps at tt, 1.16 ps at ff_cold, none rising. Bench ``dco`` times every carry pair as a, b, a in every band that holds 800 MHz and prints the largest step with its sign and the largest rise (row fine_step). Met on the schematic after the code clock was sharpened and the dco bench's windows were set by the take pulses (scratch runs of the present bench numerics, run folders vertile.sim.dco and r2ff.sim.dco): largest step 1.87 ps at tt, 1.72 ps at ss_hot and 1.85 ps at ff_cold, with the largest rise 0 ps, 0 ps and 0.10 ps, under the figure's 0.3 ps error. An earlier CI run at ss_hot read rises of 20 to 31 ps at the segment steps 287 to 352 of band 30, where the new word was taken late or in part.
+     - Bench ``fine_stage`` (one cell, in the ring's place at 800 MHz) prints the largest step with its sign over every carry and segment step and fails on a rise: 1.15 ps at ss_hot, 1.19 ps at tt, 1.16 ps at ff_cold, none rising. Bench ``dco`` times the carries of bit 4 into the lowest and bits 3 and 4 into the highest segment and every third segment step, each as a then b, in every band that holds 800 MHz (DCO datasheet, section 5), and prints the largest step with its sign and the largest rise (row fine_step). Met on the schematic after the code clock was sharpened and the dco bench's windows were set by the take pulses (scratch runs of the present bench numerics, run folders vertile.sim.dco and r2ff.sim.dco): largest step 1.87 ps at tt, 1.72 ps at ss_hot and 1.85 ps at ff_cold, with the largest rise 0 ps, 0 ps and 0.10 ps, under the figure's 0.3 ps error. An earlier CI run at ss_hot read rises of 20 to 31 ps at the segment steps 287 to 352 of band 30, where the new word was taken late or in part.
    * - R15
      - Band periods came from one period and fine codes from two, with trtol = 1, whose own error was about 1.2 % of a period, five times the 3 ps limit.
      - Medium
-     - Each fine code is timed over one period between its own take pulses, after an untimed lead-in code, at 150 time steps a period with trtol = 1, and the two codes of a pair follow each other in one transient. Band periods and duty run at 150 time steps a period as well, because at 50 the band periods came out 1.2 to 2.4 ps long (DCO datasheet, section 5).
+     - Each fine code is timed over one period between its own take pulses, after an untimed lead-in code, at 150 time steps a period with trtol = 1, and the two codes of a pair follow each other in one transient. Duty runs in the fine transients at 150 as well. The band transients take 60 steps in the shortest period of the table, where their truncation error sets most steps, and read periods within 1.2 ps of 150 steps a period (DCO datasheet, section 5).
      - Shown at tt on the present cells with codes (28, 255) and (28, 256) twice in one transient, schematic, scratch runs fixedwork and loose150work: a fixed 0.25 ps step gave steps of 1.641 and 1.564 ps, the bench's schedule at 150 steps a period 1.671 and 1.534 ps (0.03 ps apart), and at 50 steps a period 2.356 and 1.483 ps, which is why the fine pairs run at 150. The measurement's tests include a known 0.5 ps step of each sign.
    * - R16
      - Even and odd TDC slices decide on edges of opposite polarity, so code widths alternate (40 and 24 ps at tt, DNL 1.24), and a sweep in steps of a third of an LSB cannot decide 0.9.

@@ -22,9 +22,14 @@ import waveform as wave  # noqa: E402
 # ======================================================================= settings
 SPINE_LOAD   = 150e-15
 START        = 0.2e-9
-# Time steps in the shortest period of a deck, for bands and fine codes
-# alike. At 50 the band periods came out 1.2 to 2.4 ps long at tt.
-STEPS        = 150
+# Time steps a period. Fine decks take 150 in their own shortest period,
+# which held a fine step within 0.03 ps of a fixed 0.25 ps step, where 120
+# moved steps by up to 0.48 ps. Band decks take 60 in the shortest period
+# of the table (13.5 ps at tt) and read periods up to 1.2 ps (0.07 %) long
+# against 150. Their truncation error (trtol 1) sets most of their steps,
+# and a looser limit adds only rejected steps.
+BAND_STEPS   = 60
+FINE_STEPS   = 150
 BUS_DELAY    = 0.3e-9
 LOAD_HIGH    = 1.5
 TAKE_LOW     = 2.0
@@ -34,7 +39,9 @@ STEP_CYCLES  = 1
 DUTY_CYCLES  = 3
 LEAD_CYCLES  = 2
 MARGIN       = 0.3
-BAND_DECKS   = 4
+# Two band decks, so that code (0, 0) follows a low band. After (30, 511) in
+# one deck it missed its coarse bits at ss_hot and ran at 1307 ps.
+BAND_DECKS   = 2
 # One deck at a time. signoff runs every bench at every corner at once, and
 # three decks a bench (up to 1.5 GB each) ran the machine out of memory.
 JOBS         = 1
@@ -46,9 +53,21 @@ TARGET_LOW   = 2.5e-9
 # table still starts above 400 MHz.
 ESTIMATE_LOW = 0.88
 
-# The largest error of a fine step from the time step, found once against a
-# fixed 0.25 ps step (doc/dco.rst, section 5), printed beside the steps.
-STEP_ERROR = 0.3e-12
+# Fine pairs timed in each band holding 800 MHz: the carries of bit 4 into
+# the lowest and of bits 3 and 4 into the highest segment, and every third
+# segment step from the second, so that every segment step left out lies
+# next to a timed one. The carries of bits 0 to 3 in the lowest segment and
+# of 510 to 511 read 0.44 to 0.67 ps in the ring at ss_hot, under half of
+# every band's largest step.
+LOW_BITS       = (4,)
+TOP_BITS       = (3, 4)
+SEGMENT_FIRST  = 2
+SEGMENT_STRIDE = 3
+
+# Error of the largest fine step, printed beside it: 0.3 ps from the time
+# step, and 0.25 ps for the pairs left out, the largest difference between
+# adjacent segment steps in the ring when every pair was timed at ss_hot.
+STEP_ERROR = 0.55e-12
 
 # Gate-delay scale of each process against tt, for dwell times only.
 PROCESS_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.8}
@@ -127,12 +146,11 @@ def schedule(segments):
     return events, spans, stop
 
 
-def group_deck(corner, title, segments, nodes, steps, output):
-    """Deck of one transient over segments; its take spans and stop time."""
+def group_deck(corner, title, segments, nodes, step, output):
+    """Deck of one transient over segments at a time step limit; its take spans and stop time."""
     netlist = deck.Deck(f"vertile dco: {title}", corner.vdd)
     circuit(netlist, corner, segments[0][0])
     events, spans, stop = schedule(segments)
-    step = min(period for _, period, _ in segments) / steps
     vectors = " ".join(nodes + ["v(xdco.take)"])
     netlist.control(*[netlist.alter(pin, items) for pin, items in events.items()],
                     f"save {vectors}",
@@ -142,13 +160,16 @@ def group_deck(corner, title, segments, nodes, steps, output):
     return netlist, spans, stop
 
 
-def run_groups(corner, name, groups, nodes, steps):
+def run_groups(corner, name, groups, nodes, steps, shortest=None):
     """One transient a group of segments, JOBS at a time; each group's waveform and windows.
 
-    The minutes returned are the CPU time of the transients.
+    Each deck takes steps time steps in shortest, or in its own shortest
+    period. The minutes returned are the CPU time of the transients.
     """
-    plans = [group_deck(corner, f"{name} {index}", segments, nodes, steps, f"{name}{index}.txt")
-             for index, segments in enumerate(groups)]
+    plans = []
+    for index, segments in enumerate(groups):
+        step = (shortest or min(period for _, period, _ in segments)) / steps
+        plans.append(group_deck(corner, f"{name} {index}", segments, nodes, step, f"{name}{index}.txt"))
     before = deck.child_cpu()
     with futures.ThreadPoolExecutor(JOBS) as pool:
         list(pool.map(lambda item: deck.run(item[1][0], f"{name}{item[0]}", corner.workdir),
@@ -223,7 +244,8 @@ def band_table(corner, scale):
         raise measure.MeasureError("code (0, 0) is in the band table; the band estimate is wrong")
 
     groups = band_groups(segments, slowest)
-    runs, minutes = run_groups(corner, "band", groups, ["v(out)"], STEPS)
+    shortest = min(period for _, period, _ in segments)
+    runs, minutes = run_groups(corner, "band", groups, ["v(out)"], BAND_STEPS, shortest)
     periods, spare = {}, None
     for group, (data, windows) in zip(groups, runs):
         found, extra = window_periods(data, windows, group, corner.vdd)
@@ -239,11 +261,31 @@ def band_table(corner, scale):
 
 
 # ======================================================================= fine steps and duty
+def fine_pairs():
+    """Fine pairs (a, a + 1) timed in every band, in rising order.
+
+    Every segment step turns one segment on and the five binary bits off,
+    and the segments are equal, so the segment steps follow the fine gain
+    and change little from one segment to the next. Carries of the upper
+    binary bits grow with the segments that are on, and in bench fine_stage
+    the carry 495 to 496 is the largest step of the word at ss_hot.
+    """
+    if deck.FINE_SEGMENTS < SEGMENT_STRIDE:
+        raise deck.BenchError(f"{deck.FINE_SEGMENTS} fine segments; the pairs need a segmented bank")
+    unit = 1 << deck.FINE_BINARY
+    top = deck.FINE_SEGMENTS * unit
+    segments = [(index * unit - 1, index * unit)
+                for index in range(SEGMENT_FIRST, deck.FINE_SEGMENTS + 1, SEGMENT_STRIDE)]
+    low = [((1 << bit) - 1, 1 << bit) for bit in LOW_BITS]
+    high = [(top + (1 << bit) - 1, top + (1 << bit)) for bit in TOP_BITS]
+    return low + segments + high
+
+
 def fine_chain():
-    """Fine codes in timing order: every carry pair a, b with b right after a,
+    """Fine codes in timing order: every pair a, b with b right after a,
     and a code shared by two pairs timed once."""
     codes = []
-    for low, high in deck.fine_carries():
+    for low, high in fine_pairs():
         if not codes or codes[-1] != low:
             codes.append(low)
         codes.append(high)
@@ -256,7 +298,7 @@ def fine_plan(table, bands):
         slow, fast = table[coarse]
         return slow + (fast - slow) * fine / deck.FINE_MAX
 
-    carries = deck.fine_carries()
+    carries = fine_pairs()
     runs = []
     for coarse in bands:
         for fine in fine_chain():
@@ -305,7 +347,7 @@ def fine_sweep(corner, table):
     bands = measure.bands_holding(table, TARGET_HIGH)
     runs, pairs, duty = fine_plan(table, bands)
     groups, heads, places = fine_groups(runs, duty)
-    results, minutes = run_groups(corner, "fine", groups, ["v(out)", "v(spine)"], STEPS)
+    results, minutes = run_groups(corner, "fine", groups, ["v(out)", "v(spine)"], FINE_STEPS)
 
     half = corner.vdd / 2
     periods, duties, spare = {}, {}, None

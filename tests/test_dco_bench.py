@@ -72,14 +72,82 @@ def test_load_spacing_of_equal_codes():
 def test_fine_chain_times_every_pair_back_to_back_and_no_code_twice():
     chain = bench.fine_chain()
     assert len(chain) == len(set(chain))
-    for low, high in deck.fine_carries():
+    for low, high in bench.fine_pairs():
         assert chain.index(high) == chain.index(low) + 1
+
+
+def test_fine_pairs_hold_the_carries_and_a_neighbour_of_every_segment_step():
+    pairs = bench.fine_pairs()
+    assert all(high == low + 1 for low, high in pairs)
+    assert pairs == sorted(pairs)
+    assert [(15, 16)] == [pair for pair in pairs if pair[1] < 32]
+    assert [(487, 488), (495, 496)] == [pair for pair in pairs if pair[0] >= 480]
+    unit = 1 << deck.FINE_BINARY
+    timed = [high // unit for low, high in pairs if high % unit == 0]
+    assert timed == [2, 5, 8, 11, 14]
+    assert all(min(abs(index - other) for other in timed) <= 1 for index in range(1, deck.FINE_SEGMENTS + 1))
+
+
+def bank_period(fine, weights, segment, gain):
+    """Period of a model fine bank: gain(F) times the units that are on, off 1.3 ns."""
+    unit = 1 << deck.FINE_BINARY
+    units = (fine // unit) * segment + sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1)
+    return 1.3e-9 - gain(fine) * units
+
+
+def bank_steps(pairs, weights, segment, gain):
+    return [measure.pair_step(bank_period(low, weights, segment, gain), bank_period(high, weights, segment, gain))
+            for low, high in pairs]
+
+
+def every_segment_step():
+    unit = 1 << deck.FINE_BINARY
+    return [(index * unit - 1, index * unit) for index in range(1, deck.FINE_SEGMENTS + 1)]
+
+
+@pytest.mark.parametrize("peak", [0, 140, 300, 511])
+def test_fine_pairs_find_the_largest_segment_step_within_one_neighbour(peak):
+    weights = [1, 2, 4, 8, 16]
+    gain = lambda fine: 0.55e-12 * (1.2 - 0.2 * ((fine - peak) / 511) ** 2)  # noqa: E731
+    every = bank_steps(every_segment_step(), weights, 34, gain)
+    timed = bank_steps(bench.fine_pairs(), weights, 34, gain)
+    neighbour = max(abs(np.diff(every)))
+    largest, _ = measure.largest_step(timed)
+    assert max(every) - neighbour <= largest <= max(every)
+
+
+def test_fine_pairs_find_a_rising_binary_carry_and_an_oversized_segment():
+    gain = lambda fine: 0.55e-12  # noqa: E731
+    steps = bank_steps(bench.fine_pairs(), [1, 2, 4, 6.5, 16], 32, gain)
+    rise, where = measure.largest_rise(steps)
+    assert rise == pytest.approx(0.5 * 0.55e-12)
+    assert bench.fine_pairs()[where] == (487, 488)
+    steps = bank_steps(bench.fine_pairs(), [1, 2, 4, 8, 16], 40, gain)
+    largest, where = measure.largest_step(steps)
+    assert largest == pytest.approx(9 * 0.55e-12)
+    assert bench.fine_pairs()[where][1] % 32 == 0
+
+
+def test_fine_pairs_find_a_top_carry_that_outgrows_the_segment_steps():
+    gain = lambda fine: 0.55e-12 * (1 + fine / 511)  # noqa: E731
+    weights = [1, 2, 4, 8, 19]
+    steps = bank_steps(bench.fine_pairs(), weights, 36, gain)
+    largest, where = measure.largest_step(steps)
+    every = bank_steps([(low, low + 1) for low in range(deck.FINE_MAX)], weights, 36, gain)
+    assert largest == pytest.approx(max(every))
+    assert bench.fine_pairs()[where] == (495, 496)
+
+
+def test_fine_pairs_fail_on_a_bank_without_segments(monkeypatch):
+    monkeypatch.setattr(deck, "FINE_SEGMENTS", 0)
+    with pytest.raises(deck.BenchError):
+        bench.fine_pairs()
 
 
 def test_fine_plan_keeps_pairs_inside_one_run_of_one_band():
     table = {20: (2.62e-9, 2.30e-9), 27: (1.51e-9, 1.22e-9), 28: (1.34e-9, 1.05e-9)}
     runs, pairs, duty = bench.fine_plan(table, [27, 28])
-    assert len(pairs) == 2 * len(deck.fine_carries())
+    assert len(pairs) == 2 * len(bench.fine_pairs())
     for coarse, low, high in pairs:
         found = [run for run in runs for first, second in zip(run, run[1:])
                  if first[0] == (coarse, low) and second[0] == (coarse, high)]
@@ -161,6 +229,7 @@ def test_band_groups_lead_every_deck_and_time_each_code_once():
         for group in groups:
             codes = [code for code, _, _ in group[1:] if code != slowest[0]]
             assert codes == sorted(codes)
+        assert groups[-1][-2][0][0] < deck.COARSE_MAX
 
 
 def test_band_codes_start_one_band_under_400_mhz():
