@@ -678,6 +678,68 @@ and tt_v4). The bench prints 0.55 ps as the error of the figure
 (``fine_step_error_ps``): 0.3 ps for the time step and 0.25 ps for the
 pairs left out.
 
+The figures of the bench with these settings are listed below, each beside
+the figure of the CI run at commit 4105410, which timed every carry of the
+word and ran the band codes at 150 steps a period. They come from the
+schematic, from ``signoff sim`` runs tt_v5 and ss_v5 of the present bench
+and run ff_v4, which differed from it only in running the band codes in one
+transient and in printing 0.45 ps as the error. The runs shared the eight
+cores with eight to eleven other simulations, which raises their CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (run / CI)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``f_max_mhz``
+     - 1307.2 / 1308.3
+     - 1021.4 / 1022.1
+     - 1658.1 / 1660.0
+   * - ``f_min_mhz``
+     - 173.53 / 173.5
+     - 134.35 / 134.4
+     - 225.53 / 225.5
+   * - ``overlap_ratio``
+     - 1.793 / 1.81
+     - 1.644 / 1.65
+     - 1.827 / 1.84
+   * - ``fine_step_ps``
+     - 1.773 (band 27, 159 to 160) / 1.81
+     - 1.501 (band 29, 159 to 160) / 1.57
+     - 1.626 (band 25, 63 to 64) / 1.69
+   * - ``duty_min_pct``
+     - 51.50 / 51.47
+     - 49.80 / 49.83
+     - 52.07 / 52.09
+   * - ``duty_max_pct``
+     - 52.44 / 52.45
+     - 51.54 / 51.55
+     - 52.54 / 52.54
+   * - ``band_minutes``
+     - 11.6
+     - 6.4
+     - 16.6
+   * - ``fine_minutes``
+     - 10.5
+     - 10.0
+     - 12.6
+   * - ``dco_minutes``
+     - 22.1 / 38.4
+     - 16.4 / 31.4
+     - 29.3 / 47.0
+
+The frequencies read up to 0.11 % below the CI run (0.7 ps of period at
+ff_cold), within the 1.2 ps error of a band period, and the overlap ratios
+0.006 to 0.017 lower, which that error covers as well. The largest fine
+steps lie 0.04 to 0.07 ps under the CI run, inside the 0.55 ps error, and
+the duty within 0.03 %. The three runs took 67.8 CPU minutes in all against
+117 in the CI run, which is still over the 60 minutes planned for the
+bench. The band codes take 6 to 17 minutes a corner, held by the
+truncation error, and the fine codes 10 to 13.
+
 Band periods converge more slowly. At tt (schematic, scratch runs ref2_tt150
 and ref2_tt100 of the bench's own transients) the codes (28, 511), (27, 511)
 and (28, 0) ran at 1051.2, 1217.8 and 1335.5 ps with a 5.1 ps step, at
