@@ -165,7 +165,11 @@ its loop deck). The bench runs at 50 steps, where its loop deck took 16.1
 CPU minutes against 49.4 at 200. A 1 % shift of every period lies well
 inside the loop's correction range, but it moves the lock by tens of codes,
 and with it the start and the ratio choice. The bench now fails a fitted
-start that drifts more than 240 ps a reference cycle, before its loop deck.
+start, before its loop deck, whose drift a reference cycle would carry the
+phase from 200 ps against it past 16 TDC steps by the fourth fb edge, where
+the first frequency-locked step acts: (16 TDC steps + 200 ps) / 4, 160 ps at
+tt and 141 ps at ff_cold with the measured steps (scratch runs loopB_tt and
+loopB_ff).
 
 A planted fault, ``tests/faults/error_sign.patch``, flips the sign of the
 decoded TDC error. It is a [[fault]] of the sign-off configuration that must

@@ -57,9 +57,12 @@ BRIDGE_EDGE  = 60e-12
 # TDC range of the corners (about 340 ps at ff_cold).
 DRIFT_NEAR   = 120e-12
 
-# Largest drift of the fitted start. Beyond it the TDC saturates before the
-# first frequency-locked step, and the run would only show a slip.
-START_DRIFT  = 2 * DRIFT_NEAR
+# The first frequency-locked step acts on about the fourth fb edge. A fitted
+# start whose drift carries the phase from START_ERROR against it past the
+# TDC's half range of 16 steps by then saturates the TDC, and the run would
+# only show a slip.
+FIRST_STEP_EDGE = 4
+TDC_HALF_RANGE  = 16
 
 # Time steps a DCO period at 800 MHz. The loop only needs its period held
 # well inside its correction range, and the fits run at the same step, so
@@ -414,7 +417,14 @@ def ratio_drifts(periods, ratios=RATIOS):
     return drifts
 
 
-def check_start_drift(start, drift, limit=START_DRIFT):
+def start_drift_limit(tdc_step):
+    """Largest start drift a reference cycle that keeps the TDC in range until the first step."""
+    if not (math.isfinite(tdc_step) and tdc_step > 0):
+        raise BenchError(f"TDC step {tdc_step:g} is not positive")
+    return (TDC_HALF_RANGE * tdc_step + START_ERROR) / FIRST_STEP_EDGE
+
+
+def check_start_drift(start, drift, limit):
     """Fail a start whose drift a reference cycle is over the limit, either way."""
     if not math.isfinite(drift) or abs(drift) > limit:
         raise BenchError(f"start ({start[0]}, {start[1]}) drifts {drift * 1e12:.1f} ps a reference cycle, "
@@ -1038,7 +1048,8 @@ def main():
     figure("start_distance", start.distance)
     start_drift = ratio * (law.period(start.coarse, start.fine) - target)
     figure("start_drift_ps", start_drift * 1e12)
-    check_start_drift((start.coarse, start.fine), start_drift)
+    figure("start_drift_limit_ps", start_drift_limit(tdc_step) * 1e12)
+    check_start_drift((start.coarse, start.fine), start_drift, start_drift_limit(tdc_step))
     figure("planned_error_ps", planned * 1e12)
 
     cpu = deck.child_cpu()

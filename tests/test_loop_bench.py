@@ -410,9 +410,18 @@ def test_power_run_first_fb_adds_the_edges_of_the_higher_ratio():
 
 
 def test_start_drift_fails_past_its_limit_either_way():
-    bench.check_start_drift((20, 256), 239e-12, limit=240e-12)
-    bench.check_start_drift((20, 256), -239e-12, limit=240e-12)
+    bench.check_start_drift((20, 256), 239e-12, 240e-12)
+    bench.check_start_drift((20, 256), -239e-12, 240e-12)
     for drift in (241e-12, -241e-12, float("nan")):
         with pytest.raises(bench.BenchError, match="drifts"):
-            bench.check_start_drift((21, 176), drift, limit=240e-12)
-    assert bench.START_DRIFT == pytest.approx(2 * bench.DRIFT_NEAR)
+            bench.check_start_drift((21, 176), drift, 240e-12)
+
+
+def test_start_drift_limit_follows_the_tdc_range():
+    # 16 steps of 25 ps and the 200 ps start error, over four edges
+    assert bench.start_drift_limit(25e-12) == pytest.approx((16 * 25e-12 + bench.START_ERROR) / 4)
+    assert bench.start_drift_limit(25e-12) == pytest.approx(150e-12)
+    assert bench.start_drift_limit(50e-12) > bench.start_drift_limit(25e-12)
+    for step in (0.0, -1e-12, float("nan")):
+        with pytest.raises(bench.BenchError):
+            bench.start_drift_limit(step)
