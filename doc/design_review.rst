@@ -103,7 +103,7 @@ A second reading of the plan and the specification, with nothing simulated, gave
    * - S2
      - With a guard G, (K+1, X) is about 5 ps faster than (K, 511); a target in that gap makes the loop alternate between the two codes and the phase moves about 40 ps a cycle.
      - High
-     - code_map takes a hysteresis H: F may run H codes below X before it borrows, landing at F + 512 - X. H must exceed the guard of the boundary crossed, or the loop walks back below X - H after a crossing and borrows again; it resets to 36 against a common guard of 28. The calibrated band's two boundaries take their own codes, the larger pass plus a near guard of 8 (failure 53), and the first pair of samples after a crossing steps the code by its drift (failure 52). The jitter estimate must include operation at a boundary.
+     - code_map takes a hysteresis H: F may run H codes below X before it borrows, landing at F + 512 - X. H must exceed the guard of the boundary crossed, or the loop walks back below X - H after a crossing and borrows again; it resets to 80 against a common guard of 40 (R30). The calibrated band's two boundaries take their own codes, the larger pass plus a near guard of 8 (failure 53), and the first pair of samples after a crossing steps the code by its drift (failure 52). The jitter estimate must include operation at a boundary.
      - RTL testbench case of the hysteresis; ``loop_logic_tb`` and ``test_cosim.py`` cases of the own codes and of the crossing aid; bench ``logic`` band-end cases at K = 0 and K = 30 with the reset guards (largest error 6 TDC steps in local runs). Jitter at a boundary: not built yet (noise), listed.
    * - S3
      - At relock a first count trimmed in whole DCO periods can leave fb 1.25 ns off, past the TDC range, so the integral path gets no preset.

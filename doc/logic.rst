@@ -1293,13 +1293,13 @@ run, so that it must leave the list. The cases are listed below.
        crossing in 100 cycles of tracking
    * - ``crossings_k30``, ``crossings_k0``
      - Ring scaled so that the target lies in band 30 (N = 16) or band 1
-       (N = 8) near X. A drift of 3 % (5 %) and back must borrow and carry
+       (N = 8) near X. A drift of 8 % (5 %) and back must borrow and carry
        while lock holds, and a drift past the end of the range must hold
        the code at (30, 511) or (0, 0) with no wrap
    * - ``ss_hot_hole_k26``
      - Model at ss_hot, ring scaled so that the target of N = 11 lies
        mid-way between P(27, 258) and P(26, 511), the gap that X = 294 and
-       H = 36 left at boundary 26. The target of N = 16 must then lie in
+       H = 36 left at boundary 26 in the CI run at commit 4105410. The target of N = 16 must then lie in
        band 29. Cold start at N = 16 calibrated at band 29, ratio change to
        N = 11 with no band search, lock, then 400 cycles of tracking with
        lock held and no band change over the last 64
@@ -1371,14 +1371,15 @@ calibration to band 29. The ring ran at 0.9663 of its speed, which put the
 target of N = 11 at 1756.9 ps of the model, inside the 31.6 ps gap between
 1741.1 and 1772.7 ps, and the target of N = 16 in band 29 (1550.8 to
 1197.8 ps of the scaled model). The cold start at N = 16 locked after 1097
-cycles at (29, 435). Calibration took band 29 and found x_code = 234,
-x_above = 241 and x_below = 214. Boundary 26 lies three bands below the
-calibrated band and takes x_code. The table code interpolated for N = 11
-was (26, 509). After the ratio write, the frequency-locked step carried
-once across boundary 26, and the lock flag rose 54 cycles after the write
-with the code at (27, 237). The code stayed there for 400 cycles with no
-borrow or carry. With X = 234 and H = 80, P(26, 511) - P(27, X - H) is
--43.6 ps and no gap remains. With X = 294 and H = 36 it is 31.6 ps.
+cycles at (29, 435). Calibration took band 29 and, with G = 40, found
+x_code = 246, x_above = 241 and x_below = 214. Boundary 26 lies three
+bands below the calibrated band and takes x_code. The table code
+interpolated for N = 11 was (26, 505). After the ratio write, the
+frequency-locked step carried once across boundary 26, and the lock flag
+rose 60 cycles after the write with the code at (27, 237). The code stayed
+there for 400 cycles with no borrow or carry. With X = 246 and H = 80,
+P(26, 511) - P(27, X - H) is -34.0 ps and no gap remains. With X = 294 and
+H = 36 it is 31.6 ps (local run of ``scripts/logic_bench.py cases``).
 
 Before the repeated pull of section 7.5, ``ratio_8_to_9`` missed. The code
 interpolated for N = 9 was 0.77 % slow, one pull of four steps of drift

@@ -110,7 +110,7 @@ Four edges after the run write the logic raises the DCO enable and releases
 the counter, and the frequency-locked step (mode ACQUIRE) starts from the
 restored code. It hands over to the PI filter (mode TRACK) once a pair of
 samples in range drifts by less than two TDC steps. The first write sets
-the ratio (0x01). Hysteresis (H = 36) and the gain table keep their reset
+the ratio (0x01). Hysteresis (H = 80) and the gain table keep their reset
 values, as on the chip. After the handover the PI filter starts with the
 pulse and the gear of the logic datasheet (section 1).
 
