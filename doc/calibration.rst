@@ -276,7 +276,7 @@ no X exists. The settings are listed below.
      - 40
      - Guard added to the larger boundary code for the common X
    * - Near guard
-     - 8
+     - 20
      - Guard added to the larger pass of each calibrated boundary
 
 The common X serves every boundary from 400 MHz up except the two that
@@ -288,9 +288,13 @@ and 5 rising by 3.85 and 0.96 ps at K = 23 and 20 in the CI run at commit
 band 30 left out, the common X at ss_hot comes from the even boundary below
 band 29 alone, while the odd boundaries there need 10 to 20 codes more, and
 with G = 28 boundary 23 rose to within 1.09 ps of zero (failure 72). G = 40
-covers that difference. G is not sized statistically. The near guard of 8 codes over the larger pass was chosen
-on the runs of section 6 themselves, so those runs do not test it
-independently.
+covers that difference. G is not sized statistically. In the CI run at
+commit 3f0aec6, the first with every transient at 10 ps, the boundary
+codes that the periods give lay from 32 codes under to 12.8 codes over the
+larger pass, and with a near guard of 8 mismatch sample 5 rose by 2.67 ps
+at its own code above the band (failure 77). The near guard is 20 codes,
+chosen on that run, so it has been checked again only on sample 5 alone
+(scratch run s5, -3.66 ps with three standard errors).
 
 5. Testbench dco_cal
 ====================
@@ -507,7 +511,7 @@ samples at tt.
 -----------
 
 The table below gives the schematic figures of bench ``dco_cal`` with
-G = 40, H = 80, a near guard of 8 and every transient at a largest step of
+G = 40, H = 80, a near guard of 8 (raised to 20 after these runs, failure 77) and every transient at a largest step of
 10 ps, from ``signoff sim`` with no samples (scratch runs calC_tt,
 calB_ss and calB_ff, at the cells before ``dco_select_flop``, which moves
 no static period). The two passes of each calibrated boundary are given as

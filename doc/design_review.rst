@@ -103,7 +103,7 @@ A second reading of the plan and the specification, with nothing simulated, gave
    * - S2
      - With a guard G, (K+1, X) is about 5 ps faster than (K, 511); a target in that gap makes the loop alternate between the two codes and the phase moves about 40 ps a cycle.
      - High
-     - code_map takes a hysteresis H: F may run H codes below X before it borrows, landing at F + 512 - X. H must exceed the guard of the boundary crossed, or the loop walks back below X - H after a crossing and borrows again; it resets to 80 against a common guard of 40 (R30). The calibrated band's two boundaries take their own codes, the larger pass plus a near guard of 8 (failure 53), and the first pair of samples after a crossing steps the code by its drift (failure 52). The jitter estimate must include operation at a boundary.
+     - code_map takes a hysteresis H: F may run H codes below X before it borrows, landing at F + 512 - X. H must exceed the guard of the boundary crossed, or the loop walks back below X - H after a crossing and borrows again; it resets to 80 against a common guard of 40 (R30). The calibrated band's two boundaries take their own codes, the larger pass plus a near guard of 20 (failures 53 and 77), and the first pair of samples after a crossing steps the code by its drift (failure 52). The jitter estimate must include operation at a boundary.
      - RTL testbench case of the hysteresis; ``loop_logic_tb`` and ``test_cosim.py`` cases of the own codes and of the crossing aid; bench ``logic`` band-end cases at K = 0 and K = 30 with the reset guards (largest error 6 TDC steps in local runs). Jitter at a boundary: not built yet (noise), listed.
    * - S3
      - At relock a first count trimmed in whole DCO periods can leave fb 1.25 ns off, past the TDC range, so the integral path gets no preset.
@@ -254,7 +254,7 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - Row monotonic was met inside its own error: by 3.15 ps at ff_cold with ``period_rise_error_ps`` = 1.52 ps, and by 2.83 ps in mismatch sample 1 where standard errors reach 2.8 ps. The calibration decks ran at 50 steps a period with a 25 ps cap, which reads a period about 15 ps long at tt, and how much that moved X or the rise had not been measured.
      - Medium
      - ``period_rise_ps`` is the largest boundary change plus three times its standard error. Every calibration transient, comparisons included, runs at a largest step of 10 ps, where the standard error of a period falls from up to 5.5 ps to 0.3 ps and X rises by 5 to 8 codes at tt (calibration section 6.2). G is raised from 28 to 40 (failure 72). The loop bench calibrates at its own deck's step.
-     - ``tests/test_calibrate.py`` gives the figure a rise of -1 ps with a 1 ps error (it reads +2 ps), picks the worst bound in either order and fails on a missing or garbled error. Scratch runs with ``signoff sim`` (schematic, G = 40): at tt with a 25 ps cap (calA_tt) -0.76 ps (-8.63 ps measured, error 2.62 ps), and with the 10 ps cap (calC_tt) -5.13 ps (-5.58 ps, error 0.15 ps), and at ss_hot and ff_cold -9.40 and -6.18 ps with errors of 0.13 and 0.21 ps (calB_ss, calB_ff), so every error is under a tenth of its margin. The mismatch samples run in CI only.
+     - ``tests/test_calibrate.py`` gives the figure a rise of -1 ps with a 1 ps error (it reads +2 ps), picks the worst bound in either order and fails on a missing or garbled error. Scratch runs with ``signoff sim`` (schematic, G = 40): at tt with a 25 ps cap (calA_tt) -0.76 ps (-8.63 ps measured, error 2.62 ps), and with the 10 ps cap (calC_tt) -5.13 ps (-5.58 ps, error 0.15 ps), and at ss_hot and ff_cold -9.40 and -6.18 ps with errors of 0.13 and 0.21 ps (calB_ss, calB_ff), so every error is under a tenth of its margin. In the CI run at commit 3f0aec6 mismatch sample 5 rose by +3.03 ps with its errors (+2.67 ps measured) at its own code above the band, and the row failed; with a near guard of 20 codes a rerun of that sample alone (scratch run s5) gave -3.66 ps (failure 77). The other five samples gave -11.13 to -4.56 ps.
    * - R33
      - At tt, ss_hot and ff_cold bench ``dco_glitch`` gave ``select_margin_ps`` of -19.4, -16.3 and -11.1 ps and ``split_traversals_max`` = 1. The period error across a borrow reached 102.4 ps at ff_cold, and a top-band carry still ran one traversal at the new coarse code with the old fine code, because the varactors lag. The glitch row passed only because of where the late bit landed.
      - High

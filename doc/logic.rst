@@ -106,7 +106,7 @@ K by at most one a cycle.
 
 X is that of the boundary crossed. The two boundaries of the band that was
 calibrated take their own codes, X above and X below, each the larger of
-its two calibration passes plus the near guard (8 codes at reset). Every other
+its two calibration passes plus the near guard (20 codes at reset). Every other
 boundary takes the common X, the larger boundary code plus the guard G (28
 at reset). A crossing lands up to its guard faster than the loop ran, and
 the loop must walk that far down again without borrowing back, so H must

@@ -99,7 +99,7 @@ module registers (
             ratio_written <= 1'b0;
             x_start       <= 9'd192;
             guard         <= 6'd40;
-            near_guard    <= 6'd8;
+            near_guard    <= 6'd20;
             hysteresis    <= 9'd80;
             enable_delay  <= '0;
             first_trim    <= '0;

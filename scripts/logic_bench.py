@@ -35,8 +35,8 @@ SEEDS      = range(9)   # seed 0 starts every flop unknown
 # Cases that fail with the present logic. Each is still run and printed,
 # and counts as a failure again once it passes, so that it leaves the list.
 LISTED_MISSES = {
-    "warm_start_crossing": "after the first frequency-locked step the phase stays saturated for "
-                           "five samples, and the loop reaches tracking with the phase 8 TDC steps off",
+    "warm_start_crossing": "the phase saturates from the start and slips for about fifteen cycles, "
+                           "and the loop has not reached tracking by cycle 24",
 }
 
 BAD_LINE = re.compile(r"^(?:ERROR|FATAL|VVP error)|^\S+:\d+: error|^sorry", re.MULTILINE)

@@ -169,6 +169,9 @@ def test_guard_matches_the_reset_value_of_its_register_and_the_logic_bench():
     assert int(reset.group(1)) == cal.GUARD
     bench_text = (cal.deck.ROOT / "tests" / "model" / "logic_bench_tb.sv").read_text()
     assert re.search(r"localparam int GUARD\s*=\s*(\d+);", bench_text).group(1) == str(cal.GUARD)
+    near = re.search(r"\bnear_guard\s*<=\s*6'd(\d+);", text)
+    assert near is not None and int(near.group(1)) == cal.NEAR_GUARD
+    assert re.search(r"localparam int NEAR_GUARD\s*=\s*(\d+);", bench_text).group(1) == str(cal.NEAR_GUARD)
 
 
 def test_final_code_fails_where_a_present_boundary_failed():

@@ -211,31 +211,36 @@ def linear_bands(low, high, top_only):
 
 
 def test_ratio_drifts_are_n_times_the_start_period_offset():
-    # (K, 511) meets band K + 1 at F = 391, so every landing is 399; the
-    # start lies beside the nearer band edge and 0.5 ps a code gives its
-    # period
+    # (K, 511) meets band K + 1 at F = 391, so every landing is 391 plus the
+    # near guard; the start lies beside the nearer band edge and 0.5 ps a
+    # code gives its period
     periods = linear_bands(10, 20, 9)
-    assert bench.estimated_landing(periods, 14) == 399
+    landing = 391 + bench.calibrate.NEAR_GUARD
+    assert bench.estimated_landing(periods, 14) == landing
     drifts = bench.ratio_drifts(periods, [16, 12])
     law = bench.BandLaw(bench.complete_bands(periods))
     for ratio in (16, 12):
         coarse, fine = law.lock(20e-9 / ratio)
         margin = bench.start_margin(ratio)
         below = (coarse - 1, 511 - margin) if coarse > 10 else None
-        above = (coarse + 1, 399 - bench.HYSTERESIS + margin) if coarse < 20 else None
-        below_codes = fine + 1 + margin - 399 if below else None
+        above = (coarse + 1, landing - bench.HYSTERESIS + margin) if coarse < 20 else None
+        below_codes = fine + 1 + margin - landing if below else None
         above_codes = 512 - bench.HYSTERESIS + margin - fine if above else None
         options = [(codes, start) for codes, start in ((below_codes, below), (above_codes, above))
                    if codes is not None and codes > 0]
         start = min(options)[1]
         expected = ratio * abs(law.period(*start) - 20e-9 / ratio)
         assert drifts[ratio] == pytest.approx(expected)
-    # at N = 16 the lock (19, 420) lies 12 + margin codes under the start
-    # (20, 319 + margin), which runs 9.5 + 0.5 margin ps a period fast
+    # at N = 16 the lock is (19, 420); from below the start (18, 511 - margin)
+    # lies 421 - landing + margin codes away and runs 14.5 + 0.5 margin ps a
+    # period slow, from above (20, landing - 80 + margin) lies 12 + margin
+    # codes away and runs 0.5 landing - 190 + 0.5 margin ps a period fast
     coarse, fine = law.lock(20e-9 / 16)
     assert (coarse, round(fine)) == (19, 420)
+    assert bench.HYSTERESIS == 80
     margin = bench.start_margin(16)
-    assert drifts[16] == pytest.approx(16 * (9.5 + 0.5 * margin) * 1e-12)
+    offset = 14.5 if 421 - landing < 12 else 0.5 * landing - 190
+    assert drifts[16] == pytest.approx(16 * (offset + 0.5 * margin) * 1e-12)
     # a lock outside the measured bands is left out
     assert bench.ratio_drifts(periods, [8]) == {}
 

@@ -33,7 +33,7 @@ module logic_bench_tb;
 
     localparam int SEARCH = 2, ACQUIRE = 6, TRACK = 7, STANDBY = 8;
     localparam int GUARD      = 40;
-    localparam int NEAR_GUARD = 8;
+    localparam int NEAR_GUARD = 20;
 
     // every wait below is bounded in cycles, and this bounds the whole run
     initial begin

@@ -102,7 +102,7 @@ module registers_tb;
         read_all();
         check("X_start after reset", words[6'h02] == 192 && x_start == 192);
         read_all();
-        check("guards after reset", words[6'h03] == 16'h0828 && guard == 40 && near_guard == 8);
+        check("guards after reset", words[6'h03] == 16'h1428 && guard == 40 && near_guard == 20);
         read_all();
         check("hysteresis after reset", words[6'h04] == 80 && hysteresis == 80);
         read_all();
