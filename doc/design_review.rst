@@ -260,3 +260,8 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - High
      - Partly fixed. The 101 ps borrow at ff_cold came from the select of cell 7, which crossed half the supply 15 ps before the edge reached the cell (failure 73): the selects of cells 2 to 29 now come from ``dco_select_flop`` with twice the output drive, and ``dco_gated_clock_rise`` opens 48 ps earlier. Open: the varactor kick that shortens the first traversal of the carry into band 30 by 23 ps (failure 75) and the fine bits of a borrow, which settle before the falling traversal leaves the fine stage (failure 76). A fine shadow register loaded one traversal early was not built, because in band 30 ``take`` is not yet high one traversal early; a fine stage that switches its varactors only while ``tune`` is high is the fix in view.
      - Bench ``dco_glitch`` at every corner prints the four figures. Scratch runs r33_sel_ss, r33_sel_tt and r33_sel_ff (schematic) gave ``select_margin_ps`` -19.2, -15.9 and -10.5 ps, ``split_traversals_max`` 1, ``period_error_carry_ps`` 32.2, 21.8 and 17.6 ps and ``period_error_borrow_ps`` 23.4, 10.5 and 12.2 ps, with ``min_pulse_pct`` at 47.27, 46.72 and 46.44 %. The misses stand in ``signoff/pending`` (glitch_code_word) with the three attempts.
+   * - R34
+     - CI at commit b100e77 took 276 CPU minutes and 48 minutes of wall time without the loop, and at commit 4105410, with the loop at every corner, 440.8 and 101.7, the loop at ff_cold stopped at its limit. Still to come are the model, noise, fine-stage and flow benches.
+     - High
+     - Partly fixed. Bench dco times eight fine pairs a band at 150 steps and its band codes in two decks (fine step error stated as 0.55 ps), tdc resolves only the edges that set its figures to one grid step, divider runs one window from N = 4 through 8 to 16, and the loop bench fails a start that would saturate the TDC before its loop deck. The 10 ps step of the calibration (R32) made dco_cal about half as long again, and a loop at a ratio other than 16 adds the lower band ends and the 800 MHz power run.
+     - The README lists each bench's CPU minutes from the CI run at commit 3f0aec6: 483.0 CPU minutes and 111.8 minutes of wall time in all, with dco 63.8 (was 117), dco_glitch 38.3, tdc 18.0 (was 21.8), divider 9.1 (was 13.4), dco_cal 266 with its samples (was 147) and the loop 51.4 at tt. Open in ``signoff/pending`` (ci_budget).

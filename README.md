@@ -24,30 +24,30 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs and `spec/table.md` of the sign-off run that `.ci/run` made on a clean clone at commit 4105410, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF OPEN (exit 0, 489 tests passed, 17 of 31 rows met): every row that failed or was not measured stands in `signoff/pending` with its reason and best figure.
+The figures below were read from the bench logs and `spec/values.csv` of the sign-off run that `.ci/run` made on a clean clone at commit 3f0aec6, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF FAIL (exit 1, 522 tests passed): row monotonic_mismatch failed in sample 5 (+3.03 ps) once the calibration ran at a 10 ps step, and every other failed row stands in `signoff/pending`. Commit bc4f000 raises the near guard to 20 codes for that sample (`doc/failures.rst`, failure 77); a rerun of sample 5 alone gave -3.66 ps, but CI has not been run on it.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
-| Highest DCO frequency at the spine (MHz) | at least 800 | 1308.3 | 1022.1 | 1660.0 | met on the schematic |
-| Lowest DCO frequency at the spine (MHz) | at most 400 | 173.5 | 134.4 | 225.5 | met on the schematic |
-| Largest fine period step, bands holding 800 MHz (ps) | at most 3 | 1.81 | 1.57 | 1.69 | met on the schematic, no step rising |
-| Fine range over coarse step, worst band | at least 1.3 | 1.81 | 1.65 | 1.84 | met on the schematic |
-| Lowest duty cycle at the spine (%) | at least 45 | 51.47 | 49.83 | 52.09 | met on the schematic |
-| Highest duty cycle at the spine (%) | at most 55 | 52.45 | 51.55 | 52.54 | met on the schematic |
-| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.69 | 47.29 | 46.41 | met on the schematic |
-| Period rise across a coarse boundary after calibration (ps) | at most 0 | -8.63 | -7.47 | -3.15 | met on the schematic |
-| Same, six mismatch samples at tt (ps) | at most 0 | -2.83 (sample 1) | | | met on the schematic, the six samples from -10.54 to -2.83 ps |
-| Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 17.31 | 56.99 | 19.26 | missed (stretch row) |
-| Mean TDC step (ps) | at most 60 | 27.09 | 34.81 | 21.41 | met on the schematic |
-| Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.37 | met on the schematic |
-| Wrong divider periods, N = 8 to 16, DCO at its top code | at most 0 | 0 | 0 | 0 | met on the schematic |
+| Highest DCO frequency at the spine (MHz) | at least 800 | 1307.9 | 1022.0 | 1660.5 | met on the schematic |
+| Lowest DCO frequency at the spine (MHz) | at most 400 | 173.6 | 134.4 | 225.5 | met on the schematic |
+| Largest fine period step, bands holding 800 MHz (ps) | at most 3 | 1.69 | 1.47 | 1.71 | met on the schematic |
+| Fine range over coarse step, worst band | at least 1.3 | 1.79 | 1.65 | 1.82 | met on the schematic |
+| Lowest duty cycle at the spine (%) | at least 45 | 51.50 | 49.80 | 52.07 | met on the schematic |
+| Highest duty cycle at the spine (%) | at most 55 | 52.44 | 51.54 | 52.54 | met on the schematic |
+| Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.72 | 47.27 | 46.44 | met on the schematic |
+| Period rise across a coarse boundary after calibration, three standard errors added (ps) | at most 0 | -7.68 | -10.70 | -6.13 | met on the schematic |
+| Same, six mismatch samples at tt (ps) | at most 0 | +3.03 (sample 5) | | | failed in sample 5, the others from -13.29 to -4.56 ps; fixed at commit bc4f000 (sample 5 alone: -3.66 ps), CI not rerun |
+| Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 23.32 | 28.48 | 21.46 | missed (stretch row) |
+| Mean TDC step (ps) | at most 60 | 27.27 | 34.92 | 21.42 | met on the schematic |
+| Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.47 | met on the schematic |
+| Wrong divider periods, N = 4 and 8 to 16, DCO at its top code | at most 0 | 0 | 0 | 0 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
-| Cases run by the self-checking logic bench | at least 8 | 14 | | | met; one case (warm_start_crossing) is a listed miss of the bench |
+| Cases run by the self-checking logic bench | at least 8 | 15 | | | met; one case (warm_start_crossing) is a listed miss of the bench |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | 39.3 | | | met (transistors with the co-simulated vertile_logic, N = 16, schematic) |
-| Phase error over the last 5 cycles, every corner (ps) | at most 100 | 39.3 | 2.5 (N = 10) | no value | missed: at ff_cold the bench's 45-minute limit stopped the run in its calibration; outside CI the loop there never left acquisition (scratch run loop_ff9, 404.8 ps) |
-| Coarse-band crossings while locking | at least 1 | 1 | 1 (N = 10) | no value | open: met at tt and ss_hot, with none in the last 5 cycles; no value at ff_cold, where the run was stopped |
-| Power at 800 MHz in lock (mW) | at most 22 | 7.72 | | | met: 3.80 analog over the last 5 cycles (with 0.00003 for the parked replica) and 3.92 for the whole synthesised vertile_logic |
+| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | 18.6 | | | met (transistors with the co-simulated vertile_logic, N = 8, g = 0.212, schematic) |
+| Phase error over the last 5 cycles, every corner (ps) | at most 100 | 18.6 | no value | no value | open: at ss_hot the fitted start of N = 14 drifted -409.9 ps a reference cycle against 186.1 allowed, and at ff_cold the fit stopped on a band whose law did not speed up with F |
+| Coarse-band crossings while locking | at least 1 | 1 | no value | no value | open, as the row above |
+| Power at 800 MHz in lock (mW) | at most 22 | 7.72 | | | met: 3.80 analog from a 3-cycle run at N = 16 and 3.92 for the whole synthesised vertile_logic |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
@@ -95,17 +95,16 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 4105410, as the bench printed them (dco, dco_glitch, dco_cal, tdc, loop) or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, with nothing else on the machine. `time` gave 440.8 user CPU minutes for the whole CI run and 101.7 minutes of wall time, against the 400 core-minutes and 80 minutes that CI aims at; cutting the benches to their budgets is open. Sign-off starts a bench's runs in the order of the rows that need them, so the loop runs, whose rows come after every block row, started 56 minutes into the CI run. The loop bench has a 45-minute limit so that the whole run ends inside CI's time, and at ff_cold it stopped the run in its calibration.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 3f0aec6, as the bench printed them, or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, with nothing else on the machine. `time` gave 483.0 user CPU minutes for the whole CI run and 111.8 minutes of wall time, against the 400 core-minutes and 80 minutes that CI aims at (open, `signoff/pending`). The loop runs, whose rows come after every block row, started about 60 minutes into the run, and the loop at tt took 51.4 CPU minutes at N = 8 against its 55-minute limit.
 
-| Bench | tt | ss_hot | ff_cold | In CI |
+| Bench | tt | ss_hot | ff_cold | Budget, all corners |
 |---|---|---|---|---|
-| dco | 38.4 | 31.4 | 47.0 | yes |
-| dco_glitch | 13.5 | 11.7 | 19.0 | yes |
-| tdc | 7.1 | 7.2 | 7.5 | yes |
-| divider | 4.9 | 4.2 | 4.3 | yes |
-| dco_cal | 12.1 | 12.7 | 29.1 | yes |
-| dco_cal, mismatch samples 1 to 6 | 23.9, 11.8, 15.8, 12.3, 15.0, 14.3 | | | yes |
-| logic | 0.3 (no corner) | | | yes |
-| loop | 26.8 (ratio choice 1.1, calibration 6.5, fit 4.2, loop deck 13.5) | 32.1 at N = 10 (ratio choice 5.0, calibration 8.5, fit 5.2, loop deck 11.7) | stopped at its 45-minute limit; 76.7 in scratch run loop_ff9 with the parked replica in its loop deck | yes |
+| dco | 20.6 | 15.4 | 27.8 | 60 |
+| dco_glitch | 11.6 | 9.8 | 16.9 | 30 |
+| tdc | 6.5 | 5.8 | 5.7 | 15 |
+| divider | 3.2 | 2.9 | 3.0 | 10 |
+| dco_cal | 23.1 | 22.9 | 37.7 | 90 with samples |
+| dco_cal, mismatch samples 1 to 6 | 29.7, 24.5, 27.4, 25.1, 26.7, 24.3 | | | |
+| loop | 51.4 (ratio choice, calibration 15.2, fit 7.9, loop deck, power run at N = 16) | failed its start after its fit | failed in its fit | 40 a corner |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
