@@ -1048,8 +1048,9 @@ def main():
     figure("start_distance", start.distance)
     start_drift = ratio * (law.period(start.coarse, start.fine) - target)
     figure("start_drift_ps", start_drift * 1e12)
-    figure("start_drift_limit_ps", start_drift_limit(tdc_step) * 1e12)
-    check_start_drift((start.coarse, start.fine), start_drift, start_drift_limit(tdc_step))
+    drift_limit = start_drift_limit(tdc_step)
+    figure("start_drift_limit_ps", drift_limit * 1e12)
+    check_start_drift((start.coarse, start.fine), start_drift, drift_limit)
     figure("planned_error_ps", planned * 1e12)
 
     cpu = deck.child_cpu()
