@@ -279,3 +279,6 @@ DCO code path and bench, second pass
 75. **The carry into band 30 runs its first traversal 23 ps short.** Not fixed. Eight segments that turn on while ``tune`` is high draw their channel charge from ``tune`` and pull it from 1.76 to 1.32 V, and the first inverter of the fine stage cannot restore it before ``ring_out`` rises (1.48 against 1.71 V in steady state, scratch probe carry_top at tt). A stronger inverter cuts the fine range as much as the kick, and a pull-up pair on ``tune`` adds 73 ps to the period (section 6 of the DCO datasheet). ``period_error_carry_ps`` stays at 21.8 ps at tt.
 76. **The fine bits of a borrow settle before the falling traversal has left the fine stage.** Not fixed. The fine flops cross half the supply 339 ps after the fall of ``ring_in`` at tt, while ``line_in`` falls up to 345 ps after it when the old fine code is low, so ``select_margin_ps`` reads -15.9 ps and ``split_traversals_max`` 1. A later fine clock would delay the kick of entry 75 by as much and shorten the first traversal of the carry by about 7.5 ps for every 30 ps.
 77. **An own code under its boundary in mismatch sample 5.** In the CI run at commit 3f0aec6, the first with every calibration transient at 10 ps, sample 5 at tt changed the period by +2.67 ps at K = 27 and +0.46 ps at K = 26, both at their own codes, so ``period_rise_ps`` read +3.03 ps and row monotonic_mismatch failed. Both passes of both boundaries ended low (224 and 216 above the band, 234 and 224 below), and the larger pass plus the near guard of 8 lay 4.8 and 0.8 codes under the boundary. Over the corners and six samples of that run the boundary lay from 32 codes under to 12.8 codes over the larger pass. Fix: a near guard of 20 codes in ``calibrate.py`` and at reset in ``registers.sv``. A rerun of sample 5 alone, outside signoff with its header and netlist (scratch run s5, which repeated every pass of the CI run), gave -3.66 ps at K = 27 with three standard errors, and bench logic still passes its crossing cases (largest errors of 9 and 5 TDC steps). The guard was chosen on the run that showed the miss, so it is not held out.
+78. **At 200 steps a period the loop started 250 codes from lock.** In scratch run loop200 (tt, schematic) every period came out about 1 % shorter than at 50 steps, and the lock of N = 8 moved from (20, 256.6) to (20, 186.9), under the landing code of the boundary below band 20. No start from the band below lay on the lock's far side, so the start rule took (21, 176) in the band above, 148.6 ps a period fast, and the run slipped whole periods (3642.8 ps over the last 5 cycles). Fix: the bench fails a fitted start whose drift would carry the phase past 16 TDC steps by the fourth fb edge, before its loop deck. The start rule itself is not changed.
+79. **The ratio choice misjudged the start drift at ss_hot.** In the CI run at commit 3f0aec6 the band-end estimate put every ratio's drift at 316 ps or more and took N = 14, whose fitted start (29, 146) then drifted -409.9 ps a reference cycle against 186.1 ps allowed, so the bench failed before its loop deck. Cause: the estimate takes each band's fine law as straight between its ends, and with H = 80 the starts from the band above sit far down that law. Not fixed.
+80. **The loop fit at ff_cold stopped on its band law.** In the same CI run the loop bench at ff_cold (N = 11) stopped with 'band 20 does not speed up with rising F' after its fit run, so the row has no value there. The cause was not traced in this stop. Not fixed.

@@ -24,7 +24,7 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs and `spec/values.csv` of the sign-off run that `.ci/run` made on a clean clone at commit 3f0aec6, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF FAIL (exit 1, 522 tests passed): row monotonic_mismatch failed in sample 5 (+3.03 ps) once the calibration ran at a 10 ps step, and every other failed row stands in `signoff/pending`. Commit bc4f000 raises the near guard to 20 codes for that sample (`doc/failures.rst`, failure 77); a rerun of sample 5 alone gave -3.66 ps, but CI has not been run on it.
+The figures below were read from the bench logs and `spec/values.csv` of the sign-off run that `.ci/run` made on a clean clone at commit 3f0aec6, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF FAIL (exit 1, 522 tests passed): row monotonic_mismatch failed in sample 5 (+3.03 ps) once the calibration ran at a 10 ps step, and every other failed row stands in `signoff/pending`. Commit bc4f000 raises the near guard to 20 codes for that sample (`doc/failures.rst`, failure 77); a rerun of sample 5 alone gave -3.66 ps (scratch run s5, schematic), but CI has not been run on it.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below were read from the bench logs and `spec/values.csv` of the sig
 | Highest duty cycle at the spine (%) | at most 55 | 52.44 | 51.54 | 52.54 | met on the schematic |
 | Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.72 | 47.27 | 46.44 | met on the schematic |
 | Period rise across a coarse boundary after calibration, three standard errors added (ps) | at most 0 | -7.68 | -10.70 | -6.13 | met on the schematic |
-| Same, six mismatch samples at tt (ps) | at most 0 | +3.03 (sample 5) | | | failed in sample 5, the others from -13.29 to -4.56 ps; fixed at commit bc4f000 (sample 5 alone: -3.66 ps), CI not rerun |
+| Same, six mismatch samples at tt (ps) | at most 0 | +3.03 (sample 5) | | | failed in sample 5, the others from -13.29 to -4.56 ps; fixed at commit bc4f000 (sample 5 alone: -3.66 ps, scratch run s5), CI not rerun |
 | Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 23.32 | 28.48 | 21.46 | missed (stretch row) |
 | Mean TDC step (ps) | at most 60 | 27.27 | 34.92 | 21.42 | met on the schematic |
 | Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.47 | met on the schematic |
