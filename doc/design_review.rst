@@ -238,7 +238,7 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
    * - R29
      - The lock rows read a settling run on fitted stand-ins with ``loop_logic`` alone, whose straight band law put (28, 247) 19.7 ps under (27, 511) where dco_cal measured 8.63 ps. The ten transistor cycles were judged only by their start, counts and correction signs, so a loop with g = 2.2 diverging to -1163 ps passed with 7 corrections of the right sign. With no frequency-locked step the ff_cold settling run never pulled in.
      - High
-     - The loop rows read one transistor run with every analog block that acts while tracking in transistors and the whole ``vertile_logic`` co-simulated, set up through its register port and started by its warm start (restored X, own codes, calibrated band and code). The start lies past the calibrated boundary nearer the lock, with the first fb 200 ps from lock against the drift. Where the lock of N = 16 lies more than 30 codes from a boundary, the bench takes the ratio from 8 to 16 whose lock lies nearest one. The run lasts 20 cycles; the rows read its last 5, and the bench fails on a wrong fb count, a start off plan or an error that does not decay. After the frequency-locked step the logic pulses the code by the first error times the FLL gain for one cycle and runs the PI filter in gear for 16 cycles. The stand-in settling run and its stand-ins are removed.
+     - The loop rows read one transistor run with every analog block that acts while tracking in transistors and the whole ``vertile_logic`` co-simulated, set up through its register port and started by its warm start (restored X, own codes, calibrated band and code). The start lies a few proportional steps inside a band beside a calibrated boundary, on the side from which the loop crosses toward the target, judged by period and not by code (``doc/failures.rst``, failure 81), with the first fb 200 ps from lock against the drift. Where the start of N = 16 drifts more than 120 ps a reference cycle, the bench takes the ratio from 8 to 16 whose start drifts least. The run lasts 30 cycles; the rows read its last 5, and the bench fails on a wrong fb count, a start off plan or an error that does not decay. After the frequency-locked step the logic pulses the code by the first error times the FLL gain for one cycle and runs the PI filter in gear for 16 cycles. The stand-in settling run and its stand-ins are removed.
      - Bench ``loop`` in ``signoff/vertile.toml`` at every corner. In scratch runs with ``signoff sim`` the loop crossed once the right way and counted N in every cycle: 39.3 ps over the last 5 cycles at tt (loop_tt10, N = 16, power 7.72 mW) and 2.5 ps at ss_hot (loop_ss10, N = 10). At ff_cold (loop_ff9, N = 11) the start ran 19.8 ps a period slow and the loop never left acquisition, and in CI the bench's time limit stops that corner; see ``doc/loop.rst`` and ``signoff/pending``. Before the pulse and gear the same tt start ended at 111.3 ps (loop_tt6). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` runs with ``--release`` only; in one scratch run at tt (fault_tt) the bench failed it, with the phase error growing to 9211.9 ps over the last 5 cycles.
    * - R30
      - At ss_hot the two calibrated boundaries of band 29 came out 57 codes apart (passes 267 and 265 above, 210 and 208 below), so the common X of 294 dropped the period by 57 ps at K = 26, and with H = 36 the slowest code held above that boundary, (27, 258), still ran 33 ps faster than (26, 511). A target period in between has no code, and a z-domain run of the carry and borrow rules at N = 11 made 22 crossings in 100 cycles and reached 918 ps. Every crossing also kicks the phase by about N times the drop.

@@ -281,4 +281,6 @@ DCO code path and bench, second pass
 77. **An own code under its boundary in mismatch sample 5.** In the CI run at commit 3f0aec6, the first with every calibration transient at 10 ps, sample 5 at tt changed the period by +2.67 ps at K = 27 and +0.46 ps at K = 26, both at their own codes, so ``period_rise_ps`` read +3.03 ps and row monotonic_mismatch failed. Both passes of both boundaries ended low (224 and 216 above the band, 234 and 224 below), and the larger pass plus the near guard of 8 lay 4.8 and 0.8 codes under the boundary. Over the corners and six samples of that run the boundary lay from 32 codes under to 12.8 codes over the larger pass. Fix: a near guard of 20 codes in ``calibrate.py`` and at reset in ``registers.sv``. A rerun of sample 5 alone, outside signoff with its header and netlist (scratch run s5, which repeated every pass of the CI run), gave -3.66 ps at K = 27 with three standard errors, and bench logic still passes its crossing cases (largest errors of 9 and 5 TDC steps). The guard was chosen on the run that showed the miss, so it is not held out.
 78. **At 200 steps a period the loop started 250 codes from lock.** In scratch run loop200 (tt, schematic) every period came out about 1 % shorter than at 50 steps, and the lock of N = 8 moved from (20, 256.6) to (20, 186.9), under the landing code of the boundary below band 20. No start from the band below lay on the lock's far side, so the start rule took (21, 176) in the band above, 148.6 ps a period fast, and the run slipped whole periods (3642.8 ps over the last 5 cycles). Fix: the bench fails a fitted start whose drift would carry the phase past 16 TDC steps by the fourth fb edge, before its loop deck. The start rule itself is not changed.
 79. **The ratio choice misjudged the start drift at ss_hot.** In the CI run at commit 3f0aec6 the band-end estimate put every ratio's drift at 316 ps or more and took N = 14, whose fitted start (29, 146) then drifted -409.9 ps a reference cycle against 186.1 ps allowed, so the bench failed before its loop deck. Cause: the estimate takes each band's fine law as straight between its ends, and with H = 80 the starts from the band above sit far down that law. Not fixed.
-80. **The loop fit at ff_cold stopped on its band law.** In the same CI run the loop bench at ff_cold (N = 11) stopped with 'band 20 does not speed up with rising F' after its fit run, so the row has no value there. The cause was not traced in this stop. Not fixed.
+80. **The loop fit at ff_cold stopped on its band law.** In the same CI run the loop bench at ff_cold (N = 11) stopped with 'band 20 does not speed up with rising F' after its fit run, so the row has no value there. The fit had timed the start (20, 507), 4 codes under (20, 511), where at about 0.35 ps a code the two periods differ by less than the solver's grid moves a period at a 25 ps step, so the two most likely read in the wrong order. The fit data of that run were not kept, so this cause is inferred, not shown. Fix: a fit code within 8 codes of its band's end is left out of the band law. Scratch run L_ff_cold timed the same start and passed its fit.
+81. **The start rule compared code positions, not periods.** In the CI run at commit 207fdea, with the near guard at 20 codes, the loop bench at tt took N = 10, and its fitted start (22, 507) drifted 294.6 ps a reference cycle against 159.6 ps allowed, so the bench failed before its loop deck and rows lock_typical and power, met at commit 3f0aec6, had no value (SIGNOFF FAIL, 114.7 minutes of wall time). Cause: the rule placed the lock and the start on the position scale, which joins (K + 1, X) one code above (K, 511) and so leaves out the boundary's change, about 12 ps with a near guard of 20 codes. A target in the span under X that band K + 1 holds through its hysteresis had no start from the band below (the case of failure 78), and for a target between (K, 511) and (K + 1, X - H) the start from the band above ran slower than the target while it was taken as fast. Fix: each start is judged by its period against the target, from the band below where the target lies past (K, 511) and over the borrow threshold of band K + 1, from the band above where it lies past (K + 1, X - H) and inside band K, and the start nearest the target in period is taken. The ratio choice uses the same rule. Scratch runs L_tt, L_ss_hot and L_ff_cold (schematic, 20 cycles) then took N = 8, 11 and 11. At ss_hot the start (27, 161) borrowed into band 26 and the loop ended at 63.0 ps. At ff_cold the band-end estimate put the drift of N = 11 at 100.8 ps, but the fitted start (20, 507) drifted 234.7 ps, over the 141.4 ps allowed, and the bench failed before its loop deck.
+82. **At tt the loop had not settled after 20 cycles.** In scratch run L_tt (N = 8) the start (19, 506) carried on the first frequency-locked step and landed at (20, 276), 19 codes over the lock at (20, 257), because the landing of a calibrated boundary carries the near guard of 20 codes and so runs about 11 ps a period fast. The phase went to -281 ps before the handover, the handover pulse then moved it to +169 ps, and at cycle 20 it was still at 53 ps and falling, so ``final_error_ps`` read 169.4 ps against the 100 ps of row lock_typical. Fix: the run lasts 30 reference cycles, so that the last five follow the settling. The landing error itself is the drop of the near guard (stretch row boundary_drop) and is not fixed.

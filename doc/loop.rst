@@ -23,11 +23,14 @@ its register port. The bench ``scripts/loop_bench.py`` runs the following
 steps in one command at its corner.
 
 1. The ratio. The ends of the band that holds 800 MHz and of the bands
-   beside it are timed, and the lock code of N = 16 and its start code
-   (step 6) are read off them, with each boundary's landing taken as the
-   code where the band above meets the top of the band below, plus the
-   near guard. The start's drift is N times the start's period offset
-   from the target, the phase that fb gains or loses each reference cycle.
+   beside it are timed, and the start code of N = 16 (step 6) is read off
+   them, with each boundary's landing taken as the code where the band
+   above meets the top of the band below, plus the near guard. The
+   start's drift is N times the start's period offset from the target,
+   the phase that fb gains or loses each reference cycle. A start from
+   the band below sits a few codes under a timed band end, so its drift
+   is close; one from the band above sits at the estimated X - H, where
+   the straight law between band ends is rough.
    Where the drift of N = 16 is over 120 ps, the ends of every band down
    to the one that holds 400 MHz are timed as well, and the ratio from 8
    to 16 whose start drifts least is taken. The first frequency-locked
@@ -37,24 +40,34 @@ steps in one command at its corner.
    replaces a start distance in codes, which left out the boundary's own
    step (``doc/failures.rst``, failure 69).
 2. The compensation calibration (replica and arbiter on transistors) at
-   the chosen ratio's band gives X, that band's own codes and a first
-   estimate of the lock code (K, F).
+   the chosen ratio's band gives X, that band's own codes, the start code
+   and a first estimate of the code (K, F) where the loop settles.
 3. The probe run holds the transistor DCO path at that estimate for ten
    periods, and the estimate is moved by the probe's period error.
 4. The fit run starts the DCO path at the loop's start code and times it
    at two fine codes 16 codes either side of the moved estimate, at both
    ends of the lock band and of the start band, and at the start code
-   itself. It gives the lock code, the local fine step, the divider
-   latency, and the time from the enable to the first fb of the start
-   code.
+   itself. A timed code within 8 codes of its band's end is left out of
+   the band law, because the solver's grid moves a period by more than a
+   few codes do. The fit gives the lock code, the local fine step, the
+   divider latency, and the time from the enable to the first fb of the
+   start code.
 5. The TDC fit run reads the transistor TDC at 16 known fb delays and fits
    its step and offset.
-6. The loop run. The start code lies past the calibrated boundary nearer the
-   lock, a few codes inside the band beside it, so that the loop crosses the
-   boundary only if it corrects the right way. From the band above the start
-   runs fast, and the first reference edge is placed so that fb arrives
-   200 ps late (plus the TDC offset), against the drift. From the band below
-   it is the other way round.
+6. The loop run. The start code lies a few proportional steps inside a
+   band beside a calibrated boundary, on the side from which the loop
+   crosses that boundary toward the target only if it corrects the right
+   way. From the band below, the start sits under F = 511 and runs slow.
+   The loop carries to X and settles in the band above, either past the
+   landing or under it, in the span that the band above holds through
+   its hysteresis. From the band above, the start sits just over the
+   borrow threshold X - H and runs fast, and the loop borrows and settles
+   in the band below. Each start is judged by its period against the
+   target, not by its code, because (K + 1, X) runs faster than (K, 511)
+   by the boundary's change, and the start nearest the target in period
+   is taken. For a start from the band above, the first reference edge
+   is placed so that fb arrives 200 ps late (plus the TDC offset),
+   against the drift. From the band below it is the other way round.
 7. The parked replica, with the code word and counter reset it holds while
    tracking, runs for 2 ns on its own, and its supply power over the second
    half is added to the loop's analog power.

@@ -41,9 +41,10 @@ HYSTERESIS   = calibrate.HYSTERESIS
 START_ERROR  = 200e-12
 START_STEPS  = 4
 START_MISS   = 3
-LOOP_CYCLES  = 20
+LOOP_CYCLES  = 30
 JUDGED       = 5
 FINE_SPAN    = 16
+LAW_SPACING  = 8            # codes from a band end under which a fit code leaves the law
 SPINE_LOAD   = 150e-15
 TAKE_PERIODS = 2.5
 ENABLE_AT    = 2e-9
@@ -316,6 +317,22 @@ def complete_bands(periods):
     return {code: period for code, period in periods.items() if code[0] not in missing}
 
 
+def law_points(periods, spacing=LAW_SPACING):
+    """Periods of a fit with every code within spacing codes of its band's ends left out.
+
+    A start a few codes under F = 511 differs from (K, 511) by less than
+    the solver's grid moves a period, so the two could reverse the band's
+    law. The law takes such a code from the line to its band's end.
+    """
+    kept = {}
+    for (coarse, fine), period in periods.items():
+        ends = [end for end in (0, deck.FINE_MAX) if (coarse, end) in periods and end != fine]
+        if any(abs(fine - end) < spacing for end in ends):
+            continue
+        kept[(coarse, fine)] = period
+    return kept
+
+
 def position(coarse, fine, landing):
     """Code on one monotonic scale: (K + 1, X) sits one code above (K, 511).
 
@@ -330,32 +347,53 @@ class Start:
     fine: int
     sign: int
     distance: float
+    lock: tuple = None
 
 
-def choose_start(bands, lock, landing, hysteresis=HYSTERESIS, margin=None):
-    """Start code a few proportional steps past the nearer band edge of the lock.
+def choose_start(law, target, landing, hysteresis=HYSTERESIS, margin=None):
+    """Start a few proportional steps past a boundary, on the side the loop crosses from.
 
-    From the band above, the start sits just above the borrow threshold
-    X - H and runs fast (sign -1, fb drifts early); from the band below it
-    sits just under F = 511 and runs slow (sign +1, fb drifts late). The
-    loop crosses only if it corrects the right way. distance is the
-    frequency error in codes.
+    From the band below a boundary the start sits just under F = 511 and
+    runs slow (sign +1, fb drifts late): the loop speeds up, carries to X
+    and settles in the band above. From the band above it sits just over
+    the borrow threshold X - H and runs fast (sign -1, fb drifts early):
+    the loop slows down, borrows and settles in the band below. A start
+    serves only a target that lies past the boundary's landing the way its
+    correction goes, and every test is made on periods, not on code
+    positions, because (K + 1, X) runs faster than (K, 511) by the
+    boundary's change. lock is the code where the loop settles; distance
+    is the start's period offset from the target in mean codes of its
+    band. The start nearest the target in period is taken.
     """
     if margin is None:
         margin = start_margin(RATIO)
-    coarse, fine = lock
-    here = position(coarse, fine, landing)
+    bands = law.bands
     candidates = []
-    if coarse + 1 in bands and landing(coarse) - hysteresis + margin >= 0:
-        start = (coarse + 1, landing(coarse) - hysteresis + margin)
-        candidates.append(Start(*start, -1, position(*start, landing) - here))
-    if coarse - 1 in bands:
-        start = (coarse - 1, deck.FINE_MAX - margin)
-        candidates.append(Start(*start, +1, here - position(*start, landing)))
-    candidates = [item for item in candidates if item.distance > 0]
+    for lower in bands:
+        upper = lower + 1
+        if upper not in bands:
+            continue
+        threshold = max(landing(lower) - hysteresis, 0)
+        # from below: the target lies past (K, 511) and above the borrow threshold
+        code = (lower, deck.FINE_MAX - margin)
+        period = law.period(*code)
+        if (period > target and law.period(lower, deck.FINE_MAX) > target
+                and law.period(upper, threshold) >= target >= law.period(upper, deck.FINE_MAX)):
+            candidates.append((period - target, Start(*code, +1, 0.0, (upper, law.fine_for(upper, target)))))
+        # from above: the target lies past the borrow threshold and inside the band below
+        code = (upper, threshold + margin)
+        if threshold + margin > deck.FINE_MAX:
+            continue
+        period = law.period(*code)
+        if (period < target and law.period(upper, threshold) < target
+                and law.period(lower, 0) >= target >= law.period(lower, deck.FINE_MAX)):
+            candidates.append((target - period, Start(*code, -1, 0.0, (lower, law.fine_for(lower, target)))))
     if not candidates:
-        raise BenchError(f"lock code ({coarse}, {fine:.0f}) has no measured band edge beside it")
-    return min(candidates, key=lambda item: item.distance)
+        raise BenchError(f"no start beside a measured boundary crosses it toward {target * 1e12:.1f} ps")
+    offset, start = min(candidates, key=lambda item: item[0])
+    band_step = (law.period(start.coarse, 0) - law.period(start.coarse, deck.FINE_MAX)) / deck.FINE_MAX
+    start.distance = offset / band_step
+    return start
 
 
 def refined_fine(fine, period, target, slope):
@@ -393,10 +431,11 @@ def estimated_landing(periods, lower, guard=calibrate.NEAR_GUARD):
 def ratio_drifts(periods, ratios=RATIOS):
     """Phase drift a reference cycle of every ratio's start, from band periods alone.
 
-    The drift is N times the start's period offset from the ratio's target,
-    so it holds the boundary's step that a distance in codes leaves out. A
-    ratio is left out where its lock, its start or the boundary beside it
-    was not measured.
+    The drift is N times the start's period offset from the ratio's target.
+    A start from below is timed near a measured band end, so its drift is
+    close; one from above lies at the estimated X - H, where the straight
+    law between band ends is rough. A ratio is left out where no start
+    beside a measured boundary serves it.
     """
     law = BandLaw(complete_bands(periods))
     tops = sorted({coarse for coarse, fine in periods if fine == deck.FINE_MAX})
@@ -409,11 +448,10 @@ def ratio_drifts(periods, ratios=RATIOS):
     for ratio in ratios:
         target = REF_PERIOD / ratio
         try:
-            lock = law.lock(target)
-            start = choose_start(tops, lock, landing, margin=start_margin(ratio))
-            drifts[ratio] = ratio * abs(law.period(start.coarse, start.fine) - target)
+            start = choose_start(law, target, landing, margin=start_margin(ratio))
         except BenchError:
             continue
+        drifts[ratio] = ratio * abs(law.period(start.coarse, start.fine) - target)
     return drifts
 
 
@@ -973,7 +1011,9 @@ def main():
         raise BenchError("calibration found no X, so the loop may not cross a band")
     landing = calibration.boundary_x
     law = BandLaw(complete_bands(calibration.periods))
-    coarse, fine = law.lock(target)
+    margin = start_margin(ratio)
+    planned = choose_start(law, target, landing, margin=margin)
+    coarse, fine = planned.lock
     figure("x_code", calibration.x_code)
     for name, code in calibration.near.items():
         figure(f"x_near_{name}", code)
@@ -994,17 +1034,18 @@ def main():
 
     # local fine gain, divider latency and the ends of the bands the loop uses
     centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
-    band_range = [band for band in (coarse - 1, coarse, coarse + 1) if 0 <= band <= deck.COARSE_MAX]
     # The fit starts the ring at the loop's start code, so that the first fb
     # of the loop run is timed from the same code.
-    margin = start_margin(ratio)
-    planned = choose_start(band_range, (coarse, centre), landing, margin=margin)
     planned = (planned.coarse, planned.fine)
     cpu = deck.child_cpu()
     fit = fit_run(corner, planned, fit_codes(coarse, centre, planned), ratio)
     figure("fit_cpu_minutes", deck.child_cpu() - cpu)
-    law = BandLaw(fit.periods)
-    coarse, fine = law.lock(target)
+    law = BandLaw(law_points(fit.periods))
+    start = choose_start(law, target, landing, margin=margin)
+    if (start.coarse, start.fine) != planned or start.lock[0] != coarse:
+        raise BenchError(f"the fit moved the start from {planned} to ({start.coarse}, {start.fine}) "
+                         f"and the lock band from {coarse} to {start.lock[0]}")
+    coarse, fine = start.lock
     fine_step = law.local_step(coarse, centre)
     figure("fit_minutes", fit.minutes)
     figure("lock_k", coarse)
@@ -1033,7 +1074,6 @@ def main():
     figure("loop_peaking_db", peaking)
 
     # start beside a calibrated boundary, with the phase error against the drift
-    start = choose_start(law.bands, (coarse, fine), landing, margin=margin)
     planned = tdc_offset - start.sign * START_ERROR
     writes = warm_writes(calibration, (start.coarse, start.fine), ratio)
     setup = setup_edges(writes)

@@ -77,32 +77,73 @@ def test_position_joins_each_band_at_its_own_x():
     assert bench.position(27, 0, landing) - bench.position(26, 0, landing) == 512 - 190
 
 
-def test_lock_near_the_top_starts_above_with_fb_early():
-    law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law.bands, (26, 480.0), uniform(171), hysteresis=8, margin=4)
-    assert (start.coarse, start.fine, start.sign) == (27, 171 - 8 + 4, -1)
-    # the start sits 512 - 8 + 4 codes up the scale from band 26's F = 0
-    assert start.distance == pytest.approx(508 - 480)
+# A linear DCO: (K + 1, F) meets (K, 511) at F = 170.1, 0.44 ps a code.
+# A landing 20 codes above that leaves (K + 1, X) 8.8 ps faster than
+# (K, 511), the change that a guarded X gives at a calibrated boundary.
+def dropped(lower):
+    return 191
 
 
-def test_lock_near_the_bottom_starts_below_with_fb_late():
+def test_target_just_past_a_band_top_starts_below_and_locks_in_the_hysteresis_zone():
     law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law.bands, (26, 190.0), uniform(171), hysteresis=8, margin=4)
+    top = law.period(25, 511)
+    # 3 ps faster than (25, 511): band 25 cannot hold it, band 26 holds it
+    # at 170.1 + 3 / 0.44 = 176.9, under its landing 191 but over the
+    # threshold 191 - 80
+    start = bench.choose_start(law, top - 3e-12, dropped, hysteresis=80, margin=4)
     assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
-    assert start.distance == pytest.approx(190 - 171 + 1 + 4)
+    assert start.lock[0] == 26 and start.lock[1] == pytest.approx(176.9, abs=0.1)
+    # the start runs 4 codes slower than (25, 511), 4 * 0.44 + 3 ps slow
+    assert start.distance == pytest.approx((4 * 0.44 + 3) / 0.44, rel=1e-3)
+    assert law.period(start.coarse, start.fine) > top - 3e-12
 
 
-def test_start_needs_a_measured_band_beside_the_lock():
+def test_target_past_a_borrow_threshold_starts_above_and_locks_in_the_band_below():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44))
+    held = law.period(26, 191 - 80)
+    # 2 ps slower than (26, X - H): it borrows into band 25
+    start = bench.choose_start(law, held + 2e-12, dropped, hysteresis=80, margin=4)
+    assert (start.coarse, start.fine, start.sign) == (26, 191 - 80 + 4, -1)
+    assert start.lock[0] == 25
+    assert law.period(start.coarse, start.fine) < held + 2e-12
+    assert start.distance == pytest.approx((4 * 0.44 + 2) / 0.44, rel=1e-3)
+
+
+def test_the_nearer_start_in_period_wins_in_either_order():
+    law = bench.BandLaw(linear_periods(735, 150, 0.44))
+    top, held = law.period(25, 511), law.period(26, 191 - 80)
+    # between (25, 511) and (26, X - H), 32.4 ps apart, neither start of
+    # boundary 25 serves a target: the starts beside the next boundaries
+    # lie farther in period than the ones chosen here
+    near_top = bench.choose_start(law, top - 1e-12, dropped, hysteresis=80, margin=4)
+    near_held = bench.choose_start(law, held + 1e-12, dropped, hysteresis=80, margin=4)
+    assert near_top.sign == +1 and near_held.sign == -1
+    assert (near_top.coarse, near_held.coarse) == (25, 26)
+    # the landing of each boundary is its own
+    landing = lambda lower: 150 if lower == 25 else 191
+    start = bench.choose_start(law, law.period(26, 150 - 80) + 1e-12, landing, hysteresis=80, margin=4)
+    assert (start.coarse, start.fine, start.sign) == (26, 150 - 80 + 4, -1)
+
+
+def test_a_target_no_start_crosses_toward_fails():
     law = bench.BandLaw(linear_periods(735, 150, 0.44, bands=(26,)))
     with pytest.raises(deck.BenchError):
-        bench.choose_start(law.bands, (26, 300.0), uniform(171))
+        bench.choose_start(law, law.period(26, 300), dropped, hysteresis=80, margin=4)
+    law = bench.BandLaw(linear_periods(735, 150, 0.44, bands=(25, 26)))
+    # faster than band 26 reaches
+    with pytest.raises(deck.BenchError):
+        bench.choose_start(law, law.period(26, 511) - 5e-12, dropped, hysteresis=80, margin=4)
 
 
-def test_start_from_above_sits_over_the_borrow_threshold_of_its_own_boundary():
-    law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    landing = lambda lower: 150 if lower == 26 else 171
-    start = bench.choose_start(law.bands, (26, 480.0), landing, hysteresis=8, margin=4)
-    assert (start.coarse, start.fine, start.sign) == (27, 150 - 8 + 4, -1)
+def test_law_points_leave_out_codes_beside_a_band_end():
+    periods = linear_periods(735, 150, 0.44, bands=(25, 26))
+    periods[(25, 508)] = periods[(25, 511)] - 1e-12      # reversed by the grid
+    periods[(26, 200)] = 1250e-12
+    kept = bench.law_points(periods)
+    assert (25, 508) not in kept and (26, 200) in kept and (25, 511) in kept
+    with pytest.raises(deck.BenchError):
+        bench.BandLaw(periods)
+    bench.BandLaw(kept)
 
 
 # ======================================================================= cosim ports
@@ -127,13 +168,6 @@ def test_cosim_ports_refuse_garbled_or_missing(tmp_path):
         bench.cosim_ports(tmp_path / "absent.h")
     with pytest.raises(deck.BenchError):
         bench.cosim_nodes([("pass", 29, 0)], {"pass": ["p0"]})
-
-
-def test_lock_in_the_hysteresis_gap_still_starts_below():
-    law = bench.BandLaw(linear_periods(735, 150, 0.44))
-    start = bench.choose_start(law.bands, (26, 168.0), uniform(171), hysteresis=8, margin=4)
-    assert (start.coarse, start.fine, start.sign) == (25, 507, +1)
-    assert start.distance == pytest.approx(168 - 171 + 1 + 4)
 
 
 def test_instance_maps_ports_by_name(tmp_path):
@@ -212,36 +246,24 @@ def linear_bands(low, high, top_only):
 
 def test_ratio_drifts_are_n_times_the_start_period_offset():
     # (K, 511) meets band K + 1 at F = 391, so every landing is 391 plus the
-    # near guard; the start lies beside the nearer band edge and 0.5 ps a
-    # code gives its period
+    # near guard, 0.5 ps a code
     periods = linear_bands(10, 20, 9)
     landing = 391 + bench.calibrate.NEAR_GUARD
     assert bench.estimated_landing(periods, 14) == landing
     drifts = bench.ratio_drifts(periods, [16, 12])
     law = bench.BandLaw(bench.complete_bands(periods))
     for ratio in (16, 12):
-        coarse, fine = law.lock(20e-9 / ratio)
-        margin = bench.start_margin(ratio)
-        below = (coarse - 1, 511 - margin) if coarse > 10 else None
-        above = (coarse + 1, landing - bench.HYSTERESIS + margin) if coarse < 20 else None
-        below_codes = fine + 1 + margin - landing if below else None
-        above_codes = 512 - bench.HYSTERESIS + margin - fine if above else None
-        options = [(codes, start) for codes, start in ((below_codes, below), (above_codes, above))
-                   if codes is not None and codes > 0]
-        start = min(options)[1]
-        expected = ratio * abs(law.period(*start) - 20e-9 / ratio)
-        assert drifts[ratio] == pytest.approx(expected)
-    # at N = 16 the lock is (19, 420); from below the start (18, 511 - margin)
-    # lies 421 - landing + margin codes away and runs 14.5 + 0.5 margin ps a
-    # period slow, from above (20, landing - 80 + margin) lies 12 + margin
-    # codes away and runs 0.5 landing - 190 + 0.5 margin ps a period fast
-    coarse, fine = law.lock(20e-9 / 16)
-    assert (coarse, round(fine)) == (19, 420)
-    assert bench.HYSTERESIS == 80
+        target = 20e-9 / ratio
+        start = bench.choose_start(law, target, lambda lower: landing, margin=bench.start_margin(ratio))
+        assert drifts[ratio] == pytest.approx(ratio * abs(law.period(start.coarse, start.fine) - target))
+    # at N = 16, 1250 ps lies 14.5 ps under (18, 511) = 1264.5 ps, in band
+    # 19 at F = 420: from below the start (18, 511 - margin) runs 14.5 + 0.5
+    # margin ps slow; from above (19, landing - 80 + margin) runs far slower
+    # than (18, 511), which no borrow toward 1250 ps can serve
     margin = bench.start_margin(16)
-    offset = 14.5 if 421 - landing < 12 else 0.5 * landing - 190
-    assert drifts[16] == pytest.approx(16 * (offset + 0.5 * margin) * 1e-12)
-    # a lock outside the measured bands is left out
+    assert bench.HYSTERESIS == 80
+    assert drifts[16] == pytest.approx(16 * (14.5 + 0.5 * margin) * 1e-12)
+    # a ratio that no measured boundary serves is left out
     assert bench.ratio_drifts(periods, [8]) == {}
 
 
