@@ -264,4 +264,4 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - CI at commit b100e77 took 276 CPU minutes and 48 minutes of wall time without the loop, and at commit 4105410, with the loop at every corner, 440.8 and 101.7, the loop at ff_cold stopped at its limit. Still to come are the model, noise, fine-stage and flow benches.
      - High
      - Partly fixed. Bench dco times eight fine pairs a band at 150 steps and its band codes in two decks (fine step error stated as 0.55 ps), tdc resolves only the edges that set its figures to one grid step, divider runs one window from N = 4 through 8 to 16, and the loop bench fails a start that would saturate the TDC before its loop deck. The 10 ps step of the calibration (R32) made dco_cal about half as long again, and a loop at a ratio other than 16 adds the lower band ends and the 800 MHz power run.
-     - The README lists each bench's CPU minutes from the CI run at commit 3f0aec6: 483.0 CPU minutes and 111.8 minutes of wall time in all, with dco 63.8 (was 117), dco_glitch 38.3, tdc 18.0 (was 21.8), divider 9.1 (was 13.4), dco_cal 266 with its samples (was 147) and the loop 51.4 at tt. Open in ``signoff/pending`` (ci_budget).
+     - The README lists each bench's CPU minutes from the CI run at commit 3f0aec6: 483.0 CPU minutes and 111.8 minutes of wall time in all, with dco 63.8 (was 117), dco_glitch 38.3, tdc 18.0 (was 21.8), divider 9.1 (was 13.4), dco_cal 266 with its samples (was 147) and the loop 51.4 at tt. signoff starts runs in the order of the rows that read them, so on six slots the loop runs start about 61 minutes in, and a loop at tt that runs until it settles (30 cycles, about 60 CPU minutes) cannot end inside CI's 120 minutes until the block benches meet their budgets (``doc/failures.rst``, failure 83). Open in ``signoff/pending`` (ci_budget).

@@ -192,6 +192,81 @@ with ``signoff run --release``.
 5. Results
 ==========
 
+5.1 Start by period
+-------------------
+
+The table below gives scratch runs L_tt, L_ss_hot and L_ff_cold of the bench
+with the start chosen by period (section 1, step 6), made with ``signoff
+sim`` outside CI on the schematic at commit 207fdea with that rule added,
+G = 40, H = 80, a near guard of 20 and 20 reference cycles. The CPU minutes
+are the bench's own, with up to six other runs on the eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - L_tt (tt)
+     - L_ss_hot (ss_hot)
+     - L_ff_cold (ff_cold)
+   * - ratio, start drift by band ends
+     - 8, 76.0 ps
+     - 11, 62.9 ps
+     - 11, 100.8 ps
+   * - X, own code above, own code below
+     - 289, 267, 271
+     - 272, 237, 252
+     - 300, 281, 283
+   * - lock code, fine step, TDC step
+     - (20, 257.0), 0.614 ps, 27.41 ps
+     - (26, 445.2), 0.687 ps, 34.04 ps
+     - (21, 290.0), 0.335 ps, 22.85 ps
+   * - g, bandwidth, peaking (model at the measured g)
+     - 0.212, 3.42 MHz, 1.25 dB
+     - 0.191, 2.87 MHz, 1.29 dB
+     - 0.139, 1.88 MHz, 1.57 dB
+   * - start code, fitted drift, limit
+     - (19, 506), 85.9 ps, 159.6 ps
+     - (27, 161), -96.8 ps, 186.1 ps
+     - (20, 507), 234.7 ps, 141.4 ps
+   * - crossings while pulling in, in the last 5 cycles
+     - 1, 0
+     - 1, 0
+     - no loop deck
+   * - largest error over the last 5 cycles
+     - 169.4 ps
+     - 63.0 ps
+     - bench failed before its loop deck
+   * - power (analog at 800 MHz, logic, total)
+     - 3.80, 3.92, 7.72 mW
+     - 3.37, 3.92, 7.29 mW
+     - none
+   * - CPU minutes of the whole bench
+     - 52.0
+     - 39.2
+     - 45.0
+
+At tt the first frequency-locked step carried from (19, 506) to (20, 276),
+19 codes over the lock, because the landing carries the near guard, and
+the phase reached -281 ps before the handover at cycle 12. The handover
+pulse swung it to +169 ps, and at cycle 20 it was at 53 ps and falling, so
+the run now lasts 30 cycles (``doc/failures.rst``, failure 82). Scratch
+run L2_tt repeated it with 30 cycles: the phase was within 42 ps from
+cycle 21, and the error over the last five cycles was 41.9 ps, with one
+crossing, in 58.6 CPU minutes (loop deck 21.6). At ss_hot
+the start from the band above borrowed on the fourth edge, the phase
+stayed at or near the TDC's end for five samples and then settled within
+42 ps over the last five. At ff_cold the fitted start of N = 11, (20, 507)
+from the band below, drifted 234.7 ps against the 100.8 ps of the
+band-end estimate. The bench does not print which start the estimate
+took, so the cause of that gap is not known. Scratch run L2_ff_cold,
+which prints it, shows that the estimate took the same start from the
+band below, and that the fit timed that band's end about 12 ps longer
+than the calibration had (``doc/failures.rst``, failure 84).
+
+5.2 Earlier runs
+----------------
+
 The runs below were made with ``signoff sim`` outside CI, on the schematic
 with estimated wire loads, with the gains of section 3 and the handover
 pulse and gear of the logic. Runs loop_tt10 and loop_ss10 had the bench as

@@ -428,8 +428,8 @@ def estimated_landing(periods, lower, guard=calibrate.NEAR_GUARD):
     return min(deck.FINE_MAX, int(round(middle)) + guard)
 
 
-def ratio_drifts(periods, ratios=RATIOS):
-    """Phase drift a reference cycle of every ratio's start, from band periods alone.
+def band_end_starts(periods, ratios=RATIOS):
+    """Start of every ratio from band periods alone, with its phase drift a reference cycle.
 
     The drift is N times the start's period offset from the ratio's target.
     A start from below is timed near a measured band end, so its drift is
@@ -444,15 +444,20 @@ def ratio_drifts(periods, ratios=RATIOS):
     def landing(lower):
         return deck.FINE_MAX if lower < tops[0] else estimated_landing(periods, lower)
 
-    drifts = {}
+    starts = {}
     for ratio in ratios:
         target = REF_PERIOD / ratio
         try:
             start = choose_start(law, target, landing, margin=start_margin(ratio))
         except BenchError:
             continue
-        drifts[ratio] = ratio * abs(law.period(start.coarse, start.fine) - target)
-    return drifts
+        starts[ratio] = (ratio * abs(law.period(start.coarse, start.fine) - target), start)
+    return starts
+
+
+def ratio_drifts(periods, ratios=RATIOS):
+    """Phase drift a reference cycle of every ratio's start, from band periods alone."""
+    return {ratio: drift for ratio, (drift, _) in band_end_starts(periods, ratios).items()}
 
 
 def start_drift_limit(tdc_step):
@@ -990,6 +995,7 @@ def main():
         raise BenchError(f"ratio choice: {error}") from None
     ratio = choose_ratio(drifts)
     target = REF_PERIOD / ratio
+    _, estimate = band_end_starts(measured.periods, [ratio])[ratio]
     # The calibration reuses the band ends already timed where they hold
     # its band, and times them itself where they do not.
     bands = known_bands(measured, target)
@@ -997,6 +1003,9 @@ def main():
     for each, drift in sorted(drifts.items()):
         figure(f"start_drift_n{each}_ps", drift * 1e12)
     figure("ratio", ratio)
+    figure("estimate_start_k", estimate.coarse)
+    figure("estimate_start_f", estimate.fine)
+    figure("estimate_start_sign", estimate.sign)
 
     # transistor calibration at the ratio's band, at the loop deck's step so
     # that X and the own codes fit the ring as the loop deck runs it

@@ -24,7 +24,7 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs and `spec/values.csv` of the sign-off run that `.ci/run` made on a clean clone at commit 3f0aec6, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The verdict of that run is SIGNOFF FAIL (exit 1, 522 tests passed): row monotonic_mismatch failed in sample 5 (+3.03 ps) once the calibration ran at a 10 ps step, and every other failed row stands in `signoff/pending`. Commit bc4f000 raises the near guard to 20 codes for that sample (`doc/failures.rst`, failure 77); a rerun of sample 5 alone gave -3.66 ps (scratch run s5, schematic), but CI has not been run on it.
+The figures below were read from the bench logs and `spec/values.csv` of the sign-off runs that `.ci/run` made on clean clones, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The last complete run, at commit 207fdea, ended SIGNOFF FAIL (exit 1, 522 tests passed, 114.7 minutes of wall time): the loop bench at tt stopped before its loop deck, because its fitted start drifted 294.6 ps a reference cycle against the 159.6 ps that keeps the TDC in range, so rows lock_typical and power, met in the run at commit 3f0aec6, had no value (`doc/failures.rst`, failure 81). Its calibration rows are given below; the DCO, TDC and divider circuits did not change after commit 3f0aec6, whose CI figures stand for them. Commit 0b467fd chooses the loop's start by period and runs the loop for 30 cycles. Its CI run was stopped after 7 minutes, because signoff starts the loop runs after every block bench and a loop run that long at tt cannot end inside CI's 120 minutes until the block benches meet their budgets (failure 83). The loop figures of that code come from scratch runs, named in the table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -35,8 +35,8 @@ The figures below were read from the bench logs and `spec/values.csv` of the sig
 | Lowest duty cycle at the spine (%) | at least 45 | 51.50 | 49.80 | 52.07 | met on the schematic |
 | Highest duty cycle at the spine (%) | at most 55 | 52.44 | 51.54 | 52.54 | met on the schematic |
 | Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.72 | 47.27 | 46.44 | met on the schematic |
-| Period rise across a coarse boundary after calibration, three standard errors added (ps) | at most 0 | -7.68 | -10.70 | -6.13 | met on the schematic |
-| Same, six mismatch samples at tt (ps) | at most 0 | +3.03 (sample 5) | | | failed in sample 5, the others from -13.29 to -4.56 ps; fixed at commit bc4f000 (sample 5 alone: -3.66 ps, scratch run s5), CI not rerun |
+| Period rise across a coarse boundary after calibration, three standard errors added (ps) | at most 0 | -13.46 | -14.62 | -11.53 | met on the schematic (CI at commit 207fdea) |
+| Same, six mismatch samples at tt (ps) | at most 0 | -3.66 (sample 5) | | | met in every sample, from -20.33 to -3.66 ps (CI at commit 207fdea) |
 | Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 23.32 | 28.48 | 21.46 | missed (stretch row) |
 | Mean TDC step (ps) | at most 60 | 27.27 | 34.92 | 21.42 | met on the schematic |
 | Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.47 | met on the schematic |
@@ -44,10 +44,10 @@ The figures below were read from the bench logs and `spec/values.csv` of the sig
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
 | Cases run by the self-checking logic bench | at least 8 | 15 | | | met; one case (warm_start_crossing) is a listed miss of the bench |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | 18.6 | | | met (transistors with the co-simulated vertile_logic, N = 8, g = 0.212, schematic) |
-| Phase error over the last 5 cycles, every corner (ps) | at most 100 | 18.6 | no value | no value | open: at ss_hot the fitted start of N = 14 drifted -409.9 ps a reference cycle against 186.1 allowed, and at ff_cold the fit stopped on a band whose law did not speed up with F |
-| Coarse-band crossings while locking | at least 1 | 1 | no value | no value | open, as the row above |
-| Power at 800 MHz in lock (mW) | at most 22 | 7.72 | | | met: 3.80 analog from a 3-cycle run at N = 16 and 3.92 for the whole synthesised vertile_logic |
+| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | 41.9 | | | met in scratch run L2_tt (transistors with the co-simulated vertile_logic, N = 8, 30 cycles, g = 0.212); 18.6 in CI at commit 3f0aec6, no value in CI at commit 207fdea |
+| Phase error over the last 5 cycles, every corner (ps) | at most 100 | 41.9 | 63.0 | no value | open: ss_hot from scratch run L_ss_hot (N = 11, 20 cycles); at ff_cold the fitted start of N = 11 drifted 234.7 ps a reference cycle against 141.4 allowed (failure 84) |
+| Coarse-band crossings while locking | at least 1 | 1 | 1 | no value | open, as the row above |
+| Power at 800 MHz in lock (mW) | at most 22 | 7.72 | | | met in scratch run L2_tt and in CI at commit 3f0aec6: 3.80 analog from a 3-cycle run at N = 16 and 3.92 for the whole synthesised vertile_logic |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
@@ -95,16 +95,16 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 3f0aec6, as the bench printed them, or as ngspice reported its analysis time (divider). Sign-off ran six runs at once on the eight cores, with nothing else on the machine. `time` gave 483.0 user CPU minutes for the whole CI run and 111.8 minutes of wall time, against the 400 core-minutes and 80 minutes that CI aims at (open, `signoff/pending`). The loop runs, whose rows come after every block row, started about 60 minutes into the run, and the loop at tt took 51.4 CPU minutes at N = 8 against its 55-minute limit.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 207fdea, as the bench printed them, with tdc as ngspice reported its analysis time and divider from the run at commit 3f0aec6. Sign-off ran six runs at once on the eight cores, with nothing else on the machine. `time` gave 469.3 user CPU minutes for the whole CI run and 114.7 minutes of wall time, against the 400 core-minutes and 80 minutes that CI aims at (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, so the loop runs started about 61 minutes in, after every block bench. The loop figures are those of scratch runs of the loop bench at commit 0b467fd, made with `signoff sim` beside up to six other runs.
 
 | Bench | tt | ss_hot | ff_cold | Budget, all corners |
 |---|---|---|---|---|
-| dco | 20.6 | 15.4 | 27.8 | 60 |
-| dco_glitch | 11.6 | 9.8 | 16.9 | 30 |
-| tdc | 6.5 | 5.8 | 5.7 | 15 |
+| dco | 22.2 | 16.6 | 29.1 | 60 |
+| dco_glitch | 13.1 | 11.1 | 18.3 | 30 |
+| tdc | 5.6 | 5.8 | 5.8 | 15 |
 | divider | 3.2 | 2.9 | 3.0 | 10 |
-| dco_cal | 23.1 | 22.9 | 37.7 | 90 with samples |
-| dco_cal, mismatch samples 1 to 6 | 29.7, 24.5, 27.4, 25.1, 26.7, 24.3 | | | |
-| loop | 51.4 (ratio choice, calibration 15.2, fit 7.9, loop deck, power run at N = 16) | failed its start after its fit | failed in its fit | 40 a corner |
+| dco_cal | 23.1 | 22.6 | 37.4 | 90 with samples |
+| dco_cal, mismatch samples 1 to 6 | 30.1, 25.4, 26.6, 25.1, 26.6, 23.8 | | | |
+| loop | 58.6 at 30 cycles (L2_tt: ratio choice 7.3, calibration 15.2, fit 8.3, loop deck 21.6, power run at N = 16 4.1) | 39.2 at 20 cycles (L_ss_hot) | 45.8, failed its start after its fit (L2_ff_cold) | 40 a corner |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
