@@ -377,7 +377,7 @@ def choose_start(law, target, landing, hysteresis=HYSTERESIS, margin=None):
         # from below: the target lies past (K, 511) and above the borrow threshold
         code = (lower, deck.FINE_MAX - margin)
         period = law.period(*code)
-        if (period > target and law.period(lower, deck.FINE_MAX) > target
+        if (law.period(lower, deck.FINE_MAX) > target
                 and law.period(upper, threshold) >= target >= law.period(upper, deck.FINE_MAX)):
             candidates.append((period - target, Start(*code, +1, 0.0, (upper, law.fine_for(upper, target)))))
         # from above: the target lies past the borrow threshold and inside the band below
@@ -385,7 +385,7 @@ def choose_start(law, target, landing, hysteresis=HYSTERESIS, margin=None):
         if threshold + margin > deck.FINE_MAX:
             continue
         period = law.period(*code)
-        if (period < target and law.period(upper, threshold) < target
+        if (law.period(upper, threshold) < target
                 and law.period(lower, 0) >= target >= law.period(lower, deck.FINE_MAX)):
             candidates.append((target - period, Start(*code, -1, 0.0, (lower, law.fine_for(lower, target)))))
     if not candidates:
@@ -455,9 +455,9 @@ def band_end_starts(periods, ratios=RATIOS):
     return starts
 
 
-def ratio_drifts(periods, ratios=RATIOS):
-    """Phase drift a reference cycle of every ratio's start, from band periods alone."""
-    return {ratio: drift for ratio, (drift, _) in band_end_starts(periods, ratios).items()}
+def ratio_drifts(starts):
+    """Phase drift a reference cycle of every ratio, from band_end_starts()."""
+    return {ratio: drift for ratio, (drift, _) in starts.items()}
 
 
 def start_drift_limit(tdc_step):
@@ -981,7 +981,8 @@ def main():
         bands = calibrate.band_periods(corner.header, corner.netlist, corner.vdd, calibration_dir, TARGET,
                                        calibrate.start_scale(corner.vdd), TRAN_STEP)
         measured = bands[0]
-        drifts = ratio_drifts(measured.periods, [RATIO])
+        starts = band_end_starts(measured.periods, [RATIO])
+        drifts = ratio_drifts(starts)
         if not (RATIO in drifts and drifts[RATIO] <= DRIFT_NEAR):
             scale = calibrate.fitted_scale(measured.periods)
             codes = lower_band_codes(measured.periods, scale)
@@ -990,12 +991,13 @@ def main():
                                          longest=TRAN_STEP)
             for part in ("periods", "errors", "races"):
                 getattr(measured, part).update(getattr(found, part))
-            drifts = ratio_drifts(measured.periods)
+            starts = band_end_starts(measured.periods)
+            drifts = ratio_drifts(starts)
     except calibrate.CalibrationError as error:
         raise BenchError(f"ratio choice: {error}") from None
     ratio = choose_ratio(drifts)
     target = REF_PERIOD / ratio
-    _, estimate = band_end_starts(measured.periods, [ratio])[ratio]
+    _, estimate = starts[ratio]
     # The calibration reuses the band ends already timed where they hold
     # its band, and times them itself where they do not.
     bands = known_bands(measured, target)

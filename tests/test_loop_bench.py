@@ -250,7 +250,7 @@ def test_ratio_drifts_are_n_times_the_start_period_offset():
     periods = linear_bands(10, 20, 9)
     landing = 391 + bench.calibrate.NEAR_GUARD
     assert bench.estimated_landing(periods, 14) == landing
-    drifts = bench.ratio_drifts(periods, [16, 12])
+    drifts = bench.ratio_drifts(bench.band_end_starts(periods, [16, 12]))
     law = bench.BandLaw(bench.complete_bands(periods))
     for ratio in (16, 12):
         target = 20e-9 / ratio
@@ -264,7 +264,7 @@ def test_ratio_drifts_are_n_times_the_start_period_offset():
     assert bench.HYSTERESIS == 80
     assert drifts[16] == pytest.approx(16 * (14.5 + 0.5 * margin) * 1e-12)
     # a ratio that no measured boundary serves is left out
-    assert bench.ratio_drifts(periods, [8]) == {}
+    assert bench.ratio_drifts(bench.band_end_starts(periods, [8])) == {}
 
 
 def test_lower_band_codes_reach_under_the_slowest_ratio():
