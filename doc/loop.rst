@@ -81,6 +81,18 @@ steps in one command at its corner.
    ``run_power_n<N>_mw_loop``. The power deck judges no lock, and its code,
    fine range and CPU minutes are printed (``power_run_*``).
 
+Steps that do not need each other's results run at once, so that the bench
+takes less wall time after the block benches of CI: the TDC fit (5) runs
+beside the fit run (4), and the parked replica, the power deck and the logic's
+power (7 to 9) run beside the loop deck (6). The period runs of steps 1 and 2
+share their codes between two decks that run at once (``calibrate.py``,
+``PERIOD_WORKERS``); every code runs its own transient from the operating
+point in either deck, so its period does not depend on the deck. The
+comparisons of step 2 stay in one session, because two sessions of both rings
+would hold about 6 GB in a run. Each deck's own CPU minutes are read from its
+process (``deck.run_cpu``), so a stage's figure does not take in the CPU of a
+deck that ran beside it.
+
 2. Warm start of the loop run
 =============================
 

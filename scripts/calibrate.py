@@ -13,6 +13,7 @@ The loop bench and the dco_cal bench both call run() before they measure:
 """
 import math
 import os
+from concurrent import futures
 import subprocess
 import sys
 import time as clock
@@ -40,6 +41,7 @@ BISECT_WIDTH     = 4           # codes of a bracket halved, not cut by its leads
 SPINE_LOAD       = 150e-15
 STEPS            = 50          # time steps in the shortest period of a transient
 LONGEST_STEP     = 10e-12      # largest time step of any transient
+PERIOD_WORKERS   = 2           # decks of a period run at once, one DCO each (1.5 GB)
 EDGE             = 40e-12      # driver input ramp
 START            = 0.3e-9      # enable rise of every transient
 RELEASE          = 0.1e-9      # counter reset and arbiter clear release
@@ -369,8 +371,28 @@ class Periods:
     minutes: float
 
 
+def split_codes(codes, periods, workers):
+    """Codes shared among workers decks of nearly equal simulated time.
+
+    periods gives each code's simulated time. The longest codes go first,
+    each to the deck with the least time so far, and every deck keeps the
+    codes in their given order. Returns a list of lists of indices into codes.
+    """
+    if workers < 1:
+        raise CalibrationError("a period run needs at least one worker")
+    if len(periods) != len(codes):
+        raise CalibrationError("a period run needs one simulated time a code")
+    shares = [[] for _ in range(min(workers, len(codes)))]
+    totals = [0.0] * len(shares)
+    for index in sorted(range(len(codes)), key=lambda item: (-periods[item], item)):
+        deck_index = min(range(len(shares)), key=lambda item: (totals[item], item))
+        shares[deck_index].append(index)
+        totals[deck_index] += periods[index]
+    return [sorted(share) for share in shares if share]
+
+
 def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, window=WINDOW,
-               count=MEAN_PERIODS, raced=None, longest=LONGEST_STEP):
+               count=MEAN_PERIODS, raced=None, longest=LONGEST_STEP, workers=PERIOD_WORKERS):
     """Period of each code at the main DCO output, and the time to its judged fb edge.
 
     Every code runs in its own transient from the operating point, so the
@@ -379,26 +401,40 @@ def period_run(header, netlist_path, vdd, workdir, codes, name, period_of, windo
     lasts window periods of period_of(K, F), with time_step() of that
     period. count periods are averaged. Where raced names
     the codes that need a race time, the others need no fb edge, and only
-    the raced codes run for the full WINDOW.
+    the raced codes run for the full WINDOW. The codes are shared among up
+    to workers decks that run at once; minutes is the wall time of the run.
     """
     if not codes:
         raise CalibrationError("a period run needs at least one code")
     codes = list(dict.fromkeys(codes))
-    netlist = circuit(header, netlist_path, vdd, f"vertile dco_cal: {name}", False)
-    commands, stops = ["save v(main_out) v(main_fb)"], []
-    for index, code in enumerate(codes):
+    stops, steps = [], []
+    for code in codes:
         period = period_of(*code)
         raced_code = raced is None or code in raced
-        stop = START + (max(window, WINDOW) if raced_code else window) * period
-        step = time_step(period, longest=longest)
-        stops.append(stop)
-        commands += [netlist.alter(node, [item], EDGE) for node, item in code_events("main", 0.0, code).items()]
-        commands += [netlist.alter("main_en", [(0.0, 0), (START, 1)], EDGE),
-                     netlist.alter("main_rst", [(0.0, 1), (RELEASE, 0)], EDGE),
-                     f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                     f"wrdata {name}{index}.txt v(main_out) v(main_fb)", "destroy all"]
-    netlist.control(*commands)
-    minutes = run_deck(netlist, name, workdir)
+        stops.append(START + (max(window, WINDOW) if raced_code else window) * period)
+        steps.append(time_step(period, longest=longest))
+
+    # Every deck holds the same circuit, so each draws the same mismatch,
+    # and every code runs its own transient from the operating point, so
+    # a code's period does not depend on the deck that runs it.
+    decks = []
+    shares = split_codes(codes, [stop / step for stop, step in zip(stops, steps)], workers)
+    for part, share in enumerate(shares):
+        netlist = circuit(header, netlist_path, vdd, f"vertile dco_cal: {name}", False)
+        commands = ["save v(main_out) v(main_fb)"]
+        for index in share:
+            commands += [netlist.alter(node, [item], EDGE)
+                         for node, item in code_events("main", 0.0, codes[index]).items()]
+            commands += [netlist.alter("main_en", [(0.0, 0), (START, 1)], EDGE),
+                         netlist.alter("main_rst", [(0.0, 1), (RELEASE, 0)], EDGE),
+                         f"tran {steps[index]:.4g} {stops[index]:.6g} 0 {steps[index]:.4g}",
+                         f"wrdata {name}{index}.txt v(main_out) v(main_fb)", "destroy all"]
+        netlist.control(*commands)
+        decks.append((netlist, name if len(shares) == 1 else f"{name}_part{part}"))
+    begin = clock.time()
+    with futures.ThreadPoolExecutor(len(decks)) as pool:
+        list(pool.map(lambda item: run_deck(item[0], item[1], workdir), decks))
+    minutes = (clock.time() - begin) / 60
 
     result = Periods({}, {}, {}, minutes)
     for index, (code, stop) in enumerate(zip(codes, stops)):
@@ -769,7 +805,11 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
     bench.finish()
     result.comparisons = bench.comparisons
     result.late_reads = bench.late_reads
+    return finish_run(result, guard, near_guard, band, begin, cpu_begin)
 
+
+def finish_run(result, guard, near_guard, band, begin, cpu_begin):
+    """X and the own codes of the calibrated boundaries from the passes found."""
     above = ("above" in result.passes, boundary_code(*result.passes.get("above", (None, None))))
     below = ("below" in result.passes, boundary_code(*result.passes.get("below", (None, None))))
     result.x_code = final_code(above, below, guard, band)

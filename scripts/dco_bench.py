@@ -42,9 +42,10 @@ MARGIN       = 0.3
 # Two band decks, so that code (0, 0) follows a low band. After (30, 511) in
 # one deck it missed its coarse bits at ss_hot and ran at 1307 ps.
 BAND_DECKS   = 2
-# One deck at a time. signoff runs every bench at every corner at once, and
-# three decks a bench (up to 1.5 GB each) ran the machine out of memory.
-JOBS         = 1
+# Two decks at a time (up to 1.5 GB each). CI runs six benches at once on
+# eight cores, so a second deck uses a core that would stand idle; three
+# decks a bench, with every bench at once, ran the machine out of memory.
+JOBS         = 2
 TARGET_HIGH  = 1.25e-9
 TARGET_LOW   = 2.5e-9
 

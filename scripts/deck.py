@@ -234,6 +234,31 @@ def child_cpu():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+# CPU minutes of each finished run by its name, also where runs overlap
+RUN_CPU = {}
+
+
+def waited(command, **options):
+    """Run a command to its end; (exit code, CPU minutes of that child alone)."""
+    process = subprocess.Popen(command, **options)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, (usage.ru_utime + usage.ru_stime) / 60
+
+
+def run_cpu(*names):
+    """CPU minutes of the named finished runs; a name that has not run is an error."""
+    missing = [name for name in names if name not in RUN_CPU]
+    if missing:
+        raise BenchError(f"no finished run named {missing[0]}")
+    return sum(RUN_CPU[name] for name in names)
+
+
 def run(deck, name, workdir):
     """Write and run one deck in batch mode; returns its minutes, raises on any failure."""
     workdir = Path(workdir)
@@ -242,11 +267,11 @@ def run(deck, name, workdir):
     path.write_text(deck.text() if isinstance(deck, Deck) else deck)
     start = clock.time()
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
-                                stdout=output, stderr=subprocess.STDOUT)
+        code, cpu = waited(["ngspice", "-b", path.name], cwd=workdir, stdout=output, stderr=subprocess.STDOUT)
     minutes = (clock.time() - start) / 60
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}; see {log}")
+    RUN_CPU[name] = cpu
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exit {code}; see {log}")
     line = failure(log.read_text(errors="replace"))
     if line is not None:
         raise BenchError(f"{name}: ngspice printed '{line}'; see {log}")

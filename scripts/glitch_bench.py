@@ -30,9 +30,10 @@ OFFSETS    = {"top": (-20e-12, 20e-12), "middle": (0.0,), "bottom": (0.0,)}
 SKEW       = 50e-12
 BUS_DELAY  = 0.3e-9
 LEAD       = 2.5
-# One deck at a time. signoff runs every bench at every corner at once, and
-# three decks a bench (up to 1.5 GB each) ran the machine out of memory.
-JOBS       = 1
+# Two decks at a time (up to 1.5 GB each). CI runs six benches at once on
+# eight cores, so a second deck uses a core that would stand idle; three
+# decks a bench, with every bench at once, ran the machine out of memory.
+JOBS       = 2
 
 # Gate-delay scale of each process against tt, used only to size runs.
 PROCESS_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.8}

@@ -11,6 +11,7 @@ import os
 import re
 import sys
 import time as clock
+from concurrent import futures
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -957,6 +958,23 @@ def power_run(corner, calibration, fit, code, ref_delay, ratio):
     return record, minutes
 
 
+def side_runs(corner, writes, ratio, calibration, fit, power_code, ref_delay):
+    """Parked replica, the 800 MHz power run where power_code is given, and the logic's power.
+
+    Returns (replica power, power run record or None, logic mW, logic minutes).
+    """
+    parked, _ = replica_power(corner, writes, ratio)
+    power_record = None
+    if power_code is not None:
+        power_record, _ = power_run(corner, calibration, fit, power_code, ref_delay, ratio)
+    begin = clock.time()
+    try:
+        logic = logic_power.logic_power_mw(corner.workdir)
+    except logic_power.PowerError as error:
+        raise BenchError(f"logic power: {error}") from None
+    return parked, power_record, logic, (clock.time() - begin) / 60
+
+
 # ======================================================================= main
 def figure(name, value):
     wave.figure(name, value)
@@ -1047,10 +1065,13 @@ def main():
     centre = int(round(min(max(fine, FINE_SPAN), deck.FINE_MAX - FINE_SPAN)))
     # The fit starts the ring at the loop's start code, so that the first fb
     # of the loop run is timed from the same code.
+    # The TDC fit needs nothing of the DCO, so it runs beside the fit.
     planned = (planned.coarse, planned.fine)
-    cpu = deck.child_cpu()
-    fit = fit_run(corner, planned, fit_codes(coarse, centre, planned), ratio)
-    figure("fit_cpu_minutes", deck.child_cpu() - cpu)
+    with futures.ThreadPoolExecutor(1) as pool:
+        tdc_future = pool.submit(tdc_fit_run, corner)
+        fit = fit_run(corner, planned, fit_codes(coarse, centre, planned), ratio)
+        tdc_step, tdc_offset, ref_delay, tdc_minutes = tdc_future.result()
+    figure("fit_cpu_minutes", deck.run_cpu("fit"))
     law = BandLaw(law_points(fit.periods))
     start = choose_start(law, target, landing, margin=margin)
     if (start.coarse, start.fine) != planned or start.lock[0] != coarse:
@@ -1065,10 +1086,8 @@ def main():
     figure("divider_latency_ps", fit.latency * 1e12)
 
     # TDC step and offset on transistors
-    cpu = deck.child_cpu()
-    tdc_step, tdc_offset, ref_delay, tdc_minutes = tdc_fit_run(corner)
     figure("tdc_fit_minutes", tdc_minutes)
-    figure("tdc_fit_cpu_minutes", deck.child_cpu() - cpu)
+    figure("tdc_fit_cpu_minutes", deck.run_cpu("tdc_fit"))
     figure("tdc_step_ps", tdc_step * 1e12)
     figure("tdc_offset_ps", tdc_offset * 1e12)
     figure("ref_delay_ps", ref_delay * 1e12)
@@ -1104,14 +1123,22 @@ def main():
     check_start_drift((start.coarse, start.fine), start_drift, drift_limit)
     figure("planned_error_ps", planned * 1e12)
 
-    cpu = deck.child_cpu()
-    lines = loop_deck(corner, "loop", writes, edges, stop)
-    minutes = deck.run(lines, "loop", corner.workdir)
+    # The power runs need only the start and the fits, so they run beside
+    # the loop deck.
+    power_code = None
+    if ratio != RATIO:
+        power_code = BandLaw(complete_bands(measured.periods)).lock(TARGET)
+        power_code = (power_code[0], int(round(min(max(power_code[1], 0), deck.FINE_MAX))))
+    with futures.ThreadPoolExecutor(1) as pool:
+        side = pool.submit(side_runs, corner, writes, ratio, calibration, fit, power_code, ref_delay)
+        lines = loop_deck(corner, "loop", writes, edges, stop)
+        minutes = deck.run(lines, "loop", corner.workdir)
+        parked, power_record, logic, logic_minutes = side.result()
     record = read_record(corner, "loop", edges[len(setup)])
     write_record(corner, "loop", record, landing, target)
     start_miss = (record.errors[0] - planned) / tdc_step
     figure("loop_minutes", minutes)
-    figure("loop_cpu_minutes", deck.child_cpu() - cpu)
+    figure("loop_cpu_minutes", deck.run_cpu("loop"))
     figure("cycles", len(record.ref))
     figure("enable_miss_ps", (record.enable - enable - fit.enable_delay) * 1e12)
     figure("start_error_ps", record.errors[0] * 1e12)
@@ -1130,28 +1157,17 @@ def main():
     # power, analog over the judged cycles with the parked replica, and the
     # whole logic from its netlist; a run at another ratio adds a short run
     # at 800 MHz for the power row
-    cpu = deck.child_cpu()
-    parked, _ = replica_power(corner, writes, ratio)
-    figure("replica_cpu_minutes", deck.child_cpu() - cpu)
+    figure("replica_cpu_minutes", deck.run_cpu("replica_power"))
     analog = record.power
-    if ratio != RATIO:
-        cpu = deck.child_cpu()
-        power_code = BandLaw(complete_bands(measured.periods)).lock(TARGET)
-        power_code = (power_code[0], int(round(min(max(power_code[1], 0), deck.FINE_MAX))))
-        power_record, _ = power_run(corner, calibration, fit, power_code, ref_delay, ratio)
-        figure("power_run_cpu_minutes", deck.child_cpu() - cpu)
+    if power_record is not None:
+        figure("power_run_cpu_minutes", deck.run_cpu("power"))
         figure("power_run_k", power_code[0])
         figure("power_run_f", power_code[1])
         figure("power_run_fine_min", int(np.min(power_record.fine[-POWER_JUDGED:])))
         figure("power_run_fine_max", int(np.max(power_record.fine[-POWER_JUDGED:])))
         figure(f"run_power_n{ratio}_mw_loop", record.power * 1e3)
         analog = power_record.power
-    logic_begin = clock.time()
-    try:
-        logic = logic_power.logic_power_mw(corner.workdir)
-    except logic_power.PowerError as error:
-        raise BenchError(f"logic power: {error}") from None
-    figure("logic_minutes", (clock.time() - logic_begin) / 60)
+    figure("logic_minutes", logic_minutes)
     figure("power_mw_loop", analog * 1e3)
     figure("power_mw_replica", parked * 1e3)
     figure("power_mw_analog", (analog + parked) * 1e3)

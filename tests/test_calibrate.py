@@ -564,3 +564,19 @@ def test_rise_bound_refuses_a_missing_or_garbled_error():
 def test_time_step_takes_a_caller_s_largest_step():
     assert cal.time_step(1.25e-9, longest=25e-12) == pytest.approx(25e-12)
     assert cal.time_step(0.5e-9, longest=25e-12) == pytest.approx(10e-12)
+
+
+# ======================================================================= parallel runs
+def test_split_codes_balances_simulated_time_and_keeps_order():
+    assert cal.split_codes(list("abcd"), [4.0, 3.0, 2.0, 1.0], 2) == [[0, 3], [1, 2]]
+    assert cal.split_codes(list("abcd"), [1.0, 2.0, 3.0, 4.0], 2) == [[0, 3], [1, 2]]
+    assert cal.split_codes(list("abcd"), [9.0, 1.0, 1.0, 1.0], 2) == [[0], [1, 2, 3]]
+    assert cal.split_codes(list("abc"), [1.0, 1.0, 1.0], 1) == [[0, 1, 2]]
+    assert cal.split_codes(list("abc"), [1.0, 2.0, 3.0], 5) == [[2], [1], [0]]
+
+
+def test_split_codes_refuses_no_worker_and_a_missing_time():
+    with pytest.raises(cal.CalibrationError, match="at least one worker"):
+        cal.split_codes(list("ab"), [1.0, 1.0], 0)
+    with pytest.raises(cal.CalibrationError, match="one simulated time a code"):
+        cal.split_codes(list("ab"), [1.0], 2)

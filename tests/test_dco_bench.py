@@ -249,3 +249,15 @@ def test_cpu_minutes_count_a_finished_child():
                     "import time\nwhile time.process_time() < 0.6: pass"], check=True)
     spent = (deck.child_cpu() - before) * 60
     assert 0.6 <= spent < 0.9
+
+
+def test_run_cpu_counts_each_child_alone():
+    deck.RUN_CPU.clear()
+    code, cpu = deck.waited([sys.executable, "-c", "import time\nwhile time.process_time() < 0.6: pass"])
+    assert code == 0 and 0.6 <= cpu * 60 < 0.9
+    code, _ = deck.waited([sys.executable, "-c", "raise SystemExit(3)"])
+    assert code == 3
+    deck.RUN_CPU.update(a=1.5, b=0.25)
+    assert deck.run_cpu("a", "b") == 1.75
+    with pytest.raises(deck.BenchError, match="no finished run named c"):
+        deck.run_cpu("a", "c")
