@@ -336,7 +336,13 @@ The comparisons deck needs about 3.0 GB, and the period runs about
 1.5 GB. The comparisons deck holds 2.96 GB after parsing alone, before any
 vector is saved, and removing its 100 code drivers saved 0.13 GB, so the
 size comes from the kit's device models of two DCOs. Every deck saves only
-the vectors that the bench reads.
+the vectors that the bench reads. A period run shares its codes between two
+decks that run at once (``PERIOD_WORKERS``), longest first to the deck with
+less simulated time, so a run holds at most the 3 GB of the comparisons deck.
+Each code runs its own transient from the operating point in either deck, and
+the staircase of tt gave every figure to the last printed digit as in one deck
+(scratch run P_cal against cal_c10), in 5.5 instead of 10.0 wall minutes. The
+comparisons stay in one session, one after another.
 
 ngspice draws the mismatch of each device in netlist order, once a run.
 Every deck of a run therefore opens with the same lines for the main path
@@ -738,7 +744,8 @@ The limits below stand against the rows of this bench.
        operating band is low, the boundary into band 30 takes the common X,
        about 40 codes under its need at ss_hot; no run covers that case.
    * - Own codes
-     - The larger pass plus 8 codes was chosen on the runs that test it.
+     - The larger pass plus 20 codes (the near guard, failure 77) was
+       chosen on the runs that test it.
        A replica whose offset differs more between two bands than in the
        six samples run could still leave an own code under its boundary.
    * - Pass disagreement

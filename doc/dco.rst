@@ -619,8 +619,9 @@ after the next load edge. The bench therefore looks for the end of each
 pulse from two old periods after its load edge to two periods after the
 next load edge, and fails unless it finds exactly one.
 
-The codes run in a few long transients, one at a time, because every bench
-runs at every corner at once in CI. The band codes are sorted by period and
+The codes run in a few long transients, two at a time (``JOBS``), because CI
+runs six benches at once on eight cores and three decks a bench ran the
+machine out of memory. The band codes are sorted by period and
 cut into two transients, each in code order, with code (0, 0) last in the
 slower one, and the fine codes run in one transient for each band. In a
 single band transient (0, 0) followed (30, 511) and missed its coarse bits

@@ -239,7 +239,7 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - The lock rows read a settling run on fitted stand-ins with ``loop_logic`` alone, whose straight band law put (28, 247) 19.7 ps under (27, 511) where dco_cal measured 8.63 ps. The ten transistor cycles were judged only by their start, counts and correction signs, so a loop with g = 2.2 diverging to -1163 ps passed with 7 corrections of the right sign. With no frequency-locked step the ff_cold settling run never pulled in.
      - High
      - The loop rows read one transistor run with every analog block that acts while tracking in transistors and the whole ``vertile_logic`` co-simulated, set up through its register port and started by its warm start (restored X, own codes, calibrated band and code). The start lies a few proportional steps inside a band beside a calibrated boundary, on the side from which the loop crosses toward the target, judged by period and not by code (``doc/failures.rst``, failure 81), with the first fb 200 ps from lock against the drift. Where the start of N = 16 drifts more than 120 ps a reference cycle, the bench takes the ratio from 8 to 16 whose start drifts least. The run lasts 30 cycles; the rows read its last 5, and the bench fails on a wrong fb count, a start off plan or an error that does not decay. After the frequency-locked step the logic pulses the code by the first error times the FLL gain for one cycle and runs the PI filter in gear for 16 cycles. The stand-in settling run and its stand-ins are removed.
-     - Bench ``loop`` in ``signoff/vertile.toml`` at every corner. In scratch runs with ``signoff sim`` the loop crossed once the right way and counted N in every cycle: 39.3 ps over the last 5 cycles at tt (loop_tt10, N = 16, power 7.72 mW) and 2.5 ps at ss_hot (loop_ss10, N = 10). At ff_cold (loop_ff9, N = 11) the start ran 19.8 ps a period slow and the loop never left acquisition, and in CI the bench's time limit stops that corner; see ``doc/loop.rst`` and ``signoff/pending``. Before the pulse and gear the same tt start ended at 111.3 ps (loop_tt6). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` runs with ``--release`` only; in one scratch run at tt (fault_tt) the bench failed it, with the phase error growing to 9211.9 ps over the last 5 cycles.
+     - Bench ``loop`` in ``signoff/vertile.toml`` at every corner. In scratch runs with ``signoff sim`` the loop crossed once the right way and counted N in every cycle: 39.3 ps over the last 5 cycles at tt (loop_tt10, N = 16, power 7.72 mW) and 2.5 ps at ss_hot (loop_ss10, N = 10). At ff_cold (loop_ff9, N = 11) the start ran 19.8 ps a period slow and the loop never left acquisition; see ``doc/loop.rst`` and ``signoff/pending``. In the CI run at commit 6221a4e, with the start chosen by period and 30 cycles, the bench met lock_typical, band_crossing and power at tt (41.9 ps, N = 8, one crossing, 7.72 mW) and crossed once and ended at 41.7 ps at ss_hot (N = 11); at ff_cold it stopped at its fitted start drift of 234.7 ps against 141.4 ps (failure 84). Before the pulse and gear the same tt start ended at 111.3 ps (loop_tt6). ``tests/test_loop_bench.py`` and ``tests/test_loop_measure.py`` feed the judge a diverging, a ringing, a slipping and a short record, all of which fail. The planted fault ``tests/faults/error_sign.patch`` runs with ``--release`` only; in one scratch run at tt (fault_tt) the bench failed it, with the phase error growing to 9211.9 ps over the last 5 cycles.
    * - R30
      - At ss_hot the two calibrated boundaries of band 29 came out 57 codes apart (passes 267 and 265 above, 210 and 208 below), so the common X of 294 dropped the period by 57 ps at K = 26, and with H = 36 the slowest code held above that boundary, (27, 258), still ran 33 ps faster than (26, 511). A target period in between has no code, and a z-domain run of the carry and borrow rules at N = 11 made 22 crossings in 100 cycles and reached 918 ps. Every crossing also kicks the phase by about N times the drop.
      - High
@@ -263,5 +263,5 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
    * - R34
      - CI at commit b100e77 took 276 CPU minutes and 48 minutes of wall time without the loop, and at commit 4105410, with the loop at every corner, 440.8 and 101.7, the loop at ff_cold stopped at its limit. Still to come are the model, noise, fine-stage and flow benches.
      - High
-     - Partly fixed. Bench dco times eight fine pairs a band at 150 steps and its band codes in two decks (fine step error stated as 0.55 ps), tdc resolves only the edges that set its figures to one grid step, divider runs one window from N = 4 through 8 to 16, and the loop bench fails a start that would saturate the TDC before its loop deck. The 10 ps step of the calibration (R32) made dco_cal about half as long again, and a loop at a ratio other than 16 adds the lower band ends and the 800 MHz power run.
-     - The README lists each bench's CPU minutes from the CI run at commit 3f0aec6: 483.0 CPU minutes and 111.8 minutes of wall time in all, with dco 63.8 (was 117), dco_glitch 38.3, tdc 18.0 (was 21.8), divider 9.1 (was 13.4), dco_cal 266 with its samples (was 147) and the loop 51.4 at tt. signoff starts runs in the order of the rows that read them, so on six slots the loop runs start about 61 minutes in, and a loop at tt that runs until it settles (30 cycles, about 60 CPU minutes) cannot end inside CI's 120 minutes until the block benches meet their budgets (``doc/failures.rst``, failure 83). Open in ``signoff/pending`` (ci_budget).
+     - Partly fixed. Bench dco times eight fine pairs a band at 150 steps and its band codes in two decks (fine step error stated as 0.55 ps), tdc resolves only the edges that set its figures to one grid step, divider runs one window from N = 4 through 8 to 16, and the loop bench fails a start that would saturate the TDC before its loop deck. The 10 ps step of the calibration (R32) made dco_cal about half as long again, and a loop at a ratio other than 16 adds the lower band ends and the 800 MHz power run. Since six runs at once leave two of the eight cores idle, a run now holds a second deck where two need nothing of each other: the calibration's period runs share their codes between two decks, dco and dco_glitch run two decks at once, and the loop bench runs its TDC fit beside its fit and its power decks beside its loop deck (failure 85). No deck changed, so no figure moved; the CPU minutes did not fall. A 15 ps largest step and the loop bench's tolerances in dco_cal were tried and not taken (``signoff/pending``), and a 20 ps step or a tighter reltol at one band-19 code read the period 24 ps long or took a third more steps.
+     - The README lists each bench's CPU minutes from the CI run at commit 6221a4e: 541.1 CPU minutes and 99.0 minutes of wall time in all, with the loop at tt and ss_hot run whole, against 114.7 minutes at commit 207fdea, where the loop stopped early: dco 72.7, dco_glitch 48.1, tdc 20.6, divider 9.9, dco_cal 244.2 with its samples, and the loop 58.2 at tt (49.0 wall) and 44.9 at ss_hot. Up to twelve processes shared the eight cores, so each bench read up to a tenth more CPU than with one deck a run. signoff starts runs in the order of the rows that read them, so the loop runs started 49 minutes in (``doc/failures.rst``, failures 83 and 85). The budgets of 400 CPU minutes and 80 minutes are missed, dco_cal by 154 minutes; open in ``signoff/pending`` (ci_budget).

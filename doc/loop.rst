@@ -276,6 +276,16 @@ which prints it, shows that the estimate took the same start from the
 band below, and that the fit timed that band's end about 12 ps longer
 than the calibration had (``doc/failures.rst``, failure 84).
 
+In the CI run at commit 6221a4e (30 cycles, two decks at once where a stage
+allows, schematic) the loop at tt repeated L2_tt to the printed digit:
+start (19, 506), lock (20, 256.95), one crossing, 41.86 ps over the last
+five cycles and 7.72 mW, in 58.2 CPU and 49.0 wall minutes. At ss_hot it took
+N = 11 from (27, 161) again, crossed once and ended at 41.73 ps over cycles
+26 to 30 (44.9 CPU, 36.9 wall minutes). At ff_cold it took N = 11 and
+stopped at its start drift of 234.7 ps, as L2_ff_cold did. A scratch run of
+the loop's own calibration decks at the loop deck's tolerances (P_ff) took
+N = 15 instead and still drifted 170.7 ps against 141.4 (failure 84).
+
 5.2 Earlier runs
 ----------------
 

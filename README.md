@@ -24,7 +24,7 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs and `spec/values.csv` of the sign-off runs that `.ci/run` made on clean clones, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The last complete run, at commit 207fdea, ended SIGNOFF FAIL (exit 1, 522 tests passed, 114.7 minutes of wall time): the loop bench at tt stopped before its loop deck, because its fitted start drifted 294.6 ps a reference cycle against the 159.6 ps that keeps the TDC in range, so rows lock_typical and power, met in the run at commit 3f0aec6, had no value (`doc/failures.rst`, failure 81). Its calibration rows are given below; the DCO, TDC and divider circuits did not change after commit 3f0aec6, whose CI figures stand for them. Commit 0b467fd chooses the loop's start by period and runs the loop for 30 cycles. Its CI run was stopped after 7 minutes, because signoff starts the loop runs after every block bench and a loop run that long at tt cannot end inside CI's 120 minutes until the block benches meet their budgets (failure 83). The loop figures of that code come from scratch runs, named in the table.
+The figures below were read from the bench logs and `spec/values.csv` of the sign-off runs that `.ci/run` made on clean clones, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The last complete run, at commit 6221a4e, ended SIGNOFF OPEN (exit 0, 525 tests passed, 99.0 minutes of wall time): every row that is not listed in `signoff/pending` was met, the loop among them at tt on the transistor run with the co-simulated `vertile_logic` (N = 8, 30 cycles). Rows lock_corners and band_crossing stay open because the loop bench at ff_cold fails its start before its loop deck (`doc/failures.rst`, failure 84); at ss_hot both were met in that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -35,8 +35,8 @@ The figures below were read from the bench logs and `spec/values.csv` of the sig
 | Lowest duty cycle at the spine (%) | at least 45 | 51.50 | 49.80 | 52.07 | met on the schematic |
 | Highest duty cycle at the spine (%) | at most 55 | 52.44 | 51.54 | 52.54 | met on the schematic |
 | Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.72 | 47.27 | 46.44 | met on the schematic |
-| Period rise across a coarse boundary after calibration, three standard errors added (ps) | at most 0 | -13.46 | -14.62 | -11.53 | met on the schematic (CI at commit 207fdea) |
-| Same, six mismatch samples at tt (ps) | at most 0 | -3.66 (sample 5) | | | met in every sample, from -20.33 to -3.66 ps (CI at commit 207fdea) |
+| Period rise across a coarse boundary after calibration, three standard errors added (ps) | at most 0 | -13.46 | -14.62 | -11.53 | met on the schematic |
+| Same, six mismatch samples at tt (ps) | at most 0 | -3.66 (sample 5) | | | met in every sample, from -20.33 to -3.66 ps |
 | Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 23.32 | 28.48 | 21.46 | missed (stretch row) |
 | Mean TDC step (ps) | at most 60 | 27.27 | 34.92 | 21.42 | met on the schematic |
 | Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.47 | met on the schematic |
@@ -44,10 +44,10 @@ The figures below were read from the bench logs and `spec/values.csv` of the sig
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
 | Cases run by the self-checking logic bench | at least 8 | 15 | | | met; one case (warm_start_crossing) is a listed miss of the bench |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | 41.9 | | | met in scratch run L2_tt (transistors with the co-simulated vertile_logic, N = 8, 30 cycles, g = 0.212); 18.6 in CI at commit 3f0aec6, no value in CI at commit 207fdea |
-| Phase error over the last 5 cycles, every corner (ps) | at most 100 | 41.9 | 63.0 | no value | open: ss_hot from scratch run L_ss_hot (N = 11, 20 cycles); at ff_cold the fitted start of N = 11 drifted 234.7 ps a reference cycle against 141.4 allowed (failure 84) |
-| Coarse-band crossings while locking | at least 1 | 1 | 1 | no value | open, as the row above |
-| Power at 800 MHz in lock (mW) | at most 22 | 7.72 | | | met in scratch run L2_tt and in CI at commit 3f0aec6: 3.80 analog from a 3-cycle run at N = 16 and 3.92 for the whole synthesised vertile_logic |
+| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | 41.9 | | | met on transistors with the co-simulated vertile_logic (N = 8, start (19, 506), lock (20, 257), 30 cycles, g = 0.212) |
+| Phase error over the last 5 cycles, every corner (ps) | at most 100 | 41.9 | 41.7 | no value | open: met at tt and ss_hot (N = 11, start (27, 161), 30 cycles); at ff_cold the fitted start of N = 11 drifted 234.7 ps a reference cycle against 141.4 allowed, so the bench stopped before its loop deck (failure 84) |
+| Coarse-band crossings while locking | at least 1 | 1 | 1 | no value | open, as the row above; one crossing and none in the last 5 cycles at tt and ss_hot |
+| Power at 800 MHz in lock (mW) | at most 22 | 7.72 | | | met: 3.80 analog from a 3-cycle run at N = 16 and 3.92 for the whole synthesised vertile_logic |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
 
@@ -95,16 +95,16 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 207fdea, as the bench printed them, with tdc as ngspice reported its analysis time and divider from the run at commit 3f0aec6. Sign-off ran six runs at once on the eight cores, with nothing else on the machine. `time` gave 469.3 user CPU minutes for the whole CI run and 114.7 minutes of wall time, against the 400 core-minutes and 80 minutes that CI aims at (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, so the loop runs started about 61 minutes in, after every block bench. The loop figures are those of scratch runs of the loop bench at commit 0b467fd, made with `signoff sim` beside up to six other runs.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 6221a4e, as the bench printed them, with tdc and divider as ngspice reported their analysis time. Sign-off ran six runs at once on the eight cores, with nothing else on the machine; a run may hold two decks at once (`doc/failures.rst`, failure 85), so up to twelve ngspice processes shared the cores and each bench's CPU minutes read up to a tenth higher than in a run with one deck a bench (dco 72.7 against 67.9, dco_glitch 48.1 against 42.5 in the CI run at commit 207fdea, the same decks). `time` gave 541.1 user CPU minutes for the whole CI run and 99.0 minutes of wall time, against the 400 core-minutes and 80 minutes that CI aims at (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, so the loop runs started 49 minutes in, after every block bench, and the loop at tt ended the run 49 minutes later.
 
 | Bench | tt | ss_hot | ff_cold | Budget, all corners |
 |---|---|---|---|---|
-| dco | 22.2 | 16.6 | 29.1 | 60 |
-| dco_glitch | 13.1 | 11.1 | 18.3 | 30 |
-| tdc | 5.6 | 5.8 | 5.8 | 15 |
-| divider | 3.2 | 2.9 | 3.0 | 10 |
-| dco_cal | 23.1 | 22.6 | 37.4 | 90 with samples |
-| dco_cal, mismatch samples 1 to 6 | 30.1, 25.4, 26.6, 25.1, 26.6, 23.8 | | | |
-| loop | 58.6 at 30 cycles (L2_tt: ratio choice 7.3, calibration 15.2, fit 8.3, loop deck 21.6, power run at N = 16 4.1) | 39.2 at 20 cycles (L_ss_hot) | 45.8, failed its start after its fit (L2_ff_cold) | 40 a corner |
+| dco | 23.9 | 18.0 | 30.8 | 60 |
+| dco_glitch | 14.9 | 12.6 | 20.6 | 30 |
+| tdc | 7.0 | 6.8 | 6.7 | 15 |
+| divider | 3.2 | 3.1 | 3.6 | 10 |
+| dco_cal | 22.8 | 22.3 | 38.1 | 90 with samples |
+| dco_cal, mismatch samples 1 to 6 | 29.8, 24.2, 27.1, 26.2, 27.9, 25.9 | | | |
+| loop | 58.2 (49.0 wall: ratio choice 7.7, calibration 14.7, fit 7.9, loop deck 21.7, power run at N = 16 4.3 beside it) | 44.9 (36.9 wall) | about 45.7, failed its start after its fit | 40 a corner |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
