@@ -805,11 +805,7 @@ def run(header, netlist, vdd, workdir, guard=GUARD, near_guard=NEAR_GUARD, targe
     bench.finish()
     result.comparisons = bench.comparisons
     result.late_reads = bench.late_reads
-    return finish_run(result, guard, near_guard, band, begin, cpu_begin)
 
-
-def finish_run(result, guard, near_guard, band, begin, cpu_begin):
-    """X and the own codes of the calibrated boundaries from the passes found."""
     above = ("above" in result.passes, boundary_code(*result.passes.get("above", (None, None))))
     below = ("below" in result.passes, boundary_code(*result.passes.get("below", (None, None))))
     result.x_code = final_code(above, below, guard, band)
