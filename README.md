@@ -24,7 +24,7 @@ Its ring DCO cascades a coarse stage of 31 cells and a fine stage of 511 NAND va
 
 ## 2. Results
 
-The figures below were read from the bench logs and `spec/values.csv` of the sign-off runs that `.ci/run` made on clean clones, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The last complete run, at commit 6221a4e, ended SIGNOFF OPEN (exit 0, 525 tests passed, 99.0 minutes of wall time): every row that is not listed in `signoff/pending` was met, the loop among them at tt on the transistor run with the co-simulated `vertile_logic` (N = 8, 30 cycles). Rows lock_corners and band_crossing stay open because the loop bench at ff_cold fails its start before its loop deck (`doc/failures.rst`, failure 84); at ss_hot both were met in that run.
+The figures below were read from the bench logs and `spec/values.csv` of the sign-off runs that `.ci/run` made on clean clones, with an empty HOME, with every bench at the three corners tt (1.8 V, 25 C), ss_hot (ss, 1.71 V, 125 C) and ff_cold (ff, 1.89 V, -40 C), and bench dco_cal also on six mismatch samples at tt. Every figure comes from the schematics, with estimated wire loads and no extraction. The last complete run, at commit 6221a4e, ended SIGNOFF OPEN (exit 0, 525 tests passed, 99.0 minutes of wall time): every row that is not listed in `signoff/pending` was met, the loop among them at tt on the transistor run with the co-simulated `vertile_logic` (N = 8, 30 cycles). Rows lock_corners and band_crossing stay open because the loop bench at ff_cold fails its start before its loop deck (`doc/failures.rst`, failure 84); at ss_hot both were met in that run. The locked rows now also require the lock flag raised (lock_typical and lock_corners), crossings made while tracking (band_crossing) and calibration at any ratio (monotonic and monotonic_mismatch); the benches do not measure those parts yet, and `signoff/pending` lists each (lock_flag, tracking_crossing, monotonic_any_ratio).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -35,8 +35,8 @@ The figures below were read from the bench logs and `spec/values.csv` of the sig
 | Lowest duty cycle at the spine (%) | at least 45 | 51.50 | 49.80 | 52.07 | met on the schematic |
 | Highest duty cycle at the spine (%) | at most 55 | 52.44 | 51.54 | 52.54 | met on the schematic |
 | Shortest pulse during a coarse-code change (% of new period) | at least 45 | 46.72 | 47.27 | 46.44 | met on the schematic |
-| Period rise across a coarse boundary after calibration, three standard errors added (ps) | at most 0 | -13.46 | -14.62 | -11.53 | met on the schematic |
-| Same, six mismatch samples at tt (ps) | at most 0 | -3.66 (sample 5) | | | met in every sample, from -20.33 to -3.66 ps |
+| Period rise across a coarse boundary from 400 to 800 MHz after calibration at any ratio, three standard errors added (ps) | at most 0 | -13.46 | -14.62 | -11.53 | met on the schematic after calibration at the 800 MHz target; calibration at the other ratios is not run (`signoff/pending`, monotonic_any_ratio) |
+| Same, six mismatch samples at tt (ps) | at most 0 | -3.66 (sample 5) | | | met in every sample, from -20.33 to -3.66 ps, after calibration at the 800 MHz target only |
 | Period drop across a coarse boundary after calibration (ps, stretch) | at most 3 | 23.32 | 28.48 | 21.46 | missed (stretch row) |
 | Mean TDC step (ps) | at most 60 | 27.27 | 34.92 | 21.42 | met on the schematic |
 | Largest TDC step error (LSB) | at most 0.9 | 0.34 | 0.42 | 0.47 | met on the schematic |
@@ -44,9 +44,9 @@ The figures below were read from the bench logs and `spec/values.csv` of the sig
 | Failed checks of the self-checking logic bench | at most 0 | 0 | | | met, logic around the real-number model at tt |
 | Cases run by the self-checking logic bench | at least 8 | 15 | | | met; one case (warm_start_crossing) is a listed miss of the bench |
 | Outputs unknown after reset | at most 0 | 0 | | | met |
-| Phase error over the last 5 cycles, typical corner (ps) | at most 100 | 41.9 | | | met on transistors with the co-simulated vertile_logic (N = 8, start (19, 506), lock (20, 257), 30 cycles, g = 0.212) |
-| Phase error over the last 5 cycles, every corner (ps) | at most 100 | 41.9 | 41.7 | no value | open: met at tt and ss_hot (N = 11, start (27, 161), 30 cycles); at ff_cold the fitted start of N = 11 drifted 234.7 ps a reference cycle against 141.4 allowed, so the bench stopped before its loop deck (failure 84) |
-| Coarse-band crossings while locking | at least 1 | 1 | 1 | no value | open, as the row above; one crossing and none in the last 5 cycles at tt and ss_hot |
+| Phase error over the last 5 cycles, lock flag raised, typical corner (ps) | at most 100 | 41.9 | | | the figure passes, on transistors with the co-simulated vertile_logic (N = 8, start (19, 506), lock (20, 257), 30 cycles, g = 0.212), but it is read without the lock flag, which 30 cycles cannot raise (`signoff/pending`, lock_flag) |
+| Phase error over the last 5 cycles, lock flag raised, every corner (ps) | at most 100 | 41.9 | 41.7 | no value | open: read without the lock flag, as the row above; below 100 ps at tt and ss_hot (N = 11, start (27, 161), 30 cycles); at ff_cold the fitted start of N = 11 drifted 234.7 ps a reference cycle against 141.4 allowed, so the bench stopped before its loop deck (failure 84) |
+| Coarse-band crossings while tracking, before the last 5 cycles | at least 1 | 1 | 1 | no value | open, as the row above; one crossing and none in the last 5 cycles at tt and ss_hot, counted in any mode and not only in tracking (`signoff/pending`, tracking_crossing) |
 | Power at 800 MHz in lock (mW) | at most 22 | 7.72 | | | met: 3.80 analog from a 3-cycle run at N = 16 and 3.92 for the whole synthesised vertile_logic |
 
 The model, noise, relock, ratio-step, peaking, bandwidth and flow rows are not built yet and are listed in `signoff/pending`.
