@@ -103,7 +103,8 @@ input, which cancels the coupling of the tail gate into the reference side.
 Because the edges are compared as voltages, an input with a slower edge
 reads as late. Both inputs must therefore carry equal loads. With the TDC
 front on the main fb alone, the decision point moved by about 25 ps against
-the mid-supply crossings in the first run of bench dco_cal at tt.
+the mid-supply crossings in the first run of bench dco_cal at tt. At the top
+level the two inputs are not equally loaded (section 3).
 
 Each sense amplifier feeds a NAND hold latch, so a decision survives while
 both clocks are low and the DCOs are stopped. A later pair of edges
@@ -190,9 +191,15 @@ differ only by mismatch and by their loads. The ports are listed below.
 
 The replica output drives an unloaded ``clk_buffer``, so its DCO sees the
 same load as the main DCO. The 150 fF of the main clock spine sits behind
-the buffer and does not reach the ring. The main fb also drives the TDC
-line, so the replica fb drives two ``tdc_delay`` elements of its own. Both
-arbiter inputs then have equal edges (see section 2.2).
+the buffer and does not reach the ring. The replica fb drives ``comp_clk``
+and two ``tdc_delay`` elements of its own. The main fb drives ``base_clk``
+and the ``fb`` pin of the TDC, whose input is a ``tdc_split`` (TDC
+datasheet, section 2). The two ``tdc_delay`` dummies do not match that
+input, so the arbiter reads the replica edge late by about 25 ps, the
+figure that section 2.2 gives for the TDC front alone. The mean of the two
+passes cancels this offset, so the boundary codes and the common X do not
+carry it. X above and X below take the larger pass, so they come out high
+by it.
 
 4. Calibration sequence
 =======================
@@ -307,7 +314,10 @@ The bench is a command bench (``scripts/dco_cal_bench.py``) built on
 ``scripts/deck.py``. Every DCO input is driven through a kit inverter, and
 ``load`` is held low, because every code is set while its ring is stopped.
 The main path drives ``clk_buffer`` into 150 fF, its ``div_tspc``, its
-``retime_flop`` and two ``tdc_delay`` elements.
+``retime_flop`` and two ``tdc_delay`` elements. Those two elements stand in
+for the TDC input and do not load the main fb as the TDC's ``tdc_split``
+does (section 3), so the bench does not show the arbiter offset that the
+top level has.
 
 Every code and every comparison runs in its own transient, which starts
 from the operating point with the codes in place. The rings then start

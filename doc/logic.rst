@@ -107,10 +107,10 @@ K by at most one a cycle.
 X is that of the boundary crossed. The two boundaries of the band that was
 calibrated take their own codes, X above and X below, each the larger of
 its two calibration passes plus the near guard (20 codes at reset). Every other
-boundary takes the common X, the larger boundary code plus the guard G (28
+boundary takes the common X, the larger boundary code plus the guard G (40
 at reset). A crossing lands up to its guard faster than the loop ran, and
 the loop must walk that far down again without borrowing back, so H must
-exceed the guard by the loop's own ripple; H resets to 36.
+exceed the guard by the loop's own ripple; H resets to 80.
 
 3.2 Crossings off
 -----------------
@@ -834,13 +834,13 @@ follows ``reg_address`` in the same cycle. Addresses are 6 bits and words
    * - 0x03
      - GUARD
      - 5:0, 13:8
-     - 28, 8
+     - 40, 20
      - G, added to the larger boundary code for the common X, and the near
        guard, added to the larger pass of each calibrated boundary
    * - 0x04
      - HYSTERESIS
      - 8:0
-     - 36
+     - 80
      - H of the code map, to exceed the guard of any boundary crossed
    * - 0x05
      - RELOCK

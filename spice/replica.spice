@@ -23,9 +23,11 @@ Xdummy_buffer out dummy_spine VDD VSS clk_buffer
 Xdiv    tap n4 n3 n2 n1 n0 rst fb_div VDD VSS div_tspc
 Xretime tap fb_div fb VDD VSS retime_flop
 
-* The main fb also drives the TDC line. The same two line elements on the
-* replica fb give both arbiter inputs equal edges, because the arbiter
-* compares the two edges as voltages and a slower edge reads as a late one.
+* Two line elements load the replica fb, because the arbiter compares the
+* two edges as voltages and a slower edge reads as a late one. They do not
+* match the tdc_split input that the main fb drives at the top level, so the
+* arbiter reads the replica edge about 25 ps late (calibration datasheet,
+* section 3).
 Xdummy_front fb          dummy_line0 VDD VSS tdc_delay
 Xdummy_next  dummy_line0 dummy_line1 VDD VSS tdc_delay
 
