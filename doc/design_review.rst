@@ -264,4 +264,4 @@ The landings up to commit b100e77 were read as netlists, benches, logic and reco
      - CI at commit b100e77 took 276 CPU minutes and 48 minutes of wall time without the loop, and at commit 4105410, with the loop at every corner, 440.8 and 101.7, the loop at ff_cold stopped at its limit. Still to come are the model, noise, fine-stage and flow benches.
      - High
      - Partly fixed. Bench dco times eight fine pairs a band at 150 steps and its band codes in two decks (fine step error stated as 0.55 ps), tdc resolves only the edges that set its figures to one grid step, divider runs one window from N = 4 through 8 to 16, and the loop bench fails a start that would saturate the TDC before its loop deck. The 10 ps step of the calibration (R32) made dco_cal about half as long again, and a loop at a ratio other than 16 adds the lower band ends and the 800 MHz power run. Since six runs at once leave two of the eight cores idle, a run now holds a second deck where two need nothing of each other: the calibration's period runs share their codes between two decks, dco and dco_glitch run two decks at once, and the loop bench runs its TDC fit beside its fit and its power decks beside its loop deck (failure 85). No deck changed, so no figure moved; the CPU minutes did not fall. A 15 ps largest step and the loop bench's tolerances in dco_cal were tried and not taken (``signoff/pending``), and a 20 ps step or a tighter reltol at one band-19 code read the period 24 ps long or took a third more steps.
-     - The README lists each bench's CPU minutes from the CI run at commit 6221a4e: 541.1 CPU minutes and 99.0 minutes of wall time in all, with the loop at tt and ss_hot run whole, against 114.7 minutes at commit 207fdea, where the loop stopped early: dco 72.7, dco_glitch 48.1, tdc 20.6, divider 9.9, dco_cal 244.2 with its samples, and the loop 58.2 at tt (49.0 wall) and 44.9 at ss_hot. Up to twelve processes shared the eight cores, so each bench read up to a tenth more CPU than with one deck a run. signoff starts runs in the order of the rows that read them, so the loop runs started 49 minutes in (``doc/failures.rst``, failures 83 and 85). The budgets of 400 CPU minutes and 80 minutes are missed, dco_cal by 154 minutes; open in ``signoff/pending`` (ci_budget).
+     - The README lists each bench's CPU minutes from the CI run at commit 6f7bb42: 689.6 CPU minutes and 95.6 minutes of wall time in all, with the loop at tt and ss_hot run whole: dco 89.8, dco_glitch 53.0, tdc 24.4, divider 11.4, dco_cal 316.4 with its samples, and the loop 78.6 at tt (68.3 wall) and 59.0 at ss_hot. The locked rows list the loop first, so the loop runs shared the cores with dco_cal from the start, and both read more CPU than in the run at commit 6221a4e (541.1 in all, 99.0 minutes of wall time), where the loop ran last (``doc/failures.rst``, failures 83 and 85). The architecture's budgets of 480 CPU minutes and 80 minutes are missed, dco_cal by 166 minutes; open in ``signoff/pending`` (ci_budget).

@@ -95,16 +95,16 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 6221a4e, as the bench printed them, with tdc and divider as ngspice reported their analysis time. Sign-off ran six runs at once on the eight cores, with nothing else on the machine; a run may hold two decks at once (`doc/failures.rst`, failure 85), so up to twelve ngspice processes shared the cores and each bench's CPU minutes read up to a tenth higher than in a run with one deck a bench (dco 72.7 against 67.9, dco_glitch 48.1 against 42.5 in the CI run at commit 207fdea, the same decks). `time` gave 541.1 user CPU minutes for the whole CI run and 99.0 minutes of wall time, against the 400 core-minutes and 80 minutes that CI aims at (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, so the loop runs started 49 minutes in, after every block bench, and the loop at tt ended the run 49 minutes later.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 6f7bb42 (a clean clone with an empty HOME, SIGNOFF OPEN, exit 0), as the bench printed them, with divider as ngspice reported its analysis time. Sign-off ran six runs at once on the eight cores, with nothing else on the machine; a run may hold two decks at once (`doc/failures.rst`, failure 85), so up to twelve ngspice processes shared the cores and each bench's CPU minutes read higher than in a run with one deck a bench. `time` gave 689.6 user CPU minutes for the whole CI run and 95.6 minutes of wall time, against the 480 core-minutes and 80 minutes of the architecture's simulation budget (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, and the loop rows come first, so the three loop runs started at once beside three dco_cal runs; the CPU minutes of dco_cal and of the loop at tt rose against the run at commit 6221a4e (244.2 and 58.2), where the loop ran last, while the wall time fell from 99.0 minutes. The budgets are those of the architecture for the whole bench over its runs.
 
-| Bench | tt | ss_hot | ff_cold | Budget, all corners |
+| Bench | tt | ss_hot | ff_cold | Budget, all runs |
 |---|---|---|---|---|
-| dco | 23.9 | 18.0 | 30.8 | 60 |
-| dco_glitch | 14.9 | 12.6 | 20.6 | 30 |
-| tdc | 7.0 | 6.8 | 6.7 | 15 |
-| divider | 3.2 | 3.1 | 3.6 | 10 |
-| dco_cal | 22.8 | 22.3 | 38.1 | 90 with samples |
-| dco_cal, mismatch samples 1 to 6 | 29.8, 24.2, 27.1, 26.2, 27.9, 25.9 | | | |
-| loop | 58.2 (49.0 wall: ratio choice 7.7, calibration 14.7, fit 7.9, loop deck 21.7, power run at N = 16 4.3 beside it) | 44.9 (36.9 wall) | about 45.7, failed its start after its fit | 40 a corner |
+| dco | 32.3 | 21.7 | 35.8 | 60 |
+| dco_glitch | 16.4 | 13.6 | 23.0 | 30 |
+| tdc | 7.8 | 8.7 | 7.8 | 15 |
+| divider | 4.0 | 3.8 | 3.7 | 10 |
+| dco_cal | 27.3 | 27.6 | 47.1 | 150 with samples |
+| dco_cal, mismatch samples 1 to 6 | 38.4, 33.5, 38.1, 33.8, 36.3, 34.2 | | | |
+| loop | 78.6 (68.3 wall: ratio choice 9.8, calibration 19.4, fit 10.9, loop deck 29.9, power run at N = 16 5.8 beside it) | 59.0 (50.3 wall) | about 59.2, failed its start after its fit | 50 a corner |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
