@@ -95,7 +95,7 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 6f7bb42 (a clean clone with an empty HOME, SIGNOFF OPEN, exit 0), as the bench printed them, with divider as ngspice reported its analysis time. Sign-off ran six runs at once on the eight cores, with nothing else on the machine; a run may hold two decks at once (`doc/failures.rst`, failure 85), so up to twelve ngspice processes shared the cores and each bench's CPU minutes read higher than in a run with one deck a bench. `time` gave 689.6 user CPU minutes for the whole CI run and 95.6 minutes of wall time, against the 480 core-minutes and 80 minutes of the architecture's simulation budget (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, and the loop rows come first, so the three loop runs started at once beside three dco_cal runs; the CPU minutes of dco_cal and of the loop at tt rose against the run at commit 6221a4e (244.2 and 58.2), where the loop ran last, while the wall time fell from 99.0 minutes. The budgets are those of the architecture for the whole bench over its runs.
+The minutes below are the CPU minutes of each bench run in the CI run at commit 6f7bb42 (a clean clone with an empty HOME, SIGNOFF OPEN, exit 0), as the bench printed them, with divider as ngspice reported its analysis time. Sign-off ran six runs at once on the eight cores, with nothing else on the machine; a run may hold two decks at once (`doc/failures.rst`, failure 85), so up to twelve ngspice processes shared the cores and each bench's CPU minutes read higher than in a run with one deck a bench. `time` gave 689.6 user CPU minutes for the whole CI run and 95.6 minutes of wall time, against the 480 core-minutes and 80 minutes of the architecture's simulation budget (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, and the loop rows come first, so the three loop runs started at once beside three dco_cal runs; the CPU minutes of dco_cal and of the loop at tt rose against the run at commit 6221a4e (244.2 and 58.2), where the loop ran last, while the wall time fell from 99.0 minutes. The budgets are those of the architecture for the whole bench over its runs. The CI run at commit 2b963dc, with the same benches, took 789.9 user CPU minutes and 111.8 minutes of wall time and ended SIGNOFF FAIL, because signoff stopped the loop at tt at its time-out of 75 minutes, 16.9 minutes into its loop deck, after its calibration took 43.2 minutes (failure 86); that time-out is now 100 minutes.
 
 | Bench | tt | ss_hot | ff_cold | Budget, all runs |
 |---|---|---|---|---|
