@@ -287,4 +287,4 @@ DCO code path and bench, second pass
 83. **The loop runs could not finish inside CI's time.** The configuration was first reordered to start the loop bench ahead of the block benches, but in the CI run at commit 0b467fd the first six runs were dco and dco_glitch again. A test configuration of twelve benches that only wait showed why: signoff starts runs in the order of the rows that read them, not of the benches, and the loop rows come after every block row of the locked limits file. With six runs at once (``.ci/run``, for the memory of the calibration decks) the loop runs start when about 377 CPU minutes of block benches have been handed out, about 61 minutes in (CI run at commit 207fdea). A loop bench at tt took 52.0 CPU minutes at 20 cycles (scratch run L_tt), about 60 at 30, and under CI's load about a fifth more, so the run would end past the 120 minutes at which CI stops. That CI run was stopped after 7 minutes. Not fixed: the block benches' minutes must come down to their budgets (design review R34), dco_cal first, with 240.7 CPU minutes against 90. The bench order of the configuration is back as it was.
 84. **At ff_cold the band-end estimate of a start from below ran 12 ps a period short.** In scratch runs L_ff_cold and L2_ff_cold the ratio choice took N = 11 with the start (20, 507) from the band below, at 100.8 ps a reference cycle, but the fit run timed (20, 511) at 1837.5 ps, about 12 ps longer than the calibration's band run, so the fitted drift was 234.7 ps against 141.4 ps allowed. In the same fit (20, 507) read 1833.7 ps, 3.9 ps faster than (20, 511), the reversal that failure 80 inferred. The calibration's decks run at the solver's default tolerances and the loop bench's own decks at abstol 1e-10, vntol 1e-5 and chgtol 1e-13, both at a 25 ps largest step; that this difference moves the period by 12 ps at ff_cold is likely but not shown. Not fixed. The loop bench's tolerances in the calibration's decks moved no staircase period at tt by more than 0.1 ps (scratch run cal_tol against cal_c10) and met row monotonic at ss_hot (cal_tolc, -13.98 ps), but mismatch sample 5, rerun outside signoff with them (scratch run s5b), stopped on its race times ('the moving band's fb edge does not come earlier as F rises'), so they were not taken. A second attempt gave the loop bench's own calibration decks (band ends, lower bands, middle codes and comparisons) the loop bench's tolerances, which dco_cal and its mismatch samples do not use (scratch run P_ff at ff_cold): the ratio choice then took N = 15 with the start (24, 508) from the band below at an estimated 119.9 ps a reference cycle, and the fit timed it at 170.7 ps, still over the 141.4 ps allowed. The gap between estimate and fit fell from about 12 to about 3.4 ps a period, so the tolerances explain most of it but not all; the rest, a period read over the first periods from rest against one read after many periods in the fit, is not measured. Not taken, because it did not bring ff_cold to a loop deck and would have changed the tt run that lock_typical reads.
 85. **CI did not finish inside its 7200 s.** The CI run of the project at commit 04f338f, whose loop at tt runs 30 cycles, was stopped at CI's time limit, as failure 83 foresaw. Cause: six single-deck runs at once used six of the eight cores, so the block benches took about 61 minutes before the loop runs could start, and the loop bench at tt then ran its stages one after another for about 59 minutes. Fix: a run may hold a second deck where the two need nothing of each other, which takes one of the two cores that six runs leave free: the period runs of the calibration (dco_cal and the loop bench) share their codes between two decks, dco and dco_glitch run two decks at once, and the loop bench runs its TDC fit beside its fit run and its power decks and the logic's power beside its loop deck. No deck changes, so no figure moves: dco_cal at tt printed the same figures as before to the last digit (scratch run P_cal against cal_c10) with its staircase in 5.5 instead of 10.0 wall minutes. The comparisons stay in one session a run, because two sessions of both rings would hold about 6 GB and three loop runs with three mismatch samples beside them could run the machine out of memory. CPU minutes do not fall; the budgets of design review R34 are still missed. The CI run at commit 6221a4e then ended SIGNOFF OPEN in 99.0 minutes of wall time: the loop runs started 49 minutes in instead of about 61, the loop at tt ran whole in 49.0 minutes and gave the figures of scratch run L2_tt to the printed digit, and 541.1 CPU minutes were counted, up to a tenth more a bench than with one deck a run, because twelve processes shared eight cores.
-86. **The loop at tt ran past its 75-minute time-out in CI.** The CI run at commit 2b963dc, on a clean clone with an empty HOME, ended SIGNOFF FAIL (exit 1) in 111.8 minutes of wall time and 789.9 user CPU minutes: signoff stopped the loop bench at tt after 75 minutes, 16.9 minutes into its loop deck, so rows lock_typical and power had no value. By its files' times the calibration decks of that run took 43.2 minutes, the comparisons deck alone 31.7, where the whole calibration took 19.4 minutes in the CI run at commit 6f7bb42, whose loop at tt ran whole in 68.3 minutes. In the same run the loop at ss_hot took 71.9 minutes and the loop at ff_cold 71.2 minutes before it stopped on its start drift. Cause: the loop rows come first, so the three loop runs share the cores with three dco_cal runs from the start, and their wall times move by a quarter from one CI run to the next; the time-out lay inside that spread. Fix: the loop bench's time-out is 100 minutes. No deck or figure changes, and the CPU minutes and wall time of CI stay over the architecture's budgets (design review R34).
+86. **The loop at tt ran past its 75-minute time-out in CI.** The CI run at commit 2b963dc, on a clean clone with an empty HOME, ended SIGNOFF FAIL (exit 1) in 111.8 minutes of wall time and 789.9 user CPU minutes: signoff stopped the loop bench at tt after 75 minutes, 16.9 minutes into its loop deck, so rows lock_typical and power had no value. By its files' times the calibration decks of that run took 43.2 minutes, the comparisons deck alone 31.7, where the whole calibration took 19.4 minutes in the CI run at commit 6f7bb42, whose loop at tt ran whole in 68.3 minutes. In the same run the loop at ss_hot took 71.9 minutes and the loop at ff_cold 71.2 minutes before it stopped on its start drift. Cause: the loop rows come first, so the three loop runs share the cores with three dco_cal runs from the start, and their wall times spread widely between CI runs of the same benches (the loop at tt took 53.5 minutes in the later run at commit f8a0059); the time-out lay inside that spread. Fix: the loop bench's time-out is 100 minutes. No deck or figure changes, and the CPU minutes and wall time of CI stay over the architecture's budgets (design review R34).

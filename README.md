@@ -95,16 +95,16 @@ The folders of the repository are listed below.
 
 ## 5. Bench run times
 
-The minutes below are the CPU minutes of each bench run in the CI run at commit 6f7bb42 (a clean clone with an empty HOME, SIGNOFF OPEN, exit 0), as the bench printed them, with divider as ngspice reported its analysis time. Sign-off ran six runs at once on the eight cores, with nothing else on the machine; a run may hold two decks at once (`doc/failures.rst`, failure 85), so up to twelve ngspice processes shared the cores and each bench's CPU minutes read higher than in a run with one deck a bench. `time` gave 689.6 user CPU minutes for the whole CI run and 95.6 minutes of wall time, against the 480 core-minutes and 80 minutes of the architecture's simulation budget (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, and the loop rows come first, so the three loop runs started at once beside three dco_cal runs; the CPU minutes of dco_cal and of the loop at tt rose against the run at commit 6221a4e (244.2 and 58.2), where the loop ran last, while the wall time fell from 99.0 minutes. The budgets are those of the architecture for the whole bench over its runs. The CI run at commit 2b963dc, with the same benches, took 789.9 user CPU minutes and 111.8 minutes of wall time and ended SIGNOFF FAIL, because signoff stopped the loop at tt at its time-out of 75 minutes, 16.9 minutes into its loop deck, after its calibration took 43.2 minutes (failure 86); that time-out is now 100 minutes.
+The minutes below are the CPU minutes of each bench run in the CI run at commit f8a0059 (a clean clone with an empty HOME and the shared lock beside it, SIGNOFF OPEN, exit 0, 525 tests passed), as the bench printed them, with divider as ngspice reported its analysis time. Sign-off ran six runs at once on the eight cores, with nothing else on the machine; a run may hold two decks at once (`doc/failures.rst`, failure 85), so up to twelve ngspice processes shared the cores and each bench's CPU minutes read higher than in a run with one deck a bench. `time` gave 567.6 user CPU minutes for the whole CI run and 79.1 minutes of wall time, against the 480 core-minutes and 80 minutes of the architecture's simulation budget (open, `signoff/pending`). signoff starts runs in the order of the rows that read them, and the loop rows come first, so the three loop runs start at once beside three dco_cal runs. The same benches read far more in other CI runs: 689.6 CPU minutes and 95.6 minutes of wall time at commit 6f7bb42, and 789.9 and 111.8 at commit 2b963dc, which ended SIGNOFF FAIL because signoff stopped the loop at tt at its time-out of 75 minutes, 16.9 minutes into its loop deck, after its calibration took 43.2 minutes (failure 86); that time-out is now 100 minutes. The budgets are those of the architecture for the whole bench over its runs.
 
 | Bench | tt | ss_hot | ff_cold | Budget, all runs |
 |---|---|---|---|---|
-| dco | 32.3 | 21.7 | 35.8 | 60 |
-| dco_glitch | 16.4 | 13.6 | 23.0 | 30 |
-| tdc | 7.8 | 8.7 | 7.8 | 15 |
-| divider | 4.0 | 3.8 | 3.7 | 10 |
-| dco_cal | 27.3 | 27.6 | 47.1 | 150 with samples |
-| dco_cal, mismatch samples 1 to 6 | 38.4, 33.5, 38.1, 33.8, 36.3, 34.2 | | | |
-| loop | 78.6 (68.3 wall: ratio choice 9.8, calibration 19.4, fit 10.9, loop deck 29.9, power run at N = 16 5.8 beside it) | 59.0 (50.3 wall) | about 59.2, failed its start after its fit | 50 a corner |
+| dco | 21.1 | 16.3 | 33.2 | 60 |
+| dco_glitch | 14.4 | 13.1 | 22.6 | 30 |
+| tdc | 7.9 | 7.8 | 8.1 | 15 |
+| divider | 3.6 | 3.6 | 3.9 | 10 |
+| dco_cal | 22.6 | 22.2 | 40.4 | 150 with samples |
+| dco_cal, mismatch samples 1 to 6 | 31.4, 26.9, 27.8, 26.7, 29.2, 27.1 | | | |
+| loop | 62.4 (53.5 wall: ratio choice 7.1, calibration 15.8, fit 9.2, loop deck 22.7, power run at N = 16 4.9 beside it) | 49.5 (41.7 wall) | about 47.7, failed its start after its fit | 50 a corner |
 
 The one-cell benches (varactor, coarse_step, arbiter, fine_stage, clk_buffer) take under 2 minutes each; they judge no row of the specification, so `signoff run` does not run them, and they are run with `signoff sim`.
